@@ -14,6 +14,10 @@ matches a combination when each key of the combination is in its `conditions` wi
 (numbers compared to 1e-6 relative); extra keys are allowed. Several matching figures: the worst
 counts. No figure (MISSING), or any matching figure with a wrong unit, a non-number, or MC seeds
 other than the table's (BAD): a miss.
+Profile "signoff" (odp.signoff.flow): each row lists, per kit, the corner points of the sign-off under
+"signoff": {"judged": [point, ...], "info": [point, ...]}; a point is a condition dict whose list values
+expand as a grid. Judged points are held against the row's limit like any other; info points (a row the
+spec holds at tt only, measured at an extreme corner) must have a figure but give INFO, not PASS/FAIL.
 Exit status: 0 when every required figure is present and within its limit, 1 otherwise.
 """
 from __future__ import annotations
@@ -43,8 +47,9 @@ class Verdict:
     test: str
     unit: str
     brief: str
-    status: str          # PASS, FAIL, MISSING, BAD (a matching figure is broken)
+    status: str          # PASS, FAIL, MISSING, BAD (a matching figure is broken), INFO (not judged)
     note: str = ""
+    judged: bool = True  # False: an information point of the signoff profile
 
     @property
     def margin(self) -> float | None:
@@ -111,20 +116,44 @@ def _grid(cond: dict) -> list[dict]:
     return [dict(zip(keys, vals)) for vals in itertools.product(*(cond[k] for k in keys))]
 
 
+PROFILES = ("full", "short", "signoff")
+OK = ("PASS", "INFO")     # verdicts that are not a miss
+
+
+def signoff_points(spec: dict, row: dict, kit: str) -> list[tuple[bool, dict]]:
+    """(judged, condition) of every sign-off point of `row` on `kit`, grids expanded."""
+    ks = row["kits"].get(kit)
+    if ks is None:
+        raise OdpInputError("kit", kit, ", ".join(row["kits"]))
+    so = ks.get("signoff")
+    if not isinstance(so, dict) or not so.get("judged"):
+        raise OdpInputError("spec", f"row {row['id']} kit {kit}", "a 'signoff' entry with a 'judged' point list")
+    out = []
+    for judged, pts in ((True, so["judged"]), (False, so.get("info", []))):
+        for p in pts:
+            out += [(judged, c) for c in _grid({a: v if isinstance(v, list) else [v] for a, v in p.items()})]
+    return out
+
+
 def check(spec: dict, kit: str, figures: list[dict], profile: str = "full") -> list[Verdict]:
-    if profile not in ("full", "short"):
-        raise OdpInputError("profile", profile, "full, short")
+    if profile not in PROFILES:
+        raise OdpInputError("profile", profile, ", ".join(PROFILES))
     out = []
     for row in spec["rows"]:
         ks = row["kits"].get(kit)
         if ks is None:
             raise OdpInputError("kit", kit, ", ".join(row["kits"]))
-        grid = ks["short"] if profile == "short" and "short" in ks else ks["conditions"]
+        if profile == "signoff":
+            wants = signoff_points(spec, row, kit)
+        else:
+            grid = ks["short"] if profile == "short" and "short" in ks else ks["conditions"]
+            wants = [(True, c) for c in _grid(grid)]
         seeds = _seeds(ks["mc"]["seeds"]) if "mc" in ks else None
-        for want in _grid(grid):
+        for judged, want in wants:
             cands = [f for f in figures if f.get("row") == row["id"]
                      and all(k in f.get("conditions", {}) and _same(f["conditions"][k], v) for k, v in want.items())]
-            v = Verdict(row["id"], want, None, ks["limit"], row["test"], row["unit"], ks["brief"], "MISSING")
+            v = Verdict(row["id"], want, None, ks["limit"], row["test"], row["unit"], ks["brief"], "MISSING",
+                        judged=judged)
             good, notes = [], []
             for f in cands:
                 val = f.get("value")
@@ -138,7 +167,7 @@ def check(spec: dict, kit: str, figures: list[dict], profile: str = "full") -> l
                     good.append(float(val))
             if good:
                 v.value = min(good, key=lambda x: _margin(row["test"], x, ks["limit"]))
-                v.status = "PASS" if v.margin >= 0 else "FAIL"
+                v.status = ("PASS" if v.margin >= 0 else "FAIL") if judged else "INFO"
             if notes:   # a broken figure is a defect of its bench: a miss even beside a good one
                 v.status = "BAD"
             v.note = "; ".join(notes) if notes else ("" if good else "no figure")
@@ -161,7 +190,7 @@ def report(verdicts: list[Verdict], kit: str, problems: list[str] = ()) -> str:
                      f"{cond} [{v.unit}] | {v.brief}" + (f"  ({v.note})" if v.note else ""))
     for p in problems:
         lines.append(f"problem: {p}")
-    n_bad = sum(v.status != "PASS" for v in verdicts)
+    n_bad = sum(v.status not in OK for v in verdicts)
     lines.append(f"{len(verdicts) - n_bad} of {len(verdicts)} pass; {n_bad} miss"
                  + (f"; {len(problems)} unreadable figure files" if problems else ""))
     return "\n".join(lines)
@@ -172,7 +201,7 @@ def main(argv=None) -> int:
     ap.add_argument("--kit", required=True)
     ap.add_argument("--figures", required=True)
     ap.add_argument("--spec", default=str(SPEC))
-    ap.add_argument("--profile", default="full", choices=("full", "short"))
+    ap.add_argument("--profile", default="full", choices=PROFILES)
     a = ap.parse_args(argv)
     kit = KIT_ALIASES.get(a.kit, a.kit)
     spec = load_spec(Path(a.spec))
@@ -181,7 +210,7 @@ def main(argv=None) -> int:
     figs, problems = load_figures(Path(a.figures), kit)
     verdicts = check(spec, kit, figs, a.profile)
     print(report(verdicts, kit, problems))
-    return 0 if all(v.status == "PASS" for v in verdicts) and not problems else 1
+    return 0 if all(v.status in OK for v in verdicts) and not problems else 1
 
 
 if __name__ == "__main__":

@@ -79,3 +79,36 @@ def test_stored_bench_decks_are_current(kit, gate):
     text, checks = eb.deck(k, gate, [eb.S1[k.name][1]])
     assert eb.case_path(k, gate).read_text() == text + "\n"
     assert len(checks) == 2 * 2 ** len(ecrl.topology(gate).inputs)
+
+
+# the extracted gates that failed at the cold slow corner with the first (wide, full-length-track) tile:
+# nand (two-high stack) on both kits, sum (three-high stack, the largest cell) on SG13G2
+@pytest.mark.parametrize("kit,gate", [("sky130", "nand"), ("ihp-sg13g2", "nand"), ("ihp-sg13g2", "sum")])
+def test_extracted_gate_passes_at_cold_slow_low_supply(kit, gate, tmp_path):
+    k = odp.kit(kit)
+    g = odp.ecrl.gate(k, gate)
+    gds, sp = g.write(tmp_path)
+    kw = {"spice": sp} if kit != "sky130" else {}
+    pex = k.signoff.pex(gds, g.cell.name, tmp_path / "pex", **kw)
+    assert pex.n_res > 0 and pex.n_cap > 0
+    c, t, v = eb.short_conditions(k)[1]
+    assert (c, t, v) == ("ss", -40.0, eb.S1[kit][0])
+    r = eb.run(k, gate, [v], corner=c, temp_c=t, netlist=pex.netlist.read_text(), outdir=tmp_path)[0]
+    assert r.ok, r.failures
+    assert r.margin_v > 0.6 * v
+
+
+def test_grid_files_mark_failures_and_missing_peaks(tmp_path):
+    # the corner table must show a failing end and a gate with no working peak, not hide them
+    k = odp.kit("ihp-sg13g2")
+    pts = [eb.GridPoint("nand", "ss", -40.0, "schematic", 3e-15, 2e-15, True, True, 0.8),
+           eb.GridPoint("nand", "ss", -40.0, "extracted", 9e-15, 18e-15, True, False, None)]
+    js, md = eb.grid_files(k, pts, [], outdir=tmp_path, md=tmp_path / "t.md")
+    text = md.read_text()
+    row = [ln for ln in text.splitlines() if ln.startswith("| nand | ss | -40 |")]
+    assert len(row) == 1
+    assert row[0].split("|")[4:10] == [" 3.00 ", " 2.00 ", " 0.8 ", " 9.00 ", " **FAIL** (18.00) ", " none "]
+    figs, problems = load_figures(tmp_path, k.name)
+    assert not problems
+    vmin = {f["conditions"]["netlist"]: f["value"] for f in figs if f["row"] == "ECRL_VMIN"}
+    assert vmin["schematic"] == 0.8 and vmin["extracted"] > eb.S1[k.name][1]

@@ -131,3 +131,18 @@ def test_trim_search_and_mc(sized):
     errs = [e for x in runs for e in x["phase_err_deg"]]
     assert runs[0]["phase_err_deg"] != runs[1]["phase_err_deg"]        # the seeds do vary the devices
     assert max(map(abs, errs)) <= _limit(k.name, "S6")
+
+
+def test_loop_on_the_adder_adds(tmp_path):
+    """The loop closed on the adder (schematic form here; the extracted adder is `make pcgen-loop`): the layout's
+    generator design, sized on the RC model, drives the 4-bit ECRL adder through off-chip L and pads and 3 add
+    patterns after the tank settles come out right; the power into the adder is what S5 counts."""
+    from odp.blocks import adder4 as a4
+    from odp.blocks import pcgen_layout as pl
+    k = kit("sky130")
+    a4.adder4(k, log=lambda *a: None).write(tmp_path)
+    d = pl.legal_design(k, pl.small_design(k.name))
+    r = pb.loop(k, d, 3, extracted=False, adder_dir=tmp_path, settle=4, name="pcgen_loop_test")
+    assert r["errors"] == 0, r["first_bad"]
+    assert r["margin_v"] > 0.6 * d.v_peak
+    assert 0 < r["p_core_w"] < r["p_in_w"] and 0 < r["eff"] < 1

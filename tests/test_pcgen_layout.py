@@ -1,5 +1,6 @@
 """pcgen layout (issue 6): four phases placed and routed on both kits, full-deck DRC clean, LVS against
-pcgen.schematic with pins and sizes, a planted size fault seen by LVS, rings closed, extraction runs in ngspice."""
+pcgen.schematic with pins and sizes (4-bit trim bank), a planted size fault seen by LVS, rings closed, PC nets
+and vss routed as rails with via arrays, the router's own check capm-aware on sky130, extraction runs in ngspice."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -11,6 +12,7 @@ import odp
 from odp.blocks import pcgen as pg
 from odp.blocks import pcgen_layout as pl
 from odp.primitives import ring_is_continuous
+from odp.route import Rail, connectivity, size_rail
 from odp.signoff import check
 
 KITS = ["sky130", "ihp-sg13g2"]
@@ -27,9 +29,9 @@ def built(request):
 
 
 def test_ruler_order_is_binary_and_centred():
-    s = pl.ruler_order(3)
-    assert [s.count(c) for c in "ABC"] == [1, 2, 4]
-    for c in "ABC":     # every bit centred on the row
+    s = pl.ruler_order(4)
+    assert [s.count(c) for c in "ABCD"] == [1, 2, 4, 8]
+    for c in "ABCD":    # every bit centred on the row
         pos = [i for i, x in enumerate(s) if x == c]
         assert abs(sum(pos) / len(pos) - (len(s) - 1) / 2) < 1e-9
 
@@ -54,6 +56,7 @@ def test_pins_are_the_schematic_pins(built):
         for s in ly.top_cell().shapes(li).each():
             labels.add(s.text.string)
     assert labels == set(pins)
+    assert b.design.trim_bits == 4 and {f"d{n}_3" for n in "1234"} <= labels     # the 4-bit bank is drawn
 
 
 def test_drc_clean_and_lvs_match(built):
@@ -98,3 +101,37 @@ def test_extracted_netlist_runs_and_agrees_with_schematic():
     for p in pg.PHASES:
         assert abs(ext.values[f"v({p})"] - sch.values[f"v({p})"]) <= 0.02 * sch.values[f"v({p})"]
     assert ext.values["v(pc3)"] < 0.9 * ext.values["v(pc1)"]     # the switch pulls its node down
+
+
+def test_pc_nets_sized_as_rails_with_via_arrays(built):
+    """PC nets and vss are routed as rails: current alone asks for one cut, the layout's floor (PC_CUTS) holds,
+    and every wire the top pass drew on a PC net is at least the rail width of its metal."""
+    k, b, *_ = built
+    sizes = {(r.net, r.metal): r for r in b.rails}
+    for net in list(pg.PHASES) + ["vss"]:
+        for m in ("met1", "met2", "met3"):
+            rs = sizes[(net, m)]
+            assert all(n >= pl.PC_CUTS for n in rs.cut_counts.values()), rs.text
+    one = size_rail(k, "pc1", "met2", Rail(c_f=b.design.c_tank, v_peak=b.design.v_peak, f_hz=b.design.f0_hz),
+                    0.1, ("via1", "via2"))
+    assert set(one.cut_counts.values()) == {1}, "the PC current alone needs one cut: the floor is what adds them"
+    dbu = b.layout.dbu
+    for p in pg.PHASES:
+        for m in ("met2", "met3"):
+            drawn = kdb.Region([bx.to_itype(dbu) for lay, bx in b.wires[p] if lay == m]).merged()
+            assert not drawn.is_empty(), (p, m)
+            narrow = drawn.width_check(round(sizes[(p, m)].width_um / dbu) - 1)
+            assert narrow.is_empty(), (p, m, [e.bbox() for e in narrow.each()][:3])
+
+
+def test_route_check_is_capm_aware():
+    """sky130: via3 on capm lands on the MIM top plate, so a MIM's two plates are two nets (no false short);
+    a planted met3 bridge from the top-plate strap to the bottom plate is a real short and is seen."""
+    k = odp.kit("sky130")
+    c = pl.mim_part(k, 5.0, "capm_chk")
+    terms = {n: [("met3", c.ports[n][0].box)] for n in ("TOP", "BOT")}
+    assert connectivity(k, c.cell, terms) == []
+    t, bt = c.ports["TOP"][0].box, c.ports["BOT"][0].box
+    c.cell.shapes(k.layer(c.cell.layout(), "met3")).insert(
+        kdb.DBox(min(t.left, bt.left), min(t.bottom, bt.bottom), max(t.right, bt.right), min(t.top, bt.top)))
+    assert any("short" in p for p in connectivity(k, c.cell, terms))

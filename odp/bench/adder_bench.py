@@ -1,7 +1,11 @@
 """Benches of the 4-bit ECRL adder (issue 5) in ngspice, figures as odp-figure/1 JSON for odp.spec.
 
-    python -m odp.bench.adder_bench --kit sky130 --short        # CI form
-    python -m odp.bench.adder_bench --kit sky130 --full         # every corner/temperature/supply/phase
+    python -m odp.bench.adder_bench --kit sky130 --short [--extracted]     # CI form
+    python -m odp.bench.adder_bench --kit sky130 --full --extracted        # every bench, full grids
+    python -m odp.bench.adder_bench --kit sky130 --bench phase --full      # one bench
+
+Benches (issue 5 numbering): 1 exhaustive add (row S1), 2 phase sweep (S2, power per clock, PNG),
+6 energy against the extracted-RC model (S3), 7 supply sweep (lowest passing peak), 8 temperature.
 
 Set-up: PC1..PC4 = V/2 - V/2·cos(ωt - φ_k), φ_k = (k-1)·90° (+ an offset on one clock for the phase
 sweep), 13.56 MHz. Pattern n (A, B, Cin; 512 of them, one per power-clock cycle, streamed through the
@@ -10,9 +14,20 @@ bits change while PC4 is at zero. Stage 0 evaluates on PC1, stage 4 (S[3:0], Cou
 PC1 again: pattern n is read in a window of ±T/16 around PC1's peak at (n + 1.5)·T. Each output rail
 pair is loaded by an ECRL buffer on PC2 (the next stage a real design would have). A result is correct
 when the rail that should be high is >= 0.8·V and the other <= 0.2·V over the whole window.
-Energy per cycle: ∫ v·i of each power clock over all patterns / 512.
+Energy per cycle: ∫ v·i of each power clock over n whole cycles from 2T (the first cycle is left out: its
+energy depends on the state the start leaves the latches in, not on the patterns) / n.
 The device under test is the adder's schematic (cells' simulation subcircuits wired as the routed
 block's LVS reference) or the R+C netlist extracted from the finished tile (`--extracted`).
+
+Simulation settings (compared by `make adder4-speed KIT=..` on 8 patterns; rules tested in
+tests/test_adder_bench_speed.py):
+REFERENCE keeps the earlier settings: the netlist as extracted, ngspice defaults (Sparse 1.3
+solver), DC operating point, max step T/100. FAST shorts the wire resistors below R_MAX_OHM
+(odp.bench.rc_reduce: a few ohms beside kilo-ohm channels, RC corners at THz), uses the KLU solver
+(ngspice 45 is built with it but starts with Sparse) and starts the transient from 0 V (`uic`: no DC
+operating point, which on the 40k-node netlist costs time and, with KLU, ends in gmin/source-stepping
+failures before the transient op rescues it; the first cycle is outside the energy window anyway);
+same max step T/100 (T/50 moved the energy by 2.5 %).
 """
 from __future__ import annotations
 
@@ -25,13 +40,18 @@ from pathlib import Path
 import numpy as np
 
 from odp.bench import ngspice as ng
+from odp.bench import rc_reduce
 from odp.errors import require
 
 F_HZ = 13.56e6
 HI, LO = 0.8, 0.2
-STEPS = 100                       # time step T/STEPS
+R_MAX_OHM = 10.0
+REFERENCE = {"name": "reference", "r_max_ohm": 0.0, "options": (), "steps": 100, "uic": False}
+FAST = {"name": "fast", "r_max_ohm": R_MAX_OHM, "options": (".options klu noinit",), "steps": 100, "uic": True}
 S1 = {"sky130": (1.4, 1.8), "ihp-sg13g2": (0.9, 1.2)}
 BITS = 4
+ROOT = Path(__file__).resolve().parents[2]
+IMG = ROOT / "docs" / "img"
 
 
 def patterns(n: int | None = None) -> list[tuple[int, int, int]]:
@@ -42,12 +62,22 @@ def patterns(n: int | None = None) -> list[tuple[int, int, int]]:
     return seq[:n] if n else seq
 
 
-def dut_text(k, kit_dir: Path, extracted: bool) -> tuple[str, list[str]]:
-    """The adder as a subcircuit 'adder4' and its pin order: schematic or extracted."""
+_DUT_CACHE: dict = {}
+
+
+def dut_text(k, kit_dir: Path, extracted: bool, r_max_ohm: float = 0.0) -> tuple[str, list[str]]:
+    """The adder as a subcircuit 'adder4' and its pin order: schematic or extracted (with the resistors
+    below r_max_ohm shorted, odp.bench.rc_reduce; 0 = the netlist as extracted)."""
     import odp
     if extracted:
         p = Path((kit_dir / "pex_netlist.txt").read_text().strip())
-        text = p.read_text()
+        key = (str(p), p.stat().st_mtime, r_max_ohm)
+        if key not in _DUT_CACHE:
+            text = p.read_text()
+            if r_max_ohm > 0:
+                text, _ = rc_reduce.reduce_netlist(text, r_max_ohm)
+            _DUT_CACHE[key] = text
+        text = _DUT_CACHE[key]
     else:
         ref = (kit_dir / "adder4.spice").read_text()
         top = re.search(r"^\.subckt adder4 .*?^\.ends adder4", ref, re.M | re.S).group(0)
@@ -60,21 +90,24 @@ def dut_text(k, kit_dir: Path, extracted: bool) -> tuple[str, list[str]]:
     return text, pins
 
 
-def deck(k, text: str, pins: list[str], v_peak: float, *, corner="tt", temp_c=27.0, f_hz=F_HZ,
-         npat: int | None = None, shift: tuple[int, float] | None = None) -> tuple[str, list]:
-    """The bench deck and the patterns it applies. shift=(clock 1..4, degrees) offsets one clock's phase."""
-    T = 1.0 / f_hz
-    seq = patterns(npat)
-    n = len(seq)
-    lines = [f"* adder4 bench on {k.name} {corner} {temp_c:g} C {v_peak} V", *ng.model_lines(k, corner),
-             f".temp {temp_c:g}", text]
-    from odp.cells import ecrl
-    lines.append(ecrl.subckt_text(k, ecrl.topology("buf"), ecrl.size_for(k), "ld_buf"))
+def clock_lines(v_peak: float, f_hz: float, shift: tuple[int, float] | None = None) -> list[str]:
+    """PC1..PC4, 90° apart; shift=(clock 1..4, degrees) delays one clock by that many degrees."""
+    out = []
     for i in range(4):
         ph = -90.0 - 90.0 * i - (shift[1] if shift and shift[0] == i + 1 else 0.0)
-        lines.append(f"Vpc{i + 1} pc{i + 1} 0 SIN({v_peak / 2:g} {v_peak / 2:g} {f_hz:g} 0 0 {ph:g})")
-    bits = {}
-    for j, (a, b, c) in enumerate(seq):
+        out.append(f"Vpc{i + 1} pc{i + 1} 0 SIN({v_peak / 2:g} {v_peak / 2:g} {f_hz:g} 0 0 {ph:g})")
+    return out
+
+
+def body(k, text: str, pins: list[str], seq, f_hz: float, clocks: list[str] = ()) -> list[str]:
+    """DUT, `clocks`, the ideal PC4-stage input drivers for `seq` and the ECRL buffer loads (no models).
+    The order (subcircuits, clock sources, then the stimulus and instances) is what odp.bench.pcgen_bench
+    reads to put the adder behind its generator: keep it."""
+    from odp.cells import ecrl
+    T = 1.0 / f_hz
+    lines = [text, ecrl.subckt_text(k, ecrl.topology("buf"), ecrl.size_for(k), "ld_buf"), *clocks]
+    bits: dict = {}
+    for a, b, c in seq:
         for i in range(BITS):
             bits.setdefault(f"A{i}", []).append((a >> i) & 1)
             bits.setdefault(f"B{i}", []).append((b >> i) & 1)
@@ -88,17 +121,32 @@ def deck(k, text: str, pins: list[str], v_peak: float, *, corner="tt", temp_c=27
                   f"B_{name} {name} 0 V=v(pc4)*v(d_{name})", f"B_{name}_b {name}_b 0 V=v(pc4)*(1-v(d_{name}))"]
     nodes = {"VSS": "0"}
     lines.append("Xdut " + " ".join(nodes.get(p.upper(), p) for p in pins) + " adder4")
-    outs = [f"S{i}" for i in range(BITS)] + ["COUT"]
-    for o in outs:
+    for o in OUTS:
         lines.append(f"Xld_{o} pc2 0 {o} {o}_b ld_{o} ld_{o}b ld_buf")
-    tstop = (n + 2) * T
-    step = T / STEPS
-    lines += [f".tran {step:g} {tstop:g} 0 {step:g}", ".control", "run"]
+    return lines
+
+
+OUTS = [f"S{i}" for i in range(BITS)] + ["COUT"]
+
+
+def deck(k, text: str, pins: list[str], v_peak: float, *, corner="tt", temp_c=27.0, f_hz=F_HZ,
+         npat: int | None = None, shift: tuple[int, float] | None = None,
+         settings: dict | None = None) -> tuple[str, list]:
+    """The bench deck and the patterns it applies. shift=(clock 1..4, degrees) offsets one clock's phase."""
+    T = 1.0 / f_hz
+    seq = patterns(npat)
+    n = len(seq)
+    st = settings or REFERENCE
+    lines = [f"* adder4 bench on {k.name} {corner} {temp_c:g} C {v_peak} V", *ng.model_lines(k, corner),
+             f".temp {temp_c:g}", *body(k, text, pins, seq, f_hz, clock_lines(v_peak, f_hz, shift)),
+             *st["options"]]
+    step = T / st["steps"]
+    lines += [f".tran {step:g} {(n + 2) * T:g} 0 {step:g}{' uic' if st['uic'] else ''}", ".control", "run"]
     for i in range(4):
         lines += [f"let p{i + 1} = -v(pc{i + 1})*i(Vpc{i + 1})",
-                  f"meas tran e_pc{i + 1} integ p{i + 1} from={T:g} to={(n + 1) * T:g}"]
-    lines += ["linearize " + " ".join(f"v({o}) v({o}_b)" for o in outs),
-              "wrdata outs.txt " + " ".join(f"v({o}) v({o}_b)" for o in outs), ".endc", ".end"]
+                  f"meas tran e_pc{i + 1} integ p{i + 1} from={2 * T:g} to={(n + 2) * T:g}"]
+    lines += ["linearize " + " ".join(f"v({o}) v({o}_b)" for o in OUTS),
+              "wrdata outs.txt " + " ".join(f"v({o}) v({o}_b)" for o in OUTS), ".endc", ".end"]
     return "\n".join(lines), seq
 
 
@@ -128,13 +176,16 @@ def judge(data: np.ndarray, seq, v_peak: float, f_hz: float) -> tuple[int, float
 
 
 def run(k, v_peak: float, *, extracted=False, corner="tt", temp_c=27.0, f_hz=F_HZ, npat=None, shift=None,
-        kit_dir: Path | None = None, tag="") -> dict:
+        kit_dir: Path | None = None, tag="", settings: dict | None = None) -> dict:
+    """One bench run; `settings` FAST (default) or REFERENCE (module doc)."""
+    st = settings or FAST
     kit_dir = kit_dir or ng.build_dir(k.name) / "adder4"
-    text, pins = dut_text(k, kit_dir, extracted)
-    d, seq = deck(k, text, pins, v_peak, corner=corner, temp_c=temp_c, f_hz=f_hz, npat=npat, shift=shift)
+    text, pins = dut_text(k, kit_dir, extracted, st["r_max_ohm"] if extracted else 0.0)
+    d, seq = deck(k, text, pins, v_peak, corner=corner, temp_c=temp_c, f_hz=f_hz, npat=npat, shift=shift,
+                  settings=st)
     src = "extracted" if extracted else "schematic"
     sh = f"_pc{shift[0]}{shift[1]:+g}" if shift else ""
-    name = f"adder4_{src}_{corner}_{temp_c:g}C_{v_peak:g}V{sh}{tag}"
+    name = f"adder4_{src}_{corner}_{temp_c:g}C_{v_peak:g}V_{f_hz / 1e6:g}MHz_{len(seq)}p{sh}{tag}_{st['name']}"
     t0 = time.monotonic()
     sim = ng.run(k, name, d, require=("e_pc1", "e_pc2", "e_pc3", "e_pc4"), timeout=7200)
     data = np.loadtxt(Path(sim.deck).parent / "outs.txt")
@@ -143,35 +194,271 @@ def run(k, v_peak: float, *, extracted=False, corner="tt", temp_c=27.0, f_hz=F_H
     e = {f"pc{i}": sim[f"e_pc{i}"] / n for i in range(1, 5)}
     return {"kit": k.name, "netlist": src, "corner": corner, "temp_c": temp_c, "supply_v": v_peak, "f_hz": f_hz,
             "patterns": n, "errors": errs, "margin_v": margin, "first_bad": bad, "e_cycle_j": e,
-            "e_total_j": sum(e.values()), "shift": shift, "seconds": time.monotonic() - t0}
+            "e_total_j": sum(e.values()), "shift": shift, "settings": st["name"],
+            "seconds": time.monotonic() - t0}
 
 
-def write_figures(k, results: list[dict], bench: str) -> Path:
+# ---- figures -------------------------------------------------------------------------------------------
+
+def _cond(r: dict) -> dict:
+    c = {"corner": r["corner"], "temp_c": r["temp_c"], "supply_v": r["supply_v"], "f_hz": r["f_hz"],
+         "netlist": r["netlist"], "patterns": r["patterns"], "settings": r["settings"]}
+    if r.get("shift"):
+        c |= {"clock": f"pc{r['shift'][0]}", "phase_offset_deg": r["shift"][1], "phase_deg": 90 + r["shift"][1]}
+    return c
+
+
+def error_row(r: dict) -> dict:
+    """Row S1 counts only a run over all 512 patterns; a shorter run is reported as ADDER_ERRORS."""
+    return {"row": spec_row("S1" if r["patterns"] == 512 else "ADDER_ERRORS", r), "value": r["errors"], "unit": "count",
+            "conditions": _cond(r)}
+
+
+def energy_rows(r: dict) -> list[dict]:
+    """Energy per cycle (total and per clock) and mean power per clock of one run (not spec rows)."""
+    c = _cond(r)
+    out = [{"row": "ADDER_E", "value": r["e_total_j"], "unit": "J", "conditions": c}]
+    for pc, e in r["e_cycle_j"].items():
+        out += [{"row": f"ADDER_E_{pc.upper()}", "value": e, "unit": "J", "conditions": c},
+                {"row": f"ADDER_P_{pc.upper()}", "value": e * r["f_hz"], "unit": "W", "conditions": c}]
+    return out
+
+
+def spec_row(row: str, r: dict) -> str:
+    """A figure counts for a spec row only from the extracted netlist (a block meets its figures after
+    extraction); from the schematic it is written as SCHEMATIC_<row>."""
+    return row if r["netlist"] == "extracted" else f"SCHEMATIC_{row}"
+
+
+def write_figures(k, figs: list[dict], bench: str, results: list[dict], detail: dict | None = None) -> Path:
+    """build/<kit>/figures/adder4/<bench>_<netlist>.json (a schematic run never overwrites extracted figures)."""
     d = ng.build_dir(k.name) / "figures" / "adder4"
     d.mkdir(parents=True, exist_ok=True)
-    figs = []
-    for r in results:
-        cond = {"corner": r["corner"], "temp_c": r["temp_c"], "supply_v": r["supply_v"], "f_hz": r["f_hz"],
-                "netlist": r["netlist"], "patterns": r["patterns"]}
-        if r["shift"]:
-            cond |= {"clock": f"pc{r['shift'][0]}", "phase_offset_deg": r["shift"][1]}
-            figs.append({"row": "S2", "value": r["errors"], "unit": "count", "conditions": cond})
-        else:
-            figs.append({"row": "S1", "value": r["errors"], "unit": "count", "conditions": cond})
-        figs.append({"row": "ADDER_E", "value": r["e_total_j"], "unit": "J", "conditions": cond})
-        for pc, e in r["e_cycle_j"].items():
-            figs.append({"row": f"ADDER_E_{pc.upper()}", "value": e, "unit": "J", "conditions": cond})
-    p = d / f"{bench}.json"
-    p.write_text(json.dumps({"schema": "odp-figure/1", "kit": k.name, "bench": bench, "figures": figs,
-                             "results": results}, indent=1, default=str))
+    src = results[0]["netlist"] if results else "none"
+    p = d / f"{bench}_{src}.json"
+    doc = {"schema": "odp-figure/1", "kit": k.name, "bench": bench, "figures": figs, "results": results}
+    if detail:
+        doc["detail"] = detail
+    p.write_text(json.dumps(doc, indent=1, default=str))
     return p
 
 
-def _print(r: dict) -> None:
-    sh = f" pc{r['shift'][0]} {r['shift'][1]:+g} deg" if r["shift"] else ""
-    print(f"  {r['netlist']:9s} {r['corner']} {r['temp_c']:6.1f} C {r['supply_v']:.2f} V{sh}: "
-          f"{r['errors']} wrong of {r['patterns']} patterns (limit 0), margin {r['margin_v']:.3f} V, "
-          f"E/cycle {r['e_total_j'] * 1e15:.1f} fJ ({r['seconds']:.0f} s)", flush=True)
+def _print(r: dict, limit: str = "limit 0") -> None:
+    sh = f" pc{r['shift'][0]} {90 + r['shift'][1]:g} deg" if r["shift"] else ""
+    print(f"  {r['netlist']:9s} {r['corner']} {r['temp_c']:6.1f} C {r['supply_v']:.3f} V {r['f_hz'] / 1e6:g} MHz"
+          f"{sh}: {r['errors']} wrong of {r['patterns']} patterns ({limit}), margin {r['margin_v']:.3f} V, "
+          f"E/cycle {r['e_total_j'] * 1e15:.1f} fJ (" + ", ".join(f"{p} {e * 1e15:.1f}" for p, e in
+                                                         r["e_cycle_j"].items()) + f") ({r['seconds']:.0f} s)",
+          flush=True)
+
+
+def _runs(k, label: str, jobs: list[dict], **common) -> list[dict]:
+    """Run each job (kwargs of run()) with a progress line."""
+    out = []
+    print(f"[adder4 {k.name}] {label}: {len(jobs)} runs", flush=True)
+    for i, j in enumerate(jobs, 1):
+        kw = common | j
+        v = kw.pop("v_peak")
+        print(f"[{label} {i}/{len(jobs)}]", end="", flush=True)
+        out.append(run(k, v, **kw))
+        _print(out[-1])
+    return out
+
+
+# ---- 1: exhaustive add ---------------------------------------------------------------------------------
+
+def exhaustive(k, full: bool, **kw) -> Path:
+    lo, hi = S1[k.name]
+    if full:
+        conds = [(c, t, v) for c in ("tt", "ss", "ff") for t in (-40.0, 27.0, 125.0) for v in (lo, hi)]
+    else:
+        conds = [("tt", 27.0, lo), ("tt", 27.0, hi)]
+    res = _runs(k, "exhaustive add", [dict(corner=c, temp_c=t, v_peak=v) for c, t, v in conds], **kw)
+    figs = []
+    for r in res:
+        figs += [error_row(r), *energy_rows(r)]
+    return write_figures(k, figs, "adder4_exhaustive", res)
+
+
+# ---- 2: phase sweep ------------------------------------------------------------------------------------
+
+def phase_sweep(k, full: bool, **kw) -> Path:
+    """One clock at a time moved from 40° to 140° after its predecessor (the others ideal, 90°)."""
+    degs = list(range(40, 145, 5)) if full else [60, 90, 120]
+    hi = S1[k.name][1]
+    kw.setdefault("npat", 64 if full else 16)
+    base = _runs(k, "phase sweep 90 deg", [dict(v_peak=hi)], **kw)[0]      # 90°: the same run for every clock
+    jobs = [dict(v_peak=hi, shift=(c, d - 90)) for c in (1, 2, 3, 4) for d in degs if d != 90]
+    res = _runs(k, "phase sweep", jobs, **kw)
+    res += [base | {"shift": (c, 0)} for c in (1, 2, 3, 4)]
+    res.sort(key=lambda r: (r["shift"][0], r["shift"][1]))
+    figs = []
+    for r in res:
+        figs += [{"row": spec_row("S2", r), "value": r["errors"], "unit": "count", "conditions": _cond(r)}, *energy_rows(r)]
+    png = IMG / f"adder4-phase-{k.name}{'' if full else '-short'}{'' if base['netlist'] == 'extracted' else '-schematic'}.png"
+    series = {}
+    for c in (1, 2, 3, 4):
+        rr = [r for r in res if r["shift"][0] == c]
+        series[c] = (np.array([90 + r["shift"][1] for r in rr]),
+                     {pc: np.array([r["e_cycle_j"][pc] * r["f_hz"] for r in rr]) for pc in rr[0]["e_cycle_j"]})
+    png_power_vs_phase(png, series)
+    return write_figures(k, figs, "adder4_phase", res, {"png": str(png)})
+
+
+def png_power_vs_phase(path: Path, series: dict) -> None:
+    """Four panels (clock 1..4 swept), each with the power of PC1..PC4 (µW) against that clock's phase (deg),
+    written with numpy + zlib like odp.bench.pcgen_bench.png_hist; axis ranges and the data in <png>.txt."""
+    import struct
+    import zlib
+    colours = {"pc1": (200, 40, 40), "pc2": (40, 140, 40), "pc3": (40, 70, 200), "pc4": (200, 140, 0)}
+    PW, PH, pad = 300, 200, 24
+    W, H = 2 * PW, 2 * PH
+    img = np.full((H, W, 3), 255, np.uint8)
+    pmax = max(float(v.max()) for _, ps in series.values() for v in ps.values()) * 1.05 or 1.0
+    x0, x1 = 40.0, 140.0
+    txt = [f"power (uW, y axis 0..{pmax * 1e6:.3f}) against phase (deg, x axis {x0:g}..{x1:g}) of the swept clock;"
+           " panels: pc1 top-left, pc2 top-right, pc3 bottom-left, pc4 bottom-right;"
+           " lines: pc1 red, pc2 green, pc3 blue, pc4 orange"]
+    for c, (ph, ps) in series.items():
+        ox, oy = ((c - 1) % 2) * PW, ((c - 1) // 2) * PH
+        img[oy + PH - pad, ox + pad:ox + PW - 4] = 0
+        img[oy + 4:oy + PH - pad, ox + pad] = 0
+        for tick in (60, 90, 120):
+            xt = ox + pad + int((tick - x0) / (x1 - x0) * (PW - pad - 4))
+            img[oy + PH - pad:oy + PH - pad + 5, xt] = 0
+        txt.append(f"swept pc{c}: phase " + " ".join(f"{p:g}" for p in ph))
+        for pc, p in ps.items():
+            txt.append(f"  P_{pc} (uW): " + " ".join(f"{v * 1e6:.4f}" for v in p))
+            xs = ox + pad + ((ph - x0) / (x1 - x0) * (PW - pad - 4)).astype(int)
+            ys = oy + PH - pad - (p / pmax * (PH - pad - 4)).astype(int)
+            for i in range(len(xs)):
+                img[max(ys[i] - 2, 0):ys[i] + 3, max(xs[i] - 2, 0):xs[i] + 3] = colours[pc]
+                if i:
+                    n = max(abs(xs[i] - xs[i - 1]), abs(ys[i] - ys[i - 1]), 1)
+                    for s in np.linspace(0, 1, n + 1):
+                        img[int(round(ys[i - 1] + s * (ys[i] - ys[i - 1]))),
+                            int(round(xs[i - 1] + s * (xs[i] - xs[i - 1])))] = colours[pc]
+    raw = b"".join(b"\x00" + img[y].tobytes() for y in range(H))
+
+    def chunk(t, data):
+        return struct.pack(">I", len(data)) + t + data + struct.pack(">I", zlib.crc32(t + data) & 0xFFFFFFFF)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_bytes(b"\x89PNG\r\n\x1a\n" + chunk(b"IHDR", struct.pack(">IIBBBBB", W, H, 8, 2, 0, 0, 0))
+                     + chunk(b"IDAT", zlib.compress(raw)) + chunk(b"IEND", b""))
+    path.with_suffix(".txt").write_text("\n".join(txt) + "\n")
+
+
+# ---- 6: energy against the extracted-RC model (row S3) -------------------------------------------------
+
+F_FIT = (13.56e6, 27.12e6)           # extraction points of the two-term model (docs/hand-analysis.md S3)
+
+
+def energy_model(k, full: bool, npat: int = 8, **kw) -> Path:
+    """R and C per phase by odp.sizing.extract_rc at 13.56 and 27.12 MHz (the adder running `npat`
+    patterns), the two-term model fitted from them, energy predicted at 10/30/50 MHz (short: 30) and
+    measured by the bench at the same supply; S3 = E_meas/E_model - 1."""
+    from odp import sizing
+    require(npat >= 4, "npat", npat, ">= 4 patterns")
+    st = kw.get("settings") or FAST
+    extracted = kw.get("extracted", False)
+    hi = S1[k.name][1]
+    text, pins = dut_text(k, ng.build_dir(k.name) / "adder4", extracted, st["r_max_ohm"] if extracted else 0.0)
+    seq = patterns(npat)
+    rcs = {}
+    for f in F_FIT:
+        print(f"[adder4 {k.name}] extract_rc at {f / 1e6:g} MHz, {hi} V", flush=True)
+        b = "\n".join([*st["options"], *body(k, text, pins, seq, f)])
+        # the same window as the bench's energy (cycles 2 .. npat+2): the same activity in both
+        rcs[f] = sizing.extract_rc(k, b, ["pc1", "pc2", "pc3", "pc4"], hi, f, settle_cycles=2, cycles=npat,
+                                   name=f"adder4_rc_{'ext' if extracted else 'sch'}_{f / 1e6:g}MHz")
+    model = {pc: sizing.fit_two_term(rcs[F_FIT[0]][pc], rcs[F_FIT[1]][pc]) for pc in rcs[F_FIT[0]]}
+    freqs = [10e6, 30e6, 50e6] if full else [30e6]
+    res = _runs(k, "energy vs model", [dict(v_peak=hi, f_hz=f, npat=npat) for f in freqs], **kw)
+    figs = []
+    for r in res:
+        e_model = sum(m.energy(r["f_hz"]) for m in model.values())
+        err = r["e_total_j"] / e_model - 1
+        r["e_model_j"], r["s3"] = e_model, err
+        print(f"  S3 {r['f_hz'] / 1e6:g} MHz: E_meas {r['e_total_j'] * 1e15:.1f} fJ, E_model {e_model * 1e15:.1f} fJ,"
+              f" error {err * 100:+.1f} % (limit |x| <= 30 %), tt 27 C {hi} V", flush=True)
+        figs += [{"row": spec_row("S3", r), "value": err, "unit": "ratio", "conditions": _cond(r) | {"waveform": "sine"}},
+                 *energy_rows(r)]
+    detail = {"fit_points_hz": list(F_FIT),
+              "rc": {f"{f:g}": {pc: vars(rc) for pc, rc in d.items()} for f, d in rcs.items()},
+              "model": {pc: vars(m) for pc, m in model.items()}}
+    return write_figures(k, figs, "adder4_energy", res, detail)
+
+
+# ---- 7: supply sweep, 8: temperature -------------------------------------------------------------------
+
+def supply_sweep(k, full: bool, corner="tt", temp_c=27.0, step: float = 0.1, **kw) -> Path:
+    """From above S1's top down in `step`: the lowest peak at which all patterns pass (and every peak above)."""
+    lo, hi = S1[k.name]
+    floor = 0.4 * hi
+    vs = [round(hi + 0.2 - i * step, 4) for i in range(int((hi + 0.2 - floor) / step) + 1)]
+    if not full:
+        vs = [v for v in vs if v >= lo - 2 * step - 1e-9]
+        kw.setdefault("npat", 16)
+    res, vmin = [], None
+    print(f"[adder4 {k.name}] supply sweep {corner} {temp_c:g} C: {vs[0]}..{vs[-1]} V", flush=True)
+    for i, v in enumerate(vs, 1):
+        print(f"[supply {i}/{len(vs)}]", end="", flush=True)
+        res.append(run(k, v, corner=corner, temp_c=temp_c, **kw))
+        _print(res[-1])
+        if res[-1]["errors"]:
+            break
+        vmin = v
+    c = {"corner": corner, "temp_c": temp_c, "netlist": res[0]["netlist"], "patterns": res[0]["patterns"],
+         "step_v": step, "settings": res[0]["settings"]}
+    print(f"  lowest passing peak {vmin} V ({corner}, {temp_c:g} C; S1 low end {lo} V)", flush=True)
+    figs = [{"row": "ADDER_VMIN", "value": vmin, "unit": "V",
+             "conditions": c}]
+    for r in res:
+        figs += energy_rows(r)
+    return write_figures(k, figs, f"adder4_supply_{corner}_{temp_c:g}C", res)
+
+
+def temperature(k, full: bool, **kw) -> Path:
+    lo, hi = S1[k.name]
+    temps = [-40.0, 0.0, 27.0, 85.0, 125.0] if full else [-40.0, 125.0]
+    if not full:
+        kw.setdefault("npat", 16)
+    res = _runs(k, "temperature", [dict(temp_c=t, v_peak=v) for t in temps for v in (lo, hi)], **kw)
+    figs = []
+    for r in res:
+        figs += [error_row(r), *energy_rows(r)]
+    return write_figures(k, figs, "adder4_temperature", res)
+
+
+def compare_settings(k, npat: int = 8, v_peak: float | None = None) -> dict:
+    """FAST against REFERENCE on the extracted netlist, same patterns: energy per clock, margin, verdict, time."""
+    v = v_peak or S1[k.name][1]
+    p = Path((ng.build_dir(k.name) / "adder4" / "pex_netlist.txt").read_text().strip())
+    _, stats = rc_reduce.reduce_netlist(p.read_text(), R_MAX_OHM)
+    print(f"[adder4 {k.name}] reduction at {R_MAX_OHM:g} ohm: {stats}", flush=True)
+    out = {"kit": k.name, "r_max_ohm": R_MAX_OHM, "reduction": vars(stats), "patterns": npat, "runs": {}}
+    for st in (FAST, REFERENCE):
+        r = run(k, v, extracted=True, npat=npat, settings=st)
+        _print(r)
+        out["runs"][st["name"]] = r
+    f, ref = out["runs"]["fast"], out["runs"]["reference"]
+    out["energy_rel"] = f["e_total_j"] / ref["e_total_j"] - 1
+    out["energy_rel_per_clock"] = {pc: f["e_cycle_j"][pc] / ref["e_cycle_j"][pc] - 1 for pc in f["e_cycle_j"]}
+    out["margin_diff_v"] = f["margin_v"] - ref["margin_v"]
+    out["speedup"] = ref["seconds"] / f["seconds"]
+    out["agree"] = (abs(out["energy_rel"]) <= 0.01 and f["errors"] == ref["errors"]
+                    and abs(out["margin_diff_v"]) <= 0.010)
+    print(f"  fast vs reference: energy {out['energy_rel'] * 100:+.3f} % (limit 1 %), margin "
+          f"{out['margin_diff_v'] * 1e3:+.2f} mV (limit 10 mV), errors {f['errors']} / {ref['errors']}, "
+          f"{f['seconds']:.0f} s vs {ref['seconds']:.0f} s ({out['speedup']:.1f}x): "
+          f"{'AGREE' if out['agree'] else 'DISAGREE'}", flush=True)
+    path = ng.build_dir(k.name) / "adder4" / "speed.json"
+    path.write_text(json.dumps(out, indent=1, default=str))
+    return out
+
+
+BENCHES = {"exhaustive": exhaustive, "phase": phase_sweep, "energy": energy_model, "supply": supply_sweep,
+           "temperature": temperature}
 
 
 def main(argv=None) -> int:
@@ -182,32 +469,31 @@ def main(argv=None) -> int:
     g.add_argument("--short", action="store_true")
     g.add_argument("--full", action="store_true")
     ap.add_argument("--extracted", action="store_true")
-    ap.add_argument("--patterns", type=int, default=None, help="first N of the 512 (default all)")
+    ap.add_argument("--reference", action="store_true", help="REFERENCE simulation settings (slow)")
+    ap.add_argument("--bench", action="append", choices=sorted(BENCHES), help="default: all")
+    ap.add_argument("--patterns", type=int, default=None, help="first N of the 512 (default all; phase 64, short forms of phase/supply/temperature 16)")
+    ap.add_argument("--compare-settings", type=int, metavar="N", default=None,
+                    help="only compare FAST with REFERENCE settings on N patterns of the extracted netlist")
     a = ap.parse_args(argv)
     k = odp.kit(a.kit)
-    lo, hi = S1[k.name]
-    if a.full:
-        conds = [(c, t, v) for c in ("tt", "ss", "ff") for t in (-40.0, 27.0, 125.0) for v in (lo, hi)]
-        shifts = [(c, d - 90) for c in (1, 2, 3, 4) for d in range(40, 145, 5)]
-    else:
-        conds = [("tt", 27.0, lo), ("tt", 27.0, hi)]
-        shifts = [(c, d) for c in (1, 2, 3, 4) for d in (-30, 30)]
-    res = []
-    print(f"[adder4 bench {k.name}] exhaustive add: {len(conds)} runs", flush=True)
-    for i, (c, t, v) in enumerate(conds, 1):
-        print(f"[{i}/{len(conds)}]", end="", flush=True)
-        res.append(run(k, v, extracted=a.extracted, corner=c, temp_c=t, npat=a.patterns))
-        _print(res[-1])
-    p1 = write_figures(k, res, "adder4_exhaustive")
-    ph = []
-    print(f"[adder4 bench {k.name}] phase sweep: {len(shifts)} runs", flush=True)
-    for i, s in enumerate(shifts, 1):
-        print(f"[{i}/{len(shifts)}]", end="", flush=True)
-        ph.append(run(k, hi, extracted=a.extracted, npat=a.patterns or 64, shift=s))
-        _print(ph[-1])
-    p2 = write_figures(k, ph, "adder4_phase")
-    print(f"figures: {p1}, {p2}")
-    return 0 if all(r["errors"] == 0 for r in res + ph) else 1
+    if a.compare_settings:
+        require(1 <= a.compare_settings <= 512, "--compare-settings", a.compare_settings, "1..512")
+        return 0 if compare_settings(k, a.compare_settings)["agree"] else 1
+    require(a.patterns is None or 1 <= a.patterns <= 512, "--patterns", a.patterns, "1..512")
+    kw = {"extracted": a.extracted, "settings": REFERENCE if a.reference else FAST}
+    if a.patterns:
+        kw["npat"] = a.patterns
+    files, ok = [], True
+    for b in a.bench or list(BENCHES):
+        bkw = dict(kw)
+        if b == "energy":
+            bkw["npat"] = max(bkw.get("npat", 8), 8)
+        p = BENCHES[b](k, a.full, **bkw)
+        files.append(p)
+        doc = json.loads(p.read_text())
+        ok &= all(r["errors"] == 0 for r in doc["results"]) if b != "supply" else True
+    print("figures: " + ", ".join(map(str, files)))
+    return 0 if ok else 1
 
 
 if __name__ == "__main__":

@@ -185,9 +185,16 @@ def min_peak(k, gate: str, *, corner: str, temp_c: float, step: float = 0.1, flo
     floor = round(0.4 * hi, 2) if floor is None else floor
     vs = [hi, lo] + [round(lo - i * step, 4) for i in range(1, int((lo - floor) / step + 1e-9) + 1)]
     chunks = [vs[i:i + 3] for i in range(0, len(vs), 3)]
-    with ThreadPoolExecutor(jobs) as ex:
-        parts = list(ex.map(lambda c: run(k, gate, c[1], corner=corner, temp_c=temp_c, tag=f"_minpeak{c[0]}", **kw),
-                            enumerate(chunks)))
+    if jobs > 1:
+        with ThreadPoolExecutor(jobs) as ex:
+            parts = list(ex.map(lambda c: run(k, gate, c[1], corner=corner, temp_c=temp_c, tag=f"_minpeak{c[0]}",
+                                              **kw), enumerate(chunks)))
+    else:                             # one at a time: the chunks below a failing one are not needed
+        parts = []
+        for i, c in enumerate(chunks):
+            parts.append(run(k, gate, c, corner=corner, temp_c=temp_c, tag=f"_minpeak{i}", **kw))
+            if not all(r.ok for r in parts[-1]):
+                break
     res = [r for p in parts for r in p]
     best = None
     for r in res:                     # descending supply: stop at the first failure
@@ -195,6 +202,31 @@ def min_peak(k, gate: str, *, corner: str, temp_c: float, step: float = 0.1, flo
             break
         best = r.v_peak
     return best, res
+
+
+def min_peak_bisect(k, gate: str, *, corner: str, temp_c: float, step: float = 0.1, floor: float | None = None,
+                    **kw) -> tuple[float | None, list[Result]]:
+    """min_peak's answer with fewer runs (for the corner grid): both S1 ends, then a bisection on the same
+    `step` grid below the low end. Assumes pass/fail is monotonic in the peak (every linear min_peak search
+    in docs/cells.md was: all pass above the minimum, all fail below)."""
+    lo, hi = S1[k.name]
+    floor = round(0.4 * hi, 2) if floor is None else floor
+    res = run(k, gate, [hi, lo], corner=corner, temp_c=temp_c, tag="_ends", **kw)
+    if not res[0].ok:
+        return None, res
+    if not res[1].ok:
+        return hi, res
+    cand = [round(lo - i * step, 4) for i in range(1, int((lo - floor) / step + 1e-9) + 1)]   # descending
+    good, a, b = lo, 0, len(cand) - 1
+    while a <= b:
+        m = (a + b) // 2
+        r = run(k, gate, [cand[m]], corner=corner, temp_c=temp_c, tag=f"_bisect{m}", **kw)[0]
+        res.append(r)
+        if r.ok:
+            good, a = cand[m], m + 1
+        else:
+            b = m - 1
+    return good, res
 
 
 def figure_file(k, results: list[Result], bench: str, outdir: Path | None = None) -> Path:
@@ -221,6 +253,111 @@ def short(k, gates=ecrl.NAMES, jobs: int = 2, **kw) -> list[Result]:
     with ThreadPoolExecutor(jobs) as ex:
         res = list(ex.map(lambda a: run(k, a[0], [a[3]], corner=a[1], temp_c=a[2], **kw)[0], tasks))
     return res
+
+
+GRID_CORNERS = ("tt", "ss", "ff")
+GRID_TEMPS = (-40.0, 27.0, 125.0)
+DOCS = Path(__file__).resolve().parents[2] / "docs"
+
+
+@dataclass
+class GridPoint:
+    """One gate at one corner and temperature on one netlist: energy per cycle at both S1 ends and the
+    lowest power-clock peak (0.1 V grid) at which it and every tested peak above it pass."""
+    gate: str
+    corner: str
+    temp_c: float
+    source: str
+    e_hi_j: float | None
+    e_lo_j: float | None
+    ok_hi: bool
+    ok_lo: bool
+    v_min: float | None
+
+
+def grid(k, gates=ecrl.NAMES, corners=GRID_CORNERS, temps=GRID_TEMPS, sources=("schematic", "extracted"),
+         log=print, only: list[tuple[str, float]] | None = None) -> tuple[list[GridPoint], list[Result]]:
+    """The gate corner grid: every gate x corner x temperature x netlist, min_peak_bisect at each point
+    (which also runs both S1 ends, whose energies are kept)."""
+    for c in corners:
+        require(c in ("tt", "ss", "ff", "sf", "fs"), "corner", c, "tt, ss, ff, sf, fs")
+    lo, hi = S1[k.name]
+    points, raw = [], []
+    for g in gates:
+        ecrl.topology(g)
+        net = extracted_netlist(k, g) if "extracted" in sources else None
+        for src in sources:
+            for c, t in only or [(c, t) for c in corners for t in temps]:
+                t0 = time.monotonic()
+                v, rs = min_peak_bisect(k, g, corner=c, temp_c=t, source=src,
+                                        netlist=net if src == "extracted" else None)
+                raw += rs
+                by = {r.v_peak: r for r in rs}
+                p = GridPoint(g, c, t, src, by[hi].e_cycle_j if hi in by else None,
+                              by[lo].e_cycle_j if lo in by else None, hi in by and by[hi].ok,
+                              lo in by and by[lo].ok, v)
+                points.append(p)
+                log(f"{g:6s} {src:10s} {c} {t:5.0f} C  E(S1 high) {_fj(p.e_hi_j)}  E(S1 low) {_fj(p.e_lo_j)}"
+                    f"  min peak {p.v_min if v is not None else 'none'} V  ({time.monotonic() - t0:.0f} s)")
+    return points, raw
+
+
+def _fj(e) -> str:
+    return "–" if e is None else f"{e * 1e15:.2f}"
+
+
+def grid_files(k, points: list[GridPoint], raw: list[Result], outdir: Path | None = None,
+               md: Path | None = None) -> tuple[Path, Path]:
+    """JSON figures (ECRL_E at both ends, ECRL_VMIN per point) and the markdown table docs/ecrl-corners-<kit>.md."""
+    d = Path(outdir) if outdir else ng.build_dir(k.name) / "figures" / "ecrl"
+    d.mkdir(parents=True, exist_ok=True)
+    lo, hi = S1[k.name]
+    figs = []
+    for p in points:
+        cond = {"gate": p.gate, "corner": p.corner, "temp_c": p.temp_c, "f_hz": F_HZ, "netlist": p.source}
+        for v, e, ok in ((hi, p.e_hi_j, p.ok_hi), (lo, p.e_lo_j, p.ok_lo)):
+            if e is not None:
+                figs.append({"row": "ECRL_E", "value": e, "unit": "J", "conditions": dict(cond, supply_v=v)})
+                figs.append({"row": "ECRL_OK", "value": int(ok), "unit": "bool", "conditions": dict(cond, supply_v=v)})
+        # no passing peak at all is written as the S1 high end + 1 V: a figure that fails any limit
+        figs.append({"row": "ECRL_VMIN", "value": p.v_min if p.v_min is not None else hi + 1.0, "unit": "V",
+                     "conditions": cond})
+    js = d / "ecrl_grid.json"
+    js.write_text(json.dumps({"schema": "odp-figure/1", "kit": k.name, "bench": "ecrl_grid", "figures": figs,
+                              "points": [asdict(p) for p in points], "results": [asdict(r) for r in raw]}, indent=1))
+    md = md or DOCS / f"ecrl-corners-{k.name}.md"
+    key = {(p.gate, p.corner, p.temp_c, p.source): p for p in points}
+    rows = sorted({(p.gate, p.corner, p.temp_c) for p in points},
+                  key=lambda r: (ecrl.NAMES.index(r[0]), GRID_CORNERS.index(r[1]) if r[1] in GRID_CORNERS else 9, r[2]))
+    sizes = ecrl.size_for(k)
+    run_pts = sorted({(p.corner, p.temp_c) for p in points})
+    full = len(run_pts) == len(GRID_CORNERS) * len(GRID_TEMPS)
+    scope = ("" if full else "**Subset run** (`ONLY=" + ",".join(f"{c}/{t:g}" for c, t in run_pts)
+             + "`): the other corner/temperature points of the grid were not run. ")
+    lines = [f"# ECRL gate corner grid — {k.name}", "",
+             f"Generated by `make ecrl-grid KIT={k.name}` (`python -m odp.bench.ecrl_bench --kit {k.name} --grid`); "
+             f"figures: `build/{k.name}/figures/ecrl/ecrl_grid.json`. Default size wn/wp = {sizes.wn_um}/{sizes.wp_um} µm, "
+             f"{F_HZ / 1e6:g} MHz four-phase sine clocks, bench of `odp/bench/ecrl_bench.py` (docs/cells.md). " + scope, "",
+             f"E = energy per cycle absorbed by the gate (fJ) at the S1 ends {hi} V / {lo} V (FAIL = a truth-table "
+             f"error at that peak); Vmin = lowest power-clock peak on a 0.1 V grid below {lo} V at which the gate and "
+             "every tested peak above it pass (drivers at the same peak; bisection on the 0.1 V grid, "
+             "`min_peak_bisect`). Extracted: "
+             + ("Magic extresist R+C." if k.name == "sky130" else "klayout-pex 2.5D R+C."), "",
+             f"| gate | corner | T °C | sch E {hi} V | sch E {lo} V | sch Vmin | ext E {hi} V | ext E {lo} V | ext Vmin |",
+             "|---|---|---|---|---|---|---|---|---|"]
+
+    def cell(p, which):
+        if p is None:
+            return "n/a"
+        if which == "v":
+            return "none" if p.v_min is None else f"{p.v_min:g}"
+        e, ok = (p.e_hi_j, p.ok_hi) if which == "hi" else (p.e_lo_j, p.ok_lo)
+        return _fj(e) if ok else f"**FAIL** ({_fj(e)})"
+    for g, c, t in rows:
+        ps, pe = key.get((g, c, t, "schematic")), key.get((g, c, t, "extracted"))
+        lines.append(f"| {g} | {c} | {t:g} | " + " | ".join(cell(p, w) for p in (ps, pe) for w in ("hi", "lo", "v")) + " |")
+    md.write_text("\n".join(lines) + "\n")
+    return js, md
 
 
 CASES = Path(__file__).resolve().parents[2] / "tests" / "cases" / "ecrl"
@@ -262,6 +399,11 @@ def main(argv=None) -> int:
     ap.add_argument("--extracted", action="store_true",
                     help="bench the R+C extracted netlist of each drawn gate (k.signoff.pex) instead of the schematic")
     ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--grid", action="store_true",
+                    help="corner grid: tt/ss/ff x -40/27/125 C x schematic/extracted, energy and minimum peak "
+                         "per gate; writes build/<kit>/figures/ecrl/ecrl_grid.json and docs/ecrl-corners-<kit>.md")
+    ap.add_argument("--only", help="with --grid: a subset of corner/temperature points, e.g. tt/27,ss/-40,ff/125")
+    ap.add_argument("--md", help="with --grid: markdown table path (default docs/ecrl-corners-<kit>.md)")
     ap.add_argument("--write-cases", action="store_true", help="store the tt decks under tests/cases/ecrl and exit")
     a = ap.parse_args(argv)
     k = kit(a.kit)
@@ -272,6 +414,22 @@ def main(argv=None) -> int:
     gates = a.gate or list(ecrl.NAMES)
     for g in gates:
         ecrl.topology(g)
+    if a.grid:
+        only = None
+        if a.only:
+            try:
+                only = [(c, float(t)) for c, t in (x.split("/") for x in a.only.split(","))]
+            except ValueError:
+                raise OdpInputError("only", a.only, "corner/temp_c,... e.g. tt/27,ss/-40") from None
+            for c, _ in only:
+                require(c in ("tt", "ss", "ff", "sf", "fs"), "only", a.only, "corners tt, ss, ff, sf, fs")
+        pts, raw = [], []
+        for g in gates:               # files rewritten after each gate: a long grid leaves its finished part
+            p_, r_ = grid(k, [g], only=only)
+            pts, raw = pts + p_, raw + r_
+            js, md = grid_files(k, pts, raw, md=Path(a.md) if a.md else None)
+        print(f"figures: {js}\ntable: {md}")
+        return 1 if any(not (p.ok_hi and p.ok_lo) for p in pts) else 0
     lo, hi = S1[k.name]
     if a.profile == "short":
         conds = short_conditions(k)

@@ -133,10 +133,13 @@ def size(k, f_hz: float, q: float, v_peak: float | None = None, *, core: sizing.
 # ------------------------------------------------------------------------------------------------
 def deck(k, d: pg.Design, *, corner: str = "tt", temp_c: float | None = None, seed: int | None = None,
          delta_c: dict | None = None, periods: int = PERIODS, wave: Path | None = None,
-         w_scale: float = 1.0) -> str:
+         w_scale: float = 1.0, netlist: Path | None = None, load: tuple | None = None, meas: int = MEAS) -> str:
     """Transient deck: generator + off-chip L/Rs + pad C + RC core per phase + timebase + code.
     `delta_c`: per-phase extra load C (F) standing for layout/placement imbalance.
-    `w_scale`: switch width scale (planted fault (a): 0.25)."""
+    `w_scale`: switch width scale (planted fault (a): 0.25).
+    `netlist`: an extracted `pcgen` subcircuit (ports bound by name) in place of the schematic of `d`.
+    `load`: (netlist lines, control lines, core power expression) in place of the RC core (`loop`); `meas`:
+    the last periods measured."""
     dd = d.with_(w_sw_um=k.snap(d.w_sw_um * w_scale), nf_sw=max(1, round(d.nf_sw * w_scale))) if w_scale != 1 else d
     T = 1 / d.f_hz
     tr = T / 200
@@ -148,37 +151,55 @@ def deck(k, d: pg.Design, *, corner: str = "tt", temp_c: float | None = None, se
     for i, p in enumerate(pg.PHASES):
         for b in range(d.trim_bits):
             conn[f"d{p[-1]}_{b}"] = "vdd" if (d.code[i] >> b) & 1 else "0"
-    L = [f"* pcgen bench {d.kit} F={d.f_hz:g} Q={d.q:g}", *models, pg.schematic(k, dd),
-         f"Xgen {' '.join(conn[p] for p in pins)} pcgen", f"Vdc vdc 0 {d.vdc:.6g}", f"Vdd vdd 0 {d.vdd:g}"]
+    gen, ports = pg.schematic(k, dd), pins
+    if netlist is not None:
+        gen, ports = f".include {Path(netlist).resolve()}", [p.lower() for p in extracted_ports(netlist)]
+    L = [f"* pcgen bench {d.kit} F={d.f_hz:g} Q={d.q:g}", *models, gen,
+         f"Xgen {' '.join(conn[p] for p in ports)} pcgen", f"Vdc vdc 0 {d.vdc:.6g}", f"Vdd vdd 0 {d.vdd:g}"]
+    # (node la<n>: off-chip L to R_s; not a<n>, which a driven load (the adder, inputs A0..A3) may use)
     # start at the ideal lossless ZVS state (pcgen module doc): PC1 leaving 0 with +Ia, PC3 arriving at 0
     # with -Ia, PC2 mid-clamp (0 A), PC4 at its peak (0 A); the tank then settles within a few periods
     ia = d.vdc * T / (4 * d.l_h)
     i_start = (ia, 0.0, -ia, 0.0)
-    ics = [f"v(pc4)={d.v_peak:g}", f"v(c4)={d.v_peak:g}"]
+    ics = [f"v(pc4)={d.v_peak:g}"] + ([] if load else [f"v(c4)={d.v_peak:g}"])
     for i, p in enumerate(pg.PHASES):
         n = p[-1]
         dc = (delta_c or {}).get(p, 0.0)
-        L += [f"L{n} vdc a{n} {d.l_h:.6g} ic={i_start[i]:.6g}", f"Rs{n} a{n} {p} {d.r_s:.6g}", f"Cpad{n} {p} 0 {d.c_pad:.6g}",
-              f"Rc{n} {p} c{n} {d.r_core:.6g}", f"Cc{n} c{n} 0 {d.c_core + dc:.6g}",
+        L += [f"L{n} vdc la{n} {d.l_h:.6g} ic={i_start[i]:.6g}", f"Rs{n} la{n} {p} {d.r_s:.6g}",
+              f"Cpad{n} {p} 0 {d.c_pad:.6g}",
+              *([] if load else [f"Rc{n} {p} c{n} {d.r_core:.6g}", f"Cc{n} c{n} 0 {d.c_core + dc:.6g}"]),
               # tbk high while PCk is high: PCk's window starts (k-1)*T/4 after PC1's
               f"Vtb{n} tb{n} 0 PULSE(0 {d.vdd:g} {i*T/4:.6g} {tr:.4g} {tr:.4g} {T/2-tr:.6g} {T:.6g})"]
-    t2, t1 = periods * T, (periods - MEAS) * T
+    if load:
+        L += list(load[0])
+    t2, t1 = periods * T, (periods - meas) * T
     step = T / PTS
     if seed is not None:
         L.append(f".option seed={seed}")
     L += [".ic " + " ".join(ics), f".temp {temp:g}", f".tran {step:.4g} {t2:.6g} uic", ".control", "run",
           f"meas tran ivdc avg i(Vdc) from={t1:.6g} to={t2:.6g}",
           f"meas tran ivdd avg i(Vdd) from={t1:.6g} to={t2:.6g}"]
-    core = " + ".join(f"(v({p})-v(c{p[-1]}))^2/{d.r_core:.6g}" for p in pg.PHASES)
+    core = load[2] if load else " + ".join(f"(v({p})-v(c{p[-1]}))^2/{d.r_core:.6g}" for p in pg.PHASES)
     tb = " + ".join(f"v(tb{p[-1]})*i(Vtb{p[-1]})" for p in pg.PHASES)
     L += [f"let pcore = {core}", f"let ptb = -({tb})",
           f"meas tran pcore avg pcore from={t1:.6g} to={t2:.6g}",
           f"meas tran ptb avg ptb from={t1:.6g} to={t2:.6g}"]
+    if load:
+        L += list(load[1])
     if wave:
         vecs = " ".join([f"v({p})" for p in pg.PHASES] + [f"v(xgen.g{p[-1]})" for p in pg.PHASES])
         L += [f"linearize {vecs}", f"wrdata {wave} {vecs}"]
     L += [".endc", ".end"]
     return "\n".join(L)
+
+
+def extracted_ports(netlist: Path) -> list[str]:
+    """Port names of `.subckt pcgen` in an extracted netlist (their order differs between extractors)."""
+    import re
+    m = re.search(r"^\.subckt\s+pcgen\s+(.*?)\n(?!\+)", Path(netlist).read_text(), re.M | re.I | re.S)
+    if not m:
+        raise OdpInputError("netlist", str(netlist), "a netlist with .subckt pcgen")
+    return m.group(1).replace("\n+", " ").split()
 
 
 def _wave(path: Path, f_hz: float):
@@ -415,6 +436,207 @@ def imbalance(d: pg.Design, scale: float = 1.0) -> dict:
     return {"pc1": 0.0, "pc2": -0.015 * scale * d.c_tank, "pc3": 0.03 * scale * d.c_tank, "pc4": 0.0}
 
 
+# ------------------------------------------------------------------------------------------------
+def _shift_pwl(line: str, dt: float) -> str:
+    """A PWL source with its times moved by dt (s); what falls before 0 sets the value at 0."""
+    import re
+    m = re.search(r"PWL\((.*)\)", line)
+    v = m.group(1).split()
+    pts = [(float(v[i]) + dt, v[i + 1]) for i in range(0, len(v), 2)]
+    at0 = [p for p in pts if p[0] <= 0]
+    keep = [(0.0, at0[-1][1] if at0 else pts[0][1])] + [p for p in pts if p[0] > 0]
+    return line[:m.start()] + "PWL(" + " ".join(f"{t:.9g} {x}" for t, x in keep) + ")" + line[m.end():]
+
+
+# sparse solver for the extracted adder (tens of thousands of R): the adder bench's own speed runs use it
+FAST_SOLVER = ".options klu noinit"
+
+
+def adder_load(k, f_hz: float, v_peak: float, *, npat: int = 16, extracted: bool = True,
+               adder_dir: Path | None = None, r_max_ohm: float = 0.0, corner: str = "tt") -> dict:
+    """Per-phase R and C (odp.sizing.extract_rc) of the 4-bit adder with its output loads, run by the adder
+    bench's patterns under ideal sine clocks: the logic the generator really drives (issue 6 'closes the loop')."""
+    from odp.bench import adder_bench as ab
+    adder_dir = adder_dir or ng.build_dir(k.name) / "adder4"
+    text, pins = ab.dut_text(k, adder_dir, extracted, r_max_ohm)
+    adeck, _ = ab.deck(k, text, pins, v_peak, f_hz=f_hz, npat=npat + 4)
+    lines = adeck.splitlines()
+    i0 = next(i for i, l in enumerate(lines) if l.startswith("Vpc1 "))
+    i1 = next(i for i, l in enumerate(lines) if l.startswith(".tran"))
+    it = lines.index(next(l for l in lines if l.startswith(".temp")))
+    body = [FAST_SOLVER] + lines[it + 1:i0] + [l for l in lines[i0:i1] if not l.startswith(("Vpc", ".option"))]
+    return sizing.extract_rc(k, "\n".join(body), list(pg.PHASES), v_peak, f_hz, corner=corner,
+                             settle_cycles=2, cycles=npat, name=f"pcgen_adder_rc_{'ext' if extracted else 'sch'}")
+
+
+def design_for_adder(k, f_hz: float, q: float, *, extracted: bool = True, npat: int = 16, widths=(4,),
+                     adder_dir: Path | None = None) -> tuple[pg.Design, dict]:
+    """The generator sized on the adder itself: its heaviest phase's R and C (`adder_load`) as the logic of
+    `size`, the trim bank wide enough for the phases' C spread, the switch by search over `widths`, and the
+    lighter phases' C deficit balanced by the trim search. Returns the design and the per-phase load."""
+    rc = adder_load(k, f_hz, k.supply_v[1], npat=npat, extracted=extracted, adder_dir=adder_dir)
+    worst = max(rc.values(), key=lambda r: r.c_f)
+    spread = {p: rc[p].c_f - worst.c_f for p in pg.PHASES}
+    d = size(k, f_hz, q, core=worst)
+    # the trim range is sized too: the bank must span the phases' C spread with 25 % to spare
+    need = 1.25 * -min(spread.values())
+    c_guess = max(worst.c_f + d.c_pad, d.notes["c_min"])
+    if need > d.c_unit * (2 ** d.trim_bits - 1):
+        d = size(k, f_hz, q, core=worst, trim_fraction=min(0.9, need / c_guess))
+    d, _ = size_switch(k, d, widths=widths)
+    d, _ = trim_search(k, d, spread)
+    return d, {p: {"r_ohm": rc[p].r_ohm, "c_f": rc[p].c_f} for p in pg.PHASES}
+
+
+def loop(k, d: pg.Design, npat: int = 8, *, netlist: Path | None = None, adder_dir: Path | None = None,
+         extracted: bool = True, settle: int = 6, r_max_ohm: float = 0.0, name: str = "pcgen_loop",
+         corner: str = "tt", temp_c: float | None = None) -> dict:
+    """The loop closed on the adder: generator (schematic of `d`, or the extracted `netlist`) + off-chip L/R_s
+    + pads driving the 4-bit ECRL adder (extracted from its tile, or its schematic) with the adder bench's
+    patterns and output loads (odp.bench.adder_bench). The first `settle` patterns let the tank settle and
+    are not judged; `npat` patterns after them are judged and measured.
+    Efficiency = power into the adder's and its load buffers' PC pins / (Vdc + gate-drive supply + timebase
+    + the ideal pattern sources feeding the adder's inputs). Timing: our PCk peaks T/4 earlier in the
+    period than the adder bench's sines, so its pattern sources and read windows are moved by T/4."""
+    import re
+
+    from odp.bench import adder_bench as ab
+    T = 1 / d.f_hz
+    adder_dir = adder_dir or ng.build_dir(k.name) / "adder4"
+    text, pins = ab.dut_text(k, adder_dir, extracted, r_max_ohm)
+    adeck, seq = ab.deck(k, text, pins, d.v_peak, f_hz=d.f_hz, npat=settle + npat, temp_c=temp_c or k.temp_c[1])
+    lines = adeck.splitlines()
+    i0 = next(i for i, l in enumerate(lines) if l.startswith("Vpc1 "))
+    i1 = next(i for i, l in enumerate(lines) if l.startswith(".tran"))
+    head = lines[lines.index(next(l for l in lines if l.startswith(".temp"))) + 1:i0]     # adder + ld_buf subckts
+    body, srcs = [], []
+    for l in lines[i0:i1]:
+        f = l.split()
+        if not f or f[0].startswith("Vpc") or f[0].startswith(".option"):
+            continue
+        if f[0].startswith("Vd_"):
+            l = _shift_pwl(l, -T / 4)
+        elif f[0].startswith("B_"):           # metered: what the ideal input sources deliver is an input
+            srcs.append(f[0])
+            l = f"{f[0]} {f[1]}_s {' '.join(f[2:])}\nVmi_{f[0]} {f[1]}_s {f[1]} 0"
+        elif f[0].startswith("X"):            # adder and load buffers: their PC pins through meters
+            l = " ".join([f[0]] + [f"{x}_a" if re.fullmatch(r"pc[1-4]", x, re.I) else x for x in f[1:-1]] + [f[-1]])
+        body.append(l)
+    meters = [f"Vm{n} pc{n} pc{n}_a 0" for n in range(1, 5)]
+    core = " + ".join(f"v(pc{n})*i(Vm{n})" for n in range(1, 5))
+    src_p = " + ".join(f"v({s.split('_', 1)[1]})*i(Vmi_{s})" for s in srcs)
+    outs = [f"S{i}" for i in range(ab.BITS)] + ["COUT"]
+    periods = settle + npat + 2
+    t1, t2 = (settle + 1) * T, periods * T
+    ctl = [f"let psrc = {src_p}", f"meas tran psrc avg psrc from={t1:.6g} to={t2:.6g}",
+           "linearize " + " ".join(f"v({o}) v({o}_b)" for o in outs),
+           "wrdata outs.txt " + " ".join(f"v({o}) v({o}_b)" for o in outs)]
+    outdir = ng.build_dir(k.name) / "bench" / name
+    # KLU for the extracted adder's size; where it fails to converge (seen on SG13G2: timestep too small at a
+    # PC node) the run is repeated with ngspice's default solver
+    for solver in ([FAST_SOLVER, ""] if extracted else [""]):
+        dk = deck(k, d, corner=corner, temp_c=temp_c, periods=periods, meas=npat + 1, netlist=netlist,
+                  load=([solver] + head + body + meters, ctl, core))
+        try:
+            sim = ng.run(k, name, dk, require=("ivdc", "ivdd", "pcore", "ptb", "psrc"), outdir=outdir, timeout=7200)
+            break
+        except ng.SimError as e:
+            if not solver or "too small" not in str(e):
+                raise
+    p_dc, p_gd, p_tb, p_src = -d.vdc * sim["ivdc"], -d.vdd * sim["ivdd"], sim["ptb"], sim["psrc"]
+    p_in = p_dc + p_gd + p_tb + max(p_src, 0.0)
+    data = np.loadtxt(outdir / "outs.txt")
+    data[:, 0::2] += T / 4 - settle * T           # into the adder bench's time, first judged pattern = 0
+    errs, margin, bad = ab.judge(data, seq[settle:], d.v_peak, d.f_hz)
+    return {"kit": k.name, "generator": "extracted" if netlist else "schematic",
+            "adder": "extracted" if extracted else "schematic", "f_hz": d.f_hz, "q": d.q, "corner": corner,
+            "patterns": npat, "settle": settle, "errors": errs, "margin_v": margin, "first_bad": bad,
+            "p_core_w": sim["pcore"], "p_dc_w": p_dc, "p_gd_w": p_gd, "p_tb_w": p_tb, "p_src_w": p_src,
+            "p_in_w": p_in, "eff": sim["pcore"] / p_in, "seconds": sim.seconds}
+
+
+# ------------------------------------------------------------------------------------------------
+FQ_F = (10e6, 13.56e6, 30e6)
+FQ_Q = (30, 50, 100, 150, 200)
+
+
+def fq_sweep(k, d: pg.Design, fs=FQ_F, qs=FQ_Q) -> dict:
+    """S5 against F (the generator re-sized at each F, switch width kept) and against Q at d's F (only R_s
+    changes; Vdc re-tuned to the same peak). RC model of the logic."""
+    rows_f, rows_q = [], []
+    for f in fs:
+        try:
+            df, _ = design(k, f, d.q, widths=(d.w_sw_um,))
+            rows_f.append({"f_hz": f, "q": d.q, "eff": simulate(k, df, "pcgen_fq")["eff"], "l_h": df.l_h,
+                           "c_fix_f": df.c_fix})
+        except OdpInputError as e:
+            rows_f.append({"f_hz": f, "q": d.q, "error": str(e)})
+    for q in qs:
+        dq, r = tune_vdc(k, d.with_(q=q, r_s=sizing.series_loss(d.l_h, d.f0_hz, q)), iters=1)
+        rows_q.append({"f_hz": d.f_hz, "q": q, "eff": r["eff"], "vdc": dq.vdc})
+    return {"vs_f": rows_f, "vs_q": rows_q}
+
+
+def png_fq(path: Path, sweep: dict, title: str) -> None:
+    """Two panels, efficiency vs F (MHz) and vs Q, points joined, axes labelled (Pillow)."""
+    from PIL import Image, ImageDraw
+    W, H, m = 900, 380, 60
+    img = Image.new("RGB", (W, H), "white")
+    g = ImageDraw.Draw(img)
+    g.text((m, 10), title, fill="black")
+    panels = [("F (MHz)", [(r["f_hz"] / 1e6, r["eff"]) for r in sweep["vs_f"] if "eff" in r]),
+              ("Q", [(r["q"], r["eff"]) for r in sweep["vs_q"] if "eff" in r])]
+    pw = (W - 3 * m) // 2
+    ymax = max([e for _, pts in panels for _, e in pts] + [0.1]) * 1.15
+    for i, (xl, pts) in enumerate(panels):
+        x0, y0, x1, y1 = m + i * (pw + m), 40, m + i * (pw + m) + pw, H - m
+        g.rectangle((x0, y0, x1, y1), outline="black")
+        if not pts:
+            continue
+        xs = [x for x, _ in pts]
+        lo, hi = min(xs), max(xs)
+        lo, hi = (lo - 1, hi + 1) if hi == lo else (lo - 0.05 * (hi - lo), hi + 0.05 * (hi - lo))
+        px = [(x0 + (x - lo) / (hi - lo) * pw, y1 - e / ymax * (y1 - y0)) for x, e in pts]
+        g.line(px, fill=(60, 90, 200), width=2)
+        for (x, e), (u, v) in zip(pts, px):
+            g.ellipse((u - 4, v - 4, u + 4, v + 4), fill=(200, 60, 60))
+            g.text((u + 6, v - 14), f"{e:.3f}", fill="black")
+            g.text((u - 10, y1 + 6), f"{x:g}", fill="black")
+        for t in np.linspace(0, ymax, 5):
+            yy = y1 - t / ymax * (y1 - y0)
+            g.line((x0 - 4, yy, x0, yy), fill="black")
+            g.text((x0 - 40, yy - 6), f"{t:.2f}", fill="black")
+        g.text(((x0 + x1) // 2 - 20, y1 + 24), xl, fill="black")
+        g.text((x0 + 4, y0 + 4), "efficiency (S5)", fill="black")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    img.save(path)
+
+
+def pvt(k, d: pg.Design, corners=("tt", "ss", "ff"), temps=None, supplies=None) -> tuple[list, list]:
+    """S5 at each corner x temperature x supply (benches 7/8): the design as sized (Vdc scaled with the supply
+    so the peak follows it, trim code kept). RC model of the logic. Returns (figure rows, points that failed
+    to simulate)."""
+    from odp.bench.adder_bench import S1
+    temps = temps or tuple(k.temp_c)
+    supplies = supplies or S1[k.name]           # the spec's S1 range (low end, nominal)
+    rows, failed = [], []
+    for v in supplies:
+        dv = d.with_(v_peak=v, vdd=v, vdc=d.vdc * v / d.v_peak)
+        for c in corners:
+            for t in temps:
+                try:
+                    r = simulate(k, dv, "pcgen_pvt", corner=c, temp_c=t)
+                except ng.SimError as e:     # reported, not skipped silently: a point the models refuse
+                    failed.append({"corner": c, "temp_c": t, "supply_v": v, "error": str(e)[-300:]})
+                    print(f"S5 {c} {t:g} C {v:g} V: simulation FAILED: {str(e)[-200:]}")
+                    continue
+                rows.append({"row": "S5", "value": r["eff"], "unit": "ratio",
+                             "conditions": {"corner": c, "temp_c": t, "supply_v": v, "f_hz": d.f_hz, "q": d.q},
+                             "peak_v": r["peak_v"], "phase_err_deg": r["phase_err_deg"], "zvs_v": r["zvs_v"]})
+                print(f"S5 {c} {t:g} C {v:g} V: eff {r['eff']:.4f}, peaks {np.round(r['peak_v'], 3)}")
+    return rows, failed
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--kit", default="sky130")
@@ -425,12 +647,19 @@ def main(argv=None) -> int:
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--only-freq", action="store_true",
                     help="S4 only, on the design saved in build/<kit>/figures/pcgen_eff.json")
+    ap.add_argument("--fq", action="store_true", help="efficiency vs F and Q: JSON + docs/img/pcgen-fq-<kit>.png")
+    ap.add_argument("--pvt", action="store_true", help="S5 at tt/ss/ff x -40/27/125 C x S1 supplies (benches 7/8)")
+    ap.add_argument("--loop", type=int, default=0, metavar="NPAT",
+                    help="close the loop on the extracted adder with NPAT judged patterns (0: skip)")
+    ap.add_argument("--adder-schematic", action="store_true", help="--loop on the adder's schematic instead")
     a = ap.parse_args(argv)
     from odp.kit.base import kit
     import odp.kit  # noqa: F401  (registers the kits)
     k = kit(a.kit)
     pg.check_inputs(a.f, a.q)
     supply = k.supply_v[1]
+    if a.fq or a.pvt or a.loop:
+        return extra_benches(k, a)
     if a.only_freq:
         saved = json.loads((ng.build_dir(k.name) / "figures" / "pcgen_eff.json").read_text())["detail"]["design"]
         d = pg.Design(**{**saved, "drv": tuple(saved["drv"]), "code": tuple(saved["code"])})
@@ -476,6 +705,61 @@ def main(argv=None) -> int:
                      {**detail, "errors_deg": errs.tolist(), "eff": [x["eff"] for x in runs], "histogram": str(hist)})
     else:
         write_figure(k, "pcgen_trim", [], detail)
+    return 0
+
+
+def saved_design(k) -> pg.Design:
+    """The design `make pcgen` saved (build/<kit>/figures/pcgen_eff.json), else the same numbers as fixed in
+    pcgen_layout.small_design (the layout's design)."""
+    p = ng.build_dir(k.name) / "figures" / "pcgen_eff.json"
+    if p.exists():
+        s = json.loads(p.read_text())["detail"]["design"]
+        return pg.Design(**{**s, "drv": tuple(s["drv"]), "code": tuple(s["code"])})
+    from odp.blocks import pcgen_layout as pl
+    return pl.legal_design(k, pl.small_design(k.name))
+
+
+def extra_benches(k, a) -> int:
+    """--fq, --pvt, --loop (mk/pcgen.mk targets pcgen-fq, pcgen-pvt, pcgen-loop)."""
+    d = saved_design(k).with_(f_hz=a.f, q=a.q) if a.fq or a.pvt else None
+    if a.fq:
+        sw = fq_sweep(k, d)
+        img = ROOT / "docs" / "img" / f"pcgen-fq-{k.name}.png"
+        png_fq(img, sw, f"pcgen {k.name}: efficiency vs F (Q={d.q:g}) and vs Q (F={d.f_hz / 1e6:g} MHz), RC model")
+        write_figure(k, "pcgen_fq", [], {**sw, "png": str(img), "load": "RC model"})
+        print(json.dumps(sw, indent=1, default=float), f"\n-> {img}")
+    if a.pvt:
+        rows, failed = pvt(k, d)
+        write_figure(k, "pcgen_pvt", rows, {"design": asdict(d), "load": "RC model", "failed": failed})
+        print(f"S5 worst over {len(rows)} PVT points: {min(r['value'] for r in rows):.4f}"
+              + (f"; {len(failed)} point(s) did not simulate" if failed else ""))
+        if failed:
+            return 1
+    if a.loop:
+        ext = not a.adder_schematic
+        from odp.blocks import pcgen_layout as pl
+        # the adder's RC from 2 patterns: the extracted adder's run must fit extract_rc's 600 s on a shared core
+        dl, load = design_for_adder(k, a.f, a.q, extracted=ext, npat=min(a.loop, 2))
+        dl = pl.legal_design(k, dl)             # what the layout draws, so both loops run the same design
+        print("generator sized on the adder:", {x: getattr(dl, x) for x in ("c_core", "r_core", "c_fix", "c_tank",
+                                                                        "l_h", "vdc", "w_sw_um", "code")})
+        res = {"schematic": loop(k, dl, a.loop, extracted=ext, name="pcgen_loop_sch")}
+        b = pl.layout(k, dl, log=lambda *x: None)
+        so = pl.signoff(k, b, ng.build_dir(k.name) / "pcgen_loop")
+        require(so["signoff"].clean, "pcgen layout of the adder-sized design", so["signoff"].table(), "clean DRC/LVS")
+        res["extracted"] = loop(k, b.design, a.loop, extracted=ext, netlist=so["pex"].netlist, name="pcgen_loop_ext")
+        for g, r in res.items():
+            print(f"loop, {g} generator, {r['adder']} adder, {r['patterns']} patterns: errors {r['errors']}, "
+                  f"margin {r['margin_v']:.3f} V, S5 {r['eff']:.4f} (core {r['p_core_w']:.4g} W / in {r['p_in_w']:.4g}"
+                  f" W: dc {r['p_dc_w']:.4g}, gate drive {r['p_gd_w']:.4g}, timebase {r['p_tb_w']:.4g}, "
+                  f"inputs {r['p_src_w']:.4g}) in {r['seconds']:.0f} s")
+        cond = {"f_hz": a.f, "q": a.q, "corner": "tt", "temp_c": k.temp_c[1], "supply_v": dl.v_peak,
+                "load": f"{res['extracted']['adder']} adder4", "generator": "extracted"}
+        write_figure(k, "pcgen_loop", [{"row": "S5", "value": res["extracted"]["eff"], "unit": "ratio",
+                                        "conditions": cond}],
+                     {"design": asdict(dl), "adder_load": load, "runs": res})
+        bad = [g for g, r in res.items() if r["errors"]]
+        return 1 if bad else 0
     return 0
 
 

@@ -15,7 +15,7 @@ Design numbers that layout must honour are made legal in ONE place, `legal_desig
 """
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
@@ -27,10 +27,27 @@ from odp.errors import require
 from odp.kit.base import Kit
 from odp.primitives.circuit import Circuit
 from odp.primitives.device_row import UnitNets, build_row
-from odp.route import Place, pin_port, route
+from odp.route import Place, Rail, pin_port, route
 
 LAYERS = ("M1", "M2", "M3")
 GAP = 3.0           # µm of routing channel between parts (several M1..M3 pitches on both kits)
+# Cuts per via on the power-clock nets and their ground return. Their rms current (tank C at f0, below) needs one
+# cut on either kit, but with single cuts and minimum wires the layout added 212/269 ohm to PC3/PC4 on SG13G2
+# (extracted minus schematic on-R, `pc_series_r`) against a 589 ohm switch: that resistance, not
+# electromigration, sets the array (2 x 2; the landing also widens the wires to the array's side).
+PC_CUTS = 4
+
+
+def pc_rail(d: pg.Design, cuts: int = PC_CUTS) -> Rail:
+    """What a PC net carries: the tank's sine, C_tank swung to v_peak at the tank frequency f0 (the node rings
+    at f0 while the switch is off), with at least `cuts` cuts per via."""
+    return Rail(c_f=d.c_tank, v_peak=d.v_peak, f_hz=d.f0_hz, min_cuts=cuts)
+
+
+def vss_rail(d: pg.Design, cuts: int = PC_CUTS) -> Rail:
+    """The ground return of the switches: it closes every phase's switch current, so it carries (at most)
+    all four PC currents; the same cut floor as the PC nets (it is in series with them)."""
+    return Rail(c_f=4 * d.c_tank, v_peak=d.v_peak, f_hz=d.f0_hz, min_cuts=cuts)
 
 
 # ------------------------------------------------------------------------------------- design
@@ -193,13 +210,6 @@ def _m3(cell, k, box) -> kdb.DBox:
     return box
 
 
-def _verify(k: Kit) -> bool:
-    """odp.route's own open/short check joins every metal through every cut. On sky130 the MIM's via3
-    lands on capm, not on the met3 bottom plate, so that check sees each MIM as a plate-to-plate short
-    that is not there. There it is off and LVS (Magic extraction, which knows capm) is the check."""
-    return k.name != "sky130"
-
-
 # ------------------------------------------------------------------------------------- one phase
 @dataclass
 class Block:
@@ -216,7 +226,7 @@ class Block:
         return self.text
 
 
-def phase(k: Kit, d: pg.Design, tag: str = "pcg", log=None) -> Block:
+def phase(k: Kit, d: pg.Design, tag: str = "pcg", log=None, pc_cuts: int = PC_CUTS) -> Block:
     """One phase, routed. Pins: pc (own node), pp (partner node), tb, vdd, vss, d0.. (trim bits)."""
     log = log or (lambda *a: None)
     nb = d.trim_bits
@@ -263,7 +273,8 @@ def phase(k: Kit, d: pg.Design, tag: str = "pcg", log=None) -> Block:
     top_y = y
     pins = {n: pin_port(k, n, "M3", -2 * GAP, k.snap(top_y * (i + 0.5) / len(pin_nets)))
             for i, n in enumerate(pin_nets)}
-    r = route(k, places, nets, LAYERS, pins=pins, name=f"{tag}_phase", log=log, verify=_verify(k))
+    r = route(k, places, nets, LAYERS, pins=pins, name=f"{tag}_phase", log=log,
+              rails={"pc": pc_rail(d, pc_cuts), "vss": vss_rail(d, pc_cuts)})
     log(f"phase {tag}: routed in {r.seconds:.1f} s")
     return Block(r.cell, list(r.pins), r.ports, r.spice())
 
@@ -277,6 +288,8 @@ class Built:
     spice_ref: str          # pcgen.schematic of the (legal) design: the LVS reference
     spice_hier: str         # the router's hierarchical netlist of what it drew (for reading)
     seconds: float
+    rails: list = field(default_factory=list)   # odp.route.RailSize of the top routing pass (PC nets, vss)
+    wires: dict = field(default_factory=dict)   # net -> [(metal, DBox)] the top routing pass drew
 
     def write(self, outdir) -> tuple:
         from pathlib import Path
@@ -289,13 +302,14 @@ class Built:
         return gds, sp
 
 
-def layout(k: Kit, d: pg.Design, name: str = "pcgen", log=None) -> Built:
+def layout(k: Kit, d: pg.Design, name: str = "pcgen", log=None, pc_cuts: int = PC_CUTS) -> Built:
     """The four-phase generator `name` with pins = pcgen.subckt_lines pins."""
     import time
     t0 = time.perf_counter()
     log = log or (lambda *a: None)
     d = legal_design(k, d)
-    ph = phase(k, d, tag=f"{name}_ph", log=log)
+    require(1 <= pc_cuts <= 16, "pc_cuts", pc_cuts, "1..16 cuts per via on the PC nets")
+    ph = phase(k, d, tag=f"{name}_ph", log=log, pc_cuts=pc_cuts)
     bb = ph.cell.dbbox()
     px, py = k.snap_up(bb.width() + 4 * GAP), k.snap_up(bb.height() + 4 * GAP)
     places = [Place(ph, k.snap(px * (i % 2) - bb.left), k.snap(py * (i // 2) - bb.bottom), f"P{p[-1]}")
@@ -314,9 +328,11 @@ def layout(k: Kit, d: pg.Design, name: str = "pcgen", log=None) -> Built:
     h = 2 * py
     pins = {n: pin_port(k, n, "M3", -3 * GAP, k.snap(h * (i + 0.5) / len(pins_order)) - GAP)
             for i, n in enumerate(pins_order)}
-    r = route(k, places, nets, LAYERS, pins=pins, name=name, log=log, verify=_verify(k))
+    r = route(k, places, nets, LAYERS, pins=pins, name=name, log=log,
+              rails={**{p: pc_rail(d, pc_cuts) for p in pg.PHASES}, "vss": vss_rail(d, pc_cuts)})
     log(f"pcgen top: routed in {r.seconds:.1f} s")
-    return Built(r.cell, r.layout, d, lvs_reference(k, pg.schematic(k, d, name)), r.spice(), time.perf_counter() - t0)
+    return Built(r.cell, r.layout, d, lvs_reference(k, pg.schematic(k, d, name)), r.spice(), time.perf_counter() - t0,
+                 list(r.rails), dict(r.wires))
 
 
 def lvs_reference(k: Kit, text: str) -> str:
@@ -339,7 +355,7 @@ def lvs_reference(k: Kit, text: str) -> str:
 
 def small_design(kit_name: str) -> pg.Design:
     """A fixed realistic Design (numbers of `make pcgen` at 13.56 MHz, Q = 100, docs/pcgen.md) with a
-    3-bit trim bank, for tests and the make target's default."""
+    4-bit trim bank (code found by the trim search, docs/pcgen.md), for tests and the make target's default."""
     from odp.kit.base import kit
     k = kit(kit_name)
     if k.name == "sky130":
@@ -351,7 +367,7 @@ def small_design(kit_name: str) -> pg.Design:
                    w_sw_um=2.0, l_um=0.13, nf_sw=1, w_xc_um=0.5, drv=(0.15, 0.22, 0.665), mim_density=1.516e-15,
                    w_trim_um=0.15)
     return pg.Design(kit=k.name, f_hz=13.56e6, q=100, l_h=90e-6, r_s=99.04, kappa=pg.zvs_ratio(0.5), c_pad=5e-13,
-                     c_tank=9.176e-13, pn_ratio=2.0, trim_bits=3, c_unit=9.79e-15, code=(4, 4, 4, 4), **dev)
+                     c_tank=9.176e-13, pn_ratio=2.0, trim_bits=4, c_unit=9.79e-15, code=(8, 9, 7, 8), **dev)
 
 
 def signoff(k: Kit, b: Built, outdir, pex: bool = True) -> dict:
@@ -404,10 +420,29 @@ def main(argv=None) -> int:
             ok_pex = False
         else:
             ok_pex = True
+            dr = pc_series_r(k, px.netlist, b.design, out)
+            print("series R added by the layout on the switched PC nets (extracted - schematic, ohm):",
+                  {n: round(v, 1) for n, v in dr.items()})
     ok = r["signoff"].clean and (a.no_pex or (px is not None and ok_pex))
     print("PCGEN LAYOUT", "OK" if ok else "FAILED")
     return 0 if ok else 1
 
+
+def on_resistance(k: Kit, netlist, d: pg.Design, name: str = "pcgen_ron") -> dict[str, float]:
+    """R (ohm) from each phase node whose switch is on in `pex_op` (PC3, PC4) to ground, read from the operating
+    point: the node divides Vdc between the bench's R_s and it, so R = R_s·V/(Vdc − V). `netlist` holds
+    `.subckt pcgen` (schematic or extracted)."""
+    sim = pex_op(k, netlist, d, name)
+    return {p: d.r_s * sim.values[f"v({p})"] / (d.vdc - sim.values[f"v({p})"]) for p in ("pc3", "pc4")}
+
+
+def pc_series_r(k: Kit, netlist, d: pg.Design, outdir) -> dict[str, float]:
+    """Series R the layout adds on each switched PC net: extracted minus schematic on-resistance (ohm)."""
+    from pathlib import Path
+    sch = Path(outdir) / "pcgen.sim.spice"          # simulation form (SG13G2 PSP models as X subcircuits)
+    sch.write_text(pg.schematic(k, d))
+    ext, ref = on_resistance(k, netlist, d, "pcgen_ron_ext"), on_resistance(k, sch, d, "pcgen_ron_sch")
+    return {p: ext[p] - ref[p] for p in ext} | {f"ron_{p}": ref[p] for p in ref}
 
 
 def pex_op(k: Kit, netlist, d: pg.Design, name: str = "pcgen_pex_op"):

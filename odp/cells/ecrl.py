@@ -79,10 +79,10 @@ class Size:
 
 
 # Defaults chosen by simulation (docs/cells.md, "Sizing"): sky130 0.84/0.84 had the least energy of the
-# swept sizes at the same minimum clock peak; on SG13G2 wp 0.5 -> 0.3 cut the buffer's energy 13 % (tt)
-# to 27 % (ss/-40 C) at the same minimum peak, and made the extracted AND pass at ss/-40 C/0.9 V
-# (it failed with 0.5/0.5: the series pull-down lost to the PMOS with the wiring C added).
-DEFAULT_SIZE = {"sky130": Size(0.84, 0.84), "ihp-sg13g2": Size(0.5, 0.3)}
+# swept sizes at the same minimum clock peak. SG13G2, swept on the compact tile (sum, the three-high stack):
+# 0.5/0.2 works down to 0.8 V at ss/-40 C (0.5/0.3: 0.9 V, no margin below S1) with the least schematic
+# energy (2.04 fJ vs 3.52 fJ at 0.9 V) and extracted energy within 0.5 fJ of the best swept size.
+DEFAULT_SIZE = {"sky130": Size(0.84, 0.84), "ihp-sg13g2": Size(0.5, 0.2)}
 
 
 def size_for(k, size=None) -> Size:
@@ -269,9 +269,10 @@ def draw(k, name: str, size=None, open_gate: str | None = None, cell_name: str |
     y_n = yb - nrow.ring.outer.bottom
     y_p = yb + hn + gap - prow.ring.outer.bottom
     pc_top = yb + hn + gap + hp
-    # horizontal: rows start at the left margin
+    # horizontal: the NMOS row starts at the left margin (input pins); the PMOS row is right-aligned with it,
+    # next to the out/outb verticals, so its out/outb tracks stay short
     x_n = m - nrow.cell.dbbox().left
-    x_p = m - prow.cell.dbbox().left
+    x_p = k.snap(max(m - prow.cell.dbbox().left, x_n + nrow.cell.dbbox().right - prow.cell.dbbox().right))
     top.insert(kdb.DCellInstArray(nrow.cell.cell_index(), kdb.DTrans(x_n, y_n)))
     top.insert(kdb.DCellInstArray(prow.cell.cell_index(), kdb.DTrans(x_p, y_p)))
     chans = {}
@@ -286,8 +287,9 @@ def draw(k, name: str, size=None, open_gate: str | None = None, cell_name: str |
     ports: dict = {}
     joined = [n for n in ("out", "outb") if len(chans.get(n, [])) > 1]
     y_lo, y_hi = 0.0, pc_top
+    # out and outb verticals two pitches apart: coupling between the two rails of the latch is the costliest C
     for i, net in enumerate(joined):
-        x0 = xv + i * vp
+        x0 = xv + 2 * i * vp
         bs = chans[net]
         for b in bs:
             top.shapes(m2).insert(kdb.DBox(b.left, b.bottom, x0 + vw, b.top))
@@ -297,7 +299,7 @@ def draw(k, name: str, size=None, open_gate: str | None = None, cell_name: str |
         ports[net] = [v]
     # cell width: on a grid of one met2 track pitch, so cells placed side by side keep the pin grid
     xp = tile.track_pitch(k)
-    width = round(xp * math.ceil((xv + len(joined) * vp - k.rule("met3.space") + m) / xp - 1e-9), 6)
+    width = round(xp * math.ceil((xv + (2 * len(joined) - 1) * vp - k.rule("met3.space") + m) / xp - 1e-9), 6)
     # rails: the rings' bottom (vss) and top (pc) sides widened to the cell width
     rn = nrow.ring.outer.moved(x_n, y_n)
     hn_ = nrow.ring.hole.moved(x_n, y_n)

@@ -3,10 +3,11 @@
 Bottom to top (docs/cells.md has the picture):
   * vss rail: met1 along the bottom edge, the bottom side of the NMOS row's p-tap ring widened to the
     cell's full width, so cells abut in x and rows mirrored about y=0 share it;
-  * NMOS row inside its p-tap ring: one nf=1 device per transistor, S/D stripes extended down to one met2
-    track per S/D net, gate straps up to one met2 track per gate net (the dual-rail inputs);
-  * PMOS row inside its n-tap ring (the ring's nwell covers the row): the cross-coupled pair, S/D tracks
-    below (pc, out, outb), gate tracks above (outb, out);
+  * NMOS row inside its p-tap ring: one nf=1 device per transistor, each S/D stripe extended down to its
+    net's met2 track (out, vss, outb nearest, then the stack nodes), gate straps up to one met2 track per
+    gate net (the dual-rail inputs); tracks span only their connections (plus the way to pin or vertical);
+  * PMOS row inside its n-tap ring (the ring's nwell covers the row), right-aligned with the NMOS row next
+    to the verticals: the cross-coupled pair, S/D tracks below (out, pc, outb), gate tracks above (outb, out);
   * pc rail: met1, the top side of the n-tap ring widened to the full width, at a fixed height; above it a
     margin of half the nwell space, so rows of different phases may abut pc side to pc side.
 Nets present in several channels (out, outb) are joined by met3 verticals right of the rings, on a met3
@@ -26,6 +27,7 @@ from odp.kit.base import Kit
 from odp.primitives.guard_ring import GuardRing, draw_ring
 
 SPACERS = ("diff", "poly", "li", "met1")
+RIGHT_NETS = ("out", "outb")      # joined right of the rings by met3 verticals (odp.cells.ecrl.draw)
 
 
 def _pad(k: Kit, cut: str) -> float:
@@ -73,8 +75,13 @@ class Row:
 
 
 def bottom_nets(mos: list, body: str) -> list[str]:
+    """S/D track order, nearest the diffusion first: out, the body, outb (the rails swing fully: short
+    stripes, and the body track between them shields the latch's two rails from each other), then the
+    internal nodes of the series stacks."""
     nets = list(dict.fromkeys(n for m in mos for n in (m.d, m.s)))
-    return nets if body in nets else nets + [body]
+    nets = nets if body in nets else nets + [body]
+    rank = {n: i for i, n in enumerate((RIGHT_NETS[0], body, RIGHT_NETS[1]))}
+    return sorted(nets, key=lambda n: rank.get(n, len(rank)))
 
 
 def draw_row(k: Kit, ly: kdb.Layout, name: str, kind: str, mos: list, body: str,
@@ -90,12 +97,12 @@ def draw_row(k: Kit, ly: kdb.Layout, name: str, kind: str, mos: list, body: str,
     bottom_nets_ = bottom_nets(mos, body)
     slots = max(slots, len(bottom_nets_))
     top_nets = list(dict.fromkeys(m.g for m in mos))
-    extend = k.snap_up(k.rule("met1.space") + len(bottom_nets_) * pitch)
     prev: dict[str, float] = {}
     placed = []
     x = 0.0
     for m in mos:
-        d = k.devices.mos(k, kind, m.w_um, m.l_um, nf=1, gate="top", sd_extend_um=extend,
+        # S/D stripes end at the diffusion; each is extended below only as far as its own track
+        d = k.devices.mos(k, kind, m.w_um, m.l_um, nf=1, gate="top", sd_extend_um=0.0,
                           name=f"{name}_{m.name}", layout=ly)
         shift = x
         for lay in SPACERS:          # each conductor keeps its spacing rule from the previous device
@@ -119,16 +126,35 @@ def draw_row(k: Kit, ly: kdb.Layout, name: str, kind: str, mos: list, body: str,
     right = max(sh + d.cell.dbbox().right for sh, d, _ in placed)
     sp1 = k.rule("met1.space")
     x0, x1 = k.snap(left - 2 * pitch), k.snap_up(right + 2 * pitch)
-    bottom = {n: kdb.DBox(x0, k.snap(-sp1 - tw - i * pitch), x1, k.snap(-sp1 - tw - i * pitch) + tw)
-              for i, n in enumerate(bottom_nets_)}
-    top = {n: kdb.DBox(x0, k.snap_up(gate_top + sp1 + i * pitch), x1, k.snap_up(gate_top + sp1 + i * pitch) + tw)
-           for i, n in enumerate(top_nets)}
+    # each track spans only its own connections (the wire C of a full-width track on out/outb was what
+    # broke the extracted SG13G2 gates at ss/-40 C, docs/cells.md "Extracted failure"), stretched to the
+    # left end for input pins (gate tracks) and to the right end for the nets joined by met3 verticals
+    span: dict[tuple[str, str], list[float]] = {}
+    for sh, d, m in placed:
+        for term, net in (("s", m.s), ("d", m.d)):
+            for p in d.ports[term]:
+                span.setdefault(("b", net), []).extend((sh + p.box.left, sh + p.box.right))
+        cx = sh + d.ports["g"][0].box.center().x
+        span.setdefault(("t", m.g), []).extend((k.snap(cx - tw / 2), k.snap(cx - tw / 2) + tw))
+
+    def extent(side: str, net: str) -> tuple[float, float]:
+        xs = span.get((side, net), [x0, x1])
+        lo, hi = min(xs), max(xs)
+        if net in RIGHT_NETS:
+            hi = x1
+        elif side == "t":
+            lo = x0
+        return lo, hi
+
+    bottom = {n: kdb.DBox(*_x(extent("b", n), k.snap(-sp1 - tw - i * pitch), tw)) for i, n in enumerate(bottom_nets_)}
+    top = {n: kdb.DBox(*_x(extent("t", n), k.snap_up(gate_top + sp1 + i * pitch), tw)) for i, n in enumerate(top_nets)}
     m1 = k.layer(ly, "met1")
     spice = []
     for sh, d, m in placed:
         for term, net in (("s", m.s), ("d", m.d)):
             for p in d.ports[term]:
                 b, t = p.box.moved(sh, 0), bottom[net]
+                cell.shapes(m1).insert(kdb.DBox(b.left, t.bottom, b.right, b.bottom))
                 via_stack(k, cell, kdb.DBox(b.left, t.bottom, b.right, t.top), "met1", "met2")
         if m.name != open_gate:
             g, t = d.ports["g"][0].box.moved(sh, 0), top[m.g]
@@ -151,6 +177,10 @@ def draw_row(k: Kit, ly: kdb.Layout, name: str, kind: str, mos: list, body: str,
     for a, b in ((ring.outer.left, ring.hole.left), (ring.hole.right, ring.outer.right)):
         via_stack(k, cell, kdb.DBox(a, t.bottom, b, t.top), "met1", "met2")
     return Row(cell, ring, bottom, top, spice, placed)
+
+
+def _x(lohi: tuple[float, float], y: float, tw: float) -> tuple[float, float, float, float]:
+    return lohi[0], y, lohi[1], y + tw
 
 
 def _bridge(k: Kit, cell: kdb.Cell, placed) -> None:

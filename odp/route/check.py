@@ -21,13 +21,31 @@ def connectivity(k: Kit, cell: kdb.Cell, terminals: dict) -> list[str]:
         li_d = k.layer(ly, n)
         top.shapes(li_d).insert(kdb.Region(cell.begin_shapes_rec(li_s)))
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, top, []))
+    # A cut the kit says the MIM encloses (sky130 via3: rule mim.enc_via3) lands on the MIM top plate where
+    # the two overlap, not on the bottom-plate metal below: there the plate is a conductor of its own.
+    on_mim = [c for c in set(k.via_between.values()) if f"mim.enc_{c}" in k.rules and c in names]
+    if on_mim and "mim" in k.layers:
+        li_s, li_d = k.layer(src, "mim"), k.layer(ly, "mim")
+        top.shapes(li_d).insert(kdb.Region(cell.begin_shapes_rec(li_s)))
     regs = {n: l2n.make_layer(k.layer(ly, n), n) for n in names}
-    for n in names:
+    landed = {}
+    if on_mim and "mim" in k.layers:
+        regs["mim"] = l2n.make_layer(k.layer(ly, "mim"), "mim")
+        for c in on_mim:
+            cut = regs[c]
+            landed[c] = cut & regs["mim"]
+            regs[c] = cut - regs["mim"]
+            l2n.register(landed[c], f"{c}_on_mim")
+            l2n.register(regs[c], f"{c}_off_mim")
+    for n in regs:
         l2n.connect(regs[n])
     for (a, b), c in k.via_between.items():
         if a in regs and b in regs and c in regs:
             l2n.connect(regs[a], regs[c])
             l2n.connect(regs[c], regs[b])
+            if c in landed:
+                l2n.connect(regs["mim"], landed[c])
+                l2n.connect(landed[c], regs[b])
     l2n.extract_netlist()
     problems = []
     owner = {}

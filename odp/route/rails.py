@@ -15,11 +15,13 @@ from odp.kit.base import Kit
 
 @dataclass(frozen=True)
 class Rail:
-    """What a rail carries: either `i_rms_ma` given, or C (F), peak V and f (Hz) of the sine that drives it."""
+    """What a rail carries: either `i_rms_ma` given, or C (F), peak V and f (Hz) of the sine that drives it.
+    `min_cuts`: a floor on the cuts per via where the rail's series resistance, not electromigration, rules."""
     i_rms_ma: float | None = None
     c_f: float | None = None
     v_peak: float | None = None
     f_hz: float | None = None
+    min_cuts: int = 1       # cuts per via at least (a resistance budget, not the current, may set it)
 
     def current_ma(self) -> tuple[float, str]:
         if self.i_rms_ma is not None:
@@ -67,7 +69,7 @@ def size_rail(k: Kit, net: str, metal: str, rail: Rail, min_width: float, cuts=(
     side = 0.0
     for c in cuts:
         cc = k.current_density[c]
-        counts[c] = max(1, math.ceil(i / cc.rms_ma - 1e-12))
+        counts[c] = max(rail.min_cuts, math.ceil(i / cc.rms_ma - 1e-12))
         side = max(side, cuts_side(k, c, counts[c]))
     w = even(k, max(min_width, need, side))
     rule = ("current" if need >= max(min_width, side) else "via array" if side > min_width else "minimum wire")

@@ -5,15 +5,15 @@
 .temp 27
 .param vpk=1.2
 .subckt ecrl_drv pc vss a ab out outb
-XP1 out outb pc pc sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-XP2 outb out pc pc sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XP1 out outb pc pc sg13_lv_pmos w=0.2u l=0.13u ng=1 m=1
+XP2 outb out pc pc sg13_lv_pmos w=0.2u l=0.13u ng=1 m=1
 XN1 out ab vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XN2 outb a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 .ends ecrl_drv
 
 .subckt dut pc vss a ab b bb c cb out outb
-XP1 out outb pc pc sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-XP2 outb out pc pc sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XP1 out outb pc pc sg13_lv_pmos w=0.2u l=0.13u ng=1 m=1
+XP2 outb out pc pc sg13_lv_pmos w=0.2u l=0.13u ng=1 m=1
 XN1 out ab out_x1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XN2 out_x1 bb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XN3 out cb out_x4 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1

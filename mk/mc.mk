@@ -1,0 +1,15 @@
+# Fixed-seed Monte Carlo (issue 7): generator phase error (S6) and adder function at the S1 supply ends.
+#   make mc N=200 [KIT=sky130|ihp-sg13g2|both] [VAR=mismatch|process|both] [PAT=16]
+# Seeds 1..N, parallel over every core this make may use (taskset limits it), progress on stderr.
+# Results: build/<kit>/mc/mc_<var>.json + histogram PNGs; spec figures: build/<kit>/figures/mc/.
+N   ?= 200
+VAR ?= both
+PAT ?= 16
+.PHONY: mc
+MC_KITS = $(if $(filter both,$(KIT)),sky130 ihp-sg13g2,$(KIT))
+
+mc: setup
+	@for k in $(MC_KITS); do \
+	  test -f build/$$k/adder4/adder4.spice || $(PY) -m odp.blocks.adder4 --kit $$k --out build/$$k/adder4 || exit 1; \
+	  $(PY) -m odp.bench.mc --kit $$k --n $(N) --variation $(VAR) --patterns $(PAT) || exit 1; \
+	done

@@ -1,0 +1,315 @@
+"""Fixed-seed Monte Carlo of the generator's phase error (S6) and of the adder's function at the S1 supply ends.
+
+    python -m odp.bench.mc --kit sky130|ihp-sg13g2|both --n 200 [--variation mismatch|process|both]
+                           [--patterns 16] [--what pcgen,adder] [--periods 24] [--workers W]
+
+Seeds 1..N, one ngspice run per (seed, bench) with `.option seed=<seed>`: the same seed gives the same
+devices, so the same numbers (tests/test_mc.py checks it). Variations, each from the kit's own model files:
+  mismatch  sky130 `tt_mm` (MC_MM_SWITCH=1), SG13G2 `mos_tt_mismatch` (per-instance agauss on vth/u0/W/L);
+  process   sky130 `mc` (MC_PR_SWITCH=1: global process spread), SG13G2 `mos_tt_stat` (global gauss).
+Neither kit has a section that turns both on at once, so they are run as two populations.
+
+(a) Generator: odp.bench.pcgen_bench.simulate per seed on the design of `make pcgen` when its figures exist
+    (build/<kit>/figures/pcgen_eff.json + pcgen_mc.json: design, trim code, imbalance), else on
+    odp.blocks.pcgen_layout.small_design (the design the layout is drawn from; no imbalance, mid code).
+(b) Adder: odp.bench.adder_bench.deck on the schematic adder (build/<kit>/adder4/adder4.spice, `make adder4`),
+    the first `patterns` of its pattern sequence, at both S1 supply ends; wrong patterns counted by its judge.
+
+Output: build/<kit>/mc/mc_<variation>.json (every seed's numbers), histogram PNGs (+ .txt bins) beside it,
+and for the spec checker build/<kit>/figures/mc/: S6 over the seeds the table names (mismatch, needs N >= its
+count) and S1 (wrong patterns, worst seed, mismatch at tt) with the seeds recorded.
+Runs in parallel over all cores this process may use (os.sched_getaffinity), progress on stderr.
+"""
+from __future__ import annotations
+
+import argparse
+import copy
+import json
+import os
+import re
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from dataclasses import asdict
+from pathlib import Path
+
+import numpy as np
+
+from odp.bench import ngspice as ng
+from odp.errors import require
+
+VARIATIONS = ("mismatch", "process")
+KITS = ("sky130", "ihp-sg13g2")
+BENCHES = ("pcgen", "adder")
+
+
+# ------------------------------------------------------------------------------------------------
+def variation_lines(k, variation: str) -> list[str]:
+    """Model lines of the kit's statistical section for `variation` (typical corner)."""
+    require(variation in VARIATIONS, "variation", variation, ", ".join(VARIATIONS))
+    if variation == "mismatch":
+        return ng.model_lines(k, "tt" if "tt" in k.mismatch_corners else "tt_mm", mismatch=True)
+    if k.name == "sky130":      # same combined library the corners come from, its `mc` section
+        lib = k.corners["tt"][0].split()[1]
+        return [f".lib {lib} mc"]
+    lines = list(k.mismatch_corners["tt"])
+    return [l.replace("mos_tt_mismatch", "mos_tt_stat") for l in lines]
+
+
+def mc_kit(k):
+    """A copy of the kit whose corner tables also know 'mc_mismatch' / 'mc_process', so the benches'
+    own deck builders (which take a corner name) load the statistical sections unchanged."""
+    kc = copy.copy(k)
+    extra = {f"mc_{v}": variation_lines(k, v) for v in VARIATIONS}
+    kc.corners = {**k.corners, **extra}
+    kc.mismatch_corners = {**k.mismatch_corners, **extra}
+    return kc
+
+
+def _kit(name):
+    import odp
+    return mc_kit(odp.kit(name))
+
+
+# ------------------------------------------------------------------------------------------------
+def pcgen_design(k) -> tuple[object, dict | None, str]:
+    """(design, per-phase imbalance C or None, where it came from)."""
+    from odp.blocks import pcgen as pg
+    from odp.blocks import pcgen_layout as pl
+    figs = ng.build_dir(k.name) / "figures"
+    eff, mcf = figs / "pcgen_eff.json", figs / "pcgen_mc.json"
+    if eff.exists() and mcf.exists():
+        saved = json.loads(eff.read_text())["detail"]["design"]
+        det = json.loads(mcf.read_text())["detail"]
+        d = pg.Design(**{**saved, "drv": tuple(saved["drv"]), "code": tuple(det["code"])})
+        return d, det["imbalance_f"], f"{eff} + trim code of {mcf}"
+    return pl.small_design(k.name), None, "odp.blocks.pcgen_layout.small_design (no make pcgen figures)"
+
+
+def pcgen_job(kit_name: str, variation: str, seed: int, design, delta_c, periods: int, tag: str) -> dict:
+    from odp.bench import pcgen_bench as pb
+    k = _kit(kit_name)
+    r = pb.simulate(k, design, f"mc{tag}_{variation}_pcgen_{seed}", corner=f"mc_{variation}", seed=seed,
+                    delta_c=delta_c, periods=periods)
+    return {"bench": "pcgen", "seed": seed, "phase_err_deg": r["phase_err_deg"], "eff": r["eff"],
+            "peak_v": r["peak_v"], "worst_deg": float(max(map(abs, r["phase_err_deg"])))}
+
+
+_GMIN = re.compile(r"warning: (dynamic|true) gmin stepping failed", re.I)
+
+
+def _op_recovered(log: str) -> bool:
+    """True when ngspice's only complaints are failed gmin stepping that source stepping then solved (some
+    mismatch seeds of SG13G2 at 0.9 V): the operating point exists and the transient ran to its end."""
+    values, _, errors = ng.parse(log)
+    return (bool(errors) and all(_GMIN.search(e) for e in errors) and "source stepping completed" in log.lower()
+            and "e_pc1" in values)
+
+
+def adder_job(kit_name: str, variation: str, seed: int, v_peak: float, npat: int, tag: str, adder_dir: Path) -> dict:
+    from odp.bench import adder_bench as ab
+    k = _kit(kit_name)
+    text, pins = ab.dut_text(k, adder_dir, extracted=False)
+    deck, seq = ab.deck(k, text, pins, v_peak, corner=f"mc_{variation}", npat=npat)
+    # the seed goes in front of the analysis: every agauss of the model cards is drawn from it
+    deck, n = re.subn(r"^\.tran ", f".option seed={seed}\n.tran ", deck, count=1, flags=re.M)
+    if n != 1:      # without the seed every run would draw the same devices
+        raise ng.SimError("adder deck has no .tran line to put the MC seed before")
+    name = f"mc{tag}_{variation}_adder_{v_peak:g}V_{seed}"
+    try:
+        sim_dir = Path(ng.run(k, name, deck, timeout=7200).deck).parent
+    except ng.SimError:
+        sim_dir = ng.build_dir(k.name) / "bench" / name
+        if not _op_recovered((sim_dir / "deck.log").read_text()):
+            raise
+    data = np.loadtxt(sim_dir / "outs.txt")
+    errs, margin, bad = ab.judge(data, seq, v_peak, ab.F_HZ)
+    return {"bench": "adder", "seed": seed, "supply_v": v_peak, "patterns": len(seq), "errors": errs,
+            "margin_v": float(margin), "first_bad": bad}
+
+
+# ------------------------------------------------------------------------------------------------
+class Progress:
+    """One plain-text line on stderr, rewritten in place: done/total, percent, elapsed, remaining."""
+
+    def __init__(self, label: str, total: int, stream=sys.stderr):
+        self.label, self.total, self.done, self.t0, self.stream = label, total, 0, time.monotonic(), stream
+
+    def step(self, n: int = 1) -> None:
+        self.done += n
+        el = time.monotonic() - self.t0
+        eta = el / self.done * (self.total - self.done) if self.done else 0
+        w = 30
+        bar = "#" * int(w * self.done / max(self.total, 1))
+        end = "\n" if self.done >= self.total else ""
+        self.stream.write(f"\r[{self.label}] [{bar:<{w}s}] {self.done}/{self.total} {100*self.done/max(self.total,1):3.0f} % "
+                          f"{el:6.0f} s elapsed, ~{eta:5.0f} s left{end}")
+        self.stream.flush()
+
+
+def workers() -> int:
+    return len(os.sched_getaffinity(0))
+
+
+def run(kit_name: str, seeds, variation: str = "mismatch", what=BENCHES, patterns: int = 16,
+        periods: int | None = None, jobs: int | None = None, tag: str = "", progress: bool = True,
+        supplies=None, adder_dir: Path | None = None, design=None) -> dict:
+    """All runs of one kit and one variation, in parallel; returns the result document (not written).
+    `supplies`: adder supply ends to run (default both S1 ends); `adder_dir`: folder of adder4.spice (default
+    build/<kit>/adder4); `design`: (Design, imbalance or None, source) instead of `pcgen_design(k)`."""
+    from odp.bench import adder_bench as ab
+    from odp.bench import pcgen_bench as pb
+    import odp
+    k = odp.kit(kit_name)
+    seeds = [int(s) for s in seeds]
+    require(len(seeds) > 0 and all(s >= 1 for s in seeds) and len(set(seeds)) == len(seeds),
+            "seeds", seeds, "distinct integers >= 1")
+    require(variation in VARIATIONS, "variation", variation, ", ".join(VARIATIONS))
+    require(bool(what) and set(what) <= set(BENCHES), "what", what, ", ".join(BENCHES))
+    require(1 <= patterns <= 512, "patterns", patterns, "1..512")
+    periods = periods or pb.PERIODS
+    require(pb.MEAS + 4 <= periods <= 200, "periods", periods, f"{pb.MEAS + 4}..200")
+    doc = {"schema": "odp-mc/1", "kit": k.name, "variation": variation, "model_lines": variation_lines(k, variation),
+           "seeds": seeds, "temp_c": 27.0}
+    tasks = []
+    if "pcgen" in what:
+        d, dc, src = design or pcgen_design(k)
+        doc["pcgen"] = {"seeds": seeds, "design_source": src, "design": asdict(d), "imbalance_f": dc, "periods": periods,
+                        "temp_c": k.temp_c[1], "supply_v": d.v_peak}
+        tasks += [(pcgen_job, (k.name, variation, s, d, dc, periods, tag)) for s in seeds]
+    if "adder" in what:
+        adder_dir = Path(adder_dir or ng.build_dir(k.name) / "adder4")
+        sp = adder_dir / "adder4.spice"
+        require(sp.exists(), "adder netlist", str(sp), "an existing file (run `make adder4 KIT=...` first)")
+        ends = list(ab.S1[k.name]) if supplies is None else [float(v) for v in supplies]
+        require(set(ends) <= set(ab.S1[k.name]) and ends, "supplies", supplies, f"S1 ends {ab.S1[k.name]}")
+        doc["adder"] = {"seeds": seeds, "netlist": str(sp), "patterns": patterns, "supplies_v": ends, "corner": "tt"}
+        tasks += [(adder_job, (k.name, variation, s, v, patterns, tag, adder_dir)) for v in ends for s in seeds]
+    n = jobs or workers()
+    bar = Progress(f"mc {k.name} {variation}", len(tasks)) if progress else None
+    out = []
+    t0 = time.monotonic()
+    with ProcessPoolExecutor(max_workers=min(n, len(tasks))) as ex:
+        futs = [ex.submit(f, *a) for f, a in tasks]
+        for fu in as_completed(futs):
+            out.append(fu.result())
+            if bar:
+                bar.step()
+    doc["seconds"], doc["workers"] = time.monotonic() - t0, n
+    # results in a fixed order (seed, supply), whatever order the workers finished in
+    key = lambda r: (r.get("supply_v", 0.0), r["seed"])
+    if "pcgen" in what:
+        runs = sorted((r for r in out if r["bench"] == "pcgen"), key=key)
+        errs = np.array([r["phase_err_deg"] for r in runs])
+        doc["pcgen"] |= {"runs": runs, "worst_deg": float(np.abs(errs).max()), "sigma_deg": float(errs.std())}
+    if "adder" in what:
+        runs = sorted((r for r in out if r["bench"] == "adder"), key=key)
+        doc["adder"] |= {"runs": runs, "by_supply": {
+            f"{v:g}": {"wrong_patterns_worst": max(r["errors"] for r in runs if r["supply_v"] == v),
+                       "seeds_with_wrong": [r["seed"] for r in runs if r["supply_v"] == v and r["errors"]],
+                       "margin_min_v": min(r["margin_v"] for r in runs if r["supply_v"] == v)}
+            for v in ends}}
+    return doc
+
+
+def spec_figures(doc: dict) -> list[dict]:
+    """Rows for odp.spec: S6 over exactly the table's seeds (when the run holds them) and S1 per supply end."""
+    from odp import spec
+    if doc["variation"] != "mismatch":        # the table's S6/S1 rows are about mismatch at tt
+        return []
+    kit = doc["kit"]
+    rows = {r["id"]: r for r in spec.load_spec()["rows"]}
+    figs = []
+    if "pcgen" in doc:
+        want = spec._seeds(rows["S6"]["kits"][kit]["mc"]["seeds"])
+        got = {r["seed"]: r for r in doc["pcgen"]["runs"]}
+        if set(want) <= set(got):
+            worst = max(got[s]["worst_deg"] for s in want)
+            p = doc["pcgen"]
+            figs.append({"row": "S6", "value": worst, "unit": "deg", "seeds": want,
+                         "conditions": {"corner": "tt", "temp_c": p["temp_c"], "supply_v": p["supply_v"],
+                                        "variation": "mismatch", "periods": p["periods"]}})
+    if "adder" in doc:
+        a = doc["adder"]
+        for v, s in a["by_supply"].items():
+            figs.append({"row": "S1", "value": s["wrong_patterns_worst"], "unit": "count", "seeds": a["seeds"],
+                         "conditions": {"corner": "tt", "temp_c": 27.0, "supply_v": float(v), "netlist": "schematic",
+                                        "patterns": a["patterns"], "variation": "mismatch"}})
+    return figs
+
+
+def write(doc: dict, outdir: Path | None = None, figdir: Path | None = None) -> list[Path]:
+    """mc_<variation>.json + histograms in build/<kit>/mc/, spec figures in build/<kit>/figures/mc/."""
+    from odp.bench.pcgen_bench import png_hist
+    kit, var = doc["kit"], doc["variation"]
+    outdir = Path(outdir or ng.build_dir(kit) / "mc")
+    outdir.mkdir(parents=True, exist_ok=True)
+    paths = []
+    if "pcgen" in doc:
+        p = outdir / f"pcgen_phase_err_{var}.png"
+        png_hist(p, np.array([r["phase_err_deg"] for r in doc["pcgen"]["runs"]]).ravel())
+        doc["pcgen"]["histogram"] = str(p)
+        paths.append(p)
+    if "adder" in doc:
+        for v in doc["adder"]["supplies_v"]:
+            p = outdir / f"adder_margin_{var}_{v:g}V.png"
+            png_hist(p, [r["margin_v"] for r in doc["adder"]["runs"] if r["supply_v"] == v])
+            p.with_suffix(".txt").write_text(p.with_suffix(".txt").read_text().replace("(deg)", "(V, worst rail margin)"))
+            doc["adder"].setdefault("histograms", {})[f"{v:g}"] = str(p)
+            paths.append(p)
+    j = outdir / f"mc_{var}.json"
+    j.write_text(json.dumps(doc, indent=1, default=float))
+    paths.insert(0, j)
+    figs = spec_figures(doc)
+    if figs:
+        fd = Path(figdir or ng.build_dir(kit) / "figures" / "mc")
+        fd.mkdir(parents=True, exist_ok=True)
+        f = fd / f"mc_{var}.json"
+        f.write_text(json.dumps({"schema": "odp-figure/1", "kit": kit, "bench": "mc", "figures": figs,
+                                 "detail": str(j)}, indent=1))
+        paths.append(f)
+    return paths
+
+
+def summary(doc: dict) -> str:
+    lines = [f"{doc['kit']} {doc['variation']}: seeds {doc['seeds'][0]}..{doc['seeds'][-1]}, {doc['seconds']:.0f} s on {doc['workers']} workers"]
+    if "pcgen" in doc:
+        p = doc["pcgen"]
+        lines.append(f"  S6 generator phase error: worst |err| {p['worst_deg']:.4f} deg, sigma {p['sigma_deg']:.4f} deg "
+                     f"({p['periods']} periods; design: {p['design_source']})")
+    if "adder" in doc:
+        for v, s in doc["adder"]["by_supply"].items():
+            lines.append(f"  S1 adder at {v} V, {doc['adder']['patterns']} patterns: worst {s['wrong_patterns_worst']} wrong, "
+                         f"seeds with a wrong pattern {s['seeds_with_wrong'] or 'none'}, min margin {s['margin_min_v']:.3f} V")
+    return "\n".join(lines)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--kit", default="sky130", help="sky130, ihp-sg13g2 or both")
+    ap.add_argument("--n", type=int, default=200, help="seeds 1..N")
+    ap.add_argument("--variation", default="mismatch", help="mismatch, process or both")
+    ap.add_argument("--what", default="pcgen,adder", help="comma list of pcgen, adder")
+    ap.add_argument("--patterns", type=int, default=16, help="adder patterns per run (first N of the sequence)")
+    ap.add_argument("--periods", type=int, default=None, help="generator transient periods (default the bench's)")
+    ap.add_argument("--workers", type=int, default=None, help="default: every core this process may use")
+    a = ap.parse_args(argv)
+    import odp
+    kits = list(KITS) if a.kit == "both" else [odp.kit(a.kit).name]
+    vars_ = list(VARIATIONS) if a.variation == "both" else [a.variation]
+    require(a.n >= 1, "N", a.n, ">= 1")
+    require(a.workers is None or a.workers >= 1, "workers", a.workers, ">= 1")
+    what = tuple(w.strip() for w in a.what.split(",") if w.strip())
+    fail = False
+    for kn in kits:
+        for v in vars_:
+            doc = run(kn, range(1, a.n + 1), v, what, a.patterns, a.periods, a.workers)
+            paths = write(doc)
+            print(summary(doc))
+            print("  wrote " + ", ".join(map(str, paths)), flush=True)
+            fail |= any(s["wrong_patterns_worst"] for s in doc.get("adder", {}).get("by_supply", {}).values())
+    return 1 if fail else 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,191 @@
+"""Shrink an extracted R+C netlist for transient benches: short the small resistors, merge what that makes
+parallel.
+
+Why it is safe at power-clock frequencies: a wire resistor R below `r_max_ohm` (10 Ω in the adder bench:
+metal segments and single contact/via cuts, e.g. sky130's 9.3 Ω vias; SG13G2's 17 Ω contacts stay) sits
+in series with a transistor channel of kilo-ohms (ECRL pull-down and cross-coupled PMOS, 1-10 kΩ) or
+feeds a node of femtofarads, so it moves a current by at most R/R_channel (~1 % for one 10 Ω cut in series
+with 1 kΩ; the measured energy moved 0.01 %) and adds an RC corner at 1/(2π·R·C) of THz, far above
+13.56 MHz. What it costs the simulator is real: every such
+resistor is a node and a matrix row, and the sub-ohm ones make the smallest conductance-to-capacitance
+ratios, i.e. the stiffest part of the system. The threshold is a parameter and the adder bench shows
+energy and margin before and after on the same patterns (`make adder4-speed KIT=..`).
+
+Rules per subcircuit (node names are local to a subcircuit):
+  * R with |value| < r_max_ohm: its two nodes become one. Two ports of the subcircuit are never merged
+    (that resistor is kept), and a port keeps its name when merged with an internal node.
+  * then: R and C with both ends on one node are dropped, parallel R are combined (conductances add),
+    parallel C between the same two nodes are summed into one element.
+Devices (X/M lines) keep their order and parameters; only their node names are renamed.
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass
+
+from odp.errors import require
+
+_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
+           "a": 1e-18}
+_NUM = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.I)
+
+
+def spice_value(tok: str) -> float | None:
+    """A SPICE number with an optional scale suffix ('0.5f', '1.2k', '3meg'), or None if it is not one."""
+    m = _NUM.match(tok.strip())
+    if not m:
+        return None
+    return float(m.group(1)) * _SUFFIX.get((m.group(2) or "").lower(), 1.0)
+
+
+@dataclass
+class Stats:
+    r_before: int = 0
+    r_after: int = 0
+    c_before: int = 0
+    c_after: int = 0
+    nodes_merged: int = 0
+
+    def __str__(self) -> str:
+        return (f"R {self.r_before} -> {self.r_after}, C {self.c_before} -> {self.c_after}, "
+                f"{self.nodes_merged} nodes merged")
+
+
+def _logical_lines(text: str) -> list[str]:
+    out: list[str] = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and out:
+            out[-1] += " " + raw[1:].strip()
+        else:
+            out.append(raw.rstrip())
+    return out
+
+
+class _Union:
+    def __init__(self, ports: set[str]):
+        self.parent: dict[str, str] = {}
+        self.ports = ports
+
+    def find(self, a: str) -> str:
+        p = self.parent.get(a, a)
+        if p == a:
+            return a
+        r = self.find(p)
+        self.parent[a] = r
+        return r
+
+    def join(self, a: str, b: str) -> bool:
+        ra, rb = self.find(a), self.find(b)
+        if ra == rb:
+            return True
+        if ra in self.ports and rb in self.ports:
+            return False                    # two pins stay two pins
+        if rb in self.ports:
+            ra, rb = rb, ra
+        self.parent[rb] = ra                # the port (if any) is the representative
+        return True
+
+
+def _reduce_body(header: str, body: list[str], r_max: float, st: Stats) -> list[str]:
+    toks = header.split()
+    ports = {t for t in toks[2:] if "=" not in t}
+    uf = _Union(ports)
+    kept_r = set()
+    for i, line in enumerate(body):
+        t = line.split()
+        if not t or t[0][0] not in "Rr" or len(t) < 4:
+            continue
+        st.r_before += 1
+        v = spice_value(t[3])
+        if v is not None and abs(v) < r_max and uf.join(t[1], t[2]):
+            continue
+        kept_r.add(i)
+    out: list[str] = []
+    res: dict[tuple, list] = {}        # node pair -> [name, conductance]
+    caps: dict[tuple, list] = {}       # node pair -> [name, farads]
+    for i, line in enumerate(body):
+        t = line.split()
+        if not t or t[0].startswith("*"):
+            out.append(line)
+            continue
+        kind = t[0][0].upper()
+        if kind == "R" and len(t) >= 4:
+            if i not in kept_r:
+                continue
+            a, b = uf.find(t[1]), uf.find(t[2])
+            v = spice_value(t[3])
+            if a == b:
+                continue
+            if v is None or len(t) > 4:
+                out.append(" ".join([t[0], a, b, *t[3:]]))
+                continue
+            key = (a, b) if a < b else (b, a)
+            if key in res:
+                res[key][1] += 1.0 / v if v else float("inf")
+            else:
+                res[key] = [t[0], 1.0 / v if v else float("inf")]
+                out.append(("R", key))
+        elif kind == "C" and len(t) >= 4:
+            st.c_before += 1
+            a, b = uf.find(t[1]), uf.find(t[2])
+            v = spice_value(t[3])
+            if a == b:
+                continue
+            if v is None or len(t) > 4:
+                out.append(" ".join([t[0], a, b, *t[3:]]))
+                st.c_after += 1
+                continue
+            key = (a, b) if a < b else (b, a)
+            if key in caps:
+                caps[key][1] += v
+            else:
+                caps[key] = [t[0], v]
+                out.append(("C", key))
+        elif kind in "XM":
+            # X: nodes up to the subcircuit/model name (last token without '='); M: d g s b model
+            names = [j for j, w in enumerate(t) if "=" not in w]
+            last = names[-1] if kind == "X" else min(5, names[-1])
+            out.append(" ".join([t[0], *(uf.find(w) for w in t[1:last]), *t[last:]]))
+        else:
+            out.append(line)
+    lines = []
+    for item in out:
+        if isinstance(item, tuple):
+            k, key = item
+            if k == "R":
+                name, g = res[key]
+                st.r_after += 1
+                lines.append(f"{name} {key[0]} {key[1]} {1.0 / g:.6g}")
+            else:
+                name, c = caps[key]
+                st.c_after += 1
+                lines.append(f"{name} {key[0]} {key[1]} {c:.6g}")
+        else:
+            if item.split() and item.split()[0][0] in "Rr":
+                st.r_after += 1
+            lines.append(item)
+    st.nodes_merged += sum(1 for n in uf.parent if uf.find(n) != n)
+    return lines
+
+
+def reduce_netlist(text: str, r_max_ohm: float) -> tuple[str, Stats]:
+    """The netlist with every resistor below `r_max_ohm` shorted (see module doc) and its statistics.
+    r_max_ohm = 0 shorts nothing and only merges parallel R and C."""
+    require(0 <= r_max_ohm <= 100, "r_max_ohm", r_max_ohm, "0..100 ohm (wire resistors, not devices)")
+    st = Stats()
+    lines = _logical_lines(text)
+    out: list[str] = []
+    i = 0
+    while i < len(lines):
+        line = lines[i]
+        if line.strip().lower().startswith(".subckt"):
+            j = i + 1
+            while j < len(lines) and not lines[j].strip().lower().startswith(".ends"):
+                j += 1
+            out.append(line)
+            out += _reduce_body(line, lines[i + 1:j], r_max_ohm, st)
+            i = j
+            continue
+        out.append(line)
+        i += 1
+    return "\n".join(out) + "\n", st

@@ -1,0 +1,589 @@
+"""Sign-off flow of the finished blocks (issue 7): layout, DRC, LVS, R+C extraction, the short benches on the
+extracted netlists at the sign-off corners, then the spec checker's "signoff" profile, one table per kit.
+
+    python -m odp.signoff.flow --kit sky130|ihp-sg13g2|both [--profile short|full] [--jobs N]
+
+Per kit: the adder tile (odp.blocks.adder4) and the generator layout (odp.blocks.pcgen_layout), each
+generated, checked on the kit's full DRC deck (density on the adder tile, see odp.blocks.tile_signoff),
+LVS with pins and sizes, R+C extraction; then every bench run on the extracted netlists at the corner
+points spec/spec.json lists under "signoff" (tt/27 C/nominal, ss/-40 C/low supply end, ff/125 C/high
+supply end), the figures written to build/<kit>/signoff/figures/, and odp.spec in profile "signoff".
+Exit 1 on any FAIL, MISSING or BAD row, or on a dirty DRC/LVS/PEX.
+
+Resumable: every step keeps a stamp build/<kit>/signoff/stamps/<step>.json holding the hash of its inputs
+(the source files of odp/, the step's parameters and the files it reads: GDS, netlists) and its result; a
+step whose hash is unchanged is "reused" instead of run again.
+"""
+from __future__ import annotations
+
+import argparse
+import hashlib
+import json
+import math
+import os
+import re
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from contextlib import contextmanager
+from pathlib import Path
+
+from odp.errors import require
+
+ROOT = Path(__file__).resolve().parents[2]
+KITS = ("sky130", "ihp-sg13g2")
+# Per profile: patterns per extracted adder run (S1, S2), simulated periods of a generator transient (None:
+# the bench's own, 24 of which the last 6 are measured) and Monte Carlo seeds of S6 (None: the table's 30).
+# The short form has to fit a CI stage of ~12 min on 2 cores (issue 7): on the extracted netlists one adder
+# period costs ~90 s on sky130 and one generator transient of 24 periods ~5 min, so the short form takes
+# one pattern and fewer seeds than S6's table asks; S6 then shows BAD (seeds), not a verdict.
+PROFILES = {"short": {"npat_s1": 1, "npat_s2": 1, "periods": 12, "mc_seeds": 2},
+            "full": {"npat_s1": None, "npat_s2": 64, "periods": None, "mc_seeds": None}}
+
+
+# ------------------------------------------------------------------------------------------- stamps
+def source_hash() -> str:
+    """Hash of every source file of the odp package: a change in any of them reruns the steps."""
+    h = hashlib.sha256()
+    for p in sorted((ROOT / "odp").rglob("*.py")):
+        h.update(str(p.relative_to(ROOT)).encode())
+        h.update(p.read_bytes())
+    return h.hexdigest()
+
+
+def inputs_hash(params: dict, files=(), src: str | None = None) -> str:
+    h = hashlib.sha256((src if src is not None else source_hash()).encode())
+    h.update(json.dumps(params, sort_keys=True, default=str).encode())
+    for f in files:
+        f = Path(f)
+        h.update(str(f).encode())
+        h.update(f.read_bytes() if f.exists() else b"<absent>")
+    return h.hexdigest()
+
+
+class Stamps:
+    """Step results keyed by their inputs' hash, one JSON per step in `folder`."""
+
+    def __init__(self, folder: Path):
+        self.folder = Path(folder)
+
+    def path(self, step: str) -> Path:
+        return self.folder / (re.sub(r"[^\w.+-]", "_", step) + ".json")
+
+    def get(self, step: str, key: str):
+        p = self.path(step)
+        try:
+            d = json.loads(p.read_text())
+        except (OSError, json.JSONDecodeError):
+            return None
+        if d.get("key") != key or not d.get("ok"):
+            return None
+        r = d["result"]
+        # an output that was deleted since is made again
+        outs = [r[f] for f in ("gds", "spice", "netlist") if isinstance(r, dict) and f in r]
+        return r if all(Path(f).exists() for f in outs) else None
+
+    def put(self, step: str, key: str, result, ok: bool = True) -> None:
+        self.folder.mkdir(parents=True, exist_ok=True)
+        tmp = self.path(step).with_suffix(".tmp")
+        tmp.write_text(json.dumps({"key": key, "ok": ok, "result": result}, indent=1, default=str))
+        tmp.replace(self.path(step))      # never a half-written stamp
+
+
+def _say(msg: str) -> None:
+    print(msg, flush=True)
+
+
+def step(stamps: Stamps, label: str, name: str, key: str, fn, log=_say, run: bool = True):
+    """Run fn() unless a successful run with the same key is stamped. fn returns (result, ok).
+    run=False (report only): a step that is not stamped up to date is not run but reported as such."""
+    t0 = time.monotonic()
+    got = stamps.get(name, key)
+    if got is not None:
+        log(f"{label} ... reused")
+        return got
+    if not run:
+        log(f"{label} ... not up to date (report only)")
+        return {"error": "not up to date (report only: no run)"}
+    log(f"{label} ...")
+    try:
+        result, ok = fn()
+    except Exception as e:                  # a step that crashes is a failed check, reported in the table
+        result, ok = {"error": f"{type(e).__name__}: {e}"}, False
+    stamps.put(name, key, result, ok)
+    log(f"{label} ... {time.monotonic() - t0:.0f} s" + ("" if ok else "  FAILED"))
+    return result
+
+
+# ------------------------------------------------------------------------------- layout + sign-off
+def _drc_dict(ds) -> dict:
+    return {"decks": [{"deck": d.deck, "clean": d.clean, "errors": d.errors_by_rule, "seconds": d.seconds}
+                      for d in ds], "clean": all(d.clean for d in ds)}
+
+
+def tile_drc(k, gds: Path, cell: str, outdir: Path, density: bool) -> list:
+    """Full deck(s); with `density` the kit's density rules as odp.blocks.tile_signoff.signoff runs them."""
+    from odp.blocks import tile_signoff
+    if not density:
+        return k.signoff.drc(gds, cell, outdir / "drc")
+    if k.name == "sky130":
+        return k.signoff.drc(gds, cell, outdir / "drc") + [tile_signoff.sky130_density(gds, cell, outdir / "density")]
+    return k.signoff.drc(gds, cell, outdir / "drc", density=True)
+
+
+def run_pex(k, gds: Path, cell: str, spice: Path, outdir: Path):
+    # SG13G2 (kpex) reads the schematic, Magic does not (as tile_signoff.signoff)
+    return k.signoff.pex(gds, cell, outdir / "pex", spice) if k.name != "sky130" else \
+        k.signoff.pex(gds, cell, outdir / "pex")
+
+
+def build_adder(k, out: Path) -> tuple[dict, bool]:
+    from odp.blocks.adder4 import adder4
+    r = adder4(k)
+    gds, sp = r.write(out)
+    return {"gds": str(gds), "spice": str(sp), "cell": r.name}, True
+
+
+def build_pcgen(k, out: Path) -> tuple[dict, bool]:
+    from dataclasses import asdict
+
+    from odp.blocks import pcgen_layout as pl
+    b = pl.layout(k, pl.small_design(k.name))
+    gds, sp = b.write(out)
+    return {"gds": str(gds), "spice": str(sp), "cell": b.cell.name, "design": asdict(b.design)}, True
+
+
+def design_of(d: dict):
+    from odp.blocks import pcgen as pg
+    return pg.Design(**{**d, "drv": tuple(d["drv"]), "code": tuple(d["code"])})
+
+
+def layout_chain(kit: str, profile: str, src: str, log=_say, run: bool = True) -> dict:
+    """Steps 1..8 of one kit (layout, DRC, LVS, PEX of adder and generator). Returns the step results."""
+    import odp
+    k = odp.kit(kit)
+    base = ROOT / "build" / k.name / "signoff"
+    st = Stamps(base / "stamps")
+    n = N_STEPS
+    res = {}
+    for i, blk in enumerate(("adder4", "pcgen")):
+        out = base / blk
+        j = 4 * i
+        lay = step(st, f"[{j + 1}/{n}] {k.name} {blk} layout", f"{blk}_layout", inputs_hash({"blk": blk}, src=src),
+                   lambda: (build_adder if blk == "adder4" else build_pcgen)(k, out), log, run)
+        res[f"{blk}_layout"] = lay
+        if "error" in lay:
+            for what in ("drc", "lvs", "pex"):
+                res[f"{blk}_{what}"] = {"error": f"no layout ({lay['error']})"}
+            continue
+        gds, sp, cell = Path(lay["gds"]), Path(lay["spice"]), lay["cell"]
+
+        def drc():
+            ds = tile_drc(k, gds, cell, out / "signoff", density=(blk == "adder4"))
+            d = _drc_dict(ds)
+            return d, d["clean"]
+
+        def lvs():
+            lv = k.signoff.lvs(gds, cell, sp, out / "signoff" / "lvs")
+            d = {"tool": lv.tool, "match": lv.match, "pins_ok": lv.pins_ok, "property_errors": lv.property_errors,
+                 "messages": lv.messages[:5], "seconds": lv.seconds}
+            return d, lv.match and lv.pins_ok and lv.property_errors == 0
+
+        def pex():
+            px = run_pex(k, gds, cell, sp, out / "signoff")
+            d = {"tool": px.tool, "netlist": str(px.netlist), "n_res": px.n_res, "n_cap": px.n_cap,
+                 "seconds": px.seconds}
+            if blk == "adder4":     # adder_bench.run(kit_dir=out) reads the extracted netlist's path here
+                (out / "pex_netlist.txt").write_text(str(px.netlist) + "\n")
+            return d, px.n_res + px.n_cap > 0
+        key = inputs_hash({"blk": blk}, (gds, sp), src=src)
+        names = (("DRC (full deck" + (" + density)" if blk == "adder4" else ")"), "drc", drc),
+                 ("LVS (pins, sizes)", "lvs", lvs), ("R+C extraction", "pex", pex))
+        for m, (label, what, fn) in enumerate(names, 2):
+            res[f"{blk}_{what}"] = step(st, f"[{j + m}/{n}] {k.name} {blk} {label}", f"{blk}_{what}",
+                                        key, fn, log, run)
+    return res
+
+
+# ------------------------------------------------------------------------------------------ benches
+def extracted_generator(k, netlist: Path, d) -> str:
+    """The extracted generator wrapped as subcircuit 'pcgen' with the schematic's pin order, ports bound
+    by name (as pcgen_layout.pex_op does), so the pcgen benches run it in place of the schematic."""
+    from odp.blocks import pcgen as pg
+    text = Path(netlist).read_text()
+    r_max = _r_max()
+    if r_max > 0:
+        from odp.bench import rc_reduce
+        text, _ = rc_reduce.reduce_netlist(text, r_max)
+    m = re.search(r"^\.subckt\s+pcgen\s+(.*?)\n(?!\+)", text, re.M | re.I | re.S)
+    require(m is not None, "netlist", str(netlist), "an extracted netlist with .subckt pcgen")
+    ports = m.group(1).replace("\n+", " ").split()
+    ports = [p for p in ports if "=" not in p]
+    pins, _ = pg.subckt_lines(k, d)
+    low = {p.lower(): p for p in pins}
+    bad = [p for p in ports if p.lower() not in low]
+    require(not bad, "netlist", f"{netlist} ports {bad[:6]}", "ports that are pcgen pins")
+    text = re.sub(r"^(\.subckt\s+)pcgen(\s)", r"\1pcgen_pex\2", text, flags=re.M | re.I)
+    text = re.sub(r"^(\.ends\s+)pcgen\s*$", r"\1pcgen_pex", text, flags=re.M | re.I)
+    text = "\n".join(line for line in text.splitlines() if line.strip().lower() != ".end")
+    return (f"{text}\n.subckt pcgen {' '.join(pins)}\nXpex {' '.join(low[p.lower()] for p in ports)} pcgen_pex\n"
+            f".ends pcgen\n")
+
+
+def _r_max() -> float:
+    """The wire-resistor threshold the adder bench shorts in its fast setting (odp.bench.rc_reduce), used on
+    the extracted generator too; 0 while that setting shorts nothing."""
+    from odp.bench import adder_bench as ab
+    return float(getattr(ab, "FAST", {}).get("r_max_ohm", 0.0))
+
+
+@contextmanager
+def generator_extracted(k, netlist: Path, d):
+    """Make odp.bench.pcgen_bench simulate the extracted generator instead of pcgen.schematic. The bench
+    also records the switch gates v(xgen.gN) for the ZVS residue; that net is inside the extracted
+    hierarchy under a layout name, so the timebase tbN (the driver chain's input) is written in its place
+    and the ZVS figure of these runs is not used."""
+    from odp.bench import pcgen_bench as pb
+    from odp.blocks import pcgen as pg
+    wrapped = extracted_generator(k, netlist, d)
+    old_schematic, old_deck = pg.schematic, pb.deck
+
+    def schematic(kk, dd, name="pcgen"):
+        require(name == "pcgen", "name", name, "pcgen")
+        return wrapped
+
+    def deck(*a, **kw):
+        return re.sub(r"v\(xgen\.g(\d)\)", r"v(tb\1)", old_deck(*a, **kw))
+    pg.schematic, pb.deck = schematic, deck
+    try:
+        yield
+    finally:
+        pg.schematic, pb.deck = old_schematic, old_deck
+
+
+def at_supply(d, v: float):
+    """The generator at gate-driver supply v, the tank drive (Vdc) and target peak scaled with it."""
+    s = v / d.vdd
+    return d.with_(vdd=v, vdc=d.vdc * s, v_peak=d.v_peak * s)
+
+
+def sim_task(t: dict) -> dict:
+    """One bench run (a process-pool task). Kinds: adder (S1/S2), pcgen_eff (S5), pcgen_freq (S4),
+    pcgen_mc (S6, one seed)."""
+    import odp
+    from odp.bench import ngspice as ng
+    k = odp.kit(t["kit"])
+    t0 = time.monotonic()
+    # the benches name their run folders by corner only (pcgen_nodecap, pcgen_ac_<corner>_<temp>): each task
+    # gets a build root of its own, so parallel runs (and other users of build/<kit>/bench) never share one
+    # (ngspice reads the folder in wrdata paths: letters, digits, '_', '.', '-' only)
+    own = ROOT / "build" / k.name / "signoff" / "sim" / re.sub(r"[^\w.-]", "_", task_name(t))
+    ng.build_dir = lambda kit_name: own
+    if t["kind"] == "adder":
+        from odp.bench import adder_bench as ab
+        r = ab.run(k, t["supply_v"], extracted=True, corner=t["corner"], temp_c=t["temp_c"], npat=t["npat"],
+                   shift=tuple(t["shift"]) if t["shift"] else None, kit_dir=Path(t["kit_dir"]), tag="_signoff")
+        return {"errors": r["errors"], "patterns": r["patterns"], "margin_v": r["margin_v"],
+                "e_total_j": r["e_total_j"], "first_bad": r["first_bad"], "seconds": time.monotonic() - t0}
+    from odp.bench import pcgen_bench as pb
+    d = at_supply(design_of(t["design"]), t["supply_v"])
+    tag = f"signoff_{t['kind']}_{t['corner']}_{t['temp_c']:g}C_{t['supply_v']:g}V"
+    with generator_extracted(k, Path(t["netlist"]), d):
+        if t["kind"] == "pcgen_freq":
+            f_ac = pb.tank_resonance(k, d, t["corner"], t["temp_c"])
+            c_t = d.c_tank - d.c_other - d.c_fix + pb.node_cap(k, d, corner=t["corner"], temp_c=t["temp_c"])
+            f_lc = 1 / (2 * math.pi * math.sqrt(d.l_h * c_t))     # as pcgen_bench._s4
+            return {"value": f_ac / f_lc - 1, "f_ac_hz": f_ac, "f_lc_hz": f_lc, "seconds": time.monotonic() - t0}
+        kw = {"corner": t["corner"], "temp_c": t["temp_c"]}
+        if t.get("periods"):
+            kw["periods"] = t["periods"]
+        if t["kind"] == "pcgen_mc":
+            r = pb.simulate(k, d, f"{tag}_s{t['seed']}", seed=t["seed"], **kw)
+        else:
+            r = pb.simulate(k, d, tag, **kw)
+    return {"eff": r["eff"], "phase_err_deg": r["phase_err_deg"], "peak_v": r["peak_v"],
+            "seconds": time.monotonic() - t0}
+
+
+def bench_tasks(k, profile: str, chain: dict) -> list[dict]:
+    """Every simulation the sign-off needs on kit k, from spec.json's "signoff" points."""
+    from odp.spec import load_spec, signoff_points
+    prof = PROFILES[profile]
+    spec = load_spec()
+    base = ROOT / "build" / k.name / "signoff"
+    tasks = []
+    pex_a, pex_g = chain.get("adder4_pex", {}), chain.get("pcgen_pex", {})
+    lay_g = chain.get("pcgen_layout", {})
+    for row in spec["rows"]:
+        for judged, p in signoff_points(spec, row, k.name):
+            common = {"kit": k.name, "row": row["id"], "judged": judged, "corner": p["corner"],
+                      "temp_c": float(p["temp_c"]), "supply_v": float(p["supply_v"]), "point": p}
+            if row["id"] in ("S1", "S2"):
+                if "netlist" not in pex_a:
+                    continue
+                shift = [int(p["clock"][2:]), float(p["phase_offset_deg"])] if row["id"] == "S2" else None
+                npat = prof["npat_s2"] if shift else prof["npat_s1"]
+                tasks.append(common | {"kind": "adder", "shift": shift, "npat": npat, "kit_dir": str(base / "adder4"),
+                                       "inputs": [pex_a["netlist"]]})
+            elif row["id"] in ("S4", "S5", "S6") and "netlist" in pex_g and "design" in lay_g:
+                g = {"netlist": pex_g["netlist"], "design": lay_g["design"], "inputs": [pex_g["netlist"]],
+                     "periods": prof["periods"]}
+                if row["id"] == "S4":
+                    tasks.append(common | g | {"kind": "pcgen_freq"})
+                elif row["id"] == "S5":
+                    tasks.append(common | g | {"kind": "pcgen_eff"})
+                else:
+                    from odp.spec import _seeds
+                    for s in _seeds(row["kits"][k.name]["mc"]["seeds"])[:prof["mc_seeds"]]:
+                        tasks.append(common | g | {"kind": "pcgen_mc", "seed": s})
+            # S3 (energy against the extraction model): no bench in odp/bench computes it yet -> MISSING
+    return tasks
+
+
+def task_name(t: dict) -> str:
+    p = ",".join(f"{a}={b}" for a, b in t["point"].items())
+    return f"{t['row']}_{t['kind']}_{p}" + (f"_seed{t['seed']}" if "seed" in t else "")
+
+
+def figures_from(k, tasks: list[dict], results: list[dict | None], folder: Path) -> Path:
+    """Write the runs as odp-figure/1 files for odp.spec (one file per kit: signoff.json)."""
+    figs = []
+    mc: dict = {}
+    for t, r in zip(tasks, results):
+        if r is None or "error" in r:
+            continue
+        cond = dict(t["point"]) | {"netlist": "extracted"}
+        if t["kind"] == "adder":
+            cond["patterns"] = r["patterns"]
+            figs.append({"row": t["row"], "value": r["errors"], "unit": "count", "conditions": cond})
+        elif t["kind"] == "pcgen_freq":
+            figs.append({"row": "S4", "value": r["value"], "unit": "ratio",
+                         "conditions": cond | {"f_ac_hz": r["f_ac_hz"], "f_lc_hz": r["f_lc_hz"]}})
+        elif t["kind"] == "pcgen_eff":
+            figs.append({"row": "S5", "value": r["eff"], "unit": "ratio", "conditions": cond})
+        else:
+            mc.setdefault(json.dumps(t["point"], sort_keys=True), (cond, []))[1].append((t["seed"], r))
+    for cond, runs in mc.values():
+        worst = max(abs(e) for _, r in runs for e in r["phase_err_deg"])
+        figs.append({"row": "S6", "value": worst, "unit": "deg", "seeds": sorted(s for s, _ in runs),
+                     "conditions": cond})
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in folder.glob("*.json"):
+        old.unlink()
+    p = folder / "signoff.json"
+    p.write_text(json.dumps({"schema": "odp-figure/1", "kit": k.name, "bench": "signoff", "figures": figs},
+                            indent=1))
+    return p
+
+
+# -------------------------------------------------------------------------------------------- table
+SIGNOFF_CHECKS = (("adder4", "drc"), ("adder4", "lvs"), ("adder4", "pex"), ("pcgen", "drc"), ("pcgen", "lvs"),
+                  ("pcgen", "pex"))
+
+
+def signoff_rows(chain: dict) -> list[tuple]:
+    """Rows for the layout checks: (row, condition, measured, limit, brief, margin, verdict)."""
+    rows = []
+    for blk, what in SIGNOFF_CHECKS:
+        r = chain.get(f"{blk}_{what}") or {"error": "not run"}
+        name = f"{what.upper()} {blk}"
+        if "error" in r:
+            rows.append((name, "-", r["error"][:60], "clean", "clean", "-", "FAIL"))
+        elif what == "drc":
+            n = sum(sum(d["errors"].values()) for d in r["decks"])
+            cond = " + ".join(d["deck"] for d in r["decks"])
+            rows.append((name, cond, f"{n} errors", "0 errors", "full deck clean", "-", "PASS" if r["clean"] else "FAIL"))
+        elif what == "lvs":
+            ok = r["match"] and r["pins_ok"] and r["property_errors"] == 0
+            rows.append((name, r["tool"], f"{'match' if r['match'] else 'MISMATCH'}, pins {'ok' if r['pins_ok'] else 'BAD'}, "
+                         f"{r['property_errors']} size errors", "match", "match with pins and sizes", "-",
+                         "PASS" if ok else "FAIL"))
+        else:
+            rows.append((name, r["tool"], f"{r['n_res']} R, {r['n_cap']} C", "R+C netlist", "R+C extraction", "-",
+                         "PASS" if r["n_res"] + r["n_cap"] > 0 else "FAIL"))
+    return rows
+
+
+def spec_rows(verdicts) -> list[tuple]:
+    from odp.spec import _fmt
+    sym = {"max": "<=", "min": ">=", "absmax": "|x|<="}
+    rows = []
+    for v in verdicts:
+        cond = ",".join(f"{a}={b}" for a, b in v.conditions.items())
+        lim = f"{sym[v.test]}{v.limit:g} {v.unit}"
+        status = v.status
+        if not v.judged:
+            lim = f"(info; tt limit {lim})"
+        rows.append((v.row, cond, _fmt(v.value), lim, v.brief, _fmt(v.margin) if v.judged else "-",
+                     status + (f" ({v.note})" if v.note and status not in ("PASS", "INFO") else "")))
+    return rows
+
+
+def render(kit: str, rows: list[tuple]) -> str:
+    head = ("row", "condition", "measured", "limit in force", "brief's figure", "margin", "verdict")
+    w = [max(len(str(r[i])) for r in [head, *rows]) for i in range(len(head))]
+    w[-1] = 0
+    lines = [f"=== sign-off {kit} ===", "  ".join(f"{h:<{w[i]}}" for i, h in enumerate(head))]
+    lines += ["  ".join(f"{str(c):<{w[i]}}" for i, c in enumerate(r)).rstrip() for r in rows]
+    bad = [r for r in rows if not str(r[-1]).startswith(("PASS", "INFO"))]
+    lines.append(f"{kit}: {len(rows) - len(bad)} of {len(rows)} rows pass or inform; {len(bad)} FAIL/MISSING/BAD. "
+                 "INFO rows: measured at an extreme corner where the spec holds the row at tt only; not judged.")
+    return "\n".join(lines)
+
+
+def verdict_table(kit: str, chain: dict, figures: Path) -> tuple[str, bool]:
+    """The closing table of one kit and whether every row passes (or is an information row): the layout
+    checks of `chain` (step results) and the spec rows (profile "signoff") from the figure files."""
+    from odp.spec import check, load_figures, load_spec
+    figs, problems = load_figures(figures, kit)
+    verdicts = check(load_spec(), kit, figs, "signoff")
+    rows = signoff_rows(chain) + spec_rows(verdicts)
+    rows += [("file", "-", p, "-", "-", "-", "BAD") for p in problems]
+    text = render(kit, rows)
+    return text, all(str(r[-1]).startswith(("PASS", "INFO")) for r in rows)
+
+
+# --------------------------------------------------------------------------------------------- main
+N_STEPS = 11      # 8 layout/sign-off steps, benches, figures, spec check
+
+
+def workers() -> int:
+    """os.cpu_count() counts the machine; the pool is sized to the cores taskset leaves us."""
+    return len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count() or 1
+
+
+def _chain_job(a):
+    kit, profile, src, run = a
+    return layout_chain(kit, profile, src, run=run)
+
+
+def run(kits: list[str], profile: str, jobs: int | None = None, report_only: bool = False,
+        budget_s: float | None = None) -> int:
+    """All kits in one process pool: each kit's layout chain (steps 1..8, sequential) is one task; when it
+    is done, that kit's simulations (step 9) join the pool, so one kit simulates while the other extracts.
+    report_only: run nothing, print the tables from what is stamped up to date (the rest is missing).
+    budget_s: no simulation is started after this many seconds; those not started stay MISSING."""
+    import odp
+    from concurrent.futures import FIRST_COMPLETED, wait
+    require(profile in PROFILES, "profile", profile, ", ".join(PROFILES))
+    jobs = jobs or workers()
+    t_all = time.monotonic()
+    src = source_hash()
+    print(f"sign-off {', '.join(kits)}, profile {profile}, {jobs} workers", flush=True)
+    chains: dict = {}
+    tasks: dict = {kit: [] for kit in kits}
+    results: dict = {kit: [] for kit in kits}
+    counts = {kit: [0, 0] for kit in kits}          # done, to run
+    t9 = {}
+    queue: list = []                                # (priority, kit, index) of simulations not yet started
+    t_end = t_all + budget_s if budget_s else None
+    skipped = {kit: 0 for kit in kits}
+    with ProcessPoolExecutor(max_workers=jobs) as ex:
+        pending = {ex.submit(_chain_job, (kit, profile, src, not report_only)): ("chain", kit, None) for kit in kits}
+        while pending or queue:
+            # keep every worker busy; chains count as busy workers
+            while queue and len(pending) < jobs:
+                if t_end and time.monotonic() > t_end:
+                    for _, kit, _j in queue:
+                        skipped[kit] += 1
+                    print(f"budget of {budget_s:.0f} s spent: {len(queue)} runs not started (their rows stay "
+                          "MISSING)", flush=True)
+                    queue = []
+                    break
+                _, kit, j = queue.pop(0)
+                pending[ex.submit(sim_task, tasks[kit][j])] = ("sim", kit, j)
+            if not pending:
+                break
+            done, _ = wait(pending, return_when=FIRST_COMPLETED)
+            for f in done:
+                what, kit, i = pending.pop(f)
+                if what == "chain":
+                    chains[kit] = f.result()
+                    ts = bench_tasks(odp.kit(kit), profile, chains[kit])
+                    tasks[kit], results[kit] = ts, [None] * len(ts)
+                    st = Stamps(ROOT / "build" / kit / "signoff" / "stamps" / "bench")
+                    todo = []
+                    for j, t in enumerate(ts):
+                        t["key"] = inputs_hash({a: v for a, v in t.items() if a not in ("inputs", "judged")},
+                                               t["inputs"], src=src)
+                        results[kit][j] = st.get(task_name(t), t["key"])
+                        if results[kit][j] is None:
+                            todo.append(j)
+                    if report_only:
+                        todo = []
+                    counts[kit] = [0, len(todo)]
+                    t9[kit] = time.monotonic()
+                    n_reused = sum(r is not None for r in results[kit])
+                    print(f"[9/{N_STEPS}] {kit} benches on the extracted netlists: {len(ts)} runs, "
+                          f"{n_reused} reused, {len(todo)} to run", flush=True)
+                    queue = sorted(queue + [(_priority(ts[j]), kit, j) for j in todo], key=lambda q: q[0])
+                    continue
+                t = tasks[kit][i]
+                try:
+                    r, ok = f.result(), True
+                except Exception as e:          # a failed run is reported and leaves its figure MISSING
+                    r, ok = {"error": f"{type(e).__name__}: {str(e)[:300]}"}, False
+                results[kit][i] = r
+                Stamps(ROOT / "build" / kit / "signoff" / "stamps" / "bench").put(task_name(t), t["key"], r, ok)
+                counts[kit][0] += 1
+                print(f"  [{counts[kit][0]}/{counts[kit][1]}] {kit} {task_name(t)}: {_summary(t, r)} "
+                      f"({r.get('seconds', 0):.0f} s, {time.monotonic() - t_all:.0f} s since start)", flush=True)
+    ok_all = True
+    for kit in kits:
+        print(f"[9/{N_STEPS}] {kit} benches ... {time.monotonic() - t9[kit]:.0f} s"
+              + (f"; {skipped[kit]} runs not started (budget)" if skipped[kit] else ""), flush=True)
+        folder = ROOT / "build" / kit / "signoff" / "figures"
+        p = figures_from(odp.kit(kit), tasks[kit], results[kit], folder)
+        print(f"[10/{N_STEPS}] {kit} figures -> {p}", flush=True)
+        print(f"[11/{N_STEPS}] {kit} spec check (profile signoff)", flush=True)
+        text, ok = verdict_table(kit, chains[kit], folder)
+        print(text, flush=True)
+        (ROOT / "build" / kit / "signoff" / "table.txt").write_text(text + "\n")
+        ok_all &= ok
+    print(f"sign-off {'PASS' if ok_all else 'FAIL'} ({time.monotonic() - t_all:.0f} s wall)", flush=True)
+    return 0 if ok_all else 1
+
+
+def _summary(t: dict, r: dict) -> str:
+    if "error" in r:
+        return "ERROR " + r["error"]
+    if t["kind"] == "adder":
+        return f"{r['errors']} wrong of {r['patterns']} patterns, margin {r['margin_v']:.3f} V"
+    if t["kind"] == "pcgen_freq":
+        return f"f_ac/f_LC - 1 = {r['value']:+.4f}"
+    if t["kind"] == "pcgen_eff":
+        return f"efficiency {r['eff']:.4f}"
+    return f"max |phase error| {max(abs(x) for x in r['phase_err_deg']):.3f} deg"
+
+
+def _priority(t: dict) -> tuple:
+    """Start order: judged points before information points, then the cheap generator runs (AC, one
+    transient) before the long adder transients, so that a budget cut leaves the fewest judged rows out."""
+    kind = {"pcgen_freq": 0, "pcgen_eff": 1, "adder": 2, "pcgen_mc": 3}[t["kind"]]
+    return (not t["judged"], kind, t["row"], task_name(t))
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--kit", required=True, help="sky130, ihp-sg13g2 or both")
+    ap.add_argument("--profile", default="short", help="short or full")
+    ap.add_argument("--jobs", type=int, default=None, help="parallel simulations (default: cores we may use)")
+    ap.add_argument("--budget", type=float, default=None,
+                    help="seconds after which no simulation is started (the rest stays MISSING)")
+    ap.add_argument("--report-only", action="store_true",
+                    help="run nothing; the tables from the steps stamped up to date (others show as missing)")
+    a = ap.parse_args(argv)
+    require(a.kit in (*KITS, "both"), "kit", a.kit, "sky130, ihp-sg13g2, both")
+    require(a.profile in PROFILES, "profile", a.profile, ", ".join(PROFILES))
+    require(a.jobs is None or a.jobs >= 1, "jobs", a.jobs, ">= 1")
+    require(a.budget is None or a.budget > 0, "budget", a.budget, "> 0 seconds")
+    return run(list(KITS) if a.kit == "both" else [a.kit], a.profile, a.jobs, a.report_only, a.budget)
+
+
+if __name__ == "__main__":
+    from odp.errors import OdpInputError
+    try:
+        sys.exit(main())
+    except OdpInputError as e:          # bad input: one line naming the parameter and what is allowed
+        print(f"error: {e}", file=sys.stderr)
+        sys.exit(2)

@@ -1,0 +1,139 @@
+"""odp.signoff.flow: the closing table fails on a FAIL or a MISSING figure and on a dirty layout check; a step
+whose inputs are unchanged is reused, a changed input or a failed run is run again. (The whole flow is
+`make signoff`, a CI stage of its own, not a test.)"""
+import json
+
+import pytest
+
+from odp import spec
+from odp.signoff import flow
+
+KIT = "sky130"
+
+
+def clean_chain() -> dict:
+    drc = {"decks": [{"deck": "magic drc(full)", "clean": True, "errors": {}, "seconds": 1.0}], "clean": True}
+    lvs = {"tool": "magic+netgen", "match": True, "pins_ok": True, "property_errors": 0, "messages": [], "seconds": 1}
+    pex = {"tool": "magic extresist", "netlist": "x.spice", "n_res": 10, "n_cap": 20, "seconds": 1}
+    return {f"{b}_{w}": dict(v) for b in ("adder4", "pcgen") for w, v in (("drc", drc), ("lvs", lvs), ("pex", pex))}
+
+
+def in_limit(row: dict, ks: dict) -> float:
+    """A value inside the row's limit (half way for a maximum, above for a minimum)."""
+    return {"max": 0.0, "absmax": ks["limit"] / 2, "min": ks["limit"] + 0.1}[row["test"]]
+
+
+def write_figures(folder, skip=None, fail=None):
+    """One figure per sign-off point of every row; `skip` leaves a row out, `fail` puts it over its limit."""
+    t = spec.load_spec()
+    figs = []
+    for row in t["rows"]:
+        ks = row["kits"][KIT]
+        for judged, cond in spec.signoff_points(t, row, KIT):
+            if row["id"] == skip:
+                continue
+            v = in_limit(row, ks)
+            if row["id"] == fail and judged:
+                v = {"max": ks["limit"] + 1, "absmax": ks["limit"] * 2, "min": ks["limit"] / 2}[row["test"]]
+            f = {"row": row["id"], "value": v, "unit": row["unit"], "conditions": dict(cond, netlist="extracted")}
+            if "mc" in ks:
+                f["seeds"] = spec._seeds(ks["mc"]["seeds"])
+            figs.append(f)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "signoff.json").write_text(json.dumps({"schema": "odp-figure/1", "kit": KIT, "bench": "signoff",
+                                                     "figures": figs}))
+    return folder
+
+
+def test_every_row_has_signoff_points_at_three_corners_on_both_kits():
+    t = spec.load_spec()
+    for row in t["rows"]:
+        for kit in ("sky130", "ihp-sg13g2"):
+            pts = spec.signoff_points(t, row, kit)
+            corners = {(c["corner"], c["temp_c"]) for _, c in pts}
+            # S2 (phase offsets) is held at tt only and is not measured elsewhere; every other row at 3 corners
+            want = {("tt", 27)} if row["id"] == "S2" else {("tt", 27), ("ss", -40), ("ff", 125)}
+            assert corners == want, (row["id"], kit)
+            # judged points lie inside the row's full grid: the signoff profile adds no limit of its own
+            grid = row["kits"][kit]["conditions"]
+            for judged, c in pts:
+                if judged:
+                    assert all(any(spec._same(c[a], g) for g in grid[a]) for a in grid if a in c), (row["id"], c)
+
+
+def test_all_in_limit_passes(tmp_path):
+    text, ok = flow.verdict_table(KIT, clean_chain(), write_figures(tmp_path / "f"))
+    assert ok, text
+    verdicts = [line.split()[-1] for line in text.splitlines()[2:-1]]
+    assert "INFO" in verdicts and set(verdicts) <= {"PASS", "INFO"}
+
+
+@pytest.mark.parametrize("row", ["S1", "S5", "S6"])
+def test_a_fail_fails(tmp_path, row):
+    text, ok = flow.verdict_table(KIT, clean_chain(), write_figures(tmp_path / "f", fail=row))
+    assert not ok
+    assert any(line.startswith(row) and "FAIL" in line for line in text.splitlines())
+
+
+def test_a_missing_row_fails(tmp_path):
+    text, ok = flow.verdict_table(KIT, clean_chain(), write_figures(tmp_path / "f", skip="S3"))
+    assert not ok
+    assert any(line.startswith("S3") and "MISSING" in line for line in text.splitlines())
+
+
+def test_info_row_out_of_the_tt_limit_is_not_judged(tmp_path):
+    d = write_figures(tmp_path / "f")
+    doc = json.loads((d / "signoff.json").read_text())
+    for f in doc["figures"]:
+        if f["row"] == "S5" and f["conditions"]["corner"] != "tt":
+            f["value"] = 0.01           # far below the tt limit, at an extreme corner the spec does not hold
+    (d / "signoff.json").write_text(json.dumps(doc))
+    text, ok = flow.verdict_table(KIT, clean_chain(), d)
+    assert ok, text
+    assert any(line.startswith("S5") and "corner=ss" in line and "INFO" in line for line in text.splitlines())
+
+
+@pytest.mark.parametrize("check", ["adder4_drc", "pcgen_lvs"])
+def test_dirty_layout_check_fails(tmp_path, check):
+    chain = clean_chain()
+    if check.endswith("drc"):
+        chain[check] = {"decks": [{"deck": "d", "clean": False, "errors": {"m1.1": 2}, "seconds": 1}], "clean": False}
+    else:
+        chain[check] = dict(chain[check], property_errors=1)
+    text, ok = flow.verdict_table(KIT, chain, write_figures(tmp_path / "f"))
+    assert not ok and "FAIL" in text
+
+
+def test_second_call_is_reused_and_a_changed_input_reruns(tmp_path):
+    st = flow.Stamps(tmp_path / "stamps")
+    gds = tmp_path / "a.gds"
+    gds.write_bytes(b"one")
+    calls, lines = [], []
+
+    def fn():
+        calls.append(1)
+        return {"n": len(calls)}, True
+    key = lambda: flow.inputs_hash({"blk": "adder4"}, [gds])          # noqa: E731
+    r1 = flow.step(st, "[1/2] x", "x", key(), fn, lines.append)
+    r2 = flow.step(st, "[1/2] x", "x", key(), fn, lines.append)
+    assert r1 == r2 == {"n": 1} and len(calls) == 1 and lines[-1].endswith("reused")
+    gds.write_bytes(b"two")                                                 # the GDS changed: run again
+    assert flow.step(st, "[1/2] x", "x", key(), fn, lines.append) == {"n": 2} and not lines[-1].endswith("reused")
+
+
+def test_failed_step_is_not_reused(tmp_path):
+    st = flow.Stamps(tmp_path / "stamps")
+    calls = []
+
+    def fn():
+        calls.append(1)
+        raise RuntimeError("tool crashed")
+    r = flow.step(st, "s", "s", "k", fn, lambda m: None)
+    assert "error" in r and "tool crashed" in r["error"]
+    flow.step(st, "s", "s", "k", fn, lambda m: None)
+    assert len(calls) == 2
+
+
+def test_source_change_changes_the_key():
+    assert flow.inputs_hash({"a": 1}, src="x") != flow.inputs_hash({"a": 1}, src="y")
+    assert flow.inputs_hash({"a": 1}, src="x") != flow.inputs_hash({"a": 2}, src="x")

@@ -1,0 +1,65 @@
+"""Verilog-A model of the power-clock generator (issue 8): views/pcgen.va compiled by OpenVAF, run in ngspice
+beside the transistor-level generator at two operating points that are not among the fit points.
+
+Transistor side: the SCHEMATIC of odp.blocks.pcgen_layout.small_design (the design the layout is drawn
+from and LVS-matched against) in odp.bench.pcgen_bench.simulate + tank_resonance. Not the extracted
+netlist: build/sky130/pcgen's R+C netlist (~28k elements) did not finish one 18-period transient in 600 s,
+and on the SG13G2 kpex netlist `simulate` stops after ~4 min at its gate probes v(xgen.g1..4), which the
+extracted subcircuit does not name (odp/views/pcgen_model.py).
+Held: PC1 tank frequency within 1 %, peak and fundamental amplitude of every clock within 5 %,
+efficiency within 5 points; and a planted wrong coefficient of each kind is caught.
+"""
+from __future__ import annotations
+
+import json
+import os
+from dataclasses import asdict
+
+import pytest
+
+import odp.kit  # noqa: F401
+from odp.blocks.pcgen_layout import small_design
+from odp.errors import OdpInputError
+from odp.kit.base import kit
+from odp.views import pcgen_model as pm
+
+KITS = ["sky130", "ihp-sg13g2"]
+
+
+@pytest.mark.parametrize("kn", KITS)
+def test_model_beside_transistor(kn, tmp_path):
+    """One test per kit (the transistor runs are the cost: ~30 s per point on sky130, tank AC included)."""
+    k = kit(kn)
+    d = small_design(k.name)
+    doc = pm.load_params(k.name)
+    assert doc["kit"] == k.name and doc["command"] == f"make views-va KIT={k.name}"
+    assert len(doc["fit_points"]) >= 10
+    osdi = pm.compile_va(tmp_path / "pcgen.osdi")
+    tag = f"{os.getpid()}"          # bench folders of parallel runs must not collide
+    runs = []
+    for i, op in enumerate(pm.validation_ops(pm.base_op(d))):
+        assert json.loads(json.dumps(asdict(op))) not in doc["fit_points"]     # not fitted on
+        tr = pm.transistor(k, d, op, f"pcgen_va_test{i}_{tag}")
+        mo = pm.run_model(k, osdi, doc["model"], op, f"pcgen_va_test_model{i}_{tag}")
+        c = pm.compare(tr, mo)
+        assert c["ok"]["f0"], (op, c)
+        assert c["ok"]["peak"], (op, c)
+        assert c["ok"]["eff"], (op, c)
+        assert c["lag_err_deg"] < 3.0, (op, c)        # phase: beside the brief's three, a loose hold
+        # the numbers compared are measurements of each side, not echoes of each other
+        assert 0.1 < tr["eff"] < 0.95 and 0.1 < mo["eff"] < 0.95 and tr["f_ac_hz"] > 0
+        runs.append((op, tr))
+    # planted wrong coefficients: each one must be caught on the quantity it drives
+    op, tr = runs[0]
+    for key, change, quantity in (("c_cell", lambda x: 1.3 * x, "f0"), ("g0", lambda x: x + 0.15, "peak"),
+                                  ("a2", lambda x: 3.0 * x, "eff")):
+        p = dict(doc["model"], **{key: change(doc["model"][key])})
+        c = pm.compare(tr, pm.run_model(k, osdi, p, op, f"pcgen_va_planted_{key}_{tag}"))
+        assert not c["ok"][quantity], (key, c)
+
+
+def test_bad_operating_point_is_one_line_error():
+    d = small_design("sky130")
+    with pytest.raises(OdpInputError) as e:
+        pm.check_op(d, pm.vary(pm.base_op(d), code=(0, 2 ** d.trim_bits, 0, 0)))
+    assert e.value.param == "code" and "\n" not in str(e.value)

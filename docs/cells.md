@@ -48,17 +48,22 @@ Bottom to top:
   **centred on y = 0**: a row mirrored about y = 0 lays its ring exactly onto this one (the
   contacts coincide — offset by the rail width they violated SG13G2 Cnt.b, seen in the abutment test).
 * **NMOS row** in its closed p-tap ring (`k.devices.tap_ring`): one nf=1 device per transistor, in
-  network order; S/D stripes extended down (`sd_extend_um`) to one met2 track per S/D net; gate straps
-  up to one met2 track per input rail. Every gate reserves as many S/D track slots as `sum` needs, so
-  the ring height and the **input tracks (pins) are at the same y in every cell** (pitch = one track).
-* **PMOS row** (the cross-coupled pair) in its closed n-tap ring whose nwell covers the row; S/D tracks
-  (pc, out, outb) below, gate tracks (outb, out) above. It sits at a fixed height: the tallest NMOS ring
-  of the kit plus a gap of twice the edge margin (≥ nwell space to the p-ring).
+  network order; gate straps up to one met2 track per input rail; below the diffusion one met2 track per
+  S/D net, **nearest first: out, vss, outb** (the body track shields the two rails of the latch from each
+  other), then the series-stack nodes. Each S/D stripe goes down **only to its own track**, and each track
+  spans only its own connections (input tracks run on to the left end for the pins, out/outb tracks to the
+  right end for the verticals). Every gate reserves as many S/D track slots as `sum` needs, so the ring
+  height and the **input tracks (pins) are at the same y in every cell** (pitch = one track).
+* **PMOS row** (the cross-coupled pair) in its closed n-tap ring whose nwell covers the row, **right-aligned
+  with the NMOS row** next to the out/outb verticals (short out/outb tracks); S/D tracks (out, pc, outb)
+  below, gate tracks (outb, out) above. It sits at a fixed height: the tallest NMOS ring of the kit plus a
+  gap of twice the edge margin (≥ nwell space to the p-ring).
 * **pc rail**: met1, the top side of the n-tap ring widened to the full width, at a fixed y. Above it
   the n-ring's nwell enclosure plus half the nwell space: two rows of **different** phases may abut
   pc side to pc side.
-* **out / outb**: met3 verticals right of the rings join the three channels each appears in; the pins
-  are on them. Input pins: met2, at the left end of their tracks (same x in every cell).
+* **out / outb**: met3 verticals right of the rings, **two met3 pitches apart** (one free met3 track between
+  them: less rail-to-rail coupling), join the channels each appears in; the pins are on them. Input pins:
+  met2, at the left end of their tracks (same x in every cell).
 * Left/right: every well, implant and conductor stays half its largest spacing rule (`edge_margin`:
   nwell.2a / NW.b) from the cell edge, except the rails, which run to the edge and merge. Cell widths
   are whole multiples of the met2 track pitch.
@@ -70,14 +75,15 @@ sky130A_mr.drc (feol/beol/offgrid/floating_met) and the SG13G2 full deck
 
 | kit | height | met2 track w / pitch | met3 w / pitch | edge margin | widths buf / and,nand / xor,mux / carry / sum |
 |---|---|---|---|---|---|
-| sky130 | 18.3 µm | 0.37 / 0.51 µm | 0.37 / 0.67 µm | 0.635 µm | 8.67 / 10.2 / 14.28 / 16.32 / 20.4 µm |
-| ihp-sg13g2 | 16.78 µm | 0.29 / 0.50 µm | 0.29 / 0.50 µm | 0.31 µm | 8.0 / 9.0 / 13.0 / 15.0 / 19.5 µm |
+| sky130 | 18.3 µm | 0.37 / 0.51 µm | 0.37 / 0.67 µm | 0.635 µm | 9.18 / 10.71 / 14.79 / 16.83 / 20.91 µm |
+| ihp-sg13g2 | 16.58 µm | 0.29 / 0.50 µm | 0.29 / 0.50 µm | 0.31 µm | 8.5 / 9.5 / 13.5 / 15.5 / 20.0 µm |
 
-(at the default sizes; the height follows the size, common to all gates of one size.)
+(at the default sizes; the height follows the size, common to all gates of one size. The free met3 track
+between out and outb adds one met3 pitch of width to every cell compared with the first tile.)
 
-The tile is generous (one device per transistor, no diffusion sharing, a wide gap between the rows); it
-trades area and wiring capacitance for a generator that is DRC-clean by construction on both kits.
-Wiring C is visible in the extracted energies below.
+Still one diffusion per transistor (no shared diffusion between series devices: the kit's SG13G2 PCell
+has one gate net per device, and the generator keeps its DRC-by-construction spacing); the wiring is
+what was cut, see "Extracted failure at ss/−40 °C: cause and fix" below.
 
 ### Pictures (KLayout, kit layer properties)
 
@@ -122,87 +128,68 @@ bench runs the extracted netlist (`--extracted`).
   the files but holds none of these against a limit (the lead decides whether to add a row).
 * Planted fault (b), netlist half: P1's gate floating (1 TΩ to vss) or tied to pc: the buffer's bench
   fails on both kits (`test_buffer_with_broken_cross_coupled_pmos_fails`).
+* Corner grid: `make ecrl-grid KIT=...` (`--grid`; `ONLY=tt/27,ss/-40` for a subset), see Results.
 * Max time step T/200: energy within 0.2 % of T/400 (mux, sky130 tt: 1.4125 vs 1.4152 fJ).
 
-## Results (measured Dec 2026; commands below; machine heavily loaded, times not representative)
+## Results
 
-Energy per cycle per gate, fJ: `E` (dissipated in the DUT) / `E_pc` (drawn from PC2), 13.56 MHz.
+Corner grid (every gate × tt/ss/ff × −40/27/125 °C × schematic/extracted; energy per cycle at both S1 ends
+and the minimum power-clock peak): `make ecrl-grid KIT=sky130|ihp-sg13g2`, tables in
+[ecrl-corners-sky130.md](ecrl-corners-sky130.md) and [ecrl-corners-ihp-sg13g2.md](ecrl-corners-ihp-sg13g2.md),
+figures `build/<kit>/figures/ecrl/ecrl_grid.json` (rows `ECRL_E`, `ECRL_OK` per S1 end, `ECRL_VMIN`).
+The minimum peak is the lowest peak on a 0.1 V grid below the S1 low end at which the gate and every
+tested peak above it pass; the search stops at the first failure. **spec/spec.json has no per-gate row**:
+the spec checker reads the files but holds none of these against a limit.
 
-**Schematic**, default sizes (sky130 0.84/0.84, SG13G2 0.5/0.3), all truth tables correct:
+### Extracted failure at ss/−40 °C: cause and fix
 
-    python -m odp.bench.ecrl_bench --kit ihp-sg13g2 --minpeak --jobs 3    (short profile + min peak)
+Before (first tile, SG13G2 0.5/0.3): the extracted nand, xor, mux, carry and sum latched the wrong value at
+ss/−40 °C/0.9 V; the schematic passed. Measured on the klayout-pex netlist of `nand`
+(`build/diag`-style scripts: per-net sum of the extracted C and R):
 
-| SG13G2 | tt 27 °C 1.2 V | ss −40 °C 0.9 V | ff 125 °C 1.2 V |
-|---|---|---|---|
-| buf | 1.79 / 1.79 | 9.20 / 9.21 | 0.47 / 0.46 |
-| and, nand | 0.94 / 1.07 | 3.42 / 3.48 | 0.45 / 0.59 |
-| xor | 0.58 / 1.11 | 0.83 / 1.03 | 0.63 / 1.22 |
-| mux | 0.66 / 1.19 | 0.84 / 1.02 | 0.63 / 1.23 |
-| carry | 0.90 / 1.20 | 2.13 / 2.25 | 0.57 / 0.88 |
-| sum | 1.68 / 2.00 | 3.52 / 3.62 | 0.72 / 1.04 |
+| nand, SG13G2 | C(out) | C(outb) | stack node | out–outb | out–pc | R per net (sum of all segments) | ss/−40 °C/0.9 V |
+|---|---|---|---|---|---|---|---|
+| first tile | 6.31 fF | 6.81 fF | 2.59 fF | 1.90 fF | 1.63 fF | ≤ 156 Ω | FAIL (cycle a=b=1 after a=1,b=0: out 0.90 V, outb 0.08 V), 18.5 fJ |
+| tracks cut to their connections | 5.06 | 5.32 | 1.45 | 1.56 | 1.30 | ≤ 156 Ω | FAIL, 18.1 fJ |
+| + stripes to own track, PMOS row beside the verticals, verticals 2 pitches apart | 3.51 | 4.23 | 1.11 | | | ≤ 155 Ω | pass, margin 0.852 V, 11.7 fJ |
 
-| sky130 (`python -m odp.bench.ecrl_bench --kit sky130`) | tt 27 °C 1.8 V | ss −40 °C 1.4 V | ff 125 °C 1.8 V |
-|---|---|---|---|
-| buf | 2.63 / 2.62 | 1.86 / 1.89 | 5.07 / 5.07 |
-| and, nand | 1.63 / 1.91 | 1.19 / 1.32 | 4.86 / 5.18 |
-| xor | 1.31 / 2.40 | 1.36 / 1.72 | 4.98 / 6.19 |
-| mux | 1.41 / 2.55 | 1.45 / 1.92 | 5.03 / 6.25 |
-| carry | 1.68 / 2.31 | 1.44 / 1.69 | 5.05 / 5.71 |
-| sum | 2.88 / 3.59 | 2.60 / 2.83 | 5.41 / 6.11 |
-
-**Extracted R+C** (`--extracted`: sky130 Magic extresist, SG13G2 klayout-pex 2.5D RC):
-
-| sky130 | tt 1.8 V | ss −40 °C 1.4 V | ff 125 °C 1.8 V |
-|---|---|---|---|
-| buf | 18.7 / 18.8 | 39.8 / 39.8 | 12.2 / 12.3 |
-| and | 14.9 / 15.5 | 29.5 / 29.8 | 11.2 / 11.8 |
-| nand | 13.9 / 14.6 | 26.9 / 27.3 | 10.8 / 11.5 |
-| xor | 28.4 / 30.6 | 47.5 / 48.6 | 18.0 / 20.2 |
-| mux | 34.9 / 37.0 | 62.7 / 63.8 | 19.4 / 21.6 |
-| carry | 24.8 / 26.3 | 42.4 / 43.2 | 16.4 / 17.9 |
-| sum | 51.4 / 53.4 | 91.0 / 91.9 | 25.5 / 27.5 |
-
-All sky130 extracted gates pass all three conditions.
-
-| SG13G2 | tt 1.2 V | ss −40 °C 0.9 V | ff 125 °C 1.2 V |
-|---|---|---|---|
-| buf | 5.44 / 5.47 | 19.1 / 19.1 | 1.81 / 1.81 |
-| and | 4.19 / 4.46 | 14.0 / 14.2 | 1.77 / 2.00 |
-| nand | 3.81 / 4.10 | **FAIL** | 1.66 / 1.92 |
-| xor | 8.56 / 9.51 | **FAIL** | 4.14 / 5.03 |
-| mux | 10.3 / 11.2 | **FAIL** | 4.23 / 5.09 |
-| carry | 7.25 / 7.86 | **FAIL** | 3.38 / 3.90 |
-| sum | 15.1 / 15.9 | **FAIL** | 5.41 / 6.12 |
-
-**Open defect:** on SG13G2 at ss/−40 °C and the S1 low end (0.9 V) the extracted nand, xor, mux,
-carry and sum latch the wrong value (the schematic passes with 0.08 V margin above 0.8 V). The wiring
-capacitance of this tile (energy 3–9× the schematic's) is what breaks them: the extracted AND failed
-the same way with wp = 0.5 and passed with wp = 0.3 or wn = 1.0. Remedies not done: a compact tile
-(shorter tracks, shared diffusion), wider series stacks (wn by stack depth).
-
-The extracted energies are 5–15× the schematic's: the schematic has no wiring C, while each output
-here runs along two met2 channels and an ~15 µm met3 vertical (3.5–4 fF per rail on the sky130
-buffer), and ECRL's loss grows steeply with the load (the 5 fF-per-rail ring of
-`tests/cases/sizing` takes 11.9 fJ).
-
-### Minimum power-clock peak (schematic, 0.1 V grid below the S1 low end; drivers at the same peak)
-
-SG13G2 with 0.5/0.5 (before the default moved to 0.5/0.3):
-
-| gate | tt 27 °C | ss −40 °C | ff 125 °C |
-|---|---|---|---|
-| buf, mux | 0.6 V | 0.8 V | 0.5 V |
-| and, nand, xor, carry, sum | 0.6 V | 0.9 V | 0.5 V |
-
-SG13G2 with the default 0.5/0.3 (`python -m odp.bench.ecrl_bench --kit ihp-sg13g2 --minpeak`): every
-gate 0.6 V at tt/27 °C and 0.5 V at ff/125 °C; at ss/−40 °C 0.8 V for buf, and, nand, xor, mux, carry
-and 0.9 V for sum (no margin below the S1 low end on the 0.1 V grid).
-sky130 (0.84/0.84, 0.1 V grid, `odp.bench.ecrl_bench.min_peak(k, gate, corner=..., temp_c=...)` per gate):
-every gate 1.0 V at ss/−40 °C and 0.8 V at tt/27 °C (S1 low end 1.4 V: 0.4 V margin).
+* **Not R**: the largest net resistance (sum of every segment, an upper bound on any path) is 156 Ω; with
+  ~5 fF that is < 1 ps against a 74 ns clock period. No resistive power-clock strap either (pc ≤ 80 Ω).
+* **Wiring C on the rails**: 63 % of C(out) was on met2 (every track ran the full row width, every S/D
+  stripe crossed every track), against ≈1.5 fF of device capacitance on the schematic rail. A rail that
+  was high in the previous cycle keeps its residual charge (the PMOS turns off at |Vtp| on the way down);
+  the two-high stack at Vgs = 0.9 V, ss/−40 °C, must remove it before the clock climbs past |Vtp|, and the
+  out–outb and out–pc coupling push the rail that must stay low upwards. With 4× the rail C the stack loses.
+* `sum` after the first two steps still failed (28.6 fJ): its out and outb met2 tracks were adjacent over
+  the 17 µm row (1.85 fF out–outb). With the vss track between them: C(out) 5.73 fF, C(outb) 4.99 fF, pass
+  with margin 0.861 V, 11.0 fJ (0.5/0.3); tt/1.2 V extracted energy 11.84 → 5.72 fJ.
+* sky130 `sum` extracted (Magic extresist), same change: 51.4 → 21.2 fJ at tt/27 °C/1.8 V, 91.0 → 35.8 fJ at
+  ss/−40 °C/1.4 V.
+* CI: `tests/test_ecrl_bench.py::test_extracted_gate_passes_at_cold_slow_low_supply` (sky130 nand, SG13G2
+  nand and sum, extracted, ss/−40 °C/S1 low end, margin > 0.6·V).
 
 ### Sizing
 
-Sweep (buf and sum, ss/−40 °C, drivers at default size):
+SG13G2 sweep on the compact tile, extracted (klayout-pex) and schematic, drivers at the kit default
+(`E` fJ per cycle, margin V = worst min(high) − max(low)):
+
+| gate | wn/wp | sch ss/−40/0.9 V | ext ss/−40/0.9 V | sch tt/27/1.2 V | ext tt/27/1.2 V | sch min peak ss/−40 |
+|---|---|---|---|---|---|---|
+| sum | 0.5/0.3 | 3.52 (m 0.81) | 11.00 (m 0.86) | 1.68 | 5.72 | 0.9 V |
+| sum | 0.8/0.3 | 4.22 (0.84) | 9.76 (0.86) | 1.90 | 5.41 | 0.8 V |
+| sum | 1.0/0.2 | 3.65 (0.85) | 8.42 (0.86) | 2.03 | 5.40 | 0.8 V |
+| sum | 1.0/0.3 | 4.67 (0.85) | – | 2.08 | – | 0.8 V |
+| sum | **0.5/0.2** | 2.04 (0.80) | 8.94 (0.86) | 1.59 | 5.55 | 0.8 V |
+| nand | 0.8/0.3 | 2.98 (0.82) | 6.39 (0.85) | 0.98 | 2.23 | |
+| nand | **0.5/0.2** | 2.22 (0.77) | 6.35 (0.85) | 0.88 | 2.23 | |
+
+Every swept size passes extracted at ss/−40 °C/0.9 V on the compact tile. **SG13G2 default 0.5/0.2**: the
+least schematic energy, extracted energy within 0.5 fJ of the best, and sum works down to 0.8 V at
+ss/−40 °C (0.5/0.3: 0.9 V = no margin below S1). On the first tile (before the wiring fix) the same sweep
+gave: nand 0.5/0.3 ext FAIL, 0.8/0.3 and wider pass; sum 0.5/0.3 ext FAIL (39.8 fJ), 0.8/0.3 29.9 fJ,
+1.0/0.2 24.0 fJ — i.e. widening the stack alone would also have fixed the logic failure, at 3× the energy.
+
+sky130 keeps 0.84/0.84 (sweep on the first tile, schematic, buf and sum, ss/−40 °C, drivers at default):
 
 | kit | wn/wp | buf E tt (fJ) | buf E ss low (fJ) | sum E tt | sum E ss low |
 |---|---|---|---|---|---|
@@ -210,10 +197,23 @@ Sweep (buf and sum, ss/−40 °C, drivers at default size):
 | sky130 | 0.84/0.42 | 3.27 | 3.31 | 3.09 | 3.49 |
 | sky130 | 1.26/0.84 | 2.77 | 2.45 | 3.33 | 3.71 |
 | sky130 | 1.26/0.42 | 3.44 | 4.32 | 3.58 | 4.44 |
-| SG13G2 | 0.5/0.5 | 2.09 | 13.0 | – | – (timed out) |
-| SG13G2 | 0.5/0.3 | 1.82 | 9.52 | | |
-| SG13G2 | 0.5/0.15 | 2.11 | 6.48 | | |
-| SG13G2 | 1.0/0.5 | 2.03 | 12.1 | | |
 
-sky130 keeps 0.84/0.84 (least energy, same minimum peak). SG13G2 moved to 0.5/0.3 (less energy than
-0.5/0.5 at the same minimum peak, and it fixes the extracted AND at ss/−40 °C/0.9 V).
+### Corner summary
+
+Run on the compact tile at the default sizes (sky130 0.84/0.84, SG13G2 0.5/0.2) for the three corner
+points tt/27 °C, ss/−40 °C, ff/125 °C (`make ecrl-grid KIT=... ONLY=tt/27,ss/-40,ff/125`); the full
+3 × 3 grid is the default of the target and was **not run** in this session (one shared core: the sky130
+subset alone takes about 1 h).
+
+**SG13G2** (complete for the three points, every gate, schematic and extracted): every truth table
+correct at both S1 ends (1.2 V and 0.9 V) on every point, schematic and extracted. Minimum peak
+schematic: 0.6 V tt, 0.7–0.8 V ss/−40 °C, 0.5 V ff/125 °C; extracted: 0.6–0.7 V tt, 0.5 V ff/125 °C, and at
+ss/−40 °C 0.8 V (buf, xor, mux) but **0.9 V for and, nand, carry, sum** — they pass at the S1 low end and
+fail 0.1 V below it (no margin on the 0.1 V grid). Extracted energy is 2–6× the schematic's (tt 1.2 V:
+buf 3.49 vs 1.69 fJ, sum 5.53 vs 1.57 fJ; first tile: sum 15.1 fJ).
+
+**sky130** (complete for the three points): every truth table correct at both S1 ends (1.8 V, 1.4 V),
+schematic and extracted. Minimum peak schematic: 0.8 V tt and ff/125 °C, 1.0 V ss/−40 °C (every gate);
+extracted: 0.8 V ff/125 °C, 0.9–1.0 V tt, 1.1 V ss/−40 °C (sum 1.2 V: 0.2 V below the S1 low end).
+Extracted energy 4–8× the schematic's (tt 1.8 V: buf 12.9 vs 2.63 fJ, sum 21.2 vs 2.88 fJ; first tile 18.7 and
+51.4 fJ).
