@@ -107,3 +107,12 @@ def test_bad_input_is_one_line(kw, param):
     with pytest.raises(OdpInputError) as e:
         mc.run(**args, progress=False)
     assert e.value.param == param and "\n" not in str(e.value)
+
+
+def test_recovered_operating_point_is_not_an_error_but_a_failed_one_is():
+    from odp.bench import ngspice as ng
+    ok = "Warning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\n"
+    bad = "Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\nWarning: source stepping failed\n"
+    assert ng.op_recovered(ok, ["Warning: Dynamic gmin stepping failed"])
+    assert not ng.op_recovered(bad, ["Warning: Dynamic gmin stepping failed", "Warning: True gmin stepping failed"])
+    assert not ng.op_recovered(ok, ["Error: singular matrix"])

@@ -95,17 +95,6 @@ def pcgen_job(kit_name: str, variation: str, seed: int, design, delta_c, periods
             "peak_v": r["peak_v"], "worst_deg": float(max(map(abs, r["phase_err_deg"])))}
 
 
-_GMIN = re.compile(r"warning: (dynamic|true) gmin stepping failed", re.I)
-
-
-def _op_recovered(log: str) -> bool:
-    """True when ngspice's only complaints are failed gmin stepping that source stepping then solved (some
-    mismatch seeds of SG13G2 at 0.9 V): the operating point exists and the transient ran to its end."""
-    values, _, errors = ng.parse(log)
-    return (bool(errors) and all(_GMIN.search(e) for e in errors) and "source stepping completed" in log.lower()
-            and "e_pc1" in values)
-
-
 def adder_job(kit_name: str, variation: str, seed: int, v_peak: float, npat: int, tag: str, adder_dir: Path) -> dict:
     from odp.bench import adder_bench as ab
     k = _kit(kit_name)
@@ -116,12 +105,7 @@ def adder_job(kit_name: str, variation: str, seed: int, v_peak: float, npat: int
     if n != 1:      # without the seed every run would draw the same devices
         raise ng.SimError("adder deck has no .tran line to put the MC seed before")
     name = f"mc{tag}_{variation}_adder_{v_peak:g}V_{seed}"
-    try:
-        sim_dir = Path(ng.run(k, name, deck, timeout=7200).deck).parent
-    except ng.SimError:
-        sim_dir = ng.build_dir(k.name) / "bench" / name
-        if not _op_recovered((sim_dir / "deck.log").read_text()):
-            raise
+    sim_dir = Path(ng.run(k, name, deck, timeout=7200).deck).parent
     data = np.loadtxt(sim_dir / "outs.txt")
     errs, margin, bad = ab.judge(data, seq, v_peak, ab.F_HZ)
     return {"bench": "adder", "seed": seed, "supply_v": v_peak, "patterns": len(seq), "errors": errs,

@@ -37,6 +37,17 @@ _BENIGN = re.compile(r"(warning: .*can't find the initialization file|errors? *=
                      r"^\s*reference value|ngspice.*done)", re.I)
 
 
+_GMIN_FAILED = re.compile(r"warning: (dynamic|true) gmin stepping failed", re.I)
+_STEPPING_DONE = re.compile(r"(true gmin|source) stepping completed", re.I)
+
+
+def op_recovered(log: str, errors: list[str]) -> bool:
+    """ngspice's homotopy falls through dynamic gmin -> true gmin -> source stepping; a failed stage followed
+    by a completed later one is a found operating point (seen on some mismatch seeds), not an error."""
+    return (bool(errors) and all(_GMIN_FAILED.search(e) for e in errors) and bool(_STEPPING_DONE.search(log))
+            and "source stepping failed" not in log.lower())
+
+
 class SimError(RuntimeError):
     pass
 
@@ -131,6 +142,8 @@ def run(k, name: str, deck: str, *, require: tuple[str, ...] = (), timeout: floa
     log = p.stdout + "\n" + p.stderr
     (d / "deck.log").write_text(log)
     values, lines, errors = parse(log)
+    if op_recovered(log, errors):
+        errors = []
     if errors or p.returncode != 0:
         first = "; ".join(errors[:3]) or f"exit code {p.returncode}"
         raise SimError(f"{path}: {first} (log {d / 'deck.log'})")

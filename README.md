@@ -27,7 +27,19 @@ make adder4-bench KIT=ihp-sg13g2  # short adder benches on the schematic, figure
 make pcgen KIT=ihp-sg13g2 F=13.56e6 Q=100 MC=30   # generator sizing + benches on the logic RC model
 make pcgen-layout KIT=sky130      # generator layout: DRC, LVS, extraction, ngspice op on the extracted netlist
 make spec KIT=sky130              # hold the figures against spec/spec.json (missing figure = miss)
+make ecrl-grid KIT=sky130 [ONLY=tt/27,ss/-40]   # ECRL gates: energy and minimum PC peak per corner, schematic + extracted
+make adder4-bench-full KIT=sky130 EXTRACTED=1   # every adder bench on the extracted netlist (long)
+make pcgen-fq KIT=.. / pcgen-pvt KIT=.. / pcgen-loop KIT=..   # efficiency vs F and Q; PVT; generator driving the adder
+make signoff KIT=both [PROFILE=short|full]      # DRC+LVS+PEX of adder tile and generator, extracted benches at
+                                                # tt/27 C, ss/-40 C/low supply, ff/125 C/high supply, spec table per kit
+make mc N=200 KIT=both [VAR=mismatch|process|both] [PAT=8]   # fixed-seed Monte Carlo (S6 phase error, adder at S1 ends)
+make views KIT=sky130             # LEF (Magic), Verilog adder model (iverilog-checked), Verilog-A generator model
+                                  # (OpenVAF), docs/datasheet-<kit>.md
 ```
+
+`make signoff` is not part of CI yet: on this release it ends with FAIL rows (S5 on the extracted generator) and
+the SG13G2 extracted adder transient is too slow for a CI stage (see the issues' notes). `matplotlib` (datasheet
+plots) and `pillow` (PNG writer) are Python dependencies of the package; Icarus Verilog and OpenVAF are used from PATH.
 
 ## Use
 
@@ -57,7 +69,8 @@ gds, spice = pair.write('build/ihp-sg13g2/mine')
 | `odp/route/` | own maze router with current-sized rails, read-back connectivity check, tile fill |
 | `odp/blocks/` | 4-bit adder tile, power-clock generator (sizing, schematic, layout) |
 | `odp/bench/` | ngspice runner and benches writing figure JSON for the spec checker |
-| `odp/signoff/` | DRC (full decks), LVS (pins and sizes), parasitic extraction; results parsed from reports, never exit codes |
+| `odp/views/`, `views/` | hand-over views: LEF, Verilog adder model, Verilog-A generator model + fitted parameters, datasheet generator |
+| `odp/signoff/` | DRC (full decks), LVS (pins and sizes), parasitic extraction; results parsed from reports, never exit codes; `flow.py` = `make signoff`; `faults.py` planted faults |
 | `odp/sizing.py`, `odp/spec.py`, `spec/` | RC extraction for the power-clock tank, the specification table and its checker |
 | `docs/` | hand analysis, design notes |
 | `tests/cases/` | our own benches and inputs; `tests/fixtures/` files from elsewhere (cited) |
