@@ -1,7 +1,8 @@
 """Fast settings of the extracted-netlist benches (issue 5): the R+C reduction (odp.bench.rc_reduce) and
 the adder bench's figure plumbing. The adder-size before/after comparison is `make adder4-speed` (long);
-here: the reduction rules on a hand-written netlist, and a real extracted ECRL sum gate (the largest
-cell) simulated as extracted and reduced: same verdict, energy within 1 %, margin within 10 mV."""
+here: the reduction rules on a hand-written netlist, the exact elimination of floating (fill) nodes, and a
+real extracted ECRL nand gate (a two-high stack: wire R in series with a channel) simulated as extracted and
+reduced: same verdict, energy within 1 %, margin within 10 mV."""
 from __future__ import annotations
 
 import json
@@ -71,17 +72,17 @@ def test_spice_values():
 
 
 @pytest.mark.slow
-def test_reduced_extracted_sum_gate_matches(tmp_path):
-    """sky130 Magic extraction of the sum gate (three-high stacks, the most wire R per device)."""
+def test_reduced_extracted_nand_gate_matches(tmp_path):
+    """sky130 Magic extraction of the nand gate (the unreduced sum gate alone took 7 min of a CI core)."""
     k = odp.kit("sky130")
-    g = odp.ecrl.gate(k, "sum")
+    g = odp.ecrl.gate(k, "nand")
     gds, _ = g.write(tmp_path)
     text = k.signoff.pex(gds, g.cell.name, tmp_path / "pex").netlist.read_text()
     small, st = rr.reduce_netlist(text, ab.R_MAX_OHM)
     assert st.nodes_merged > 0 and st.r_after < st.r_before
     v = eb.S1[k.name][1]
-    ref = eb.run(k, "sum", [v], netlist=text, outdir=tmp_path, tag="_ref")[0]
-    fast = eb.run(k, "sum", [v], netlist=small, outdir=tmp_path, tag="_fast")[0]
+    ref = eb.run(k, "nand", [v], netlist=text, outdir=tmp_path, tag="_ref")[0]
+    fast = eb.run(k, "nand", [v], netlist=small, outdir=tmp_path, tag="_fast")[0]
     assert ref.ok and fast.ok, (ref.failures, fast.failures)
     assert fast.e_cycle_j == pytest.approx(ref.e_cycle_j, rel=0.01)
     assert abs(fast.margin_v - ref.margin_v) < 0.010
@@ -117,3 +118,58 @@ def test_schematic_short_phase_point_writes_s2(tmp_path, monkeypatch):
                          "adder4_phase", [res])
     c = json.loads(p.read_text())["figures"][0]["conditions"]
     assert (c["clock"], c["phase_offset_deg"], c["phase_deg"], c["supply_v"]) == ("pc3", 30.0, 120.0, 1.2)
+
+
+FLOAT = """* fill piece f1 between a and b, f2 coupled only to f1 and to ground, f3 an island
+.subckt top a b
+R1 a b 1k
+Ca a f1 2f
+Cb f1 b 2f
+Cg f1 0 1f
+Cff f1 f2 1f
+Cf2 f2 0 1f
+Cab a b 0.5f
+Ci f3 f4 1f
+X1 a b 0 nfet W=1 L=0.15
+.ends top
+"""
+
+
+def _caps(text):
+    out = {}
+    for l in text.splitlines():
+        t = l.split()
+        if t and t[0][0] == "C":
+            key = tuple(sorted(t[1:3]))
+            out[key] = out.get(key, 0.0) + rr.spice_value(t[3])
+    return out
+
+
+def test_floating_nodes_eliminated_exactly():
+    """Schur complement by hand: f2 in series with its ground cap is 0.5f from f1 to ground; f1 then sees
+    a 2f, b 2f, ground 1.5f (sum 5.5f): a-b gets 2*2/5.5, a-0 and b-0 get 2*1.5/5.5 each."""
+    out, st = rr.reduce_netlist(FLOAT, 0.0, floating=True)
+    c = _caps(out)
+    assert st.floating_removed == 4 and not any(n.startswith("f") for key in c for n in key)
+    assert c[("a", "b")] == pytest.approx(0.5e-15 + 4e-15 / 5.5, rel=1e-6)
+    assert c[("0", "a")] == pytest.approx(3e-15 / 5.5, rel=1e-6)
+    assert c[("0", "b")] == pytest.approx(3e-15 / 5.5, rel=1e-6)
+    assert "X1 a b 0 nfet" in out and "R1 a b " in out
+    same, st0 = rr.reduce_netlist(FLOAT, 0.0)
+    assert st0.floating_removed == 0 and ("a", "f1") in _caps(same)     # off by default
+
+
+def test_floating_elimination_keeps_the_waveform(tmp_path):
+    """ngspice: a step through the fill network, as drawn and eliminated: the same node voltage."""
+    from odp.bench import ngspice as ng
+    net = FLOAT.replace("X1 a b 0 nfet W=1 L=0.15\n", "").replace("Ci f3 f4 1f\n", "")   # islands: singular
+    res = {}
+    for name, text in (("drawn", net), ("eliminated", rr.reduce_netlist(net, 0.0, floating=True)[0])):
+        deck = "\n".join(["* floating", text, "Vin in 0 PULSE(0 1 1n 1n 1n 10n 40n)", "Rs in a 10k",
+                          "Rb b 0 20k", "X0 a b top", ".tran 0.05n 30n uic", ".control", "run",
+                          "meas tran vb2 find v(b) at=2n", "meas tran vb5 find v(b) at=5n", ".endc", ".end"])
+        res[name] = ng.run(odp.kit("sky130"), f"float_{name}", deck, require=("vb2", "vb5"),
+                           outdir=tmp_path / name)
+    for m in ("vb2", "vb5"):
+        assert res["eliminated"][m] == pytest.approx(res["drawn"][m], rel=1e-3, abs=1e-6)
+    assert res["drawn"]["vb2"] > 1e-3              # the coupling through the fill is really seen

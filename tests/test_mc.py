@@ -1,5 +1,6 @@
 """Monte Carlo (odp.bench.mc), CI short form: S6 over the table's 30 seeds on the generator's short transient
-(18 periods, as tests/test_pcgen.py; test_pcgen runs only 2 seeds) and the adder at both S1 supply ends on
+(12 periods from the ideal ZVS state, the last 6 measured: seed 1's worst phase error is 0.8119 / 0.8652 deg
+against 0.8117 / 0.8643 deg at 18 periods on sky130 / SG13G2, 2e-4 of the 5 deg limit; `make mc` uses 24) and the adder at both S1 supply ends on
 8 patterns with 3 seeds, on both kits; the same seeds give exactly the same numbers; the spec checker reads
 the figures. `make mc N=200` is the full form."""
 from __future__ import annotations
@@ -20,7 +21,7 @@ from odp.errors import OdpInputError
 A = importlib.import_module("odp.blocks.adder4")
 BUILD = Path(__file__).resolve().parents[1] / "build"
 KITS = ["sky130", "ihp-sg13g2"]
-PERIODS = 18
+PERIODS = 12
 N_S6, N_ADDER, PATTERNS = 30, 3, 8
 
 

@@ -46,8 +46,9 @@ from odp.errors import require
 F_HZ = 13.56e6
 HI, LO = 0.8, 0.2
 R_MAX_OHM = 10.0
-REFERENCE = {"name": "reference", "r_max_ohm": 0.0, "options": (), "steps": 100, "uic": False}
-FAST = {"name": "fast", "r_max_ohm": R_MAX_OHM, "options": (".options klu noinit",), "steps": 100, "uic": True}
+REFERENCE = {"name": "reference", "r_max_ohm": 0.0, "floating": False, "options": (), "steps": 100, "uic": False}
+FAST = {"name": "fast", "r_max_ohm": R_MAX_OHM, "floating": True, "options": (".options klu noinit",), "steps": 100,
+        "uic": True}
 S1 = {"sky130": (1.4, 1.8), "ihp-sg13g2": (0.9, 1.2)}
 BITS = 4
 ROOT = Path(__file__).resolve().parents[2]
@@ -65,17 +66,19 @@ def patterns(n: int | None = None) -> list[tuple[int, int, int]]:
 _DUT_CACHE: dict = {}
 
 
-def dut_text(k, kit_dir: Path, extracted: bool, r_max_ohm: float = 0.0) -> tuple[str, list[str]]:
+def dut_text(k, kit_dir: Path, extracted: bool, r_max_ohm: float = 0.0,
+             floating: bool = True) -> tuple[str, list[str]]:
     """The adder as a subcircuit 'adder4' and its pin order: schematic or extracted (with the resistors
-    below r_max_ohm shorted, odp.bench.rc_reduce; 0 = the netlist as extracted)."""
+    below r_max_ohm shorted and, with `floating`, the fill's capacitor-only nodes eliminated exactly,
+    odp.bench.rc_reduce; r_max_ohm = 0 and floating=False = the netlist as extracted)."""
     import odp
     if extracted:
         p = Path((kit_dir / "pex_netlist.txt").read_text().strip())
-        key = (str(p), p.stat().st_mtime, r_max_ohm)
+        key = (str(p), p.stat().st_mtime, r_max_ohm, floating)
         if key not in _DUT_CACHE:
             text = p.read_text()
-            if r_max_ohm > 0:
-                text, _ = rc_reduce.reduce_netlist(text, r_max_ohm)
+            if r_max_ohm > 0 or floating:
+                text, _ = rc_reduce.reduce_netlist(text, r_max_ohm, floating=floating)
             _DUT_CACHE[key] = text
         text = _DUT_CACHE[key]
     else:
@@ -180,7 +183,7 @@ def run(k, v_peak: float, *, extracted=False, corner="tt", temp_c=27.0, f_hz=F_H
     """One bench run; `settings` FAST (default) or REFERENCE (module doc)."""
     st = settings or FAST
     kit_dir = kit_dir or ng.build_dir(k.name) / "adder4"
-    text, pins = dut_text(k, kit_dir, extracted, st["r_max_ohm"] if extracted else 0.0)
+    text, pins = dut_text(k, kit_dir, extracted, st["r_max_ohm"] if extracted else 0.0, st["floating"])
     d, seq = deck(k, text, pins, v_peak, corner=corner, temp_c=temp_c, f_hz=f_hz, npat=npat, shift=shift,
                   settings=st)
     src = "extracted" if extracted else "schematic"
@@ -362,7 +365,8 @@ def energy_model(k, full: bool, npat: int = 8, **kw) -> Path:
     st = kw.get("settings") or FAST
     extracted = kw.get("extracted", False)
     hi = S1[k.name][1]
-    text, pins = dut_text(k, ng.build_dir(k.name) / "adder4", extracted, st["r_max_ohm"] if extracted else 0.0)
+    text, pins = dut_text(k, ng.build_dir(k.name) / "adder4", extracted, st["r_max_ohm"] if extracted else 0.0,
+                          st["floating"])
     seq = patterns(npat)
     rcs = {}
     for f in F_FIT:
@@ -434,7 +438,7 @@ def compare_settings(k, npat: int = 8, v_peak: float | None = None) -> dict:
     """FAST against REFERENCE on the extracted netlist, same patterns: energy per clock, margin, verdict, time."""
     v = v_peak or S1[k.name][1]
     p = Path((ng.build_dir(k.name) / "adder4" / "pex_netlist.txt").read_text().strip())
-    _, stats = rc_reduce.reduce_netlist(p.read_text(), R_MAX_OHM)
+    _, stats = rc_reduce.reduce_netlist(p.read_text(), R_MAX_OHM, floating=FAST["floating"])
     print(f"[adder4 {k.name}] reduction at {R_MAX_OHM:g} ohm: {stats}", flush=True)
     out = {"kit": k.name, "r_max_ohm": R_MAX_OHM, "reduction": vars(stats), "patterns": npat, "runs": {}}
     for st in (FAST, REFERENCE):

@@ -276,9 +276,11 @@ class GridPoint:
 
 
 def grid(k, gates=ecrl.NAMES, corners=GRID_CORNERS, temps=GRID_TEMPS, sources=("schematic", "extracted"),
-         log=print, only: list[tuple[str, float]] | None = None) -> tuple[list[GridPoint], list[Result]]:
+         log=print, only: list[tuple[str, float]] | None = None,
+         jobs: int = 1) -> tuple[list[GridPoint], list[Result]]:
     """The gate corner grid: every gate x corner x temperature x netlist, min_peak_bisect at each point
-    (which also runs both S1 ends, whose energies are kept)."""
+    (which also runs both S1 ends, whose energies are kept). Points run `jobs` at a time (each point is a
+    chain of ngspice processes; the bisection inside a point is sequential by nature)."""
     for c in corners:
         require(c in ("tt", "ss", "ff", "sf", "fs"), "corner", c, "tt, ss, ff, sf, fs")
     lo, hi = S1[k.name]
@@ -286,19 +288,25 @@ def grid(k, gates=ecrl.NAMES, corners=GRID_CORNERS, temps=GRID_TEMPS, sources=("
     for g in gates:
         ecrl.topology(g)
         net = extracted_netlist(k, g) if "extracted" in sources else None
-        for src in sources:
-            for c, t in only or [(c, t) for c in corners for t in temps]:
-                t0 = time.monotonic()
-                v, rs = min_peak_bisect(k, g, corner=c, temp_c=t, source=src,
-                                        netlist=net if src == "extracted" else None)
-                raw += rs
-                by = {r.v_peak: r for r in rs}
-                p = GridPoint(g, c, t, src, by[hi].e_cycle_j if hi in by else None,
-                              by[lo].e_cycle_j if lo in by else None, hi in by and by[hi].ok,
-                              lo in by and by[lo].ok, v)
+        tasks = [(src, c, t) for src in sources for c, t in only or [(c, t) for c in corners for t in temps]]
+
+        def one(task, g=g, net=net):
+            src, c, t = task
+            t0 = time.monotonic()
+            v, rs = min_peak_bisect(k, g, corner=c, temp_c=t, source=src,
+                                    netlist=net if src == "extracted" else None)
+            by = {r.v_peak: r for r in rs}
+            p = GridPoint(g, c, t, src, by[hi].e_cycle_j if hi in by else None,
+                          by[lo].e_cycle_j if lo in by else None, hi in by and by[hi].ok,
+                          lo in by and by[lo].ok, v)
+            log(f"{g:6s} {src:10s} {c} {t:5.0f} C  E(S1 high) {_fj(p.e_hi_j)}  E(S1 low) {_fj(p.e_lo_j)}"
+                f"  min peak {p.v_min if v is not None else 'none'} V  ({time.monotonic() - t0:.0f} s)")
+            return p, rs
+
+        with ThreadPoolExecutor(max(1, jobs)) as ex:
+            for p, rs in ex.map(one, tasks):
                 points.append(p)
-                log(f"{g:6s} {src:10s} {c} {t:5.0f} C  E(S1 high) {_fj(p.e_hi_j)}  E(S1 low) {_fj(p.e_lo_j)}"
-                    f"  min peak {p.v_min if v is not None else 'none'} V  ({time.monotonic() - t0:.0f} s)")
+                raw += rs
     return points, raw
 
 
@@ -425,7 +433,7 @@ def main(argv=None) -> int:
                 require(c in ("tt", "ss", "ff", "sf", "fs"), "only", a.only, "corners tt, ss, ff, sf, fs")
         pts, raw = [], []
         for g in gates:               # files rewritten after each gate: a long grid leaves its finished part
-            p_, r_ = grid(k, [g], only=only)
+            p_, r_ = grid(k, [g], only=only, jobs=a.jobs)
             pts, raw = pts + p_, raw + r_
             js, md = grid_files(k, pts, raw, md=Path(a.md) if a.md else None)
         print(f"figures: {js}\ntable: {md}")

@@ -17,6 +17,14 @@ Rules per subcircuit (node names are local to a subcircuit):
   * then: R and C with both ends on one node are dropped, parallel R are combined (conductances add),
     parallel C between the same two nodes are summed into one element.
 Devices (X/M lines) keep their order and parameters; only their node names are renamed.
+
+Floating nodes (`floating=True`): a node that only capacitors touch (SG13G2 metal fill: ~1400 pieces
+carrying 44k of the adder's 53k coupling capacitors) holds no DC path and no charge of its own (the bench
+starts from 0 V), so its voltage is fixed by charge balance: it is eliminated exactly by the Schur
+complement of the capacitance matrix, C' = C_NN - C_NF C_FF^-1 C_FN, which leaves the kept nodes' total
+capacitance and their coupling through the fill unchanged. The complement is dense; couplings below
+`c_min_f` (default 1e-19 F, ~1e-4 of a gate's node C) are moved to ground at both ends, so every node's
+total capacitance stays exact and only sub-attofarad cross-talk is dropped.
 """
 from __future__ import annotations
 
@@ -45,10 +53,11 @@ class Stats:
     c_before: int = 0
     c_after: int = 0
     nodes_merged: int = 0
+    floating_removed: int = 0
 
     def __str__(self) -> str:
         return (f"R {self.r_before} -> {self.r_after}, C {self.c_before} -> {self.c_after}, "
-                f"{self.nodes_merged} nodes merged")
+                f"{self.nodes_merged} nodes merged, {self.floating_removed} floating nodes eliminated")
 
 
 def _logical_lines(text: str) -> list[str]:
@@ -168,9 +177,91 @@ def _reduce_body(header: str, body: list[str], r_max: float, st: Stats) -> list[
     return lines
 
 
-def reduce_netlist(text: str, r_max_ohm: float) -> tuple[str, Stats]:
+GROUND = "0"
+
+
+def _eliminate_floating(header: str, body: list[str], c_min: float, st: Stats) -> list[str]:
+    """Remove capacitor-only nodes by the Schur complement of the capacitance matrix (module doc)."""
+    import numpy as np
+    ports = {t for t in header.split()[2:] if "=" not in t}
+    cap_nodes: set[str] = set()
+    other: set[str] = set(ports) | {GROUND}
+    caps = []
+    for i, line in enumerate(body):
+        t = line.split()
+        if not t or t[0].startswith("*"):
+            continue
+        v = spice_value(t[3]) if t[0][0] in "Cc" and len(t) == 4 else None
+        if v is not None:
+            caps.append((i, t[1], t[2], v))
+            cap_nodes.update(t[1:3])
+        else:
+            other.update(t[1:])
+    floating = cap_nodes - other
+    if not floating:
+        return body
+    # a floating island with no capacitor to a kept node or to ground carries no charge: drop it whole
+    uf = _Union(set())
+    anchored = set()
+    for _, a, b, _ in caps:
+        if a in floating and b in floating:
+            uf.join(a, b)
+        elif a in floating or b in floating:
+            anchored.add(a if a in floating else b)
+    anchored = {uf.find(n) for n in anchored}
+    islands = {n for n in floating if uf.find(n) not in anchored}
+    floating = sorted(floating - islands)
+    fset = set(floating)
+    kept = sorted({n for _, a, b, _ in caps if (a in fset) != (b in fset) for n in (a, b)} - fset - {GROUND})
+    touched = fset | set(kept) | islands
+    fi = {n: j for j, n in enumerate(floating)}
+    ki = {n: j for j, n in enumerate(kept)}
+    nf, nk = len(floating), len(kept)
+    kff, kfk, kkk = np.zeros((nf, nf)), np.zeros((nf, nk)), np.zeros((nk, nk))
+    drop = set()
+    for i, a, b, v in caps:
+        if a not in touched and b not in touched:
+            continue
+        drop.add(i)
+        for x, y in ((a, b), (b, a)):       # Laplacian: +v on each end's diagonal, -v off the diagonal
+            if x in fi:
+                kff[fi[x], fi[x]] += v
+                if y in fi:
+                    kff[fi[x], fi[y]] -= v
+                elif y in ki:
+                    kfk[fi[x], ki[y]] -= v
+            elif x in ki:
+                kkk[ki[x], ki[x]] += v
+                if y in ki:
+                    kkk[ki[x], ki[y]] -= v
+    red = kkk - kfk.T @ np.linalg.solve(kff, kfk)
+    out = [l for i, l in enumerate(body) if i not in drop]
+    to_gnd = np.zeros(nk)
+    n_c = 0
+    for a in range(nk):
+        for b in range(a + 1, nk):
+            c = -red[a, b]
+            if c >= c_min:
+                out.append(f"Cfl{n_c} {kept[a]} {kept[b]} {c:.6g}")
+                n_c += 1
+            else:                          # sub-attofarad cross-talk: kept as load, to ground
+                to_gnd[a] += c
+                to_gnd[b] += c
+    g = red.sum(axis=1) + to_gnd
+    for a in range(nk):
+        if g[a] > 0:
+            out.append(f"Cfl{n_c} {kept[a]} {GROUND} {g[a]:.6g}")
+            n_c += 1
+    st.floating_removed += nf + len(islands)
+    st.c_after += n_c - len(drop)
+    return out
+
+
+def reduce_netlist(text: str, r_max_ohm: float, floating: bool = False,
+                   c_min_f: float = 1e-19) -> tuple[str, Stats]:
     """The netlist with every resistor below `r_max_ohm` shorted (see module doc) and its statistics.
-    r_max_ohm = 0 shorts nothing and only merges parallel R and C."""
+    r_max_ohm = 0 shorts nothing and only merges parallel R and C; `floating` also eliminates the
+    capacitor-only nodes (exact up to couplings below c_min_f, which go to ground)."""
     require(0 <= r_max_ohm <= 100, "r_max_ohm", r_max_ohm, "0..100 ohm (wire resistors, not devices)")
     st = Stats()
     lines = _logical_lines(text)
@@ -183,7 +274,8 @@ def reduce_netlist(text: str, r_max_ohm: float) -> tuple[str, Stats]:
             while j < len(lines) and not lines[j].strip().lower().startswith(".ends"):
                 j += 1
             out.append(line)
-            out += _reduce_body(line, lines[i + 1:j], r_max_ohm, st)
+            body = _reduce_body(line, lines[i + 1:j], r_max_ohm, st)
+            out += _eliminate_floating(line, body, c_min_f, st) if floating else body
             i = j
             continue
         out.append(line)
