@@ -78,7 +78,7 @@ def test_reduced_extracted_nand_gate_matches(tmp_path):
     g = odp.ecrl.gate(k, "nand")
     gds, _ = g.write(tmp_path)
     text = k.signoff.pex(gds, g.cell.name, tmp_path / "pex").netlist.read_text()
-    small, st = rr.reduce_netlist(text, ab.R_MAX_OHM)
+    small, st = rr.reduce_netlist(text, ab.R_MAX_OHM[k.name])
     assert st.nodes_merged > 0 and st.r_after < st.r_before
     v = eb.S1[k.name][1]
     ref = eb.run(k, "nand", [v], netlist=text, outdir=tmp_path, tag="_ref")[0]
@@ -173,3 +173,20 @@ def test_floating_elimination_keeps_the_waveform(tmp_path):
     for m in ("vb2", "vb5"):
         assert res["eliminated"][m] == pytest.approx(res["drawn"][m], rel=1e-3, abs=1e-6)
     assert res["drawn"]["vb2"] > 1e-3              # the coupling through the fill is really seen
+
+
+def test_sg13g2_threshold_keeps_the_extracted_sum_gate(tmp_path):
+    """SG13G2's 20 ohm threshold (adder_bench.R_MAX_OHM) on the kpex netlist of the sum gate: same verdict at
+    both S1 ends, energy within 0.5 %, margin within 5 mV of the netlist as extracted."""
+    k = odp.kit("ihp-sg13g2")
+    g = odp.ecrl.gate(k, "sum")
+    gds, sp = g.write(tmp_path)
+    text = k.signoff.pex(gds, g.cell.name, tmp_path / "pex", spice=sp).netlist.read_text()
+    small, st = rr.reduce_netlist(text, ab.R_MAX_OHM[k.name], floating=True)
+    assert st.r_after < st.r_before
+    ref = eb.run(k, "sum", list(eb.S1[k.name]), netlist=text, outdir=tmp_path, tag="_r0")
+    fast = eb.run(k, "sum", list(eb.S1[k.name]), netlist=small, outdir=tmp_path, tag="_r20")
+    for a, b in zip(ref, fast):
+        assert a.ok and b.ok, (a.failures, b.failures)
+        assert b.e_cycle_j == pytest.approx(a.e_cycle_j, rel=0.005)
+        assert abs(b.margin_v - a.margin_v) < 0.005

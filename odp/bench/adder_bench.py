@@ -22,8 +22,8 @@ block's LVS reference) or the R+C netlist extracted from the finished tile (`--e
 Simulation settings (compared by `make adder4-speed KIT=..` on 8 patterns; rules tested in
 tests/test_adder_bench_speed.py):
 REFERENCE keeps the earlier settings: the netlist as extracted, ngspice defaults (Sparse 1.3
-solver), DC operating point, max step T/100. FAST shorts the wire resistors below R_MAX_OHM
-(odp.bench.rc_reduce: a few ohms beside kilo-ohm channels, RC corners at THz), uses the KLU solver
+solver), DC operating point, max step T/100. FAST shorts the wire resistors below R_MAX_OHM (per kit)
+and eliminates the fill's floating nodes exactly (odp.bench.rc_reduce: a few ohms beside kilo-ohm channels, RC corners at THz), uses the KLU solver
 (ngspice 45 is built with it but starts with Sparse) and starts the transient from 0 V (`uic`: no DC
 operating point, which on the 40k-node netlist costs time and, with KLU, ends in gmin/source-stepping
 failures before the transient op rescues it; the first cycle is outside the energy window anyway);
@@ -45,9 +45,14 @@ from odp.errors import require
 
 F_HZ = 13.56e6
 HI, LO = 0.8, 0.2
-R_MAX_OHM = 10.0
+# Wire-resistor threshold of the FAST setting, per kit. sky130: 10 ohm (vias 9.3 ohm; energy -0.013 %).
+# SG13G2: 20 ohm. Its 624 contact resistors of 10-20 ohm (17 ohm Cont) kept the PSP Newton iteration at
+# ~23 iterations per time point (3 with them shorted): 2 patterns did not finish in 35 min. Shorted, 8 patterns
+# run in 17 s. On the extracted sum gate (1.2 V, tt), shorting below 10 / 50 ohm moved the energy by -0.06 % /
+# -0.11 % and the margin by < 0.1 mV (tests/test_adder_bench_speed.py holds 20 ohm to 0.5 % and 5 mV); every adder net's total series R is < 160 ohm beside kilo-ohm channels.
+R_MAX_OHM = {"sky130": 10.0, "ihp-sg13g2": 20.0}
 REFERENCE = {"name": "reference", "r_max_ohm": 0.0, "floating": False, "options": (), "steps": 100, "uic": False}
-FAST = {"name": "fast", "r_max_ohm": R_MAX_OHM, "floating": True, "options": (".options klu noinit",), "steps": 100,
+FAST = {"name": "fast", "r_max_ohm": None, "floating": True, "options": (".options klu noinit",), "steps": 100,
         "uic": True}
 S1 = {"sky130": (1.4, 1.8), "ihp-sg13g2": (0.9, 1.2)}
 BITS = 4
@@ -64,6 +69,11 @@ def patterns(n: int | None = None) -> list[tuple[int, int, int]]:
 
 
 _DUT_CACHE: dict = {}
+
+
+def r_max_ohm(k, st: dict) -> float:
+    """The settings' wire-resistor threshold: its own figure, or the kit's R_MAX_OHM when it gives None."""
+    return R_MAX_OHM[k.name] if st["r_max_ohm"] is None else st["r_max_ohm"]
 
 
 def dut_text(k, kit_dir: Path, extracted: bool, r_max_ohm: float = 0.0,
@@ -183,7 +193,7 @@ def run(k, v_peak: float, *, extracted=False, corner="tt", temp_c=27.0, f_hz=F_H
     """One bench run; `settings` FAST (default) or REFERENCE (module doc)."""
     st = settings or FAST
     kit_dir = kit_dir or ng.build_dir(k.name) / "adder4"
-    text, pins = dut_text(k, kit_dir, extracted, st["r_max_ohm"] if extracted else 0.0, st["floating"])
+    text, pins = dut_text(k, kit_dir, extracted, r_max_ohm(k, st) if extracted else 0.0, st["floating"])
     d, seq = deck(k, text, pins, v_peak, corner=corner, temp_c=temp_c, f_hz=f_hz, npat=npat, shift=shift,
                   settings=st)
     src = "extracted" if extracted else "schematic"
@@ -365,7 +375,7 @@ def energy_model(k, full: bool, npat: int = 8, **kw) -> Path:
     st = kw.get("settings") or FAST
     extracted = kw.get("extracted", False)
     hi = S1[k.name][1]
-    text, pins = dut_text(k, ng.build_dir(k.name) / "adder4", extracted, st["r_max_ohm"] if extracted else 0.0,
+    text, pins = dut_text(k, ng.build_dir(k.name) / "adder4", extracted, r_max_ohm(k, st) if extracted else 0.0,
                           st["floating"])
     seq = patterns(npat)
     rcs = {}
@@ -438,9 +448,9 @@ def compare_settings(k, npat: int = 8, v_peak: float | None = None) -> dict:
     """FAST against REFERENCE on the extracted netlist, same patterns: energy per clock, margin, verdict, time."""
     v = v_peak or S1[k.name][1]
     p = Path((ng.build_dir(k.name) / "adder4" / "pex_netlist.txt").read_text().strip())
-    _, stats = rc_reduce.reduce_netlist(p.read_text(), R_MAX_OHM, floating=FAST["floating"])
-    print(f"[adder4 {k.name}] reduction at {R_MAX_OHM:g} ohm: {stats}", flush=True)
-    out = {"kit": k.name, "r_max_ohm": R_MAX_OHM, "reduction": vars(stats), "patterns": npat, "runs": {}}
+    _, stats = rc_reduce.reduce_netlist(p.read_text(), r_max_ohm(k, FAST), floating=FAST["floating"])
+    print(f"[adder4 {k.name}] reduction at {r_max_ohm(k, FAST):g} ohm: {stats}", flush=True)
+    out = {"kit": k.name, "r_max_ohm": r_max_ohm(k, FAST), "reduction": vars(stats), "patterns": npat, "runs": {}}
     for st in (FAST, REFERENCE):
         r = run(k, v, extracted=True, npat=npat, settings=st)
         _print(r)

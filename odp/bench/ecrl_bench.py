@@ -412,6 +412,8 @@ def main(argv=None) -> int:
                          "per gate; writes build/<kit>/figures/ecrl/ecrl_grid.json and docs/ecrl-corners-<kit>.md")
     ap.add_argument("--only", help="with --grid: a subset of corner/temperature points, e.g. tt/27,ss/-40,ff/125")
     ap.add_argument("--md", help="with --grid: markdown table path (default docs/ecrl-corners-<kit>.md)")
+    ap.add_argument("--resume", action="store_true",
+                    help="with --grid: keep the gates already complete in build/<kit>/figures/ecrl/ecrl_grid.json")
     ap.add_argument("--write-cases", action="store_true", help="store the tt decks under tests/cases/ecrl and exit")
     a = ap.parse_args(argv)
     k = kit(a.kit)
@@ -432,6 +434,18 @@ def main(argv=None) -> int:
             for c, _ in only:
                 require(c in ("tt", "ss", "ff", "sf", "fs"), "only", a.only, "corners tt, ss, ff, sf, fs")
         pts, raw = [], []
+        prev = ng.build_dir(k.name) / "figures" / "ecrl" / "ecrl_grid.json"
+        if a.resume and prev.exists():
+            doc = json.loads(prev.read_text())
+            want = only or [(c, t) for c in GRID_CORNERS for t in GRID_TEMPS]
+            for g in list(gates):
+                mine = [GridPoint(**p) for p in doc["points"] if p["gate"] == g]
+                if {(p.corner, p.temp_c, p.source) for p in mine} >= {(c, t, s) for c, t in want
+                                                                       for s in ("schematic", "extracted")}:
+                    pts += mine
+                    raw += [Result(**r) for r in doc["results"] if r["gate"] == g]
+                    gates.remove(g)
+                    print(f"{g}: complete in {prev}, kept")
         for g in gates:               # files rewritten after each gate: a long grid leaves its finished part
             p_, r_ = grid(k, [g], only=only, jobs=a.jobs)
             pts, raw = pts + p_, raw + r_

@@ -163,8 +163,12 @@ def _fill() -> dict:
          "poly": {"fill": "poly_fill", "over": ("diff", "poly_fill.ext_diff_fill"),
                   "keep": {g: "poly_fill.space_feol" for g in ("diff", "poly", "contact", "psd")}
                   | {"nwell": "poly_fill.space_nwell", "nbulay": "poly_fill.space_nwell"}}}
-    for m in ("met1", "met2", "met3", "met4", "met5", "topmet1", "topmet2"):
-        f[m] = {"fill": f"{m}_fill", "keep": {m: f"{m}_fill.space_metal"}}
+    metals = ("met1", "met2", "met3", "met4", "met5", "topmet1", "topmet2")
+    for i, m in enumerate(metals):
+        # 'adjacent': the drawn metal below and above, which the fill avoids where density allows
+        # (odp.route.fill.ADJACENT_HALO_UM): fill over a signal wire is coupling C on it
+        f[m] = {"fill": f"{m}_fill", "keep": {m: f"{m}_fill.space_metal"},
+                "adjacent": [n for n in metals[max(0, i - 1):i + 2] if n != m]}
     return f
 
 

@@ -9,6 +9,14 @@ target `<base>.density_min` .. `<base>.density_max` (fill aims at the middle, so
     from odp.route.fill import fill
     stats = fill(k, layout, cell)        # {base: (density before, after, pieces)}
 
+Signal-aware metal fill: a floating fill piece over or under a signal wire adds coupling C to it (the first
+SG13G2 adder tile, filled on the whole free area to the middle of the density window, carried up to 26 fF
+of fill coupling on one dual-rail output, against ~4 fF of its own wiring). For a layer with 'adjacent'
+layers the fill therefore (1) takes its pieces in tiers by distance from the drawn metal one layer below and
+above (ADJACENT_HALO_UM: all pieces >= 2 um away first, then >= 1 um, ...; only the last tier needed is
+thinned), and (2) aims at density_min + FILL_MARGIN (not the middle of the window), the least fill that holds
+the rule with a margin.
+
 A kit without a fill table (sky130: its density rules are maxima) gets no fill.
 """
 from __future__ import annotations
@@ -18,6 +26,9 @@ import math
 import klayout.db as kdb
 
 from odp.kit.base import Kit
+
+ADJACENT_HALO_UM = (2.0, 1.0, 0.5, 0.0)   # tried in order; 0 = only the kit's own spacing rules
+FILL_MARGIN = 0.05                        # density target above the rule's minimum (absolute)
 
 
 def _um(k: Kit, x: float) -> int:
@@ -76,6 +87,22 @@ def _clean(pieces: kdb.Region, w: int, sp: int) -> kdb.Region:
     return pieces - pieces.interacting(bad) if not bad.is_empty() else pieces
 
 
+def _pieces(k: Kit, free: kdb.Region, spec: dict, drawn: dict, w: int, wmax: int, sp: int) -> kdb.Region:
+    """Fill pieces inside `free`: over the pieces of the layer named by spec['over'] (extended), else a grid
+    of max-width squares cut by the free area, opened so that nothing is thinner than the min width."""
+    if "over" in spec:
+        below, ext = spec["over"]
+        return drawn.get(below, kdb.Region()).sized(_um(k, k.rule(ext))).inside(free)
+    bb, pitch = free.bbox(), wmax + sp
+    boxes = kdb.Region()
+    for x in range(bb.left, bb.right, pitch):
+        for y in range(bb.bottom, bb.top, pitch):
+            boxes.insert(kdb.Box(x, y, x + wmax, y + wmax))
+    h = (w + 1) // 2
+    pieces = (free & boxes).merged().sized(-h).sized(h)
+    return _clean(pieces & boxes, w, sp)
+
+
 def fill(k: Kit, layout: kdb.Layout, cell: kdb.Cell, log=None) -> dict:
     """Draw fill into a child cell `<cell>_FILL` of `cell` inside its prBoundary; returns
     {base layer: (density before, density after, pieces)}."""
@@ -96,29 +123,35 @@ def fill(k: Kit, layout: kdb.Layout, cell: kdb.Cell, log=None) -> dict:
         for g, rule in spec["keep"].items():
             if g in k.layers:
                 free -= _region(k, layout, cell, g).sized(_um(k, k.rule(rule)))
-        if "over" in spec:                   # on the pieces of the layer below, extended all round
-            below, ext = spec["over"]
-            pieces = drawn.get(below, kdb.Region()).sized(_um(k, k.rule(ext)))
-            pieces = pieces.inside(free)
-        else:                                # a grid of max-width squares, cut by the free area
-            bb, pitch = free.bbox(), wmax + sp
-            boxes = kdb.Region()
-            for x in range(bb.left, bb.right, pitch):
-                for y in range(bb.bottom, bb.top, pitch):
-                    boxes.insert(kdb.Box(x, y, x + wmax, y + wmax))
-            h = (w + 1) // 2
-            pieces = (free & boxes).merged().sized(-h).sized(h)    # opening: nothing thinner than w
-            pieces = _clean(pieces & boxes, w, sp)
         have = (_region(k, layout, cell, base) + _region(k, layout, cell, f)).merged().area()
-        if f"{base}.density_max" in k.rules:
-            want = area * (k.rule(f"{base}.density_min") + k.rule(f"{base}.density_max")) / 2
-            pieces = _thin(pieces, have, want)
+        lo_d = k.rule(f"{base}.density_min")
+        hi_d = k.rule(f"{base}.density_max") if f"{base}.density_max" in k.rules else None
+        mid = (lo_d + hi_d) / 2 if hi_d is not None else lo_d
+        want = area * (min(mid, lo_d + FILL_MARGIN) if spec.get("adjacent") else mid)
+        pieces = _pieces(k, free, spec, drawn, w, wmax, sp)
+        adj = kdb.Region()
+        for g in spec.get("adjacent", ()):
+            if g in k.layers:
+                adj += _region(k, layout, cell, g)
+        # farthest pieces first: whole tiers by distance to the metal above/below, the last tier thinned
+        chosen, halo, rest = kdb.Region(), None, pieces
+        for h_um in ADJACENT_HALO_UM if not adj.is_empty() else (0.0,):
+            tier = rest - rest.interacting(adj.sized(_um(k, h_um))) if h_um else rest.dup()
+            rest = rest - tier
+            halo = h_um
+            if have + chosen.area() + tier.area() >= want:
+                chosen += _thin(tier, have + chosen.area(), want) if hi_d is not None else tier
+                break
+            chosen += tier
+        pieces = chosen
         drawn[base] = pieces
         fc.shapes(k.layer(layout, f)).insert(pieces)
         after = (have + pieces.area()) / area
         stats[base] = (have / area, after, pieces.count())
         if log:
-            log(f"fill {f}: {100 * have / area:.1f} % -> {100 * after:.1f} % ({pieces.count()} pieces; "
-                f"min {100 * k.rule(f'{base}.density_min'):.0f} % {k.rule_id(f'{base}.density_min')})")
+            log(f"fill {f}: {100 * have / area:.1f} % -> {100 * after:.1f} % ({pieces.count()} pieces, "
+                + (f"last tier {halo:g} um from the metal above/below; " if spec.get("adjacent") and not adj.is_empty()
+                   else "")
+                + f"min {100 * k.rule(f'{base}.density_min'):.0f} % {k.rule_id(f'{base}.density_min')})")
     cell.insert(kdb.CellInstArray(fc.cell_index(), kdb.Trans()))
     return stats

@@ -231,10 +231,11 @@ def extracted_generator(k, netlist: Path, d) -> str:
 
 
 def _r_max() -> float:
-    """The wire-resistor threshold the adder bench shorts in its fast setting (odp.bench.rc_reduce), used on
-    the extracted generator too; 0 while that setting shorts nothing."""
+    """Wire-resistor threshold on the extracted generator (odp.bench.rc_reduce): the adder bench's smallest
+    (10 ohm, sky130), not SG13G2's 20 ohm: the generator's switch path is tens of ohms of wiring beside a few
+    hundred ohms of switch, so its wire R is kept down to the via level."""
     from odp.bench import adder_bench as ab
-    return float(getattr(ab, "FAST", {}).get("r_max_ohm", 0.0))
+    return min(ab.R_MAX_OHM.values())
 
 
 @contextmanager
