@@ -111,3 +111,38 @@ def test_bench_judge_sees_wrong_sum():
     data[:, 1] = 1.8 - data[:, 1]            # S0 true rail inverted: wrong wherever S0 matters
     errs, _, bad = judge(data, seq, 1.8, f)
     assert errs > 0
+
+
+def test_fill_keeps_off_the_signal_metal_above_and_below(tile):
+    """odp.route.fill takes metal-fill sites farthest from the drawn metal one layer below/above first. If the
+    sites were taken evenly (the first fill), the share of fill area lying over/under that metal would equal the
+    share of the free area that does; here it must be clearly smaller on every routing layer with such metal."""
+    import klayout.db as kdb
+    k, r, gds, sp, out = tile
+    table = k.extra.get("fill")
+    if not table:
+        pytest.skip(f"{k.name}: no fill table (its density rules are maxima)")
+    ly, top = r.layout, r.layout.cell(r.name)
+
+    def region(name, purposes=("drawing", "pin")):
+        g = kdb.Region()
+        for p in purposes:
+            try:
+                g += kdb.Region(top.begin_shapes_rec(k.layer(ly, name, p)))
+            except KeyError:
+                pass
+        return g.merged()
+    tile_r = region("prbound")
+    checked = 0
+    for base in ("met1", "met2", "met3"):
+        spec = table[base]
+        adj = kdb.Region()
+        for g in spec["adjacent"]:
+            adj += region(g)
+        fill = kdb.Region(top.begin_shapes_rec(k.layer(ly, spec["fill"]))).merged()
+        free = tile_r - region(base).sized(round(k.rule(f"{base}_fill.space_metal") / ly.dbu))
+        share_fill = (fill & adj).area() / fill.area()
+        share_free = (free & adj).area() / free.area()
+        assert share_fill < 0.8 * share_free, (base, share_fill, share_free)
+        checked += 1
+    assert checked == 3

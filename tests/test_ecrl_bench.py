@@ -15,13 +15,15 @@ KITS = ["sky130", "ihp-sg13g2"]
 
 
 # CI: every gate at tt / 27 C / S1 high; the extremes (ss -40 C at S1 low, ff 125 C at S1 high) for the
-# buffer and the two adder gates; the other gates' extremes run with -m slow (and in `--profile short`).
+# buffer and the two adder gates. The other gates' extremes are in `make test-grid` (marker grid) and, with
+# every corner x temperature on the schematic and the extracted netlist, in `make ecrl-grid`
+# (docs/ecrl-corners-<kit>.md): on two CI cores they cost ~7 min for what the grid already holds.
 EXTREME_CI = ("buf", "carry", "sum")
 CASES = [(g, i) for g in ecrl.NAMES for i in range(3)]
 
 
 @pytest.mark.parametrize("kit", KITS)
-@pytest.mark.parametrize("gate,cond", [c if c[1] == 0 or c[0] in EXTREME_CI else pytest.param(*c, marks=pytest.mark.slow)
+@pytest.mark.parametrize("gate,cond", [c if c[1] == 0 or c[0] in EXTREME_CI else pytest.param(*c, marks=pytest.mark.grid)
                                        for c in CASES])
 def test_truth_table_short_profile(kit, gate, cond, tmp_path):
     k = odp.kit(kit)

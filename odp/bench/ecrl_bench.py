@@ -138,7 +138,9 @@ def deck(k, gate: str, supplies: list[float], *, corner: str = "tt", temp_c: flo
         exp = bool(t.func(v))
         checks.append((j, v, exp))
     for i, vp in enumerate(supplies):
-        lines += [f"alterparam vpk={vp:g}", "reset", "run", "let p2 = -v(pc2)*i(Vpc2)", f"let pd = {pdut}",
+        # the netlist is read with vpk = supplies[0]; `reset` re-reads it (the whole model library: seconds
+        # on sky130), so only a later supply pays for it
+        lines += ([f"alterparam vpk={vp:g}", "reset"] if i else []) + ["run", "let p2 = -v(pc2)*i(Vpc2)", f"let pd = {pdut}",
                   f"meas tran e_{i} integ pd from={T:g} to={n * T:g}",
                   f"meas tran epc_{i} integ p2 from={T:g} to={n * T:g}"]
         for j, v, exp in checks:

@@ -48,8 +48,6 @@ Xdut dut_pc dut_vss dut_a dut_ab dut_b dut_bb dut_out dut_outb dut
 Xld pc3 0 out outb lo lob ecrl_drv
 .tran 3.68732e-10 6.63717e-07 0 3.68732e-10 uic
 .control
-alterparam vpk=1.2
-reset
 run
 let p2 = -v(pc2)*i(Vpc2)
 let pd = v(dut_pc)*i(Vm_pc) + v(dut_vss)*i(Vm_vss) + v(dut_a)*i(Vm_a) + v(dut_ab)*i(Vm_ab) + v(dut_b)*i(Vm_b) + v(dut_bb)*i(Vm_bb) + v(dut_out)*i(Vm_out) + v(dut_outb)*i(Vm_outb)

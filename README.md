@@ -17,7 +17,8 @@ The process kits and EDA tools are used where they lie: `$PDK_ROOT` (default `/o
 Build outputs (GDS, reports, extraction) go to `build/` (git-ignored).
 
 `make test` runs everything CI runs (DRC/LVS of every layout, short benches, spec checker tests, planted faults);
-`make test-grid` adds the rest of the full pair grid (nf x pattern x dummies x ring, both kits).
+`make test-grid` adds the rest of the full pair grid (nf x pattern x dummies x ring, both kits) and the ECRL
+truth tables at the extreme corners for the gates outside the adder (their full corner grid is `make ecrl-grid`).
 
 ## Blocks
 
@@ -27,7 +28,8 @@ make adder4-bench KIT=ihp-sg13g2  # short adder benches on the schematic, figure
 make pcgen KIT=ihp-sg13g2 F=13.56e6 Q=100 MC=30   # generator sizing + benches on the logic RC model
 make pcgen-layout KIT=sky130      # generator layout: DRC, LVS, extraction, ngspice op on the extracted netlist
 make spec KIT=sky130              # hold the figures against spec/spec.json (missing figure = miss)
-make ecrl-grid KIT=sky130 [ONLY=tt/27,ss/-40]   # ECRL gates: energy and minimum PC peak per corner, schematic + extracted
+make ecrl-grid KIT=sky130 [ONLY=tt/27,ss/-40] [JOBS=4] [RESUME=1]   # ECRL gates: energy and minimum PC peak per
+                                                # corner, schematic + extracted (docs/ecrl-corners-<kit>.md)
 make adder4-bench-full KIT=sky130 EXTRACTED=1   # every adder bench on the extracted netlist (long)
 make pcgen-fq KIT=.. / pcgen-pvt KIT=.. / pcgen-loop KIT=..   # efficiency vs F and Q; PVT; generator driving the adder
 make signoff KIT=both [PROFILE=short|full]      # DRC+LVS+PEX of adder tile and generator, extracted benches at
@@ -37,8 +39,8 @@ make views KIT=sky130             # LEF (Magic), Verilog adder model (iverilog-c
                                   # (OpenVAF), docs/datasheet-<kit>.md
 ```
 
-`make signoff` is not part of CI yet: on this release it ends with FAIL rows (S5 on the extracted generator) and
-the SG13G2 extracted adder transient is too slow for a CI stage (see the issues' notes). `matplotlib` (datasheet
+`make signoff` is not part of CI yet: on this release it ends with FAIL rows (S5 on the extracted generator; see
+the issues' notes). `matplotlib` (datasheet
 plots) and `pillow` (PNG writer) are Python dependencies of the package; Icarus Verilog and OpenVAF are used from PATH.
 
 ## Use
