@@ -453,12 +453,13 @@ FAST_SOLVER = ".options klu noinit"
 
 
 def adder_load(k, f_hz: float, v_peak: float, *, npat: int = 16, extracted: bool = True,
-               adder_dir: Path | None = None, r_max_ohm: float = 0.0, corner: str = "tt") -> dict:
+               adder_dir: Path | None = None, r_max_ohm: float | None = None, corner: str = "tt") -> dict:
     """Per-phase R and C (odp.sizing.extract_rc) of the 4-bit adder with its output loads, run by the adder
     bench's patterns under ideal sine clocks: the logic the generator really drives (issue 6 'closes the loop')."""
     from odp.bench import adder_bench as ab
     adder_dir = adder_dir or ng.build_dir(k.name) / "adder4"
-    text, pins = ab.dut_text(k, adder_dir, extracted, r_max_ohm)
+    # None: the adder bench's per-kit wire-R threshold (odp.bench.adder_bench.R_MAX_OHM)
+    text, pins = ab.dut_text(k, adder_dir, extracted, ab.R_MAX_OHM[k.name] if r_max_ohm is None else r_max_ohm)
     adeck, _ = ab.deck(k, text, pins, v_peak, f_hz=f_hz, npat=npat + 4)
     lines = adeck.splitlines()
     i0 = next(i for i, l in enumerate(lines) if l.startswith("Vpc1 "))
@@ -489,7 +490,7 @@ def design_for_adder(k, f_hz: float, q: float, *, extracted: bool = True, npat: 
 
 
 def loop(k, d: pg.Design, npat: int = 8, *, netlist: Path | None = None, adder_dir: Path | None = None,
-         extracted: bool = True, settle: int = 6, r_max_ohm: float = 0.0, name: str = "pcgen_loop",
+         extracted: bool = True, settle: int = 6, r_max_ohm: float | None = None, name: str = "pcgen_loop",
          corner: str = "tt", temp_c: float | None = None) -> dict:
     """The loop closed on the adder: generator (schematic of `d`, or the extracted `netlist`) + off-chip L/R_s
     + pads driving the 4-bit ECRL adder (extracted from its tile, or its schematic) with the adder bench's
@@ -503,7 +504,8 @@ def loop(k, d: pg.Design, npat: int = 8, *, netlist: Path | None = None, adder_d
     from odp.bench import adder_bench as ab
     T = 1 / d.f_hz
     adder_dir = adder_dir or ng.build_dir(k.name) / "adder4"
-    text, pins = ab.dut_text(k, adder_dir, extracted, r_max_ohm)
+    # None: the adder bench's per-kit wire-R threshold (odp.bench.adder_bench.R_MAX_OHM)
+    text, pins = ab.dut_text(k, adder_dir, extracted, ab.R_MAX_OHM[k.name] if r_max_ohm is None else r_max_ohm)
     adeck, seq = ab.deck(k, text, pins, d.v_peak, f_hz=d.f_hz, npat=settle + npat, temp_c=temp_c or k.temp_c[1])
     lines = adeck.splitlines()
     i0 = next(i for i, l in enumerate(lines) if l.startswith("Vpc1 "))
