@@ -19,6 +19,8 @@ from odp.kit.base import kit
 
 KITS = ["sky130", "ihp-sg13g2"]
 PERIODS_T = 18
+PERIODS_TRIM = 12   # trim search + MC compare phases only: 6 settled periods do (tests/test_mc.py doc: 12 vs 18
+                    # periods moved seed 1's worst phase error by < 0.001 deg)
 W_SW = {"sky130": 4.0, "ihp-sg13g2": 2.0}   # the widths `make pcgen` found best (docs/pcgen.md)
 
 
@@ -121,13 +123,13 @@ def test_tank_frequency(sized):
 def test_trim_search_and_mc(sized):
     k, d, _ = sized
     dc = pb.imbalance(d, scale=2.0)    # the 3-bit test bank's LSB moves a phase ~1.7 deg: use a larger spread
-    before = pb.simulate(k, d, "pcgen_t_before", delta_c=dc, periods=PERIODS_T)
-    dt, log = pb.trim_search(k, d, dc, periods=PERIODS_T)
-    after = pb.simulate(k, dt, "pcgen_t_after", delta_c=dc, periods=PERIODS_T)
+    before = pb.simulate(k, d, "pcgen_t_before", delta_c=dc, periods=PERIODS_TRIM)
+    dt, log = pb.trim_search(k, d, dc, periods=PERIODS_TRIM)
+    after = pb.simulate(k, dt, "pcgen_t_after", delta_c=dc, periods=PERIODS_TRIM)
     wb, wa = max(map(abs, before["phase_err_deg"])), max(map(abs, after["phase_err_deg"]))
     # the 3-bit LSB moves a phase ~1.7 deg, so what is left is up to half of that
     assert dt.code != d.code and wa < 0.75 * wb, (dt.code, wb, wa)
-    runs = pb.mc(k, dt, [1, 2], delta_c=dc, periods=PERIODS_T)
+    runs = pb.mc(k, dt, [1, 2], delta_c=dc, periods=PERIODS_TRIM)
     errs = [e for x in runs for e in x["phase_err_deg"]]
     assert runs[0]["phase_err_deg"] != runs[1]["phase_err_deg"]        # the seeds do vary the devices
     assert max(map(abs, errs)) <= _limit(k.name, "S6")
