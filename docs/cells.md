@@ -200,10 +200,16 @@ sky130 keeps 0.84/0.84 (sweep on the first tile, schematic, buf and sum, ss/−4
 
 ### Corner summary
 
-Run on the compact tile at the default sizes (sky130 0.84/0.84, SG13G2 0.5/0.2) for the three corner
-points tt/27 °C, ss/−40 °C, ff/125 °C (`make ecrl-grid KIT=... ONLY=tt/27,ss/-40,ff/125`); the full
-3 × 3 grid is the default of the target and was **not run** in this session (one shared core: the sky130
-subset alone takes about 1 h).
+**Full grid (tt/ss/ff × −40/27/125 °C × schematic/extracted, 126 points per kit)**, run with
+`python -m odp.bench.ecrl_bench --kit K --grid --jobs 3..5 [--resume]` (= `make ecrl-grid KIT=K JOBS=.. RESUME=1`),
+tables in ecrl-corners-<kit>.md: every gate passes its truth table at both S1 ends on every point, on both
+kits, schematic and extracted. Worst minimum peak, always at ss/−40 °C: sky130 schematic 1.0 V, extracted
+1.1 V (buf, carry, mux, xor) / 1.2 V (and, nand, sum) against the 1.4 V S1 low end; SG13G2 schematic 0.8 V
+(xor 0.7 V), extracted 0.8 V (buf, mux, xor) / 0.9 V (and, nand, carry, sum) against 0.9 V. Largest
+extracted energy per cycle over the grid (ss/−40 °C, S1 high): sky130 sum 41.0 fJ, SG13G2 sum 14.0 fJ.
+
+The earlier three-point run (tt/27 °C, ss/−40 °C, ff/125 °C), on the compact tile at the default sizes
+(sky130 0.84/0.84, SG13G2 0.5/0.2):
 
 **SG13G2** (complete for the three points, every gate, schematic and extracted): every truth table
 correct at both S1 ends (1.2 V and 0.9 V) on every point, schematic and extracted. Minimum peak
