@@ -109,18 +109,18 @@ def _reduce_body(header: str, body: list[str], r_max: float, st: Stats) -> list[
         if v is not None and abs(v) < r_max and uf.join(t[1], t[2]):
             continue
         kept_r.add(i)
-    out: list[str] = []
-    res: dict[tuple, list] = {}        # node pair -> [name, conductance]
-    caps: dict[tuple, list] = {}       # node pair -> [name, farads]
+    out: list = []
+    merged: dict[tuple, list] = {}     # (kind, node, node) -> [name, conductance (R) or farads (C)]
     for i, line in enumerate(body):
         t = line.split()
         if not t or t[0].startswith("*"):
             out.append(line)
             continue
         kind = t[0][0].upper()
-        if kind == "R" and len(t) >= 4:
-            if i not in kept_r:
+        if kind in "RC" and len(t) >= 4:
+            if kind == "R" and i not in kept_r:
                 continue
+            st.c_before += kind == "C"
             a, b = uf.find(t[1]), uf.find(t[2])
             v = spice_value(t[3])
             if a == b:
@@ -128,28 +128,13 @@ def _reduce_body(header: str, body: list[str], r_max: float, st: Stats) -> list[
             if v is None or len(t) > 4:
                 out.append(" ".join([t[0], a, b, *t[3:]]))
                 continue
-            key = (a, b) if a < b else (b, a)
-            if key in res:
-                res[key][1] += 1.0 / v if v else float("inf")
+            key = (kind, *sorted((a, b)))
+            y = v if kind == "C" else (1.0 / v if v else float("inf"))   # in parallel both add
+            if key in merged:
+                merged[key][1] += y
             else:
-                res[key] = [t[0], 1.0 / v if v else float("inf")]
-                out.append(("R", key))
-        elif kind == "C" and len(t) >= 4:
-            st.c_before += 1
-            a, b = uf.find(t[1]), uf.find(t[2])
-            v = spice_value(t[3])
-            if a == b:
-                continue
-            if v is None or len(t) > 4:
-                out.append(" ".join([t[0], a, b, *t[3:]]))
-                st.c_after += 1
-                continue
-            key = (a, b) if a < b else (b, a)
-            if key in caps:
-                caps[key][1] += v
-            else:
-                caps[key] = [t[0], v]
-                out.append(("C", key))
+                merged[key] = [t[0], y]
+                out.append(key)
         elif kind in "XM":
             # X: nodes up to the subcircuit/model name (last token without '='); M: d g s b model
             names = [j for j, w in enumerate(t) if "=" not in w]
@@ -160,19 +145,12 @@ def _reduce_body(header: str, body: list[str], r_max: float, st: Stats) -> list[
     lines = []
     for item in out:
         if isinstance(item, tuple):
-            k, key = item
-            if k == "R":
-                name, g = res[key]
-                st.r_after += 1
-                lines.append(f"{name} {key[0]} {key[1]} {1.0 / g:.6g}")
-            else:
-                name, c = caps[key]
-                st.c_after += 1
-                lines.append(f"{name} {key[0]} {key[1]} {c:.6g}")
-        else:
-            if item.split() and item.split()[0][0] in "Rr":
-                st.r_after += 1
-            lines.append(item)
+            name, y = merged[item]
+            item = f"{name} {item[1]} {item[2]} {(1.0 / y if item[0] == 'R' else y):.6g}"
+        kind = item.split()[0][0].upper() if item.split() else ""
+        st.r_after += kind == "R"
+        st.c_after += kind == "C"
+        lines.append(item)
     st.nodes_merged += sum(1 for n in uf.parent if uf.find(n) != n)
     return lines
 
