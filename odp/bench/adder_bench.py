@@ -71,17 +71,14 @@ def patterns(n: int | None = None) -> list[tuple[int, int, int]]:
 _DUT_CACHE: dict = {}
 
 
-def r_max_ohm(k, st: dict) -> float:
-    """The settings' wire-resistor threshold: its own figure, or the kit's R_MAX_OHM when it gives None."""
-    return R_MAX_OHM[k.name] if st["r_max_ohm"] is None else st["r_max_ohm"]
-
-
-def dut_text(k, kit_dir: Path, extracted: bool, r_max_ohm: float = 0.0,
+def dut_text(k, kit_dir: Path, extracted: bool, r_max_ohm: float | None = 0.0,
              floating: bool = True) -> tuple[str, list[str]]:
     """The adder as a subcircuit 'adder4' and its pin order: schematic or extracted (with the resistors
     below r_max_ohm shorted and, with `floating`, the fill's capacitor-only nodes eliminated exactly,
-    odp.bench.rc_reduce; r_max_ohm = 0 and floating=False = the netlist as extracted)."""
+    odp.bench.rc_reduce; r_max_ohm = 0 and floating=False = the netlist as extracted; None = the kit's
+    R_MAX_OHM)."""
     import odp
+    r_max_ohm = R_MAX_OHM[k.name] if r_max_ohm is None else r_max_ohm
     if extracted:
         p = Path((kit_dir / "pex_netlist.txt").read_text().strip())
         key = (str(p), p.stat().st_mtime, r_max_ohm, floating)
@@ -193,7 +190,7 @@ def run(k, v_peak: float, *, extracted=False, corner="tt", temp_c=27.0, f_hz=F_H
     """One bench run; `settings` FAST (default) or REFERENCE (module doc)."""
     st = settings or FAST
     kit_dir = kit_dir or ng.build_dir(k.name) / "adder4"
-    text, pins = dut_text(k, kit_dir, extracted, r_max_ohm(k, st) if extracted else 0.0, st["floating"])
+    text, pins = dut_text(k, kit_dir, extracted, st["r_max_ohm"] if extracted else 0.0, st["floating"])
     d, seq = deck(k, text, pins, v_peak, corner=corner, temp_c=temp_c, f_hz=f_hz, npat=npat, shift=shift,
                   settings=st)
     src = "extracted" if extracted else "schematic"
@@ -375,7 +372,7 @@ def energy_model(k, full: bool, npat: int = 8, **kw) -> Path:
     st = kw.get("settings") or FAST
     extracted = kw.get("extracted", False)
     hi = S1[k.name][1]
-    text, pins = dut_text(k, ng.build_dir(k.name) / "adder4", extracted, r_max_ohm(k, st) if extracted else 0.0,
+    text, pins = dut_text(k, ng.build_dir(k.name) / "adder4", extracted, st["r_max_ohm"] if extracted else 0.0,
                           st["floating"])
     seq = patterns(npat)
     rcs = {}
@@ -448,9 +445,10 @@ def compare_settings(k, npat: int = 8, v_peak: float | None = None) -> dict:
     """FAST against REFERENCE on the extracted netlist, same patterns: energy per clock, margin, verdict, time."""
     v = v_peak or S1[k.name][1]
     p = Path((ng.build_dir(k.name) / "adder4" / "pex_netlist.txt").read_text().strip())
-    _, stats = rc_reduce.reduce_netlist(p.read_text(), r_max_ohm(k, FAST), floating=FAST["floating"])
-    print(f"[adder4 {k.name}] reduction at {r_max_ohm(k, FAST):g} ohm: {stats}", flush=True)
-    out = {"kit": k.name, "r_max_ohm": r_max_ohm(k, FAST), "reduction": vars(stats), "patterns": npat, "runs": {}}
+    r_max = R_MAX_OHM[k.name]          # FAST's threshold (its r_max_ohm None = the kit's)
+    _, stats = rc_reduce.reduce_netlist(p.read_text(), r_max, floating=FAST["floating"])
+    print(f"[adder4 {k.name}] reduction at {r_max:g} ohm: {stats}", flush=True)
+    out = {"kit": k.name, "r_max_ohm": r_max, "reduction": vars(stats), "patterns": npat, "runs": {}}
     for st in (FAST, REFERENCE):
         r = run(k, v, extracted=True, npat=npat, settings=st)
         _print(r)

@@ -458,8 +458,7 @@ def adder_load(k, f_hz: float, v_peak: float, *, npat: int = 16, extracted: bool
     bench's patterns under ideal sine clocks: the logic the generator really drives (issue 6 'closes the loop')."""
     from odp.bench import adder_bench as ab
     adder_dir = adder_dir or ng.build_dir(k.name) / "adder4"
-    # None: the adder bench's per-kit wire-R threshold (odp.bench.adder_bench.R_MAX_OHM)
-    text, pins = ab.dut_text(k, adder_dir, extracted, ab.R_MAX_OHM[k.name] if r_max_ohm is None else r_max_ohm)
+    text, pins = ab.dut_text(k, adder_dir, extracted, r_max_ohm)     # None: the kit's adder_bench.R_MAX_OHM
     adeck, _ = ab.deck(k, text, pins, v_peak, f_hz=f_hz, npat=npat + 4)
     lines = adeck.splitlines()
     i0 = next(i for i, l in enumerate(lines) if l.startswith("Vpc1 "))
@@ -504,8 +503,7 @@ def loop(k, d: pg.Design, npat: int = 8, *, netlist: Path | None = None, adder_d
     from odp.bench import adder_bench as ab
     T = 1 / d.f_hz
     adder_dir = adder_dir or ng.build_dir(k.name) / "adder4"
-    # None: the adder bench's per-kit wire-R threshold (odp.bench.adder_bench.R_MAX_OHM)
-    text, pins = ab.dut_text(k, adder_dir, extracted, ab.R_MAX_OHM[k.name] if r_max_ohm is None else r_max_ohm)
+    text, pins = ab.dut_text(k, adder_dir, extracted, r_max_ohm)     # None: the kit's adder_bench.R_MAX_OHM
     adeck, seq = ab.deck(k, text, pins, d.v_peak, f_hz=d.f_hz, npat=settle + npat, temp_c=temp_c or k.temp_c[1])
     lines = adeck.splitlines()
     i0 = next(i for i, l in enumerate(lines) if l.startswith("Vpc1 "))
