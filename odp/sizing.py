@@ -172,3 +172,104 @@ def fit_two_term(a: RC, b: RC) -> TwoTerm:
     r_a = max((eb - ea) / (k * (b.f_hz - a.f_hz)), 0.0)
     e_na = 0.5 * (ea + eb - k * r_a * (a.f_hz + b.f_hz))
     return TwoTerm(e_na, r_a, c, a.v_peak)
+
+
+# ------------------------------------------------------------------------------------------------
+# Hand loss budget of the synchronous 2N generator (docs/hand-analysis.md S5): what the efficiency can be
+# for a given logic dissipation, before any generator simulation.
+@dataclass(frozen=True)
+class GeneratorBudget:
+    p_core_w: float       # the logic's dissipation under the generator (the load: given)
+    p_rs_w: float         # the inductors' series R (from Q)
+    p_cond_w: float       # switch conduction while the inductor current ramps through it
+    p_gate_w: float       # charging the switch gates and their inverter chains
+    w_sw_um: float        # switch width the budget is taken at
+    ia_a: float           # inductor current at the switching instants
+    i_rms_a: float        # rms inductor current per phase
+
+    @property
+    def eta(self) -> float:
+        return self.p_core_w / (self.p_core_w + self.p_rs_w + self.p_cond_w + self.p_gate_w)
+
+    @property
+    def eta_ideal_switch(self) -> float:
+        return self.p_core_w / (self.p_core_w + self.p_rs_w)
+
+
+def generator_budget(p_core_w: float, f_hz: float, q: float, v_peak: float, vdd: float, l_h: float,
+                     ron_ohm_um: float, c_chain_f_per_um: float, w_sw_um: float | None = None,
+                     phases: int = 4) -> GeneratorBudget:
+    """Loss budget of `phases` ZVS 2N nodes (pcgen module doc) at clock f, tank at f0 = kappa*f with L.
+    Switch on for T/2: the inductor current ramps -Ia..+Ia through it (Ia = Vdc*T/(4L), mean square Ia^2/3).
+    Off for T/2: the node rings v = Vdc + B*cos(w0*(t - T/4)), B = Vpk - Vdc, current amplitude w0*C*B over
+    the angle +-theta (mean of sin^2 = 1/2 - sin(2 theta)/(4 theta)). R_s = w0*L/Q.
+    Switch: R_on = ron_ohm_um / W carries the ramp half the time (per node 1/2 * Ia^2/3 * R_on); gate drive =
+    phases * c_chain * W * vdd^2 * f. W = None: the width where the two are equal (their sum's minimum)."""
+    from odp.blocks import pcgen as pg
+    th = pg.zvs_theta(0.5)
+    w0 = 2 * math.pi * pg.zvs_ratio(0.5) * f_hz
+    c = 1 / (w0 ** 2 * l_h)
+    vdc = v_peak / pg.peak_ratio(0.5)
+    ia = vdc / (4 * f_hz * l_h)
+    i_ring = w0 * c * (v_peak - vdc)
+    ms = 0.5 * ia ** 2 / 3 + 0.5 * i_ring ** 2 * (0.5 - math.sin(2 * th) / (4 * th))
+    p_rs = phases * ms * w0 * l_h / q
+    cond_1um = phases * 0.5 * ia ** 2 / 3 * ron_ohm_um          # W * p_cond
+    gate_1um = phases * c_chain_f_per_um * vdd ** 2 * f_hz       # p_gate / W
+    w = w_sw_um if w_sw_um else math.sqrt(cond_1um / gate_1um)
+    return GeneratorBudget(p_core_w, p_rs, cond_1um / w, gate_1um * w, w, ia, math.sqrt(ms))
+
+
+def chain_cap_per_um(cgg_n: float, cgg_p: float, cdd_n: float, cdd_p: float, taper: float = 3.0,
+                     pn: float = 2.0, stages: int = 3) -> float:
+    """Switched C per um of switch width of the switch gate and its tapered inverter chain (fF/um in, same
+    out): gate of the switch, then at each stage output the next stage's gates and this stage's drains."""
+    total, w = cgg_n, 1.0            # node g: the switch gate (per um)
+    for _ in range(stages):
+        w /= taper                   # NMOS width of the stage driving this node (PMOS pn x)
+        total += w * (cdd_n + pn * cdd_p)
+        if _ < stages - 1:
+            total += w * (cgg_n + pn * cgg_p)   # ... which is the load of the stage before it
+    return total
+
+
+def kit_budget(kit_name: str, p_core_w: float, l_h: float = 0.9 * L_MAX_H, f_hz: float = 13.56e6,
+               q: float = 100.0, facts: dict | None = None) -> GeneratorBudget:
+    """generator_budget with the kit's own device numbers (odp.bench.kitfacts, tt 27 C; build/<kit>/kitfacts.json)."""
+    import json
+    from pathlib import Path
+
+    import odp
+    k = odp.kit(kit_name)
+    if facts is None:
+        p = Path(__file__).resolve().parents[1] / "build" / k.name / "kitfacts.json"
+        require(p.exists(), "kitfacts", str(p), f"run `python -m odp.bench.kitfacts --kit {k.name} --corners tt` first")
+        facts = json.loads(p.read_text())
+    t = facts["corners"]["tt"]
+    g = {n: t[n]["27"] for n in ("ronn", "cggn_on", "cggn_off", "cggp_on", "cggp_off", "cddn", "cddp")}
+    chain = chain_cap_per_um((g["cggn_on"] + g["cggn_off"]) / 2, (g["cggp_on"] + g["cggp_off"]) / 2,
+                             g["cddn"], g["cddp"]) * 1e-15     # the gate swings off -> on: mean Cgg
+    v = k.supply_v[1]
+    return generator_budget(p_core_w, f_hz, q, v, v, l_h, g["ronn"], chain)
+
+
+def main(argv=None) -> int:
+    """python -m odp.sizing --kit K --p-core W [--l H]: the S5 hand budget (docs/hand-analysis.md)."""
+    import argparse
+    ap = argparse.ArgumentParser(description="S5 hand loss budget of the 2N generator")
+    ap.add_argument("--kit", required=True)
+    ap.add_argument("--p-core", type=float, required=True, help="logic dissipation under the generator (W)")
+    ap.add_argument("--l", type=float, default=0.9 * L_MAX_H, help="inductor (H)")
+    ap.add_argument("--q", type=float, default=100.0)
+    ap.add_argument("--f", type=float, default=13.56e6)
+    a = ap.parse_args(argv)
+    b = kit_budget(a.kit, a.p_core, a.l, a.f, a.q)
+    print(f"{a.kit}: F {a.f:g} Hz, Q {a.q:g}, L {a.l*1e6:.3g} uH, core {b.p_core_w*1e6:.3f} uW | inductor R "
+          f"{b.p_rs_w*1e6:.3f} uW (Ia {b.ia_a*1e6:.1f} uA, rms {b.i_rms_a*1e6:.1f} uA), switch conduction "
+          f"{b.p_cond_w*1e6:.3f} uW + gate drive {b.p_gate_w*1e6:.3f} uW at W {b.w_sw_um:.2f} um | "
+          f"efficiency {b.eta:.3f} (lossless switch {b.eta_ideal_switch:.3f})")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -148,3 +148,64 @@ def test_loop_on_the_adder_adds(tmp_path):
     assert r["errors"] == 0, r["first_bad"]
     assert r["margin_v"] > 0.6 * d.v_peak
     assert 0 < r["p_core_w"] < r["p_in_w"] and 0 < r["eff"] < 1
+
+
+def _ring_wave(r: float, n: int = 3):
+    """Synthetic node + gate of one phase: switch on for T/2 (node at 0), then the ZVS free ring
+    v = Vdc*(1 - cos(w*(t - th/w))/cos(th)) released from 0, with w = r * w0 (w0 = kappa*2*pi*F, th = w0*T/4):
+    back at 0 after 2*th/w = (T/2)/r; clipped at -0.45 V (the switch's junction) and held there."""
+    import numpy as np
+    F = 13.56e6
+    T = 1 / F
+    w0 = 2 * math.pi * pg.zvs_ratio(0.5) * F
+    th, w = w0 * T / 4, r * w0
+    t = np.linspace(0, n * T, n * 4000, endpoint=False)
+    tt = t % T
+    ring = 0.37 * (1 - np.cos(w * tt - th) / math.cos(th))
+    ring = np.where(tt > 2 * th / w, np.minimum(ring, 0), ring)        # after its zero: no second hump
+    v = np.where(tt < T / 2, np.maximum(ring, -0.45), 0.0)
+    g = np.where(tt < T / 2, 0.0, 1.2)
+    return t, v[:, None], g[:, None], T
+
+
+@pytest.mark.parametrize("r", [0.9, 1.0, 1.15])
+def test_ring_ratio_reads_the_ring_against_the_switch(r):
+    """A node whose free ring is back at 0 early (fast tank) reads > 1, one still charged when the switch
+    closes (slow tank) < 1, by as much as the ring is off in frequency (L*ratio^2 is then the correction);
+    the ZVS residue is the node's voltage when the switch closes."""
+    import numpy as np
+    t, v, g, T = _ring_wave(r)
+    got = pb.ring_ratio(t, v, g, 1.2, T)
+    assert got == pytest.approx(r, rel=0.01 if r >= 1 else 0.03)    # a slow ring is extrapolated
+    on = np.flatnonzero((g[:-1, 0] < 0.6) & (g[1:, 0] >= 0.6))[0]
+    assert pb.zvs_residue(v, g, 1.2) == pytest.approx(abs(v[on, 0]), abs=1e-9)
+    assert (pb.zvs_residue(v, g, 1.2) < 0.01) == (r == 1.0)
+
+
+def test_retune_tank_uses_the_least_c():
+    k = kit("ihp-sg13g2")
+    d = pg.Design(kit=k.name, f_hz=13.56e6, q=100, v_peak=1.2, vdd=1.2, vdc=0.37, l_h=80e-6, r_s=80, kappa=1.29,
+                  r_core=2e4, c_core=3e-13, c_pad=5e-13, c_other=9e-14, c_fix=1e-13, c_tank=9.9e-13, w_sw_um=2,
+                  l_um=0.13, nf_sw=1, w_xc_um=0.5, drv=(0.15, 0.3, 0.7), pn_ratio=2, trim_bits=3, c_unit=1e-14,
+                  mim_density=1.5e-15, w_trim_um=0.15)
+    lc = d.l_h * d.c_tank
+    fast = pb.retune_tank(d, 1.2)            # the tank sees less C than designed: L to its cap, MIM added
+    assert fast.l_h == pytest.approx(0.9 * sizing.L_MAX_H) and fast.c_fix > d.c_fix
+    c_eff = d.c_tank / 1.2 ** 2              # what the tank really sees: L*C must come back to lc
+    assert fast.l_h * (c_eff + fast.c_fix - d.c_fix) == pytest.approx(lc)
+    slow = pb.retune_tank(d, 0.8)            # more C than designed: the MIM goes first, then L comes down
+    assert slow.c_fix == 0 and slow.l_h < d.l_h
+    assert slow.l_h * (d.c_tank / 0.8 ** 2 - d.c_fix) == pytest.approx(lc)
+    fixed = pb.retune_tank(d, 1.1, fixed_c=True)
+    assert fixed.c_fix == d.c_fix and fixed.l_h == pytest.approx(d.l_h * 1.1 ** 2)
+    assert math.isclose(slow.c_tank, slow.c_core + slow.c_pad + slow.c_other + slow.c_fix, rel_tol=1e-12)
+    with pytest.raises(OdpInputError) as e:
+        pb.retune_tank(d, 1.3, fixed_c=True)   # 80 uH * 1.69 is beyond the practical inductor
+    assert e.value.param == "L"
+    # per-phase trim: the phase that rings fastest sees the least C and gets the most bank; the codes stay
+    # inside the bank, and equal ratios leave the codes alone
+    d4 = d.with_(code=(4, 4, 4, 4), c_unit=2e-14)
+    t = pb.retrim(d4, [1.02, 1.0, 0.98, 1.0])
+    assert t.code[0] > 4 > t.code[2] and t.code[1] == t.code[3] == 4
+    assert pb.retrim(d4, [1.1, 1.1, 1.1, 1.1]).code == d4.code
+    assert pb.retrim(d4, [1.5, 1.0, 0.5, 1.0]).code == (7, 4, 0, 4)    # clamped at the rails

@@ -117,3 +117,25 @@ def test_s3_pure_rc_misses_two_term_model_holds(kit):
     two = sizing.fit_two_term(a, b).energy(50e6)
     assert abs(pure / e50 - 1) > 0.30
     assert abs(two / e50 - 1) < 0.30
+
+
+def test_generator_budget_hand_numbers():
+    """The S5 hand budget (docs/hand-analysis.md): its pieces follow the ZVS waveform by hand, the switch
+    width is the optimum of conduction against gate drive, and a lossless switch bounds the efficiency."""
+    import math
+    from odp.blocks import pcgen as pg
+    b = sizing.generator_budget(1.8e-6, 13.56e6, 100, 1.2, 1.2, 90e-6, 733.0, 4.93e-15)
+    vdc = 1.2 / pg.peak_ratio(0.5)
+    assert b.ia_a == pytest.approx(vdc / (4 * 13.56e6 * 90e-6))          # Ia = Vdc*T/(4L)
+    assert b.p_cond_w == pytest.approx(b.p_gate_w) and b.w_sw_um == pytest.approx(2.68, abs=0.01)
+    w0 = 2 * math.pi * pg.zvs_ratio(0.5) * 13.56e6
+    assert b.p_rs_w == pytest.approx(4 * b.i_rms_a ** 2 * w0 * 90e-6 / 100)
+    other = sizing.generator_budget(1.8e-6, 13.56e6, 100, 1.2, 1.2, 90e-6, 733.0, 4.93e-15, w_sw_um=4.0)
+    assert other.eta < b.eta < b.eta_ideal_switch < 1          # the optimum width beats another one
+    # Q doubles: the inductor loss halves; more L (less C for the same f0): less loss
+    assert sizing.generator_budget(1.8e-6, 13.56e6, 200, 1.2, 1.2, 90e-6, 733.0, 4.93e-15).p_rs_w == \
+        pytest.approx(b.p_rs_w / 2)
+    assert sizing.generator_budget(1.8e-6, 13.56e6, 100, 1.2, 1.2, 100e-6, 733.0, 4.93e-15).eta > b.eta
+    # switched C per um: the switch gate plus the chain's gates and drains, taper 3
+    assert sizing.chain_cap_per_um(1.0, 0.0, 0.0, 0.0) == pytest.approx(1.0 + 1 / 3 + 1 / 9)
+    assert sizing.chain_cap_per_um(0.0, 0.0, 1.0, 0.0) == pytest.approx(1 / 3 + 1 / 9 + 1 / 27)

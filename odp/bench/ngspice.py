@@ -12,6 +12,7 @@ Results a deck can hand back:
 """
 from __future__ import annotations
 
+import hashlib
 import os
 import re
 import shutil
@@ -119,12 +120,61 @@ def parse(log: str) -> tuple[dict[str, float], list[str], list[str]]:
     return values, lines, errors
 
 
+# ngspice reads a `.lib FILE SECTION` by parsing every section of FILE: sky130's combined library has 19
+# sections, each including the 2 MB models_fet.spice, so one `.lib` costs ~25 s of netlist loading against
+# ~0.7 s for the same section's includes read once (pcgen transient: 31 s -> 2 s, numbers identical to the
+# last digit). A `.lib` line with an absolute path is run as an `.include` of a copy of just its section
+# (relative includes made absolute), cached under build/models keyed on the library's path, size and mtime.
+_LIB_LINE = re.compile(r"^\.lib\s+(\S+)\s+(\S+)\s*$", re.I)
+_INC_LINE = re.compile(r"^(\.include|\.inc|\.lib)\s+(['\"]?)([^'\"\s]+)\2(.*)$", re.I)
+
+
+def _lib_section(lib: Path, section: str) -> Path | None:
+    st = lib.stat()
+    key = hashlib.sha1(f"{lib}|{st.st_size}|{st.st_mtime_ns}|{section}".encode()).hexdigest()[:12]
+    out = Path(os.environ.get("ODP_BUILD", ROOT / "build")) / "models" / f"{lib.stem}_{section}_{key}.spice"
+    if out.exists():
+        return out
+    body, inside = [], False
+    for line in lib.read_text().splitlines():
+        w = line.split()
+        if not inside and len(w) == 2 and w[0].lower() == ".lib" and w[1].lower() == section.lower():
+            inside = True
+        elif inside and w and w[0].lower() == ".endl":
+            break
+        elif inside:
+            m = _INC_LINE.match(line.strip())
+            if m and not os.path.isabs(m.group(3)):   # relative to the library, as ngspice reads it there
+                line = f"{m.group(1)} {(lib.parent / m.group(3)).resolve()}{m.group(4)}"
+            body.append(line)
+    if not inside:
+        return None      # no such section: leave the `.lib` line for ngspice to report
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_suffix(f".{os.getpid()}.tmp")    # atomic: xdist workers may write the same file at once
+    tmp.write_text(f"* section {section} of {lib}\n" + "\n".join(body) + "\n")
+    os.replace(tmp, out)
+    return out
+
+
+def flatten_libs(deck: str) -> str:
+    """`deck` with every `.lib /abs/file section` replaced by `.include` of that section alone."""
+    lines = []
+    for line in deck.splitlines():
+        m = _LIB_LINE.match(line.strip())
+        sec = _lib_section(Path(m.group(1)), m.group(2)) if m and os.path.isabs(m.group(1)) \
+            and Path(m.group(1)).is_file() else None
+        lines += [f"* {line.strip()}  (read as its section alone, ngspice.flatten_libs)", f".include {sec}"] \
+            if sec else [line]
+    return "\n".join(lines)
+
+
 def run(k, name: str, deck: str, *, require: tuple[str, ...] = (), timeout: float = 600,
         outdir: Path | None = None) -> Sim:
     """Write `deck` to build/<kit>/bench/<name>/deck.sp, run ngspice in batch, parse and check the log."""
     d = Path(outdir) if outdir else build_dir(k.name) / "bench" / name
     d.mkdir(parents=True, exist_ok=True)
     path = d / "deck.sp"
+    deck = flatten_libs(deck)
     path.write_text(deck if deck.endswith("\n") else deck + "\n")
     env = dict(os.environ)
     env.setdefault("PDK_ROOT", "/opt/pdk")

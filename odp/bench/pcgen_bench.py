@@ -30,6 +30,7 @@ C_PAD_F = 0.5e-12        # pad + ESD per phase node: the inductor is off-chip, s
 RING = {"sky130": "ecrl_ring_sky130.sp", "ihp-sg13g2": "ecrl_ring_sg13g2.sp"}
 PERIODS, MEAS = 24, 6     # simulated periods; the last MEAS are measured (started at the ideal ZVS state)
 PTS = 200                 # points per period
+LOOP_WIDTHS = (1, 2, 4)   # switch widths (um) searched in the closed loop on the adder
 
 
 def mm_corner(k, corner: str) -> str:
@@ -181,13 +182,18 @@ def deck(k, d: pg.Design, *, corner: str = "tt", temp_c: float | None = None, se
           f"meas tran ivdd avg i(Vdd) from={t1:.6g} to={t2:.6g}"]
     core = load[2] if load else " + ".join(f"(v({p})-v(c{p[-1]}))^2/{d.r_core:.6g}" for p in pg.PHASES)
     tb = " + ".join(f"v(tb{p[-1]})*i(Vtb{p[-1]})" for p in pg.PHASES)
-    L += [f"let pcore = {core}", f"let ptb = -({tb})",
+    rs = " + ".join(f"i(L{p[-1]})^2" for p in pg.PHASES)
+    L += [f"let pcore = {core}", f"let ptb = -({tb})", f"let prs = ({rs})*{d.r_s:.6g}",
+          f"meas tran prs avg prs from={t1:.6g} to={t2:.6g}",
           f"meas tran pcore avg pcore from={t1:.6g} to={t2:.6g}",
           f"meas tran ptb avg ptb from={t1:.6g} to={t2:.6g}"]
     if load:
         L += list(load[1])
     if wave:
-        vecs = " ".join([f"v({p})" for p in pg.PHASES] + [f"v(xgen.g{p[-1]})" for p in pg.PHASES])
+        # the switch gates: named nodes of the schematic; an extracted cell's internal nets have no names, so
+        # there the timebase stands for them (gate = NOT tb, the chain's ~0.1 ns delay is 0.1 % of T/2)
+        gates = [f"v(xgen.g{p[-1]})" if netlist is None else f"v(tb{p[-1]})" for p in pg.PHASES]
+        vecs = " ".join([f"v({p})" for p in pg.PHASES] + gates)
         L += [f"linearize {vecs}", f"wrdata {wave} {vecs}"]
     L += [".endc", ".end"]
     return "\n".join(L)
@@ -202,11 +208,13 @@ def extracted_ports(netlist: Path) -> list[str]:
     return m.group(1).replace("\n+", " ").split()
 
 
-def _wave(path: Path, f_hz: float):
+def _wave(path: Path, f_hz: float, vdd: float | None = None):
+    """(t, PC nodes, switch gates) of a `deck(wave=...)` file; `vdd`: the gate columns are the timebase
+    (extracted cell, see deck) and are turned into gates as vdd - tb."""
     a = np.loadtxt(path)
     t = a[:, 0]
     v = a[:, 1::2]          # wrdata writes (t, value) pairs per vector
-    return t, v[:, :4], v[:, 4:8]
+    return t, v[:, :4], (v[:, 4:8] if vdd is None else vdd - v[:, 4:8])
 
 
 def fundamental(t, v, f_hz, t1, t2):
@@ -249,32 +257,71 @@ def fit_ring_freq(t, v, g, vdd, f_guess):
     return float(np.median(out)) if out else float("nan")
 
 
+def zvs_residue(v, g, vdd: float) -> float:
+    """Worst node voltage at the instant its switch turns on (gate crossing vdd/2 upward): what the switch
+    dumps as C*V^2/2 each cycle (0 = zero-voltage switching)."""
+    zv = []
+    for j in range(v.shape[1]):
+        on = np.flatnonzero((g[:-1, j] < vdd / 2) & (g[1:, j] >= vdd / 2))
+        zv += [abs(v[i, j]) for i in on]
+    return max(zv) if zv else float("nan")
+
+
+def ring_ratio(t, v, g, vdd: float, T: float, per_phase: bool = False):
+    """Mean over phases and cycles of (T/2) / (time from switch-off until the node's free ring is back at 0).
+    > 1: the ring is too fast (the node swings below 0 into the switch's junction before it closes), < 1: too
+    slow (the switch closes on a charged node). The ring time scales with sqrt(L C), so L*ratio^2 (or
+    C*ratio^2) brings the node to 0 exactly as the switch closes. A ring still above 0 when the switch
+    closes is extrapolated with its slope there. `per_phase`: one mean per column."""
+    out, cols = [], []
+    for j in range(v.shape[1]):
+        cols.append(len(out))
+        gj, vj = g[:, j], v[:, j]
+        offs = np.flatnonzero((gj[:-1] >= vdd / 2) & (gj[1:] < vdd / 2))
+        ons = np.flatnonzero((gj[:-1] < vdd / 2) & (gj[1:] >= vdd / 2))
+        for i0 in offs:
+            nxt = ons[ons > i0]
+            if not len(nxt):
+                continue
+            i1 = nxt[0]
+            seg = vj[i0:i1 + 1]
+            top = i0 + int(np.argmax(seg))
+            down = np.flatnonzero((vj[top:i1] > 0) & (vj[top + 1:i1 + 1] <= 0))
+            if len(down):
+                a = top + down[0]
+                tz = t[a] + (t[a + 1] - t[a]) * vj[a] / (vj[a] - vj[a + 1])
+            else:
+                slope = (vj[i1] - vj[i1 - 1]) / (t[i1] - t[i1 - 1])
+                tz = t[i1] + (vj[i1] / -slope if slope < 0 else 0.0)
+            out.append((T / 2) / (tz - t[i0]))
+    if per_phase:
+        ends = cols[1:] + [len(out)]
+        return [float(np.mean(out[a:b])) if b > a else float("nan") for a, b in zip(cols, ends)]
+    return float(np.mean(out)) if out else float("nan")
+
+
 def simulate(k, d: pg.Design, name: str = "pcgen_run", *, freq: bool = False, **kw) -> dict:
     """One transient: power figures, efficiency, per-phase lag/amplitude/peak, ZVS residue, (ring f)."""
     outdir = ng.build_dir(k.name) / "bench" / name
     outdir.mkdir(parents=True, exist_ok=True)
     wave = outdir / "wave.txt"
-    sim = ng.run(k, name, deck(k, d, wave=wave, **kw), require=("ivdc", "ivdd", "pcore", "ptb"), outdir=outdir)
+    sim = ng.run(k, name, deck(k, d, wave=wave, **kw), require=("ivdc", "ivdd", "pcore", "ptb", "prs"), outdir=outdir)
     T = 1 / d.f_hz
     periods = kw.get("periods", PERIODS)
     t1, t2 = (periods - MEAS) * T, periods * T
     p_dc, p_gd, p_tb = -d.vdc * sim["ivdc"], -d.vdd * sim["ivdd"], sim["ptb"]
     p_in = p_dc + p_gd + p_tb
-    t, v, g = _wave(wave, d.f_hz)
+    t, v, g = _wave(wave, d.f_hz, d.vdd if kw.get("netlist") is not None else None)
     amp, lag = fundamental(t, v, d.f_hz, t1, t2)
     rel = (lag - np.arange(4) * 90.0 + 180) % 360 - 180          # lag beyond the ideal k*90 deg
     err = rel - rel.mean()
     m = (t >= t1) & (t < t2)
     peak = v[m].max(axis=0)
-    # node voltage when its switch turns on (gate crossing vdd/2 upward): ZVS residue
-    zv = []
-    for j in range(4):
-        gj = g[m, j]
-        on = np.flatnonzero((gj[:-1] < d.vdd / 2) & (gj[1:] >= d.vdd / 2))
-        zv += [abs(v[m][i, j]) for i in on]
+    zv = zvs_residue(v[m], g[m], d.vdd)
     res = {"p_dc_w": p_dc, "p_gd_w": p_gd, "p_tb_w": p_tb, "p_in_w": p_in, "p_core_w": sim["pcore"],
+           "p_rs_w": sim["prs"],
            "eff": sim["pcore"] / p_in, "lag_deg": rel.tolist(), "phase_err_deg": err.tolist(),
-           "amp_v": amp.tolist(), "peak_v": peak.tolist(), "zvs_v": max(zv) if zv else float("nan"),
+           "amp_v": amp.tolist(), "peak_v": peak.tolist(), "zvs_v": zv,
            "seconds": sim.seconds}
     if freq:
         res["f_ring_hz"] = fit_ring_freq(t[m], v[m], g[m], d.vdd, d.f0_hz)
@@ -291,13 +338,17 @@ def tune_vdc(k, d: pg.Design, iters: int = 2, **kw) -> tuple[pg.Design, dict]:
     return d, r
 
 
+def with_switch(k, d: pg.Design, w: float) -> pg.Design:
+    """d with a main switch of total width w (um): fingers, driver chain and 2N partner scaled with it."""
+    return d.with_(w_sw_um=k.snap(w), nf_sw=max(1, round(w / 2)), drv=pg.driver_chain(k, w),
+                   w_xc_um=k.snap(max(w * d.w_xc_um / d.w_sw_um, pg.w_min(k))) if d.w_xc_um else 0.0)
+
+
 def size_switch(k, d: pg.Design, widths=(2, 4, 8, 16), **kw) -> tuple[pg.Design, list]:
     """Switch width by search: efficiency at each width (Vdc re-tuned once), best kept."""
     table = []
     for w in widths:
-        dw = d.with_(w_sw_um=k.snap(w), nf_sw=max(1, round(w / 2)), drv=pg.driver_chain(k, w),
-                     w_xc_um=k.snap(max(w * d.w_xc_um / d.w_sw_um, pg.w_min(k))) if d.w_xc_um else 0.0)
-        dw, r = tune_vdc(k, dw, iters=1, **kw)
+        dw, r = tune_vdc(k, with_switch(k, d, w), iters=1, **kw)
         table.append((w, r["eff"], dw))
     best = max(table, key=lambda x: x[1])
     return best[2], [(w, e) for w, e, _ in table]
@@ -490,7 +541,7 @@ def design_for_adder(k, f_hz: float, q: float, *, extracted: bool = True, npat: 
 
 def loop(k, d: pg.Design, npat: int = 8, *, netlist: Path | None = None, adder_dir: Path | None = None,
          extracted: bool = True, settle: int = 6, r_max_ohm: float | None = None, name: str = "pcgen_loop",
-         corner: str = "tt", temp_c: float | None = None) -> dict:
+         corner: str = "tt", temp_c: float | None = None, keep_wave: bool = False) -> dict:
     """The loop closed on the adder: generator (schematic of `d`, or the extracted `netlist`) + off-chip L/R_s
     + pads driving the 4-bit ECRL adder (extracted from its tile, or its schematic) with the adder bench's
     patterns and output loads (odp.bench.adder_bench). The first `settle` patterns let the tank settle and
@@ -530,15 +581,18 @@ def loop(k, d: pg.Design, npat: int = 8, *, netlist: Path | None = None, adder_d
     t1, t2 = (settle + 1) * T, periods * T
     ctl = [f"let psrc = {src_p}", f"meas tran psrc avg psrc from={t1:.6g} to={t2:.6g}",
            "linearize " + " ".join(f"v({o}) v({o}_b)" for o in outs),
-           "wrdata outs.txt " + " ".join(f"v({o}) v({o}_b)" for o in outs)]
+           "wrdata outs.txt " + " ".join(f"v({o}) v({o}_b)" for o in outs),
+           "setplot tran1"]     # back to the full transient for the generator's own waveforms
     outdir = ng.build_dir(k.name) / "bench" / name
     # KLU for the extracted adder's size; where it fails to converge (seen on SG13G2: timestep too small at a
     # PC node) the run is repeated with ngspice's default solver
+    outdir.mkdir(parents=True, exist_ok=True)
+    wave = outdir / "wave.txt"
     for solver in ([FAST_SOLVER, ""] if extracted else [""]):
         dk = deck(k, d, corner=corner, temp_c=temp_c, periods=periods, meas=npat + 1, netlist=netlist,
-                  load=([solver] + head + body + meters, ctl, core))
+                  load=([solver] + head + body + meters, ctl, core), wave=wave)
         try:
-            sim = ng.run(k, name, dk, require=("ivdc", "ivdd", "pcore", "ptb", "psrc"), outdir=outdir, timeout=7200)
+            sim = ng.run(k, name, dk, require=("ivdc", "ivdd", "pcore", "ptb", "prs", "psrc"), outdir=outdir, timeout=7200)
             break
         except ng.SimError as e:
             if not solver or "too small" not in str(e):
@@ -548,11 +602,78 @@ def loop(k, d: pg.Design, npat: int = 8, *, netlist: Path | None = None, adder_d
     data = np.loadtxt(outdir / "outs.txt")
     data[:, 0::2] += T / 4 - settle * T           # into the adder bench's time, first judged pattern = 0
     errs, margin, bad = ab.judge(data, seq[settle:], d.v_peak, d.f_hz)
+    t, v, g = _wave(wave, d.f_hz, d.vdd if netlist is not None else None)
+    m = (t >= t1) & (t < t2)
+    amp, lag = fundamental(t, v, d.f_hz, t1, t2)
+    rel = (lag - np.arange(4) * 90.0 + 180) % 360 - 180
+    zv = zvs_residue(v[m], g[m], d.vdd)
+    ring = ring_ratio(t[m], v[m], g[m], d.vdd, T, per_phase=True)
+    if not keep_wave:
+        os.remove(wave)
     return {"kit": k.name, "generator": "extracted" if netlist else "schematic",
             "adder": "extracted" if extracted else "schematic", "f_hz": d.f_hz, "q": d.q, "corner": corner,
             "patterns": npat, "settle": settle, "errors": errs, "margin_v": margin, "first_bad": bad,
             "p_core_w": sim["pcore"], "p_dc_w": p_dc, "p_gd_w": p_gd, "p_tb_w": p_tb, "p_src_w": p_src,
-            "p_in_w": p_in, "eff": sim["pcore"] / p_in, "seconds": sim.seconds}
+            "p_in_w": p_in, "eff": sim["pcore"] / p_in, "vdc": d.vdc, "p_rs_w": sim["prs"], "peak_v": v[m].max(axis=0).tolist(),
+            "amp_v": amp.tolist(), "phase_err_deg": (rel - rel.mean()).tolist(), "zvs_v": zv,
+            "ring_ratio": float(np.mean(ring)), "ring_ratio_phase": ring,
+            "seconds": sim.seconds}
+
+
+def retune_tank(d: pg.Design, ratio: float, l_margin: float = 0.9, fixed_c: bool = False) -> pg.Design:
+    """The tank's L*C scaled by ratio^2 (ring_ratio) with the least C: L at l_margin * L_MAX and the fixed MIM
+    making up the rest, or, when no MIM is left to take off, a smaller L. Less C means less circulating
+    current (loss in the inductor's R and in the switch). The C the tank really sees is taken as
+    c_tank / ratio^2 (the ring time goes with sqrt(L*C) and c_tank is what L was chosen for).
+    `fixed_c`: L only (a laid-out cell: its MIM is drawn), up to L_MAX."""
+    c_eff = d.c_tank / ratio ** 2
+    lc = d.l_h * d.c_tank                      # the product that rings back to 0 at T/2
+    if fixed_c:
+        l_h, c_fix = lc / c_eff, d.c_fix
+    else:
+        l_h = l_margin * sizing.L_MAX_H
+        c_fix = d.c_fix + lc / l_h - c_eff
+        if c_fix < 0:                           # the adder alone is more than enough C: no MIM, smaller L
+            c_fix, l_h = 0.0, lc / (c_eff - d.c_fix)
+    require(sizing.L_MIN_H <= l_h <= sizing.L_MAX_H, "L", f"{l_h:.3g} H (tuned for ZVS on the adder)",
+            f"{sizing.L_MIN_H:g}..{sizing.L_MAX_H:g} H (practical off-chip inductor)")
+    dc = c_fix - d.c_fix
+    return d.with_(l_h=l_h, r_s=sizing.series_loss(l_h, d.f0_hz, d.q), c_fix=c_fix, c_tank=d.c_tank + dc)
+
+
+def retrim(d: pg.Design, ratios) -> pg.Design:
+    """Per-phase trim codes from each phase's ring ratio against their mean: a phase ringing faster than the
+    others sees less C and gets (ratio_k^2 / mean^2 - 1) * C of bank added (the mean itself is retune_tank's).
+    Balancing the ring times balances the ZVS instants and so the phases (both follow sqrt(L*C_k))."""
+    mean = float(np.mean(ratios))
+    c_eff = d.c_tank / mean ** 2
+    top = 2 ** d.trim_bits - 1
+    code = tuple(int(min(max(c + round((r ** 2 / mean ** 2 - 1) * c_eff / d.c_unit), 0), top))
+                 for c, r in zip(d.code, ratios))
+    return d.with_(code=code)
+
+
+def tune_loop(k, d: pg.Design, iters: int = 4, npat: int = 1, name: str = "pcgen_loop_tune",
+              fixed_c: bool = False, **kw) -> tuple[pg.Design, dict]:
+    """The generator tuned in the loop itself, on the real (adder) load: the RC model `size` tuned on differs
+    from the adder under the generator's waveform (seen: the SG13G2 ring came back to 0 at 0.79*T/2 and
+    swung to -0.45 V into the switch junction; sky130 peaks 2.4 V for 1.8 V). Per iteration one loop run,
+    then: trim codes from the phases' ring ratios (`retrim`), L / fixed MIM for zero-voltage switching
+    (`retune_tank`; `fixed_c`: L only), Vdc *= v_peak / mean peak. Returns the design and its last run."""
+    log = []
+
+    def note(d, r):
+        log.append({"l_h": d.l_h, "c_fix": d.c_fix, "vdc": d.vdc, "code": d.code, "ring_ratio": r["ring_ratio_phase"],
+                    "zvs_v": r["zvs_v"], "peak_v": float(np.mean(r["peak_v"])), "eff": r["eff"], "errors": r["errors"]})
+    for _ in range(iters):
+        r = loop(k, d, npat, name=name, **kw)
+        note(d, r)
+        d = retrim(d, r["ring_ratio_phase"])      # the code is a digital input: free on a drawn cell too
+        d = retune_tank(d, r["ring_ratio"], fixed_c=fixed_c).with_(vdc=d.vdc * d.v_peak / float(np.mean(r["peak_v"])))
+    r = loop(k, d, npat, name=name, **kw)
+    note(d, r)
+    r["tune_log"] = log
+    return d, r
 
 
 # ------------------------------------------------------------------------------------------------
@@ -652,6 +773,7 @@ def main(argv=None) -> int:
     ap.add_argument("--loop", type=int, default=0, metavar="NPAT",
                     help="close the loop on the extracted adder with NPAT judged patterns (0: skip)")
     ap.add_argument("--adder-schematic", action="store_true", help="--loop on the adder's schematic instead")
+    ap.add_argument("--resume", action="store_true", help="--loop: reuse the saved width search")
     a = ap.parse_args(argv)
     from odp.kit.base import kit
     import odp.kit  # noqa: F401  (registers the kits)
@@ -661,8 +783,7 @@ def main(argv=None) -> int:
     if a.fq or a.pvt or a.loop:
         return extra_benches(k, a)
     if a.only_freq:
-        saved = json.loads((ng.build_dir(k.name) / "figures" / "pcgen_eff.json").read_text())["detail"]["design"]
-        d = pg.Design(**{**saved, "drv": tuple(saved["drv"]), "code": tuple(saved["code"])})
+        d = design_from(json.loads((ng.build_dir(k.name) / "figures" / "pcgen_eff.json").read_text())["detail"]["design"])
         return _s4(k, d, a.quick, supply, {})
     d, table = design(k, a.f, a.q)
     print(f"switch width search (um, efficiency): {table}")
@@ -713,10 +834,28 @@ def saved_design(k) -> pg.Design:
     pcgen_layout.small_design (the layout's design)."""
     p = ng.build_dir(k.name) / "figures" / "pcgen_eff.json"
     if p.exists():
-        s = json.loads(p.read_text())["detail"]["design"]
-        return pg.Design(**{**s, "drv": tuple(s["drv"]), "code": tuple(s["code"])})
+        return design_from(json.loads(p.read_text())["detail"]["design"])
     from odp.blocks import pcgen_layout as pl
     return pl.legal_design(k, pl.small_design(k.name))
+
+
+def design_from(s: dict) -> pg.Design:
+    """A Design back from its asdict() JSON."""
+    return pg.Design(**{**s, "drv": tuple(s["drv"]), "code": tuple(s["code"])})
+
+
+def loop_search(k, a, ext: bool) -> tuple[dict, list]:
+    """The generator sized on the adder (`design_for_adder`; the adder's RC from 2 patterns, extract_rc's 600 s
+    on a shared core), then on the adder itself, per switch width in LOOP_WIDTHS: trim, L / fixed MIM for
+    zero-voltage switching and Vdc for the peak (`tune_loop`; the RC model's tuning misses all three).
+    Returns the adder's per-phase load and [(width, (design, last run))]."""
+    from odp.blocks import pcgen_layout as pl
+    dl, load = design_for_adder(k, a.f, a.q, extracted=ext, npat=2)
+
+    def at_width(w):
+        return tune_loop(k, pl.legal_design(k, with_switch(k, dl, w)), extracted=ext, name=f"pcgen_loop_w{w:g}")
+    with ThreadPoolExecutor(a.jobs) as ex:
+        return load, list(zip(LOOP_WIDTHS, ex.map(at_width, LOOP_WIDTHS)))
 
 
 def extra_benches(k, a) -> int:
@@ -738,8 +877,21 @@ def extra_benches(k, a) -> int:
     if a.loop:
         ext = not a.adder_schematic
         from odp.blocks import pcgen_layout as pl
-        # the adder's RC from 2 patterns: the extracted adder's run must fit extract_rc's 600 s on a shared core
-        dl, load = design_for_adder(k, a.f, a.q, extracted=ext, npat=min(a.loop, 2))
+        saved = ng.build_dir(k.name) / "figures" / "pcgen_loop_search.json"
+        if a.resume and saved.exists():        # the search below is the long part (~15-30 min): reuse it
+            doc = json.loads(saved.read_text())
+            load, table = doc["adder_load"], [(w, (design_from(x["design"]), x["run"])) for w, x in doc["table"]]
+        else:
+            load, table = loop_search(k, a, ext)
+            saved.write_text(json.dumps({"adder_load": load, "table": [(w, {"design": asdict(dw), "run": r})
+                                                                       for w, (dw, r) in table]}, default=float))
+        for w, (dw, r) in table:
+            print(f"loop, switch {w:g} um: S5 {r['eff']:.4f}, errors {r['errors']}, L {dw.l_h*1e6:.2f} uH, "
+                  f"C_fix {dw.c_fix*1e15:.1f} fF, Vdc {dw.vdc:.4f} V, ZVS residue {r['zvs_v']:.3f} V", flush=True)
+        ok = [(w, dr) for w, dr in table if dr[1]["errors"] == 0]
+        require(bool(ok), "switch width", f"{LOOP_WIDTHS} um: every width fails patterns in the loop",
+                "a width whose tuned loop passes")
+        w_best, (dl, _) = max(ok, key=lambda x: x[1][1]["eff"])
         dl = pl.legal_design(k, dl)             # what the layout draws, so both loops run the same design
         print("generator sized on the adder:", {x: getattr(dl, x) for x in ("c_core", "r_core", "c_fix", "c_tank",
                                                                         "l_h", "vdc", "w_sw_um", "code")})
@@ -747,17 +899,25 @@ def extra_benches(k, a) -> int:
         b = pl.layout(k, dl, log=lambda *x: None)
         so = pl.signoff(k, b, ng.build_dir(k.name) / "pcgen_loop")
         require(so["signoff"].clean, "pcgen layout of the adder-sized design", so["signoff"].table(), "clean DRC/LVS")
-        res["extracted"] = loop(k, b.design, a.loop, extracted=ext, netlist=so["pex"].netlist, name="pcgen_loop_ext")
+        # the extracted cell rings with its own wiring C: L and Vdc (off-chip, bench) tuned again, MIM as drawn
+        dx, tx = tune_loop(k, b.design, iters=2, extracted=ext, netlist=so["pex"].netlist, fixed_c=True,
+                           name="pcgen_loop_ext_tune")
+        res["extracted"] = loop(k, dx, a.loop, extracted=ext, netlist=so["pex"].netlist, name="pcgen_loop_ext")
+        res["extracted"]["tune_log"] = tx["tune_log"]
         for g, r in res.items():
             print(f"loop, {g} generator, {r['adder']} adder, {r['patterns']} patterns: errors {r['errors']}, "
                   f"margin {r['margin_v']:.3f} V, S5 {r['eff']:.4f} (core {r['p_core_w']:.4g} W / in {r['p_in_w']:.4g}"
-                  f" W: dc {r['p_dc_w']:.4g}, gate drive {r['p_gd_w']:.4g}, timebase {r['p_tb_w']:.4g}, "
-                  f"inputs {r['p_src_w']:.4g}) in {r['seconds']:.0f} s")
+                  f" W: dc {r['p_dc_w']:.4g} of which L's series R {r['p_rs_w']:.4g}, gate drive {r['p_gd_w']:.4g}, "
+                  f"timebase {r['p_tb_w']:.4g}, inputs {r['p_src_w']:.4g}; ZVS residue {r['zvs_v']:.3f} V) "
+                  f"in {r['seconds']:.0f} s")
         cond = {"f_hz": a.f, "q": a.q, "corner": "tt", "temp_c": k.temp_c[1], "supply_v": dl.v_peak,
                 "load": f"{res['extracted']['adder']} adder4", "generator": "extracted"}
         write_figure(k, "pcgen_loop", [{"row": "S5", "value": res["extracted"]["eff"], "unit": "ratio",
                                         "conditions": cond}],
-                     {"design": asdict(dl), "adder_load": load, "runs": res})
+                     {"design": asdict(dl), "design_extracted": asdict(dx), "adder_load": load, "runs": res,
+                      "width_search": [{"w_sw_um": w, **{x: r[x] for x in ("eff", "errors", "p_core_w", "p_dc_w",
+                                        "p_rs_w", "p_gd_w", "zvs_v")}, "tune_log": r["tune_log"]}
+                                       for w, (_, r) in table]})
         bad = [g for g, r in res.items() if r["errors"]]
         return 1 if bad else 0
     return 0
