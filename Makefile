@@ -33,8 +33,9 @@ examples: setup
 	  $(PY) -m odp.cli pair --kit $$k --w 4 --l 0.15 --nf 8 --pattern ABBA --dummies 2 --ring p --out build/$$k/examples --check || exit 1; \
 	done
 
+# --dist loadgroup: a per-kit module fixture is built by one worker; longest units first (tests/conftest.py)
 test: setup
-	$(PY) -m pytest -q -n auto -m "not grid"
+	$(PY) -m pytest -q -n auto --dist loadgroup --no-loadscope-reorder -m "not grid"
 
 test-grid: setup
 	$(PY) -m pytest -q -n auto -m grid

@@ -6,10 +6,12 @@ from __future__ import annotations
 import re
 import shutil
 import subprocess
+from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
+from odp.bench import ngspice as ng
 from odp.devices.pins import add_pin
 
 from test_sg13g2_devices import K, OUT, build_grid, drc_markers, write
@@ -76,7 +78,7 @@ def test_pex_rc_runs_in_ngspice(tmp_path):
     bias = {"G_0": "g", "D_0": "d", "S_0": "0", "VSS": "0", "sub!": "0"}
     assert set(ports) <= set(bias), ports
     assert "D_0" in ports, ports                  # the drain's top pin keeps its name
-    shutil.copy(K.extra["spiceinit"], tmp_path / ".spiceinit")
+    (tmp_path / ".spiceinit").write_text(Path(K.extra["spiceinit"]).read_text() + ng.SPICEINIT)  # one thread
     (tmp_path / "tb.sp").write_text("\n".join([
         "* pex bench", *K.corners["tt"], f".include {r.netlist}",
         f"X1 {' '.join(bias[p] for p in ports)} {top.name}",

@@ -12,6 +12,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+from odp.bench import ngspice as ng
 from odp.errors import OdpInputError
 from odp.kit.base import kit
 from test_sky130_devices import wrap_mos, write
@@ -95,11 +96,13 @@ def test_pex_runs_in_ngspice(k, tmp_path):
     assert set(pins) >= {"D", "G", "S", "B"}
     bias = {"D": "nd", "G": "ng", "S": "0", "B": "0"}
     deck = tmp_path / "tb.spice"
-    deck.write_text("\n".join([
+    # the library's section alone and one load thread, as odp.bench.ngspice.run does (its comments: why)
+    deck.write_text(ng.flatten_libs("\n".join([
         "* pex netlist in ngspice", *k.corners["tt"], f".include {px.netlist}",
         f"X1 {' '.join(bias.get(p, '0') for p in pins)} {top.name}",
-        "Vd nd 0 1.8", "Vg ng 0 1.8", ".control", "op", "print -i(Vd)", ".endc", ".end", ""]))
-    p = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=120)
+        "Vd nd 0 1.8", "Vg ng 0 1.8", ".control", "op", "print -i(Vd)", ".endc", ".end", ""])) + "\n")
+    (tmp_path / ".spiceinit").write_text(ng.SPICEINIT)
+    p = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
     out = p.stdout + p.stderr
     m = re.search(r"-i\(vd\) = ([-+0-9.eE]+)", out)
     assert m, out[-2000:]

@@ -15,7 +15,6 @@ from __future__ import annotations
 import hashlib
 import os
 import re
-import shutil
 import subprocess
 import time
 from dataclasses import dataclass, field
@@ -168,6 +167,13 @@ def flatten_libs(deck: str) -> str:
     return "\n".join(lines)
 
 
+# One device-load thread per ngspice. Its OpenMP build loads the models in 2 threads unless told otherwise
+# (OMP_NUM_THREADS is not read), and on a busy machine libgomp's spinning threads burn 8-15x the CPU of the
+# run itself (a sky130 / SG13G2 pcgen MC seed on 2 cores: 50 / 61 s of CPU against 3.3 / 6.4 s with one
+# thread, waveforms identical byte for byte). The parallelism is ours: xdist workers and the MC pools.
+SPICEINIT = "\n* odp: one load thread (odp.bench.ngspice.SPICEINIT)\nset num_threads=1\n"
+
+
 def run(k, name: str, deck: str, *, require: tuple[str, ...] = (), timeout: float = 600,
         outdir: Path | None = None) -> Sim:
     """Write `deck` to build/<kit>/bench/<name>/deck.sp, run ngspice in batch, parse and check the log."""
@@ -179,9 +185,10 @@ def run(k, name: str, deck: str, *, require: tuple[str, ...] = (), timeout: floa
     env = dict(os.environ)
     env.setdefault("PDK_ROOT", "/opt/pdk")
     spiceinit = k.extra.get("spiceinit")
+    init = Path(spiceinit).read_text() if spiceinit else ""
     if spiceinit:  # ihp: PSP via OSDI and the model search path come from the kit's .spiceinit
-        shutil.copy(spiceinit, d / ".spiceinit")
         env["PDK"] = "ihp-sg13g2"
+    (d / ".spiceinit").write_text(init + SPICEINIT)
     t0 = time.monotonic()
     try:
         p = subprocess.run(["ngspice", "-b", path.name], cwd=d, env=env, capture_output=True,

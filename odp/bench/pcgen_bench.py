@@ -641,37 +641,46 @@ def retune_tank(d: pg.Design, ratio: float, l_margin: float = 0.9, fixed_c: bool
     return d.with_(l_h=l_h, r_s=sizing.series_loss(l_h, d.f0_hz, d.q), c_fix=c_fix, c_tank=d.c_tank + dc)
 
 
-def retrim(d: pg.Design, ratios) -> pg.Design:
+def retrim(d: pg.Design, ratios, gain: float = 1.0) -> pg.Design:
     """Per-phase trim codes from each phase's ring ratio against their mean: a phase ringing faster than the
-    others sees less C and gets (ratio_k^2 / mean^2 - 1) * C of bank added (the mean itself is retune_tank's).
+    others sees less C and gets gain * (ratio_k^2 / mean^2 - 1) * C of bank added (the mean itself is
+    retune_tank's; gain < 1 damps a measurement that moves with the data the adder carries).
     Balancing the ring times balances the ZVS instants and so the phases (both follow sqrt(L*C_k))."""
     mean = float(np.mean(ratios))
     c_eff = d.c_tank / mean ** 2
     top = 2 ** d.trim_bits - 1
-    code = tuple(int(min(max(c + round((r ** 2 / mean ** 2 - 1) * c_eff / d.c_unit), 0), top))
+    code = tuple(int(min(max(c + round(gain * (r ** 2 / mean ** 2 - 1) * c_eff / d.c_unit), 0), top))
                  for c, r in zip(d.code, ratios))
     return d.with_(code=code)
 
 
-def tune_loop(k, d: pg.Design, iters: int = 4, npat: int = 1, name: str = "pcgen_loop_tune",
-              fixed_c: bool = False, **kw) -> tuple[pg.Design, dict]:
+def tune_loop(k, d: pg.Design, iters: int = 6, npat: int = 1, name: str = "pcgen_loop_tune",
+              fixed_c: bool = False, peak_tol: float = 0.05, **kw) -> tuple[pg.Design, dict]:
     """The generator tuned in the loop itself, on the real (adder) load: the RC model `size` tuned on differs
     from the adder under the generator's waveform (seen: the SG13G2 ring came back to 0 at 0.79*T/2 and
     swung to -0.45 V into the switch junction; sky130 peaks 2.4 V for 1.8 V). Per iteration one loop run,
-    then: trim codes from the phases' ring ratios (`retrim`), L / fixed MIM for zero-voltage switching
-    (`retune_tank`; `fixed_c`: L only), Vdc *= v_peak / mean peak. Returns the design and its last run."""
-    log = []
-
-    def note(d, r):
+    then: trim codes from the phases' ring ratios (`retrim`, half gain), L / fixed MIM for zero-voltage
+    switching (`retune_tank`, half step; `fixed_c`: L only), and Vdc for the peak: scaled by v_peak / peak once
+    the ring is within 10 % (far from ZVS the node clamps and the peak says little), else the lossless ZVS
+    value v_peak / peak_ratio. The ECRL load's C moves with the amplitude, so the steps interact; the
+    iteration kept is the most efficient one whose peak is within peak_tol of v_peak and whose patterns
+    all pass (else the last). Returns that design and its run, with the whole log."""
+    log, runs = [], []
+    for i in range(iters + 1):
+        r = loop(k, d, npat, name=name, **kw)
+        runs.append((d, r))
         log.append({"l_h": d.l_h, "c_fix": d.c_fix, "vdc": d.vdc, "code": d.code, "ring_ratio": r["ring_ratio_phase"],
                     "zvs_v": r["zvs_v"], "peak_v": float(np.mean(r["peak_v"])), "eff": r["eff"], "errors": r["errors"]})
-    for _ in range(iters):
-        r = loop(k, d, npat, name=name, **kw)
-        note(d, r)
-        d = retrim(d, r["ring_ratio_phase"])      # the code is a digital input: free on a drawn cell too
-        d = retune_tank(d, r["ring_ratio"], fixed_c=fixed_c).with_(vdc=d.vdc * d.v_peak / float(np.mean(r["peak_v"])))
-    r = loop(k, d, npat, name=name, **kw)
-    note(d, r)
+        if i == iters:
+            break
+        peak, ratio = float(np.mean(r["peak_v"])), r["ring_ratio"]
+        vdc = d.vdc * d.v_peak / peak if abs(ratio - 1) < 0.1 else d.v_peak / pg.peak_ratio(0.5)
+        d = retrim(d, r["ring_ratio_phase"], gain=0.5)      # the code is a digital input: free on a drawn cell
+        # half the L*C step: the full step overshot by about 2x (seen: C_fix 270 -> 67 -> 223 -> 112 fF),
+        # the C the tank sees being less than the design's c_tank the step is scaled with
+        d = retune_tank(d, ratio ** 0.5, fixed_c=fixed_c).with_(vdc=vdc)
+    ok = [dr for dr in runs if dr[1]["errors"] == 0 and abs(np.mean(dr[1]["peak_v"]) / d.v_peak - 1) <= peak_tol]
+    d, r = max(ok, key=lambda dr: dr[1]["eff"]) if ok else runs[-1]
     r["tune_log"] = log
     return d, r
 
