@@ -55,12 +55,17 @@ def _design(kn, w=None):
     return k, d, r
 
 
+def _sg13g2_design(**kw) -> pg.Design:
+    """A hand-written SG13G2 Design (no simulation) for the checks that need only its numbers."""
+    return pg.Design(**{"kit": "ihp-sg13g2", "f_hz": 13.56e6, "q": 100, "v_peak": 1.2, "vdd": 1.2, "vdc": 0.37,
+                        "kappa": 1.29, "r_core": 2e4, "c_pad": 5e-13, "c_fix": 1e-13, "w_sw_um": 2, "l_um": 0.13,
+                        "nf_sw": 1, "w_xc_um": 0.5, "drv": (0.15, 0.3, 0.7), "pn_ratio": 2, "trim_bits": 3,
+                        "c_unit": 1e-14, "mim_density": 1.5e-15, "w_trim_um": 0.15, **kw})
+
+
 def test_unreachable_trim_is_refused_before_simulating():
     k = kit("ihp-sg13g2")
-    d = pg.Design(kit=k.name, f_hz=13.56e6, q=100, v_peak=1.2, vdd=1.2, vdc=0.37, l_h=50e-6, r_s=40, kappa=1.29,
-                  r_core=2e4, c_core=1.5e-13, c_pad=5e-13, c_other=8e-14, c_fix=1e-13, c_tank=8.3e-13, w_sw_um=2,
-                  l_um=0.13, nf_sw=1, w_xc_um=0.5, drv=(0.15, 0.3, 0.7), pn_ratio=2, trim_bits=3, c_unit=1e-14,
-                  mim_density=1.5e-15, w_trim_um=0.15)
+    d = _sg13g2_design(l_h=50e-6, r_s=40, c_core=1.5e-13, c_other=8e-14, c_tank=8.3e-13)
     pg.check_trim_reach(d, {"pc1": 0, "pc2": 6.9e-14, "pc3": 0, "pc4": 0})   # 69 fF <= 7 x 10 fF: fine
     with pytest.raises(OdpInputError) as e:
         pb.trim_search(k, d, {"pc1": 0, "pc2": 7.1e-14, "pc3": 0, "pc4": 0})
@@ -184,10 +189,7 @@ def test_ring_ratio_reads_the_ring_against_the_switch(r):
 
 def test_retune_tank_uses_the_least_c():
     k = kit("ihp-sg13g2")
-    d = pg.Design(kit=k.name, f_hz=13.56e6, q=100, v_peak=1.2, vdd=1.2, vdc=0.37, l_h=80e-6, r_s=80, kappa=1.29,
-                  r_core=2e4, c_core=3e-13, c_pad=5e-13, c_other=9e-14, c_fix=1e-13, c_tank=9.9e-13, w_sw_um=2,
-                  l_um=0.13, nf_sw=1, w_xc_um=0.5, drv=(0.15, 0.3, 0.7), pn_ratio=2, trim_bits=3, c_unit=1e-14,
-                  mim_density=1.5e-15, w_trim_um=0.15)
+    d = _sg13g2_design(l_h=80e-6, r_s=80, c_core=3e-13, c_other=9e-14, c_tank=9.9e-13)
     lc = d.l_h * d.c_tank
     fast = pb.retune_tank(d, 1.2)            # the tank sees less C than designed: L to its cap, MIM added
     assert fast.l_h == pytest.approx(0.9 * sizing.L_MAX_H) and fast.c_fix > d.c_fix
