@@ -2,7 +2,7 @@
 #   make pcgen KIT=ihp-sg13g2 F=13.56e6 Q=100 [MC=30]
 #   make pcgen-fq   KIT=...   efficiency vs F (10/13.56/30 MHz) and Q (30..200): docs/img/pcgen-fq-<kit>.png + JSON
 #   make pcgen-pvt  KIT=...   S5 at tt/ss/ff x -40/27/125 C x S1 supplies (benches 7/8): build/<kit>/figures/pcgen_pvt.json
-#   make pcgen-loop KIT=... [NPAT=8] [JOBS=3] [RESUME=1]   generator sized on the extracted adder (make adder4 first), L/MIM/Vdc
+#   make pcgen-loop KIT=... [NPAT=8] [JOBS=3] [RESUME=1 [RETUNE=1 [WIDTHS=2,4]]]   generator sized on the extracted adder (make adder4 first), L/MIM/Vdc
 #                             and switch width tuned in the loop, schematic and
 #                             extracted generator driving it: patterns judged, S5 -> build/<kit>/figures/pcgen_loop.json
 F  ?= 13.56e6
@@ -21,4 +21,4 @@ pcgen-pvt: setup
 	$(PY) -m odp.bench.pcgen_bench --kit $(KIT) --f $(F) --q $(Q) --pvt
 
 pcgen-loop: setup
-	$(PY) -m odp.bench.pcgen_bench --kit $(KIT) --f $(F) --q $(Q) --loop $(NPAT) --jobs $(JOBS) $(if $(RESUME),--resume)
+	$(PY) -m odp.bench.pcgen_bench --kit $(KIT) --f $(F) --q $(Q) --loop $(NPAT) --jobs $(JOBS) $(if $(RESUME),--resume) $(if $(RETUNE),--retune) $(if $(WIDTHS),--widths $(WIDTHS))

@@ -654,7 +654,7 @@ def retrim(d: pg.Design, ratios, gain: float = 1.0) -> pg.Design:
     return d.with_(code=code)
 
 
-def tune_loop(k, d: pg.Design, iters: int = 6, npat: int = 1, name: str = "pcgen_loop_tune",
+def tune_loop(k, d: pg.Design, iters: int = 6, npat: int = 4, name: str = "pcgen_loop_tune",
               fixed_c: bool = False, peak_tol: float = 0.05, **kw) -> tuple[pg.Design, dict]:
     """The generator tuned in the loop itself, on the real (adder) load: the RC model `size` tuned on differs
     from the adder under the generator's waveform (seen: the SG13G2 ring came back to 0 at 0.79*T/2 and
@@ -664,7 +664,10 @@ def tune_loop(k, d: pg.Design, iters: int = 6, npat: int = 1, name: str = "pcgen
     the ring is within 10 % (far from ZVS the node clamps and the peak says little), else the lossless ZVS
     value v_peak / peak_ratio. The ECRL load's C moves with the amplitude, so the steps interact; the
     iteration kept is the most efficient one whose peak is within peak_tol of v_peak and whose patterns
-    all pass (else the last). Returns that design and its run, with the whole log."""
+    all pass (else the last). Returns that design and its run, with the whole log.
+    npat: patterns judged and measured per run (window npat + 1 periods). Not 1: the input sources hold
+    the last pattern, so a 1-pattern window is half a period of repeated data, which ECRL dissipates far
+    less on (its outputs keep their charge): sky130 4.0 uW there against 9.3 uW over 8 patterns."""
     log, runs = [], []
     for i in range(iters + 1):
         r = loop(k, d, npat, name=name, **kw)
@@ -783,6 +786,9 @@ def main(argv=None) -> int:
                     help="close the loop on the extracted adder with NPAT judged patterns (0: skip)")
     ap.add_argument("--adder-schematic", action="store_true", help="--loop on the adder's schematic instead")
     ap.add_argument("--resume", action="store_true", help="--loop: reuse the saved width search")
+    ap.add_argument("--retune", action="store_true", help="--loop --resume: tune the saved designs again")
+    ap.add_argument("--widths", type=lambda x: [float(v) for v in x.split(",")], default=None,
+                    help="--retune: only these switch widths (um, comma list)")
     a = ap.parse_args(argv)
     from odp.kit.base import kit
     import odp.kit  # noqa: F401  (registers the kits)
@@ -890,6 +896,14 @@ def extra_benches(k, a) -> int:
         if a.resume and saved.exists():        # the search below is the long part (~15-30 min): reuse it
             doc = json.loads(saved.read_text())
             load, table = doc["adder_load"], [(w, (design_from(x["design"]), x["run"])) for w, x in doc["table"]]
+            if a.retune:                       # tune the saved widths' designs again (e.g. after a tuner change)
+                keep = [(w, dr) for w, dr in table if not a.widths or w in a.widths]
+                with ThreadPoolExecutor(a.jobs) as ex:
+                    table = list(zip([w for w, _ in keep], ex.map(
+                        lambda wd: tune_loop(k, wd[1][0], iters=3, extracted=ext, name=f"pcgen_loop_w{wd[0]:g}"),
+                        keep)))
+                saved.write_text(json.dumps({"adder_load": load, "table": [(w, {"design": asdict(dw), "run": r})
+                                                                           for w, (dw, r) in table]}, default=float))
         else:
             load, table = loop_search(k, a, ext)
             saved.write_text(json.dumps({"adder_load": load, "table": [(w, {"design": asdict(dw), "run": r})
@@ -908,10 +922,16 @@ def extra_benches(k, a) -> int:
         b = pl.layout(k, dl, log=lambda *x: None)
         so = pl.signoff(k, b, ng.build_dir(k.name) / "pcgen_loop")
         require(so["signoff"].clean, "pcgen layout of the adder-sized design", so["signoff"].table(), "clean DRC/LVS")
+        # the sign-off benches' form of the extracted cell: wire R below the generator threshold shorted (the raw
+        # SG13G2 netlist stalled KLU at a trim gate's poly node and ran 30+ min per loop on the fallback solver)
+        from odp.bench import rc_reduce
+        from odp.signoff.flow import generator_r_max
+        net = Path(so["pex"].netlist)
+        red = net.with_name(net.stem + "_loop.spice")
+        red.write_text(rc_reduce.reduce_netlist(net.read_text(), generator_r_max())[0])
         # the extracted cell rings with its own wiring C: L and Vdc (off-chip, bench) tuned again, MIM as drawn
-        dx, tx = tune_loop(k, b.design, iters=2, extracted=ext, netlist=so["pex"].netlist, fixed_c=True,
-                           name="pcgen_loop_ext_tune")
-        res["extracted"] = loop(k, dx, a.loop, extracted=ext, netlist=so["pex"].netlist, name="pcgen_loop_ext")
+        dx, tx = tune_loop(k, b.design, iters=2, extracted=ext, netlist=red, fixed_c=True, name="pcgen_loop_ext_tune")
+        res["extracted"] = loop(k, dx, a.loop, extracted=ext, netlist=red, name="pcgen_loop_ext")
         res["extracted"]["tune_log"] = tx["tune_log"]
         for g, r in res.items():
             print(f"loop, {g} generator, {r['adder']} adder, {r['patterns']} patterns: errors {r['errors']}, "

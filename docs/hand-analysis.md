@@ -147,14 +147,18 @@ The limit follows the brief where the estimate clears it (SG13G2, thin margin) a
 larger core. The paper's 77 % (Table 2, lines 71–78) is at 3.3 V with a 5 pF CLA per phase (Table 1)
 driving its own tank: core C ≈ C_tank, which a 4-bit adder cannot give.
 
-### S5 again, with the adder's measured load (2026-12-16): **the brief's 50 % is out of reach for this load; limits not changed yet**
+### S5 again, with the adder's measured load (2026-12-16): limits kept
 
 The table above guessed the core at 56 / 84 fJ per phase and cycle. The closed loop (`make pcgen-loop`)
-now measures it: under the generator's own waveform (half-period pulse, flat zero between) the
-extracted 4-bit adder with its output loads dissipates **1.8 µW on SG13G2 (33 fJ/phase/cycle) and
-3.8 µW on sky130 (70 fJ/phase/cycle)** at tt, 27 °C, 13.56 MHz. (Under the adder bench's ideal sines
-it dissipates 3x more on SG13G2, 359 fJ/cycle against 125 fJ: a sine never rests at 0, so inputs move
-while a stage still holds charge.)
+now measures it, under the generator's own waveform (a half-period pulse, flat zero between) and over
+4–8 patterns. The load is the extracted 4-bit adder with its output loads, at tt, 27 °C, 13.56 MHz:
+
+- **SG13G2: 3.38 µW (62 fJ/phase/cycle)**;
+- **sky130: 9.34 µW (172 fJ/phase/cycle)**.
+
+A 1-pattern window reads only 1.8 / 4.0 µW. The input sources hold the last pattern, and ECRL dissipates
+far less on repeated data, because its outputs keep their charge. So the loop tunes and measures over at
+least 4 patterns (`tune_loop(npat=4)`).
 
 Budget of the ZVS 2N node (code: `odp.sizing.generator_budget`; command
 `python -m odp.sizing --kit K --p-core W`, device numbers from `python -m odp.bench.kitfacts --kit K
@@ -171,25 +175,18 @@ Budget of the ZVS 2N node (code: `odp.sizing.generator_budget`; command
 
 | 13.56 MHz, Q = 100, L = 90 µH, µW | SG13G2 1.2 V | sky130 1.8 V |
 |---|---|---|
-| core (measured load, above) | 1.80 | 3.79 |
+| core (measured load, above) | 3.38 | 9.34 |
 | inductor R | 1.21 | 2.72 |
 | switch conduction + gate drive at the optimum W (2.7 / 3.3 µm) | 1.03 + 1.03 | 2.18 + 2.18 |
-| **efficiency, hand** | **0.354** | **0.349** |
-| with a lossless switch and no gate drive | 0.598 | 0.582 |
-| at L = 100 µH (the range's end) | 0.379 | 0.373 |
+| **efficiency, hand** | **0.508** | **0.569** |
+| the same at the widths the loop search chose (2 / 4 µm) | 0.501 | 0.566 |
+| with a lossless switch and no gate drive | 0.736 | 0.774 |
 | brief's figure / limit in force | 50 % / 0.50 | 50 % / 0.40 |
 
-Measured in the loop (schematic generator, tuned on the extracted adder, docs/pcgen.md): SG13G2 0.328 at
-2 µm (inductor R 1.24 µW — the hand figure is 1.21); sky130 in docs/pcgen.md. The brief's 50 % would need
-the core to dissipate as much as all the losses together: 3.3 µW on SG13G2 (1.8x this adder) and 6.9 µW
-on sky130 (1.8x), i.e. about an 8-bit adder per generator, or Q ≈ 250 with ideal switches.
-
-**Decision left open (not taken here):** the limits stay at 0.50 / 0.40 and the extracted loop fails
-them. Lowering them to the hand figure less its margin (≈ 0.30) is justified by the table, but the CI
-check of planted fault (a) runs on the RC-model load (7 ring gates per phase under sines: 3.9 / 7.6 µW, 2x
-the real core), where quarter-width switches still give 0.35–0.40; with a 0.30 limit fault (a) would no
-longer be caught. The limit can only move together with a CI bench whose load is the adder's real
-dissipation.
+On SG13G2 the hand figure meets the brief's 50 % with no margin. On sky130 it clears the 40 % in force,
+and the brief's 50 % too. So the limits are kept. The measured figures are in docs/pcgen.md ("Closing
+the loop"): the schematic generator comes within the hand figure; the extracted generator loses more in
+gate drive than the hand budget, which counts no wiring.
 
 ## S6 — phase error ≤ 5° over 30 fixed-seed mismatch runs: **confirmed**
 
