@@ -21,4 +21,4 @@ pcgen-pvt: setup
 	$(PY) -m odp.bench.pcgen_bench --kit $(KIT) --f $(F) --q $(Q) --pvt
 
 pcgen-loop: setup
-	$(PY) -m odp.bench.pcgen_bench --kit $(KIT) --f $(F) --q $(Q) --loop $(NPAT) --jobs $(JOBS) $(if $(RESUME),--resume) $(if $(RETUNE),--retune) $(if $(WIDTHS),--widths $(WIDTHS))
+	$(PY) -m odp.bench.pcgen_bench --kit $(KIT) --f $(F) --q $(Q) --loop $(NPAT) --jobs $(JOBS) $(if $(RESUME),--resume) $(if $(RETUNE),--retune) $(if $(WIDTHS),--widths $(WIDTHS)) $(if $(PEAK_OVER),--peak-over $(PEAK_OVER))

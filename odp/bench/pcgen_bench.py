@@ -655,7 +655,7 @@ def retrim(d: pg.Design, ratios, gain: float = 1.0) -> pg.Design:
 
 
 def tune_loop(k, d: pg.Design, iters: int = 6, npat: int = 4, name: str = "pcgen_loop_tune",
-              fixed_c: bool = False, peak_tol: float = 0.05, **kw) -> tuple[pg.Design, dict]:
+              fixed_c: bool = False, peak_tol: float = 0.05, peak_over: float = 0.0, **kw) -> tuple[pg.Design, dict]:
     """The generator tuned in the loop itself, on the real (adder) load: the RC model `size` tuned on differs
     from the adder under the generator's waveform (seen: the SG13G2 ring came back to 0 at 0.79*T/2 and
     swung to -0.45 V into the switch junction; sky130 peaks 2.4 V for 1.8 V). Per iteration one loop run,
@@ -667,7 +667,11 @@ def tune_loop(k, d: pg.Design, iters: int = 6, npat: int = 4, name: str = "pcgen
     all pass (else the last). Returns that design and its run, with the whole log.
     npat: patterns judged and measured per run (window npat + 1 periods). Not 1: the input sources hold
     the last pattern, so a 1-pattern window is half a period of repeated data, which ECRL dissipates far
-    less on (its outputs keep their charge): sky130 4.0 uW there against 9.3 uW over 8 patterns."""
+    less on (its outputs keep their charge): sky130 4.0 uW there against 9.3 uW over 8 patterns.
+    peak_over: the peak aimed at is v_peak * (1 + peak_over). The generator's pulse is narrower than the
+    bench's sine (its ring is at 1.29 F), so ±T/16 around the peak reaches further down its slope.
+    Seen on sky130 at v_peak: outputs 1.42 V against the 0.8 * 1.8 = 1.44 V the S1 test asks.
+    Aiming a few % high buys that back."""
     log, runs = [], []
     for i in range(iters + 1):
         r = loop(k, d, npat, name=name, **kw)
@@ -677,12 +681,14 @@ def tune_loop(k, d: pg.Design, iters: int = 6, npat: int = 4, name: str = "pcgen
         if i == iters:
             break
         peak, ratio = float(np.mean(r["peak_v"])), r["ring_ratio"]
-        vdc = d.vdc * d.v_peak / peak if abs(ratio - 1) < 0.1 else d.v_peak / pg.peak_ratio(0.5)
+        target = d.v_peak * (1 + peak_over)
+        vdc = d.vdc * target / peak if abs(ratio - 1) < 0.1 else target / pg.peak_ratio(0.5)
         d = retrim(d, r["ring_ratio_phase"], gain=0.5)      # the code is a digital input: free on a drawn cell
         # half the L*C step: the full step overshot by about 2x (seen: C_fix 270 -> 67 -> 223 -> 112 fF),
         # the C the tank sees being less than the design's c_tank the step is scaled with
         d = retune_tank(d, ratio ** 0.5, fixed_c=fixed_c).with_(vdc=vdc)
-    ok = [dr for dr in runs if dr[1]["errors"] == 0 and abs(np.mean(dr[1]["peak_v"]) / d.v_peak - 1) <= peak_tol]
+    ok = [dr for dr in runs if dr[1]["errors"] == 0
+          and abs(np.mean(dr[1]["peak_v"]) / (d.v_peak * (1 + peak_over)) - 1) <= peak_tol]
     d, r = max(ok, key=lambda dr: dr[1]["eff"]) if ok else runs[-1]
     r["tune_log"] = log
     return d, r
@@ -787,6 +793,7 @@ def main(argv=None) -> int:
     ap.add_argument("--adder-schematic", action="store_true", help="--loop on the adder's schematic instead")
     ap.add_argument("--resume", action="store_true", help="--loop: reuse the saved width search")
     ap.add_argument("--retune", action="store_true", help="--loop --resume: tune the saved designs again")
+    ap.add_argument("--peak-over", type=float, default=0.0, help="--loop: aim the PC peak this fraction high")
     ap.add_argument("--widths", type=lambda x: [float(v) for v in x.split(",")], default=None,
                     help="--retune: only these switch widths (um, comma list)")
     a = ap.parse_args(argv)
@@ -868,7 +875,8 @@ def loop_search(k, a, ext: bool) -> tuple[dict, list]:
     dl, load = design_for_adder(k, a.f, a.q, extracted=ext, npat=2)
 
     def at_width(w):
-        return tune_loop(k, pl.legal_design(k, with_switch(k, dl, w)), extracted=ext, name=f"pcgen_loop_w{w:g}")
+        return tune_loop(k, pl.legal_design(k, with_switch(k, dl, w)), extracted=ext, name=f"pcgen_loop_w{w:g}",
+                         peak_over=a.peak_over)
     with ThreadPoolExecutor(a.jobs) as ex:
         return load, list(zip(LOOP_WIDTHS, ex.map(at_width, LOOP_WIDTHS)))
 
@@ -900,7 +908,8 @@ def extra_benches(k, a) -> int:
                 keep = [(w, dr) for w, dr in table if not a.widths or w in a.widths]
                 with ThreadPoolExecutor(a.jobs) as ex:
                     table = list(zip([w for w, _ in keep], ex.map(
-                        lambda wd: tune_loop(k, wd[1][0], iters=3, extracted=ext, name=f"pcgen_loop_w{wd[0]:g}"),
+                        lambda wd: tune_loop(k, wd[1][0], iters=3, extracted=ext, name=f"pcgen_loop_w{wd[0]:g}",
+                                             peak_over=a.peak_over),
                         keep)))
                 saved.write_text(json.dumps({"adder_load": load, "table": [(w, {"design": asdict(dw), "run": r})
                                                                            for w, (dw, r) in table]}, default=float))
@@ -930,7 +939,8 @@ def extra_benches(k, a) -> int:
         red = net.with_name(net.stem + "_loop.spice")
         red.write_text(rc_reduce.reduce_netlist(net.read_text(), generator_r_max())[0])
         # the extracted cell rings with its own wiring C: L and Vdc (off-chip, bench) tuned again, MIM as drawn
-        dx, tx = tune_loop(k, b.design, iters=2, extracted=ext, netlist=red, fixed_c=True, name="pcgen_loop_ext_tune")
+        dx, tx = tune_loop(k, b.design, iters=2, extracted=ext, netlist=red, fixed_c=True, name="pcgen_loop_ext_tune",
+                           peak_over=a.peak_over)
         res["extracted"] = loop(k, dx, a.loop, extracted=ext, netlist=red, name="pcgen_loop_ext")
         res["extracted"]["tune_log"] = tx["tune_log"]
         for g, r in res.items():

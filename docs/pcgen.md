@@ -121,40 +121,83 @@ the kit says the MIM encloses (rule `mim.enc_<cut>`: sky130 via3, SG13G2 topvia1
 where they overlap, so a MIM is two nets, not a plate-to-plate short (test: a MIM part is clean, a planted
 met3 bridge between its plates is reported as a short).
 
-## Closing the loop on the adder (`make pcgen-loop KIT=... NPAT=...`, `pcgen_bench.loop`)
+## Closing the loop on the adder (`make pcgen-loop KIT=... NPAT=8 [JOBS=3] [RESUME=1]`, `pcgen_bench.loop`)
 
 Bench: generator (schematic, or its own extracted netlist) + off-chip L, R_s, pads, driving the 4-bit ECRL
 adder (`adder_bench.dut_text(k, dir, extracted=True)`: the R+C netlist of the finished tile) with the adder
 bench's patterns and output load buffers. Our PCk peaks T/4 earlier than the adder bench's sines, so its
 pattern sources and read windows are moved by T/4; the first 6 patterns let the tank settle and are not
 judged. **S5 here = power into the adder's (and its load buffers') PC pins / (Vdc + gate-drive supply +
-timebase + the ideal pattern sources).** The generator is **sized on the adder**: `adder_load` runs
-`odp.sizing.extract_rc` on the adder under ideal sines with the patterns (per phase R, C), the heaviest phase is
-the logic of `size`, the trim bank is sized to span the phases' C spread (+25 %), the switch width is kept at
-4 µm (no search: time), and the trim search balances the lighter phases; then that design is laid out,
-signed off and extracted for the "extracted generator" run.
+timebase + the ideal pattern sources).** The loss in the inductors' series R is metered (`prs`).
 
-Measured (tt, 27 °C, 13.56 MHz, Q = 100; 6 settle + 4 judged patterns — a reduced count: the extracted
-sky130 adder, 43 k R, runs about 1 period per minute on the shared core; `npat=4` in `make pcgen-loop`):
+**Sizing on the adder, then tuning in the loop.** `design_for_adder` sizes C_tank, L and the trim spread
+from the adder's per-phase RC (`extract_rc` under ideal sines). That is not enough: under the generator's
+own waveform the adder is a smaller and non-linear C. Seen on SG13G2 with the RC-sized design: the node's
+free ring came back to 0 at 0.79·T/2, swung to −0.45 V into the switch's junction before the switch
+closed (ZVS residue 0.45–0.55 V) and S5 was 0.13–0.19. So `tune_loop` tunes on the loop itself, one loop
+run (1 judged pattern) per step:
+- `ring_ratio`: per phase, (T/2) / (time from switch-off until the node is back at 0) — > 1 rings too fast;
+- `retrim`: per-phase trim codes from the phases' ring ratios (half gain);
+- `retune_tank`: L·C scaled by the mean ratio (half step; the full step overshot 2x), with the least C: L at
+  90 µH and the fixed MIM making up the rest (less C, less circulating current);
+- Vdc scaled by v_peak / peak once the ring is within 10 %;
+- 6 steps; the kept step is the most efficient one with the peak within 5 % and every pattern right.
 
-| generator (design) | adder | patterns right | worst margin | S5 | P_core / P_dc / P_gate (µW) |
-|---|---|---|---|---|---|
-| sky130 schematic, RC-model design (`small_design`) | schematic | 4 / 4 | 1.54 V | **0.072** | 0.99 / 10.9 / 2.86 |
-| sky130 schematic, sized on the schematic adder | schematic | 4 / 4 | 1.60 V | **0.101** | 0.97 / 6.76 / 2.89 |
-| sky130 schematic, sized on the **extracted** adder (2-pattern RC) | **extracted** | 0 / 4 (levels) | 1.01 V | **0.218** | 12.3 / 53.3 / 2.80 |
-| SG13G2 schematic, sized on the schematic adder | schematic | 4 / 4 | 1.10 V | **0.078** | 0.41 / 3.31 / 1.89 |
-| SG13G2 **extracted** (kpex of its layout, same design) | schematic | 4 / 4 | 1.08 V | **0.060** | 0.39 / 2.61 / 3.91 |
+The switch width is then chosen in the loop (`LOOP_WIDTHS` = 1, 2, 4 µm, one tuning each, in parallel;
+saved in build/<kit>/figures/pcgen_loop_search.json for `RESUME=1`). Tests: `ring_ratio`, `zvs_residue`,
+`retune_tank`, `retrim` on synthetic ZVS rings (tests/test_pcgen.py).
 
-On the extracted sky130 adder every sum is logically right (worst high-minus-low margin 1.01 V) but the
-bench's level test fails: the low rail sits at 0.36–0.45 V (> 0.2·V) because the PC peaks reach 2.2–2.9 V —
-Vdc was tuned on the RC model of the heaviest phase, not on the adder itself, and the adder's phases differ
-(the extracted adder's RC: heaviest phase 0.50 pF / 8.7 kΩ, the sizing put no fixed MIM, L = 70.5 µH,
-trim 5/6/9/11). Not fixed in time: tune Vdc (and the trim) in the loop itself. With the extracted
-*generator* (SG13G2: the adder-sized design laid out, DRC/LVS clean, kpex-extracted by `make pcgen-loop`, run in
-1933 s) the patterns still pass; S5 drops to 0.060 because the extracted driver chain's wiring C doubles the
-gate-drive power (3.9 vs 1.9 µW). The sky130 extracted-generator run was not reached in the session.
-The adder dissipates only ≈ 1 µW (schematic) to 12 µW (extracted, wire C); the tank and gate-drive overhead
-does not shrink with it, hence S5 far below the RC model's 0.51.
+Width search, schematic generator on the **extracted adder**, tt, 27 °C, 13.56 MHz, Q = 100, L = 90 µH
+(`make pcgen-loop`, µW). These runs measured a **1-pattern window**, which under-reads the core
+(next paragraph); they rank the widths but are not the S5 figures:
+
+| kit, switch | S5 | core | Vdc supply (of which inductor R) | gate drive | ZVS residue | peaks (V) |
+|---|---|---|---|---|---|---|
+| SG13G2 1 µm | 0.284 | 1.81 | 5.78 (1.07) | 0.58 | 0.079 V | 1.19–1.20 |
+| **SG13G2 2 µm** | **0.327** | 1.80 | 4.53 (1.08) | 0.99 | 0.047 V | 1.19–1.21 |
+| SG13G2 4 µm | 0.319 | 1.77 | 3.63 (1.07) | 1.91 | 0.063 V | 1.18–1.21 |
+| sky130 1 µm | 0.216 | 4.03 | 17.5 (2.34) | 1.17 | 0.151 V | 1.78–1.80 |
+| sky130 2 µm | 0.321 | 4.02 | 10.8 (2.36) | 1.70 | 0.139 V | 1.79–1.81 |
+| **sky130 4 µm** | **0.352** | 3.97 | 8.42 (2.37) | 2.86 | 0.116 V | 1.78–1.82 |
+
+Every point passes its pattern (margins 1.06 V SG13G2, 1.56 V sky130), phase errors within ±1.3°.
+**Why a 1-pattern window is wrong:** the input sources hold the last pattern. So most of a 2-period
+window carries repeated data, which ECRL dissipates far less on, because its outputs keep their charge.
+The sky130 design chosen at 4 µm read 4.0 µW of core in its 1-pattern tuning run and 9.3 µW over the
+8 judged patterns of the final run. The loop therefore tunes over 4 patterns (`tune_loop(npat=4)`); the
+chosen widths were re-tuned that way (`RESUME=1 RETUNE=1 WIDTHS=...`).
+
+**Closed loop, 8 judged patterns after 6 settling, tt, 27 °C, 13.56 MHz, Q = 100**
+(`make pcgen-loop KIT=... NPAT=8 RESUME=1 RETUNE=1 WIDTHS=w PEAK_OVER=0.04`).
+The extracted generator is the adder-sized design, laid out, DRC/LVS clean and R+C extracted. It is
+run in its sign-off form: wire R below 10 Ω shorted, as `make signoff` does. The raw SG13G2 netlist
+stalled KLU at a trim gate's poly node and took 30+ min per run; shorted, a run takes 75 s. L and Vdc
+are tuned again on the extracted cell, because its MIM is drawn. µW:
+
+| kit, generator | patterns wrong | margin | **S5** | core | Vdc supply (inductor R) | gate drive | ZVS residue | peaks (V) |
+|---|---|---|---|---|---|---|---|---|
+| SG13G2 2 µm, schematic | 1 / 8 (level) | 0.888 V | 0.522 | 3.92 | 6.51 (1.06) | 1.00 | 0.206 V | 1.19–1.21 |
+| **SG13G2 2 µm, extracted** | **0 / 8** | 0.958 V | **0.389** | 4.02 | 7.34 (1.31) | **2.93** | 0.140 V | 1.26–1.27 |
+| sky130 4 µm, schematic | 0 / 8 | 1.322 V | 0.555 | 9.30 | 13.85 (2.44) | 2.91 | 0.227 V | 1.85–1.90 |
+| **sky130 4 µm, extracted** | **0 / 8** | 1.411 V | **0.385** | 9.46 | 15.31 (3.07) | **9.29** | 0.217 V | 1.90–1.94 |
+
+- **S5 on the extracted generator driving the extracted adder fails on both kits**: 0.389 against 0.50
+  on SG13G2, and 0.385 against 0.40 on sky130.
+- With the schematic generator the same loop gives 0.522 / 0.555: both meet their limits, and the hand
+  budget (0.50 / 0.57). What the layout adds is gate drive: 2.93 against 1.00 µW on SG13G2, and 9.29
+  against 2.91 µW on sky130. On SG13G2 it is dynamic: the static Vdd current of the extracted cell is 0.5 nA, the
+  same as the schematic's (`op` with the timebase held). That is about 24 fF more switched per phase
+  (sky130: about 36 fF). Where
+  from (driver-to-switch wiring, or gate wires coupled to the swinging PC rails) is not found yet; the
+  extracted internal nets carry no names.
+- The schematic generator's one wrong pattern on SG13G2 is a level miss, not a logic error: an output
+  reached 0.95 V in the ±T/16 window against the 0.96 V (0.8·1.2) the S1 test asks.
+- Why the levels are tight: the generator's pulse is narrower than the bench's sine (it rings at 1.29 F),
+  so ±T/16 reaches further down its slope. `PEAK_OVER` aims the peak a few % high to buy that back.
+- Phase errors in the loop are within ±0.9°.
+- Both kits aim the peak 4 % high (`PEAK_OVER=0.04`). At the plain target the tuned sky130 design had
+  2 of 4 patterns with outputs at 1.42–1.43 V against the 1.44 V level.
+
 
 ## F, Q, supply and temperature (RC model; `make pcgen-fq`, `make pcgen-pvt`)
 
@@ -187,26 +230,29 @@ points were not run in the session (`make pcgen-pvt KIT=sky130`, ~10 min on a fr
 
 ## Against the paper (001, Table 2: synchronous 2N, 77 % at 10 MHz, 3.3 V)
 
-Ours on the RC model: 38 % at 10 MHz, 51–52 % at 13.56 MHz (and 0.55 at Q = 200); on the real adder far less
-(above). What limits it, in order:
-1. **The load is tiny.** The paper's CLA is ≈ 5 pF per phase (Table 1), so the tank's C *is* the logic and
-   every joule circulating is useful. Our 4-bit ECRL adder is 0.04–0.08 pF per phase (schematic, ≈ 1 µW in all) and up to 0.5 pF with
-   its wiring (extracted sky130, ≈ 12 µW); the RC model assumed 0.13–0.15 pF per phase (4–8 µW).
-2. **Fixed C that only loses.** The off-chip L ≤ 90 µH forces C_tank ≥ 0.83 pF at 13.56 MHz (1.4 pF at 10 MHz);
-   pad (0.5 pF) and balance MIM make up the rest, and their tank loss 2π·E/Q is overhead.
-3. **Gate drive is a fixed cost**: 1.0–2.9 µW for the 2–4 µm switches at 13.56 MHz, as large as or larger
-   than the adder's whole dissipation.
-The efficiency rises with F (less added C), with Q, and with the logic's size; a generator worth its area
-drives a much larger logic block (or a 16+-bit datapath) than this adder.
+Ours:
+- on the RC model: 38 % at 10 MHz and 51–52 % at 13.56 MHz (0.55 at Q = 200);
+- closed on the extracted adder at 13.56 MHz: 0.52 / 0.55 (SG13G2 / sky130) with the schematic
+  generator, and 0.39 / 0.385 with the extracted one.
+
+What limits it, in order (hand budget: docs/hand-analysis.md, "S5 again"):
+1. **The load is small.** The paper's CLA is ≈ 5 pF per phase (Table 1), so the tank's C *is* the logic and
+   every joule circulating is useful. Our extracted 4-bit adder dissipates 3.9 µW (SG13G2) / 9.3 µW
+   (sky130) under the generator.
+2. **Fixed C that only loses.** The off-chip L ≤ 90 µH forces C_tank ≈ 0.92 pF at f0 = 1.29·13.56 MHz.
+   The inductor's R then costs 1.1–1.3 / 2.4–2.8 µW whatever the load.
+3. **Switches and gate drive.** At the best width, conduction + gate drive ≈ 2.1 / 4.4 µW (hand). The
+   extracted SG13G2 driver costs 1.9 µW more gate drive than its schematic.
+The efficiency rises with Q and with the logic's size: with a lossless switch it would be 0.74 / 0.77.
 
 ## Not done
 
-- S5 in the closed loop is far below its limit (0.40 / 0.50): 0.07–0.10 on the schematic adder, 0.22 on the
-  extracted sky130 adder, whose patterns also fail the level test (PC amplitude not tuned on the adder).
-  Next: tune Vdc and trim in the loop; then either the spec's load definition or the generator's use
-  (several adders per generator) has to change — not decided here.
-- Loop with the extracted generator on sky130 and with the extracted SG13G2 adder (its pex_netlist.txt appeared
-  during the session): not run.
+- S5 in the closed loop on the extracted generator is below the limit on both kits (0.389 < 0.50 SG13G2,
+  0.385 < 0.40 sky130). The next step is the driver layout's extra gate drive: 1.9 / 6.4 µW, about 3x
+  the schematic's. The schematic generator meets both limits.
+- The extracted generator's gate nets carry no names in kpex. A text label on each gk net would let the
+  wiring C be read directly.
+- The loop's efficiency figure is tt 27 °C only. The PVT sweep (`make pcgen-pvt`) is still on the RC model.
 - The F/Q and PVT sweeps are on the RC model, not on the extracted adder (an extracted-adder run takes
   minutes per point).
 - `m3_access` (pcgen_layout) still gives build_row's inner met2 tracks a met3 pad; moving it into
