@@ -592,7 +592,8 @@ def loop(k, d: pg.Design, npat: int = 8, *, netlist: Path | None = None, adder_d
         dk = deck(k, d, corner=corner, temp_c=temp_c, periods=periods, meas=npat + 1, netlist=netlist,
                   load=([solver] + head + body + meters, ctl, core), wave=wave)
         try:
-            sim = ng.run(k, name, dk, require=("ivdc", "ivdd", "pcore", "ptb", "prs", "psrc"), outdir=outdir, timeout=7200)
+            sim = ng.run(k, name, dk, require=("ivdc", "ivdd", "pcore", "ptb", "prs", "psrc"), outdir=outdir,
+                         timeout=7200)
             break
         except ng.SimError as e:
             if not solver or "too small" not in str(e):
@@ -614,7 +615,8 @@ def loop(k, d: pg.Design, npat: int = 8, *, netlist: Path | None = None, adder_d
             "adder": "extracted" if extracted else "schematic", "f_hz": d.f_hz, "q": d.q, "corner": corner,
             "patterns": npat, "settle": settle, "errors": errs, "margin_v": margin, "first_bad": bad,
             "p_core_w": sim["pcore"], "p_dc_w": p_dc, "p_gd_w": p_gd, "p_tb_w": p_tb, "p_src_w": p_src,
-            "p_in_w": p_in, "eff": sim["pcore"] / p_in, "vdc": d.vdc, "p_rs_w": sim["prs"], "peak_v": v[m].max(axis=0).tolist(),
+            "p_in_w": p_in, "eff": sim["pcore"] / p_in, "vdc": d.vdc, "p_rs_w": sim["prs"],
+            "peak_v": v[m].max(axis=0).tolist(),
             "amp_v": amp.tolist(), "phase_err_deg": (rel - rel.mean()).tolist(), "zvs_v": zv,
             "ring_ratio": float(np.mean(ring)), "ring_ratio_phase": ring,
             "seconds": sim.seconds}
@@ -677,7 +679,8 @@ def tune_loop(k, d: pg.Design, iters: int = 6, npat: int = 4, name: str = "pcgen
         r = loop(k, d, npat, name=name, **kw)
         runs.append((d, r))
         log.append({"l_h": d.l_h, "c_fix": d.c_fix, "vdc": d.vdc, "code": d.code, "ring_ratio": r["ring_ratio_phase"],
-                    "zvs_v": r["zvs_v"], "peak_v": float(np.mean(r["peak_v"])), "eff": r["eff"], "errors": r["errors"]})
+                    "zvs_v": r["zvs_v"], "peak_v": float(np.mean(r["peak_v"])), "eff": r["eff"],
+                    "errors": r["errors"]})
         if i == iters:
             break
         peak, ratio = float(np.mean(r["peak_v"])), r["ring_ratio"]
@@ -805,7 +808,8 @@ def main(argv=None) -> int:
     if a.fq or a.pvt or a.loop:
         return extra_benches(k, a)
     if a.only_freq:
-        d = design_from(json.loads((ng.build_dir(k.name) / "figures" / "pcgen_eff.json").read_text())["detail"]["design"])
+        saved = json.loads((ng.build_dir(k.name) / "figures" / "pcgen_eff.json").read_text())
+        d = design_from(saved["detail"]["design"])
         return _s4(k, d, a.quick, supply, {})
     d, table = design(k, a.f, a.q)
     print(f"switch width search (um, efficiency): {table}")
