@@ -43,6 +43,10 @@ Not fixed this session:
 - The other fixes open are a buffer between carry0 and its fan-out, and a stronger cross-coupled PMOS
   (wp = 0.2 µm on SG13G2).
 
+`make signoff KIT=ihp-sg13g2` (short profile, now 16 patterns per S1 run) reports it: S1 at ss/−40 °C/0.9 V
+12 wrong of 16, margin −0.944 V, FAIL (865 s wall). Before this session the short profile judged 1 pattern,
+(0,0,0), and passed.
+
 ## S1 on the extracted sky130 adder (16 patterns, 2026-12-16)
 
 | corner, temperature, peak | wrong | worst margin |

@@ -209,5 +209,5 @@ measures what trim cannot correct. Estimated worst of 30 ≈ 1°, limit 5° kept
 | S2 | ±30° | errors = 0 | errors = 0 | thesis: functional 40–140° |
 | S3 | 30 % of 2(RC/T)CV² | 30 % of E_na + (π²/8)·2(RC/T)CV² | same | ECRL energy flat in f; pure RC fails by design |
 | S4 | 5 % | 5 % | 5 % | 5 % = 10 % of C; logic C < 15 % of C_tank |
-| S5 | ≥ 50 % | ≥ 40 % | ≥ 50 % | C_tank ≥ 1.38 pF forced by L ≤ 100 µH; estimate 43 % / 54 % |
+| S5 | ≥ 50 % | ≥ 40 % | ≥ 50 % | C_tank fixed by L ≤ 90 µH; hand budget with the measured adder load 0.57 / 0.51 (first estimate 43 % / 54 %) |
 | S6 | ≤ 5° | ≤ 5° | ≤ 5° | Q_L·σ(ΔC/C) ≈ 0.3°, trim fixed across seeds |
