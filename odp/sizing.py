@@ -225,10 +225,10 @@ def chain_cap_per_um(cgg_n: float, cgg_p: float, cdd_n: float, cdd_p: float, tap
     """Switched C per um of switch width of the switch gate and its tapered inverter chain (fF/um in, same
     out): gate of the switch, then at each stage output the next stage's gates and this stage's drains."""
     total, w = cgg_n, 1.0            # node g: the switch gate (per um)
-    for _ in range(stages):
+    for i in range(stages):
         w /= taper                   # NMOS width of the stage driving this node (PMOS pn x)
         total += w * (cdd_n + pn * cdd_p)
-        if _ < stages - 1:
+        if i < stages - 1:
             total += w * (cgg_n + pn * cgg_p)   # ... which is the load of the stage before it
     return total
 

@@ -870,6 +870,12 @@ def design_from(s: dict) -> pg.Design:
     return pg.Design(**{**s, "drv": tuple(s["drv"]), "code": tuple(s["code"])})
 
 
+def save_search(path: Path, load: dict, table: list) -> None:
+    """The loop's width search (`loop_search`) as JSON, for --resume."""
+    path.write_text(json.dumps({"adder_load": load, "table": [(w, {"design": asdict(dw), "run": r})
+                                                              for w, (dw, r) in table]}, default=float))
+
+
 def loop_search(k, a, ext: bool) -> tuple[dict, list]:
     """The generator sized on the adder (`design_for_adder`; the adder's RC from 2 patterns, extract_rc's 600 s
     on a shared core), then on the adder itself, per switch width in LOOP_WIDTHS: trim, L / fixed MIM for
@@ -915,19 +921,17 @@ def extra_benches(k, a) -> int:
                         lambda wd: tune_loop(k, wd[1][0], iters=3, extracted=ext, name=f"pcgen_loop_w{wd[0]:g}",
                                              peak_over=a.peak_over),
                         keep)))
-                saved.write_text(json.dumps({"adder_load": load, "table": [(w, {"design": asdict(dw), "run": r})
-                                                                           for w, (dw, r) in table]}, default=float))
+                save_search(saved, load, table)
         else:
             load, table = loop_search(k, a, ext)
-            saved.write_text(json.dumps({"adder_load": load, "table": [(w, {"design": asdict(dw), "run": r})
-                                                                       for w, (dw, r) in table]}, default=float))
+            save_search(saved, load, table)
         for w, (dw, r) in table:
             print(f"loop, switch {w:g} um: S5 {r['eff']:.4f}, errors {r['errors']}, L {dw.l_h*1e6:.2f} uH, "
                   f"C_fix {dw.c_fix*1e15:.1f} fF, Vdc {dw.vdc:.4f} V, ZVS residue {r['zvs_v']:.3f} V", flush=True)
         ok = [(w, dr) for w, dr in table if dr[1]["errors"] == 0]
-        require(bool(ok), "switch width", f"{LOOP_WIDTHS} um: every width fails patterns in the loop",
+        require(bool(ok), "switch width", f"{[w for w, _ in table]} um: every width fails patterns in the loop",
                 "a width whose tuned loop passes")
-        w_best, (dl, _) = max(ok, key=lambda x: x[1][1]["eff"])
+        _, (dl, _) = max(ok, key=lambda x: x[1][1]["eff"])
         dl = pl.legal_design(k, dl)             # what the layout draws, so both loops run the same design
         print("generator sized on the adder:", {x: getattr(dl, x) for x in ("c_core", "r_core", "c_fix", "c_tank",
                                                                         "l_h", "vdc", "w_sw_um", "code")})
@@ -935,13 +939,13 @@ def extra_benches(k, a) -> int:
         b = pl.layout(k, dl, log=lambda *x: None)
         so = pl.signoff(k, b, ng.build_dir(k.name) / "pcgen_loop")
         require(so["signoff"].clean, "pcgen layout of the adder-sized design", so["signoff"].table(), "clean DRC/LVS")
-        # the sign-off benches' form of the extracted cell: wire R below the generator threshold shorted (the raw
-        # SG13G2 netlist stalled KLU at a trim gate's poly node and ran 30+ min per loop on the fallback solver)
-        from odp.bench import rc_reduce
-        from odp.signoff.flow import generator_r_max
+        # the sign-off benches' form of the extracted cell (odp.signoff.flow.extracted_generator: wire R below the
+        # generator threshold shorted, schematic pin order). The raw SG13G2 netlist stalled KLU at a trim gate's
+        # poly node and ran 30+ min per loop on the fallback solver.
+        from odp.signoff.flow import extracted_generator
         net = Path(so["pex"].netlist)
         red = net.with_name(net.stem + "_loop.spice")
-        red.write_text(rc_reduce.reduce_netlist(net.read_text(), generator_r_max())[0])
+        red.write_text(extracted_generator(k, net, b.design))
         # the extracted cell rings with its own wiring C: L and Vdc (off-chip, bench) tuned again, MIM as drawn
         dx, tx = tune_loop(k, b.design, iters=2, extracted=ext, netlist=red, fixed_c=True, name="pcgen_loop_ext_tune",
                            peak_over=a.peak_over)

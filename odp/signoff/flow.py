@@ -212,7 +212,7 @@ def extracted_generator(k, netlist: Path, d) -> str:
     by name (as pcgen_layout.pex_op does), so the pcgen benches run it in place of the schematic."""
     from odp.blocks import pcgen as pg
     text = Path(netlist).read_text()
-    r_max = generator_r_max()
+    r_max = _r_max()
     if r_max > 0:
         from odp.bench import rc_reduce
         text, _ = rc_reduce.reduce_netlist(text, r_max)
@@ -231,7 +231,7 @@ def extracted_generator(k, netlist: Path, d) -> str:
             f".ends pcgen\n")
 
 
-def generator_r_max() -> float:
+def _r_max() -> float:
     """Wire-resistor threshold on the extracted generator (odp.bench.rc_reduce): the adder bench's smallest
     (10 ohm, sky130), not SG13G2's 20 ohm: the generator's switch path is tens of ohms of wiring beside a few
     hundred ohms of switch, so its wire R is kept down to the via level."""
