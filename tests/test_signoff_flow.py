@@ -137,3 +137,28 @@ def test_failed_step_is_not_reused(tmp_path):
 def test_source_change_changes_the_key():
     assert flow.inputs_hash({"a": 1}, src="x") != flow.inputs_hash({"a": 1}, src="y")
     assert flow.inputs_hash({"a": 1}, src="x") != flow.inputs_hash({"a": 2}, src="x")
+
+
+@pytest.mark.parametrize("kit", ["sky130", "ihp-sg13g2"])
+def test_every_signoff_point_has_a_bench_task(kit):
+    """No row is left MISSING by the flow itself: every judged and information point of every row gets a
+    simulation (S3 was once left out: the table showed MISSING on both kits)."""
+    import odp
+    chain = clean_chain() | {"pcgen_layout": {"design": {}}}
+    tasks = flow.bench_tasks(odp.kit(kit), "short", chain)
+    t = spec.load_spec()
+    for row in t["rows"]:
+        for judged, cond in spec.signoff_points(t, row, kit):
+            assert any(x["row"] == row["id"] and x["point"] == cond for x in tasks), (row["id"], cond)
+    assert {x["kind"] for x in tasks if x["row"] == "S3"} == {"adder_energy"}
+
+
+def test_energy_result_becomes_an_s3_figure(tmp_path):
+    import odp
+    k = odp.kit(KIT)
+    task = next(x for x in flow.bench_tasks(k, "short", clean_chain()) if x["row"] == "S3" and x["judged"])
+    path = flow.figures_from(k, [task], [{"value": 0.42, "e_total_j": 1.42e-13, "e_model_j": 1e-13, "errors": 0}],
+                             tmp_path / "f")
+    verdicts = [v for v in spec.check(spec.load_spec(), KIT, spec.load_figures(path.parent, KIT)[0], "signoff")
+                if v.row == "S3" and v.judged]
+    assert [v.status for v in verdicts] == ["FAIL"] and verdicts[0].value == pytest.approx(0.42)

@@ -363,35 +363,51 @@ def png_power_vs_phase(path: Path, series: dict) -> None:
 F_FIT = (13.56e6, 27.12e6)           # extraction points of the two-term model (docs/hand-analysis.md S3)
 
 
-def energy_model(k, full: bool, npat: int = 8, **kw) -> Path:
-    """R and C per phase by odp.sizing.extract_rc at 13.56 and 27.12 MHz (the adder running `npat`
-    patterns), the two-term model fitted from them, energy predicted at 10/30/50 MHz (short: 30) and
-    measured by the bench at the same supply; S3 = E_meas/E_model - 1."""
+def fit_energy_model(k, v_peak: float, *, corner="tt", temp_c=27.0, npat: int = 8, extracted=False,
+                     kit_dir: Path | None = None, settings: dict | None = None) -> tuple[dict, dict]:
+    """R and C per phase by odp.sizing.extract_rc at F_FIT (the adder running `npat` patterns at this
+    corner, temperature and peak) and the two-term model of each phase fitted from them: (model, rc)."""
     from odp import sizing
     require(npat >= 4, "npat", npat, ">= 4 patterns")
-    st = kw.get("settings") or FAST
-    extracted = kw.get("extracted", False)
-    hi = S1[k.name][1]
-    text, pins = dut_text(k, ng.build_dir(k.name) / "adder4", extracted, st["r_max_ohm"] if extracted else 0.0,
-                          st["floating"])
+    st = settings or FAST
+    kit_dir = kit_dir or ng.build_dir(k.name) / "adder4"
+    text, pins = dut_text(k, kit_dir, extracted, st["r_max_ohm"] if extracted else 0.0, st["floating"])
     seq = patterns(npat)
     rcs = {}
     for f in F_FIT:
-        print(f"[adder4 {k.name}] extract_rc at {f / 1e6:g} MHz, {hi} V", flush=True)
+        print(f"[adder4 {k.name}] extract_rc at {f / 1e6:g} MHz, {corner} {temp_c:g} C {v_peak} V", flush=True)
         b = "\n".join([*st["options"], *body(k, text, pins, seq, f)])
         # the same window as the bench's energy (cycles 2 .. npat+2): the same activity in both
-        rcs[f] = sizing.extract_rc(k, b, ["pc1", "pc2", "pc3", "pc4"], hi, f, settle_cycles=2, cycles=npat,
-                                   name=f"adder4_rc_{'ext' if extracted else 'sch'}_{f / 1e6:g}MHz")
+        rcs[f] = sizing.extract_rc(k, b, ["pc1", "pc2", "pc3", "pc4"], v_peak, f, corner=corner, temp_c=temp_c,
+                                   settle_cycles=2, cycles=npat,
+                                   name=f"adder4_rc_{'ext' if extracted else 'sch'}_{corner}_{temp_c:g}C_"
+                                        f"{v_peak:g}V_{f / 1e6:g}MHz")
     model = {pc: sizing.fit_two_term(rcs[F_FIT[0]][pc], rcs[F_FIT[1]][pc]) for pc in rcs[F_FIT[0]]}
+    return model, rcs
+
+
+def s3_error(r: dict, model: dict) -> float:
+    """Row S3 of one bench run `r` against the fitted model: E_meas/E_model - 1 (the model's energy is
+    stored in r as e_model_j, the error as s3)."""
+    e_model = sum(m.energy(r["f_hz"]) for m in model.values())
+    r["e_model_j"], r["s3"] = e_model, r["e_total_j"] / e_model - 1
+    print(f"  S3 {r['f_hz'] / 1e6:g} MHz: E_meas {r['e_total_j'] * 1e15:.1f} fJ, E_model {e_model * 1e15:.1f} fJ,"
+          f" error {r['s3'] * 100:+.1f} % (limit |x| <= 30 %), {r['corner']} {r['temp_c']:g} C {r['supply_v']} V",
+          flush=True)
+    return r["s3"]
+
+
+def energy_model(k, full: bool, npat: int = 8, **kw) -> Path:
+    """The two-term model fitted at 13.56 and 27.12 MHz (fit_energy_model), energy predicted at 10/30/50 MHz
+    (short: 30) and measured by the bench at the same supply; S3 = E_meas/E_model - 1."""
+    hi = S1[k.name][1]
+    model, rcs = fit_energy_model(k, hi, npat=npat, extracted=kw.get("extracted", False),
+                                  kit_dir=kw.get("kit_dir"), settings=kw.get("settings"))
     freqs = [10e6, 30e6, 50e6] if full else [30e6]
     res = _runs(k, "energy vs model", [dict(v_peak=hi, f_hz=f, npat=npat) for f in freqs], **kw)
     figs = []
     for r in res:
-        e_model = sum(m.energy(r["f_hz"]) for m in model.values())
-        err = r["e_total_j"] / e_model - 1
-        r["e_model_j"], r["s3"] = e_model, err
-        print(f"  S3 {r['f_hz'] / 1e6:g} MHz: E_meas {r['e_total_j'] * 1e15:.1f} fJ, E_model {e_model * 1e15:.1f} fJ,"
-              f" error {err * 100:+.1f} % (limit |x| <= 30 %), tt 27 C {hi} V", flush=True)
+        err = s3_error(r, model)
         figs += [{"row": spec_row("S3", r), "value": err, "unit": "ratio", "conditions": _cond(r) | {"waveform": "sine"}},
                  *energy_rows(r)]
     detail = {"fit_points_hz": list(F_FIT),

@@ -38,8 +38,10 @@ KITS = ("sky130", "ihp-sg13g2")
 # patterns per S1 run: 1 pattern, (0,0,0), passed S1 at SG13G2 ss/-40 C/0.9 V where the first 16 patterns
 # show 12 wrong and all 512 show 379 (docs/adder4.md). Since ngspice reads one model section (odp.bench.
 # ngspice.flatten_libs) an extracted adder period costs ~10-20 s instead of ~90 s on sky130.
-PROFILES = {"short": {"npat_s1": 16, "npat_s2": 1, "periods": 12, "mc_seeds": 2},
-            "full": {"npat_s1": None, "npat_s2": 64, "periods": None, "mc_seeds": None}}
+# S3 fits its model and measures its energy over npat_s3 patterns (the bench's own default, 8: fewer than 4 hold
+# repeated data and under-read the activity).
+PROFILES = {"short": {"npat_s1": 16, "npat_s2": 1, "npat_s3": 8, "periods": 12, "mc_seeds": 2},
+            "full": {"npat_s1": None, "npat_s2": 64, "npat_s3": 32, "periods": None, "mc_seeds": None}}
 
 
 # ------------------------------------------------------------------------------------------- stamps
@@ -270,8 +272,9 @@ def at_supply(d, v: float):
 
 
 def sim_task(t: dict) -> dict:
-    """One bench run (a process-pool task). Kinds: adder (S1/S2), pcgen_eff (S5), pcgen_freq (S4),
-    pcgen_mc (S6, one seed)."""
+    """One bench run (a process-pool task). Kinds: adder (S1/S2), adder_energy (S3: the two-term model fitted
+    on the extracted adder at this point, then the energy measured at the point's frequency), pcgen_eff (S5),
+    pcgen_freq (S4), pcgen_mc (S6, one seed)."""
     import odp
     from odp.bench import ngspice as ng
     k = odp.kit(t["kit"])
@@ -287,6 +290,16 @@ def sim_task(t: dict) -> dict:
                    shift=tuple(t["shift"]) if t["shift"] else None, kit_dir=Path(t["kit_dir"]), tag="_signoff")
         return {"errors": r["errors"], "patterns": r["patterns"], "margin_v": r["margin_v"],
                 "e_total_j": r["e_total_j"], "first_bad": r["first_bad"], "seconds": time.monotonic() - t0}
+    if t["kind"] == "adder_energy":
+        from odp.bench import adder_bench as ab
+        require(t["point"].get("waveform", "sine") == "sine", "waveform", t["point"].get("waveform"),
+                "sine (the generator waveform is not a sign-off point)")
+        kw = {"corner": t["corner"], "temp_c": t["temp_c"], "npat": t["npat"], "extracted": True,
+              "kit_dir": Path(t["kit_dir"])}
+        model, _ = ab.fit_energy_model(k, t["supply_v"], **kw)
+        r = ab.run(k, t["supply_v"], f_hz=float(t["point"]["f_hz"]), tag="_signoff", **kw)
+        return {"value": ab.s3_error(r, model), "e_total_j": r["e_total_j"], "e_model_j": r["e_model_j"],
+                "errors": r["errors"], "seconds": time.monotonic() - t0}
     from odp.bench import pcgen_bench as pb
     d = at_supply(design_of(t["design"]), t["supply_v"])
     tag = f"signoff_{t['kind']}_{t['corner']}_{t['temp_c']:g}C_{t['supply_v']:g}V"
@@ -338,7 +351,9 @@ def bench_tasks(k, profile: str, chain: dict) -> list[dict]:
                     from odp.spec import _seeds
                     for s in _seeds(row["kits"][k.name]["mc"]["seeds"])[:prof["mc_seeds"]]:
                         tasks.append(common | g | {"kind": "pcgen_mc", "seed": s})
-            # S3 (energy against the extraction model): no bench in odp/bench computes it yet -> MISSING
+            elif row["id"] == "S3" and "netlist" in pex_a:
+                tasks.append(common | {"kind": "adder_energy", "npat": prof["npat_s3"],
+                                       "kit_dir": str(base / "adder4"), "inputs": [pex_a["netlist"]]})
     return tasks
 
 
@@ -358,6 +373,10 @@ def figures_from(k, tasks: list[dict], results: list[dict | None], folder: Path)
         if t["kind"] == "adder":
             cond["patterns"] = r["patterns"]
             figs.append({"row": t["row"], "value": r["errors"], "unit": "count", "conditions": cond})
+        elif t["kind"] == "adder_energy":
+            figs.append({"row": "S3", "value": r["value"], "unit": "ratio",
+                         "conditions": cond | {"e_meas_j": r["e_total_j"], "e_model_j": r["e_model_j"],
+                                               "patterns_wrong": r["errors"]}})
         elif t["kind"] == "pcgen_freq":
             figs.append({"row": "S4", "value": r["value"], "unit": "ratio",
                          "conditions": cond | {"f_ac_hz": r["f_ac_hz"], "f_lc_hz": r["f_lc_hz"]}})
@@ -551,6 +570,8 @@ def _summary(t: dict, r: dict) -> str:
         return "ERROR " + r["error"]
     if t["kind"] == "adder":
         return f"{r['errors']} wrong of {r['patterns']} patterns, margin {r['margin_v']:.3f} V"
+    if t["kind"] == "adder_energy":
+        return f"E_meas/E_model - 1 = {r['value']:+.4f} ({r['e_total_j'] * 1e15:.1f} fJ)"
     if t["kind"] == "pcgen_freq":
         return f"f_ac/f_LC - 1 = {r['value']:+.4f}"
     if t["kind"] == "pcgen_eff":
@@ -561,7 +582,7 @@ def _summary(t: dict, r: dict) -> str:
 def _priority(t: dict) -> tuple:
     """Start order: judged points before information points, then the cheap generator runs (AC, one
     transient) before the long adder transients, so that a budget cut leaves the fewest judged rows out."""
-    kind = {"pcgen_freq": 0, "pcgen_eff": 1, "adder": 2, "pcgen_mc": 3}[t["kind"]]
+    kind = {"pcgen_freq": 0, "pcgen_eff": 1, "adder_energy": 2, "adder": 2, "pcgen_mc": 3}[t["kind"]]
     return (not t["judged"], kind, t["row"], task_name(t))
 
 
