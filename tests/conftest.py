@@ -45,7 +45,7 @@ WEIGHT = {   # per test, fixture set-up counted on the unit's first test; other 
     "tests/test_pcgen_layout.py::test_drc_clean_and_lvs_match": 150,
     "tests/test_pcgen_layout.py::test_lvs_sees_planted_size_fault": 50,
     "tests/test_planted_faults.py": 30,
-    "tests/test_views_veriloga.py::test_model_beside_transistor": 100,
+    "tests/test_views_veriloga.py::test_model_beside_transistor": 400,
 }
 
 

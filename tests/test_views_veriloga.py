@@ -1,11 +1,9 @@
 """Verilog-A model of the power-clock generator (issue 8): views/pcgen.va compiled by OpenVAF, run in ngspice
 beside the transistor-level generator at two operating points that are not among the fit points.
 
-Transistor side: the SCHEMATIC of odp.blocks.pcgen_layout.small_design (the design the layout is drawn
-from and LVS-matched against) in odp.bench.pcgen_bench.simulate + tank_resonance. Not the extracted
-netlist: build/sky130/pcgen's R+C netlist (~28k elements) did not finish one 18-period transient in 600 s,
-and on the SG13G2 kpex netlist `simulate` stops after ~4 min at its gate probes v(xgen.g1..4), which the
-extracted subcircuit does not name (odp/views/pcgen_model.py).
+Transistor side: the EXTRACTED netlist of odp.blocks.pcgen_layout.small_design's layout (the design the
+layout is drawn from; DRC clean and LVS matched before it is extracted), run as the sign-off runs it
+(odp.signoff.flow.generator_extracted). The model's parameters must say they were fitted on it.
 Held: PC1 tank frequency within 1 %, peak and fundamental amplitude of every clock within 5 %,
 efficiency within 5 points; and a planted wrong coefficient of each kind is caught.
 """
@@ -14,6 +12,7 @@ from __future__ import annotations
 import json
 import os
 from dataclasses import asdict
+from pathlib import Path
 
 import pytest
 
@@ -24,22 +23,30 @@ from odp.kit.base import kit
 from odp.views import pcgen_model as pm
 
 KITS = ["sky130", "ihp-sg13g2"]
+BUILD = Path(__file__).resolve().parents[1] / "build"
 
 
-@pytest.mark.parametrize("kn", KITS)
-def test_model_beside_transistor(kn, tmp_path):
-    """One test per kit (the transistor runs are the cost: ~30 s per point on sky130, tank AC included)."""
-    k = kit(kn)
+@pytest.fixture(scope="module", params=KITS)
+def pex(request):
+    """The generator laid out, checked and extracted once per kit (sky130 ~20 s, SG13G2 kpex ~2 min)."""
+    k = kit(request.param)
+    return k, pm.extracted_netlist(k, BUILD / k.name / "tests" / "pcgen_va_layout")
+
+
+def test_model_beside_transistor(pex, tmp_path):
+    """One test per kit (the extracted transistor runs are the cost: ~2 min per point, tank AC included)."""
+    k, netlist = pex
     d = small_design(k.name)
     doc = pm.load_params(k.name)
     assert doc["kit"] == k.name and doc["command"] == f"make views-va KIT={k.name}"
+    assert doc["fitted_on"] == pm.FITTED_ON["extracted"]
     assert len(doc["fit_points"]) >= 10
     osdi = pm.compile_va(tmp_path / "pcgen.osdi")
     tag = f"{os.getpid()}"          # bench folders of parallel runs must not collide
     runs = []
     for i, op in enumerate(pm.validation_ops(pm.base_op(d))):
         assert json.loads(json.dumps(asdict(op))) not in doc["fit_points"]     # not fitted on
-        tr = pm.transistor(k, d, op, f"pcgen_va_test{i}_{tag}")
+        tr = pm.transistor(k, d, op, f"pcgen_va_test{i}_{tag}", netlist=netlist)
         mo = pm.run_model(k, osdi, doc["model"], op, f"pcgen_va_test_model{i}_{tag}")
         c = pm.compare(tr, mo)
         assert c["ok"]["f0"], (op, c)

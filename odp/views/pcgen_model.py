@@ -3,10 +3,11 @@
     python -m odp.views.pcgen_model --kit sky130 [--out views/sky130/pcgen_params.json] [--reuse]
 
 The transistor side is `odp.bench.pcgen_bench.simulate` on the design the layout is drawn from
-(`odp.blocks.pcgen_layout.small_design`: 13.56 MHz, Q = 100, its trim bank), on its SCHEMATIC. Not on the
-layout's extracted netlist (yet): `simulate` probes the switch gates as v(xgen.g1..4), names an extracted
-netlist does not have (ngspice: "no such vector v(xgen.g1)", seen on the SG13G2 kpex netlist after a
-~4 min transient), and the sky130 R+C netlist (~28k elements) did not finish one transient in 600 s.
+(`odp.blocks.pcgen_layout.small_design`: 13.56 MHz, Q = 100, its trim bank), on the layout's EXTRACTED
+netlist (DRC-clean, LVS-matched, R+C; run as the sign-off runs it, odp.signoff.flow.generator_extracted:
+wire R below the via level shorted, the gate probe read at the timebase). `--netlist schematic` fits the
+schematic instead (for comparison only: the layout's wiring roughly triples the gate drive, so a schematic
+fit misses the extracted efficiency by more than the 5 points held).
 A small sweep around that design (L, Q, C load, generator and driver supply, trim code, clock F) gives per
 run: the tank resonance of PC1 (`pcgen_bench.tank_resonance`: small-signal |Z| peak with the switches off, on
 the schematic), the peak and lag of each clock, and the power from each source. The large-signal
@@ -27,6 +28,7 @@ from __future__ import annotations
 import argparse
 import json
 import math
+import os
 import shutil
 import subprocess
 from dataclasses import asdict, dataclass, replace
@@ -46,6 +48,9 @@ PERIODS = 18          # transistor transient (the bench starts at the ZVS state:
 MODEL_PERIODS = 8     # the model is steady state from t = 0
 TOL = {"f0": 0.01, "peak": 0.05, "eff_points": 0.05}
 COMMAND = "make views-va KIT={kit}"
+_BUILD_DIR = ng.build_dir      # the runner's own, before a pool worker re-points it per run
+FITTED_ON = {"extracted": "extracted netlist of odp.blocks.pcgen_layout.small_design's layout (DRC clean, LVS match)",
+             "schematic": "schematic of odp.blocks.pcgen_layout.small_design (the design the layout is drawn from)"}
 
 
 @dataclass(frozen=True)
@@ -109,15 +114,52 @@ def check_op(d: pg.Design, op: Op) -> None:
 
 
 # ------------------------------------------------------------------------------------- transistor side
-def transistor(k, d: pg.Design, op: Op, name: str, periods: int = PERIODS) -> dict:
-    """`pcgen_bench.simulate` at `op`: the design's L, Q, supplies, code replaced; per-phase load as delta_c."""
+def transistor(k, d: pg.Design, op: Op, name: str, periods: int = PERIODS, netlist: Path | None = None) -> dict:
+    """`pcgen_bench.simulate` at `op`: the design's L, Q, supplies, code replaced; per-phase load as delta_c.
+    netlist: the generator's extracted netlist (None: its schematic)."""
+    from contextlib import nullcontext
+
+    from odp.signoff.flow import generator_extracted
     check_op(d, op)
     dd = d.with_(f_hz=op.f_hz, l_h=op.l_h, q=op.q, r_s=op.rs(d.kappa), r_core=op.rload, c_core=op.cload[0],
                  c_pad=op.cpad, code=tuple(op.code), vdc=op.vdc, vdd=op.vdd)
     delta = {p: op.cload[i] - op.cload[0] for i, p in enumerate(pg.PHASES)}
-    r = pb.simulate(k, dd, name, periods=periods, delta_c=delta)
-    f_ac = pb.tank_resonance(k, dd, phase=0)      # PC1's node: c_core = cload[0], code[0]
+    with generator_extracted(k, netlist, dd) if netlist else nullcontext():
+        r = pb.simulate(k, dd, name, periods=periods, delta_c=delta)
+        f_ac = pb.tank_resonance(k, dd, phase=0)      # PC1's node: c_core = cload[0], code[0]
     return {**r, "f_ac_hz": f_ac, "op": asdict(op)}
+
+
+def extracted_netlist(k, out: Path) -> Path:
+    """Lay out small_design, check it (full-deck DRC clean, LVS match with pins and sizes: else a one-line
+    error) and extract R+C: the netlist the model is fitted on and held against."""
+    from odp.blocks import pcgen_layout as pl
+    r = pl.signoff(k, pl.layout(k, pl.small_design(k.name)), out, pex=True)
+    require(r["signoff"].clean, "layout", str(out), "a DRC-clean, LVS-matched generator (see its reports)")
+    return Path(r["pex"].netlist)
+
+
+def _transistor_job(a) -> dict:
+    """One transistor run in a pool worker: a build folder of its own (the tank AC runs are named by corner
+    only, so parallel runs must not share one; ngspice wants plain characters in the path)."""
+    kit_name, d, op, name, netlist = a
+    from odp.kit.base import kit
+    own = _BUILD_DIR(kit_name) / "views" / "runs" / name
+    ng.build_dir = lambda _kn: own
+    return transistor(kit(kit_name), d, op, name, netlist=netlist)
+
+
+def transistor_runs(k, d: pg.Design, ops: list[Op], prefix: str, netlist: Path | None, jobs: int) -> list[dict]:
+    """transistor() at every op, `jobs` at a time, in op order; a progress line per run."""
+    from concurrent.futures import ProcessPoolExecutor
+    args = [(k.name, d, op, f"{prefix}{i}", netlist) for i, op in enumerate(ops)]
+    out = []
+    with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
+        for i, r in enumerate(pool.map(_transistor_job, args)):
+            print(f"{prefix} {i + 1}/{len(ops)}: f0 {r['f_ac_hz']:.5g} Hz, peak {np.mean(r['peak_v']):.4g} V, "
+                  f"eff {r['eff']:.4f} ({r['seconds']:.1f} s)", flush=True)
+            out.append(r)
+    return out
 
 
 # ------------------------------------------------------------------------------------- model side
@@ -300,31 +342,32 @@ def main(argv=None) -> int:
     ap.add_argument("--out", default=None, help="params JSON (default views/<kit>/pcgen_params.json)")
     ap.add_argument("--osdi", default=None, help="compiled model (default build/<kit>/views/pcgen.osdi)")
     ap.add_argument("--reuse", action="store_true", help="refit on the transistor runs of the last sweep")
+    ap.add_argument("--netlist", choices=("extracted", "schematic"), default="extracted",
+                    help="transistor side: the layout's extracted netlist (default) or the schematic")
+    ap.add_argument("--jobs", type=int, default=None, help="transistor runs at a time (default: the cores)")
     a = ap.parse_args(argv)
     import odp.kit  # noqa: F401  (registers the kits)
     from odp.blocks.pcgen_layout import small_design
     from odp.kit.base import kit
     k = kit(a.kit)
     d = small_design(k.name)
+    jobs = a.jobs or len(os.sched_getaffinity(0))
+    require(jobs >= 1, "jobs", jobs, ">= 1")
+    netlist = extracted_netlist(k, ng.build_dir(k.name) / "views" / "pcgen_layout") \
+        if a.netlist == "extracted" else None
     osdi = compile_va(Path(a.osdi) if a.osdi else ng.build_dir(k.name) / "views" / "pcgen.osdi")
     print(f"compiled {VA} -> {osdi}")
     ops = fit_ops(base_op(d))
     cache = ng.build_dir(k.name) / "views" / "pcgen_fit_runs.json"
-    runs = []
-    if a.reuse:     # refit only: the transistor runs of the last sweep (same points)
+    if a.reuse:     # refit only: the transistor runs of the last sweep (same points, same netlist)
         old = json.loads(cache.read_text())
-        require(old["ops"] == json.loads(json.dumps([asdict(o) for o in ops])), "reuse", str(cache),
-                "runs of the same sweep (run once without --reuse)")
+        require(old["ops"] == json.loads(json.dumps([asdict(o) for o in ops])) and old.get("netlist") == a.netlist,
+                "reuse", str(cache), f"runs of the same sweep on the {a.netlist} netlist (run once without --reuse)")
         runs = old["runs"]
-    for i, op in enumerate(ops):
-        if a.reuse:
-            continue
-        r = transistor(k, d, op, f"pcgen_va_fit{i}")
-        runs.append(r)
-        print(f"fit run {i}: f0 {r['f_ac_hz']:.5g} Hz, peak {np.mean(r['peak_v']):.4g} V, "
-              f"eff {r['eff']:.4f} ({r['seconds']:.1f} s)")
-    if not a.reuse:
-        cache.write_text(json.dumps({"ops": [asdict(o) for o in ops], "runs": runs}, default=float))
+    else:
+        runs = transistor_runs(k, d, ops, "pcgen_va_fit", netlist, jobs)
+        cache.write_text(json.dumps({"ops": [asdict(o) for o in ops], "netlist": a.netlist, "runs": runs},
+                                    default=float))
     p = fit(k, d, runs)
     resid = []
     for i, (r, op) in enumerate(zip(runs, ops)):
@@ -332,13 +375,14 @@ def main(argv=None) -> int:
         resid.append({key: c[key] for key in ("f0_err", "peak_err", "amp_err", "eff_err_points", "lag_err_deg")})
         print(f"fit point {i}: model vs transistor " + ", ".join(f"{key} {v:+.4f}" for key, v in resid[-1].items()))
     val = []
-    for i, op in enumerate(validation_ops(base_op(d))):     # the two points tests/test_views_veriloga.py holds
-        c = compare(transistor(k, d, op, f"pcgen_va_val{i}"), run_model(k, osdi, p, op, f"pcgen_va_val_m{i}"))
+    vops = validation_ops(base_op(d))       # the two points tests/test_views_veriloga.py holds
+    for i, (op, tr) in enumerate(zip(vops, transistor_runs(k, d, vops, "pcgen_va_val", netlist, jobs))):
+        c = compare(tr, run_model(k, osdi, p, op, f"pcgen_va_val_m{i}"))
         val.append({"op": asdict(op), **{key: c[key] for key in ("f0_err", "peak_err", "amp_err", "eff_err_points",
                                                                   "lag_err_deg", "all_ok")}})
         print(f"validation point {i} (not fitted): " + ", ".join(f"{key} {v:+.4f}" for key, v in val[-1].items()
                                                                   if key not in ("op", "all_ok")) + f" -> {'OK' if c['all_ok'] else 'FAIL'}")
-    src = "schematic of odp.blocks.pcgen_layout.small_design (the design the layout is drawn from)"
+    src = FITTED_ON[a.netlist]
     doc = {"schema": SCHEMA, "kit": k.name, "command": COMMAND.format(kit=k.name), "fitted_on": src,
            "periods": PERIODS, "model": p, "card": model_card(p),
            "fit_points": [r["op"] for r in runs],
