@@ -34,13 +34,14 @@ ROOT = Path(__file__).resolve().parents[2]
 KITS = ("sky130", "ihp-sg13g2")
 # Per profile: patterns per extracted adder run (S1, S2), simulated periods of a generator transient (None:
 # the bench's own, 24 of which the last 6 are measured) and Monte Carlo seeds of S6 (None: the table's 30).
-# The short form takes fewer seeds than S6's table asks (S6 then shows BAD (seeds), not a verdict) and 16
+# Both forms run the table's 30 S6 seeds: with fewer the row is BAD (seeds), not a verdict, and the sign-off
+# could never pass (an extracted seed costs ~8 s on SG13G2, ~70 s on sky130). The short form takes 16
 # patterns per S1 run: 1 pattern, (0,0,0), passed S1 at SG13G2 ss/-40 C/0.9 V where the first 16 patterns
 # show 12 wrong and all 512 show 379 (docs/adder4.md). Since ngspice reads one model section (odp.bench.
 # ngspice.flatten_libs) an extracted adder period costs ~10-20 s instead of ~90 s on sky130.
 # S3 fits its model and measures its energy over npat_s3 patterns (the bench's own default, 8: fewer than 4 hold
 # repeated data and under-read the activity).
-PROFILES = {"short": {"npat_s1": 16, "npat_s2": 1, "npat_s3": 8, "periods": 12, "mc_seeds": 2},
+PROFILES = {"short": {"npat_s1": 16, "npat_s2": 1, "npat_s3": 8, "periods": 12, "mc_seeds": None},
             "full": {"npat_s1": None, "npat_s2": 64, "npat_s3": 32, "periods": None, "mc_seeds": None}}
 
 
