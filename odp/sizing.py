@@ -113,12 +113,14 @@ def clock_sources(phases: list[str], v_peak: float, f_hz: float) -> list[str]:
 def extract_rc(k, body: str, phases: list[str], v_peak: float, f_hz: float, *, corner: str = "tt",
                temp_c: float | None = None, settle_cycles: int = 3, cycles: int = 4,
                name: str = "extract_rc", control: tuple[str, ...] = (),
-               values: dict | None = None) -> dict[str, RC]:
+               values: dict | None = None, uic: bool = False) -> dict[str, RC]:
     """Run `body` (a SPICE netlist without models or clock sources) under ideal sinusoidal clocks
     on the nodes `phases` and return each phase's R and C (eq. 1, 2). Activity is whatever `body`
     does: drive it at worst-case activity. Measures over `cycles` whole periods after `settle_cycles`.
     `control`: extra ngspice control lines run after the transient (e.g. `meas` of data levels);
-    every value the run printed is copied into `values` if a dict is given.
+    every value the run printed is copied into `values` if a dict is given. uic: start the transient from 0 V
+    (no DC operating point: on an extracted adder at ss/-40 C it fails gmin and source stepping; the
+    settle cycles are outside the window anyway).
     """
     from odp.bench import ngspice as ng
     require(f_hz > 0, "f_hz", f_hz, "> 0 Hz")
@@ -130,7 +132,7 @@ def extract_rc(k, body: str, phases: list[str], v_peak: float, f_hz: float, *, c
     temp = k.temp_c[1] if temp_c is None else temp_c
     lines = [f"* {name}: sinusoidal-clock RC extraction", *ng.model_lines(k, corner), body,
              *clock_sources(phases, v_peak, f_hz), f".temp {temp:g}",
-             f".tran {step:g} {t2:g} 0 {step:g}", ".control", "run"]
+             f".tran {step:g} {t2:g} 0 {step:g}{' uic' if uic else ''}", ".control", "run"]
     for i, node in enumerate(phases):
         lines += [f"let p{i} = -v({node})*i(V{node})",
                   f"meas tran pl{i} avg p{i} from={t1:g} to={t2:g}",

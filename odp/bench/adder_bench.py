@@ -379,7 +379,7 @@ def fit_energy_model(k, v_peak: float, *, corner="tt", temp_c=27.0, npat: int = 
         b = "\n".join([*st["options"], *body(k, text, pins, seq, f)])
         # the same window as the bench's energy (cycles 2 .. npat+2): the same activity in both
         rcs[f] = sizing.extract_rc(k, b, ["pc1", "pc2", "pc3", "pc4"], v_peak, f, corner=corner, temp_c=temp_c,
-                                   settle_cycles=2, cycles=npat,
+                                   settle_cycles=2, cycles=npat, uic=st["uic"],
                                    name=f"adder4_rc_{'ext' if extracted else 'sch'}_{corner}_{temp_c:g}C_"
                                         f"{v_peak:g}V_{f / 1e6:g}MHz")
     model = {pc: sizing.fit_two_term(rcs[F_FIT[0]][pc], rcs[F_FIT[1]][pc]) for pc in rcs[F_FIT[0]]}
