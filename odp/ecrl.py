@@ -15,7 +15,8 @@ from odp.cells.ecrl import DEFAULT_SIZE, GATES, NAMES, Gate, Size, topology  # n
 from odp.cells.ecrl import draw as _draw
 
 
-def gate(k, name: str, size=None, cell_name: str | None = None) -> Gate:
-    """Gate `name` drawn on kit `k` at `size` (None = the kit's default, a Size, a dict or (wn_um, wp_um))."""
+def gate(k, name: str, size=None, cell_name: str | None = None, tile_sizes=()) -> Gate:
+    """Gate `name` drawn on kit `k` at `size` (None = the kit's default, a Size, a dict or (wn_um, wp_um)).
+    tile_sizes: sizes of the other gates of the same block (one tile height, rails at the same y)."""
     topology(name)                     # unknown name -> OdpInputError listing the gates, before any drawing
-    return _draw(k, name, size, cell_name=cell_name)
+    return _draw(k, name, size, cell_name=cell_name, tile_sizes=tile_sizes)

@@ -146,3 +146,31 @@ def test_fill_keeps_off_the_signal_metal_above_and_below(tile):
         assert share_fill < 0.8 * share_free, (base, share_fill, share_free)
         checked += 1
     assert checked == 3
+
+
+def test_wider_carry_shares_the_tile_rails_and_routes():
+    """A carry cell wider than the others (SG13G2 wn 1.0 um once shorted C1_s0 to PC1: the row's pc bar, drawn
+    at the buffer's rail height, ran through the taller carry cell's own metal). Drawn on one tile, every cell's
+    vss and pc rails lie at one height, and the routed adder passes the router's connectivity check."""
+    k = odp.kit("ihp-sg13g2")
+    sizes = {"carry": (1.0, 0.2)}
+    cells = A.cells_of(k, sizes)
+    assert cells["carry"].size.wn_um == 1.0 and cells["buf"].size.wn_um == ecrl.DEFAULT_SIZE[k.name].wn_um
+    for rail in ("vss", "pc"):
+        ys = {(round(c.ports[rail][0].bottom, 4), round(c.ports[rail][0].top, 4)) for c in cells.values()}
+        assert len(ys) == 1, (rail, ys)
+    assert len({c.params["height_um"] for c in cells.values()}) == 1
+    # the default buffer alone sits lower: its pc rail is below the shared tile's
+    alone = odp.ecrl.gate(k, "buf")
+    assert alone.ports["pc"][0].top < cells["buf"].ports["pc"][0].top
+    r = A.adder4(k, log=lambda *a: None, do_fill=False, sizes=sizes)     # raises on any short or open
+    assert r.params["gates"] == 39
+
+
+def test_adder_refuses_cells_off_the_row_rails(monkeypatch):
+    """Cells drawn on different tiles (the old wn 1.0 carry) are refused before routing, naming the cell."""
+    k = odp.kit("ihp-sg13g2")
+    off = {kind: odp.ecrl.gate(k, kind, (1.0, 0.2) if kind == "carry" else None) for kind in ("carry", "sum", "buf")}
+    monkeypatch.setattr(A, "cells_of", lambda k_, sizes=None: off)
+    with pytest.raises(ValueError, match="carry cell's pc rail"):
+        A.adder4(k, log=lambda *a: None, do_fill=False)

@@ -91,7 +91,8 @@ def dut_text(k, kit_dir: Path, extracted: bool, r_max_ohm: float | None = 0.0,
     else:
         ref = (kit_dir / "adder4.spice").read_text()
         top = re.search(r"^\.subckt adder4 .*?^\.ends adder4", ref, re.M | re.S).group(0)
-        subs = [odp.ecrl.gate(k, g).sim_spice(k) for g in ("carry", "sum", "buf")]
+        from odp.blocks.adder4 import cells_of
+        subs = [c.sim_spice(k) for c in cells_of(k).values()]       # the sizes the adder is drawn with
         text = "\n".join(subs) + "\n" + top + "\n"
     heads = list(re.finditer(r"^\s*\.subckt\s+adder4\s+([^\n]*(?:\n\+[^\n]*)*)", text, re.M | re.I))
     require(bool(heads), "netlist", str(kit_dir), "a netlist with .subckt adder4")

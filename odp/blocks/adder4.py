@@ -90,20 +90,39 @@ def pc_of(stage: int) -> str:
 C_PER_UM_FF = {"sky130": 1.52 + 0.93 + 1.36 + 0.68, "ihp-sg13g2": 2.00 + 1.02 + 1.64 + 0.87}
 
 
-def row_cap_f(k: Kit, kinds) -> float:
+# Gate sizes of the adder where they differ from the kit's default cell size (odp.cells.ecrl.DEFAULT_SIZE).
+BLOCK_SIZES: dict = {}
+
+
+def sizes_of(k: Kit, sizes: dict | None = None) -> dict:
+    """Gate kind -> size used in the adder (`sizes` overrides BLOCK_SIZES; a kind named in neither gets None,
+    the kit's default)."""
+    return {kind: (sizes or BLOCK_SIZES.get(k.name, {})).get(kind) for kind in ("carry", "sum", "buf")}
+
+
+def cells_of(k: Kit, sizes: dict | None = None) -> dict:
+    """The adder's three cells, drawn on one tile (rails at one height for every size used)."""
+    from odp.cells.ecrl import size_for
+    sz = sizes_of(k, sizes)
+    used = [size_for(k, s) for s in sz.values()]
+    return {kind: odp.ecrl.gate(k, kind, s, tile_sizes=used) for kind, s in sz.items()}
+
+
+def row_cap_f(k: Kit, kinds, sizes: dict | None = None) -> float:
     """Capacitance one power clock charges through the gates `kinds` (for rail sizing only; the benches
     extract the real figure): every device width of every gate times C_PER_UM_FF."""
     from odp.cells.ecrl import devices, size_for, topology
-    s = size_for(k, None)
-    w = sum(d.w_um for kind in kinds for d in devices(topology(kind), s))
+    sz = sizes_of(k, sizes)
+    w = sum(d.w_um for kind in kinds for d in devices(topology(kind), size_for(k, sz[kind])))
     return w * C_PER_UM_FF[k.name] * 1e-15
 
 
 def adder4(k: Kit, name: str = "adder4", channel_tracks: int = 14, gap_um: float = 1.0, log=print,
-           f_hz: float = F_HZ, v_peak: float | None = None, do_fill: bool = True):
-    """Place and route the adder; returns odp.route.Routed (one top cell, hierarchical LVS reference)."""
+           f_hz: float = F_HZ, v_peak: float | None = None, do_fill: bool = True, sizes: dict | None = None):
+    """Place and route the adder; returns odp.route.Routed (one top cell, hierarchical LVS reference).
+    sizes: gate kind -> size (odp.ecrl.gate's `size`); None = BLOCK_SIZES (a kind not named: the kit's default)."""
     net = logic()
-    cells = {kind: odp.ecrl.gate(k, kind) for kind in ("carry", "sum", "buf")}
+    cells = cells_of(k, sizes)
     _, pitch = route_layers(k, ("M1", "M2", "M3"))
     H = max(c.params["height_um"] for c in cells.values())
     row_h = k.snap_up(H + channel_tracks * pitch)
@@ -130,6 +149,14 @@ def adder4(k: Kit, name: str = "adder4", channel_tracks: int = 14, gap_um: float
     # row rails: one met1 bar per rail over the whole row (the cells' own rails lie inside it)
     c0 = cells["buf"]
     vss_box, pc_box = c0.ports["vss"][0], c0.ports["pc"][0]
+    for kind, c in cells.items():
+        # a row rail is one bar at the buffer's rail height: a cell whose rail lies elsewhere would have the bar
+        # run through its own metal (a short the router's connectivity check reports, not a design)
+        for rail, box in (("vss", vss_box), ("pc", pc_box)):
+            b = c.ports[rail][0]
+            if abs(b.bottom - box.bottom) > 1e-6 or abs(b.top - box.top) > 1e-6:
+                raise ValueError(f"adder4: the {kind} cell's {rail} rail ({b.bottom:g}..{b.top:g} um) is not at the "
+                                 f"row's rail height ({box.bottom:g}..{box.top:g} um): draw the cells on one tile")
     from odp.devices.base import Port
     for s in range(STAGES):
         x0, x1 = rails_x[s]
@@ -173,8 +200,8 @@ def adder4(k: Kit, name: str = "adder4", channel_tracks: int = 14, gap_um: float
     rails = {}
     for pcn in ("PC1", "PC2", "PC3", "PC4"):
         kinds = [g.kind for s in range(STAGES) if pc_of(s) == pcn for g in rows[s]]
-        rails[pcn] = Rail(c_f=row_cap_f(k, kinds), v_peak=vp, f_hz=f_hz)
-    rails["VSS"] = Rail(c_f=row_cap_f(k, [g.kind for g in net.gates]), v_peak=vp, f_hz=f_hz)
+        rails[pcn] = Rail(c_f=row_cap_f(k, kinds, sizes), v_peak=vp, f_hz=f_hz)
+    rails["VSS"] = Rail(c_f=row_cap_f(k, [g.kind for g in net.gates], sizes), v_peak=vp, f_hz=f_hz)
     r = route(k, places, nets, pins=pins, rails=rails, name=name, log=log)
     # the finished tile's boundary: the density decks measure against it
     r.cell.shapes(k.layer(r.layout, "prbound")).insert(r.cell.dbbox())

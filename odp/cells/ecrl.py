@@ -230,24 +230,32 @@ def _rows(k, t: Topology, s: Size, ly, name: str, open_gate: str | None = None):
     return n, p
 
 
-def tile_height(k, s: Size) -> tuple[float, float]:
-    """(NMOS ring height, PMOS ring bottom) fixed for every gate of this kit and size: the tallest gate's."""
-    key = (k.name, s)
+def tile_height(k, s: Size, tile_sizes=()) -> tuple[float, float]:
+    """(NMOS ring height, PMOS ring height) of the tile: the tallest of every gate of this kit at size `s`
+    and at each of `tile_sizes` (the other sizes drawn in the same block), so that all of them share one
+    vss and one pc rail height."""
+    key = (k.name, s, tuple(sorted(set(tile_sizes) - {s}, key=repr)))
     if key not in _HEIGHT:
         import klayout.db as kdb
         hn = hp = 0.0
-        for t in GATES.values():
-            ly = kdb.Layout()
-            ly.dbu = k.dbu
-            n, p = _rows(k, t, s, ly, "probe")
-            hn = max(hn, n.ring.outer.height())
-            hp = max(hp, p.ring.outer.height())
+        for size in (s, *key[2]):
+            for t in GATES.values():
+                ly = kdb.Layout()
+                ly.dbu = k.dbu
+                n, p = _rows(k, t, size, ly, "probe")
+                hn = max(hn, n.ring.outer.height())
+                hp = max(hp, p.ring.outer.height())
         _HEIGHT[key] = (hn, hp)
     return _HEIGHT[key]
 
 
-def draw(k, name: str, size=None, open_gate: str | None = None, cell_name: str | None = None) -> Gate:
-    """Layout + LVS reference of gate `name` on the fixed-height tile (see odp.cells.tile)."""
+def draw(k, name: str, size=None, open_gate: str | None = None, cell_name: str | None = None,
+         tile_sizes=()) -> Gate:
+    """Layout + LVS reference of gate `name` on the fixed-height tile (see odp.cells.tile).
+
+    tile_sizes: the other sizes a block places beside this gate in one row; the tile is made tall enough
+    for all of them, so every gate's vss and pc rails lie at the same height (a gate of a larger size
+    would otherwise put its rails, and its own metal, where a row rail drawn for the others runs)."""
     import klayout.db as kdb
     from odp.cells import tile
     from odp.devices.pins import add_pin
@@ -259,7 +267,7 @@ def draw(k, name: str, size=None, open_gate: str | None = None, cell_name: str |
     cname = cell_name or f"ecrl_{name}"
     top = ly.create_cell(cname)
     nrow, prow = _rows(k, t, s, ly, cname, open_gate)
-    hn, hp = tile_height(k, s)
+    hn, hp = tile_height(k, s, tuple(size_for(k, z) for z in tile_sizes))
     m = tile.edge_margin(k)
     # vertical placement: the p-ring's bottom side (the vss rail) is centred on y=0, so a row mirrored
     # about y=0 lays its ring exactly onto this one (contacts coincide instead of violating their spacing);
@@ -267,8 +275,8 @@ def draw(k, name: str, size=None, open_gate: str | None = None, cell_name: str |
     gap = k.snap_up(2 * m)                              # >= nwell space to the p-ring (nwell.2a / NW.b)
     yb = -k.snap((nrow.ring.hole.bottom - nrow.ring.outer.bottom) / 2)
     y_n = yb - nrow.ring.outer.bottom
-    y_p = yb + hn + gap - prow.ring.outer.bottom
     pc_top = yb + hn + gap + hp
+    y_p = pc_top - prow.ring.outer.top      # the PMOS ring's top side is the pc rail: at the tile's height
     # horizontal: the NMOS row starts at the left margin (input pins); the PMOS row is right-aligned with it,
     # next to the out/outb verticals, so its out/outb tracks stay short
     x_n = m - nrow.cell.dbbox().left
