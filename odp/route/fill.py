@@ -129,6 +129,14 @@ def fill(k: Kit, layout: kdb.Layout, cell: kdb.Cell, log=None) -> dict:
         mid = (lo_d + hi_d) / 2 if hi_d is not None else lo_d
         want = area * (min(mid, lo_d + FILL_MARGIN) if spec.get("adjacent") else mid)
         pieces = _pieces(k, free, spec, drawn, w, wmax, sp)
+        if "over" in spec and have + pieces.area() < area * lo_d:
+            # too few sites over the lower layer's pieces (the SG13G2 adder with wn 1.0 um gates: GatPoly
+            # 14.3 % < GFil.g 15 %): add pieces of their own on the free area left, kept from the lower layer's
+            # pieces as from its drawn shapes (the same 'keep' rule) and from the pieces over them by the space
+            below = spec["over"][0]
+            rest = free - drawn.get(below, kdb.Region()).sized(_um(k, k.rule(spec["keep"][below]))) - pieces.sized(sp)
+            own = _pieces(k, rest, {}, drawn, w, wmax, sp)
+            pieces += _thin(own, have + pieces.area(), area * (lo_d + FILL_MARGIN))
         adj = kdb.Region()
         for g in spec.get("adjacent", ()):
             if g in k.layers:
