@@ -91,7 +91,14 @@ C_PER_UM_FF = {"sky130": 1.52 + 0.93 + 1.36 + 0.68, "ihp-sg13g2": 2.00 + 1.02 + 
 
 
 # Gate sizes of the adder where they differ from the kit's default cell size (odp.cells.ecrl.DEFAULT_SIZE).
-BLOCK_SIZES: dict = {}
+# SG13G2: every gate wn 1.0 um (cell default 0.5). On the extracted tile at ss/-40 C/0.9 V a gate output that
+# fell low floats below ground (C1_s0_b at -0.39 V: ~28 fF of routed wire against ~3 fF of gates, 9.7 fF of
+# it to its complement, pulled down as the complement returns to 0), so at the next evaluation the PMOS whose
+# gate it is (overdrive 0.45 + 0.39 V) lifts the side the NMOS tree must hold low while the tree's inputs (one
+# phase earlier) are already falling: the latch keeps its old value (docs/adder4.md, "Diagnosis"). The wiring
+# is the load, so a wider tree costs little C. Widening only the carry (3.0 um) moved the failure to the sum
+# gates that its slower output feeds.
+BLOCK_SIZES = {"ihp-sg13g2": {"carry": (1.0, 0.2), "sum": (1.0, 0.2), "buf": (1.0, 0.2)}}
 
 
 def sizes_of(k: Kit, sizes: dict | None = None) -> dict:
