@@ -798,7 +798,7 @@ def main(argv=None) -> int:
     ap.add_argument("--retune", action="store_true", help="--loop --resume: tune the saved designs again")
     ap.add_argument("--peak-over", type=float, default=0.0, help="--loop: aim the PC peak this fraction high")
     ap.add_argument("--widths", type=lambda x: [float(v) for v in x.split(",")], default=None,
-                    help="--retune: only these switch widths (um, comma list)")
+                    help="--loop: only these switch widths (um, comma list) in the search, or with --retune in the re-tuning")
     a = ap.parse_args(argv)
     from odp.kit.base import kit
     import odp.kit  # noqa: F401  (registers the kits)
@@ -887,8 +887,9 @@ def loop_search(k, a, ext: bool) -> tuple[dict, list]:
     def at_width(w):
         return tune_loop(k, pl.legal_design(k, with_switch(k, dl, w)), extracted=ext, name=f"pcgen_loop_w{w:g}",
                          peak_over=a.peak_over)
+    widths = tuple(a.widths) if a.widths else LOOP_WIDTHS
     with ThreadPoolExecutor(a.jobs) as ex:
-        return load, list(zip(LOOP_WIDTHS, ex.map(at_width, LOOP_WIDTHS)))
+        return load, list(zip(widths, ex.map(at_width, widths)))
 
 
 def extra_benches(k, a) -> int:

@@ -128,8 +128,17 @@ def l_min(k) -> float:
     return k.rule("mos.l_min")
 
 
-def driver_chain(k, w_sw_um: float, taper: float = 3.0, stages: int = 3) -> tuple:
-    """NMOS widths of an odd inverter chain tapering by `taper` to drive the switch gate."""
+DRIVER_STAGES = 1
+
+
+def driver_chain(k, w_sw_um: float, taper: float = 3.0, stages: int = DRIVER_STAGES) -> tuple:
+    """NMOS widths of an odd inverter chain tapering by `taper` to drive the switch gate.
+
+    One stage by default: the drawn chain's wiring, not its devices, set its gate drive. Measured on the
+    extracted cell (docs/pcgen.md, "Gate drive of the drawn driver"): with three stages (first two at the
+    minimum width) the nets between the stages carried 6-7 fF of wire each on SG13G2 against ~1 fF of gate
+    they feed, and the extracted driver cost 2.9x (SG13G2) / 3.2x (sky130) its schematic's gate drive. One
+    stage of w_sw/taper drives the switch gate straight from the timebase."""
     require(stages % 2 == 1, "stages", stages, "odd (gate = NOT tb)")
     wmin = w_min(k)
     ws, w = [], w_sw_um / taper

@@ -360,11 +360,11 @@ def small_design(kit_name: str) -> pg.Design:
     k = kit(kit_name)
     if k.name == "sky130":
         dev = dict(v_peak=1.8, vdd=1.8, vdc=0.544, r_core=22955, c_core=1.336e-13, c_other=8.8e-14, c_fix=1.961e-13,
-                   w_sw_um=4.0, l_um=0.15, nf_sw=2, w_xc_um=1.0, drv=(0.42, 0.445, 1.335), mim_density=2.06045e-15,
+                   w_sw_um=4.0, l_um=0.15, nf_sw=2, w_xc_um=1.0, drv=(1.335,), mim_density=2.06045e-15,
                    w_trim_um=0.42)
     else:
         dev = dict(v_peak=1.2, vdd=1.2, vdc=0.362, r_core=20796, c_core=1.514e-13, c_other=8.98e-14, c_fix=1.765e-13,
-                   w_sw_um=2.0, l_um=0.13, nf_sw=1, w_xc_um=0.5, drv=(0.15, 0.22, 0.665), mim_density=1.516e-15,
+                   w_sw_um=2.0, l_um=0.13, nf_sw=1, w_xc_um=0.5, drv=(0.665,), mim_density=1.516e-15,
                    w_trim_um=0.15)
     return pg.Design(kit=k.name, f_hz=13.56e6, q=100, l_h=90e-6, r_s=99.04, kappa=pg.zvs_ratio(0.5), c_pad=5e-13,
                      c_tank=9.176e-13, pn_ratio=2.0, trim_bits=4, c_unit=9.79e-15, code=(8, 9, 7, 8), **dev)
