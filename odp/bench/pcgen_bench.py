@@ -872,6 +872,7 @@ def design_from(s: dict) -> pg.Design:
 
 def save_search(path: Path, load: dict, table: list) -> None:
     """The loop's width search (`loop_search`) as JSON, for --resume."""
+    path.parent.mkdir(parents=True, exist_ok=True)     # a fresh tree has no figures folder yet
     path.write_text(json.dumps({"adder_load": load, "table": [(w, {"design": asdict(dw), "run": r})
                                                               for w, (dw, r) in table]}, default=float))
 
