@@ -188,6 +188,15 @@ and the brief's 50 % too. So the limits are kept. The measured figures are in do
 the loop"): the schematic generator comes within the hand figure; the extracted generator loses more in
 gate drive than the hand budget, which counts no wiring.
 
+**Measured after the driver fix (2026-12-16).** The extracted generator's extra gate drive was the wiring of
+the 3-stage chain (≈ 35 / 24 fF per phase on sky130 / SG13G2, against ≈ 1 fF of gate on each inner net;
+docs/pcgen.md "Gate drive of the drawn driver"). The budget above counts the chain's devices only, so it
+cannot see that. With one inverter stage (`pcgen.DRIVER_STAGES = 1`) the closed loop on the extracted adder
+(tt, 27 °C, 13.56 MHz, Q = 100, 8 patterns, 4 µm switch) gives, extracted generator: **SG13G2 0.517**
+(gate drive 1.40 µW, inductor R 1.27 µW, core 4.04 µW) and **sky130 0.516** (3.14, 3.02, 9.72 µW);
+schematic generator 0.577 / 0.610. The hand budget's gate-drive line (`kit_budget`) still assumes the
+3-stage chain; it was not re-derived for one stage.
+
 ## S6 — phase error ≤ 5° over 30 fixed-seed mismatch runs: **confirmed**
 
 A synchronous 2N node is a driven resonator; near resonance φ ≈ atan(2Q_L·Δf/f0), Δf0/f0 =

@@ -16,7 +16,8 @@ Code: `odp/blocks/pcgen.py` (topology, ZVS maths, Design, schematic), `odp/bench
 
 Per phase node PCk: off-chip L from Vdc with series R_s = 2πf0·L/Q (bench element); pad + ESD 0.5 pF
 (bench element, an assumption: the inductor is off-chip, so every PC has a pad); main NMOS switch to
-ground driven by an on-chip 3-inverter chain (taper 3, PMOS 2x) from the timebase; a cross-coupled
+ground driven by one on-chip inverter (w_sw/3, PMOS 2x) from the timebase (a 3-stage chain until
+2026-12-16: its drawn wiring tripled the gate drive, "Gate drive of the drawn driver" below); a cross-coupled
 NMOS (¼ of the switch) gated by the other node of the same 2N pair (PC1↔PC3, PC2↔PC4); a fixed MIM
 that brings C_tank up to what L ≤ 0.9·100 µH needs; a 4-bit binary MIM trim bank, each bit a MIM in
 series with our NMOS to ground, set by static code bits `dk_b`.
@@ -85,7 +86,7 @@ Planted fault (a), `tests/test_pcgen.py::test_efficiency_and_planted_fault_a`: b
 
 ## Layout (`make pcgen-layout KIT=...`, `odp/blocks/pcgen_layout.py`)
 
-One phase = switch + 2N partner as one matched NMOS row (partner unit in the middle), the 3-stage driver
+One phase = switch + 2N partner as one matched NMOS row (partner unit in the middle), the one-stage driver
 (NMOS/PMOS rows in their rings), the **4-bit** binary trim switches as one row of equal units in ruler order
 (bit b = 2^b units, every bit centred on the row; `ruler_order(4)` = `DCDBDCDADCDBDCD`), the fixed MIM and the
 four trim MIMs (bit b = 2^b unit C); four phases placed 2 x 2 and joined by a second routing pass. The design
@@ -167,36 +168,60 @@ The sky130 design chosen at 4 µm read 4.0 µW of core in its 1-pattern tuning r
 8 judged patterns of the final run. The loop therefore tunes over 4 patterns (`tune_loop(npat=4)`); the
 chosen widths were re-tuned that way (`RESUME=1 RETUNE=1 WIDTHS=...`).
 
-**Closed loop, 8 judged patterns after 6 settling, tt, 27 °C, 13.56 MHz, Q = 100**
-(`make pcgen-loop KIT=... NPAT=8 RESUME=1 RETUNE=1 WIDTHS=w PEAK_OVER=0.04`).
-The extracted generator is the adder-sized design, laid out, DRC/LVS clean and R+C extracted. It is
-run in its sign-off form: wire R below 10 Ω shorted, as `make signoff` does. The raw SG13G2 netlist
-stalled KLU at a trim gate's poly node and took 30+ min per run; shorted, a run takes 75 s. L and Vdc
-are tuned again on the extracted cell, because its MIM is drawn. µW:
+**Closed loop, 8 judged patterns after 6 settling, tt, 27 °C, 13.56 MHz, Q = 100, one-stage driver**
+(2026-12-16; `make pcgen-loop KIT=ihp-sg13g2 NPAT=8 WIDTHS=2,4 JOBS=2 PEAK_OVER=0.04` and
+`make pcgen-loop KIT=sky130 NPAT=8 WIDTHS=4 JOBS=1 PEAK_OVER=0.04`, on a fresh tree: width search,
+then the schematic and the extracted generator; `build/<kit>/figures/pcgen_loop.json`).
+The extracted generator is the adder-sized design, laid out, DRC/LVS clean and R+C extracted, run in its
+sign-off form (wire R below 10 Ω shorted, as `make signoff` does); L and Vdc are tuned again on it. µW:
 
-| kit, generator | patterns wrong | margin | **S5** | core | Vdc supply (inductor R) | gate drive | ZVS residue | peaks (V) |
-|---|---|---|---|---|---|---|---|---|
-| SG13G2 2 µm, schematic | 1 / 8 (level) | 0.888 V | 0.522 | 3.92 | 6.51 (1.06) | 1.00 | 0.206 V | 1.19–1.21 |
-| **SG13G2 2 µm, extracted** | **0 / 8** | 0.958 V | **0.389** | 4.02 | 7.34 (1.31) | **2.93** | 0.140 V | 1.26–1.27 |
-| sky130 4 µm, schematic | 0 / 8 | 1.322 V | 0.555 | 9.30 | 13.85 (2.44) | 2.91 | 0.227 V | 1.85–1.90 |
-| **sky130 4 µm, extracted** | **0 / 8** | 1.411 V | **0.385** | 9.46 | 15.31 (3.07) | **9.29** | 0.217 V | 1.90–1.94 |
+| kit, generator | patterns wrong | margin | **S5** | core | Vdc supply (inductor R) | gate drive | timebase | ZVS residue | peaks (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| SG13G2 4 µm, schematic | 0 / 8 | 0.890 V | 0.577 | 3.87 | 5.75 (1.08) | 0.88 | 0.08 | 0.125 V | 1.20–1.22 |
+| **SG13G2 4 µm, extracted** | **0 / 8** | 0.979 V | **0.517 ≥ 0.50** | 4.04 | 6.30 (1.27) | **1.40** | 0.12 | 0.168 V | 1.28–1.29 |
+| sky130 4 µm, schematic | 0 / 8 | 1.320 V | 0.610 | 9.26 | 13.78 (2.41) | 1.36 | 0.05 | 0.221 V | 1.84–1.89 |
+| **sky130 4 µm, extracted** | **0 / 8** | 1.463 V | **0.516 ≥ 0.40** | 9.72 | 15.48 (3.02) | **3.14** | 0.23 | 0.325 V | 1.94–1.97 |
 
-- **S5 on the extracted generator driving the extracted adder fails on both kits**: 0.389 against 0.50
-  on SG13G2, and 0.385 against 0.40 on sky130.
-- With the schematic generator the same loop gives 0.522 / 0.555: both meet their limits, and the hand
-  budget (0.50 / 0.57). What the layout adds is gate drive: 2.93 against 1.00 µW on SG13G2, and 9.29
-  against 2.91 µW on sky130. On SG13G2 it is dynamic: the static Vdd current of the extracted cell is 0.5 nA, the
-  same as the schematic's (`op` with the timebase held). That is about 24 fF more switched per phase
-  (sky130: about 36 fF). Where
-  from (driver-to-switch wiring, or gate wires coupled to the swinging PC rails) is not found yet; the
-  extracted internal nets carry no names.
-- The schematic generator's one wrong pattern on SG13G2 is a level miss, not a logic error: an output
-  reached 0.95 V in the ±T/16 window against the 0.96 V (0.8·1.2) the S1 test asks.
-- Why the levels are tight: the generator's pulse is narrower than the bench's sine (it rings at 1.29 F),
-  so ±T/16 reaches further down its slope. `PEAK_OVER` aims the peak a few % high to buy that back.
-- Phase errors in the loop are within ±0.9°.
-- Both kits aim the peak 4 % high (`PEAK_OVER=0.04`). At the plain target the tuned sky130 design had
-  2 of 4 patterns with outputs at 1.42–1.43 V against the 1.44 V level.
+- Width search in the loop (4-pattern tuning runs): SG13G2 2 µm 0.522, **4 µm 0.536** (1 µm not run this
+  time); sky130 only 4 µm was tuned (0.566). With the cheaper driver the SG13G2 optimum moved from 2 to 4 µm.
+- Phase errors within ±0.9° (SG13G2) and ±0.7° (sky130).
+- The extracted sky130 generator's peaks sit 4–5 % above the 1.87 V aimed at (the tuner keeps the most
+  efficient run within 5 %); its core reads 0.46 µW above the schematic's for that reason.
+
+Before (3-stage chain, same commands then with `RESUME=1 RETUNE=1 WIDTHS=2` / `WIDTHS=4`): SG13G2 2 µm
+0.522 schematic / **0.389** extracted (gate drive 1.00 / 2.93 µW); sky130 4 µm 0.555 / **0.385** (2.91 / 9.29 µW).
+
+### Gate drive of the drawn driver (where the 3x went)
+
+Measured on the `small_design` generator (RC-model load, tt, 27 °C, 13.56 MHz, Q = 100, `pcgen_bench.simulate`),
+the schematic against its extraction, and the extraction with parts of it removed:
+
+| gate drive, µW | sky130 | SG13G2 |
+|---|---|---|
+| schematic, 3-stage chain | 2.81 | 0.98 |
+| extracted, 3-stage chain | 8.95 | 2.93 |
+| extracted, every C card removed (devices and junctions kept) | 3.22 | 1.02 |
+| extracted, junction AD/AS/PD/PS zeroed (wire C kept) | 8.61 | – |
+| extracted, C of the phase's routing removed | 5.87 | – |
+| extracted, C inside the driver cells removed | 5.90 | – |
+
+- It is the **wiring C of the driver chain**, not the junctions: sky130's junction areas add 0.34 µW; the
+  rest (5.7 µW, ≈ 35 fF per phase at 1.8 V) is wire. Half of it is the phase's routing of the chain nets
+  (i0 5.0, i1 4.1, g 5.1 + 2.8 fF inside the switch row), half is inside the six inverter-half cells
+  (each pin's met2 track and met3 access pad: ≈ 1.5 fF on Y, 0.9 fF on A per half).
+- SG13G2 (kpex, flat): per phase i0 7.4, i1 6.4, g 8.4–9.5 fF, mostly to vdd and vss; the switch gate g
+  couples 1–3 fF to the PC rails (small). Without any C card the extracted cell's S5 is 0.506 against the
+  schematic's 0.511, so the layout's whole S5 loss on this bench was parasitic C.
+- The first two stages were minimum devices: each net between stages carried 6–7 fF of wire to feed about
+  1 fF of gate. The chain bought nothing. One inverter of w_sw/3 (`pcgen.DRIVER_STAGES = 1`) now drives
+  the switch gate from the timebase: extracted gate drive 3.22 µW (sky130) / 0.92 µW (SG13G2) on the same
+  bench, S5 0.425 / 0.504 (extracted), 0.557 / 0.553 (schematic).
+- What moves to the timebase: its sources now charge the inverter's input (1.335 + 2.67 µm of gate) as well
+  as the tb wiring they already charged (10–37 fF per tb net in the extraction). The bench meters the
+  timebase as the real power of its ideal sources, as before (0.12 / 0.23 µW in the loop above).
+- The schematic is not given the layout's junction areas: SG13G2's model computes them when as = 0
+  (0.34 µm diffusion, the same as kpex extracts); on sky130 they are 0.34 µW of the 5.7 µW and are left out
+  of the schematic (Netgen would compare them against Magic's per-unit values).
 
 
 ## F, Q, supply and temperature (RC model; `make pcgen-fq`, `make pcgen-pvt`)
@@ -232,8 +257,8 @@ points were not run in the session (`make pcgen-pvt KIT=sky130`, ~10 min on a fr
 
 Ours:
 - on the RC model: 38 % at 10 MHz and 51–52 % at 13.56 MHz (0.55 at Q = 200);
-- closed on the extracted adder at 13.56 MHz: 0.52 / 0.55 (SG13G2 / sky130) with the schematic
-  generator, and 0.39 / 0.385 with the extracted one.
+- closed on the extracted adder at 13.56 MHz, one-stage driver: 0.577 / 0.610 (SG13G2 / sky130) with the
+  schematic generator, and 0.517 / 0.516 with the extracted one (0.39 / 0.385 with the old 3-stage chain).
 
 What limits it, in order (hand budget: docs/hand-analysis.md, "S5 again"):
 1. **The load is small.** The paper's CLA is ≈ 5 pF per phase (Table 1), so the tank's C *is* the logic and
@@ -242,16 +267,18 @@ What limits it, in order (hand budget: docs/hand-analysis.md, "S5 again"):
 2. **Fixed C that only loses.** The off-chip L ≤ 90 µH forces C_tank ≈ 0.92 pF at f0 = 1.29·13.56 MHz.
    The inductor's R then costs 1.1–1.3 / 2.4–2.8 µW whatever the load.
 3. **Switches and gate drive.** At the best width, conduction + gate drive ≈ 2.1 / 4.4 µW (hand). The
-   extracted SG13G2 driver costs 1.9 µW more gate drive than its schematic.
+   extracted one-stage driver still costs 1.6x / 2.3x its schematic's gate drive (1.40 / 3.14 µW against
+   0.88 / 1.36): the switch-gate wire and the cells' access pads.
 The efficiency rises with Q and with the logic's size: with a lossless switch it would be 0.74 / 0.77.
 
 ## Not done
 
-- S5 in the closed loop on the extracted generator is below the limit on both kits (0.389 < 0.50 SG13G2,
-  0.385 < 0.40 sky130). The next step is the driver layout's extra gate drive: 1.9 / 6.4 µW, about 3x
-  the schematic's. The schematic generator meets both limits.
-- The extracted generator's gate nets carry no names in kpex. A text label on each gk net would let the
-  wiring C be read directly.
+- The drawn driver still costs 1.6x (SG13G2) / 2.3x (sky130) its schematic's gate drive: the switch gate
+  wire (g: 5.1 + 2.8 fF on sky130) and each row's met2-track + met3 pad per pin (`m3_access`). A compact
+  inverter cell (NMOS and PMOS on one gate stripe, no per-pin pads) would take most of the rest.
+- The sky130 schematic carries no junction areas (0.34 µW of gate drive on the 3-stage design).
+- The loop's width search this session: SG13G2 2 and 4 µm only, sky130 4 µm only.
+- The F/Q and PVT tables above were measured with the 3-stage chain and were not re-run.
 - The loop's efficiency figure is tt 27 °C only. The PVT sweep (`make pcgen-pvt`) is still on the RC model.
 - The F/Q and PVT sweeps are on the RC model, not on the extracted adder (an extracted-adder run takes
   minutes per point).
