@@ -216,9 +216,13 @@ the schematic against its extraction, and the extraction with parts of it remove
   1 fF of gate. The chain bought nothing. One inverter of w_sw/3 (`pcgen.DRIVER_STAGES = 1`) now drives
   the switch gate from the timebase: extracted gate drive 3.22 µW (sky130) / 0.92 µW (SG13G2) on the same
   bench, S5 0.425 / 0.504 (extracted), 0.557 / 0.553 (schematic).
-- What moves to the timebase: its sources now charge the inverter's input (1.335 + 2.67 µm of gate) as well
-  as the tb wiring they already charged (10–37 fF per tb net in the extraction). The bench meters the
-  timebase as the real power of its ideal sources, as before (0.12 / 0.23 µW in the loop above).
+- What moves to the timebase: its sources now charge the inverter's input (w_sw/3 + 2·w_sw/3 of gate) as
+  well as the tb wiring they already charged. Measured as the charge the tb sources deliver per period
+  (same bench, extracted `small_design`): sky130 30.0 → 30.7 fF per phase, SG13G2 17.4 → 20.4 fF. Were a
+  Vdd-fed buffer to deliver it (Vdd·Q·F), that is +0.13 / +0.23 µW against the −5.7 / −2.0 µW of gate
+  drive: the fix holds under that stricter count too. The bench meters the timebase, as before, as the
+  real power of its ideal sources (0.12 / 0.23 µW in the loop above); most of the tb charge is the top-level
+  tb wiring of the 2 x 2 placement, which neither count attributes to the generator (see Not done).
 - The schematic is not given the layout's junction areas: SG13G2's model computes them when as = 0
   (0.34 µm diffusion, the same as kpex extracts); on sky130 they are 0.34 µW of the 5.7 µW and are left out
   of the schematic (Netgen would compare them against Magic's per-unit values).
@@ -277,6 +281,8 @@ The efficiency rises with Q and with the logic's size: with a lossless switch it
   wire (g: 5.1 + 2.8 fF on sky130) and each row's met2-track + met3 pad per pin (`m3_access`). A compact
   inverter cell (NMOS and PMOS on one gate stripe, no per-pin pads) would take most of the rest.
 - The sky130 schematic carries no junction areas (0.34 µW of gate drive on the 3-stage design).
+- The timebase nets carry 17–31 fF per phase of wiring (top-level routing from the pins across the 2 x 2
+  placement); the bench counts only their sources' real power, not Vdd·Q·F (1.6 / 5.4 µW, SG13G2 / sky130).
 - The loop's width search this session: SG13G2 2 and 4 µm only, sky130 4 µm only.
 - The F/Q and PVT tables above were measured with the 3-stage chain and were not re-run.
 - The loop's efficiency figure is tt 27 °C only. The PVT sweep (`make pcgen-pvt`) is still on the RC model.
