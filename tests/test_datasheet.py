@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from odp.spec import load_spec
 from odp.views import datasheet as ds
 
 CASES = Path(__file__).parent / "cases" / "datasheet"
@@ -29,8 +30,9 @@ def test_measured_rows_carry_value_margin_and_command(sheet):
     text, nm, _ = sheet
     s5 = _row(text, "S5")
     # | row | quantity | limit | brief | min | typ | max | margin | coverage | command |
-    assert s5[4] == s5[5] == s5[6] == "0.4625"
-    assert s5[7] == f"{0.4625 - 0.40:.4g}"            # margin to the sky130 limit (>= 0.40)
+    assert s5[4] == s5[5] == s5[6] == "0.5625"
+    lim = next(r for r in load_spec()["rows"] if r["id"] == "S5")["kits"]["sky130"]["limit"]
+    assert s5[7] == f"{0.5625 - lim:.4g}"             # margin to the sky130 limit in force
     assert ">= 50 %" in s5[3] and s5[8] == "1/1" and s5[9] == "`make pcgen KIT=sky130`"
     s2 = _row(text, "S2")
     assert (s2[4], s2[6], s2[7]) == ("0", "2", "-2")   # worst margin of a failing figure is shown, not hidden

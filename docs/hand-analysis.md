@@ -118,7 +118,7 @@ frequency (ring 21.6 → 17 fF from 13.56 to 50 MHz) and with supply, but logic 
 C_tank ≥ 1.4 pF (see S5), so a 25 % change in it is < 4 % of C_tank → < 2 % in f.
 Temperature: MIM TC1 = 3.6 ppm/K (SG13G2 `capacitors_mod.lib` line 45), negligible.
 
-## S5 — efficiency ≥ 50 % at 13.56 MHz, Q = 100: **revised on sky130 (≥ 40 %), confirmed on SG13G2**
+## S5 — efficiency ≥ 50 % at 13.56 MHz, Q = 100: **confirmed on both kits** (sky130 was lowered to 40 % until 2026-12-16; restored, see the end of this section)
 
 "Delivered" = energy from every source in the bench: the generator's DC supply, the on-chip
 gate-driver supply, and the timebase sources (their charge into the first driver gates).
@@ -197,6 +197,15 @@ cannot see that. With one inverter stage (`pcgen.DRIVER_STAGES = 1`) the closed 
 schematic generator 0.577 / 0.610. The hand budget's gate-drive line (`kit_budget`) still assumes the
 3-stage chain; it was not re-derived for one stage.
 
+**sky130 limit restored to the brief's 50 % (2026-12-16).** The 40 % rested on the first estimate above
+(43 %: a guessed core of 84 fJ per phase and the 3-stage chain). Both inputs are gone: the measured load gives
+the hand budget 0.569 (brief: 50 %), and the one-stage driver measures 0.516 on the extracted generator in the
+closed loop. No standing reason lowers the limit, so `spec/spec.json` holds sky130 at 0.50 like SG13G2. What
+it shows at once: planted fault (a) (quarter-width switches) reads 0.427 on the sized sky130 generator
+(nominal 0.561), which 0.50 catches and 0.40 did not; and the sign-off's S5 bench (the extracted `small_design`
+generator on the RC-model load, not on the adder) reads 0.414 < 0.50 on sky130, a FAIL until the sign-off
+measures S5 the way issue 6 defines it (extracted generator driving the extracted adder).
+
 ## S6 — phase error ≤ 5° over 30 fixed-seed mismatch runs: **confirmed**
 
 A synchronous 2N node is a driven resonator; near resonance φ ≈ atan(2Q_L·Δf/f0), Δf0/f0 =
@@ -218,5 +227,5 @@ measures what trim cannot correct. Estimated worst of 30 ≈ 1°, limit 5° kept
 | S2 | ±30° | errors = 0 | errors = 0 | thesis: functional 40–140° |
 | S3 | 30 % of 2(RC/T)CV² | 30 % of E_na + (π²/8)·2(RC/T)CV² | same | ECRL energy flat in f; pure RC fails by design |
 | S4 | 5 % | 5 % | 5 % | 5 % = 10 % of C; logic C < 15 % of C_tank |
-| S5 | ≥ 50 % | ≥ 40 % | ≥ 50 % | C_tank fixed by L ≤ 90 µH; hand budget with the measured adder load 0.57 / 0.51 (first estimate 43 % / 54 %) |
+| S5 | ≥ 50 % | ≥ 50 % (40 % until 2026-12-16) | ≥ 50 % | C_tank fixed by L ≤ 90 µH; hand budget with the measured adder load 0.57 / 0.51 (first estimate 43 % / 54 %) |
 | S6 | ≤ 5° | ≤ 5° | ≤ 5° | Q_L·σ(ΔC/C) ≈ 0.3°, trim fixed across seeds |
