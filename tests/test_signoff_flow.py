@@ -162,3 +162,29 @@ def test_energy_result_becomes_an_s3_figure(tmp_path):
     verdicts = [v for v in spec.check(spec.load_spec(), KIT, spec.load_figures(path.parent, KIT)[0], "signoff")
                 if v.row == "S3" and v.judged]
     assert [v.status for v in verdicts] == ["FAIL"] and verdicts[0].value == pytest.approx(0.42)
+
+
+@pytest.mark.parametrize("kit", ["sky130", "ihp-sg13g2"])
+def test_s5_is_judged_on_the_closed_loop_with_the_extracted_adder(kit):
+    """Issue 6 defines S5 on the extracted generator driving the extracted adder: the judged point is that
+    loop; the RC-model load only informs (it read 0.414 where the loop reads about 0.5 on sky130)."""
+    import odp
+    chain = clean_chain() | {"pcgen_layout": {"design": {}}}
+    s5 = [x for x in flow.bench_tasks(odp.kit(kit), "short", chain) if x["row"] == "S5"]
+    assert {x["kind"] for x in s5 if x["judged"]} == {"pcgen_loop"}
+    assert {x["kind"] for x in s5 if not x["judged"]} == {"pcgen_eff"}
+    loop = next(x for x in s5 if x["judged"])
+    assert loop["npat"] >= 4 and loop["kit_dir"].endswith("adder4") and len(loop["inputs"]) == 2
+
+
+def test_loop_result_is_the_judged_s5_figure_and_the_rc_model_is_not(tmp_path):
+    import odp
+    k = odp.kit(KIT)
+    s5 = [x for x in flow.bench_tasks(k, "short", clean_chain() | {"pcgen_layout": {"design": {}}}) if x["row"] == "S5"]
+    res = [{"eff": 0.45, "patterns": 8, "l_h": 9e-5, "vdc": 0.58} if x["kind"] == "pcgen_loop" else {"eff": 0.9}
+           for x in s5]
+    path = flow.figures_from(k, s5, res, tmp_path / "f")
+    v = spec.check(spec.load_spec(), KIT, spec.load_figures(path.parent, KIT)[0], "signoff")
+    judged = [x for x in v if x.row == "S5" and x.judged]
+    # the good RC-model figure at the same corner does not hide the failing loop
+    assert [x.status for x in judged] == ["FAIL"] and judged[0].value == pytest.approx(0.45)

@@ -41,8 +41,13 @@ KITS = ("sky130", "ihp-sg13g2")
 # ngspice.flatten_libs) an extracted adder period costs ~10-20 s instead of ~90 s on sky130.
 # S3 fits its model and measures its energy over npat_s3 patterns (the bench's own default, 8: fewer than 4 hold
 # repeated data and under-read the activity).
-PROFILES = {"short": {"npat_s1": 16, "npat_s2": 1, "npat_s3": 8, "periods": 12, "mc_seeds": None},
-            "full": {"npat_s1": None, "npat_s2": 64, "npat_s3": 32, "periods": None, "mc_seeds": None}}
+# S5's judged point is the closed loop (issue 6): the extracted generator driving the extracted adder, L and
+# Vdc (off-chip, bench settings) and the trim code (a digital setting) tuned on it, then npat_s5 judged patterns.
+PROFILES = {"short": {"npat_s1": 16, "npat_s2": 1, "npat_s3": 8, "npat_s5": 8, "periods": 12, "mc_seeds": None},
+            "full": {"npat_s1": None, "npat_s2": 64, "npat_s3": 32, "npat_s5": 16, "periods": None, "mc_seeds": None}}
+# The loop aims the peak this much above v_peak: the generator's pulse is narrower than the bench's sine, so
+# the S1 read window (+-T/16) reaches further down its slope (docs/pcgen.md, "Closing the loop")
+LOOP_PEAK_OVER = 0.04
 
 
 # ------------------------------------------------------------------------------------------- stamps
@@ -303,6 +308,8 @@ def sim_task(t: dict) -> dict:
                 "errors": r["errors"], "seconds": time.monotonic() - t0}
     from odp.bench import pcgen_bench as pb
     d = at_supply(design_of(t["design"]), t["supply_v"])
+    if t["kind"] == "pcgen_loop":
+        return loop_task(k, t, d, own, t0)
     tag = f"signoff_{t['kind']}_{t['corner']}_{t['temp_c']:g}C_{t['supply_v']:g}V"
     with generator_extracted(k, Path(t["netlist"]), d):
         if t["kind"] == "pcgen_freq":
@@ -319,6 +326,26 @@ def sim_task(t: dict) -> dict:
             r = pb.simulate(k, d, tag, **kw)
     return {"eff": r["eff"], "phase_err_deg": r["phase_err_deg"], "peak_v": r["peak_v"],
             "seconds": time.monotonic() - t0}
+
+
+def loop_task(k, t: dict, d, own: Path, t0: float) -> dict:
+    """S5 as issue 6 defines it: the extracted generator driving the extracted adder (pcgen_bench.loop). The
+    off-chip L and Vdc and the trim code are tuned on this pair first (`tune_loop`, the MIM as drawn), as a
+    board would be set; the figure is then measured over npat judged patterns, which must all be right."""
+    from odp.bench import pcgen_bench as pb
+    own.mkdir(parents=True, exist_ok=True)
+    gen = own / "pcgen_extracted.spice"
+    gen.write_text(extracted_generator(k, Path(t["netlist"]), d))
+    kw = {"extracted": True, "netlist": gen, "adder_dir": Path(t["kit_dir"]), "corner": t["corner"],
+          "temp_c": t["temp_c"]}
+    dx, tuned = pb.tune_loop(k, d, iters=2, fixed_c=True, peak_over=LOOP_PEAK_OVER, name="signoff_loop_tune", **kw)
+    r = pb.loop(k, dx, t["npat"], name="signoff_loop", **kw)
+    require(r["errors"] == 0, "S5 loop", f"{r['errors']} of {r['patterns']} adder patterns wrong",
+            "every pattern right (an efficiency of a failing adder is not a figure)")
+    keep = ("eff", "errors", "patterns", "margin_v", "peak_v", "phase_err_deg", "p_core_w", "p_dc_w", "p_rs_w",
+            "p_gd_w", "p_tb_w", "p_src_w", "zvs_v")
+    return {**{a: r[a] for a in keep if a in r}, "l_h": dx.l_h, "vdc": dx.vdc, "code": list(dx.code),
+            "tune_log": tuned.get("tune_log"), "seconds": time.monotonic() - t0}
 
 
 def bench_tasks(k, profile: str, chain: dict) -> list[dict]:
@@ -346,7 +373,12 @@ def bench_tasks(k, profile: str, chain: dict) -> list[dict]:
                      "periods": prof["periods"]}
                 if row["id"] == "S4":
                     tasks.append(common | g | {"kind": "pcgen_freq"})
-                elif row["id"] == "S5":
+                elif row["id"] == "S5" and p.get("load") == "adder4":
+                    if "netlist" in pex_a:      # closed loop on the extracted adder
+                        tasks.append(common | g | {"kind": "pcgen_loop", "npat": prof["npat_s5"],
+                                                   "kit_dir": str(base / "adder4"),
+                                                   "inputs": [pex_g["netlist"], pex_a["netlist"]]})
+                elif row["id"] == "S5":         # the logic's RC model as the load
                     tasks.append(common | g | {"kind": "pcgen_eff"})
                 else:
                     from odp.spec import _seeds
@@ -381,8 +413,9 @@ def figures_from(k, tasks: list[dict], results: list[dict | None], folder: Path)
         elif t["kind"] == "pcgen_freq":
             figs.append({"row": "S4", "value": r["value"], "unit": "ratio",
                          "conditions": cond | {"f_ac_hz": r["f_ac_hz"], "f_lc_hz": r["f_lc_hz"]}})
-        elif t["kind"] == "pcgen_eff":
-            figs.append({"row": "S5", "value": r["eff"], "unit": "ratio", "conditions": cond})
+        elif t["kind"] in ("pcgen_eff", "pcgen_loop"):
+            extra = {"patterns": r["patterns"], "l_h": r["l_h"], "vdc": r["vdc"]} if t["kind"] == "pcgen_loop" else {}
+            figs.append({"row": "S5", "value": r["eff"], "unit": "ratio", "conditions": cond | extra})
         else:
             mc.setdefault(json.dumps(t["point"], sort_keys=True), (cond, []))[1].append((t["seed"], r))
     for cond, runs in mc.values():
@@ -576,14 +609,18 @@ def _summary(t: dict, r: dict) -> str:
     if t["kind"] == "pcgen_freq":
         return f"f_ac/f_LC - 1 = {r['value']:+.4f}"
     if t["kind"] == "pcgen_eff":
-        return f"efficiency {r['eff']:.4f}"
+        return f"efficiency {r['eff']:.4f} (RC-model load)"
+    if t["kind"] == "pcgen_loop":
+        return (f"efficiency {r['eff']:.4f} (closed loop on the extracted adder, {r['errors']} of {r['patterns']} "
+                f"patterns wrong, L {r['l_h'] * 1e6:.2f} uH, Vdc {r['vdc']:.4f} V)")
     return f"max |phase error| {max(abs(x) for x in r['phase_err_deg']):.3f} deg"
 
 
 def _priority(t: dict) -> tuple:
-    """Start order: judged points before information points, then the cheap generator runs (AC, one
-    transient) before the long adder transients, so that a budget cut leaves the fewest judged rows out."""
-    kind = {"pcgen_freq": 0, "pcgen_eff": 1, "adder_energy": 2, "adder": 2, "pcgen_mc": 3}[t["kind"]]
+    """Start order: judged points before information points; among them the S5 closed loop first (the longest
+    single run, so it does not end the flow alone), then the cheap generator runs (AC, one transient) before
+    the long adder transients, so that a budget cut leaves the fewest judged rows out."""
+    kind = {"pcgen_loop": -1, "pcgen_freq": 0, "pcgen_eff": 1, "adder_energy": 2, "adder": 2, "pcgen_mc": 3}[t["kind"]]
     return (not t["judged"], kind, t["row"], task_name(t))
 
 
