@@ -20,7 +20,7 @@ setup: .venv/.installed build/kpex-venv/bin/kpex
 PY312 ?= $(firstword $(wildcard /root/.pyenv/versions/3.12*/bin/python) $(shell command -v python3.12))
 build/kpex-venv/bin/kpex:
 	$(PY312) -m venv build/kpex-venv
-	build/kpex-venv/bin/pip install -q klayout-pex
+	build/kpex-venv/bin/pip install -q klayout-pex==0.6.12
 
 .venv/.installed: pyproject.toml
 	python3 -m venv .venv

@@ -354,20 +354,27 @@ def lvs_reference(k: Kit, text: str) -> str:
 
 
 def small_design(kit_name: str) -> pg.Design:
-    """A fixed realistic Design (numbers of `make pcgen` at 13.56 MHz, Q = 100, docs/pcgen.md) with a
-    4-bit trim bank (code found by the trim search, docs/pcgen.md), for tests and the make target's default."""
+    """The generator the layout draws, the sign-off checks and the views describe: sized on the extracted adder
+    and tuned in the closed loop on it (`make pcgen-loop KIT=sky130 NPAT=8 WIDTHS=4 JOBS=1 PEAK_OVER=0.04`,
+    `make pcgen-loop KIT=ihp-sg13g2 NPAT=8 WIDTHS=2,4 JOBS=2 PEAK_OVER=0.04`, 2026-12-16; the "design" of
+    build/<kit>/figures/pcgen_loop.json, 4 significant digits): the adder's heaviest phase as the RC load, L at
+    90 uH with the fixed MIM making up C_tank, a 4 um switch (the loop's best width on both kits), one driver
+    inverter, the trim code the loop chose. Its extracted netlist drove the extracted adder at S5 0.516 (sky130)
+    and 0.539 (SG13G2) in that run (docs/pcgen.md)."""
     from odp.kit.base import kit
     k = kit(kit_name)
     if k.name == "sky130":
-        dev = dict(v_peak=1.8, vdd=1.8, vdc=0.544, r_core=22955, c_core=1.336e-13, c_other=8.8e-14, c_fix=1.961e-13,
-                   w_sw_um=4.0, l_um=0.15, nf_sw=2, w_xc_um=1.0, drv=(1.335,), mim_density=2.06045e-15,
-                   w_trim_um=0.42)
+        dev = dict(v_peak=1.8, vdd=1.8, vdc=0.5575, r_s=87.75, r_core=9675, c_core=4.180e-13, c_other=1.341e-13,
+                   c_fix=1.220e-13, l_um=0.15, mim_density=2.06045e-15, c_unit=1.562e-14, w_trim_um=0.42,
+                   code=(5, 7, 9, 10))
     else:
-        dev = dict(v_peak=1.2, vdd=1.2, vdc=0.362, r_core=20796, c_core=1.514e-13, c_other=8.98e-14, c_fix=1.765e-13,
-                   w_sw_um=2.0, l_um=0.13, nf_sw=1, w_xc_um=0.5, drv=(0.665,), mim_density=1.516e-15,
-                   w_trim_um=0.15)
-    return pg.Design(kit=k.name, f_hz=13.56e6, q=100, l_h=90e-6, r_s=99.04, kappa=pg.zvs_ratio(0.5), c_pad=5e-13,
-                     c_tank=9.176e-13, pn_ratio=2.0, trim_bits=4, c_unit=9.79e-15, code=(8, 9, 7, 8), **dev)
+        dev = dict(v_peak=1.2, vdd=1.2, vdc=0.3662, r_s=91.15, r_core=9552, c_core=3.905e-13, c_other=1.270e-13,
+                   c_fix=9.389e-14, l_um=0.13, mim_density=1.516e-15, c_unit=1.444e-14, w_trim_um=0.15,
+                   code=(5, 8, 8, 11))
+    c_pad = 5e-13
+    return pg.Design(kit=k.name, f_hz=13.56e6, q=100, l_h=90e-6, kappa=pg.zvs_ratio(0.5), c_pad=c_pad,
+                     c_tank=dev["c_core"] + c_pad + dev["c_other"] + dev["c_fix"], w_sw_um=4.0, nf_sw=4, w_xc_um=1.0,
+                     drv=(1.335,), pn_ratio=2.0, trim_bits=4, **dev)
 
 
 def signoff(k: Kit, b: Built, outdir, pex: bool = True) -> dict:

@@ -169,7 +169,8 @@ def kpex_exe() -> Path:
         return exe
     py312 = next(iter(sorted(Path("/root/.pyenv/versions").glob("3.12*/bin/python"))), None) or shutil.which("python3.12")
     subprocess.run([py312, "-m", "venv", str(KPEX_VENV)], check=True)
-    subprocess.run([str(KPEX_VENV / "bin/pip"), "install", "-q", "klayout-pex"], check=True)
+    # the same version the Makefile pins (kpex's output format and engine change between releases)
+    subprocess.run([str(KPEX_VENV / "bin/pip"), "install", "-q", "klayout-pex==0.6.12"], check=True)
     return exe
 
 
@@ -203,7 +204,9 @@ def pex(gds: Path, cell: str, outdir: Path, spice: Path | None = None) -> PexRes
         spice = outdir / f"{cell}.cdl"
         spice.write_text(f".subckt {cell}\n.ends {cell}\n")
     gds = top_labels_only(gds, cell, outdir / f"{cell}.pex.gds")
-    cmd = [str(kpex_exe()), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds),
+    # --log-level warning: at its default level kpex prints every extracted R and C into its log (a 56 000-line
+    # table on the adder tile); side by side on the SG13G2 adder under the same load, 316 s against 365 s
+    cmd = [str(kpex_exe()), "extract", "--log-level", "warning", "--pdk", "ihp-sg13g2", "--gds", str(gds),
            "--schematic", str(Path(spice).resolve()), "--cell", cell, "--2.5D", "--blackbox", "true",
            "--mode", "RC", "--out-dir", str(outdir)]
     p = _run(cmd, outdir, "pex.log")

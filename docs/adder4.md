@@ -10,58 +10,62 @@ eliminated exactly (`rc_reduce`); the FAST settings are held against the netlist
 tests/test_adder_bench_speed.py. Pass: every output within ±T/16 of its clock peak high ≥ 0.8·V and low
 ≤ 0.2·V (`adder_bench.judge`); 13.56 MHz sine power clocks.
 
-## S1 on the extracted SG13G2 adder
+## S1 on the extracted SG13G2 adder (all 512 patterns, 2026-12-16)
 
-| corner, temperature, peak | patterns wrong | worst margin | energy / cycle | command |
+Every gate of the SG13G2 adder is drawn at wn = 1.0 µm (`adder4.BLOCK_SIZES`; the cell default is 0.5 µm).
+With the 0.5 µm gates the extracted tile latched stale carries at ss/−40 °C/0.9 V (379 of 512 wrong; diagnosis
+below). Measured on the sign-off tile (`make signoff KIT=ihp-sg13g2` builds and extracts it into
+build/ihp-sg13g2/signoff/adder4), each point one call of
+`adder_bench.run(k, V, extracted=True, corner=C, temp_c=T, kit_dir=build/ihp-sg13g2/signoff/adder4)`
+(all 512 patterns; figures in build/ihp-sg13g2/figures/adder4/x512_*.json):
+
+| corner, temperature, peak | patterns wrong | worst margin | energy / cycle | wall (1 core, loaded machine) |
 |---|---|---|---|---|
-| tt 27 °C 0.9 V | 0 / 512 | 0.862 V | 385.7 fJ | `make adder4-bench KIT=ihp-sg13g2 EXTRACTED=1` (earlier session) |
-| tt 27 °C 1.2 V | 0 / 512 | 1.155 V | 423.1 fJ | same |
-| ff 125 °C 1.2 V | 0 / 512 | 1.156 V | 161.2 fJ | `adder_bench._runs(..., corner="ff", temp_c=125, v_peak=1.2, extracted=True)` |
-| **ss −40 °C 0.9 V** | **379 / 512** | **−0.946 V** | 732.7 fJ | same with ss, −40, 0.9 |
-| ss −40 °C 1.0 V | 4 / 16 | −1.029 V | | `adder_bench.run(k, 1.0, extracted=True, corner="ss", temp_c=-40, npat=16)` |
-| ss 27 °C 0.9 V | 5 / 16 | −0.926 V | | same with 27 °C, 0.9 V |
-| ss 27 °C 0.9 V at 6 MHz / 3 MHz | 0 / 16 | 0.854 / 0.858 V | | `run(..., f_hz=6e6)` / `3e6` |
-| schematic, ss −40 °C 0.9 V | 0 / 16 | 0.781 V | | `run(k, 0.9, corner="ss", temp_c=-40, npat=16)` |
+| tt 27 °C 0.9 V | **0 / 512** | 0.865 V | 398.6 fJ | 415 s |
+| tt 27 °C 1.2 V | **0 / 512** | 1.155 V | 441.2 fJ | 484 s |
+| ss −40 °C 0.9 V (the S1 sign-off point) | **0 / 512** | 0.861 V | 775.8 fJ | 442 s |
+| ff 125 °C 1.2 V | **0 / 512** | 1.156 V | 174.7 fJ | 392 s |
 
-**S1 fails on the extracted SG13G2 adder at the slow corner** (the sign-off point ss, −40 °C, 0.9 V, and
-already at ss, 27 °C). The schematic passes there, and the extracted netlist passes at the same corner when
-the clock is slowed to 6 MHz. So the wiring's C makes some gate too slow for a 13.56 MHz ramp at ss.
+The sign-off's short form (16 patterns per point) agrees: 0 wrong at all four points, worst margin 0.861 V
+at ss/−40 °C/0.9 V.
 
-Which gate: the wrong outputs point to the first carry gate (`carry0`, on PC1, fed by the ideal input
-drivers). In every failing pattern of the 16, the wrong bits are exactly what a wrong C1 gives:
-- the mirror sum `S0 = (A+B+C)·C1' + ABC` and `S1 = A1⊕B1⊕C1` are both wrong;
-- COUT is wrong when the error runs down the chain.
+### Diagnosis of the 0.5 µm tile (kept for the record)
 
-For example, (2, 2, 1) should give 5 and gives 10: C1 = 1 instead of 0 turns S0 to 0 and S1 to 1. The
-gates alone (docs/ecrl-corners-ihp-sg13g2.md) pass at ss/−40 °C down to 0.9 V with a one-gate load; in
-the tile, C1 fans out to sum0, carry1 and a buffer over the routed wire.
+With wn = 0.5 µm, all 512 patterns at ss −40 °C 0.9 V gave 379 wrong (margin −0.946 V); ss 27 °C 0.9 V 5 of 16
+and ss −40 °C 1.0 V 4 of 16 wrong; the same netlist passed at 6 and 3 MHz and the schematic passed at
+ss −40 °C 0.9 V. The wrong bits were exactly those of a wrong C1 (e.g. (2, 2, 1) gave 10 instead of 5), so
+`carry0` latched its old value. Why (adder4.BLOCK_SIZES comment): C1_s0_b carries ~28 fF of routed wire
+against ~3 fF of gates, 9.7 fF of it to its complement. When it falls low it floats below ground (−0.39 V)
+as the complement returns to 0. At the next evaluation the PMOS it gates gets 0.45 + 0.39 V of overdrive and
+lifts the side the NMOS tree must hold low, while the tree's inputs (one phase earlier) are already falling.
+A wider tree costs little C, because the wiring is the load. Widening the carry alone (3.0 µm) moved the
+failure to the sum gates its slower output feeds; every gate at 1.0 µm passes.
 
-Not fixed this session:
-- I tried a carry cell with wn = 1.0 µm (from 0.5). The router refused the placement: its own
-  connectivity check reported a short between C1_s0 and PC1, so the larger cell needs its row rails
-  re-planned.
-- The other fixes open are a buffer between carry0 and its fan-out, and a stronger cross-coupled PMOS
-  (wp = 0.2 µm on SG13G2).
+## S1 on the extracted sky130 adder (all 512 patterns, 2026-12-16)
 
-`make signoff KIT=ihp-sg13g2` (short profile, now 16 patterns per S1 run) reports it: S1 at ss/−40 °C/0.9 V
-12 wrong of 16, margin −0.944 V, FAIL (865 s wall). Before this session the short profile judged 1 pattern,
-(0,0,0), and passed.
+Same call as for SG13G2 above, on build/sky130/signoff/adder4 (all 512 patterns):
 
-## S1 on the extracted sky130 adder (16 patterns, 2026-12-16)
+| corner, temperature, peak | patterns wrong | worst margin | energy / cycle | wall (1 core, loaded machine) |
+|---|---|---|---|---|
+| tt 27 °C 1.4 V | TT14 |
+| tt 27 °C 1.8 V | **0 / 512** | 1.734 V | 1030.9 fJ | 1745 s |
+| ss −40 °C 1.4 V (sign-off point) | **0 / 512** | 1.347 V | 1856.5 fJ | 1302 s |
+| ff 125 °C 1.8 V (sign-off point) | **0 / 512** | 1.734 V | 657.2 fJ | 1329 s |
 
-| corner, temperature, peak | wrong | worst margin |
-|---|---|---|
-| ss −40 °C 1.4 V | 0 / 16 | 1.347 V |
-| ss 27 °C 1.4 V | 0 / 16 | 1.347 V |
-| ff 125 °C 1.8 V | 0 / 16 | 1.734 V |
-
-Command: `adder_bench.run(k, V, extracted=True, corner=C, temp_c=T, npat=16)`. The full 512 patterns at these
-corners were not run this session.
+One such sky130 run holds 8.5 GB in ngspice (every node over 512 periods): two of them beside other jobs on a
+23 GB machine got one killed by the kernel's OOM killer (tt 1.4 V, run again alone).
 
 ## Sign-off time (issue 5 target: under 5 min per kit on 2 cores)
 
 `make adder4` (timing.json): sky130 generate 16.7 s, DRC 14.2 s, LVS 11.2 s, PEX 22.4 s (64.5 s, loaded
-machine, 2026-12-16). SG13G2 DRC 23 s, LVS 7 s, kpex 513 s — over the target. kpex spends about 275 s in the
-2.5D engine and about 200 s writing the netlist (its log shows the 52 000-line CSV). `--log-level warning`
-did not help: the run took 13.5 min, but on a machine loaded with other jobs, so that figure cannot be
-compared.
+machine, 2026-12-16): **met**. SG13G2: DRC 18 s, LVS 6 s, kpex **over the target**:
+
+- In `make signoff` on a loaded 8-core machine kpex took 630 s and 659 s (the wn 1.0 µm tile).
+- Side by side on two dedicated cores (`taskset -c 6,7`, both at once, same GDS): 365 s at kpex's default
+  log level, **316 s** with `--log-level warning`. The default level prints every extracted R and C into the
+  log (a 56 000-line table); `odp.signoff.sg13g2.pex` now passes `--log-level warning`. The kpex version is
+  pinned (0.6.12) in the Makefile and in `kpex_exe`.
+- Of the 316 s, about 200 s are the 2.5D engine itself (file times: LVS done 17:24:37, report 17:27:55,
+  CSV 17:28:20, netlist 17:28:45). So the SG13G2 adder's sign-off is about 6 minutes on 2 cores against the
+  5-minute target. What is left is the engine on ~51 000 coupling capacitors, most of them to fill pieces;
+  a smaller halo or a fill-free extraction would be faster but less true, and was not done.

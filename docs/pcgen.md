@@ -59,7 +59,7 @@ bank (`check_trim_reach`, before any simulation) and a search that ends on a rai
 | L, R_s | 90 µH, 99 Ω | 90 µH, 99 Ω |
 | switch width search (1/2/4/8 µm) | 0.403 / 0.487 / **0.506** / 0.450 | 0.455 / **0.519** / 0.502 / 0.414 |
 | Vdc | 0.544 V | 0.362 V |
-| **S5 efficiency** (limit) | **0.506** (≥ 0.40) | **0.519** (≥ 0.50) |
+| **S5 efficiency** (limit) | **0.506** (≥ 0.40 then; 0.50 since 2026-12-16) | **0.519** (≥ 0.50) |
 | P_core / P_dc / P_gate-drive (µW) | 7.64 / 12.20 / 2.88 | 3.94 / 6.56 / 1.02 |
 | 10 MHz / 30 MHz (Q 100) | 0.384 / 0.511 | 0.377 / 0.502 |
 | Q = 30 / 50 / 200 (13.56 MHz) | 0.356 / 0.429 / 0.555 | 0.378 / 0.448 / 0.563 |
@@ -169,24 +169,30 @@ The sky130 design chosen at 4 µm read 4.0 µW of core in its 1-pattern tuning r
 chosen widths were re-tuned that way (`RESUME=1 RETUNE=1 WIDTHS=...`).
 
 **Closed loop, 8 judged patterns after 6 settling, tt, 27 °C, 13.56 MHz, Q = 100, one-stage driver**
-(2026-12-16; `make pcgen-loop KIT=ihp-sg13g2 NPAT=8 WIDTHS=2,4 JOBS=2 PEAK_OVER=0.04` and
-`make pcgen-loop KIT=sky130 NPAT=8 WIDTHS=4 JOBS=1 PEAK_OVER=0.04`, on a fresh tree: width search,
-then the schematic and the extracted generator; `build/<kit>/figures/pcgen_loop.json`).
-The extracted generator is the adder-sized design, laid out, DRC/LVS clean and R+C extracted, run in its
-sign-off form (wire R below 10 Ω shorted, as `make signoff` does); L and Vdc are tuned again on it. µW:
+(run again on 2026-12-16, 17:15–17:37, on a fresh tree whose build/<kit>/adder4 is the sign-off tile:
+`make pcgen-loop KIT=ihp-sg13g2 NPAT=8 WIDTHS=2,4 JOBS=2 PEAK_OVER=0.04` and
+`make pcgen-loop KIT=sky130 NPAT=8 WIDTHS=4 JOBS=1 PEAK_OVER=0.04`: width search, then the schematic and the
+extracted generator; `build/<kit>/figures/pcgen_loop.json`, printed lines quoted). The extracted generator is
+the adder-sized design, laid out, DRC/LVS clean and R+C extracted, run in its sign-off form (wire R below
+10 Ω shorted, as `make signoff` does); L and Vdc are tuned again on it. µW:
 
-| kit, generator | patterns wrong | margin | **S5** | core | Vdc supply (inductor R) | gate drive | timebase | ZVS residue | peaks (V) |
-|---|---|---|---|---|---|---|---|---|---|
-| SG13G2 4 µm, schematic | 0 / 8 | 0.890 V | 0.577 | 3.87 | 5.75 (1.08) | 0.88 | 0.08 | 0.125 V | 1.20–1.22 |
-| **SG13G2 4 µm, extracted** | **0 / 8** | 0.979 V | **0.517 ≥ 0.50** | 4.04 | 6.30 (1.27) | **1.40** | 0.12 | 0.168 V | 1.28–1.29 |
-| sky130 4 µm, schematic | 0 / 8 | 1.320 V | 0.610 | 9.26 | 13.78 (2.41) | 1.36 | 0.05 | 0.221 V | 1.84–1.89 |
-| **sky130 4 µm, extracted** | **0 / 8** | 1.463 V | **0.516 ≥ 0.40** | 9.72 | 15.48 (3.02) | **3.14** | 0.23 | 0.325 V | 1.94–1.97 |
+| kit, generator | patterns wrong | margin | **S5** | core | Vdc supply (inductor R) | gate drive | timebase | ZVS residue |
+|---|---|---|---|---|---|---|---|---|
+| SG13G2 4 µm, schematic | 0 / 8 | 0.929 V | 0.600 | 4.31 | 6.22 (1.08) | 0.88 | 0.08 | 0.125 V |
+| **SG13G2 4 µm, extracted** | **0 / 8** | 1.005 V | **0.539 ≥ 0.50** | 4.46 | 6.69 (1.26) | **1.42** | 0.16 | 0.169 V |
+| sky130 4 µm, schematic | 0 / 8 | 1.320 V | 0.610 | 9.26 | 13.78 (2.41) | 1.36 | 0.05 | 0.221 V |
+| **sky130 4 µm, extracted** | **0 / 8** | 1.463 V | **0.516 ≥ 0.50** | 9.72 | 15.48 (3.02) | **3.14** | 0.23 | 0.325 V |
 
-- Width search in the loop (4-pattern tuning runs): SG13G2 2 µm 0.522, **4 µm 0.536** (1 µm not run this
-  time); sky130 only 4 µm was tuned (0.566). With the cheaper driver the SG13G2 optimum moved from 2 to 4 µm.
-- Phase errors within ±0.9° (SG13G2) and ±0.7° (sky130).
-- The extracted sky130 generator's peaks sit 4–5 % above the 1.87 V aimed at (the tuner keeps the most
-  efficient run within 5 %); its core reads 0.46 µW above the schematic's for that reason.
+- Width search in the loop (4-pattern tuning runs): SG13G2 2 µm 0.546, **4 µm 0.560**; sky130 only 4 µm was
+  tuned (0.566). The sky130 figures repeat the earlier run of the same commands to the fourth digit.
+- **This design is now `pcgen_layout.small_design`** (its numbers, 4 significant digits): the generator the
+  layout draws, `make signoff` checks and the views describe. Until this run `small_design` held an older
+  RC-sized design (core RC from an older adder: 134–151 fF, 21–23 kΩ against 390–418 fF, 9.6 kΩ now, and a
+  2 µm switch on SG13G2); on the RC-model bench its extracted sky130 cell read S5 0.414 and, tuned in the
+  loop, 0.498.
+- The sign-off judges S5 on this loop (odp/signoff/flow.py `loop_task`: the extracted generator driving the
+  extracted adder, L, Vdc and trim tuned on the pair with `tune_loop(iters=2, fixed_c=True)`, 8 judged
+  patterns, all of which must be right); the RC-model load is reported beside it for information.
 
 Before (3-stage chain, same commands then with `RESUME=1 RETUNE=1 WIDTHS=2` / `WIDTHS=4`): SG13G2 2 µm
 0.522 schematic / **0.389** extracted (gate drive 1.00 / 2.93 µW); sky130 4 µm 0.555 / **0.385** (2.91 / 9.29 µW).
@@ -284,7 +290,8 @@ The efficiency rises with Q and with the logic's size: with a lossless switch it
 - The timebase nets carry 17–31 fF per phase of wiring (top-level routing from the pins across the 2 x 2
   placement); the bench counts only their sources' real power, not Vdd·Q·F (1.6 / 5.4 µW, SG13G2 / sky130).
 - The loop's width search this session: SG13G2 2 and 4 µm only, sky130 4 µm only.
-- The F/Q and PVT tables above were measured with the 3-stage chain and were not re-run.
+- The F/Q and PVT tables above were measured with the 3-stage chain and the older RC-sized design, and were
+  not re-run.
 - The loop's efficiency figure is tt 27 °C only. The PVT sweep (`make pcgen-pvt`) is still on the RC model.
 - The F/Q and PVT sweeps are on the RC model, not on the extracted adder (an extracted-adder run takes
   minutes per point).
