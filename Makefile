@@ -1,6 +1,7 @@
 # odd-phase — drive everything from here. Outputs go to build/ (git-ignored).
 #   make            set up .venv and generate the example primitives on both kits (main job)
-#   make test       the test suite (pytest): DRC/LVS of every primitive, planted faults, spec checker
+#   make test       sign-off of both blocks (profile ci), then the test suite (pytest): DRC/LVS of every
+#                   primitive, planted faults, spec checker
 #   make spec KIT=sky130   hold the figures in build/<kit>/figures against spec/
 #   make bench      benchmarks (generation time, wrapper overhead)
 PY      ?= .venv/bin/python
@@ -33,8 +34,11 @@ examples: setup
 	  $(PY) -m odp.cli pair --kit $$k --w 4 --l 0.15 --nf 8 --pattern ABBA --dummies 2 --ring p --out build/$$k/examples --check || exit 1; \
 	done
 
+# First the sign-off of both blocks on both kits in profile "ci" (make signoff's short form on its judged points:
+# DRC, LVS, PEX, extracted benches at tt and the extreme corners, spec table; resumable), then the suite.
 # --dist loadgroup: a per-kit module fixture is built by one worker; longest units first (tests/conftest.py)
 test: setup
+	$(PY) -m odp.signoff.flow --kit both --profile ci
 	$(PY) -m pytest -q -n auto --dist loadgroup --no-loadscope-reorder -m "not grid"
 
 test-grid: setup

@@ -188,3 +188,25 @@ def test_loop_result_is_the_judged_s5_figure_and_the_rc_model_is_not(tmp_path):
     judged = [x for x in v if x.row == "S5" and x.judged]
     # the good RC-model figure at the same corner does not hide the failing loop
     assert [x.status for x in judged] == ["FAIL"] and judged[0].value == pytest.approx(0.45)
+
+
+@pytest.mark.parametrize("kit", ["sky130", "ihp-sg13g2"])
+def test_ci_profile_runs_every_judged_point_and_no_information_point(kit):
+    """`make test` signs off in profile "ci": every judged point of every row still gets its run (so a miss
+    is a FAIL or MISSING in CI), the information points at the extreme corners are left out."""
+    import odp
+    chain = clean_chain() | {"pcgen_layout": {"design": {}}}
+    ci = flow.bench_tasks(odp.kit(kit), "ci", chain)
+    short = flow.bench_tasks(odp.kit(kit), "short", chain)
+    assert all(t["judged"] for t in ci)
+    assert [flow.task_name(t) for t in ci] == [flow.task_name(t) for t in short if t["judged"]]
+    s6 = [t for t in ci if t["row"] == "S6"]
+    assert len(s6) == 30                            # the table's seed count at the judged point
+
+
+def test_ci_table_leaves_out_information_rows_but_fails_on_a_missing_judged_one(tmp_path):
+    text, ok = flow.verdict_table(KIT, clean_chain(), write_figures(tmp_path / "a"), judged_only=True)
+    verdicts = [line.split()[-1] for line in text.splitlines()[2:-1]]
+    assert ok and set(verdicts) == {"PASS"}
+    text, ok = flow.verdict_table(KIT, clean_chain(), write_figures(tmp_path / "b", skip="S6"), judged_only=True)
+    assert not ok and any(line.startswith("S6") and "MISSING" in line for line in text.splitlines())

@@ -1,7 +1,7 @@
 """Sign-off flow of the finished blocks (issue 7): layout, DRC, LVS, R+C extraction, the short benches on the
 extracted netlists at the sign-off corners, then the spec checker's "signoff" profile, one table per kit.
 
-    python -m odp.signoff.flow --kit sky130|ihp-sg13g2|both [--profile short|full] [--jobs N]
+    python -m odp.signoff.flow --kit sky130|ihp-sg13g2|both [--profile short|full|ci] [--jobs N]
 
 Per kit: the adder tile (odp.blocks.adder4) and the generator layout (odp.blocks.pcgen_layout), each
 generated, checked on the kit's full DRC deck (density on the adder tile, see odp.blocks.tile_signoff),
@@ -43,8 +43,13 @@ KITS = ("sky130", "ihp-sg13g2")
 # repeated data and under-read the activity).
 # S5's judged point is the closed loop (issue 6): the extracted generator driving the extracted adder, L and
 # Vdc (off-chip, bench settings) and the trim code (a digital setting) tuned on it, then npat_s5 judged patterns.
+# "ci" is "short" on the judged points only (the information points at the extreme corners of S3, S5 and S6
+# are 60 extracted MC seeds, two S3 fits and two RC-model runs per kit: about half of the sign-off's CPU):
+# `make test` runs it ahead of pytest, so every landing is signed off (issue 7).
 PROFILES = {"short": {"npat_s1": 16, "npat_s2": 1, "npat_s3": 8, "npat_s5": 8, "periods": 12, "mc_seeds": None},
-            "full": {"npat_s1": None, "npat_s2": 64, "npat_s3": 32, "npat_s5": 16, "periods": None, "mc_seeds": None}}
+            "full": {"npat_s1": None, "npat_s2": 64, "npat_s3": 32, "npat_s5": 16, "periods": None, "mc_seeds": None},
+            "ci": {"npat_s1": 16, "npat_s2": 1, "npat_s3": 8, "npat_s5": 8, "periods": 12, "mc_seeds": None,
+                   "judged_only": True}}
 # The loop aims the peak this much above v_peak: the generator's pulse is narrower than the bench's sine, so
 # the S1 read window (+-T/16) reaches further down its slope (docs/pcgen.md, "Closing the loop")
 LOOP_PEAK_OVER = 0.04
@@ -359,6 +364,8 @@ def bench_tasks(k, profile: str, chain: dict) -> list[dict]:
     lay_g = chain.get("pcgen_layout", {})
     for row in spec["rows"]:
         for judged, p in signoff_points(spec, row, k.name):
+            if prof.get("judged_only") and not judged:
+                continue
             common = {"kit": k.name, "row": row["id"], "judged": judged, "corner": p["corner"],
                       "temp_c": float(p["temp_c"]), "supply_v": float(p["supply_v"]), "point": p}
             if row["id"] in ("S1", "S2"):
@@ -486,12 +493,13 @@ def render(kit: str, rows: list[tuple]) -> str:
     return "\n".join(lines)
 
 
-def verdict_table(kit: str, chain: dict, figures: Path) -> tuple[str, bool]:
+def verdict_table(kit: str, chain: dict, figures: Path, judged_only: bool = False) -> tuple[str, bool]:
     """The closing table of one kit and whether every row passes (or is an information row): the layout
-    checks of `chain` (step results) and the spec rows (profile "signoff") from the figure files."""
+    checks of `chain` (step results) and the spec rows (profile "signoff") from the figure files.
+    judged_only (profile "ci"): the information points were not run and are left out of the table."""
     from odp.spec import check, load_figures, load_spec
     figs, problems = load_figures(figures, kit)
-    verdicts = check(load_spec(), kit, figs, "signoff")
+    verdicts = [v for v in check(load_spec(), kit, figs, "signoff") if v.judged or not judged_only]
     rows = signoff_rows(chain) + spec_rows(verdicts)
     rows += [("file", "-", p, "-", "-", "-", "BAD") for p in problems]
     text = render(kit, rows)
@@ -591,7 +599,7 @@ def run(kits: list[str], profile: str, jobs: int | None = None, report_only: boo
         p = figures_from(odp.kit(kit), tasks[kit], results[kit], folder)
         print(f"[10/{N_STEPS}] {kit} figures -> {p}", flush=True)
         print(f"[11/{N_STEPS}] {kit} spec check (profile signoff)", flush=True)
-        text, ok = verdict_table(kit, chains[kit], folder)
+        text, ok = verdict_table(kit, chains[kit], folder, PROFILES[profile].get("judged_only", False))
         print(text, flush=True)
         (ROOT / "build" / kit / "signoff" / "table.txt").write_text(text + "\n")
         ok_all &= ok
@@ -627,7 +635,7 @@ def _priority(t: dict) -> tuple:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--kit", required=True, help="sky130, ihp-sg13g2 or both")
-    ap.add_argument("--profile", default="short", help="short or full")
+    ap.add_argument("--profile", default="short", help="short, full or ci (short on the judged points only)")
     ap.add_argument("--jobs", type=int, default=None, help="parallel simulations (default: cores we may use)")
     ap.add_argument("--budget", type=float, default=None,
                     help="seconds after which no simulation is started (the rest stays MISSING)")

@@ -8,7 +8,7 @@ produces one design on either open kit: **SKY130** (`nfet_01v8`, `pfet_01v8`, `c
 
 ```sh
 make            # set-up (.venv with the package and its Python dependencies) + main job: example primitives, signed off
-make test       # the test suite (pytest): DRC/LVS of every primitive on both kits, planted faults, spec checker
+make test       # sign-off of adder and generator on both kits (profile ci), then the test suite (pytest)
 ```
 
 The process kits and EDA tools are used where they lie: `$PDK_ROOT` (default `/opt/pdk`, with `sky130A` and
@@ -16,7 +16,10 @@ The process kits and EDA tools are used where they lie: `$PDK_ROOT` (default `/o
 `run_lvs.py` is `$PYTHON_EXE` (default `/opt/eda/bin/python3`). Nothing from the kits is copied into this tree.
 Build outputs (GDS, reports, extraction) go to `build/` (git-ignored).
 
-`make test` runs everything CI runs (DRC/LVS of every layout, short benches, spec checker tests, planted faults);
+`make test` runs everything CI runs: first `python -m odp.signoff.flow --kit both --profile ci` (the sign-off
+below on its judged points: DRC, LVS and PEX of the adder tile and the generator, the extracted benches at tt
+and the extreme corners, the spec table per kit; it stops `make test` on any FAIL or MISSING row), then pytest
+(DRC/LVS of every layout, short benches, spec checker tests, Monte Carlo short form, planted faults);
 `make test-grid` adds the rest of the full pair grid (nf x pattern x dummies x ring, both kits) and the ECRL
 truth tables at the extreme corners for the gates outside the adder (their full corner grid is `make ecrl-grid`).
 
@@ -39,8 +42,10 @@ make views KIT=sky130             # LEF (Magic), Verilog adder model (iverilog-c
                                   # (OpenVAF), docs/datasheet-<kit>.md
 ```
 
-`make signoff` is not part of CI yet: on this release it ends with FAIL rows (S5 on the extracted generator; see
-the issues' notes). `matplotlib` (datasheet
+`make signoff KIT=both` passes on both kits on this release (tables in docs/signoff.md; S5 is judged on the
+extracted generator driving the extracted adder). Its short profile costs about 86 CPU-minutes, half of it the
+information points at the extreme corners (60 extracted Monte Carlo seeds per kit for S6); CI runs profile `ci`,
+the same without those. `matplotlib` (datasheet
 plots) and `pillow` (PNG writer) are Python dependencies of the package; Icarus Verilog and OpenVAF are used from PATH.
 
 ## Use

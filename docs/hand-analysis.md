@@ -202,9 +202,10 @@ schematic generator 0.577 / 0.610. The hand budget's gate-drive line (`kit_budge
 the hand budget 0.569 (brief: 50 %), and the one-stage driver measures 0.516 on the extracted generator in the
 closed loop. No standing reason lowers the limit, so `spec/spec.json` holds sky130 at 0.50 like SG13G2. What
 it shows at once: planted fault (a) (quarter-width switches) reads 0.427 on the sized sky130 generator
-(nominal 0.561), which 0.50 catches and 0.40 did not; and the sign-off's S5 bench (the extracted `small_design`
-generator on the RC-model load, not on the adder) reads 0.414 < 0.50 on sky130, a FAIL until the sign-off
-measures S5 the way issue 6 defines it (extracted generator driving the extracted adder).
+(nominal 0.561), which 0.50 catches and 0.40 did not; and the sign-off's S5 bench of the time (the extracted
+`small_design` generator, then an older RC-sized design, on the RC-model load) read 0.414 < 0.50 on sky130.
+The sign-off now judges S5 the way issue 6 defines it, on the extracted generator (the loop-tuned design)
+driving the extracted adder: **0.516 (sky130) and 0.539 (SG13G2)**, both ≥ 0.50 (docs/signoff.md).
 
 ## S6 — phase error ≤ 5° over 30 fixed-seed mismatch runs: **confirmed**
 
