@@ -47,7 +47,7 @@ Same call as for SG13G2 above, on build/sky130/signoff/adder4 (all 512 patterns)
 
 | corner, temperature, peak | patterns wrong | worst margin | energy / cycle | wall (1 core, loaded machine) |
 |---|---|---|---|---|
-| tt 27 °C 1.4 V | TT14 |
+| tt 27 °C 1.4 V | **0 / 512** | 1.348 V | 969.7 fJ | 875 s |
 | tt 27 °C 1.8 V | **0 / 512** | 1.734 V | 1030.9 fJ | 1745 s |
 | ss −40 °C 1.4 V (sign-off point) | **0 / 512** | 1.347 V | 1856.5 fJ | 1302 s |
 | ff 125 °C 1.8 V (sign-off point) | **0 / 512** | 1.734 V | 657.2 fJ | 1329 s |

@@ -290,8 +290,14 @@ The efficiency rises with Q and with the logic's size: with a lossless switch it
 - The timebase nets carry 17–31 fF per phase of wiring (top-level routing from the pins across the 2 x 2
   placement); the bench counts only their sources' real power, not Vdd·Q·F (1.6 / 5.4 µW, SG13G2 / sky130).
 - The loop's width search this session: SG13G2 2 and 4 µm only, sky130 4 µm only.
-- The F/Q and PVT tables above were measured with the 3-stage chain and the older RC-sized design, and were
-  not re-run.
+- The F/Q and PVT tables above were measured with the 3-stage chain and the older RC-sized design. Rerun on
+  the loop-tuned design (2026-12-16, `make pcgen-pvt` / `make pcgen-fq KIT=sky130`), the RC-model bench no
+  longer describes it: L and the fixed MIM were tuned on the real adder, which under the generator's waveform
+  is a smaller, non-linear C, so on the RC model the tank is off tune and the peaks sit 8–11 % low at the
+  design's Vdc (sky130 1.60–1.65 V for 1.8 V, SG13G2 1.07–1.11 V for 1.2 V) while S5 reads 0.73 (both kits) at
+  tt/27 °C against 0.516 / 0.539 in the closed loop; sky130 ss did not simulate at all six points (the BSIM4
+  fatal check noted below). Those numbers were not taken; the plots and tables above are the old ones. The
+  F/Q and PVT sweeps have to move to the closed loop (minutes per point on SG13G2, ~15 min per point on sky130).
 - The loop's efficiency figure is tt 27 °C only. The PVT sweep (`make pcgen-pvt`) is still on the RC model.
 - The F/Q and PVT sweeps are on the RC model, not on the extracted adder (an extracted-adder run takes
   minutes per point).
