@@ -8,8 +8,9 @@ PAT ?= 16
 .PHONY: mc
 MC_KITS = $(if $(filter both,$(KIT)),sky130 ihp-sg13g2,$(KIT))
 
+# every kit is run even when one fails (a seed that did not simulate, a wrong pattern); the target fails at the end
 mc: setup
-	@for k in $(MC_KITS); do \
+	@rc=0; for k in $(MC_KITS); do \
 	  test -f build/$$k/adder4/adder4.spice || $(PY) -m odp.blocks.adder4 --kit $$k --out build/$$k/adder4 || exit 1; \
-	  $(PY) -m odp.bench.mc --kit $$k --n $(N) --variation $(VAR) --patterns $(PAT) || exit 1; \
-	done
+	  $(PY) -m odp.bench.mc --kit $$k --n $(N) --variation $(VAR) --patterns $(PAT) || rc=1; \
+	done; exit $$rc

@@ -117,3 +117,23 @@ def test_recovered_operating_point_is_not_an_error_but_a_failed_one_is():
     assert ng.op_recovered(ok, ["Warning: Dynamic gmin stepping failed"])
     assert not ng.op_recovered(bad, ["Warning: Dynamic gmin stepping failed", "Warning: True gmin stepping failed"])
     assert not ng.op_recovered(ok, ["Error: singular matrix"])
+
+
+def _fake_pcgen_job(kit_name, variation, seed, design, delta_c, periods, tag):
+    """Stands in for mc.pcgen_job: seed 2 is a sample the models refuse (as sky130 process seed 99 did)."""
+    from odp.bench import ngspice as ng
+    if seed == 2:
+        raise ng.SimError("deck.sp: Fatal: Pclm = -0.0035 is not positive")
+    return {"bench": "pcgen", "seed": seed, "phase_err_deg": [0.1 * seed, 0, 0, 0], "eff": 0.5,
+            "peak_v": [1.8] * 4, "worst_deg": 0.1 * seed}
+
+
+def test_a_seed_that_does_not_simulate_is_recorded_and_leaves_s6_without_a_figure(monkeypatch):
+    monkeypatch.setattr(mc, "pcgen_job", _fake_pcgen_job)
+    doc = mc.run("sky130", range(1, 31), "mismatch", ("pcgen",), periods=PERIODS, design=_design("sky130"),
+                 progress=False, jobs=1)
+    assert [r["seed"] for r in doc["failed"]] == [2] and doc["pcgen"]["failed_seeds"] == [2]
+    assert len(doc["pcgen"]["runs"]) == 29
+    # seed 2 is one of the table's 30: no S6 figure, so the checker says MISSING, never PASS
+    assert not [f for f in mc.spec_figures(doc) if f["row"] == "S6"]
+    assert "did not simulate: [2]" in mc.summary(doc)

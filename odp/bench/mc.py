@@ -173,25 +173,39 @@ def run(kit_name: str, seeds, variation: str = "mismatch", what=BENCHES, pattern
     bar = Progress(f"mc {k.name} {variation}", len(tasks)) if progress else None
     out = []
     t0 = time.monotonic()
+    failed = []
     with ProcessPoolExecutor(max_workers=min(n, len(tasks))) as ex:
-        futs = [ex.submit(f, *a) for f, a in tasks]
+        futs = {ex.submit(f, *a): (f, a) for f, a in tasks}
         for fu in as_completed(futs):
-            out.append(fu.result())
+            try:
+                out.append(fu.result())
+            except ng.SimError as e:
+                # a seed the models cannot simulate (seen: sky130 process seed 99, BSIM4 fatal check Pclm < 0 in
+                # the 1 um switch's bin) is recorded and counted, not a reason to lose the other seeds
+                f, a = futs[fu]
+                failed.append({"bench": "pcgen" if f is pcgen_job else "adder", "seed": a[2],
+                               **({"supply_v": a[3]} if f is adder_job else {}), "error": str(e)[:300]})
             if bar:
                 bar.step()
+    doc["failed"] = sorted(failed, key=lambda r: (r["bench"], r.get("supply_v", 0.0), r["seed"]))
     doc["seconds"], doc["workers"] = time.monotonic() - t0, n
     # results in a fixed order (seed, supply), whatever order the workers finished in
     key = lambda r: (r.get("supply_v", 0.0), r["seed"])
     if "pcgen" in what:
         runs = sorted((r for r in out if r["bench"] == "pcgen"), key=key)
-        errs = np.array([r["phase_err_deg"] for r in runs])
-        doc["pcgen"] |= {"runs": runs, "worst_deg": float(np.abs(errs).max()), "sigma_deg": float(errs.std())}
+        errs = np.array([r["phase_err_deg"] for r in runs] or [[np.nan]])
+        doc["pcgen"] |= {"runs": runs, "worst_deg": float(np.abs(errs).max()), "sigma_deg": float(errs.std()),
+                         "failed_seeds": [r["seed"] for r in failed if r["bench"] == "pcgen"]}
     if "adder" in what:
         runs = sorted((r for r in out if r["bench"] == "adder"), key=key)
+        # a seed that did not simulate counts as all its patterns wrong: a miss, never a pass
         doc["adder"] |= {"runs": runs, "by_supply": {
-            f"{v:g}": {"wrong_patterns_worst": max(r["errors"] for r in runs if r["supply_v"] == v),
-                       "seeds_with_wrong": [r["seed"] for r in runs if r["supply_v"] == v and r["errors"]],
-                       "margin_min_v": min(r["margin_v"] for r in runs if r["supply_v"] == v)}
+            f"{v:g}": {"wrong_patterns_worst": max([r["errors"] for r in runs if r["supply_v"] == v]
+                                                   + [patterns for r in failed if r.get("supply_v") == v]),
+                       "seeds_with_wrong": sorted([r["seed"] for r in runs if r["supply_v"] == v and r["errors"]]
+                                                  + [r["seed"] for r in failed if r.get("supply_v") == v]),
+                       "seeds_failed": [r["seed"] for r in failed if r.get("supply_v") == v],
+                       "margin_min_v": min([r["margin_v"] for r in runs if r["supply_v"] == v] or [float("nan")])}
             for v in ends}}
     return doc
 
@@ -207,7 +221,7 @@ def spec_figures(doc: dict) -> list[dict]:
     if "pcgen" in doc:
         want = spec._seeds(rows["S6"]["kits"][kit]["mc"]["seeds"])
         got = {r["seed"]: r for r in doc["pcgen"]["runs"]}
-        if set(want) <= set(got):
+        if set(want) <= set(got):       # a table seed that failed leaves S6 without a figure: a miss
             worst = max(got[s]["worst_deg"] for s in want)
             p = doc["pcgen"]
             figs.append({"row": "S6", "value": worst, "unit": "deg", "seeds": want,
@@ -260,11 +274,13 @@ def summary(doc: dict) -> str:
     if "pcgen" in doc:
         p = doc["pcgen"]
         lines.append(f"  S6 generator phase error: worst |err| {p['worst_deg']:.4f} deg, sigma {p['sigma_deg']:.4f} deg "
-                     f"({p['periods']} periods; design: {p['design_source']})")
+                     f"({p['periods']} periods; design: {p['design_source']})"
+                     + (f"; seeds that did not simulate: {p['failed_seeds']}" if p.get("failed_seeds") else ""))
     if "adder" in doc:
         for v, s in doc["adder"]["by_supply"].items():
             lines.append(f"  S1 adder at {v} V, {doc['adder']['patterns']} patterns: worst {s['wrong_patterns_worst']} wrong, "
-                         f"seeds with a wrong pattern {s['seeds_with_wrong'] or 'none'}, min margin {s['margin_min_v']:.3f} V")
+                         f"seeds with a wrong pattern {s['seeds_with_wrong'] or 'none'}, min margin {s['margin_min_v']:.3f} V"
+                         + (f" (did not simulate, counted wrong: {s['seeds_failed']})" if s.get("seeds_failed") else ""))
     return "\n".join(lines)
 
 
@@ -292,6 +308,7 @@ def main(argv=None) -> int:
             print(summary(doc))
             print("  wrote " + ", ".join(map(str, paths)), flush=True)
             fail |= any(s["wrong_patterns_worst"] for s in doc.get("adder", {}).get("by_supply", {}).values())
+            fail |= bool(doc["failed"])         # a seed that did not simulate is reported, and fails the target
     return 1 if fail else 0
 
 
