@@ -877,6 +877,15 @@ def save_search(path: Path, load: dict, table: list) -> None:
                                                               for w, (dw, r) in table]}, default=float))
 
 
+def extracted_loop(k, d: pg.Design, npat: int, netlist: Path, *, peak_over: float, name: str, **kw):
+    """The extracted generator (`netlist`, in the form odp.signoff.flow.extracted_generator writes) in the loop:
+    it rings with its own wiring C, so the off-chip L and Vdc and the trim code are tuned again on the adder,
+    the MIM as drawn (`tune_loop(iters=2, fixed_c=True)`), then npat patterns are judged and measured.
+    Returns (tuned design, tuning run with its log, measured run). Used by `make pcgen-loop` and the sign-off's S5."""
+    dx, tuned = tune_loop(k, d, iters=2, fixed_c=True, peak_over=peak_over, netlist=netlist, name=f"{name}_tune", **kw)
+    return dx, tuned, loop(k, dx, npat, netlist=netlist, name=name, **kw)
+
+
 def loop_search(k, a, ext: bool) -> tuple[dict, list]:
     """The generator sized on the adder (`design_for_adder`; the adder's RC from 2 patterns, extract_rc's 600 s
     on a shared core), then on the adder itself, per switch width in LOOP_WIDTHS: trim, L / fixed MIM for
@@ -948,10 +957,8 @@ def extra_benches(k, a) -> int:
         net = Path(so["pex"].netlist)
         red = net.with_name(net.stem + "_loop.spice")
         red.write_text(extracted_generator(k, net, b.design))
-        # the extracted cell rings with its own wiring C: L and Vdc (off-chip, bench) tuned again, MIM as drawn
-        dx, tx = tune_loop(k, b.design, iters=2, extracted=ext, netlist=red, fixed_c=True, name="pcgen_loop_ext_tune",
-                           peak_over=a.peak_over)
-        res["extracted"] = loop(k, dx, a.loop, extracted=ext, netlist=red, name="pcgen_loop_ext")
+        dx, tx, res["extracted"] = extracted_loop(k, b.design, a.loop, red, peak_over=a.peak_over, name="pcgen_loop_ext",
+                                                  extracted=ext)
         res["extracted"]["tune_log"] = tx["tune_log"]
         for g, r in res.items():
             print(f"loop, {g} generator, {r['adder']} adder, {r['patterns']} patterns: errors {r['errors']}, "

@@ -334,17 +334,16 @@ def sim_task(t: dict) -> dict:
 
 
 def loop_task(k, t: dict, d, own: Path, t0: float) -> dict:
-    """S5 as issue 6 defines it: the extracted generator driving the extracted adder (pcgen_bench.loop). The
-    off-chip L and Vdc and the trim code are tuned on this pair first (`tune_loop`, the MIM as drawn), as a
-    board would be set; the figure is then measured over npat judged patterns, which must all be right."""
+    """S5 as issue 6 defines it: the extracted generator driving the extracted adder (pcgen_bench.extracted_loop:
+    the off-chip L and Vdc and the trim code tuned on this pair first, as a board would be set); the figure is
+    measured over npat judged patterns, which must all be right."""
     from odp.bench import pcgen_bench as pb
     own.mkdir(parents=True, exist_ok=True)
     gen = own / "pcgen_extracted.spice"
     gen.write_text(extracted_generator(k, Path(t["netlist"]), d))
-    kw = {"extracted": True, "netlist": gen, "adder_dir": Path(t["kit_dir"]), "corner": t["corner"],
-          "temp_c": t["temp_c"]}
-    dx, tuned = pb.tune_loop(k, d, iters=2, fixed_c=True, peak_over=LOOP_PEAK_OVER, name="signoff_loop_tune", **kw)
-    r = pb.loop(k, dx, t["npat"], name="signoff_loop", **kw)
+    dx, tuned, r = pb.extracted_loop(k, d, t["npat"], gen, peak_over=LOOP_PEAK_OVER, name="signoff_loop",
+                                     extracted=True, adder_dir=Path(t["kit_dir"]), corner=t["corner"],
+                                     temp_c=t["temp_c"])
     require(r["errors"] == 0, "S5 loop", f"{r['errors']} of {r['patterns']} adder patterns wrong",
             "every pattern right (an efficiency of a failing adder is not a figure)")
     keep = ("eff", "errors", "patterns", "margin_v", "peak_v", "phase_err_deg", "p_core_w", "p_dc_w", "p_rs_w",
