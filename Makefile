@@ -4,13 +4,14 @@
 #                   primitive, planted faults, spec checker
 #   make spec KIT=sky130   hold the figures in build/<kit>/figures against spec/
 #   make bench      benchmarks (generation time, wrapper overhead)
+#   make release VERSION=x.y.z   tag a release; refused while spec/unmet.json holds a row
 PY      ?= .venv/bin/python
 KIT     ?= sky130
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PYTHONPYCACHEPREFIX := $(CURDIR)/build/pycache
 
-.PHONY: all setup examples test test-grid spec bench clean
+.PHONY: all setup examples test test-grid spec unmet release bench clean
 
 all: setup examples
 
@@ -35,10 +36,12 @@ examples: setup
 	done
 
 # First the sign-off of both blocks on both kits in profile "ci" (make signoff's short form on its judged points:
-# DRC, LVS, PEX, extracted benches at tt and the extreme corners, spec table; resumable), then the suite.
+# DRC, LVS, PEX, extracted benches at tt and the extreme corners, spec table; resumable), the list of unmet
+# figures (spec/unmet.json), then the suite.
 # --dist loadgroup: a per-kit module fixture is built by one worker; longest units first (tests/conftest.py)
 test: setup
 	$(PY) -m odp.signoff.flow --kit both --profile ci
+	$(PY) -m odp.unmet
 	$(PY) -m pytest -q -n auto --dist loadgroup --no-loadscope-reorder -m "not grid"
 
 test-grid: setup
@@ -49,6 +52,15 @@ spec: setup
 
 bench: setup
 	$(PY) benchmarks/bench_primitives.py
+
+# the one list of unmet figures (spec/unmet.json); a release is refused while it holds a row
+unmet: setup
+	$(PY) -m odp.unmet
+
+VERSION ?= $(shell sed -n 's/^version = "\(.*\)"/\1/p' pyproject.toml)
+release: setup
+	$(PY) -m odp.unmet --release
+	git tag -a v$(VERSION) -m "odd-phase $(VERSION)"
 
 # block targets (adder4, pcgen, signoff, mc, views) live in mk/*.mk, one file per block
 -include mk/*.mk

@@ -3,8 +3,9 @@
 #                                               (schematic of the laid-out design, 16 points + 2 held-out
 #                                               checks, ~10 min on one core), write views/<kit>/pcgen_params.json,
 #                                               compile with OpenVAF to build/<kit>/views/pcgen.osdi
-#   make views-datasheet KIT=...                docs/datasheet-<kit>.md + docs/img/datasheet-<kit>-*.png from the
-#                                               figure files in build/<kit>/figures and build/<kit>/signoff/figures
+#   make views-datasheet KIT=...                docs/datasheet-<kit>.md + docs/img/datasheet-<kit>-*.png again from
+#                                               the committed sign-off figures docs/figures/signoff-<kit>.json (make
+#                                               signoff regenerates both from a fresh sign-off)
 # Both join the shared double-colon `views` target (mk/views.mk: LEF, Verilog).
 .PHONY: views-va views-datasheet
 

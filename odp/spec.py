@@ -1,6 +1,7 @@
 """Spec checker: hold the figures that benches write against spec/spec.json.
 
-    python -m odp.spec --kit sky130 --figures build/sky130/figures [--profile full|short] [--spec spec/spec.json]
+    python -m odp.spec --kit sky130 --figures build/sky130/figures [--profile full|short|signoff|mc]
+                       [--spec spec/spec.json] [--unmet spec/unmet.json]
 
 Figure files (one per bench, corner and temperature; any *.json under --figures, recursively):
 
@@ -12,8 +13,13 @@ Figure files (one per bench, corner and temperature; any *.json under --figures,
 A row's `conditions` grid (or `short`) lists every combination that must have a figure: a figure
 matches a combination when each key of the combination is in its `conditions` with the same value
 (numbers compared to 1e-6 relative); extra keys are allowed. Several matching figures: the worst
-counts. No figure (MISSING), or any matching figure with a wrong unit, a non-number, or MC seeds
-other than the table's (BAD): a miss.
+counts. No figure (MISSING), or any matching figure with a wrong unit, a non-number, MC seeds that do not
+hold the table's seed list, or fewer adder patterns than the row's "patterns" entry asks in this profile
+(BAD): a miss, unless spec/unmet.json lists that figure with its value (odp.unmet: UNMET); a listed
+figure that passes is STALE, a miss until its row is removed.
+A figure file may say which profile it was made for ("profile": "signoff" from odp.signoff.flow, "mc" from
+odp.bench.mc); such figures count in that profile only. Profile "mc" (make mc): the rows with an "mc_grid"
+(S1 over mismatch and process seeds at the supply ends, S6 per variation).
 Profile "signoff" (odp.signoff.flow): each row lists, per kit, the corner points of the sign-off under
 "signoff": {"judged": [point, ...], "info": [point, ...]}; a point is a condition dict whose list values
 expand as a grid. Judged points are held against the row's limit like any other; info points (a row the
@@ -47,9 +53,11 @@ class Verdict:
     test: str
     unit: str
     brief: str
-    status: str          # PASS, FAIL, MISSING, BAD (a matching figure is broken), INFO (not judged)
+    status: str          # PASS, FAIL, MISSING, BAD (a matching figure is broken), INFO (not judged),
+                         # UNMET (a miss listed in spec/unmet.json with this value), STALE (listed, but passes)
     note: str = ""
     judged: bool = True  # False: an information point of the signoff profile
+    revised: bool = False  # the limit in force differs from the brief's figure (spec.json "revised")
 
     @property
     def margin(self) -> float | None:
@@ -99,10 +107,14 @@ def load_figures(folder: Path, kit: str) -> tuple[list[dict], list[str]]:
             continue
         if KIT_ALIASES.get(d.get("kit"), d.get("kit")) != kit:
             continue
-        for f in d.get("figures", []):
-            f = dict(f, _file=str(p), bench=d.get("bench", ""))
-            figs.append(f)
+        figs += file_figures(d, p)
     return figs, problems
+
+
+def file_figures(doc: dict, path: Path) -> list[dict]:
+    """The figures of one odp-figure/1 document, each tagged with its file, bench and profile."""
+    return [dict(f, _file=str(path), bench=doc.get("bench", ""), _profile=doc.get("profile"))
+            for f in doc.get("figures", [])]
 
 
 def _same(a, b) -> bool:
@@ -116,8 +128,8 @@ def _grid(cond: dict) -> list[dict]:
     return [dict(zip(keys, vals)) for vals in itertools.product(*(cond[k] for k in keys))]
 
 
-PROFILES = ("full", "short", "signoff")
-OK = ("PASS", "INFO")     # verdicts that are not a miss
+PROFILES = ("full", "short", "signoff", "mc")
+OK = ("PASS", "INFO", "UNMET")     # verdicts that are not a miss (UNMET: a miss written in spec/unmet.json)
 
 
 def signoff_points(spec: dict, row: dict, kit: str) -> list[tuple[bool, dict]]:
@@ -135,42 +147,105 @@ def signoff_points(spec: dict, row: dict, kit: str) -> list[tuple[bool, dict]]:
     return out
 
 
-def check(spec: dict, kit: str, figures: list[dict], profile: str = "full") -> list[Verdict]:
+def required_patterns(ks: dict, profile: str) -> int | None:
+    """Adder patterns a figure of this row must cover in `profile` (None: the row counts no patterns)."""
+    n = (ks.get("patterns") or {}).get(profile)
+    return None if n is None else int(n)
+
+
+def wanted(spec: dict, row: dict, kit: str, profile: str) -> list[tuple[bool, dict]]:
+    """(judged, condition) of every combination that must have a figure in `profile`."""
+    ks = row["kits"][kit]
+    if profile == "signoff":
+        return signoff_points(spec, row, kit)
+    if profile == "mc":
+        return [(True, c) for c in _grid(ks["mc_grid"])] if "mc_grid" in ks else []
+    grid = ks["short"] if profile == "short" and "short" in ks else ks["conditions"]
+    return [(True, c) for c in _grid(grid)]
+
+
+def _judge_figure(f: dict, row: dict, ks: dict, seeds, patterns) -> tuple[str, float | None, str]:
+    """(PASS | FAIL | BAD, value, note) of one figure against its row."""
+    val = f.get("value")
+    if not isinstance(val, (int, float)) or isinstance(val, bool) or not math.isfinite(val):
+        why = f"; {f['why']}" if f.get("why") else ""
+        return "BAD", None, f"{f['_file']}: value {val!r} is not a finite number{why}"
+    if f.get("unit") != row["unit"]:
+        return "BAD", float(val), f"{f['_file']}: unit {f.get('unit')!r}, table says {row['unit']!r}"
+    if seeds is not None and not set(seeds) <= set(f.get("seeds") or []):
+        return "BAD", float(val), (f"{f['_file']}: MC seeds {_seed_text(f.get('seeds'))} do not hold the table's "
+                                   f"{ks['mc']['seeds']} ({len(set(seeds) - set(f.get('seeds') or []))} missing)")
+    if patterns is not None:
+        got = f.get("conditions", {}).get("patterns")
+        if not isinstance(got, int) or got < patterns:
+            return "BAD", float(val), f"{f['_file']}: {got} patterns, the row needs {patterns} in this profile"
+    ok = _margin(row["test"], float(val), ks["limit"]) >= 0
+    return ("PASS" if ok else "FAIL"), float(val), ""
+
+
+def _seed_text(s) -> str:
+    s = sorted(s or [])
+    return f"{s[0]}..{s[-1]} ({len(s)})" if len(s) > 3 and s == list(range(s[0], s[-1] + 1)) else str(s)
+
+
+def check(spec: dict, kit: str, figures: list[dict], profile: str = "full", unmet=None) -> list[Verdict]:
+    """One verdict per required combination of `profile`. A figure file may name the profile it was made for
+    ("profile": the sign-off writes "signoff", make mc "mc"); it then counts in that profile only.
+    unmet: the rows of spec/unmet.json (odp.unmet.load); None reads the committed list. A figure that misses and
+    is listed with its value (same row, kit, profile, conditions) gives UNMET, not FAIL; a listed figure that
+    passes gives STALE, a miss until its row is removed."""
+    from odp import unmet as unmet_mod
     if profile not in PROFILES:
         raise OdpInputError("profile", profile, ", ".join(PROFILES))
+    listed = [u for u in (unmet_mod.load(spec=spec) if unmet is None else unmet)
+              if u.kit == kit and u.profile == profile]
+    figures = [f for f in figures if f.get("_profile") in (None, profile)]
     out = []
     for row in spec["rows"]:
         ks = row["kits"].get(kit)
         if ks is None:
             raise OdpInputError("kit", kit, ", ".join(row["kits"]))
-        if profile == "signoff":
-            wants = signoff_points(spec, row, kit)
-        else:
-            grid = ks["short"] if profile == "short" and "short" in ks else ks["conditions"]
-            wants = [(True, c) for c in _grid(grid)]
-        seeds = _seeds(ks["mc"]["seeds"]) if "mc" in ks else None
-        for judged, want in wants:
+        seeds = _seeds(ks["mc"]["seeds"]) if "mc" in ks else None     # an MC row: in every profile
+        patterns = required_patterns(ks, profile)
+        for judged, want in wanted(spec, row, kit, profile):
             cands = [f for f in figures if f.get("row") == row["id"]
                      and all(k in f.get("conditions", {}) and _same(f["conditions"][k], v) for k, v in want.items())]
             v = Verdict(row["id"], want, None, ks["limit"], row["test"], row["unit"], ks["brief"], "MISSING",
-                        judged=judged)
-            good, notes = [], []
+                        judged=judged, revised=bool(ks.get("revised")))
+            judged_figs = []
             for f in cands:
-                val = f.get("value")
-                if not isinstance(val, (int, float)) or isinstance(val, bool) or not math.isfinite(val):
-                    notes.append(f"{f['_file']}: value {val!r} is not a finite number")
-                elif f.get("unit") != row["unit"]:
-                    notes.append(f"{f['_file']}: unit {f.get('unit')!r}, table says {row['unit']!r}")
-                elif seeds is not None and sorted(f.get("seeds") or []) != seeds:
-                    notes.append(f"{f['_file']}: MC seeds {f.get('seeds')!r}, table says {ks['mc']['seeds']}")
+                st, val, note = _judge_figure(f, row, ks, seeds, patterns)
+                u = next((u for u in listed if u.matches(row["id"], kit, f.get("conditions", {}))), None)
+                if u is not None:
+                    if st == "PASS":
+                        st, note = "STALE", (f"{f['_file']}: listed in spec/unmet.json ({u.label()}) but now passes: "
+                                             "remove the row")
+                    elif u.same_value(val):
+                        st, note = "UNMET", f"listed: {u.meets_it}"
+                    else:
+                        note = (f"{note + '; ' if note else ''}spec/unmet.json lists {u.label()} at {u.value}, "
+                                f"measured {val}: a changed miss is a new miss")
+                    u.extra["_seen"] = True
+                judged_figs.append((st, val, note))
+            if judged_figs:
+                rank = {"PASS": 0, "UNMET": 1, "FAIL": 2, "STALE": 3, "BAD": 4}
+                vals = [x for _, x, _ in judged_figs if x is not None]
+                if vals:
+                    v.value = min(vals, key=lambda x: _margin(row["test"], x, ks["limit"]))
+                v.status = max((s for s, _, _ in judged_figs), key=rank.get)
+                notes = [n for s, _, n in judged_figs if n and s != "PASS"]
+                v.note = "; ".join(dict.fromkeys(notes))
+                if v.status == "PASS" and not judged:
+                    v.status = "INFO"
+            else:
+                u = next((u for u in listed if u.value is None and u.matches(row["id"], kit, want)), None)
+                if u is not None:
+                    v.status, v.note = "UNMET", f"no figure, listed: {u.meets_it}"
+                    u.extra["_seen"] = True
                 else:
-                    good.append(float(val))
-            if good:
-                v.value = min(good, key=lambda x: _margin(row["test"], x, ks["limit"]))
-                v.status = ("PASS" if v.margin >= 0 else "FAIL") if judged else "INFO"
-            if notes:   # a broken figure is a defect of its bench: a miss even beside a good one
-                v.status = "BAD"
-            v.note = "; ".join(notes) if notes else ("" if good else "no figure")
+                    v.note = "no figure"
+            if not judged and v.status in ("FAIL", "UNMET"):
+                v.status = "INFO"          # an information point is not held against the limit
             out.append(v)
     return out
 
@@ -179,39 +254,53 @@ def _fmt(x) -> str:
     return "-" if x is None else f"{x:.4g}"
 
 
+def limit_text(v: Verdict) -> str:
+    """The limit in force with its sense and unit, marked when it is not the brief's figure."""
+    sym = {"max": "<=", "min": ">=", "absmax": "|x|<="}
+    return f"{sym[v.test]}{v.limit:g} {v.unit}" + (" (revised)" if v.revised else "")
+
+
 def report(verdicts: list[Verdict], kit: str, problems: list[str] = ()) -> str:
-    sym = {"max": "<=", "min": ">=", "absmax": "|x| <="}
     lines = [f"spec check, kit {kit}",
-             f"{'row':4s} {'measured':>10s} {'limit':>12s} {'margin':>10s} {'verdict':8s} conditions | brief's figure"]
+             f"{'row':4s} {'measured':>10s} {'limit in force':>22s} {'margin':>10s} {'verdict':8s} conditions "
+             "| brief's figure"]
     for v in verdicts:
         cond = ",".join(f"{k}={c}" for k, c in v.conditions.items())
-        lim = f"{sym[v.test]}{v.limit:g}"
-        lines.append(f"{v.row:4s} {_fmt(v.value):>10s} {lim:>12s} {_fmt(v.margin):>10s} {v.status:8s} "
-                     f"{cond} [{v.unit}] | {v.brief}" + (f"  ({v.note})" if v.note else ""))
+        lines.append(f"{v.row:4s} {_fmt(v.value):>10s} {limit_text(v):>22s} {_fmt(v.margin):>10s} {v.status:8s} "
+                     f"{cond} | {v.brief}" + (f"  ({v.note})" if v.note else ""))
     for p in problems:
         lines.append(f"problem: {p}")
     n_bad = sum(v.status not in OK for v in verdicts)
-    lines.append(f"{len(verdicts) - n_bad} of {len(verdicts)} pass; {n_bad} miss"
+    n_unmet = sum(v.status == "UNMET" for v in verdicts)
+    lines.append(f"{len(verdicts) - n_bad} of {len(verdicts)} pass or are listed unmet ({n_unmet} unmet); {n_bad} miss"
                  + (f"; {len(problems)} unreadable figure files" if problems else ""))
     return "\n".join(lines)
 
 
 def main(argv=None) -> int:
+    from odp import unmet
     ap = argparse.ArgumentParser(description="Hold bench figures against the specification table.")
     ap.add_argument("--kit", required=True)
     ap.add_argument("--figures", required=True)
     ap.add_argument("--spec", default=str(SPEC))
+    ap.add_argument("--unmet", default=str(unmet.UNMET), help="the list of unmet figures (spec/unmet.json)")
     ap.add_argument("--profile", default="full", choices=PROFILES)
     a = ap.parse_args(argv)
     kit = KIT_ALIASES.get(a.kit, a.kit)
     spec = load_spec(Path(a.spec))
     if kit not in spec["rows"][0]["kits"]:
         raise OdpInputError("kit", a.kit, ", ".join(spec["rows"][0]["kits"]))
+    listed = unmet.load(Path(a.unmet), spec)
     figs, problems = load_figures(Path(a.figures), kit)
-    verdicts = check(spec, kit, figs, a.profile)
+    verdicts = check(spec, kit, figs, a.profile, listed)
     print(report(verdicts, kit, problems))
+    print(unmet.report(listed))
     return 0 if all(v.status in OK for v in verdicts) and not problems else 1
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except OdpInputError as e:          # bad input: one line naming the parameter and what is allowed
+        print(f"error: {e}", file=sys.stderr)
+        sys.exit(2)

@@ -72,24 +72,6 @@ def test_adder4_tile_clean(tile):
         assert n > 0 and after >= k.rule(f"{base}.density_min") > before, (base, before, after)
 
 
-def test_adder4_cut_wire_fails_lvs(tile):
-    k, r, gds, sp, out = tile
-    if k.name != "sky130":
-        pytest.skip("one kit is enough for the planted open (LVS wrappers are fault-tested per kit)")
-    ly = r.layout.dup()
-    topc = ly.cell(r.name)
-    lay, box = max(r.wires["C1_s0"], key=lambda w: w[1].area())
-    shapes = topc.shapes(k.layer(ly, lay))
-    ib = box.to_itype(ly.dbu)
-    for sh in [s for s in shapes.each_overlapping(ib)]:
-        shapes.erase(sh)
-    bad = out / "cut"
-    bad.mkdir(parents=True, exist_ok=True)
-    ly.write(str(bad / "adder4.gds"))
-    res = k.signoff.lvs(bad / "adder4.gds", r.name, sp, bad / "lvs")
-    assert not res.match
-
-
 def test_bench_judge_sees_wrong_sum():
     from odp.bench.adder_bench import judge, patterns
     seq = patterns(4)
@@ -121,7 +103,9 @@ def test_fill_keeps_off_the_signal_metal_above_and_below(tile):
     k, r, gds, sp, out = tile
     table = k.extra.get("fill")
     if not table:
-        pytest.skip(f"{k.name}: no fill table (its density rules are maxima)")
+        # a kit without a fill table (sky130: its density rules are maxima) must get no fill at all
+        assert r.params["density"] == {}, r.params["density"]
+        return
     ly, top = r.layout, r.layout.cell(r.name)
 
     def region(name, purposes=("drawing", "pin")):

@@ -1,5 +1,6 @@
-"""Datasheet generator (issue 8): numbers come from figure files with their command; a row without a figure
-reads "not measured"; plots are written. Inputs: tests/cases/datasheet/ (hand-written figure files)."""
+"""Datasheet generator (issues 8, 15): every number comes from the sign-off's figure file, spec/spec.json or
+spec/unmet.json; each limit is printed with its revised flag and the brief's figure; a row without a figure reads
+"not measured". Input: tests/cases/datasheet/signoff-sky130.json (hand-written, see its README)."""
 from __future__ import annotations
 
 import re
@@ -7,62 +8,96 @@ from pathlib import Path
 
 import pytest
 
-from odp.spec import load_spec
+from odp import spec
 from odp.views import datasheet as ds
 
-CASES = Path(__file__).parent / "cases" / "datasheet"
+CASE = Path(__file__).parent / "cases" / "datasheet" / "signoff-sky130.json"
+TABLE = {r["id"]: r for r in spec.load_spec()["rows"]}
 
 
 @pytest.fixture(scope="module")
 def sheet(tmp_path_factory):
     d = tmp_path_factory.mktemp("ds")
-    out, nm = ds.build("sky130", figures=CASES, out=d / "datasheet-sky130.md", img=d / "img", sim=False)
+    out, nm = ds.build("sky130", figures=CASE, out=d / "datasheet-sky130.md", img=d / "img", sim=False,
+                       gds_dir=d / "no-layout")
     return out.read_text(), nm, d
 
 
-def _row(text: str, rid: str) -> list[str]:
-    spec = text[text.index("## Specification"):]
-    line = next(x for x in spec.splitlines() if x.startswith(f"| {rid} |"))
-    return [c.strip() for c in re.split(r"(?<!\\)\|", line.strip("|"))]
+def cells(text: str, section: str, first: str) -> list[str]:
+    part = text[text.index(f"## {section}"):]
+    part = part[:part.index("\n## ", 3)] if "\n## " in part[3:] else part
+    line = next(x for x in part.splitlines() if x.startswith(f"| {first} |"))
+    return [c.strip() for c in re.split(r"(?<!\\)\|", line.strip().strip("|"))]
 
 
-def test_measured_rows_carry_value_margin_and_command(sheet):
-    text, nm, _ = sheet
-    s5 = _row(text, "S5")
-    # | row | quantity | limit | brief | min | typ | max | margin | coverage | command |
-    assert s5[4] == s5[5] == s5[6] == "0.5625"
-    lim = next(r for r in load_spec()["rows"] if r["id"] == "S5")["kits"]["sky130"]["limit"]
-    assert s5[7] == f"{0.5625 - lim:.4g}"             # margin to the sky130 limit in force
-    assert ">= 50 %" in s5[3] and s5[8] == "1/1" and s5[9] == "`make pcgen KIT=sky130`"
-    s2 = _row(text, "S2")
-    assert (s2[4], s2[6], s2[7]) == ("0", "2", "-2")   # worst margin of a failing figure is shown, not hidden
-    assert s2[8] == "2/8, 1 fail"
-    assert s2[9] == "`make adder4-bench-full KIT=sky130`"   # the file's own command wins over the bench map
+# | row | quantity | limit in force | revised | brief's figure | min | typ | max | worst margin | judged points | command |
+def test_limit_revised_flag_and_brief_beside_each_row(sheet):
+    text, _, _ = sheet
+    for rid, row in TABLE.items():
+        ks = row["kits"]["sky130"]
+        c = cells(text, "Specification", rid)
+        assert c[2].endswith(f"{ks['limit']:g} {row['unit']}"), c
+        assert c[3] == ("yes" if ks["revised"] else "no")
+        assert c[4] == ks["brief"].replace("|", "\\|")
+    assert cells(text, "Specification", "S3")[3] == "yes"        # S3's limit is a revised one on both kits
+
+
+def test_min_typ_max_margin_and_verdicts(sheet):
+    text, _, _ = sheet
+    s1 = cells(text, "Specification", "S1")
+    assert s1[5:9] == ["0", "0", "2", "-2"]                       # min, typ (tt, nominal), max, worst margin
+    assert s1[9] == "2 pass, 1 fail, 1 missing"                   # ff/125 C has no figure
+    s5 = cells(text, "Specification", "S5")
+    lim = TABLE["S5"]["kits"]["sky130"]["limit"]
+    assert s5[5] == s5[6] == s5[7] == "0.5625" and s5[8] == f"{0.5625 - lim:.4g}"
+    assert s5[10] == "`make signoff KIT=sky130 PROFILE=short`"
+    s6 = cells(text, "Specification", "S6")
+    assert s6[7] == "2" and s6[9] == "1 pass"
 
 
 def test_rows_without_figures_are_not_measured(sheet):
     text, nm, _ = sheet
-    assert nm == ["S1", "S3", "S4", "S6"]
+    assert nm == ["S2", "S4"]
     for rid in nm:
-        cells = _row(text, rid)
-        assert cells[4:8] == ["not measured"] * 4 and cells[9] == "—"
-    assert "Rows not measured: S1, S3, S4, S6." in text
+        c = cells(text, "Specification", rid)
+        assert c[5:9] == ["not measured"] * 4 and c[10] == "—"
+    assert "Rows not measured: S2, S4." in text
 
 
-def test_energy_per_add_and_plots(sheet):
+def test_energy_per_add_and_s6_histogram(sheet):
     text, _, d = sheet
-    e = next(x for x in text.splitlines() if x.startswith("| 13.56 | extracted |"))
-    assert re.search(r"\| 150 \| 170 \| 170 \| 2 \|", e)   # fJ: min over corners, typ at tt/27/1.8 V, max
-    for name in ("datasheet-sky130-eff.png", "datasheet-sky130-phase-sweep.png"):
-        p = d / "img" / name
-        assert p.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n" and p.stat().st_size > 5000
-        assert f"(img/{name})" in text
-    assert "Waveforms: not measured (datasheet run with --no-sim)." in text
-    # no MC data in the cases: said so, no histogram invented
-    assert not list((d / "img").glob("datasheet-sky130-mc-*.png")) and "## Monte Carlo histograms\n\nnot measured" in text
+    for line in ("| S1 | 13.56 | tt | 27 | 1.4 | 16 | 150 |", "| S1 | 13.56 | tt | 27 | 1.8 | 16 | 170 |",
+                 "| S1 | 13.56 | ss | -40 | 1.4 | 16 | 140 |"):
+        assert line in text
+    assert "| S3 | 30 | tt | 27 | 1.8 | - | 900 |" in text
+    p = d / "img" / "datasheet-sky130-s6.png"
+    assert p.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n" and p.stat().st_size > 5000
+    assert "(img/datasheet-sky130-s6.png)" in text and "30 fixed seeds (1..30 (30))" in text
+    assert "max 2 deg, mean 1.275 deg" in text
 
 
-def test_command_of_falls_back_to_bench_target():
-    assert ds.command_of({"bench": "pcgen_freq"}, "ihp-sg13g2") == "make pcgen KIT=ihp-sg13g2"
-    assert ds.command_of({"bench": "x", "command": "make foo"}, "sky130") == "make foo"
-    assert "no make target known" in ds.command_of({"bench": "unknown"}, "sky130")
+def test_operating_conditions_from_the_spec(sheet):
+    text, _, _ = sheet
+    s5 = TABLE["S5"]["kits"]["sky130"]["conditions"]
+    assert f"| clock frequency F (design) | {s5['f_hz'][0] / 1e6:g} MHz | spec/spec.json S5 |" in text
+    assert f"| inductor Q (design) | {s5['q'][0]:g} | spec/spec.json S5 |" in text
+
+
+def test_unmet_section_is_the_list(sheet):
+    from odp import unmet
+    text, _, _ = sheet
+    mine = [u for u in unmet.load() if u.kit == "sky130"]
+    assert f": {len(mine)} row" in text[text.index("## Unmet figures"):]
+    for u in mine:
+        assert u.meets_it in text and u.measured_by in text
+
+
+def test_layout_not_built_is_said(sheet):
+    text, _, _ = sheet
+    assert "Pins of `adder4`: not measured" in text and "| adder4 | not measured |" in text
+
+
+def test_missing_figure_file_is_one_line_error(tmp_path):
+    with pytest.raises(FileNotFoundError) as e:
+        ds.text("sky130", figures=tmp_path / "none.json")
+    assert "make signoff KIT=sky130" in str(e.value) and "\n" not in str(e.value)

@@ -52,7 +52,9 @@ def test_s6_short_form_meets_spec(short):
     worst = [r["worst_deg"] for r in runs]
     assert len(set(worst)) == N_S6, "every seed must draw different devices"
     figs, problems = spec.load_figures(out / "figures", k.name)
-    v = [x for x in spec.check(spec.load_spec(), k.name, figs, "short") if x.row == "S6"]
+    # make mc's figures are held in the checker's profile "mc", per variation (this run: mismatch only)
+    v = [x for x in spec.check(spec.load_spec(), k.name, figs, "mc") if x.row == "S6"
+         and x.conditions["variation"] == "mismatch"]
     assert not problems and len(v) == 1 and v[0].status == "PASS", spec.report(v, k.name)
     assert v[0].value == pytest.approx(max(worst))
     saved = json.loads(paths[0].read_text())
@@ -134,6 +136,11 @@ def test_a_seed_that_does_not_simulate_is_recorded_and_leaves_s6_without_a_figur
                  progress=False, jobs=1)
     assert [r["seed"] for r in doc["failed"]] == [2] and doc["pcgen"]["failed_seeds"] == [2]
     assert len(doc["pcgen"]["runs"]) == 29
-    # seed 2 is one of the table's 30: no S6 figure, so the checker says MISSING, never PASS
-    assert not [f for f in mc.spec_figures(doc) if f["row"] == "S6"]
+    # seed 2 is one of the table's 30: the S6 figure has no number, so the checker says BAD, never PASS, unless
+    # spec/unmet.json lists exactly that figure (value null)
+    s6 = [f for f in mc.spec_figures(doc) if f["row"] == "S6"]
+    assert len(s6) == 1 and s6[0]["value"] is None and "[2]" in s6[0]["why"]
+    vs, text = mc.verdicts([doc])
+    v = next(x for x in vs if x.row == "S6" and x.conditions["variation"] == "mismatch")
+    assert v.status == "BAD" and "did not simulate" in v.note, text
     assert "did not simulate: [2]" in mc.summary(doc)

@@ -9,7 +9,7 @@ Where the rest of the fault matrix lives (not repeated here):
       tests/test_ecrl_bench.py::test_buffer_with_broken_cross_coupled_pmos_fails; adder level: below
   (c), (f) on device harnesses: tests/test_*_signoff_faults.py; on the adder tile: below
   (d) on a primitive: tests/test_primitives.py; on the generator: below
-  (g) sky130 adder tile: tests/test_adder4.py::test_adder4_cut_wire_fails_lvs; SG13G2 adder tile: below
+  (g) adder tile, both kits: below
 """
 from __future__ import annotations
 
@@ -116,8 +116,6 @@ def test_f_short_in_adder_fails_lvs(adder):
 
 def test_g_open_in_adder_fails_lvs(adder):
     k, r, gds, sp, out = adder
-    if k.name == "sky130":
-        pytest.skip("sky130: tests/test_adder4.py::test_adder4_cut_wire_fails_lvs cuts the same wire")
     ly = r.layout.dup()
     lay, box = max(r.wires["C1_s0"], key=lambda w: w[1].area())
     faults.cut_wire(ly, ly.cell(r.name), k.layer(ly, lay), box)

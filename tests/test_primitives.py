@@ -106,7 +106,7 @@ def test_deleted_ring_segment_is_caught(kit, side):
     (["pair", "--kit", "sky130", "--w", "1", "--l", "0.15", "--nf", "3", "--pattern", "ABBA"], "nf"),
     (["pair", "--kit", "sky130", "--w", "1", "--l", "0.15", "--nf", "4", "--pattern", "ABCA"], "pattern"),
     (["pair", "--kit", "sky130", "--w", "1", "--l", "0.15", "--nf", "4", "--ring", "x"], "ring"),
-    (["pair", "--kit", "tsmc7", "--w", "1", "--l", "0.15", "--nf", "4"], "kit"),
+    (["pair", "--kit", "nokit", "--w", "1", "--l", "0.15", "--nf", "4"], "kit"),
     (["mirror", "--kit", "sky130", "--w", "1", "--l", "0.15", "--ratio", "0"], "ratio"),
     (["caparray", "--kit", "sg13g2", "--w", "5", "--l", "5", "--placement", "spiral"], "placement"),
 ])

@@ -61,8 +61,8 @@ def test_drc_sees_met1_space_below_rule():
     assert hits, "the M1.b marker is not at the planted gap"
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
 def test_pex_rc_runs_in_ngspice(tmp_path):
+    assert shutil.which("ngspice"), "ngspice not on PATH"
     ly, top, pins, lines, placed = _one(CASE, "PEXNMOS")
     # a sub-cell pin label on the drain (as a routed block's parts carry): kpex would make it a port of
     # its own; the ports must stay the top cell's pins

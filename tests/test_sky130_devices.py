@@ -17,8 +17,13 @@ from odp.devices.pins import add_pin
 from odp.devices.via import via_stack
 from odp.kit.base import kit
 
-pytestmark = pytest.mark.skipif(not (shutil.which("magic") and shutil.which("netgen") and shutil.which("klayout")),
-                                reason="magic/netgen/klayout not on PATH")
+
+
+@pytest.fixture(autouse=True, scope="module")
+def _tools():
+    """A missing tool is a failure, never a skip."""
+    missing = [t for t in ("magic", "netgen", "klayout") if shutil.which(t) is None]
+    assert not missing, f"not on PATH: {', '.join(missing)}"
 
 BUILD = Path(__file__).resolve().parents[1] / "build" / "sky130" / "tests"
 

@@ -17,8 +17,13 @@ from odp.errors import OdpInputError
 from odp.kit.base import kit
 from test_sky130_devices import wrap_mos, write
 
-pytestmark = pytest.mark.skipif(not (shutil.which("magic") and shutil.which("netgen") and shutil.which("klayout")),
-                                reason="magic/netgen/klayout not on PATH")
+
+
+@pytest.fixture(autouse=True, scope="module")
+def _tools():
+    """A missing tool is a failure, never a skip."""
+    missing = [t for t in ("magic", "netgen", "klayout") if shutil.which(t) is None]
+    assert not missing, f"not on PATH: {', '.join(missing)}"
 
 
 @pytest.fixture(scope="module")

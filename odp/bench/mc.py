@@ -35,6 +35,7 @@ from pathlib import Path
 
 import numpy as np
 
+from odp import spec
 from odp.bench import ngspice as ng
 from odp.errors import require
 
@@ -211,29 +212,44 @@ def run(kit_name: str, seeds, variation: str = "mismatch", what=BENCHES, pattern
 
 
 def spec_figures(doc: dict) -> list[dict]:
-    """Rows for odp.spec: S6 over exactly the table's seeds (when the run holds them) and S1 per supply end."""
-    from odp import spec
-    if doc["variation"] != "mismatch":        # the table's S6/S1 rows are about mismatch at tt
-        return []
-    kit = doc["kit"]
-    rows = {r["id"]: r for r in spec.load_spec()["rows"]}
+    """Figures of profile "mc" for odp.spec, one set per variation (the variation is a condition): S6 over every
+    seed run (they must hold the table's seed list) and S1 per supply end, seeds recorded. A seed that did not
+    simulate leaves S6 without a number (value null, the seeds named: a miss, never a pass) and counts as all
+    its adder patterns wrong."""
     figs = []
+    var = doc["variation"]
     if "pcgen" in doc:
-        want = spec._seeds(rows["S6"]["kits"][kit]["mc"]["seeds"])
-        got = {r["seed"]: r for r in doc["pcgen"]["runs"]}
-        if set(want) <= set(got):       # a table seed that failed leaves S6 without a figure: a miss
-            worst = max(got[s]["worst_deg"] for s in want)
-            p = doc["pcgen"]
-            figs.append({"row": "S6", "value": worst, "unit": "deg", "seeds": want,
-                         "conditions": {"corner": "tt", "temp_c": p["temp_c"], "supply_v": p["supply_v"],
-                                        "variation": "mismatch", "periods": p["periods"]}})
+        p = doc["pcgen"]
+        bad = p.get("failed_seeds") or []
+        fig = {"row": "S6", "value": None if bad else p["worst_deg"], "unit": "deg", "seeds": p["seeds"],
+               "conditions": {"corner": "tt", "temp_c": p["temp_c"], "supply_v": p["supply_v"], "variation": var,
+                              "periods": p["periods"], "netlist": "schematic"}}
+        if bad:
+            fig["why"] = f"seeds that did not simulate: {bad}"
+        figs.append(fig)
     if "adder" in doc:
         a = doc["adder"]
         for v, s in a["by_supply"].items():
             figs.append({"row": "S1", "value": s["wrong_patterns_worst"], "unit": "count", "seeds": a["seeds"],
+                         "seeds_failed": s["seeds_failed"],
                          "conditions": {"corner": "tt", "temp_c": 27.0, "supply_v": float(v), "netlist": "schematic",
-                                        "patterns": a["patterns"], "variation": "mismatch"}})
+                                        "patterns": a["patterns"], "variation": var}})
     return figs
+
+
+def verdicts(docs: list[dict]):
+    """The spec checker's profile "mc" on the figures of these runs (one kit), restricted to the variations
+    run, with the committed list of unmet figures: (verdicts, report text)."""
+    from odp import unmet
+    kit = docs[0]["kit"]
+    table = spec.load_spec()
+    figs = [dict(f, _file=f"mc_{d['variation']}", _profile="mc") for d in docs for f in spec_figures(d)]
+    ran = {d["variation"] for d in docs}
+    benches = {b for d in docs for b in BENCHES if b in d}
+    rows = {"S6"} if benches == {"pcgen"} else {"S1"} if benches == {"adder"} else {"S1", "S6"}
+    vs = [v for v in spec.check(table, kit, figs, "mc", unmet.load(spec=table))
+          if v.conditions.get("variation") in ran and v.row in rows]
+    return vs, spec.report(vs, kit)
 
 
 def write(doc: dict, outdir: Path | None = None, figdir: Path | None = None) -> list[Path]:
@@ -263,8 +279,9 @@ def write(doc: dict, outdir: Path | None = None, figdir: Path | None = None) -> 
         fd = Path(figdir or ng.build_dir(kit) / "figures" / "mc")
         fd.mkdir(parents=True, exist_ok=True)
         f = fd / f"mc_{var}.json"
-        f.write_text(json.dumps({"schema": "odp-figure/1", "kit": kit, "bench": "mc", "figures": figs,
-                                 "detail": str(j)}, indent=1))
+        f.write_text(json.dumps({"schema": "odp-figure/1", "kit": kit, "bench": "mc", "profile": "mc",
+                                 "command": f"make mc KIT={kit} VAR={var}", "figures": figs, "detail": str(j)},
+                                indent=1))
         paths.append(f)
     return paths
 
@@ -302,13 +319,19 @@ def main(argv=None) -> int:
     what = tuple(w.strip() for w in a.what.split(",") if w.strip())
     fail = False
     for kn in kits:
+        docs = []
         for v in vars_:
             doc = run(kn, range(1, a.n + 1), v, what, a.patterns, a.periods, a.workers)
             paths = write(doc)
             print(summary(doc))
             print("  wrote " + ", ".join(map(str, paths)), flush=True)
-            fail |= any(s["wrong_patterns_worst"] for s in doc.get("adder", {}).get("by_supply", {}).values())
-            fail |= bool(doc["failed"])         # a seed that did not simulate is reported, and fails the target
+            docs.append(doc)
+        # a wrong pattern or a seed that did not simulate fails the target unless spec/unmet.json lists it
+        vs, text = verdicts(docs)
+        print(text, flush=True)
+        fail |= any(x.status not in spec.OK for x in vs)
+    from odp import unmet
+    print(unmet.report(unmet.load()))
     return 1 if fail else 0
 
 

@@ -94,25 +94,28 @@ def ring_is_continuous(layout: kdb.Layout, cell: kdb.Cell, ring: GuardRing) -> R
     cut = k.extra["tap_contact"]
     pitch = k.rule(f"{cut}.size") + k.rule(f"{cut}.space")
     cuts = kdb.Region(cell.begin_shapes_rec(k.layer(layout, cut))) & band
-    centres = [p.bbox().center().to_dtype(dbu) for p in cuts.each()]
-    gaps += _contact_gaps(cut, centres, ring, 2 * pitch + k.rule(f"{cut}.size"))
+    # centres and the limit in dbu (integers and halves, exact in floats): a gap exactly at the limit must not
+    # pass or fail by the rounding of µm figures (tests/test_gates_boundary_layout.py holds it at the limit)
+    centres = [((p.bbox().left + p.bbox().right) / 2, (p.bbox().bottom + p.bbox().top) / 2) for p in cuts.each()]
+    gaps += _contact_gaps(cut, centres, ring, round((2 * pitch + k.rule(f"{cut}.size")) / dbu), dbu)
     return RingCheck(not gaps, gaps)
 
 
-def _contact_gaps(cut: str, centres, ring: GuardRing, max_gap: float) -> list[str]:
-    o, h = ring.outer, ring.hole
+def _contact_gaps(cut: str, centres, ring: GuardRing, max_gap: int, dbu: float) -> list[str]:
+    """Contact gaps longer than `max_gap` along each side; `centres` ((x, y)) and `max_gap` in dbu."""
+    o, h = ring.outer.to_itype(dbu), ring.hole.to_itype(dbu)
     sides = {
-        "bottom": ([c.x for c in centres if c.y < h.bottom], o.left, o.right, lambda a, b: kdb.DBox(a, o.bottom, b, h.bottom)),
-        "top": ([c.x for c in centres if c.y > h.top], o.left, o.right, lambda a, b: kdb.DBox(a, h.top, b, o.top)),
-        "left": ([c.y for c in centres if c.x < h.left], o.bottom, o.top, lambda a, b: kdb.DBox(o.left, a, h.left, b)),
-        "right": ([c.y for c in centres if c.x > h.right], o.bottom, o.top, lambda a, b: kdb.DBox(h.right, a, o.right, b)),
+        "bottom": ([x for x, y in centres if y < h.bottom], o.left, o.right, lambda a, b: kdb.DBox(a, o.bottom, b, h.bottom)),
+        "top": ([x for x, y in centres if y > h.top], o.left, o.right, lambda a, b: kdb.DBox(a, h.top, b, o.top)),
+        "left": ([y for x, y in centres if x < h.left], o.bottom, o.top, lambda a, b: kdb.DBox(o.left, a, h.left, b)),
+        "right": ([y for x, y in centres if x > h.right], o.bottom, o.top, lambda a, b: kdb.DBox(h.right, a, o.right, b)),
     }
     out = []
     for side, (pos, lo, hi, box) in sides.items():
         pts = sorted([lo + max_gap / 2] + pos + [hi - max_gap / 2]) if pos else [lo, hi]
         for a, b in zip(pts, pts[1:]):
             if b - a > max_gap:
-                out.append(f"{cut} missing on {side} side at {_fmt(box(a, b))}")
+                out.append(f"{cut} missing on {side} side at {_fmt(box(a, b) * dbu)}")
     return out
 
 

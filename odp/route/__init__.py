@@ -8,19 +8,20 @@
 
 Modules (one concept each): layers (user names, wire widths, pitch), shapes (what is there and whose),
 maze (grid, blockage, A*), vias (cut arrays as boxes), rails (width and cuts from current), router (the
-flow), check (our own open/short check of the drawn result).
+flow), check (our own read-back checks of the drawn result: open/short, rail current).
 An unroutable net raises `Unroutable` naming the net and the shape that blocks it.
 """
 from __future__ import annotations
 
 import time
 
-from odp.route.check import connectivity
+from odp.route.check import RailPiece, connectivity, rail_capacity, rail_width_problems
 from odp.route.maze import Unroutable
 from odp.route.rails import Rail, RailSize, size_rail
 from odp.route.router import Place, Routed, Router
 
-__all__ = ["route", "Place", "Rail", "RailSize", "Routed", "Unroutable", "size_rail", "connectivity"]
+__all__ = ["route", "Place", "Rail", "RailSize", "Routed", "Unroutable", "size_rail", "connectivity", "RailPiece",
+           "rail_capacity", "rail_width_problems"]
 
 
 def route(k, cells, nets: dict, layers=("M1", "M2", "M3"), *, pins: dict | None = None,
@@ -31,7 +32,8 @@ def route(k, cells, nets: dict, layers=("M1", "M2", "M3"), *, pins: dict | None 
     nets: net -> terminals, each (instance name or index, port name) or an odp Port (free metal drawn here).
     pins: net -> Port, block pins (drawn, labelled, and terminals of their net).
     rails: net -> Rail (current it carries): its wires are sized from the kit's current-density table.
-    verify: read the result back and raise if any net is open or two nets are shorted.
+    verify: read the result back and raise if any net is open, two nets are shorted, or a rail as drawn carries
+    less than its current.
     tries: attempts of rip-up and retry (a net that failed is routed first on the next attempt).
     """
     t0 = time.perf_counter()
@@ -66,6 +68,10 @@ def route(k, cells, nets: dict, layers=("M1", "M2", "M3"), *, pins: dict | None 
         bad = connectivity(k, r.top, terms)
         if bad:
             raise RuntimeError(f"route {name}: connectivity check failed: " + "; ".join(bad[:5]))
+        # the rails as drawn (narrowest metal, fewest-cut via) against the current they were sized for
+        weak = rail_width_problems(k, out)
+        if weak:
+            raise RuntimeError(f"route {name}: rail current check failed: " + "; ".join(weak[:5]))
     out.seconds = time.perf_counter() - t0
     return out
 

@@ -46,9 +46,11 @@ KITS = ("sky130", "ihp-sg13g2")
 # "ci" is "short" on the judged points only (the information points at the extreme corners of S3, S5 and S6
 # are 60 extracted MC seeds, two S3 fits and two RC-model runs per kit: about half of the sign-off's CPU):
 # `make test` runs it ahead of pytest, so every landing is signed off (issue 7).
-PROFILES = {"short": {"npat_s1": 16, "npat_s2": 1, "npat_s3": 8, "npat_s5": 8, "periods": 12, "mc_seeds": None},
-            "full": {"npat_s1": None, "npat_s2": 64, "npat_s3": 32, "npat_s5": 16, "periods": None, "mc_seeds": None},
-            "ci": {"npat_s1": 16, "npat_s2": 1, "npat_s3": 8, "npat_s5": 8, "periods": 12, "mc_seeds": None,
+# The S1/S2 pattern counts are the specification's ("patterns" of rows S1 and S2): "patterns" names the
+# spec profile whose counts a flow profile runs.
+PROFILES = {"short": {"patterns": "signoff", "npat_s3": 8, "npat_s5": 8, "periods": 12, "mc_seeds": None},
+            "full": {"patterns": "full", "npat_s3": 32, "npat_s5": 16, "periods": None, "mc_seeds": None},
+            "ci": {"patterns": "signoff", "npat_s3": 8, "npat_s5": 8, "periods": 12, "mc_seeds": None,
                    "judged_only": True}}
 # The loop aims the peak this much above v_peak: the generator's pulse is narrower than the bench's sine, so
 # the S1 read window (+-T/16) reaches further down its slope (docs/pcgen.md, "Closing the loop")
@@ -354,7 +356,7 @@ def loop_task(k, t: dict, d, own: Path, t0: float) -> dict:
 
 def bench_tasks(k, profile: str, chain: dict) -> list[dict]:
     """Every simulation the sign-off needs on kit k, from spec.json's "signoff" points."""
-    from odp.spec import load_spec, signoff_points
+    from odp.spec import load_spec, required_patterns, signoff_points
     prof = PROFILES[profile]
     spec = load_spec()
     base = ROOT / "build" / k.name / "signoff"
@@ -371,7 +373,7 @@ def bench_tasks(k, profile: str, chain: dict) -> list[dict]:
                 if "netlist" not in pex_a:
                     continue
                 shift = [int(p["clock"][2:]), float(p["phase_offset_deg"])] if row["id"] == "S2" else None
-                npat = prof["npat_s2"] if shift else prof["npat_s1"]
+                npat = required_patterns(row["kits"][k.name], prof["patterns"])
                 tasks.append(common | {"kind": "adder", "shift": shift, "npat": npat, "kit_dir": str(base / "adder4"),
                                        "inputs": [pex_a["netlist"]]})
             elif row["id"] in ("S4", "S5", "S6") and "netlist" in pex_g and "design" in lay_g:
@@ -401,7 +403,7 @@ def task_name(t: dict) -> str:
     return f"{t['row']}_{t['kind']}_{p}" + (f"_seed{t['seed']}" if "seed" in t else "")
 
 
-def figures_from(k, tasks: list[dict], results: list[dict | None], folder: Path) -> Path:
+def figures_from(k, tasks: list[dict], results: list[dict | None], folder: Path, profile: str = "short") -> Path:
     """Write the runs as odp-figure/1 files for odp.spec (one file per kit: signoff.json)."""
     figs = []
     mc: dict = {}
@@ -411,7 +413,8 @@ def figures_from(k, tasks: list[dict], results: list[dict | None], folder: Path)
         cond = dict(t["point"]) | {"netlist": "extracted"}
         if t["kind"] == "adder":
             cond["patterns"] = r["patterns"]
-            figs.append({"row": t["row"], "value": r["errors"], "unit": "count", "conditions": cond})
+            figs.append({"row": t["row"], "value": r["errors"], "unit": "count", "conditions": cond,
+                         "detail": {"margin_v": r["margin_v"], "e_cycle_j": r["e_total_j"]}})
         elif t["kind"] == "adder_energy":
             figs.append({"row": "S3", "value": r["value"], "unit": "ratio",
                          "conditions": cond | {"e_meas_j": r["e_total_j"], "e_model_j": r["e_model_j"],
@@ -426,14 +429,16 @@ def figures_from(k, tasks: list[dict], results: list[dict | None], folder: Path)
             mc.setdefault(json.dumps(t["point"], sort_keys=True), (cond, []))[1].append((t["seed"], r))
     for cond, runs in mc.values():
         worst = max(abs(e) for _, r in runs for e in r["phase_err_deg"])
-        figs.append({"row": "S6", "value": worst, "unit": "deg", "seeds": sorted(s for s, _ in runs),
-                     "conditions": cond})
+        runs = sorted(runs, key=lambda x: x[0])
+        figs.append({"row": "S6", "value": worst, "unit": "deg", "seeds": [s for s, _ in runs], "conditions": cond,
+                     "detail": {"worst_deg_per_seed": [max(abs(e) for e in r["phase_err_deg"]) for _, r in runs]}})
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("*.json"):
         old.unlink()
     p = folder / "signoff.json"
-    p.write_text(json.dumps({"schema": "odp-figure/1", "kit": k.name, "bench": "signoff", "figures": figs},
-                            indent=1))
+    p.write_text(json.dumps({"schema": "odp-figure/1", "kit": k.name, "bench": "signoff", "profile": "signoff",
+                             "flow_profile": profile, "command": f"make signoff KIT={k.name} PROFILE={profile}",
+                             "figures": figs}, indent=1))
     return p
 
 
@@ -466,12 +471,11 @@ def signoff_rows(chain: dict) -> list[tuple]:
 
 
 def spec_rows(verdicts) -> list[tuple]:
-    from odp.spec import _fmt
-    sym = {"max": "<=", "min": ">=", "absmax": "|x|<="}
+    from odp.spec import _fmt, limit_text
     rows = []
     for v in verdicts:
         cond = ",".join(f"{a}={b}" for a, b in v.conditions.items())
-        lim = f"{sym[v.test]}{v.limit:g} {v.unit}"
+        lim = limit_text(v)
         status = v.status
         if not v.judged:
             lim = f"(info; tt limit {lim})"
@@ -480,15 +484,20 @@ def spec_rows(verdicts) -> list[tuple]:
     return rows
 
 
+TABLE_OK = ("PASS", "INFO", "UNMET")      # UNMET: a miss listed in spec/unmet.json with this value
+
+
 def render(kit: str, rows: list[tuple]) -> str:
     head = ("row", "condition", "measured", "limit in force", "brief's figure", "margin", "verdict")
     w = [max(len(str(r[i])) for r in [head, *rows]) for i in range(len(head))]
     w[-1] = 0
     lines = [f"=== sign-off {kit} ===", "  ".join(f"{h:<{w[i]}}" for i, h in enumerate(head))]
     lines += ["  ".join(f"{str(c):<{w[i]}}" for i, c in enumerate(r)).rstrip() for r in rows]
-    bad = [r for r in rows if not str(r[-1]).startswith(("PASS", "INFO"))]
-    lines.append(f"{kit}: {len(rows) - len(bad)} of {len(rows)} rows pass or inform; {len(bad)} FAIL/MISSING/BAD. "
-                 "INFO rows: measured at an extreme corner where the spec holds the row at tt only; not judged.")
+    bad = [r for r in rows if not str(r[-1]).startswith(TABLE_OK)]
+    n_unmet = sum(str(r[-1]).startswith("UNMET") for r in rows)
+    lines.append(f"{kit}: {len(rows) - len(bad)} of {len(rows)} rows pass, inform or are listed unmet ({n_unmet} "
+                 f"unmet); {len(bad)} FAIL/MISSING/BAD/STALE. INFO rows: measured at an extreme corner where the spec "
+                 "holds the row at tt only; not judged. (revised): the limit in force is not the brief's figure.")
     return "\n".join(lines)
 
 
@@ -502,7 +511,7 @@ def verdict_table(kit: str, chain: dict, figures: Path, judged_only: bool = Fals
     rows = signoff_rows(chain) + spec_rows(verdicts)
     rows += [("file", "-", p, "-", "-", "-", "BAD") for p in problems]
     text = render(kit, rows)
-    return text, all(str(r[-1]).startswith(("PASS", "INFO")) for r in rows)
+    return text, all(str(r[-1]).startswith(TABLE_OK) for r in rows)
 
 
 # --------------------------------------------------------------------------------------------- main
@@ -595,13 +604,15 @@ def run(kits: list[str], profile: str, jobs: int | None = None, report_only: boo
         print(f"[9/{N_STEPS}] {kit} benches ... {time.monotonic() - t9[kit]:.0f} s"
               + (f"; {skipped[kit]} runs not started (budget)" if skipped[kit] else ""), flush=True)
         folder = ROOT / "build" / kit / "signoff" / "figures"
-        p = figures_from(odp.kit(kit), tasks[kit], results[kit], folder)
+        p = figures_from(odp.kit(kit), tasks[kit], results[kit], folder, profile)
         print(f"[10/{N_STEPS}] {kit} figures -> {p}", flush=True)
         print(f"[11/{N_STEPS}] {kit} spec check (profile signoff)", flush=True)
         text, ok = verdict_table(kit, chains[kit], folder, PROFILES[profile].get("judged_only", False))
         print(text, flush=True)
         (ROOT / "build" / kit / "signoff" / "table.txt").write_text(text + "\n")
         ok_all &= ok
+    from odp import unmet
+    print(unmet.report(unmet.load()), flush=True)
     print(f"sign-off {'PASS' if ok_all else 'FAIL'} ({time.monotonic() - t_all:.0f} s wall)", flush=True)
     return 0 if ok_all else 1
 

@@ -1,0 +1,157 @@
+"""spec/unmet.json, the one list of unmet figures (odp.unmet), and how odp.spec holds figures against it: a listed
+miss with its value passes as UNMET, a listed figure that now passes is STALE, a changed or new miss fails, and
+no release is tagged while the list holds a row."""
+from __future__ import annotations
+
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from odp import spec, unmet
+from odp.errors import OdpInputError
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT = "ihp-sg13g2"
+TABLE = spec.load_spec()
+S5 = next(r for r in TABLE["rows"] if r["id"] == "S5")["kits"][KIT]["limit"]
+POINT = {"corner": "tt", "temp_c": 27, "supply_v": 1.2, "f_hz": 13.56e6, "q": 100}
+
+
+def _row(value, **over) -> dict:
+    u = {"row": "S5", "kit": KIT, "profile": "short", "conditions": dict(POINT), "value": value, "limit": S5,
+         "unit": "ratio", "measured_by": "make pcgen KIT=ihp-sg13g2", "measured_on": "2026-12-16",
+         "reason": "test row", "meets_it": "issue 21"}
+    return u | over
+
+
+def _listed(*rows) -> list[unmet.Unmet]:
+    return unmet.from_doc({"schema": unmet.SCHEMA, "rows": list(rows)}, TABLE)
+
+
+def _s5(value, listed, profile="short"):
+    fig = {"row": "S5", "value": value, "unit": "ratio", "conditions": dict(POINT), "_file": "f.json"}
+    return next(v for v in spec.check(TABLE, KIT, [fig], profile, listed) if v.row == "S5")
+
+
+def test_committed_list_is_valid_and_printed():
+    doc = json.loads(unmet.UNMET.read_text())
+    assert unmet.validate(doc, TABLE) == []
+    rows = unmet.load()
+    p = subprocess.run([sys.executable, "-m", "odp.unmet"], capture_output=True, text=True, cwd=ROOT)
+    assert p.returncode == 0 and p.stdout.startswith(f"unmet figures (spec/unmet.json): {len(rows)} row")
+    for u in rows:
+        assert u.label() in p.stdout
+
+
+def test_listed_miss_is_unmet_not_fail():
+    v = _s5(0.40, _listed(_row(0.40)))
+    assert v.status == "UNMET" and "issue 21" in v.note
+    assert v.status in spec.OK
+
+
+def test_listed_value_within_one_percent_only():
+    assert _s5(0.40 * 1.009, _listed(_row(0.40))).status == "UNMET"
+    v = _s5(0.40 * 1.011, _listed(_row(0.40)))       # the miss moved: a new miss until the list is updated
+    assert v.status == "FAIL" and "a changed miss is a new miss" in v.note
+    assert _s5(0.40 * 0.989, _listed(_row(0.40))).status == "FAIL"
+
+
+def test_unlisted_miss_fails():
+    assert _s5(0.40, _listed()).status == "FAIL"
+    # listed under another condition or profile: still a miss here
+    assert _s5(0.40, _listed(_row(0.40, conditions=POINT | {"supply_v": 1.08}))).status == "FAIL"
+    assert _s5(0.40, _listed(_row(0.40, profile="full"))).status == "FAIL"
+
+
+def test_listed_figure_that_passes_is_stale():
+    v = _s5(S5 + 0.01, _listed(_row(0.40)))
+    assert v.status == "STALE" and "remove the row" in v.note and v.status not in spec.OK
+
+
+def test_missing_figure_listed_with_null_value():
+    v = next(x for x in spec.check(TABLE, KIT, [], "short", _listed(_row(None))) if x.row == "S5")
+    assert v.status == "UNMET"
+    v = next(x for x in spec.check(TABLE, KIT, [], "short", _listed()) if x.row == "S5")
+    assert v.status == "MISSING"
+
+
+def test_figure_without_number_listed_with_null_value():
+    fig = {"row": "S5", "value": None, "unit": "ratio", "conditions": dict(POINT), "_file": "f.json",
+           "why": "seeds that did not simulate: [99]"}
+    v = next(x for x in spec.check(TABLE, KIT, [fig], "short", _listed(_row(None))) if x.row == "S5")
+    assert v.status == "UNMET"
+    v = next(x for x in spec.check(TABLE, KIT, [fig], "short", _listed()) if x.row == "S5")
+    assert v.status == "BAD" and "seeds that did not simulate" in v.note
+
+
+@pytest.mark.parametrize("bad,why", [
+    (_row(0.40, limit=0.45), "spec holds"),                  # a limit other than the one in force
+    (_row(0.55), "meets the limit"),                          # a met figure is not listed
+    (_row(0.40, meets_it="later"), "names no issue"),
+    (_row(0.40, row="S9"), "no spec row"),
+    (_row(0.40, kit="nokit"), "no spec row"),
+    (_row(0.40, profile="nightly"), "profile"),
+    ({k: v for k, v in _row(0.40).items() if k != "reason"}, "missing reason"),
+])
+def test_broken_list_is_refused(bad, why):
+    probs = unmet.validate({"schema": unmet.SCHEMA, "rows": [bad]}, TABLE)
+    assert probs and why in probs[0]
+    with pytest.raises(OdpInputError) as e:
+        _listed(bad)
+    assert str(e.value).startswith("unmet:") and "\n" not in str(e.value)
+
+
+def test_row_listed_twice_is_refused():
+    assert "listed twice" in unmet.validate({"schema": unmet.SCHEMA, "rows": [_row(0.4), _row(0.4)]}, TABLE)[0]
+
+
+def test_spec_cli_uses_the_list(tmp_path):
+    figs = tmp_path / "figs"
+    figs.mkdir()
+    (figs / "s5.json").write_text(json.dumps({"schema": spec.FIGURE_SCHEMA, "kit": KIT, "bench": "pcgen_eff",
+                                              "figures": [{"row": "S5", "value": 0.40, "unit": "ratio",
+                                                           "conditions": POINT}]}))
+    lst = tmp_path / "unmet.json"
+
+    def run():
+        return subprocess.run([sys.executable, "-m", "odp.spec", "--kit", KIT, "--figures", str(figs), "--profile",
+                               "short", "--unmet", str(lst)], capture_output=True, text=True, cwd=ROOT)
+    lst.write_text(json.dumps({"schema": unmet.SCHEMA, "rows": [_row(0.40)]}))
+    p = run()
+    assert "UNMET" in p.stdout and "unmet figures (spec/unmet.json): 1 row" in p.stdout
+    assert "S5" in p.stdout.splitlines()[-1]
+    lst.write_text(json.dumps({"schema": unmet.SCHEMA, "rows": []}))
+    p = run()
+    assert p.returncode == 1 and "FAIL" in p.stdout
+
+
+def test_release_refused_while_list_holds_a_row(tmp_path):
+    lst = tmp_path / "unmet.json"
+    lst.write_text(json.dumps({"schema": unmet.SCHEMA, "rows": [_row(0.40)]}))
+    p = subprocess.run([sys.executable, "-m", "odp.unmet", "--release", "--unmet", str(lst)], capture_output=True,
+                       text=True, cwd=ROOT)
+    assert p.returncode == 1 and "release refused" in p.stderr
+    lst.write_text(json.dumps({"schema": unmet.SCHEMA, "rows": []}))
+    p = subprocess.run([sys.executable, "-m", "odp.unmet", "--release", "--unmet", str(lst)], capture_output=True,
+                       text=True, cwd=ROOT)
+    assert p.returncode == 0
+    # make release runs that check before it tags (dry run: nothing is tagged here)
+    p = subprocess.run(["make", "-n", "release"], capture_output=True, text=True, cwd=ROOT)
+    lines = p.stdout.splitlines()
+    chk = next(i for i, ln in enumerate(lines) if "odp.unmet --release" in ln)
+    tag = next(i for i, ln in enumerate(lines) if "git tag" in ln)
+    assert chk < tag
+
+
+def test_ci_prints_the_list():
+    """.ci/run runs `make test`, which prints the list between the sign-off and pytest; a red run prints it again."""
+    assert "make test" in (ROOT / ".ci" / "run").read_text() and "odp.unmet" in (ROOT / ".ci" / "run").read_text()
+    p = subprocess.run(["make", "-n", "test"], capture_output=True, text=True, cwd=ROOT)
+    lines = p.stdout.splitlines()
+    so = next(i for i, ln in enumerate(lines) if "odp.signoff.flow" in ln)
+    um = next(i for i, ln in enumerate(lines) if ln.rstrip().endswith("-m odp.unmet"))
+    pt = next(i for i, ln in enumerate(lines) if "-m pytest" in ln)
+    assert so < um < pt

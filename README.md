@@ -73,7 +73,7 @@ gds, spice = pair.write('build/ihp-sg13g2/mine')
 | `odp/devices/` | devices per kit (`mos`, `mim`, `tap_ring`), via stacks from rules, pins |
 | `odp/primitives/` | differential pair, current mirror, MIM cap array, guard ring + `ring_is_continuous` |
 | `odp/cells/`, `odp/ecrl.py` | ECRL gates (buf, and, nand, xor, mux, carry, sum) on a fixed-height tile |
-| `odp/route/` | own maze router with current-sized rails, read-back connectivity check, tile fill |
+| `odp/route/` | own maze router with current-sized rails, read-back connectivity and rail-current checks, tile fill |
 | `odp/blocks/` | 4-bit adder tile, power-clock generator (sizing, schematic, layout) |
 | `odp/bench/` | ngspice runner and benches writing figure JSON for the spec checker |
 | `odp/views/`, `views/` | hand-over views: LEF, Verilog adder model, Verilog-A generator model + fitted parameters, datasheet generator |

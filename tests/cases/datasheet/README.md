@@ -1,2 +1,4 @@
-Figure files (odp-figure/1) written by hand for tests/test_datasheet.py: the values are test inputs, not
-measurements; the datasheet under test must reproduce them and mark every other spec row "not measured".
+A sign-off figure file (odp-figure/1, as odp.signoff.flow writes it) made by hand for tests/test_datasheet.py:
+the values are test inputs, not measurements. The datasheet under test must reproduce them (min/typ/max, margin,
+verdicts, energy per add, the S6 histogram), print the revised flag and the brief's figure beside each limit,
+and mark the rows without a figure (S2, S4) "not measured".
