@@ -5,14 +5,12 @@
 #     (profile "signoff"); one table per kit in build/<kit>/signoff/table.txt; exit 1 on any FAIL/MISSING.
 #     Resumable: steps whose inputs are unchanged are reused (stamps in build/<kit>/signoff/stamps/).
 #     Then the datasheet per kit is regenerated from the sign-off's figures (odp.views.datasheet --publish).
-#   BUDGET=<s>: start no simulation after s seconds (those not run stay MISSING: the target fails)
 PROFILE ?= short
-BUDGET  ?=
 .PHONY: signoff
 SIGNOFF_KITS = $(if $(filter both,$(KIT)),sky130 ihp-sg13g2,$(KIT))
 # then the datasheet of each kit from the figures just produced (docs/figures/signoff-<kit>.json, docs/datasheet-
 # <kit>.md, docs/img/datasheet-<kit>-*.png: commit them with the change they sign off); the flow's verdict is the
 # target's
 signoff: setup
-	@rc=0; $(PY) -m odp.signoff.flow --kit $(KIT) --profile $(PROFILE) $(if $(BUDGET),--budget $(BUDGET)) || rc=$$?; \
+	@rc=0; $(PY) -m odp.signoff.flow --kit $(KIT) --profile $(PROFILE) || rc=$$?; \
 	for k in $(SIGNOFF_KITS); do $(PY) -m odp.views.datasheet --kit $$k --publish || exit 1; done; exit $$rc

@@ -44,7 +44,7 @@ def test_committed_datasheet_is_what_the_committed_figures_give(kit):
         _need(ds.gds_of(kit, b), "the sign-off's layouts (make test runs the sign-off before pytest)")
     md, _, _ = ds.text(kit)
     have = committed(kit)
-    diff = list(difflib.unified_diff(have.splitlines(), md.splitlines(), "committed", "regenerated", lineterm="", n=0))
+    diff = list(difflib.unified_diff(have.split("\n"), md.split("\n"), "committed", "regenerated", lineterm="", n=0))
     assert not diff, f"docs/datasheet-{kit}.md is stale (`make views-datasheet KIT={kit}`):\n" + "\n".join(diff[:40])
     for img in re.findall(r"\]\((img/[^)]+)\)", have):
         _need(ROOT / "docs" / img, "a picture the datasheet shows")
@@ -58,7 +58,8 @@ def _spec_cells(text: str, rid: str) -> list[str]:
 
 @pytest.mark.parametrize("kit", KITS)
 def test_spec_table_recomputed_a_second_way(kit):
-    """Limit, unit, revised flag, brief's figure from spec.json; min/typ/max straight from the figure file."""
+    """Limit, unit, revised flag, brief's figure from spec.json; min/typ/max straight from the figure file, over the
+    figures at the row's judged sign-off points (the information points are listed apart)."""
     k = get_kit(kit)
     doc = json.loads(_need(ds.published(kit), "run `make signoff` and commit").read_text())
     text = committed(kit)
@@ -69,13 +70,15 @@ def test_spec_table_recomputed_a_second_way(kit):
         assert c[2] == f"{sym[row['test']]} {ks['limit']:g} {row['unit']}", c
         assert c[3] == ("yes" if ks["revised"] else "no"), c
         assert c[4] == ks["brief"].replace("|", "\\|"), c
-        vals = [f["value"] for f in doc["figures"] if f["row"] == row["id"] and f.get("value") is not None]
+        pts = [c for j, c in spec.signoff_points(TABLE, row, kit) if j]
+        mine = [f for f in doc["figures"] if f["row"] == row["id"] and f.get("value") is not None
+                and any(all(f["conditions"].get(a) == b for a, b in p.items()) for p in pts)]
+        vals = [f["value"] for f in mine]
         if not vals:
             assert c[5:8] == [ds.NM] * 3
             continue
         nominal = max(ks["conditions"]["supply_v"])
-        typ = [f["value"] for f in doc["figures"] if f["row"] == row["id"] and f.get("value") is not None
-               and f["conditions"]["corner"] == "tt" and f["conditions"]["temp_c"] == k.temp_c[1]
+        typ = [f["value"] for f in mine if f["conditions"]["corner"] == "tt" and f["conditions"]["temp_c"] == k.temp_c[1]
                and f["conditions"]["supply_v"] == nominal]
         want = [min(vals), statistics.median(typ) if typ else None, max(vals)]
         got = [None if x == ds.NM else float(x) for x in c[5:8]]

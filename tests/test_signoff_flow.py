@@ -36,6 +36,8 @@ def write_figures(folder, skip=None, fail=None):
             if row["id"] == fail and judged:
                 v = {"max": ks["limit"] + 1, "absmax": ks["limit"] * 2, "min": ks["limit"] / 2}[row["test"]]
             f = {"row": row["id"], "value": v, "unit": row["unit"], "conditions": dict(cond, netlist="extracted")}
+            if spec.required_patterns(ks, "signoff") is not None:
+                f["conditions"]["patterns"] = spec.required_patterns(ks, "signoff")
             if "mc" in ks:
                 f["seeds"] = spec._seeds(ks["mc"]["seeds"])
             figs.append(f)

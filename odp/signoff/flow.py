@@ -528,12 +528,12 @@ def _chain_job(a):
     return layout_chain(kit, profile, src, run=run)
 
 
-def run(kits: list[str], profile: str, jobs: int | None = None, report_only: bool = False,
-        budget_s: float | None = None) -> int:
+def run(kits: list[str], profile: str, jobs: int | None = None, report_only: bool = False) -> int:
     """All kits in one process pool: each kit's layout chain (steps 1..8, sequential) is one task; when it
     is done, that kit's simulations (step 9) join the pool, so one kit simulates while the other extracts.
     report_only: run nothing, print the tables from what is stamped up to date (the rest is missing).
-    budget_s: no simulation is started after this many seconds; those not started stay MISSING."""
+    Every run the task list holds is run: the flow is limited by counts (patterns, periods, seeds), never by
+    seconds."""
     import odp
     from concurrent.futures import FIRST_COMPLETED, wait
     require(profile in PROFILES, "profile", profile, ", ".join(PROFILES))
@@ -547,20 +547,11 @@ def run(kits: list[str], profile: str, jobs: int | None = None, report_only: boo
     counts = {kit: [0, 0] for kit in kits}          # done, to run
     t9 = {}
     queue: list = []                                # (priority, kit, index) of simulations not yet started
-    t_end = t_all + budget_s if budget_s else None
-    skipped = {kit: 0 for kit in kits}
     with ProcessPoolExecutor(max_workers=jobs) as ex:
         pending = {ex.submit(_chain_job, (kit, profile, src, not report_only)): ("chain", kit, None) for kit in kits}
         while pending or queue:
             # keep every worker busy; chains count as busy workers
             while queue and len(pending) < jobs:
-                if t_end and time.monotonic() > t_end:
-                    for _, kit, _j in queue:
-                        skipped[kit] += 1
-                    print(f"budget of {budget_s:.0f} s spent: {len(queue)} runs not started (their rows stay "
-                          "MISSING)", flush=True)
-                    queue = []
-                    break
                 _, kit, j = queue.pop(0)
                 pending[ex.submit(sim_task, tasks[kit][j])] = ("sim", kit, j)
             if not pending:
@@ -601,8 +592,7 @@ def run(kits: list[str], profile: str, jobs: int | None = None, report_only: boo
                       f"({r.get('seconds', 0):.0f} s, {time.monotonic() - t_all:.0f} s since start)", flush=True)
     ok_all = True
     for kit in kits:
-        print(f"[9/{N_STEPS}] {kit} benches ... {time.monotonic() - t9[kit]:.0f} s"
-              + (f"; {skipped[kit]} runs not started (budget)" if skipped[kit] else ""), flush=True)
+        print(f"[9/{N_STEPS}] {kit} benches ... {time.monotonic() - t9[kit]:.0f} s", flush=True)
         folder = ROOT / "build" / kit / "signoff" / "figures"
         p = figures_from(odp.kit(kit), tasks[kit], results[kit], folder, profile)
         print(f"[10/{N_STEPS}] {kit} figures -> {p}", flush=True)
@@ -637,7 +627,7 @@ def _summary(t: dict, r: dict) -> str:
 def _priority(t: dict) -> tuple:
     """Start order: judged points before information points; among them the S5 closed loop first (the longest
     single run, so it does not end the flow alone), then the cheap generator runs (AC, one transient) before
-    the long adder transients, so that a budget cut leaves the fewest judged rows out."""
+    the long adder transients, so that the workers finish close together."""
     kind = {"pcgen_loop": -1, "pcgen_freq": 0, "pcgen_eff": 1, "adder_energy": 2, "adder": 2, "pcgen_mc": 3}[t["kind"]]
     return (not t["judged"], kind, t["row"], task_name(t))
 
@@ -647,16 +637,13 @@ def main(argv=None) -> int:
     ap.add_argument("--kit", required=True, help="sky130, ihp-sg13g2 or both")
     ap.add_argument("--profile", default="short", help="short, full or ci (short on the judged points only)")
     ap.add_argument("--jobs", type=int, default=None, help="parallel simulations (default: cores we may use)")
-    ap.add_argument("--budget", type=float, default=None,
-                    help="seconds after which no simulation is started (the rest stays MISSING)")
     ap.add_argument("--report-only", action="store_true",
                     help="run nothing; the tables from the steps stamped up to date (others show as missing)")
     a = ap.parse_args(argv)
     require(a.kit in (*KITS, "both"), "kit", a.kit, "sky130, ihp-sg13g2, both")
     require(a.profile in PROFILES, "profile", a.profile, ", ".join(PROFILES))
     require(a.jobs is None or a.jobs >= 1, "jobs", a.jobs, ">= 1")
-    require(a.budget is None or a.budget > 0, "budget", a.budget, "> 0 seconds")
-    return run(list(KITS) if a.kit == "both" else [a.kit], a.profile, a.jobs, a.report_only, a.budget)
+    return run(list(KITS) if a.kit == "both" else [a.kit], a.profile, a.jobs, a.report_only)
 
 
 if __name__ == "__main__":

@@ -89,15 +89,30 @@ def nominal_supply(ks: dict, k) -> float:
     return max(ks["conditions"].get("supply_v", [k.supply_v[1]]))
 
 
+def judged(spec: dict, k, f: dict) -> bool:
+    """Is figure `f` measured at one of its row's judged sign-off points?"""
+    row = next(r for r in spec["rows"] if r["id"] == f.get("row"))
+    return any(all(a in f.get("conditions", {}) and specmod._same(f["conditions"][a], b) for a, b in c.items())
+               for j, c in specmod.signoff_points(spec, row, k.name) if j)
+
+
+def _point_keys(spec: dict, row: dict, k) -> set[str]:
+    return {a for _, c in specmod.signoff_points(spec, row, k.name) for a in c}
+
+
+def _numeric(f: dict, unit: str) -> bool:
+    v = f.get("value")
+    return isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v) and f.get("unit") == unit
+
+
 def spec_rows(spec: dict, k, figs: list[dict], listed) -> list[dict]:
-    """One summary per spec row: min/typ/max over every figure of the row (judged and information points), worst
-    margin over the judged points, and the judged points' verdicts (odp.spec, profile signoff)."""
+    """One summary per spec row over the figures at its judged sign-off points: min/typ/max, worst margin and the
+    verdicts (odp.spec, profile signoff). Information points are listed apart (info_rows), never mixed in."""
     out = []
     verdicts = specmod.check(spec, k.name, figs, "signoff", listed)
     for row in spec["rows"]:
         ks = row["kits"][k.name]
-        mine = [f for f in figs if f.get("row") == row["id"] and isinstance(f.get("value"), (int, float))
-                and not isinstance(f.get("value"), bool) and math.isfinite(f["value"]) and f.get("unit") == row["unit"]]
+        mine = [f for f in figs if f.get("row") == row["id"] and _numeric(f, row["unit"]) and judged(spec, k, f)]
         vs = [float(f["value"]) for f in mine]
         typ = [float(f["value"]) for f in mine if is_typical(f.get("conditions", {}), k, nominal_supply(ks, k))]
         mv = [v for v in verdicts if v.row == row["id"] and v.judged]
@@ -302,10 +317,9 @@ def text(kit_name: str, figures: Path | None = None, gds_dir: Path | None = None
     L.append("")
     L += ["## Specification", "",
           "Limit in force beside the brief's figure; revised = the limit is not the brief's figure (the reason is in "
-          "spec/spec.json). min / typ / max over every sign-off figure of the row (judged and information points); "
-          "typ = tt, nominal temperature and supply; worst margin over the judged points (positive = inside the "
-          "limit); judged points = the sign-off points the row is held at, by verdict (odp.spec, profile signoff, "
-          "with spec/unmet.json).", "",
+          "spec/spec.json). min / typ / max over the row's figures at its judged sign-off points; typ = tt, nominal "
+          "temperature and supply; worst margin (positive = inside the limit); judged points = the sign-off points "
+          "the row is held at, by verdict (odp.spec, profile signoff, with spec/unmet.json).", "",
           "| row | quantity | limit in force | revised | brief's figure | min | typ | max | worst margin | "
           "judged points | command |",
           "|---|---|---|---|---|---|---|---|---|---|---|"]
@@ -321,6 +335,16 @@ def text(kit_name: str, figures: Path | None = None, gds_dir: Path | None = None
         L.append(f"{head} {fmt(r['min'])} | {fmt(r['typ'])} | {fmt(r['max'])} | {fmt(r['margin'])} | {st} | "
                  f"`{cmd}` |")
     L += ["", "Rows not measured: " + (", ".join(nm) if nm else "none") + ".", ""]
+    info = [f for f in figs if f.get("row") in rowd and not judged(spec, k, f)]
+    if info:
+        L += ["Information points: measured by the sign-off at an extreme corner (or on the logic's RC model) where "
+              "the specification judges the row elsewhere; not in min/typ/max above, not held against the limit.", "",
+              "| row | condition | measured |", "|---|---|---|"]
+        for f in info:
+            r = rowd[f["row"]]
+            cond = ", ".join(f"{a}={b}" for a, b in f["conditions"].items() if a in _point_keys(spec, r, k))
+            L.append(f"| {f['row']} | {cond} | {fmt(f.get('value'), r['unit'])} |")
+        L.append("")
     mine = [u for u in listed if u.kit == k.name]
     L += ["## Unmet figures", "", f"From spec/unmet.json (the one list of figures that miss their limit; no release "
           f"is tagged while it holds a row): {len(mine)} row{'s' if len(mine) != 1 else ''} for {k.name}.", ""]
@@ -356,7 +380,7 @@ def text(kit_name: str, figures: Path | None = None, gds_dir: Path | None = None
                           for key in ("f0_err", "peak_err", "amp_err", "eff_err_points", "lag_err_deg")) + ".", ""]
     else:
         L += [f"{NM} (`make views-va KIT={k.name}`).", ""]
-    return "\n".join(L), nm, figs
+    return "\n".join(L).rstrip() + "\n", nm, figs
 
 
 def build(kit_name: str, figures: Path | None = None, out: Path | None = None, img: Path | None = None,
@@ -372,7 +396,7 @@ def build(kit_name: str, figures: Path | None = None, out: Path | None = None, i
     doc = json.loads(Path(figures or published(k.name)).read_text())
     plot_s6(k, figs, img, doc.get("command") or SELF.format(kit=k.name))
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(md + "\n")
+    out.write_text(md)
     return out, nm
 
 
