@@ -4,6 +4,7 @@ no release is tagged while the list holds a row."""
 from __future__ import annotations
 
 import json
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -147,8 +148,10 @@ def test_release_refused_while_list_holds_a_row(tmp_path):
 
 
 def test_ci_prints_the_list():
-    """.ci/run runs `make test`, which prints the list between the sign-off and pytest; a red run prints it again."""
-    assert "make test" in (ROOT / ".ci" / "run").read_text() and "odp.unmet" in (ROOT / ".ci" / "run").read_text()
+    """.ci/run prints the list at its end (a trap, green or red) and runs `make test`, which prints it between the
+    sign-off and pytest."""
+    ci = (ROOT / ".ci" / "run").read_text()
+    assert "make test" in ci and re.search(r"^trap .*odp\.unmet.* EXIT$", ci, re.M)
     p = subprocess.run(["make", "-n", "test"], capture_output=True, text=True, cwd=ROOT)
     lines = p.stdout.splitlines()
     so = next(i for i, ln in enumerate(lines) if "odp.signoff.flow" in ln)
