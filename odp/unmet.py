@@ -74,8 +74,8 @@ class Unmet:
         return f"{self.row} {self.kit} [{self.profile}] {cond}"
 
     def line(self) -> str:
-        v = "no figure" if self.value is None else f"{self.value:.4g}"
-        return (f"{self.label()}: measured {v} {self.unit}, limit {self.limit:g}; {self.reason} "
+        v = "no figure" if self.value is None else f"{self.value:.4g} {self.unit}"
+        return (f"{self.label()}: measured {v}, limit {self.limit:g} {self.unit}; {self.reason} "
                 f"-> {self.meets_it} (measured by `{self.measured_by}`, {self.measured_on})")
 
 

@@ -158,3 +158,27 @@ def test_ci_prints_the_list():
     um = next(i for i, ln in enumerate(lines) if ln.rstrip().endswith("-m odp.unmet"))
     pt = next(i for i, ln in enumerate(lines) if "-m pytest" in ln)
     assert so < um < pt
+
+
+@pytest.mark.parametrize("kit", ["sky130", "ihp-sg13g2"])
+def test_committed_measurements_agree_with_the_list(kit):
+    """Every committed figure file (docs/figures: the sign-off's, make mc's), held by odp.spec in its own profile with
+    the committed list: each miss is listed with its value, no listed row passes (stale); and every row of the list
+    is held against a committed figure, so a row can be neither unmeasured nor stale unseen."""
+    listed = [u for u in unmet.load() if u.kit == kit]
+    files = sorted((ROOT / "docs" / "figures").glob(f"*-{kit}*.json"))
+    assert any(p.name == f"signoff-{kit}.json" for p in files), files
+    held = set()
+    for path in files:
+        doc = json.loads(path.read_text())
+        figs = spec.file_figures(doc, path)
+        vs = spec.check(TABLE, kit, figs, doc["profile"], listed)
+        if doc["profile"] == "mc":      # a file holds one variation: the other's combinations are another file's
+            ran = {f["conditions"]["variation"] for f in figs}
+            vs = [v for v in vs if v.conditions["variation"] in ran]
+        bad = [v for v in vs if v.status not in spec.OK]
+        assert not bad, f"{path.name}:\n" + spec.report(bad, kit)
+        held |= {i for i, u in enumerate(listed) for f in figs
+                 if u.profile == doc["profile"] and u.matches(f["row"], kit, f["conditions"])}
+    unheld = [listed[i].label() for i in range(len(listed)) if i not in held]
+    assert not unheld, f"rows of spec/unmet.json with no committed figure behind them: {unheld}"

@@ -274,16 +274,25 @@ def write(doc: dict, outdir: Path | None = None, figdir: Path | None = None) -> 
     j = outdir / f"mc_{var}.json"
     j.write_text(json.dumps(doc, indent=1, default=float))
     paths.insert(0, j)
-    figs = spec_figures(doc)
-    if figs:
+    fig = figure_file(doc, j)
+    if fig["figures"]:
         fd = Path(figdir or ng.build_dir(kit) / "figures" / "mc")
         fd.mkdir(parents=True, exist_ok=True)
         f = fd / f"mc_{var}.json"
-        f.write_text(json.dumps({"schema": "odp-figure/1", "kit": kit, "bench": "mc", "profile": "mc",
-                                 "command": f"make mc KIT={kit} VAR={var}", "figures": figs, "detail": str(j)},
-                                indent=1))
+        f.write_text(json.dumps(fig, indent=1) + "\n")
         paths.append(f)
     return paths
+
+
+def figure_file(doc: dict, detail: Path) -> dict:
+    """The odp-figure/1 document of one run (profile "mc"); `detail` (the run's full JSON) is named relative to
+    the project when it lies inside it (the file is committed as docs/figures/mc-<kit>-<variation>.json)."""
+    root = Path(__file__).resolve().parents[2]
+    detail = Path(detail).resolve()
+    seeds = doc["seeds"]
+    return {"schema": "odp-figure/1", "kit": doc["kit"], "bench": "mc", "profile": "mc",
+            "command": f"make mc N={len(seeds)} KIT={doc['kit']} VAR={doc['variation']}", "figures": spec_figures(doc),
+            "detail": str(detail.relative_to(root)) if detail.is_relative_to(root) else detail.name}
 
 
 def summary(doc: dict) -> str:

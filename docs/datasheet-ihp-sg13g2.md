@@ -123,7 +123,13 @@ Information points: measured by the sign-off at an extreme corner (or on the log
 
 ## Unmet figures
 
-From spec/unmet.json (the one list of figures that miss their limit; no release is tagged while it holds a row): 0 rows for ihp-sg13g2.
+From spec/unmet.json (the one list of figures that miss their limit; no release is tagged while it holds a row): 3 rows for ihp-sg13g2.
+
+| row | profile | condition | measured | limit | why | met by | measured by |
+|---|---|---|---|---|---|---|---|
+| S1 | mc | corner=tt, temp_c=27, supply_v=0.9, variation=mismatch | 16 count | 0 count | 3 of 200 seeds (69, 111, 168) fail the DC operating point (gmin and source stepping: with every clock at 0 V the dual-rail nodes float) and count as all 16 patterns wrong; the MC adder bench does not start from uic as the extracted bench does; every seed that simulates passes (min margin 0.858 V) | issue 26 | `make mc N=200 KIT=ihp-sg13g2 VAR=mismatch` |
+| S1 | mc | corner=tt, temp_c=27, supply_v=1.2, variation=mismatch | 16 count | 0 count | 16 of 200 seeds fail the DC operating point (as at 0.9 V) and count as all 16 patterns wrong; every seed that simulates passes (min margin 1.152 V) | issue 26 | `make mc N=200 KIT=ihp-sg13g2 VAR=mismatch` |
+| S1 | mc | corner=tt, temp_c=27, supply_v=1.2, variation=process | 16 count | 0 count | seed 111 of 200 fails the DC operating point (as in the mismatch runs) and counts as all 16 patterns wrong; every seed that simulates passes (min margin 1.152 V) | issue 26 | `make mc N=200 KIT=ihp-sg13g2 VAR=process` |
 
 ## Energy per add
 

@@ -123,7 +123,11 @@ Information points: measured by the sign-off at an extreme corner (or on the log
 
 ## Unmet figures
 
-From spec/unmet.json (the one list of figures that miss their limit; no release is tagged while it holds a row): 0 rows for sky130.
+From spec/unmet.json (the one list of figures that miss their limit; no release is tagged while it holds a row): 1 row for sky130.
+
+| row | profile | condition | measured | limit | why | met by | measured by |
+|---|---|---|---|---|---|---|---|
+| S6 | mc | corner=tt, temp_c=27, supply_v=1.8, variation=process | no figure | 5 deg | seed 99 of 200 does not simulate: ngspice stops on the BSIM4 fatal check Pclm = -0.0035 < 0 in the model bin of the generator's 1 um switch unit (sky130 'mc' process section); the 199 seeds that simulate give 2.34 deg worst, 1.47 deg sigma | issue 26 | `make mc N=200 KIT=sky130 VAR=process` |
 
 ## Energy per add
 
