@@ -3,7 +3,7 @@
 Seeds 1..200, fixed (`.option seed=N`), tt, 27 °C; generator: `pcgen_layout.small_design` (the loop-tuned design,
 schematic, 24 periods); adder: the schematic of the sign-off tile, first 16 patterns, at both S1 supply ends.
 Command: `make mc N=200 KIT=both VAR=both` (per kit and variation `python -m odp.bench.mc --kit K --n 200
---variation V --patterns 16`), run on 3 cores of a shared 8-core machine in a scratch clone of 7ef91ce's parent
+--variation V --patterns 16`), run on 3 cores of a shared 8-core machine in a scratch clone of d814a41
 (the per-seed documents are those of the code in this tree; the figure files were rewritten from them by
 `odp.bench.mc.figure_file`). Results per seed: build/<kit>/mc/mc_<variation>.json and histograms; the figures,
 committed: docs/figures/mc-<kit>-<variation>.json, held by odp.spec in profile "mc" (S1 and S6 per variation).
