@@ -225,7 +225,6 @@ def check(spec: dict, kit: str, figures: list[dict], profile: str = "full", unme
                     else:
                         note = (f"{note + '; ' if note else ''}spec/unmet.json lists {u.label()} at {u.value}, "
                                 f"measured {val}: a changed miss is a new miss")
-                    u.extra["_seen"] = True
                 judged_figs.append((st, val, note))
             if judged_figs:
                 rank = {"PASS": 0, "UNMET": 1, "FAIL": 2, "STALE": 3, "BAD": 4}
@@ -241,7 +240,6 @@ def check(spec: dict, kit: str, figures: list[dict], profile: str = "full", unme
                 u = next((u for u in listed if u.value is None and u.matches(row["id"], kit, want)), None)
                 if u is not None:
                     v.status, v.note = "UNMET", f"no figure, listed: {u.meets_it}"
-                    u.extra["_seen"] = True
                 else:
                     v.note = "no figure"
             if not judged and v.status in ("FAIL", "UNMET"):

@@ -28,7 +28,7 @@ import json
 import math
 import re
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from odp.errors import OdpInputError
@@ -54,7 +54,6 @@ class Unmet:
     measured_on: str
     reason: str
     meets_it: str
-    extra: dict = field(default_factory=dict)
 
     def matches(self, row: str, kit: str, cond: dict) -> bool:
         """Same row and kit, and every listed condition in `cond` with the same value."""
@@ -133,8 +132,7 @@ def from_doc(doc: dict, spec: dict, where: str = "unmet list") -> list[Unmet]:
     if probs:
         raise OdpInputError("unmet", f"{where}: {probs[0]}" + (f" (+{len(probs) - 1} more)" if len(probs) > 1 else ""),
                             "rows that name a spec row, its limit, a missing value and the issue that meets it")
-    return [Unmet(**{f: u[f] for f in FIELDS}, extra={a: b for a, b in u.items() if a not in FIELDS})
-            for u in doc["rows"]]
+    return [Unmet(**{f: u[f] for f in FIELDS}) for u in doc["rows"]]
 
 
 def report(rows: list[Unmet]) -> str:

@@ -245,8 +245,7 @@ def verdicts(docs: list[dict]):
     table = spec.load_spec()
     figs = [dict(f, _file=f"mc_{d['variation']}", _profile="mc") for d in docs for f in spec_figures(d)]
     ran = {d["variation"] for d in docs}
-    benches = {b for d in docs for b in BENCHES if b in d}
-    rows = {"S6"} if benches == {"pcgen"} else {"S1"} if benches == {"adder"} else {"S1", "S6"}
+    rows = {f["row"] for f in figs}         # the benches run: S6 from the generator, S1 from the adder
     vs = [v for v in spec.check(table, kit, figs, "mc", unmet.load(spec=table))
           if v.conditions.get("variation") in ran and v.row in rows]
     return vs, spec.report(vs, kit)
