@@ -63,8 +63,8 @@ def test_adder4_tile_clean(tile):
         assert p in r.pins
     s = TS.signoff(k, gds, sp, r.name, out / "so", pex=False)
     assert s.lvs.match, TS.table(s)
-    dens = {r_: n for d in s.drc for r_, n in d.errors_by_rule.items() if TS.is_density_rule(k, r_)}
-    other = {r_: n for d in s.drc for r_, n in d.errors_by_rule.items() if not TS.is_density_rule(k, r_)}
+    dens = {r_: n for d in s.drc for r_, n in d.errors_by_rule.items() if k.signoff.is_density_rule(r_)}
+    other = {r_: n for d in s.drc for r_, n in d.errors_by_rule.items() if not k.signoff.is_density_rule(r_)}
     assert not other, TS.table(s)
     # SG13G2's global minimum densities (Activ/GatPoly/Metal1-5/TopMetal) are met by odp.route.fill
     assert not dens, f"{k.name}: density rules fail: {dens}"

@@ -45,7 +45,7 @@ import pytest
 import odp
 from odp import primitives as P
 from odp import spec
-from odp.blocks.tile_signoff import is_density_rule, sky130_density
+from odp.signoff.sky130 import density_deck as sky130_density
 from odp.kit.base import kit
 from odp.route import Place, Rail, pin_port, rail_capacity, rail_width_problems
 from odp.route import route as do_route
@@ -345,8 +345,9 @@ def test_sky130_met1_gap(sky, below):
     res = {r.deck: r for r in sky.signoff.drc(gds, top.name, d)}
     # the rule ids the two decks print for the met1 spacing (KLayout's is the kit's own rule id)
     ids = {"magic drc(full)": "met1.2", "klayout sky130A_mr.drc": sky.rule_id("met1.space")}
-    assert set(res) == set(ids), f"decks run: {sorted(res)}"
-    for deck, r in res.items():
+    assert set(res) == set(ids) | {"magic antennacheck (flattened)"}, f"decks run: {sorted(res)}"
+    assert res["magic antennacheck (flattened)"].clean, res["magic antennacheck (flattened)"].errors_by_rule
+    for deck, r in ((d, res[d]) for d in ids):
         if below:
             assert r.errors_by_rule.get(ids[deck], 0) >= 1, f"{deck}: gap {gap} not flagged as {ids[deck]}: {r.errors_by_rule}"
             assert set(r.errors_by_rule) == {ids[deck]}, f"{deck}: more than the spacing rule: {r.errors_by_rule}"
@@ -659,7 +660,7 @@ def test_density_boundary_sky130():
         ly, top, drawn = _tile(k, f"dens_{case}", "met1", 1 - ca)
         res = sky130_density(_write(ly, top, out / case), top.name, out / case / "deck")
         seen[case] = res.errors_by_rule
-        assert all(is_density_rule(k, r) for r in res.errors_by_rule), res.errors_by_rule
+        assert all(k.signoff.is_density_rule(r) for r in res.errors_by_rule), res.errors_by_rule
     assert seen["over"] == {rule: 1}, (f"met1 uncovered {ca_min - OVER_DENSITY:.3f} < {ca_min} ({rule}): "
                                        f"deck reported {seen['over']}")
     assert seen["at"] == {}, f"met1 uncovered {ca_min} (at the {rule} minimum): deck reported {seen['at']}"
@@ -689,8 +690,8 @@ def test_density_boundary_sg13g2():
         ly, top, drawn = _tile(k, f"dens_{case}", "met1", d)
         res = k.signoff.drc(_write(ly, top, out / case), top.name, out / case / "drc", density=True)
         errs = {r: n for dr in res for r, n in dr.errors_by_rule.items()}
-        assert any(is_density_rule(k, r) for r in errs), f"{case}: the density deck reported nothing: {errs}"
-        seen[case] = {r: n for r, n in errs.items() if is_density_rule(k, r) and r.startswith(layer_prefix)}
+        assert any(k.signoff.is_density_rule(r) for r in errs), f"{case}: the density deck reported nothing: {errs}"
+        seen[case] = {r: n for r, n in errs.items() if k.signoff.is_density_rule(r) and r.startswith(layer_prefix)}
     assert seen["under"] == {rule: 1}, (f"Metal1 at {d_min - OVER_DENSITY:.3f} < {d_min} ({rule}, global): "
                                         f"Metal1 density rules reported {seen['under']}")
     assert seen["at"] == {}, f"Metal1 at {d_min} (the {rule} minimum): Metal1 density rules reported {seen['at']}"

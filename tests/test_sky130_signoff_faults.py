@@ -69,7 +69,7 @@ def test_drc_sees_met1_spacing(k):
     res = {r.deck: r for r in k.signoff.drc(gds, top.name, d)}
     assert res["magic drc(full)"].errors_by_rule.get("met1.2", 0) >= 1, res["magic drc(full)"].errors_by_rule
     assert res["klayout sky130A_mr.drc"].errors_by_rule.get("m1.2", 0) >= 1, res["klayout sky130A_mr.drc"].errors_by_rule
-    assert not any(r.clean for r in res.values())
+    assert not res["magic drc(full)"].clean and not res["klayout sky130A_mr.drc"].clean
 
 
 @pytest.mark.parametrize("call,param", [

@@ -16,7 +16,7 @@ import klayout.db as kdb
 import odp
 from odp.kit.base import Kit
 from odp.route import Place, Rail, pin_port, route
-from odp.route.fill import fill
+from odp.route.fill import finish_block
 from odp.route.layers import route_layers
 
 STAGES = 5
@@ -210,11 +210,9 @@ def adder4(k: Kit, name: str = "adder4", channel_tracks: int = 14, gap_um: float
         rails[pcn] = Rail(c_f=row_cap_f(k, kinds, sizes), v_peak=vp, f_hz=f_hz)
     rails["VSS"] = Rail(c_f=row_cap_f(k, [g.kind for g in net.gates], sizes), v_peak=vp, f_hz=f_hz)
     r = route(k, places, nets, pins=pins, rails=rails, name=name, log=log)
-    # the finished tile's boundary: the density decks measure against it
-    r.cell.shapes(k.layer(r.layout, "prbound")).insert(r.cell.dbbox())
-    # density fill on the kit's filler purposes (SG13G2 AFil.g, GFil.g, Mn.j, TMn.c minima); floating, so
-    # LVS is unchanged; a kit without a fill table gets none
-    dens = fill(k, r.layout, r.cell, log=log) if do_fill else {}
+    # boundary and density fill on the kit's filler purposes (SG13G2 AFil.g, GFil.g, Mn.j, TMn.c minima);
+    # the fill floats, so LVS is unchanged; a kit without a fill table gets none
+    dens = finish_block(k, r.layout, r.cell, do_fill, log=log)
     r.params = {"stages": STAGES, "gates": len(net.gates), "buffers": sum(g.kind == "buf" for g in net.gates),
                 "f_hz": f_hz, "v_peak": vp, "outputs": OUTPUTS, "inputs": INPUTS, "density": dens}
     return r

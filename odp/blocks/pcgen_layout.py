@@ -28,6 +28,7 @@ from odp.kit.base import Kit
 from odp.primitives.circuit import Circuit
 from odp.primitives.device_row import UnitNets, build_row
 from odp.route import Place, Rail, pin_port, route
+from odp.route.fill import finish_block
 
 LAYERS = ("M1", "M2", "M3")
 GAP = 3.0           # µm of routing channel between parts (several M1..M3 pitches on both kits)
@@ -290,6 +291,7 @@ class Built:
     seconds: float
     rails: list = field(default_factory=list)   # odp.route.RailSize of the top routing pass (PC nets, vss)
     wires: dict = field(default_factory=dict)   # net -> [(metal, DBox)] the top routing pass drew
+    density: dict = field(default_factory=dict)  # odp.route.fill stats: {layer: (density before, after, pieces)}
 
     def write(self, outdir) -> tuple:
         from pathlib import Path
@@ -302,8 +304,10 @@ class Built:
         return gds, sp
 
 
-def layout(k: Kit, d: pg.Design, name: str = "pcgen", log=None, pc_cuts: int = PC_CUTS) -> Built:
-    """The four-phase generator `name` with pins = pcgen.subckt_lines pins."""
+def layout(k: Kit, d: pg.Design, name: str = "pcgen", log=None, pc_cuts: int = PC_CUTS,
+           do_fill: bool = True) -> Built:
+    """The four-phase generator `name` with pins = pcgen.subckt_lines pins, closed as a finished block: boundary
+    and the kit's density fill (`do_fill`; floating, so LVS is unchanged)."""
     import time
     t0 = time.perf_counter()
     log = log or (lambda *a: None)
@@ -331,8 +335,9 @@ def layout(k: Kit, d: pg.Design, name: str = "pcgen", log=None, pc_cuts: int = P
     r = route(k, places, nets, LAYERS, pins=pins, name=name, log=log,
               rails={**{p: pc_rail(d, pc_cuts) for p in pg.PHASES}, "vss": vss_rail(d, pc_cuts)})
     log(f"pcgen top: routed in {r.seconds:.1f} s")
+    dens = finish_block(k, r.layout, r.cell, do_fill, log=log)
     return Built(r.cell, r.layout, d, lvs_reference(k, pg.schematic(k, d, name)), r.spice(), time.perf_counter() - t0,
-                 list(r.rails), dict(r.wires))
+                 list(r.rails), dict(r.wires), dens)
 
 
 def lvs_reference(k: Kit, text: str) -> str:

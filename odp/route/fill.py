@@ -163,3 +163,11 @@ def fill(k: Kit, layout: kdb.Layout, cell: kdb.Cell, log=None) -> dict:
                 + f"min {100 * k.rule(f'{base}.density_min'):.0f} % {k.rule_id(f'{base}.density_min')})")
     cell.insert(kdb.CellInstArray(fc.cell_index(), kdb.Trans()))
     return stats
+
+
+def finish_block(k: Kit, layout: kdb.Layout, cell: kdb.Cell, do_fill: bool = True, log=None) -> dict:
+    """Close a routed block: its boundary (prBoundary over everything drawn; the density decks measure against
+    it) and, with `do_fill`, the kit's density fill. Returns fill's stats ({} without fill or fill table)."""
+    cell.shapes(k.layer(layout, "prbound")).insert(cell.dbbox())
+    return fill(k, layout, cell, log=log) if do_fill else {}
+

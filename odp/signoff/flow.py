@@ -137,13 +137,8 @@ def _drc_dict(ds) -> dict:
                       for d in ds], "clean": all(d.clean for d in ds)}
 
 
-def tile_drc(k, gds: Path, cell: str, outdir: Path, density: bool) -> list:
-    """Full deck(s); with `density` the kit's density rules as odp.blocks.tile_signoff.signoff runs them."""
-    from odp.blocks import tile_signoff
-    if not density:
-        return k.signoff.drc(gds, cell, outdir / "drc")
-    if k.name == "sky130":
-        return k.signoff.drc(gds, cell, outdir / "drc") + [tile_signoff.sky130_density(gds, cell, outdir / "density")]
+def tile_drc(k, gds: Path, cell: str, outdir: Path) -> list:
+    """The kit's complete DRC of a finished block: every deck, antenna and density included."""
     return k.signoff.drc(gds, cell, outdir / "drc", density=True)
 
 
@@ -195,7 +190,7 @@ def layout_chain(kit: str, profile: str, src: str, log=_say, run: bool = True) -
         gds, sp, cell = Path(lay["gds"]), Path(lay["spice"]), lay["cell"]
 
         def drc():
-            ds = tile_drc(k, gds, cell, out / "signoff", density=(blk == "adder4"))
+            ds = tile_drc(k, gds, cell, out / "signoff")
             d = _drc_dict(ds)
             return d, d["clean"]
 
@@ -213,7 +208,7 @@ def layout_chain(kit: str, profile: str, src: str, log=_say, run: bool = True) -
                 (out / "pex_netlist.txt").write_text(str(px.netlist) + "\n")
             return d, px.n_res + px.n_cap > 0
         key = inputs_hash({"blk": blk}, (gds, sp), src=src)
-        names = (("DRC (full deck" + (" + density)" if blk == "adder4" else ")"), "drc", drc),
+        names = (("DRC (full deck, antenna, density)", "drc", drc),
                  ("LVS (pins, sizes)", "lvs", lvs), ("R+C extraction", "pex", pex))
         for m, (label, what, fn) in enumerate(names, 2):
             res[f"{blk}_{what}"] = step(st, f"[{j + m}/{n}] {k.name} {blk} {label}", f"{blk}_{what}",

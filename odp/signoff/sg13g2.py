@@ -1,7 +1,8 @@
 """SG13G2 sign-off: the kit's own KLayout decks, results read from their reports (never exit codes).
 
-- drc():  run_drc.py, full deck (main + 'maximal' extra rules), density off unless asked, flat mode;
-          counts every item of <run_dir>/*_full.lyrdb per rule (category names carry quotes).
+- drc():  run_drc.py, the complete deck: main + 'maximal' extra rules + recommended rules + antenna (--antenna:
+          the deck leaves Ant.* off unless asked); on a finished block (density=True) the density deck too; flat
+          mode; counts every item of <run_dir>/*_full.lyrdb per rule (category names carry quotes).
 - lvs():  run_lvs.py --run_mode=deep; reads <run_dir>/*.lvsdb and walks its cross-reference:
           circuits, nets, pins and devices must all pair with status Match (a W/L difference is a
           device Mismatch, which we count as a property error).
@@ -67,21 +68,31 @@ def count_lyrdb(path: Path) -> dict[str, int]:
 
 
 def drc(gds: Path, cell: str, outdir: Path, density: bool = False, run_mode: str = "flat") -> list[DrcResult]:
-    """Full deck. run_mode 'flat' (default): same rules as the kit's default 'deep' and 4-5x faster
-    on our small, non-repetitive cells (26-device grid: 14 s vs 69 s); markers are then in top-cell
-    coordinates. --mp=1: the table split of --mp>1 costs more than it saves on small cells."""
+    """The complete deck (see module doc); `density` on a finished block with its prBoundary. run_mode 'flat'
+    (default): same rules as the kit's default 'deep' and 4-5x faster on our small, non-repetitive cells (26-device
+    grid: 14 s vs 69 s); markers are then in top-cell coordinates. --mp=1: the table split of --mp>1 costs more
+    than it saves on small cells; --density_thr=1: the density run otherwise takes every core of the machine."""
     t0 = time.perf_counter()
     outdir = _fresh(outdir)
     cmd = [sys.executable, str(RUN_DRC), f"--path={Path(gds).resolve()}", f"--topcell={cell}",
-           f"--run_dir={outdir}", "--mp=1", f"--run_mode={run_mode}"]
+           f"--run_dir={outdir}", "--mp=1", f"--run_mode={run_mode}", "--antenna", "--density_thr=1"]
     if not density:
         cmd.append("--no_density")
     p = _run(cmd, outdir, "drc.log")
     reports = sorted(outdir.glob("*_full.lyrdb"))
     if not reports:
         raise RuntimeError(f"run_drc.py wrote no *_full.lyrdb in {outdir} (exit {p.returncode}); see drc.log")
+    # the merged report must hold the antenna deck's run: its rules are listed as categories even when clean
+    if "Completed running Antenna checks" not in p.stdout + p.stderr:
+        raise RuntimeError(f"run_drc.py did not run the antenna deck in {outdir}; see drc.log")
     errors = count_lyrdb(reports[0])
-    return [DrcResult("klayout run_drc.py (full deck)", not errors, errors, reports[0], time.perf_counter() - t0)]
+    deck = "klayout run_drc.py (full deck + antenna" + (" + density)" if density else ")")
+    return [DrcResult(deck, not errors, errors, reports[0], time.perf_counter() - t0)]
+
+
+def is_density_rule(rule: str) -> bool:
+    """A global density rule of density.drc (AFil.g, GFil.g, Mn.j, TMn.c and their window variants)."""
+    return bool(re.match(r"^(AFil|GFil|M[1-5]Fil)\.|^M[1-5]\.[jk]|^TM[12]\.[cd]|^TM[12]Fil", rule))
 
 
 _ST = kdb.NetlistCrossReference

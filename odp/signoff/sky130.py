@@ -1,8 +1,10 @@
-"""SKY130 sign-off: Magic drc(full) + KLayout sky130A_mr.drc, Magic extract + Netgen LVS, Magic R+C extraction.
+"""SKY130 sign-off: the complete DRC (Magic drc(full), KLayout sky130A_mr.drc, Magic's antenna check on the flattened
+extracted cell, and on a finished block the density deck met_min_ca_density.lydrc), Magic extract + Netgen LVS,
+Magic R+C extraction.
 
-No exit code is trusted: DRC counts come from Magic's `drc listall why` (written to a file by our Tcl)
-and from the KLayout .lyrdb; LVS is read from Netgen's report; PEX from the netlist it writes.
-Every call uses a fresh run directory under `outdir`.
+No exit code is trusted: DRC counts come from Magic's `drc listall why` (written to a file by our Tcl), from the
+KLayout .lyrdb files and from the violations `antennacheck` prints; LVS is read from Netgen's report; PEX from the
+netlist it writes. Every call uses a fresh run directory under `outdir`.
 """
 from __future__ import annotations
 
@@ -117,14 +119,94 @@ def _klayout_drc(gds: Path, cell: str, outdir: Path, threads: int = 1) -> DrcRes
     return DrcResult("klayout sky130A_mr.drc", not counts, counts, rpt, time.perf_counter() - t0)
 
 
-def drc(gds: Path, cell: str, outdir: Path, magic: bool = True, klayout: bool = True) -> list[DrcResult]:
-    """Both sign-off decks (Magic checks latch-up/tap rules, KLayout the foundry rule deck)."""
+
+# Magic prints one block per violation ("Antenna violation detected at plane metal3" / "Effective antenna ratio
+# 511.1 > limit 400"); the ratios and limits are the tech file's `antenna` lines (sidewall model for li/met1..5,
+# surface model for the cuts, `model partial`: each layer's own area at the step it is etched). A net that
+# touches non-FET diffusion (a diode, a drain) is a `tiedown` and is not checked.
+_ANT = re.compile(r"Antenna violation detected at plane (\S+)\s*\n\s*Effective antenna ratio ([\d.eE+-]+) > limit ([\d.eE+-]+)")
+
+
+def antenna_violations(log: str) -> list[tuple[str, float, float]]:
+    """(plane, ratio, limit) of every violation in the log of `antennacheck` run with debug printing on."""
+    return [(m.group(1), float(m.group(2)), float(m.group(3))) for m in _ANT.finditer(log)]
+
+
+def _magic_antenna(gds: Path, cell: str, outdir: Path) -> DrcResult:
+    """Magic's antenna check on a flattened copy of `cell` (it checks the nets of one extracted cell: the
+    hierarchy would hide a gate in a child from the metal its parent draws on the same net)."""
+    t0 = time.perf_counter()
+    run = _fresh(outdir, "magic_antenna")
+    flat = f"{cell}_antenna_flat"
+    # `antennacheck debug` only turns the per-violation print on; the second call runs the check
+    p = _magic(f"""
+gds read {Path(gds).resolve()}
+load {cell}
+select top cell
+flatten {flat}
+load {flat}
+select top cell
+extract path {run}
+extract all
+antennacheck debug
+antennacheck
+puts "ODP ANTENNA DONE"
+""", run)
+    log = p.stdout + p.stderr
+    if "antennacheck finished" not in log or "ODP ANTENNA DONE" not in log:
+        raise RuntimeError(f"Magic antenna check did not finish; see {run / 'magic.log'}")
+    counts: dict[str, int] = {}
+    for plane, _ratio, limit in antenna_violations(log):
+        key = f"antenna {plane} (ratio > {limit:g})"
+        counts[key] = counts.get(key, 0) + 1
+    return DrcResult("magic antennacheck (flattened)", not counts, counts, run / "magic.log", time.perf_counter() - t0)
+
+
+_CA = re.compile(r"(\w+)_ca_density is (\S+)")
+
+
+def density_deck(gds: Path, cell: str, outdir: Path) -> DrcResult:
+    """The kit's density deck (li1..met5 'ca' = uncovered-area minimum, i.e. a metal density maximum, measured
+    against the prBoundary area). Without a prBoundary the deck divides by zero and reports nothing: every
+    layer's uncovered share must be printed and lie in 0..1, or the run is refused."""
+    import klayout.rdb as rdb
+    t0 = time.perf_counter()
+    run = _fresh(outdir, "density")
+    rpt = run / "density.lyrdb"
+    deck = _kit() / "libs.tech/klayout/drc/met_min_ca_density.lydrc"
+    p = subprocess.run(["klayout", "-b", "-r", str(deck), "-rd", f"input={Path(gds).resolve()}",
+                        "-rd", f"top_cell={cell}", "-rd", f"report={rpt}"], cwd=run,
+                       capture_output=True, text=True, timeout=600)
+    log = p.stdout + p.stderr
+    (run / "density.log").write_text(log)
+    shares = {m.group(1): m.group(2) for m in _CA.finditer(log)}
+    ok = [v for v in shares.values() if re.fullmatch(r"[-+]?\d*\.?\d+(?:[eE][-+]?\d+)?", v) and 0 <= float(v) <= 1]
+    if not rpt.exists() or len(shares) < 6 or len(ok) != len(shares):
+        raise RuntimeError(f"sky130 density deck did not measure {cell} (a prBoundary 235/4 is needed; shares read: "
+                           f"{shares}); see {run / 'density.log'}")
+    db = rdb.ReportDatabase("")
+    db.load(str(rpt))
+    counts: dict[str, int] = {}
+    for it in db.each_item():
+        n = db.category_by_id(it.category_id()).name()
+        counts[n] = counts.get(n, 0) + 1
+    return DrcResult("klayout met_min_ca_density.lydrc", not counts, counts, rpt, time.perf_counter() - t0)
+
+
+def is_density_rule(rule: str) -> bool:
+    """A rule of the density deck (its *.pd.* categories)."""
+    return ".pd." in rule
+
+
+def drc(gds: Path, cell: str, outdir: Path, density: bool = False) -> list[DrcResult]:
+    """The complete DRC: Magic drc(full) (latch-up/tap rules KLayout does not check), KLayout sky130A_mr.drc with
+    every switch on, Magic's antenna check; with `density` (a finished block with its prBoundary) also the
+    density deck. The decks are independent processes and run side by side."""
     from concurrent.futures import ThreadPoolExecutor
 
     _check_cell(gds, cell)
-
-    jobs = ([_magic_drc] if magic else []) + ([_klayout_drc] if klayout else [])
-    with ThreadPoolExecutor(max_workers=2) as ex:       # the two decks are independent processes
+    jobs = [_magic_drc, _klayout_drc, _magic_antenna] + ([density_deck] if density else [])
+    with ThreadPoolExecutor(max_workers=2) as ex:
         return list(ex.map(lambda f: f(gds, cell, outdir), jobs))
 
 
