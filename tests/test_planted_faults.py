@@ -10,12 +10,17 @@ Where the rest of the fault matrix lives (not repeated here):
   (c), (f) on device harnesses: tests/test_*_signoff_faults.py; on the adder tile: below
   (d) on a primitive: tests/test_primitives.py; on the generator: below
   (g) adder tile, both kits: below
+  (h) density on the adder tile: SG13G2 loses one layer's fill (below its minimum), sky130 gets met1 over its
+      free area (above its maximum): below
+  (i) antenna on the generator: its trim-gate diodes removed: below; the ratio at its limit on a lone gate:
+      tests/test_gates_boundary.py
 """
 from __future__ import annotations
 
 import importlib
 from pathlib import Path
 
+import klayout.db as kdb
 import numpy as np
 import pytest
 
@@ -122,6 +127,35 @@ def test_g_open_in_adder_fails_lvs(adder):
     bad = _write(ly, r.name, out / "g_open")
     res = k.signoff.lvs(bad, r.name, sp, out / "g_open" / "lvs")
     assert not res.match, f"LVS matched with the {lay} wire {box} of C1_s0 removed"
+
+
+def test_h_density_fault_in_adder_fails_drc(adder):
+    """The finished tile with one layer's density pushed past the kit's limit must fail the complete DRC on that
+    layer's density rule. SG13G2 (global minima, met by odp.route.fill): the Metal1 filler removed. sky130 (its
+    density rules are maxima of metal, minima of the uncovered share): met1 drawn over the free area."""
+    k, r, gds, sp, out = adder
+    ly = r.layout.dup()
+    top = ly.cell(r.name)
+    table = k.extra.get("fill")
+    if table:
+        fc = ly.cell(f"{r.name}_FILL")
+        assert fc is not None, f"{r.name} has no fill cell"
+        li = k.layer(ly, table["met1"]["fill"])
+        assert not fc.shapes(li).is_empty(), "the tile's Metal1 fill is empty before the fault"
+        fc.shapes(li).clear()
+        rule = k.rule_id("met1.density_min")                 # M1.j
+    else:
+        m1 = k.layer(ly, "met1")
+        tile = kdb.Region(top.begin_shapes_rec(k.layer(ly, "prbound")))
+        drawn = kdb.Region(top.begin_shapes_rec(m1)).merged()
+        free = tile.sized(-1000) - drawn.sized(round(k.rule("met1.space") / ly.dbu) + 5)
+        top.shapes(m1).insert(free)
+        rule = "m1.pd.1d"                                    # met_min_ca_density.lydrc: uncovered >= 0.4
+    bad = _write(ly, r.name, out / "h_density")
+    res = k.signoff.drc(bad, r.name, out / "h_density" / "drc", density=True)
+    hits = {d.deck: d.errors_by_rule for d in res if k.signoff.is_density_rule(rule) and rule in d.errors_by_rule}
+    print(f"{k.name}: density fault -> {hits}")
+    assert hits, f"{rule} not reported: {[(d.deck, d.errors_by_rule) for d in res]}"
 
 
 # ------------------------------------------------------------------------------------------ generator

@@ -212,3 +212,22 @@ def test_ci_table_leaves_out_information_rows_but_fails_on_a_missing_judged_one(
     assert ok and set(verdicts) == {"PASS"}
     text, ok = flow.verdict_table(KIT, clean_chain(), write_figures(tmp_path / "b", skip="S6"), judged_only=True)
     assert not ok and any(line.startswith("S6") and "MISSING" in line for line in text.splitlines())
+
+
+@pytest.mark.parametrize("kit", ["sky130", "ihp-sg13g2"])
+def test_block_drc_is_the_complete_deck(kit, monkeypatch, tmp_path):
+    """A signed-off block is checked with density on (antenna is always on in the kit's drc: the planted antenna
+    fault in tests/test_planted_faults.py fails without it), and the DRC row counts antenna and density errors
+    apart: one antenna error fails the row and is shown as such."""
+    import odp
+    k = odp.kit(kit)
+    seen = {}
+    monkeypatch.setattr(k.signoff, "drc", lambda gds, cell, outdir, density=False: seen.update(density=density) or [])
+    flow.tile_drc(k, tmp_path / "x.gds", "x", tmp_path)
+    assert seen == {"density": True}
+    rule = {"sky130": "antenna metal3 (ratio > 400)", "ihp-sg13g2": "Ant.b_Metal2"}[kit]
+    assert k.signoff.is_antenna_rule(rule) and not k.signoff.is_density_rule(rule)
+    chain = clean_chain()
+    chain["pcgen_drc"] = {"decks": [{"deck": "d", "clean": False, "errors": {rule: 1}, "seconds": 1.0}], "clean": False}
+    row = next(r for r in flow.signoff_rows(k, chain) if r[0] == "DRC pcgen")
+    assert row[2] == "1 errors (1 antenna, 0 density)" and row[-1] == "FAIL", row

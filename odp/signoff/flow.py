@@ -442,8 +442,9 @@ SIGNOFF_CHECKS = (("adder4", "drc"), ("adder4", "lvs"), ("adder4", "pex"), ("pcg
                   ("pcgen", "pex"))
 
 
-def signoff_rows(chain: dict) -> list[tuple]:
-    """Rows for the layout checks: (row, condition, measured, limit, brief, margin, verdict)."""
+def signoff_rows(k, chain: dict) -> list[tuple]:
+    """Rows for the layout checks: (row, condition, measured, limit, brief, margin, verdict); a DRC row names
+    its decks and counts the antenna and density errors apart."""
     rows = []
     for blk, what in SIGNOFF_CHECKS:
         r = chain.get(f"{blk}_{what}") or {"error": "not run"}
@@ -451,9 +452,13 @@ def signoff_rows(chain: dict) -> list[tuple]:
         if "error" in r:
             rows.append((name, "-", r["error"][:60], "clean", "clean", "-", "FAIL"))
         elif what == "drc":
-            n = sum(sum(d["errors"].values()) for d in r["decks"])
+            errs = [(rule, n) for d in r["decks"] for rule, n in d["errors"].items()]
+            n = sum(c for _, c in errs)
+            n_ant = sum(c for rule, c in errs if k.signoff.is_antenna_rule(rule))
+            n_den = sum(c for rule, c in errs if k.signoff.is_density_rule(rule))
             cond = " + ".join(d["deck"] for d in r["decks"])
-            rows.append((name, cond, f"{n} errors", "0 errors", "full deck clean", "-", "PASS" if r["clean"] else "FAIL"))
+            rows.append((name, cond, f"{n} errors ({n_ant} antenna, {n_den} density)", "0 errors",
+                         "full deck clean", "-", "PASS" if r["clean"] else "FAIL"))
         elif what == "lvs":
             ok = r["match"] and r["pins_ok"] and r["property_errors"] == 0
             rows.append((name, r["tool"], f"{'match' if r['match'] else 'MISMATCH'}, pins {'ok' if r['pins_ok'] else 'BAD'}, "
@@ -500,10 +505,11 @@ def verdict_table(kit: str, chain: dict, figures: Path, judged_only: bool = Fals
     """The closing table of one kit and whether every row passes (or is an information row): the layout
     checks of `chain` (step results) and the spec rows (profile "signoff") from the figure files.
     judged_only (profile "ci"): the information points were not run and are left out of the table."""
+    import odp
     from odp.spec import check, load_figures, load_spec
     figs, problems = load_figures(figures, kit)
     verdicts = [v for v in check(load_spec(), kit, figs, "signoff") if v.judged or not judged_only]
-    rows = signoff_rows(chain) + spec_rows(verdicts)
+    rows = signoff_rows(odp.kit(kit), chain) + spec_rows(verdicts)
     rows += [("file", "-", p, "-", "-", "-", "BAD") for p in problems]
     text = render(kit, rows)
     return text, all(str(r[-1]).startswith(TABLE_OK) for r in rows)

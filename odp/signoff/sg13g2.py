@@ -90,6 +90,11 @@ def drc(gds: Path, cell: str, outdir: Path, density: bool = False, run_mode: str
     return [DrcResult(deck, not errors, errors, reports[0], time.perf_counter() - t0)]
 
 
+def is_antenna_rule(rule: str) -> bool:
+    """A rule of antenna.drc (Ant.a .. Ant.i, the ratio rules per layer: Ant.b_Metal2, ...)."""
+    return rule.startswith("Ant.")
+
+
 def is_density_rule(rule: str) -> bool:
     """A global density rule of density.drc (AFil.g, GFil.g, Mn.j, TMn.c and their window variants)."""
     return bool(re.match(r"^(AFil|GFil|M[1-5]Fil)\.|^M[1-5]\.[jk]|^TM[12]\.[cd]|^TM[12]Fil", rule))

@@ -193,6 +193,11 @@ def density_deck(gds: Path, cell: str, outdir: Path) -> DrcResult:
     return DrcResult("klayout met_min_ca_density.lydrc", not counts, counts, rpt, time.perf_counter() - t0)
 
 
+def is_antenna_rule(rule: str) -> bool:
+    """A category of the antenna check (`_magic_antenna` keys: 'antenna <plane> (ratio > <limit>)')."""
+    return rule.startswith("antenna ")
+
+
 def is_density_rule(rule: str) -> bool:
     """A rule of the density deck (its *.pd.* categories)."""
     return ".pd." in rule
