@@ -28,6 +28,23 @@ files; a missing tool is a failing assertion, never a skip.
    (absolute, of the tile area) past its limit fails, the same layer at the limit passes.
 6. Rail current (odp.route.check.rail_width_problems): a routed rail at the current its drawn metal and vias
    carry passes, 1 % over it fails.
+7. Antenna ratio, the antenna deck of every DRC (k.signoff.drc): one gate (the library's MOS, W_UM x the kit's
+   minimum L, its S and D on nets of their own: no diffusion, so no diode, on the gate's net) reached only by a
+   straight metal2 run from a Via1 on its gate strap. A run long enough for 1.02 x the kit's limit fails on the
+   antenna rule, the run shortened to 0.98 x is clean; the ratio is computed here from the drawn geometry and
+   the deck's formula, and the ratio the tool reports agrees with it within 1 %. Metal2 is the layer each tool
+   flags first.
+   - SKY130, Magic antennacheck on the flattened cell: $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech, extract
+     section: `model partial` (each plane alone: the net's metal2 only), `antenna m1,m2,m3 sidewall 400 2200 400`
+     (400 without a diode) and `height allm2 2.0061 0.36` (thickness 0.36 µm), as seen here. Ratio = metal2
+     perimeter x thickness / gate area, flagged when over the limit: "Effective antenna ratio R > limit L".
+     Magic adds the Via1 cut on the plane as surface area (0.04 % on the case here).
+   - SG13G2, run_drc.py --antenna: rule_decks/antenna.drc Ant.b_Metal2 = (Metal1 + Metal2 area of the net,
+     each as connected up to that layer) / (GatPoly AND Activ), flagged when >= Ant_b. The deck merges
+     sg13g2_tech_mod.json with rule_decks/sg13g2_tech_default.json as `tech_rules.merge(default_rules)`: the
+     default file's Ant_b wins (200 in both files here). The cumulative steps above Metal2 add nothing on this
+     net and carry the same sum, so Ant.b_Metal3 .. Ant.b_TopMetal2 fail with it; the report's item holds the
+     deck's own sum (sum_m1_m2), held against the hand ratio.
 """
 from __future__ import annotations
 
@@ -40,12 +57,14 @@ import shutil
 from pathlib import Path
 
 import klayout.db as kdb
+import klayout.rdb as rdb
 import pytest
 
 import odp
 from odp import primitives as P
 from odp import spec
-from odp.signoff.sky130 import density_deck as sky130_density
+from odp.devices.via import via_stack
+from odp.signoff.sky130 import antenna_violations, density_deck as sky130_density
 from odp.kit.base import kit
 from odp.route import Place, Rail, pin_port, rail_capacity, rail_width_problems
 from odp.route import route as do_route
@@ -772,3 +791,205 @@ def _necked(k, wires):
 def _sized_cuts(sized: dict, cut: str) -> int:
     """Cuts per via the sizing asked for on `cut` (the larger figure of the two metals it joins)."""
     return max(rs.cut_counts.get(cut, 0) for rs in sized.values())
+
+
+# ==============================================================================================================
+# 7. Antenna ratio
+# ==============================================================================================================
+ANT_PAST, ANT_INSIDE = 1.02, 0.98      # the ratio drawn: the kit's limit x (1 + 2 %) fails, x (1 - 2 %) is clean
+ANT_AGREE = 0.01                       # the tool's own ratio and the hand ratio agree within 1 %
+ANT_METAL = "met2"                     # the issue's "gate reached only by a long metal2 run"
+
+
+def _net_metal(k, top: kdb.Cell, layer: str, seed: kdb.DBox) -> kdb.Region:
+    """The drawn `layer` (whole hierarchy, merged) that touches `seed`: one net's share of that metal."""
+    dbu = top.layout().dbu
+    return kdb.Region(top.begin_shapes_rec(k.layer(top.layout(), layer))).merged().interacting(
+        kdb.Region(seed.to_itype(dbu)))
+
+
+def _gate_area_um2(k, top: kdb.Cell) -> float:
+    """Poly over diffusion in the whole layout: the one transistor's channel, W x L."""
+    ly = top.layout()
+    reg = lambda n: kdb.Region(top.begin_shapes_rec(k.layer(ly, n)))
+    return (reg("poly") & reg("diff")).area() * ly.dbu ** 2
+
+
+def _antenna_run(k, top: kdb.Cell, dev, length_of) -> tuple[kdb.Region, kdb.DBox]:
+    """A Via1 landing on the gate's Metal1 strap and one straight Metal2 run up from it, `length_of(width, a_m1)`
+    long (a_m1: the gate net's Metal1 area with the landing, µm²). The run encloses the landing by one Metal2
+    width on three sides: a via whose (Magic) contact tile reaches the run's edge takes that edge out of Magic's
+    sidewall count. The wire touches the gate only: no S/D (a diffusion on the net is a diode/tiedown).
+    Returns (the gate net's Metal1, the run)."""
+    ly = top.layout()
+    strap = dev.port("g").box
+    c = strap.center()
+    land = via_stack(k, top, kdb.DBox(c.x - 0.01, c.y - 0.01, c.x + 0.01, c.y + 0.01), "met1", ANT_METAL)
+    m1 = _net_metal(k, top, "met1", strap)
+    for t in ("s", "d"):
+        for p in dev.ports[t]:
+            assert m1.interacting(kdb.Region(p.box.to_itype(ly.dbu))).is_empty(), f"gate net touches the {t} stripe"
+    e = k.rule(f"{ANT_METAL}.width")
+    width = land.width() + 2 * e
+    length = k.snap(length_of(width, m1.area() * ly.dbu ** 2))
+    run = kdb.DBox(land.left - e, land.bottom - e, land.right + e, land.bottom - e + length)
+    top.shapes(k.layer(ly, ANT_METAL)).insert(run)
+    return m1, run
+
+
+# ------------------------------------------------------------------------------------------ SKY130: Magic
+def _magic_tech() -> Path:
+    return _pdk() / "sky130A/libs.tech/magic/sky130A.tech"
+
+
+def _magic_sections(tech: Path) -> list[tuple[str, list[str]]]:
+    """(section, tokens) of every non-comment line inside a section of a Magic tech file."""
+    out, section = [], None
+    for ln in tech.read_text().splitlines():
+        s = ln.split("#", 1)[0].strip()
+        if not s:
+            continue
+        if section is None:
+            section = s.split()[0]
+        elif s == "end":
+            section = None
+        else:
+            out.append((section, s.split()))
+    return out
+
+
+def _magic_antenna_rule(tech: Path, name: str) -> dict:
+    """What the tech file says of the Magic type named `name` (e.g. 'met2'): its plane (the name antennacheck
+    prints), the extract section's `model`, its `antenna` line (kind, gate ratio = the limit without a diode)
+    and its thickness from the `height` line (µm), found through the type's names and the aliases holding it."""
+    lines = _magic_sections(tech)
+    plane, names = next(((t[0].lstrip("-"), set(t[1].split(","))) for s, t in lines
+                         if s == "types" and name in t[1].split(",")), (None, set()))
+    assert plane, f"{tech.name}: no type named {name}"
+    names |= {t[0] for s, t in lines if s == "aliases" and names & {x.lstrip("*") for x in t[1].split(",")}}
+    ext = [t for s, t in lines if s == "extract"]
+    model = [t[1] for t in ext if t[0] == "model"]
+    ant = [t for t in ext if t[0] == "antenna" and names & set(t[1].split(","))]
+    height = [t for t in ext if t[0] == "height" and names & set(t[1].split(","))]
+    assert len(model) == 1 and len(ant) == 1 and len(height) == 1, (model, ant, height)
+    return {"plane": plane, "model": model[0], "kind": ant[0][2], "limit": float(ant[0][3]),
+            "thick_um": float(height[0][3]), "line": " ".join(ant[0])}
+
+
+@pytest.mark.parametrize("past", [True, False], ids=["limit_x1.02_fails", "limit_x0.98_clean"])
+def test_sky130_antenna_ratio(sky, past):
+    """Magic antennacheck (the sign-off's 'magic antennacheck (flattened)'): with `model partial` each plane is
+    held alone, so the metal2 step sees the net's metal2 only; `sidewall`: its perimeter x the layer's thickness,
+    over the gate area; flagged when the ratio is over the `antenna` line's first figure (no diode on the net)."""
+    _need("magic", "klayout")
+    rule = _magic_antenna_rule(_magic_tech(), ANT_METAL)
+    assert rule["model"] == "partial" and rule["kind"] == "sidewall", rule
+    lim, t = rule["limit"], rule["thick_um"]
+    target = lim * (ANT_PAST if past else ANT_INSIDE)
+    tag = f"bnd_ant_{'past' if past else 'inside'}"
+    ly, top, dev, sp = wrap_mos(sky, "nmos", W_UM, sky.rule("mos.l_min"), nf=1, name=tag)
+    a_gate = _gate_area_um2(sky, top)
+    # a rectangle: perimeter 2 (width + length) = target x gate area / thickness
+    _, run = _antenna_run(sky, top, dev, lambda w, a_m1: target * a_gate / (2 * t) - w)
+    m2 = _net_metal(sky, top, ANT_METAL, run)
+    hand = m2.perimeter() * ly.dbu * t / a_gate
+    assert hand == pytest.approx(target, rel=1e-3), f"drawn ratio {hand:.2f}, meant {target:.2f}"
+    gds, _, d = write_sky(ly, top, sp, f"boundary/{tag}")
+    res = {r.deck: r for r in sky.signoff.drc(gds, top.name, d)}
+    ant = res.pop("magic antennacheck (flattened)")
+    assert set(res) == {"magic drc(full)", "klayout sky130A_mr.drc"}, f"decks run: {sorted(res)}"
+    for deck, r in res.items():        # the structure itself is clean on the other decks
+        assert r.clean and r.total == 0, f"{deck}: {r.errors_by_rule} ({r.report})"
+    seen = antenna_violations(Path(ant.report).read_text())
+    run_len = run.height()
+    if not past:
+        assert ant.clean and not seen, (f"metal2 run {run_len:.3f} um, ratio {hand:.1f} < {lim:g} ({rule['line']}) "
+                                        f"flagged: {ant.errors_by_rule} ({ant.report})")
+        return
+    key = f"antenna {rule['plane']} (ratio > {lim:g})"
+    assert ant.errors_by_rule == {key: 1}, (f"metal2 run {run_len:.3f} um, ratio {hand:.1f} > {lim:g}: "
+                                            f"expected {key!r}, got {ant.errors_by_rule} ({ant.report})")
+    assert len(seen) == 1 and seen[0][0] == rule["plane"] and seen[0][2] == lim, seen
+    # Magic also counts the Via1 cut on the plane as surface area (+0.0225 µm², +0.04 % here)
+    assert seen[0][1] == pytest.approx(hand, rel=ANT_AGREE), f"Magic's ratio {seen[0][1]}, by hand {hand:.2f}"
+
+
+# ------------------------------------------------------------------------------------------ SG13G2: run_drc.py
+def _sg13g2_antenna_rule(k, metal: str) -> dict:
+    """Ant.b at `metal` as rule_decks/antenna.drc computes it: the deck's names for the metal (found by its GDS
+    layer), the metals its cumulative sum holds (Metal1 up to it), and the limit Ant_b. The deck reads
+    sg13g2_tech_mod.json and rule_decks/sg13g2_tech_default.json and keeps `tech_rules.merge(default_rules)`:
+    in Ruby the argument's values win, so the default file's Ant_b is the one in force."""
+    drc_dir = k.extra["kit_dir"] / "libs.tech/klayout/tech/drc"
+    deck = (drc_dir / "rule_decks/antenna.drc").read_text()
+    m = re.search(r"^\s*merged_rules = (\w+)\.merge\((\w+)\)", deck, re.M)
+    assert m and m.groups() == ("tech_rules", "default_rules"), f"antenna.drc merges its rule files otherwise: {m}"
+    default = json.loads((drc_dir / "rule_decks/sg13g2_tech_default.json").read_text())["drc_rules"]
+    tech_mod = json.loads((k.extra["kit_dir"] / "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json")
+                          .read_text())["drc_rules"]
+    limit = float(default["Ant_b"] if "Ant_b" in default else tech_mod["Ant_b"])
+    var = {v: (int(a), int(b)) for v, a, b in re.findall(r"^(\w+) = get_polygons\((\d+), (\d+)\)", deck, re.M)}
+    seq = re.findall(r"\[:(\w+),\s*'(\w+)',\s*'([mv])'\]", deck)        # the layers list, bottom-up
+    gds = tuple(k.gds(metal))
+    i = next(n for n, (v, _, _) in enumerate(seq) if var[v] == gds)
+    counted = [next(x for x in k.metal_stack if tuple(k.gds(x)) == var[v]) for v, _, kind in seq[:i + 1] if kind == "m"]
+    step = re.search(rf"\{{ met_name: '(\w+)',\s*ratio: \"(\w+)\",\s*add: \"{seq[i][1]}\" \}}", deck)
+    assert step, f"antenna.drc: no cumulative step adds {seq[i][1]}"
+    assert "value('#{ratio}') >= #{ant_b_ratio}" in deck, "antenna.drc no longer flags Ant.b at the limit itself"
+    names = re.findall(r"\{ met_name: '(\w+)'", deck)
+    return {"limit": limit, "rule": f"Ant.b_{step.group(1)}", "sum": step.group(2), "metals": counted,
+            "rules_up": [f"Ant.b_{n}" for n in names[names.index(step.group(1)):]]}
+
+
+def _lyrdb_values(report: Path, category: str) -> list[dict]:
+    """The named values ({tag: float}) of each item of `category` in a KLayout report."""
+    db = rdb.ReportDatabase("")
+    db.load(str(report))
+    out = []
+    for it in db.each_item():
+        if db.category_by_id(it.category_id()).path().strip("'\"") == category:
+            out.append({db.tag_name(v.tag_id): v.float() for v in it.each_value() if v.tag_id and v.is_float()}
+                       | {"_polygons": [v.polygon() for v in it.each_value() if v.is_polygon()]})
+    return out
+
+
+@pytest.mark.parametrize("past", [True, False], ids=["limit_x1.02_fails", "limit_x0.98_clean"])
+def test_sg13g2_antenna_ratio(ihp, past):
+    """The kit's run_drc.py --antenna (the sign-off's one result): Ant.b at Metal2 = the net's Metal1 + Metal2 area
+    over its gate area (GatPoly AND Activ), flagged when >= Ant_b. The steps above Metal2 add nothing here and
+    carry the same sum, so they fail with it."""
+    _need("klayout")
+    rule = _sg13g2_antenna_rule(ihp, ANT_METAL)
+    assert rule["metals"] == list(ihp.metal_stack[:ihp.metal_stack.index(ANT_METAL) + 1]), rule
+    lim = rule["limit"]
+    target = lim * (ANT_PAST if past else ANT_INSIDE)
+    tag = f"BND_ANT_{'PAST' if past else 'INSIDE'}"
+    ly, top, pins, lines, placed = build_grid([dict(kind="nmos", w=W_UM, l=ihp.rule("mos.l_min"), nf=1, gate="top",
+                                                    dummies=0)], name=tag)
+    dev = placed[0][3]                 # the first case sits at the origin: its ports are in top coordinates
+    a_gate = _gate_area_um2(ihp, top)
+    m1, run = _antenna_run(ihp, top, dev, lambda w, a_m1: (target * a_gate - a_m1) / w)
+    areas = {"met1": m1.area() * ly.dbu ** 2, ANT_METAL: _net_metal(ihp, top, ANT_METAL, run).area() * ly.dbu ** 2}
+    hand = sum(areas[m] for m in rule["metals"]) / a_gate
+    assert hand == pytest.approx(target, rel=1e-3), f"drawn ratio {hand:.2f}, meant {target:.2f}"
+    out = SG_OUT / "boundary" / tag
+    gds, _ = write_sg(ly, top, pins, lines, out)
+    res = ihp.signoff.drc(gds, top.name, out / "drc")
+    assert len(res) == 1, f"decks run: {[r.deck for r in res]}"
+    r = res[0]
+    run_len = run.height()
+    if not past:
+        assert r.clean and r.total == 0, (f"metal2 run {run_len:.3f} um, ratio {hand:.1f} < {lim:g}: "
+                                          f"{r.errors_by_rule} ({r.report})")
+        return
+    # the failing case fails on the antenna rules only: Ant.b from Metal2 up, once each
+    assert r.errors_by_rule == {x: 1 for x in rule["rules_up"]}, (f"metal2 run {run_len:.3f} um, ratio {hand:.1f} "
+                                                                 f">= {lim:g}: {r.errors_by_rule} ({r.report})")
+    items = _lyrdb_values(r.report, rule["rule"])
+    assert len(items) == 1 and rule["sum"] in items[0], items
+    tool = items[0][rule["sum"]]
+    assert items[0].get("has_diode") == 0, items[0]
+    # the marker is the gate the deck divided by: the one drawn
+    gate = sum(p.area() for p in items[0]["_polygons"])
+    assert gate == pytest.approx(a_gate, rel=1e-6), (gate, a_gate)
+    assert tool == pytest.approx(hand, rel=ANT_AGREE), f"the deck's {rule['sum']} = {tool}, by hand {hand:.3f}"
