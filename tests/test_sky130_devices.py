@@ -88,7 +88,7 @@ def write(ly, top, sp, tag) -> tuple[Path, Path, Path]:
 
 def assert_clean(k, gds, spf, cell, d):
     drcs = k.signoff.drc(gds, cell, d)
-    assert {r.deck for r in drcs} == {"magic drc(full)", "klayout sky130A_mr.drc"}
+    assert {r.deck for r in drcs} == {"magic drc(full)", "klayout sky130A_mr.drc", "magic antennacheck (flattened)"}
     for r in drcs:
         assert r.clean and r.total == 0, f"{r.deck}: {r.errors_by_rule} ({r.report})"
     lv = k.signoff.lvs(gds, cell, spf, d)
