@@ -466,7 +466,9 @@ def pex_op(k: Kit, netlist, d: pg.Design, name: str = "pcgen_pex_op"):
     from pathlib import Path
 
     from odp.bench import ngspice as ng
-    text = Path(netlist).read_text()
+    from odp.bench import rc_reduce
+    # the density fill's capacitor-only nodes (SG13G2) have no DC path: eliminated exactly (r_max 0 shorts nothing)
+    text, _ = rc_reduce.reduce_netlist(Path(netlist).read_text(), 0.0, floating=True)
     m = re.search(r"^\.subckt\s+pcgen\s+(.*?)\n(?!\+)", text, re.M | re.I | re.S)
     if not m:
         raise RuntimeError(f"{netlist}: no .subckt pcgen")
@@ -480,7 +482,7 @@ def pex_op(k: Kit, netlist, d: pg.Design, name: str = "pcgen_pex_op"):
     for i, p in enumerate(pg.PHASES):
         for b in range(d.trim_bits):
             conn[f"d{p[-1]}_{b}"] = "vdd" if (d.code[i] >> b) & 1 else "0"
-    L = [f"* {name}", *ng.model_lines(k, "tt"), f".include {Path(netlist).resolve()}",
+    L = [f"* {name}", *ng.model_lines(k, "tt"), text,
          f"Xgen {' '.join(conn[p.lower()] if p.lower() in conn else conn[p] for p in ports)} pcgen",
          f"Vdc vdc 0 {d.vdc:.6g}", f"Vdd vdd 0 {d.vdd:g}"]
     for i, p in enumerate(pg.PHASES):

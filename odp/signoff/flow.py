@@ -221,11 +221,10 @@ def extracted_generator(k, netlist: Path, d) -> str:
     """The extracted generator wrapped as subcircuit 'pcgen' with the schematic's pin order, ports bound
     by name (as pcgen_layout.pex_op does), so the pcgen benches run it in place of the schematic."""
     from odp.blocks import pcgen as pg
-    text = Path(netlist).read_text()
-    r_max = _r_max()
-    if r_max > 0:
-        from odp.bench import rc_reduce
-        text, _ = rc_reduce.reduce_netlist(text, r_max)
+    from odp.bench import rc_reduce
+    # wire R below _r_max shorted; the density fill's capacitor-only nodes (SG13G2) eliminated exactly: they hold
+    # no DC path, so an operating point (the AC of S4) would see a singular matrix
+    text, _ = rc_reduce.reduce_netlist(Path(netlist).read_text(), _r_max(), floating=True)
     m = re.search(r"^\.subckt\s+pcgen\s+(.*?)\n(?!\+)", text, re.M | re.I | re.S)
     require(m is not None, "netlist", str(netlist), "an extracted netlist with .subckt pcgen")
     ports = m.group(1).replace("\n+", " ").split()
