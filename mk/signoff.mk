@@ -1,6 +1,6 @@
 # Sign-off of the adder tile and the generator on one or both kits (issue 7). Included by the main Makefile.
 #   make signoff KIT=sky130|ihp-sg13g2|both [PROFILE=short|full]
-#     layout, full-deck DRC (density on the adder tile), LVS with pins and sizes, R+C extraction, the
+#     layout, complete DRC (every deck, antenna, density on both blocks), LVS with pins and sizes, R+C extraction, the
 #     benches on the extracted netlists at tt/27 C, ss/-40 C/low and ff/125 C/high supply, spec check
 #     (profile "signoff"); one table per kit in build/<kit>/signoff/table.txt; exit 1 on any FAIL/MISSING.
 #     Resumable: steps whose inputs are unchanged are reused (stamps in build/<kit>/signoff/stamps/).

@@ -4,7 +4,7 @@ extracted netlists at the sign-off corners, then the spec checker's "signoff" pr
     python -m odp.signoff.flow --kit sky130|ihp-sg13g2|both [--profile short|full|ci] [--jobs N]
 
 Per kit: the adder tile (odp.blocks.adder4) and the generator layout (odp.blocks.pcgen_layout), each
-generated, checked on the kit's full DRC deck (density on the adder tile, see odp.blocks.tile_signoff),
+generated, checked on the kit's complete DRC (every deck, antenna rules, density: odp.signoff.flow.tile_drc),
 LVS with pins and sizes, R+C extraction; then every bench run on the extracted netlists at the corner
 points spec/spec.json lists under "signoff" (tt/27 C/nominal, ss/-40 C/low supply end, ff/125 C/high
 supply end), the figures written to build/<kit>/signoff/figures/, and odp.spec in profile "signoff".
