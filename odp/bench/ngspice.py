@@ -96,6 +96,19 @@ def mim_line(k, name: str, top: str, bot: str, w_um: float, l_um: float) -> str:
     return f"X{name} {top} {bot} {model} w={w_um:g}u l={l_um:g}u m=1"
 
 
+def diode_line(k, name: str, anode: str, cathode: str, w_um: float, l_um: float) -> str:
+    """One junction diode (the kit's antenna diode), anode first. sky130: the combined library's subcircuit
+    reads area in µm² and perim in µm (ngspice-45 does not apply the library's scale=1e-6 to a diode's area:
+    0.0725 µm² gave 0.137 fF at 0 V, as the model's cj 1.35 fF/µm² + cjsw 0.036 fF/µm predict). SG13G2:
+    the dantenna subcircuit of diodes.lib takes w and l."""
+    if w_um <= 0 or l_um <= 0:
+        raise OdpInputError("w_um/l_um", (w_um, l_um), "w_um > 0, l_um > 0")
+    model = k.device_models["diode"]
+    if k.name == "sky130":
+        return f"X{name} {anode} {cathode} {model} area={w_um * l_um:.6g} perim={2 * (w_um + l_um):.6g}"
+    return f"X{name} {anode} {cathode} {model} w={w_um:g}u l={l_um:g}u"
+
+
 def parse(log: str) -> tuple[dict[str, float], list[str], list[str]]:
     """(values, echo lines, error lines) from an ngspice batch log."""
     values: dict[str, float] = {}

@@ -278,3 +278,59 @@ def _cut_rows(k: Kit, cell: kdb.Cell, box: kdb.DBox) -> None:
         a = k.snap(c0 + i * (cs + sp1))
         sub = kdb.DBox(box.left, a, box.right, a + cs) if horiz else kdb.DBox(a, box.bottom, a + cs, box.top)
         cut_array(k, cell, "contact", sub)
+
+
+def diode_min(k: Kit) -> tuple[float, float]:
+    """(w, l) in µm of the smallest antenna diode, a square: one Cont with Cnt.c inside the Activ, Act.a and
+    Act.d, and an area strictly above Ant.g (the antenna deck counts a net as protected only when its
+    contacted diffusion is more than Ant.g). The kit's dantenna PCell clamps at 0.48 µm (dantenna_minW), a
+    PCell default that no DRC or LVS rule holds; the model scales with area and perimeter."""
+    s = k.snap_up(max(k.rule("contact.size") + 2 * k.rule("contact.enc_diff"), k.rule("diff.width"),
+                      k.rule("diff.area") ** 0.5, k.rule("diode.area_min") ** 0.5))
+    while round(s / k.dbu) ** 2 <= round(k.rule("diode.area_min") / k.dbu ** 2):   # dbu, as the deck measures
+        s = round(s + k.grid_um, 6)
+    return s, s
+
+
+def diode(k: Kit, w_um: float | None = None, l_um: float | None = None, name: str | None = None,
+          layout: kdb.Layout | None = None) -> Device:
+    """dantenna drawn from layers: n+ Activ (no pSD, no NWell) under Recog.diode in the p-substrate, for antenna
+    protection. Anode = substrate (no port: the caller's p-tap ring ties it), cathode 'c' = Metal1 over the Cont
+    array. Default size: the `diode_min` square. The caller keeps pSD (pSD.d) and NWell (NW.d) away."""
+    wmin, lmin = diode_min(k)
+    w_um = wmin if w_um is None else w_um
+    l_um = lmin if l_um is None else l_um
+    # in database units, as the deck measures it (0.4 x 0.4 is 0.16000000000000003 in floats, exactly 0.16 there)
+    dbu = k.dbu
+    require(isinstance(w_um, (int, float)) and isinstance(l_um, (int, float))
+            and round(w_um / dbu) * round(l_um / dbu) > round(k.rule("diode.area_min") / dbu ** 2),
+            "w*l", (w_um, l_um), f"> {k.rule('diode.area_min')} µm² ({k.rule_id('diode.area_min')})")
+    for p, v in (("w", w_um), ("l", l_um)):
+        require(k.rule("contact.size") + 2 * k.rule("contact.enc_diff") - 1e-9 <= v <= 100 and _on_grid(k, v), p, v,
+                f"{k.rule('contact.size') + 2 * k.rule('contact.enc_diff'):g}..100 µm on the {k.grid_um} µm grid (Cnt.a + 2 x Cnt.c)")
+    ly = layout if layout is not None else k.new_layout()
+    top = ly.create_cell(_name("dantenna", name, ly))
+    act = kdb.DBox(0, 0, w_um, l_um)
+    top.shapes(k.layer(ly, "diff")).insert(act)
+    e = k.rule("diode.id_enc_diff")
+    top.shapes(k.layer(ly, "diode_id")).insert(act.enlarged(e, e))
+    ce = k.rule("contact.enc_diff")                              # Cnt.c
+    inner = act.enlarged(-ce, -ce)
+    cut_array(k, top, "contact", inner)
+    cuts = kdb.Region(top.begin_shapes_rec(k.layer(ly, "contact"))).bbox().to_dtype(ly.dbu)
+    m1 = cuts.enlarged(k.rule("met1.enc_contact"), k.rule("met1.enc_contact_end"))   # M1.c sideways, M1.c1 ends
+    need = k.rule("met1.area") / m1.width()                      # M1.d
+    if m1.height() < need:
+        c = m1.center().y
+        m1 = kdb.DBox(m1.left, k.snap(c - need / 2), m1.right, k.snap_up(c + need / 2))
+    top.shapes(k.layer(ly, "met1")).insert(m1)
+    spice = [f"D1 {{a}} {{c}} {k.model('diode')} {_diode_params(w_um, l_um)} m=1"]
+    bb = top.dbbox()
+    return Device(top, {"c": [Port("c", "met1", m1)]}, spice,
+                  dict(w_um=w_um, l_um=l_um, bbox=(bb.left, bb.bottom, bb.right, bb.top)))
+
+
+def _diode_params(w_um: float, l_um: float) -> str:
+    """The kit's CDL form (libs.ref/sg13g2_io/cdl: `dantenna m=1 w=480n l=480n a=230.4f p=1.92u`); run_lvs.py
+    compares A and P (1 %)."""
+    return f"w={_u(w_um)} l={_u(l_um)} a={round(w_um * l_um, 6):g}p p={_u(2 * (w_um + l_um))}"

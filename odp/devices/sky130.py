@@ -288,3 +288,63 @@ def tap_ring(k: Kit, kind: str, inner: kdb.DBox, width_um: float | None = None,
              kdb.DBox(ob.left, ob.bottom, ib.left, ob.top), kdb.DBox(ib.right, ob.bottom, ob.right, ob.top)]
     ports = {"b": [Port("b", "met1", s) for s in sides]}
     return ports, []
+
+
+# ----------------------------------------------------------------------------------------- diode
+def diode_min(k: Kit) -> tuple[float, float]:
+    """Smallest diffusion (w along x, l along y, µm) of an antenna diode: one licon with licon.5a beside it
+    and licon.5c above and below, at least difftap.1 wide, and at least diode.area_min of area."""
+    cs = k.rule("contact.size")
+    w = max(cs + 2 * k.rule("contact.enc_diff"), k.rule("diff.width"))
+    l = max(cs + 2 * k.rule("contact.enc_diff_end"), k.rule("diff.width"))
+    if w * l <= k.rule("diode.area_min"):
+        l = k.snap_up(k.rule("diode.area_min") / w + k.grid_um)
+    return k.snap_up(w), k.snap_up(l)
+
+
+def diode(k: Kit, w_um: float | None = None, l_um: float | None = None, name: str | None = None,
+          layout: kdb.Layout | None = None) -> Device:
+    """sky130_fd_pr__diode_pw2nd_05v5: n+ diffusion (nsdm) in the p-substrate under areaid.diode, for antenna
+    protection. Anode = substrate (no port: the caller's p-tap ring ties it), cathode 'c' = a met1 pad over one
+    licon/li/mcon stack. Default w x l: `diode_min`. The caller keeps it out of any nwell (difftap.9)."""
+    wmin, lmin = diode_min(k)
+    w_um = wmin if w_um is None else w_um
+    l_um = lmin if l_um is None else l_um
+    for p, v, lo in (("w_um", w_um, wmin), ("l_um", l_um, lmin)):
+        require(isinstance(v, (int, float)) and lo - 1e-9 <= v <= 100, p, v,
+                f"{lo} .. 100 µm (one licon with licon.5a/5c; area > {k.rule('diode.area_min')} µm²)")
+        require(abs(v / k.grid_um - round(v / k.grid_um)) < 1e-6, p, v, f"a multiple of the {k.grid_um} µm grid")
+    ly = layout or k.new_layout()
+    cell = ly.create_cell(_uniq(ly, name or f"diode_w{_fmt(w_um)}_l{_fmt(l_um)}".replace(".", "p")))
+    dif = _box(cell, k, "diff", kdb.DBox(0, 0, w_um, l_um))
+    ie = k.rule("implant.enc_diff")                                     # nsd.5a
+    imp = dif.enlarged(ie, ie)
+    grow = max(0.0, (k.rule("implant.width") - min(imp.width(), imp.height())) / 2)   # nsdm.2
+    imp = kdb.DBox(k.snap(imp.left - grow), k.snap(imp.bottom - grow), k.snap_up(imp.right + grow), k.snap_up(imp.top + grow))
+    _box(cell, k, "nsd", imp)
+    _box(cell, k, "diode_id", imp)                                      # Magic: ndiode = diff & nsdm & areaid.diode
+    cs = k.rule("contact.size")
+    c = dif.center()
+    cut = kdb.DBox(k.snap(c.x - cs / 2), k.snap(c.y - cs / 2), k.snap(c.x - cs / 2) + cs, k.snap(c.y - cs / 2) + cs)
+    cut_array(k, cell, "contact", cut)
+    le = k.rule("li.enc_contact_end")                                  # li.5, vertically
+    li = cut.enlarged(0, le)
+    li = kdb.DBox(li.left, li.bottom, li.right, k.snap_up(max(li.top, li.bottom + (k.rule("li.area") + 1e-3) / li.width())))  # li.6
+    _box(cell, k, "li", li)
+    cut_array(k, cell, "mcon", cut)
+    m1 = cut.enlarged(k.rule("met1.enc_mcon"), k.rule("mcon.enc_above"))   # met1.4 sideways, met1.5 vertically
+    m1 = kdb.DBox(m1.left, m1.bottom, m1.right,
+                  k.snap_up(max(m1.top, m1.bottom + (k.rule("met1.area") + 1e-3) / m1.width())))  # met1.6
+    _box(cell, k, "met1", m1)
+    spice = [f"XD1 {{a}} {{c}} {k.model('diode')} {_diode_params(k, w_um, l_um)}"]
+    bb = cell.dbbox()
+    return Device(cell, {"c": [Port("c", "met1", m1)]}, spice,
+                  {"w_um": w_um, "l_um": l_um, "bbox": (bb.left, bb.bottom, bb.right, bb.top)})
+
+
+def _diode_params(k: Kit, w_um: float, l_um: float) -> str:
+    """area/perim in the units Magic's extraction writes them (k.extra['diode_lvs_units']: µm² x 1e12 and
+    µm x 1e6; the kit's xschem symbol has area=1e12 perim=4e6 for 1 x 1 µm); Netgen compares both with 2 %
+    tolerance (sky130A_setup.tcl)."""
+    u = k.extra["diode_lvs_units"]
+    return f"area={w_um * l_um * u['area']:.6g} perim={2 * (w_um + l_um) * u['perim']:.6g}"

@@ -50,6 +50,7 @@ def _layers() -> dict[str, Layer]:
         "mim": Layer((36, 0)),
         "vmim": Layer((129, 0)),                     # TopVia1 over MIM as the cmim PCell draws it
         "prbound": Layer((189, 0)),
+        "diode_id": Layer((99, 31)),                 # Recog.diode: n-Activ under it is a dantenna (LVS, Ant.g)
         # filler purpose 22 (sg13g2.map 'FILL'; the density deck counts drawing + filler): odp.route.fill
         "diff_fill": Layer((1, 22)), "poly_fill": Layer((5, 22)),
         "met1_fill": Layer((8, 22)), "met2_fill": Layer((10, 22)), "met3_fill": Layer((30, 22)),
@@ -96,6 +97,11 @@ def _rules(tp: dict) -> dict[str, Rule]:
     add("mim.enc_met5", "Mim_c", "MIM.c"); add("mim.enc_topvia1", "Mim_d", "MIM.d")
     add("mim.topmet1_space", "Mim_e", "MIM.e")
     add("mim.area_min", "Mim_f", "MIM.f"); add("mim.area_max", "Mim_g", "MIM.g")
+    # antenna diode (dantenna): the antenna deck counts a net as protected (limit Ant.e instead of Ant.b)
+    # when its contacted diffusion is MORE than Ant.g (antenna.drc `area(d) > 0.16`); Ant.g flags a
+    # dantenna below it. The recognition layer overlaps the Activ by the kit's dantenna_dov.
+    add("diode.area_min", "Ant_g", note=" (strictly above: antenna.drc has_diode)")
+    add("diode.id_enc_diff", "dantenna_dov", "dantenna_dov")
 
     # --- BEOL: width/space/area and the wide-metal rules per metal ------------------------
     add("met1.width", "M1_a"); add("met1.space", "M1_b"); add("met1.area", "M1_d")
@@ -195,11 +201,13 @@ def _current_density() -> dict[str, CurrentDensity]:
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 # cap corner follows the MOS corner: slow -> cap_wcs (largest C), fast -> cap_bcs, mixed -> typical.
 _CAP = {"tt": "cap_typ", "ss": "cap_wcs", "ff": "cap_bcs", "sf": "cap_typ", "fs": "cap_typ"}
+# diodes (dantenna, cornerDIO.lib): the same rule; the kit gives dio_tt/ss/ff only
+_DIO = {"tt": "dio_tt", "ss": "dio_ss", "ff": "dio_ff", "sf": "dio_tt", "fs": "dio_tt"}
 
 
 def _lib_lines(mos_section: str, corner: str) -> list[str]:
     return [f".lib cornerMOSlv.lib {mos_section}", f".lib cornerCAP.lib {_CAP[corner]}",
-            ".lib cornerRES.lib res_typ"]
+            ".lib cornerRES.lib res_typ", f".lib cornerDIO.lib {_DIO[corner]}"]
 
 
 def make() -> Kit:
@@ -212,7 +220,8 @@ def make() -> Kit:
         grid_um=float(tp["grid"]),
         layers=_layers(),
         rules=_rules(tp),
-        device_models={"nmos": tp["nmos_model"], "pmos": "sg13_lv_pmos", "mim": tp["cmim_model"]},
+        device_models={"nmos": tp["nmos_model"], "pmos": "sg13_lv_pmos", "mim": tp["cmim_model"],
+                       "diode": tp["dantenna_model"]},
         corners={c: _lib_lines(f"mos_{c}", c) for c in CORNERS},
         mismatch_corners={c: _lib_lines(f"mos_{c}_mismatch", c) for c in CORNERS},
         supply_v=(1.08, 1.2, 1.32),

@@ -21,6 +21,14 @@ MG = "sky130A.tech"
 TLEF = "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
 
 
+# Magic's extraction writes a diode's area and perim as area*1E12 and perim*1E6 of µm figures (sky130A.tech:
+# "SkyWater diode models have bizarre units requiring bizarre scaling"), while the combined library's diode
+# reads µm² and µm (ngspice-45 applies no scale to it: 0.0725 µm² given as area=7.25e10 simulated as 98 µF).
+# LVS references are written in Magic's units, extracted netlists are converted back to the model's.
+DIODE_MODEL = "sky130_fd_pr__diode_pw2nd_05v5"
+DIODE_LVS_UNITS = {"area": 1e12, "perim": 1e6}
+
+
 def pdk_root() -> Path:
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
@@ -35,6 +43,8 @@ _LAYER_NAMES = {
     "nsd": "nsdm", "psd": "psdm", "li": "li1", "mcon": "mcon", "met1": "met1", "via1": "via",
     "met2": "met2", "via2": "via2", "met3": "met3", "via3": "via3", "met4": "met4", "via4": "via4",
     "met5": "met5", "mim": "capm", "prbound": "prBoundary",
+    # marker layers: (name, purpose) in sky130A.lyp
+    "diode_id": ("areaid", "diode"),     # areaid.diode: diff + nsdm under it is an ndiode (Magic cifinput)
 }
 
 
@@ -50,6 +60,9 @@ def _layers() -> dict[str, Layer]:
     lyp = _read_lyp(kit_dir() / "libs.tech/klayout/tech/sky130A.lyp")
     layers = {}
     for gen, name in _LAYER_NAMES.items():
+        if isinstance(name, tuple):                  # a marker layer named by its own purpose
+            layers[gen] = Layer(lyp[name])
+            continue
         # prBoundary is listed with purpose 'boundary' in the lyp; everything else with 'drawing'
         draw = lyp.get((name, "drawing")) or lyp.get((name, "boundary"))
         if draw is None:
@@ -140,6 +153,11 @@ def _rules() -> dict[str, Rule]:
         "mim.space_via3": _r("capm.5", 0.14),
         # Magic states capm.11 as 1.34 µm ('MiM cap spacing to unrelated metal3'); the KLayout deck 0.5.
         "mim.space_met3": _r("capm.11", 1.34, MG),
+        # --- antenna diode (sky130_fd_pr__diode_pw2nd_05v5) -------------------------------
+        # Above this diode area the tech LEF's metal antenna limit rises from 400 to 2609
+        # (ANTENNADIFFSIDEAREARATIO PWL knee (0.0225, 2609), met1..met5); Magic's antennacheck
+        # skips a net with any non-FET diffusion ('tiedown alldiffnonfet').
+        "diode.area_min": _r("ANTENNADIFFSIDEAREARATIO", 0.0225, TLEF),
     }
     return r
 
@@ -174,7 +192,7 @@ def make() -> Kit:
         layers=_layers(),
         rules=_rules(),
         device_models={"nmos": "sky130_fd_pr__nfet_01v8", "pmos": "sky130_fd_pr__pfet_01v8",
-                       "mim": "sky130_fd_pr__cap_mim_m3_1"},
+                       "mim": "sky130_fd_pr__cap_mim_m3_1", "diode": DIODE_MODEL},
         corners=_corners(False),
         mismatch_corners={f"{c}_mm": v for c, v in zip(("tt", "ss", "ff", "sf", "fs"), _corners(True).values())},
         supply_v=(1.6, 1.8, 1.95),
@@ -194,6 +212,7 @@ def make() -> Kit:
             "tap_cuts": ("contact", "mcon"),
             "tap_contact": "contact",
             "pdk_dir": str(kit_dir()),
+            "diode_lvs_units": DIODE_LVS_UNITS,
         },
     )
     k.devices = devices

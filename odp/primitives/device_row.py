@@ -32,7 +32,8 @@ def _layer_box(cell: kdb.Cell, li: int) -> kdb.DBox:
     return cell.dbbox_per_layer(li)
 
 
-def _track_width(k: Kit) -> float:
+def track_width(k: Kit) -> float:
+    """Width of a met2 track: one via1 with its met2 enclosure on both sides, at least met2.width."""
     need = k.rule("via1.size") + 2 * k.rule("via1.enc_above")
     return k.snap_up(max(k.rule("met2.width"), need))
 
@@ -49,7 +50,7 @@ def build_row(k: Kit, name: str, kind: str, w_um: float, l_um: float, nf_unit: i
     if dummies:
         bottom_nets.append(BODY)
         top_nets.append(BODY)
-    tw = _track_width(k)
+    tw = track_width(k)
     pitch = k.snap_up(tw + k.rule("met2.space"))
     # stripes reach the lowest track plus a via landing below the diffusion
     extend = k.snap_up(k.rule("met1.space") + len(bottom_nets) * pitch)
