@@ -1,7 +1,8 @@
 """The antenna diode on both kits (issue 16): a row of our diodes in a p-ring is DRC-clean on the full deck(s) and
 LVS-matches with area/perimeter; the drawing is the diode the kit's extraction expects (implant and recognition
 layers checked geometrically: no deck checks a hand-drawn implant); the simulated junction C at 0 V is the
-model's area + perimeter figure; bad sizes are refused in one line."""
+model's area + perimeter figure; bad sizes are refused in one line; the sky130 PEX netlist is in the model's
+units; SG13G2's simulated netlists carry the diode as a comment, because the kit's model stalls a uic transient."""
 from __future__ import annotations
 
 import math
@@ -13,8 +14,11 @@ import pytest
 import odp
 from odp import primitives as P
 from odp.bench import ngspice as ng
+from odp.blocks import pcgen as pg
+from odp.blocks import pcgen_layout as pl
 from odp.errors import OdpInputError
 from odp.signoff import check
+from odp.signoff import sky130 as sky_signoff
 
 KITS = ["sky130", "ihp-sg13g2"]
 BUILD = Path(__file__).resolve().parents[1] / "build"
@@ -111,3 +115,47 @@ def test_junction_c_at_0v_is_the_models(kit):
     sim = ng.run(k, "antenna_diode_cj", deck, require=("cj",))
     assert math.isclose(sim["cj"], hand, rel_tol=0.03), (sim["cj"], hand)
     assert sim["cj"] < 0.3e-15         # a few tenths of a fF on a static trim-bit net
+
+
+def test_sky130_pex_diode_in_model_units():
+    """Magic writes a diode's area/perim x1e12/x1e6; the PEX netlist the benches read is in µm²/µm."""
+    k = odp.kit("sky130")
+    c = P.diode_row(k, "dio_pex", ["G0"])
+    out = BUILD / k.name / "tests" / c.name
+    gds, _ = c.write(out)
+    px = k.signoff.pex(gds, c.name, out / "pex")
+    w, l = k.devices.diode_min(k)
+    lines = [ln for ln in px.netlist.read_text().splitlines() if k.model("diode") in ln.split()]
+    assert len(lines) == 1
+    params = dict(t.split("=") for t in lines[0].split() if "=" in t)
+    assert math.isclose(float(params["area"]), w * l, rel_tol=0.02)
+    assert math.isclose(float(params["perim"]), 2 * (w + l), rel_tol=0.02)
+    raw = sky_signoff.model_units("X0 a b sky130_fd_pr__diode_pw2nd_05v5 perim=1.08e+06 area=7.25e+10")
+    assert raw.split()[-2:] == ["perim=1.08", "area=0.0725"]
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_generator_schematic_has_the_diodes_lvs_always(kit):
+    """LVS reference: one diode per trim gate on both kits; simulated form: the same on sky130, comments on SG13G2."""
+    k = odp.kit(kit)
+    d = pl.legal_design(k, pl.small_design(k.name))
+    ref = pl.lvs_reference(k, pg.schematic(k, d, lvs=True)).splitlines()
+    sim = pg.schematic(k, d).splitlines()
+    n = 4 * d.trim_bits
+    assert sum(k.model("diode") in ln.split() and not ln.startswith("*") for ln in ref) == n
+    live = sum(k.model("diode") in ln.split() and not ln.startswith("*") for ln in sim)
+    assert live == (n if k.extra.get("diode_in_transient", True) else 0)
+    assert sum(k.model("diode") in ln.split() for ln in sim) == n
+
+
+def test_sg13g2_dantenna_stalls_a_uic_transient():
+    """Why the SG13G2 diode is not simulated (odp.kit.sg13g2 'diode_in_transient'): one minimum dantenna stepped to
+    VDD in a uic transient does not get through 2 ns in 10 s (a run that works takes 0.02 s). When this fails,
+    ngspice or the kit model has changed: simulate the diodes again."""
+    k = odp.kit("ihp-sg13g2")
+    w, l = k.devices.diode_min(k)
+    deck = "\n".join(["* dantenna uic", *ng.model_lines(k, "tt"), f"Vdd vdd 0 {k.supply_v[1]:g}",
+                      ng.diode_line(k, "D1", "0", "vdd", w, l), ".tran 3.687e-10 2e-9 uic",
+                      ".control", "run", ".endc", ".end"])
+    with pytest.raises(ng.SimError, match="timed out"):
+        ng.run(k, "dantenna_uic", deck, timeout=10)

@@ -82,6 +82,10 @@ def test_schematic_from_design(kn):
     assert len(sw) == 2 and all(("W=" if kn == "sky130" else "w=") + ("4" if kn == "sky130" else "2u") in s for s in sw)
     xc = [b for b in body if "XC1 " in b or "XXC1 " in b]
     assert xc and xc[0].split()[2] == "pc3"           # 2N: PC1's partner switch is gated by PC3
+    # one antenna diode per trim gate (issue 16), anode vss, cathode the gate net
+    dio = [b.split() for b in body if k.model("diode") in b.split()]
+    assert sorted(f[2] for f in dio) == sorted(f"d{p[-1]}_{i}" for p in pg.PHASES for i in range(3))
+    assert {f[1] for f in dio} == {"vss"}
     # the C the tank sees is the sum of its parts and L resonates with it at kappa*F
     assert math.isclose(d.c_tank, d.c_core + d.c_pad + d.c_other + d.c_fix, rel_tol=1e-12)
     assert math.isclose(d.f0_hz, d.kappa * 13.56e6, rel_tol=1e-9)

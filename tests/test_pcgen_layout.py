@@ -1,6 +1,7 @@
 """pcgen layout (issue 6): four phases placed and routed on both kits, full-deck DRC clean, LVS against
 pcgen.schematic with pins and sizes (4-bit trim bank), a planted size fault seen by LVS, rings closed, PC nets
-and vss routed as rails with via arrays, the router's own check capm-aware on sky130, extraction runs in ngspice."""
+and vss routed as rails with via arrays, the router's own check capm-aware on sky130, extraction runs in ngspice;
+the trim gates' antenna diodes (issue 16) are seen by LVS."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -71,17 +72,28 @@ def test_lvs_sees_planted_size_fault(built):
     """The same layout against a schematic whose 2N partner is 2x wider must not match."""
     k, b, gds, sp, out = built
     bad = pl.lvs_reference(k, pg.schematic(k, b.design.with_(w_xc_um=2 * b.design.w_xc_um,
-                                                               w_sw_um=b.design.w_sw_um)))
+                                                               w_sw_um=b.design.w_sw_um), lvs=True))
     p = out / "bad.spice"
     p.write_text(bad)
     r = k.signoff.lvs(gds, "pcgen", p, out / "bad_lvs")
     assert not r.match
 
 
+def test_lvs_sees_a_missing_antenna_diode(built):
+    """The same layout against a schematic without one trim gate's diode must not match (LVS sees the diodes)."""
+    k, b, gds, sp, out = built
+    lines = sp.read_text().splitlines()
+    drop = next(i for i, ln in enumerate(lines) if k.model("diode") in ln.split() and " d3_2 " in f" {ln} ")
+    p = out / "no_diode.spice"
+    p.write_text("\n".join(lines[:drop] + lines[drop + 1:]) + "\n")
+    assert not k.signoff.lvs(gds, "pcgen", p, out / "no_diode_lvs").match
+
+
 def test_rings_closed(built):
     k, b, *_ = built
     d = b.design
-    for c in (pl.switch_pair(k, d, "rc"), pl.trim_switches(k, d, "rc"), pl.inverter_half(k, d, "rc", 0, "pmos")):
+    for c in (pl.switch_pair(k, d, "rc"), pl.trim_switches(k, d, "rc"), pl.trim_diodes(k, d, "rc"),
+              pl.inverter_half(k, d, "rc", 0, "pmos")):
         for ring in c.rings:
             assert ring_is_continuous(c.cell.layout(), c.cell, ring), c.name
 
@@ -101,6 +113,10 @@ def test_extracted_netlist_runs_and_agrees_with_schematic():
     for p in pg.PHASES:
         assert abs(ext.values[f"v({p})"] - sch.values[f"v({p})"]) <= 0.02 * sch.values[f"v({p})"]
     assert ext.values["v(pc3)"] < 0.9 * ext.values["v(pc1)"]     # the switch pulls its node down
+    # the trim gates' diodes are in the extraction in the model's units: reverse biased at VDD they leak
+    # nA (in Magic's units 1.3 mA, seen before odp.signoff.sky130.model_units)
+    assert any(k.model("diode") in ln.split() for ln in px.netlist.read_text().splitlines())
+    assert abs(ext.values["i(vdd)"]) < 1e-6
 
 
 def test_pc_nets_sized_as_rails_with_via_arrays(built):

@@ -109,6 +109,16 @@ def diode_line(k, name: str, anode: str, cathode: str, w_um: float, l_um: float)
     return f"X{name} {anode} {cathode} {model} w={w_um:g}u l={l_um:g}u"
 
 
+def unsimulated_diodes(k, text: str) -> str:
+    """`text` (a netlist) with every instance of the kit's diode model turned into a comment when the kit says its
+    diode model does not run in the benches' transients (k.extra['diode_in_transient'], see odp.kit.sg13g2)."""
+    if k.extra.get("diode_in_transient", True):
+        return text
+    model = k.device_models["diode"]
+    return "\n".join(f"* not simulated (kit diode model, odp.kit): {ln}" if model in ln.split() and not ln.startswith("*")
+                     else ln for ln in text.splitlines()) + ("\n" if text.endswith("\n") else "")
+
+
 def parse(log: str) -> tuple[dict[str, float], list[str], list[str]]:
     """(values, echo lines, error lines) from an ngspice batch log."""
     values: dict[str, float] = {}

@@ -7,7 +7,8 @@ Topology (one driver = one 2N pair; driver A makes PC1/PC3, driver B PC2/PC4, 90
                  +-- Msw_k (NMOS to vss, gate = gk)       main switch, gk = NOT tbk via an odd inverter chain
                  +-- Mxc_k (NMOS to vss, gate = PC(k+2))   cross-coupled 2N partner (the other node of the pair)
                  +-- C_fix_k (MIM to vss)                  fixed balance cap that brings C_tank to its target
-                 +-- trim bank: bit b = MIM 2^b*Cu in series with an NMOS to vss, gate = dk_b (static code)
+                 +-- trim bank: bit b = MIM 2^b*Cu in series with an NMOS to vss, gate = dk_b (static code),
+                     each dk_b with an antenna diode to vss (the net's only driver is a block pin)
 
 Timebase (an input): FOUR square clocks tb1..tb4, 50 % duty, 90 deg apart, 0..VDD; tbk is HIGH while
 PCk is to be high. The switch of PCk is on while tbk is low (gk = NOT tbk).
@@ -174,13 +175,21 @@ def subckt_lines(k, d: Design) -> tuple[list[str], list[str]]:
             body.append(ng.mim_line(k, f"CT{n}_{b}", p, f"t{n}_{b}", k.snap(s), k.snap(s)))
             body.append(ng.mos_line(k, f"TS{n}_{b}", "nmos", f"t{n}_{b}", f"d{n}_{b}", "vss", "vss",
                                     k.snap(d.w_trim_um * 2 ** b), L, 1))
+            # antenna diode on the trim gate: the net is driven only from a block pin, no diffusion on it
+            # (docs/pcgen.md, "Antenna protection of the trim gates"); the kit's smallest legal diode
+            body.append(ng.diode_line(k, f"DA{n}_{b}", "vss", f"d{n}_{b}", *k.devices.diode_min(k)))
     return pins, body
 
 
-def schematic(k, d: Design, name: str = "pcgen") -> str:
+def schematic(k, d: Design, name: str = "pcgen", lvs: bool = False) -> str:
+    """The generator subcircuit as the benches simulate it; `lvs`: every device, as LVS compares it (a kit whose
+    diode model does not run in the benches' transients has the antenna diodes as comments otherwise:
+    ngspice.unsimulated_diodes)."""
+    from odp.bench import ngspice as ng
     from odp.devices.base import subckt
     pins, body = subckt_lines(k, d)
-    return subckt(name, pins, body)
+    text = subckt(name, pins, body)
+    return text if lvs else ng.unsimulated_diodes(k, text)
 
 
 def layout(k, d: Design, name: str = "pcgen", log=None):

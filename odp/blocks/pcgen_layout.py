@@ -5,7 +5,9 @@ One phase = parts from our primitives, placed in rows and wired by odp.route on 
     (SW = n units, XC = 1 unit, XC in the middle: common centroid) in a p-tap guard ring;
   * the odd inverter chain: each stage an NMOS row in a p-ring and a PMOS row in an n-ring;
   * the binary trim switches as one row of equal units (bit b = 2^b units, MSB on every other unit,
-    ruler order, so every bit is centred on the row) in a p-ring;
+    ruler order, so every bit is centred on the row) in a p-ring, and beside it one antenna diode per trim
+    gate in a p-ring of its own (the gates are driven only from block pins: docs/pcgen.md, "Antenna
+    protection of the trim gates");
   * the fixed balance MIM and the trim MIMs (bit b = one square MIM of 2^b unit C), each brought
     down to M3 beside the plate.
 The four phases are the same routed cell placed 2 x 2 and joined by a second routing pass (pins
@@ -20,13 +22,14 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 from odp.blocks import pcgen as pg
-from odp.devices.base import Port
+from odp.devices.base import Port, scale_params
 from odp.devices.pins import add_pin
 from odp.devices.via import via_stack
 from odp.errors import require
 from odp.kit.base import Kit
 from odp.primitives.circuit import Circuit
 from odp.primitives.device_row import UnitNets, build_row
+from odp.primitives.diode_row import diode_row
 from odp.route import Place, Rail, pin_port, route
 
 LAYERS = ("M1", "M2", "M3")
@@ -149,6 +152,11 @@ def trim_switches(k: Kit, d: pg.Design, tag: str) -> Circuit:
     return _row(k, f"{tag}_trimsw", "nmos", d.w_trim_um, d.l_um, ruler_order(d.trim_bits), nets, "p", pins)
 
 
+def trim_diodes(k: Kit, d: pg.Design, tag: str) -> Circuit:
+    """One antenna diode per trim gate G<b> (the trim row's gate nets), anode on the ring B (vss)."""
+    return m3_access(k, diode_row(k, f"{tag}_trimdio", [f"G{b}" for b in range(d.trim_bits)]))
+
+
 def inverter_half(k: Kit, d: pg.Design, tag: str, i: int, kind: str) -> Circuit:
     wn = d.drv[i]
     w = wn if kind == "nmos" else k.snap(wn * d.pn_ratio)
@@ -236,7 +244,7 @@ def phase(k: Kit, d: pg.Design, tag: str = "pcg", log=None, pc_cuts: int = PC_CU
         parts.append((f"dp{i}", inverter_half(k, d, tag, i, "pmos")))
     row1 = parts
     pair, trim = switch_pair(k, d, tag), trim_switches(k, d, tag)
-    row2 = [("pair", pair), ("trim", trim)]
+    row2 = [("pair", pair), ("trim", trim), ("dio", trim_diodes(k, d, tag))]
     sides = mim_sides(k, d)
     row3 = [(f"c{key}", mim_part(k, s, f"{tag}_mim_{key}")) for key, s in sides.items()]
     places, y = [], 0.0
@@ -248,7 +256,8 @@ def phase(k: Kit, d: pg.Design, tag: str = "pcg", log=None, pc_cuts: int = PC_CU
             x += bb.width() + GAP
             h = max(h, bb.height())
         y += h + GAP
-    nets: dict[str, list] = {"vss": [("pair", "S"), ("pair", "B"), ("trim", "S"), ("trim", "B")], "vdd": []}
+    nets: dict[str, list] = {"vss": [("pair", "S"), ("pair", "B"), ("trim", "S"), ("trim", "B"), ("dio", "B")],
+                             "vdd": []}
     nets["pc"] = [("pair", "D")] + [(f"ct{b}", "TOP") for b in range(nb)] + ([("cfix", "TOP")] if "fix" in sides else [])
     if "fix" in sides:
         nets["vss"].append(("cfix", "BOT"))
@@ -267,7 +276,7 @@ def phase(k: Kit, d: pg.Design, tag: str = "pcg", log=None, pc_cuts: int = PC_CU
     nets["g"].append(("pair", "GA"))
     for b in range(nb):
         nets[f"t{b}"] = [(f"ct{b}", "BOT"), ("trim", f"T{b}")]
-        nets[f"d{b}"] = [("trim", f"G{b}")]
+        nets[f"d{b}"] = [("trim", f"G{b}"), ("dio", f"G{b}")]
     # block pins on M3 along the left edge, outside the parts
     pin_nets = ["pc", "pp", "tb", "vdd", "vss"] + [f"d{b}" for b in range(nb)]
     top_y = y
@@ -331,17 +340,21 @@ def layout(k: Kit, d: pg.Design, name: str = "pcgen", log=None, pc_cuts: int = P
     r = route(k, places, nets, LAYERS, pins=pins, name=name, log=log,
               rails={**{p: pc_rail(d, pc_cuts) for p in pg.PHASES}, "vss": vss_rail(d, pc_cuts)})
     log(f"pcgen top: routed in {r.seconds:.1f} s")
-    return Built(r.cell, r.layout, d, lvs_reference(k, pg.schematic(k, d, name)), r.spice(), time.perf_counter() - t0,
+    return Built(r.cell, r.layout, d, lvs_reference(k, pg.schematic(k, d, name, lvs=True)), r.spice(), time.perf_counter() - t0,
                  list(r.rails), dict(r.wires))
 
 
 def lvs_reference(k: Kit, text: str) -> str:
-    """`pcgen.schematic` in the form the kit's LVS reads. sky130 (Netgen): as is. SG13G2 (KLayout run_lvs.py):
-    the simulation form calls the PSP models as subcircuits (X...); the LVS reference wants them as
-    devices: M for the MOS models, C for cap_cmim (same terminals, same w/l)."""
+    """`pcgen.schematic` in the form the kit's LVS reads. sky130 (Netgen): as is, but for the diode's area and
+    perim, which Magic's extraction writes in other units than the model reads (k.extra['diode_lvs_units']).
+    SG13G2 (KLayout run_lvs.py): the simulation form calls the PSP models and the diode as subcircuits (X...);
+    the LVS reference wants them as devices: M for the MOS models, C for cap_cmim, D for dantenna (same
+    terminals, same w/l; the deck derives the diode's A and P from w and l)."""
     if k.name == "sky130":
-        return text
-    prefix = {k.model("nmos"): "M", k.model("pmos"): "M", k.model("mim"): "C"}
+        units = k.extra["diode_lvs_units"]
+        return "\n".join(scale_params(line, units) if k.model("diode") in line.split() else line
+                         for line in text.splitlines()) + "\n"
+    prefix = {k.model("nmos"): "M", k.model("pmos"): "M", k.model("mim"): "C", k.model("diode"): "D"}
     out = []
     for line in text.splitlines():
         f = line.split()

@@ -55,3 +55,11 @@ class Device:
 def subckt(name: str, pins: list[str], body: list[str]) -> str:
     """A SPICE subcircuit text."""
     return "\n".join([f".subckt {name} {' '.join(pins)}", *body, f".ends {name}", ""])
+
+
+def scale_params(line: str, factors: dict[str, float]) -> str:
+    """A SPICE device line with each `name=value` parameter named in `factors` multiplied by its factor."""
+    def one(tok: str) -> str:
+        name, _, val = tok.partition("=")
+        return f"{name}={float(val) * factors[name]:.6g}" if name in factors else tok
+    return " ".join(one(t) for t in line.split())

@@ -236,6 +236,13 @@ def make() -> Kit:
     k.extra["tap_stack"] = ("diff", "met1")       # ring layers that must each form one closed loop
     k.extra["tap_contact"] = "contact"
     k.extra["fill"] = _fill()
+    # The kit's dantenna model (diodes.lib darea: tt = 700 ns with a soft breakdown, nbv = 48.9) stalls ngspice-45
+    # in a transient started with uic once its cathode is biased: the pcgen bench stopped with "Timestep too small"
+    # at 86 ps; one dantenna stepped to 1.2 V made no progress for sides up to 0.6 µm at 27 °C, nor at 0.78 and
+    # 2 µm at 125 °C; without tt or nbv, or started from an operating point, it runs. Every bench transient starts
+    # with uic, so simulated netlists carry the antenna diode as a comment (it is 0.18 fF and 0.1 nA on a static
+    # net an ideal source holds); the layout and the LVS reference have it (odp.bench.ngspice.unsimulated_diodes).
+    k.extra["diode_in_transient"] = False
     from odp.devices import sg13g2 as devices     # noqa: E402  (late: devices import the kit base)
     from odp.signoff import sg13g2 as signoff
     k.devices = devices

@@ -225,8 +225,11 @@ def layout_chain(kit: str, profile: str, src: str, log=_say, run: bool = True) -
 def extracted_generator(k, netlist: Path, d) -> str:
     """The extracted generator wrapped as subcircuit 'pcgen' with the schematic's pin order, ports bound
     by name (as pcgen_layout.pex_op does), so the pcgen benches run it in place of the schematic."""
+    from odp.bench import ngspice as ng
     from odp.blocks import pcgen as pg
-    text = Path(netlist).read_text()
+    # kpex writes the antenna diodes as the kit's dantenna subcircuit, which the benches' uic transients cannot
+    # run on SG13G2 (odp.kit.sg13g2 'diode_in_transient')
+    text = ng.unsimulated_diodes(k, Path(netlist).read_text())
     r_max = _r_max()
     if r_max > 0:
         from odp.bench import rc_reduce

@@ -13,6 +13,8 @@ import subprocess
 import time
 from pathlib import Path
 
+from odp.devices.base import scale_params
+from odp.kit.sky130 import DIODE_LVS_UNITS, DIODE_MODEL
 from odp.signoff.result import DrcResult, LvsResult, PexResult
 
 
@@ -192,7 +194,7 @@ def pex(gds: Path, cell: str, outdir: Path, tolerance: float = 10) -> PexResult:
     t0 = time.perf_counter()
     _check_cell(gds, cell)
     run = _fresh(outdir, "pex")
-    out = run / f"{cell}.pex.spice"
+    raw, out = run / f"{cell}.pex.magic.spice", run / f"{cell}.pex.spice"
     _magic(f"""
 {_load_for_extraction(gds, cell, run)}extract do resistance
 extract all
@@ -203,11 +205,21 @@ extresist all
 ext2spice lvs
 ext2spice cthresh 0
 ext2spice extresist on
-ext2spice -p {run} -o {out}
+ext2spice -p {run} -o {raw}
 """, run)
-    if not out.exists():
+    if not raw.exists():
         raise RuntimeError(f"Magic PEX wrote no netlist; see {run / 'magic.log'}")
-    text = out.read_text()
+    text = model_units(raw.read_text())
+    out.write_text(text)
     n_res = len(re.findall(r"^R\S*\s", text, re.M | re.I))
     n_cap = len(re.findall(r"^C\S*\s", text, re.M | re.I))
     return PexResult("magic extresist", out, n_res, n_cap, time.perf_counter() - t0)
+
+
+def model_units(text: str) -> str:
+    """An extracted netlist with each diode's area and perim turned from Magic's units into the model's
+    (odp.kit.sky130.DIODE_LVS_UNITS): as Magic writes it, a 0.07 µm² diode simulates as ~0.1 mF and leaks
+    0.14 mA at 1.8 V."""
+    back = {n: 1 / f for n, f in DIODE_LVS_UNITS.items()}
+    return "\n".join(scale_params(line, back) if DIODE_MODEL in line.split() else line
+                     for line in text.splitlines()) + "\n"
