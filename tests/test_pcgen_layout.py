@@ -1,7 +1,7 @@
 """pcgen layout (issue 6): four phases placed and routed on both kits, full-deck DRC clean, LVS against
 pcgen.schematic with pins and sizes (4-bit trim bank), a planted size fault seen by LVS, rings closed, PC nets
 and vss routed as rails with via arrays, the router's own check capm-aware on sky130, extraction runs in ngspice;
-the trim gates' antenna diodes (issue 16) are seen by LVS."""
+no antenna violation (issue 16: the trim gates' diodes), and the same layout without them has some."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -87,6 +87,25 @@ def test_lvs_sees_a_missing_antenna_diode(built):
     p = out / "no_diode.spice"
     p.write_text("\n".join(lines[:drop] + lines[drop + 1:]) + "\n")
     assert not k.signoff.lvs(gds, "pcgen", p, out / "no_diode_lvs").match
+
+
+def test_antenna_clean_and_the_check_sees_missing_diodes(built):
+    """The kit's antenna check (SG13G2 Ant.*, sky130 Magic antennacheck) passes on the generator; with the
+    diodes' diffusion deleted from the same layout the trim gates fail it again (issue 16: 84 Ant.b markers on
+    SG13G2, 4 metal3 nets on sky130 before the diodes)."""
+    k, b, gds, sp, out = built
+    r = k.signoff.antenna(gds, "pcgen", out / "antenna")
+    assert r.clean, r.errors_by_rule
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    diodes = [c for c in ly.each_cell() if "_trimdio_d" in c.name]
+    assert len(diodes) == b.design.trim_bits
+    for c in diodes:
+        c.shapes(k.layer(ly, "diff")).clear()
+    bare = out / "pcgen_no_diodes.gds"
+    ly.write(str(bare))
+    r = k.signoff.antenna(bare, "pcgen", out / "antenna_no_diodes")
+    assert not r.clean and r.total >= 4, r.errors_by_rule
 
 
 def test_rings_closed(built):

@@ -2,6 +2,7 @@
 
 - drc():  run_drc.py, full deck (main + 'maximal' extra rules), density off unless asked, flat mode;
           counts every item of <run_dir>/*_full.lyrdb per rule (category names carry quotes).
+- antenna(): run_drc.py --antenna_only (Ant.* rules), flat; the same count on *_antenna.lyrdb.
 - lvs():  run_lvs.py --run_mode=deep; reads <run_dir>/*.lvsdb and walks its cross-reference:
           circuits, nets, pins and devices must all pair with status Match (a W/L difference is a
           device Mismatch, which we count as a property error).
@@ -82,6 +83,21 @@ def drc(gds: Path, cell: str, outdir: Path, density: bool = False, run_mode: str
         raise RuntimeError(f"run_drc.py wrote no *_full.lyrdb in {outdir} (exit {p.returncode}); see drc.log")
     errors = count_lyrdb(reports[0])
     return [DrcResult("klayout run_drc.py (full deck)", not errors, errors, reports[0], time.perf_counter() - t0)]
+
+
+def antenna(gds: Path, cell: str, outdir: Path) -> DrcResult:
+    """The kit's antenna deck alone (run_drc.py --antenna_only, rule_decks/antenna.drc: Ant.a..Ant.i; the full
+    deck does not run it), flat; counts every item of <run_dir>/*_antenna.lyrdb per rule."""
+    t0 = time.perf_counter()
+    outdir = _fresh(outdir)
+    cmd = [sys.executable, str(RUN_DRC), f"--path={Path(gds).resolve()}", f"--topcell={cell}",
+           f"--run_dir={outdir}", "--mp=1", "--run_mode=flat", "--antenna_only"]
+    p = _run(cmd, outdir, "antenna.log")
+    reports = sorted(outdir.glob("*_antenna.lyrdb"))
+    if not reports:
+        raise RuntimeError(f"run_drc.py wrote no *_antenna.lyrdb in {outdir} (exit {p.returncode}); see antenna.log")
+    errors = count_lyrdb(reports[0])
+    return DrcResult("klayout run_drc.py --antenna_only", not errors, errors, reports[0], time.perf_counter() - t0)
 
 
 _ST = kdb.NetlistCrossReference

@@ -1,4 +1,5 @@
-"""SKY130 sign-off: Magic drc(full) + KLayout sky130A_mr.drc, Magic extract + Netgen LVS, Magic R+C extraction.
+"""SKY130 sign-off: Magic drc(full) + KLayout sky130A_mr.drc, Magic antennacheck, Magic extract + Netgen LVS, Magic
+R+C extraction.
 
 No exit code is trusted: DRC counts come from Magic's `drc listall why` (written to a file by our Tcl)
 and from the KLayout .lyrdb; LVS is read from Netgen's report; PEX from the netlist it writes.
@@ -128,6 +129,36 @@ def drc(gds: Path, cell: str, outdir: Path, magic: bool = True, klayout: bool = 
     jobs = ([_magic_drc] if magic else []) + ([_klayout_drc] if klayout else [])
     with ThreadPoolExecutor(max_workers=2) as ex:       # the two decks are independent processes
         return list(ex.map(lambda f: f(gds, cell, outdir), jobs))
+
+
+def antenna(gds: Path, cell: str, outdir: Path) -> DrcResult:
+    """Magic's antenna check (sky130A.tech 'antenna' rules; not part of drc(full)) on a flattened, extracted copy.
+
+    A net that touches non-FET diffusion is not checked ('tiedown alldiffnonfet'). Counts one error per
+    "Antenna violation detected at plane <metal>" line, keyed by the plane; the run must reach
+    "antennacheck finished" or it raises."""
+    t0 = time.perf_counter()
+    _check_cell(gds, cell)
+    run = _fresh(outdir, "antenna")
+    # `antennacheck debug` only switches its per-net report on; the second call runs the check
+    p = _magic(f"""
+gds read {Path(gds).resolve()}
+load {cell}
+select top cell
+flatten {cell}_antenna_flat
+load {cell}_antenna_flat
+select top cell
+extract all
+antennacheck debug
+antennacheck
+""", run)
+    log = p.stdout + p.stderr
+    if "antennacheck finished" not in log:
+        raise RuntimeError(f"Magic antennacheck did not finish; see {run / 'magic.log'}")
+    counts: dict[str, int] = {}
+    for plane in re.findall(r"Antenna violation detected at plane (\S+)", log):
+        counts[f"antenna {plane}"] = counts.get(f"antenna {plane}", 0) + 1
+    return DrcResult("magic antennacheck", not counts, counts, run / "magic.log", time.perf_counter() - t0)
 
 
 # ------------------------------------------------------------------------------------------ LVS
