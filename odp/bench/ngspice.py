@@ -16,6 +16,7 @@ import hashlib
 import os
 import re
 import subprocess
+import threading
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -172,7 +173,8 @@ def _lib_section(lib: Path, section: str) -> Path | None:
     if not inside:
         return None      # no such section: leave the `.lib` line for ngspice to report
     out.parent.mkdir(parents=True, exist_ok=True)
-    tmp = out.with_suffix(f".{os.getpid()}.tmp")    # atomic: xdist workers may write the same file at once
+    # atomic: xdist workers, and the threads of one worker (pcgen_bench.mc), may write the same file at once
+    tmp = out.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")
     tmp.write_text(f"* section {section} of {lib}\n" + "\n".join(body) + "\n")
     os.replace(tmp, out)
     return out
