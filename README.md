@@ -94,14 +94,14 @@ gds, spice = pair.write('build/ihp-sg13g2/mine')
 | module | what it is |
 |---|---|
 | `odp/kit/` | kit objects: generic layers, rule table (each value with the kit's rule id), grid, models per corner, current density |
-| `odp/devices/` | devices per kit (`mos`, `mim`, `tap_ring`), via stacks from rules, pins |
-| `odp/primitives/` | differential pair, current mirror, MIM cap array, guard ring + `ring_is_continuous` |
+| `odp/devices/` | devices per kit (`mos`, `mim`, antenna `diode`, `tap_ring`), via stacks from rules, pins |
+| `odp/primitives/` | differential pair, current mirror, MIM cap array, antenna-diode row, guard ring + `ring_is_continuous` |
 | `odp/cells/`, `odp/ecrl.py` | ECRL gates (buf, and, nand, xor, mux, carry, sum) on a fixed-height tile |
 | `odp/route/` | own maze router with current-sized rails, read-back connectivity and rail-current checks, tile fill |
 | `odp/blocks/` | 4-bit adder tile, power-clock generator (sizing, schematic, layout) |
 | `odp/bench/` | ngspice runner and benches writing figure JSON for the spec checker |
 | `odp/views/`, `views/` | hand-over views: LEF, Verilog adder model, Verilog-A generator model + fitted parameters, datasheet generator |
-| `odp/signoff/` | DRC (full decks), LVS (pins and sizes), parasitic extraction; results parsed from reports, never exit codes; `flow.py` = `make signoff`; `faults.py` planted faults |
+| `odp/signoff/` | DRC (full decks), antenna check, LVS (pins and sizes), parasitic extraction; results parsed from reports, never exit codes; `flow.py` = `make signoff`; `faults.py` planted faults |
 | `odp/sizing.py`, `odp/spec.py`, `spec/` | RC extraction for the power-clock tank, the specification table and its checker |
 | `docs/` | hand analysis, design notes |
 | `tests/cases/` | our own benches and inputs; `tests/fixtures/` files from elsewhere (cited) |

@@ -88,7 +88,8 @@ Planted fault (a), `tests/test_pcgen.py::test_efficiency_and_planted_fault_a`: b
 
 One phase = switch + 2N partner as one matched NMOS row (partner unit in the middle), the one-stage driver
 (NMOS/PMOS rows in their rings), the **4-bit** binary trim switches as one row of equal units in ruler order
-(bit b = 2^b units, every bit centred on the row; `ruler_order(4)` = `DCDBDCDADCDBDCD`), the fixed MIM and the
+(bit b = 2^b units, every bit centred on the row; `ruler_order(4)` = `DCDBDCDADCDBDCD`) with one antenna diode
+per trim gate beside them (issue 16, "Antenna protection of the trim gates" below), the fixed MIM and the
 four trim MIMs (bit b = 2^b unit C); four phases placed 2 x 2 and joined by a second routing pass. The design
 drawn is `small_design` (the `make pcgen` numbers, 4-bit bank, code 8/9/7/8); LVS compares against
 `pcgen.schematic` of the same design (pins d1_0..d4_3 included, W/L and MIM sides).
@@ -121,6 +122,81 @@ The router's own open/short check (`odp.route.connectivity`) is now **capm-aware
 the kit says the MIM encloses (rule `mim.enc_<cut>`: sky130 via3, SG13G2 topvia1) lands on the MIM top plate
 where they overlap, so a MIM is two nets, not a plate-to-plate short (test: a MIM part is clean, a planted
 met3 bridge between its plates is reported as a short).
+
+## Antenna protection of the trim gates (issue 16)
+
+The trim switches' gates `dN_b` are driven only from block pins: until the chip-level wiring lands on a driver, no
+diffusion is on those nets, so the charge their metal collects during etching can only leave through the trim
+switch's gate oxide (bit 0: one 0.42 x 0.15 µm gate on sky130, 0.15 x 0.13 µm on SG13G2). Every other gate of
+the generator has a drain on its net. Measured on the `small_design` layout (`odp.signoff.flow.build_pcgen`),
+with the kits' antenna checks (`k.signoff.antenna`, below):
+
+| check | before | after |
+|---|---|---|
+| SG13G2 `run_drc.py --antenna` (Ant.b: cumulative metal / gate area < 200 without a diode) | 84 markers on the 16 gate nets (Ant.b_Metal2 4, Metal3, Metal4, Metal5, TopMetal1, TopMetal2 16 each); cumulative ratio 249–881 | 0 |
+| sky130 Magic `antennacheck` (flattened, extracted copy) | 4 nets (bit 0 of each phase), metal3, ratio 511 / 517 / 575 / 919 > 400 | 0 |
+
+The full decks stay clean (Magic drc(full) 0 and sky130A_mr.drc 0; SG13G2 run_drc.py full deck 0), LVS matches
+with pins and sizes (16 diodes paired on both kits), the block outline is unchanged (160.4 x 83.7 µm sky130,
+168.7 x 90.3 µm SG13G2: the diode row sits right of the trim row, inside the width the MIM row already sets).
+
+**Why a diode, not a jump to the top layer or shorter wiring.** SG13G2's Ant.b is *cumulative*: the deck adds each
+metal's ratio up to TopMetal2, so a bridge on a top metal lowers the lower layers' figures but its own area counts
+at the last step — 100 µm of minimum (2 µm) TopMetal2 alone is ~10 000 times the 0.0195 µm² bit-0 gate. Shorter
+wiring cannot reach the limit either: 200 x 0.0195 µm² is 3.9 µm² of metal, about 20 µm of minimum Metal2, while
+each `dN_b` pin is at the block's left edge, tens of µm to over 100 µm from its trim row, and the chip adds an
+unknown length of its own to a block pin. A diode on the gate net, inside the block, protects whatever the parent
+routes to the pin: with it the deck's limit is Ant.e = 20 000 (23x the worst ratio measured), and the sky130 tech
+LEF's diode-adjusted metal limit (ANTENNADIFFSIDEAREARATIO PWL: 400 at ≤ 0.0125 µm², 2609 at 0.0225 µm²) is ~2630
+for our diode, 2.9x the worst 919 (Magic itself skips a net with any non-FET diffusion, `tiedown alldiffnonfet`).
+The diode is reverse biased at 0..VDD on a static net, so it costs a fraction of a fF.
+
+**The diode** (`k.devices.diode`, drawn from layers; `odp.primitives.diode_row`; `pcgen_layout.trim_diodes`):
+one per trim gate, an n+ diffusion in the p-substrate (anode = substrate, tied by the row's p-tap ring to vss;
+cathode on met1, down to a met2 track per net and out to a met3 pad, as the device rows), the smallest the
+rules allow:
+
+| kit | device | size | set by | C at 0 V, hand (model) | ngspice |
+|---|---|---|---|---|---|
+| sky130 | `sky130_fd_pr__diode_pw2nd_05v5`: diff + nsdm (nsd.5a) + areaid.diode | 0.25 x 0.29 µm = 0.0725 µm², P 1.08 µm | licon.1 + 2 x licon.5a across, + 2 x licon.5c along | 1.35 fF/µm² x 0.0725 + 0.036 fF/µm x 1.08 = **0.137 fF** | 0.137 fF |
+| SG13G2 | `dantenna`: Activ (no pSD, no NWell) under Recog.diode | 0.405 x 0.405 µm = 0.164 µm², P 1.62 µm | area > Ant.g 0.16 µm² (Cont + 2 x Cnt.c would fit 0.30 µm) | 0.937 fF/µm² x 0.164 + 0.0182 fF/µm x 1.62 = **0.183 fF** | 0.185 fF |
+
+(Model figures: sky130 `models_diodes.spice` `ndiode` cj = sw_nsd_pw_cj·1e-12 with tt sw_nsd_pw_cj = 1.35e-3,
+cjsw = 3.6e-11·1e-6; SG13G2 `diodes.lib` darea cj0 9.371e-16, dperim cj 1.821e-17; tests/test_antenna_diode.py
+holds the ngspice figure to the hand one within 3 %.) The kits' diode PCells stop at 0.45 µm (sky130 Magic
+generator) and 0.48 µm (SG13G2 `dantenna_minW`); no DRC or LVS rule holds those, and the models scale with
+area and perimeter. Reverse leakage at VDD: the extracted generator's op draws i(Vdd) −1.04 nA (sky130, was
+−1.02) and −1.14 nA (SG13G2, was −0.48; 7 diodes at 1.2 V with the design's code).
+
+**Schematic, LVS and extraction forms.** `pcgen.subckt_lines` has one diode per trim gate, `XDAn_b vss dn_b
+<model> ...` (`ngspice.diode_line`), so layout and schematic come from the same `diode_min`.
+- sky130: Magic's extraction writes a diode's area and perim as µm² x 1e12 and µm x 1e6 (the tech file's "bizarre
+  scaling"), while the combined library's model reads µm² and µm — ngspice-45 applies no scale to it, and in
+  Magic's units the 0.0725 µm² diode simulated as 98 µF leaking 0.14 mA at 1.8 V (the extracted generator's op
+  showed i(Vdd) = −1.3 mA). So the LVS reference carries Magic's units (`lvs_reference`,
+  `k.extra['diode_lvs_units']`) and the PEX netlist is turned back into the model's
+  (`odp.signoff.sky130.model_units`). The diode is simulated in every bench (a uic transient with it runs at
+  −40/27/125 °C, tt/ss/ff).
+- SG13G2: the LVS reference is `DDAn_b vss dn_b dantenna w= l=` (run_lvs.py derives A and P from w and l and
+  compares them, 1 %); kpex writes `X… vss dN_b dantenna w=4.05e-07 l=4.05e-07 m=1` (to float precision), which
+  runs in ngspice with `.lib cornerDIO.lib dio_tt` (now in the kit's model lines; dio_ss / dio_ff follow the
+  MOS corner as the caps do): the extracted op above includes it. **But the kit's dantenna model stalls ngspice-45
+  in a transient started with `uic`**, which every bench does: the first pcgen transient with it stopped with
+  "Timestep too small" at 86 ps (after 6 min); one dantenna stepped to 1.2 V made no progress through 2 ns for
+  sides up to 0.6 µm at 27 °C, nor at 0.78 and 2 µm at 125 °C. The cause is its `darea` model: transit time
+  tt = 700 ns together with a soft breakdown (nbv = 48.9); without either, or from an operating point, it runs
+  in 0.02 s. So on SG13G2 the simulated netlists — `pcgen.schematic` and the extracted generator the benches
+  read (`flow.extracted_generator`) — carry the antenna diodes as comments (`ngspice.unsimulated_diodes`, kit
+  flag `diode_in_transient`); `pcgen.schematic(lvs=True)` and the layout keep them. On a static net held by an
+  ideal source they are 0.18 fF and 0.1 nA: no bench figure can see them. `tests/test_antenna_diode.py` keeps
+  the stall as a canary: when ngspice or the model changes and it runs, put the diodes back in.
+
+Antenna runners (`k.signoff.antenna(gds, cell, outdir)`, one signature on both kits; not in `k.signoff.drc`
+and not yet a step of `odp.signoff.flow`): SG13G2 `run_drc.py --antenna_only` (3 s), sky130 Magic `flatten`,
+`extract all`, `antennacheck` (1 s). tests/test_pcgen_layout.py holds both at 0 on the generator and deletes the
+diodes' diffusion from the same GDS to see the check fail again: sky130 7 metal3 violations, SG13G2 4 + 5 x 28
+Ant.b markers — more than before the diodes, since their rows' tracks and pads add metal to the gate nets.
+The 4-bit adder tile (`build_adder`) is antenna-clean on both kits with the same runners.
 
 ## Closing the loop on the adder (`make pcgen-loop KIT=... NPAT=8 [JOBS=3] [RESUME=1]`, `pcgen_bench.loop`)
 
