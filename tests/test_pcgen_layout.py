@@ -1,6 +1,7 @@
 """pcgen layout (issue 6): four phases placed and routed on both kits, full-deck DRC clean, LVS against
 pcgen.schematic with pins and sizes (4-bit trim bank), a planted size fault seen by LVS, rings closed, PC nets
-and vss routed as rails with via arrays, the router's own check capm-aware on sky130, extraction runs in ngspice."""
+and vss routed as rails with via arrays, the router's own check capm-aware on sky130, extraction runs in ngspice;
+no antenna violation (issue 16: the trim gates' diodes), and the same layout without them has some."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -71,17 +72,56 @@ def test_lvs_sees_planted_size_fault(built):
     """The same layout against a schematic whose 2N partner is 2x wider must not match."""
     k, b, gds, sp, out = built
     bad = pl.lvs_reference(k, pg.schematic(k, b.design.with_(w_xc_um=2 * b.design.w_xc_um,
-                                                               w_sw_um=b.design.w_sw_um)))
+                                                               w_sw_um=b.design.w_sw_um), lvs=True))
     p = out / "bad.spice"
     p.write_text(bad)
     r = k.signoff.lvs(gds, "pcgen", p, out / "bad_lvs")
     assert not r.match
 
 
+def test_lvs_sees_a_missing_antenna_diode(built):
+    """The same layout against a schematic without one trim gate's diode must not match (LVS sees the diodes)."""
+    k, b, gds, sp, out = built
+    lines = sp.read_text().splitlines()
+    drop = next(i for i, ln in enumerate(lines) if k.model("diode") in ln.split() and " d3_2 " in f" {ln} ")
+    p = out / "no_diode.spice"
+    p.write_text("\n".join(lines[:drop] + lines[drop + 1:]) + "\n")
+    assert not k.signoff.lvs(gds, "pcgen", p, out / "no_diode_lvs").match
+
+
+def test_antenna_clean_and_the_complete_drc_sees_missing_diodes(built):
+    """Planted fault (i) of issue 16: the generator passes the kit's complete DRC as the sign-off runs it (antenna and
+    density included); a copy with its antenna diodes removed (every layer of the diode cells but the met1 pad the
+    wiring lands on) fails it on the antenna rule alone, named in the report: SG13G2 Ant.b (cumulative metal over
+    gate area without a diode), sky130 Magic's antenna check on metal3. Before the diodes: 84 Ant.b markers on
+    SG13G2, 4 metal3 nets on sky130."""
+    k, b, gds, sp, out = built
+    res = k.signoff.drc(gds, "pcgen", out / "drc_complete", density=True)
+    assert all(r.clean for r in res), [(r.deck, r.errors_by_rule) for r in res]
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    diodes = [c for c in ly.each_cell() if "_trimdio_d" in c.name]
+    assert len(diodes) == b.design.trim_bits
+    keep = k.layer(ly, "met1")
+    for c in diodes:
+        for li in ly.layer_indexes():
+            if li != keep:
+                c.shapes(li).clear()
+    bare = out / "pcgen_no_diodes.gds"
+    ly.write(str(bare))
+    res = k.signoff.drc(bare, "pcgen", out / "drc_no_diodes", density=True)
+    errs = {rule: n for r in res for rule, n in r.errors_by_rule.items()}
+    print(f"{k.name}: diodes removed -> {errs}")
+    assert errs and all(k.signoff.is_antenna_rule(rule) for rule in errs), errs
+    named = "Ant.b_Metal2" if k.name == "ihp-sg13g2" else "antenna metal3 (ratio > 400)"
+    assert errs.get(named, 0) >= 1, errs
+
+
 def test_rings_closed(built):
     k, b, *_ = built
     d = b.design
-    for c in (pl.switch_pair(k, d, "rc"), pl.trim_switches(k, d, "rc"), pl.inverter_half(k, d, "rc", 0, "pmos")):
+    for c in (pl.switch_pair(k, d, "rc"), pl.trim_switches(k, d, "rc"), pl.trim_diodes(k, d, "rc"),
+              pl.inverter_half(k, d, "rc", 0, "pmos")):
         for ring in c.rings:
             assert ring_is_continuous(c.cell.layout(), c.cell, ring), c.name
 
@@ -101,6 +141,10 @@ def test_extracted_netlist_runs_and_agrees_with_schematic():
     for p in pg.PHASES:
         assert abs(ext.values[f"v({p})"] - sch.values[f"v({p})"]) <= 0.02 * sch.values[f"v({p})"]
     assert ext.values["v(pc3)"] < 0.9 * ext.values["v(pc1)"]     # the switch pulls its node down
+    # the trim gates' diodes are in the extraction in the model's units: reverse biased at VDD they leak
+    # nA (in Magic's units 1.3 mA, seen before odp.signoff.sky130.model_units)
+    assert any(k.model("diode") in ln.split() for ln in px.netlist.read_text().splitlines())
+    assert abs(ext.values["i(vdd)"]) < 1e-6
 
 
 def test_pc_nets_sized_as_rails_with_via_arrays(built):

@@ -16,6 +16,7 @@ import hashlib
 import os
 import re
 import subprocess
+import threading
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -96,6 +97,29 @@ def mim_line(k, name: str, top: str, bot: str, w_um: float, l_um: float) -> str:
     return f"X{name} {top} {bot} {model} w={w_um:g}u l={l_um:g}u m=1"
 
 
+def diode_line(k, name: str, anode: str, cathode: str, w_um: float, l_um: float) -> str:
+    """One junction diode (the kit's antenna diode), anode first. sky130: the combined library's subcircuit
+    reads area in µm² and perim in µm (ngspice-45 does not apply the library's scale=1e-6 to a diode's area:
+    0.0725 µm² gave 0.137 fF at 0 V, as the model's cj 1.35 fF/µm² + cjsw 0.036 fF/µm predict). SG13G2:
+    the dantenna subcircuit of diodes.lib takes w and l."""
+    if w_um <= 0 or l_um <= 0:
+        raise OdpInputError("w_um/l_um", (w_um, l_um), "w_um > 0, l_um > 0")
+    model = k.device_models["diode"]
+    if k.name == "sky130":
+        return f"X{name} {anode} {cathode} {model} area={w_um * l_um:.6g} perim={2 * (w_um + l_um):.6g}"
+    return f"X{name} {anode} {cathode} {model} w={w_um:g}u l={l_um:g}u"
+
+
+def unsimulated_diodes(k, text: str) -> str:
+    """`text` (a netlist) with every instance of the kit's diode model turned into a comment when the kit says its
+    diode model does not run in the benches' transients (k.extra['diode_in_transient'], see odp.kit.sg13g2)."""
+    if k.extra.get("diode_in_transient", True):
+        return text
+    model = k.device_models["diode"]
+    return "\n".join(f"* not simulated (kit diode model, odp.kit): {ln}" if model in ln.split() and not ln.startswith("*")
+                     else ln for ln in text.splitlines()) + ("\n" if text.endswith("\n") else "")
+
+
 def parse(log: str) -> tuple[dict[str, float], list[str], list[str]]:
     """(values, echo lines, error lines) from an ngspice batch log."""
     values: dict[str, float] = {}
@@ -149,7 +173,8 @@ def _lib_section(lib: Path, section: str) -> Path | None:
     if not inside:
         return None      # no such section: leave the `.lib` line for ngspice to report
     out.parent.mkdir(parents=True, exist_ok=True)
-    tmp = out.with_suffix(f".{os.getpid()}.tmp")    # atomic: xdist workers may write the same file at once
+    # atomic: xdist workers, and the threads of one worker (pcgen_bench.mc), may write the same file at once
+    tmp = out.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")
     tmp.write_text(f"* section {section} of {lib}\n" + "\n".join(body) + "\n")
     os.replace(tmp, out)
     return out

@@ -220,11 +220,15 @@ def layout_chain(kit: str, profile: str, src: str, log=_say, run: bool = True) -
 def extracted_generator(k, netlist: Path, d) -> str:
     """The extracted generator wrapped as subcircuit 'pcgen' with the schematic's pin order, ports bound
     by name (as pcgen_layout.pex_op does), so the pcgen benches run it in place of the schematic."""
+    from odp.bench import ngspice as ng
     from odp.blocks import pcgen as pg
     from odp.bench import rc_reduce
+    # kpex writes the antenna diodes as the kit's dantenna subcircuit, which the benches' uic transients cannot
+    # run on SG13G2 (odp.kit.sg13g2 'diode_in_transient')
+    text = ng.unsimulated_diodes(k, Path(netlist).read_text())
     # wire R below _r_max shorted; the density fill's capacitor-only nodes (SG13G2) eliminated exactly: they hold
     # no DC path, so an operating point (the AC of S4) would see a singular matrix
-    text, _ = rc_reduce.reduce_netlist(Path(netlist).read_text(), _r_max(), floating=True)
+    text, _ = rc_reduce.reduce_netlist(text, _r_max(), floating=True)
     m = re.search(r"^\.subckt\s+pcgen\s+(.*?)\n(?!\+)", text, re.M | re.I | re.S)
     require(m is not None, "netlist", str(netlist), "an extracted netlist with .subckt pcgen")
     ports = m.group(1).replace("\n+", " ").split()

@@ -3,6 +3,8 @@
 - drc():  run_drc.py, the complete deck: main + 'maximal' extra rules + recommended rules + antenna (--antenna:
           the deck leaves Ant.* off unless asked); on a finished block (density=True) the density deck too; flat
           mode; counts every item of <run_dir>/*_full.lyrdb per rule (category names carry quotes).
+- antenna(): run_drc.py --antenna_only (Ant.* rules), flat: the antenna deck alone, for a quick look; drc() runs it
+          anyway.
 - lvs():  run_lvs.py --run_mode=deep; reads <run_dir>/*.lvsdb and walks its cross-reference:
           circuits, nets, pins and devices must all pair with status Match (a W/L difference is a
           device Mismatch, which we count as a property error).
@@ -98,6 +100,21 @@ def is_antenna_rule(rule: str) -> bool:
 def is_density_rule(rule: str) -> bool:
     """A global density rule of density.drc (AFil.g, GFil.g, Mn.j, TMn.c and their window variants)."""
     return bool(re.match(r"^(AFil|GFil|M[1-5]Fil)\.|^M[1-5]\.[jk]|^TM[12]\.[cd]|^TM[12]Fil", rule))
+
+
+def antenna(gds: Path, cell: str, outdir: Path) -> DrcResult:
+    """The kit's antenna deck alone (run_drc.py --antenna_only, rule_decks/antenna.drc: Ant.a..Ant.i; the full
+    deck does not run it), flat; counts every item of <run_dir>/*_antenna.lyrdb per rule."""
+    t0 = time.perf_counter()
+    outdir = _fresh(outdir)
+    cmd = [sys.executable, str(RUN_DRC), f"--path={Path(gds).resolve()}", f"--topcell={cell}",
+           f"--run_dir={outdir}", "--mp=1", "--run_mode=flat", "--antenna_only"]
+    p = _run(cmd, outdir, "antenna.log")
+    reports = sorted(outdir.glob("*_antenna.lyrdb"))
+    if not reports:
+        raise RuntimeError(f"run_drc.py wrote no *_antenna.lyrdb in {outdir} (exit {p.returncode}); see antenna.log")
+    errors = count_lyrdb(reports[0])
+    return DrcResult("klayout run_drc.py --antenna_only", not errors, errors, reports[0], time.perf_counter() - t0)
 
 
 _ST = kdb.NetlistCrossReference

@@ -15,6 +15,8 @@ import subprocess
 import time
 from pathlib import Path
 
+from odp.devices.base import scale_params
+from odp.kit.sky130 import DIODE_LVS_UNITS, DIODE_MODEL
 from odp.signoff.result import DrcResult, LvsResult, PexResult
 
 
@@ -132,10 +134,11 @@ def antenna_violations(log: str) -> list[tuple[str, float, float]]:
     return [(m.group(1), float(m.group(2)), float(m.group(3))) for m in _ANT.finditer(log)]
 
 
-def _magic_antenna(gds: Path, cell: str, outdir: Path) -> DrcResult:
+def antenna(gds: Path, cell: str, outdir: Path) -> DrcResult:
     """Magic's antenna check on a flattened copy of `cell` (it checks the nets of one extracted cell: the
     hierarchy would hide a gate in a child from the metal its parent draws on the same net)."""
     t0 = time.perf_counter()
+    _check_cell(gds, cell)
     run = _fresh(outdir, "magic_antenna")
     flat = f"{cell}_antenna_flat"
     # `antennacheck debug` only turns the per-violation print on; the second call runs the check
@@ -194,7 +197,7 @@ def density_deck(gds: Path, cell: str, outdir: Path) -> DrcResult:
 
 
 def is_antenna_rule(rule: str) -> bool:
-    """A category of the antenna check (`_magic_antenna` keys: 'antenna <plane> (ratio > <limit>)')."""
+    """A category of the antenna check (`antenna` keys: 'antenna <plane> (ratio > <limit>)')."""
     return rule.startswith("antenna ")
 
 
@@ -210,7 +213,7 @@ def drc(gds: Path, cell: str, outdir: Path, density: bool = False) -> list[DrcRe
     from concurrent.futures import ThreadPoolExecutor
 
     _check_cell(gds, cell)
-    jobs = [_magic_drc, _klayout_drc, _magic_antenna] + ([density_deck] if density else [])
+    jobs = [_magic_drc, _klayout_drc, antenna] + ([density_deck] if density else [])
     with ThreadPoolExecutor(max_workers=2) as ex:
         return list(ex.map(lambda f: f(gds, cell, outdir), jobs))
 
@@ -279,7 +282,7 @@ def pex(gds: Path, cell: str, outdir: Path, tolerance: float = 10) -> PexResult:
     t0 = time.perf_counter()
     _check_cell(gds, cell)
     run = _fresh(outdir, "pex")
-    out = run / f"{cell}.pex.spice"
+    raw, out = run / f"{cell}.pex.magic.spice", run / f"{cell}.pex.spice"
     _magic(f"""
 {_load_for_extraction(gds, cell, run)}extract do resistance
 extract all
@@ -290,11 +293,21 @@ extresist all
 ext2spice lvs
 ext2spice cthresh 0
 ext2spice extresist on
-ext2spice -p {run} -o {out}
+ext2spice -p {run} -o {raw}
 """, run)
-    if not out.exists():
+    if not raw.exists():
         raise RuntimeError(f"Magic PEX wrote no netlist; see {run / 'magic.log'}")
-    text = out.read_text()
+    text = model_units(raw.read_text())
+    out.write_text(text)
     n_res = len(re.findall(r"^R\S*\s", text, re.M | re.I))
     n_cap = len(re.findall(r"^C\S*\s", text, re.M | re.I))
     return PexResult("magic extresist", out, n_res, n_cap, time.perf_counter() - t0)
+
+
+def model_units(text: str) -> str:
+    """An extracted netlist with each diode's area and perim turned from Magic's units into the model's
+    (odp.kit.sky130.DIODE_LVS_UNITS): as Magic writes it, a 0.07 µm² diode simulates as ~0.1 mF and leaks
+    0.14 mA at 1.8 V."""
+    back = {n: 1 / f for n, f in DIODE_LVS_UNITS.items()}
+    return "\n".join(scale_params(line, back) if DIODE_MODEL in line.split() else line
+                     for line in text.splitlines()) + "\n"
