@@ -12,8 +12,9 @@ Where the rest of the fault matrix lives (not repeated here):
   (g) adder tile, both kits: below
   (h) density on the adder tile: SG13G2 loses one layer's fill (below its minimum), sky130 gets met1 over its
       free area (above its maximum): below
-  (i) antenna on the generator: its trim-gate diodes removed: below; the ratio at its limit on a lone gate:
-      tests/test_gates_boundary.py
+  (i) antenna on the generator, its trim-gate diodes removed: the complete DRC names the antenna rule,
+      tests/test_pcgen_layout.py::test_antenna_clean_and_the_complete_drc_sees_missing_diodes; the ratio just past
+      and just inside the kit's limit on a lone gate: tests/test_gates_boundary.py (item 7)
 """
 from __future__ import annotations
 
