@@ -14,6 +14,7 @@ import odp.kit  # noqa: F401
 from odp import sizing, spec
 from odp.bench import pcgen_bench as pb
 from odp.blocks import pcgen as pg
+from odp.blocks import pcgen_layout as pl
 from odp.errors import OdpInputError
 from odp.kit.base import kit
 
@@ -149,7 +150,6 @@ def test_loop_on_the_adder_adds(tmp_path):
     generator design, sized on the RC model, drives the 4-bit ECRL adder through off-chip L and pads and 3 add
     patterns after the tank settles come out right; the power into the adder is what S5 counts."""
     from odp.blocks import adder4 as a4
-    from odp.blocks import pcgen_layout as pl
     k = kit("sky130")
     a4.adder4(k, log=lambda *a: None).write(tmp_path)
     d = pl.legal_design(k, pl.small_design(k.name))
@@ -215,3 +215,16 @@ def test_retune_tank_uses_the_least_c():
     assert t.code[0] > 4 > t.code[2] and t.code[1] == t.code[3] == 4
     assert pb.retrim(d4, [1.1, 1.1, 1.1, 1.1]).code == d4.code
     assert pb.retrim(d4, [1.5, 1.0, 0.5, 1.0]).code == (7, 4, 0, 4)    # clamped at the rails
+
+
+def test_node_cap_per_phase_sees_its_own_trim_code():
+    """node_cap at each phase node (used by `make pcgen-fill-c`): the phase with the larger trim code sees the larger
+    C (bit b adds a MIM of 2^b unit C in series with its on switch), by at least most of the code difference in
+    unit C; a phase outside 0..3 is a one-line error."""
+    k = kit("ihp-sg13g2")
+    d = pl.small_design(k.name).with_(code=(0, 7, 0, 0))
+    c0, c1 = pb.node_cap(k, d, phase=0), pb.node_cap(k, d, phase=1)
+    assert c1 - c0 > 0.5 * 7 * d.c_unit, (c0, c1)
+    with pytest.raises(OdpInputError) as e:
+        pb.node_cap(k, d, phase=4)
+    assert e.value.param == "phase"

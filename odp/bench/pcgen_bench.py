@@ -58,18 +58,23 @@ def core_rc(k, f_hz: float, v_peak: float, corner: str = "tt", temp_c: float | N
                      worst.i_l_a * gates, worst.v_peak, worst.f_hz)
 
 
-def node_cap(k, d: pg.Design, f_hz: float | None = None, corner: str = "tt", temp_c: float | None = None) -> float:
+def node_cap(k, d: pg.Design, f_hz: float | None = None, corner: str = "tt", temp_c: float | None = None,
+             phase: int = 0) -> float:
     """C the tank sees from the generator cell at one phase node (switch off, partner low, code as set),
-    by AC at the node biased to v_peak/2: switch and cross-couple drains, trim bank, fixed MIM."""
+    by AC at the node biased to v_peak/2: switch and cross-couple drains, trim bank, fixed MIM.
+    `phase`: 0..3 (pc1..pc4)."""
+    require(phase in range(4), "phase", phase, "0..3 (pc1..pc4)")
+    p = pg.PHASES[phase]
     pins, _ = pg.subckt_lines(k, d)
-    conn = {p: "0" for p in pins}
-    conn.update({"pc1": "n", "vdd": "vdd", "tb1": "vdd", "vss": "0"})
+    conn = {q: "0" for q in pins}
+    conn.update({p: "n", "vdd": "vdd", f"tb{p[-1]}": "vdd", "vss": "0"})
     for b in range(d.trim_bits):
-        conn[f"d1_{b}"] = "vdd" if (d.code[0] >> b) & 1 else "0"
+        conn[f"d{p[-1]}_{b}"] = "vdd" if (d.code[phase] >> b) & 1 else "0"
     f = f_hz or d.kappa * d.f_hz
     temp = k.temp_c[1] if temp_c is None else temp_c
-    deck = "\n".join(["* node cap", *ng.model_lines(k, corner), f".temp {temp:g}", pg.schematic(k, d),
-                      f"X1 {' '.join(conn[p] for p in pins)} pcgen", f"Vdd vdd 0 {d.vdd:g}",
+    # klu: an extracted cell is thousands of elements (the schematic runs the same)
+    deck = "\n".join(["* node cap", FAST_SOLVER, *ng.model_lines(k, corner), f".temp {temp:g}", pg.schematic(k, d),
+                      f"X1 {' '.join(conn[q] for q in pins)} pcgen", f"Vdd vdd 0 {d.vdd:g}",
                       f"Vn n 0 DC {d.v_peak/2:g} AC 1", f".ac lin 1 {f:g} {f:g}", ".control", "run",
                       f"let c = -imag(i(Vn))/(2*pi*{f:g})", "print c", ".endc", ".end"])
     return ng.run(k, "pcgen_nodecap", deck, require=("c",))["c"]
@@ -797,6 +802,8 @@ def main(argv=None) -> int:
     ap.add_argument("--resume", action="store_true", help="--loop: reuse the saved width search")
     ap.add_argument("--retune", action="store_true", help="--loop --resume: tune the saved designs again")
     ap.add_argument("--peak-over", type=float, default=0.0, help="--loop: aim the PC peak this fraction high")
+    ap.add_argument("--fill-c", action="store_true",
+                    help="C the density fill adds at each phase node of the extracted generator (docs/pcgen.md)")
     ap.add_argument("--widths", type=lambda x: [float(v) for v in x.split(",")], default=None,
                     help="--loop: only these switch widths (um, comma list) in the search, or with --retune in the re-tuning")
     a = ap.parse_args(argv)
@@ -805,6 +812,9 @@ def main(argv=None) -> int:
     k = kit(a.kit)
     pg.check_inputs(a.f, a.q)
     supply = k.supply_v[1]
+    if a.fill_c:
+        fill_effect(k, ng.build_dir(k.name) / "pcgen_fill_c")
+        return 0
     if a.fq or a.pvt or a.loop:
         return extra_benches(k, a)
     if a.only_freq:
@@ -853,6 +863,30 @@ def main(argv=None) -> int:
     else:
         write_figure(k, "pcgen_trim", [], detail)
     return 0
+
+
+def fill_effect(k, out: Path) -> dict:
+    """What the density fill adds at each phase node of the extracted generator (issue 16): `small_design`'s layout
+    with and without fill, both extracted as the sign-off extracts them, node_cap at pc1..pc4 on each (tt, 27 C,
+    at 1.29·F; the fill's floating nodes eliminated exactly by flow.extracted_generator). Returns
+    {phase: (C without fill, C with fill)} in F and prints the table of docs/pcgen.md."""
+    from odp.blocks import pcgen_layout as pl
+    from odp.signoff.flow import generator_extracted
+    c: dict = {p: [0.0, 0.0] for p in pg.PHASES}
+    for i, do_fill in enumerate((False, True)):
+        b = pl.layout(k, pl.small_design(k.name), do_fill=do_fill)
+        tag = "fill" if do_fill else "nofill"
+        gds, sp = b.write(out / tag)
+        px = k.signoff.pex(gds, b.cell.name, out / tag / "pex", sp)
+        with generator_extracted(k, px.netlist, b.design):
+            for j, p in enumerate(pg.PHASES):
+                c[p][i] = node_cap(k, b.design, phase=j)
+    ct = pl.small_design(k.name).c_tank
+    print(f"{k.name}: C at each phase node of the extracted generator (fF), tt 27 C, AC at 1.29 F")
+    print("phase  no fill  fill  added  of C_tank")
+    for p, (a, f) in c.items():
+        print(f"{p}  {a * 1e15:.2f}  {f * 1e15:.2f}  {(f - a) * 1e15:+.2f}  {100 * (f - a) / ct:+.2f} %")
+    return {p: tuple(v) for p, v in c.items()}
 
 
 def saved_design(k) -> pg.Design:

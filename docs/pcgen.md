@@ -191,12 +191,44 @@ area and perimeter. Reverse leakage at VDD: the extracted generator's op draws i
   ideal source they are 0.18 fF and 0.1 nA: no bench figure can see them. `tests/test_antenna_diode.py` keeps
   the stall as a canary: when ngspice or the model changes and it runs, put the diodes back in.
 
-Antenna runners (`k.signoff.antenna(gds, cell, outdir)`, one signature on both kits; not in `k.signoff.drc`
-and not yet a step of `odp.signoff.flow`): SG13G2 `run_drc.py --antenna_only` (3 s), sky130 Magic `flatten`,
-`extract all`, `antennacheck` (1 s). tests/test_pcgen_layout.py holds both at 0 on the generator and deletes the
-diodes' diffusion from the same GDS to see the check fail again: sky130 7 metal3 violations, SG13G2 4 + 5 x 28
-Ant.b markers — more than before the diodes, since their rows' tracks and pads add metal to the gate nets.
-The 4-bit adder tile (`build_adder`) is antenna-clean on both kits with the same runners.
+**Antenna rules are part of every DRC** (`k.signoff.drc`, so of the sign-off's DRC step and of every cell,
+primitive and block test): SG13G2 `run_drc.py --antenna` beside the full deck (the deck leaves Ant.* off unless
+asked), sky130 Magic's `antennacheck` on a flattened, extracted copy (`k.signoff.antenna`, 1 s; SG13G2 also has
+an antenna-only runner under that name, 3 s, for a quick look). Counts come from the reports (the .lyrdb,
+Magic's printed violations), never from exit codes, and a run that did not reach its end marker raises.
+Planted fault (i), tests/test_pcgen_layout.py: the generator with its diodes removed (every layer of the diode
+cells but the met1 pad) fails the complete DRC on the antenna rule alone (SG13G2 Ant.b_Metal2 and the cumulative
+steps above it; sky130 `antenna metal3 (ratio > 400)`), more markers than before the diodes since their rows'
+tracks and pads add metal to the gate nets. The ratio at the kit's limit, on a lone gate with a metal2 run at
+1.02x (fails) and 0.98x (passes): tests/test_gates_boundary.py item 7. The 4-bit adder tile is antenna-clean on
+both kits without diodes (every gate net inside it has a drain on it; its input pins' runs are short).
+
+## Density fill (issue 16)
+
+The generator is closed as a finished block like the adder tile (`odp.route.fill.finish_block`): a prBoundary over
+everything drawn, then the kit's fill. SG13G2's density rules are global minima (AFil.g 35 %, GFil.g 15 %,
+M1..M5.j 35 %, TM1/TM2.c 25 %), which the drawn generator missed on every layer (9 density errors, one per rule);
+the fill (`odp.route.fill.fill`, floating pieces on the filler purposes, metal pieces farthest from the metal
+above and below first, aiming at the minimum + 5 %) brings them in: 0 density errors. sky130's density deck
+(`met_min_ca_density.lydrc`) holds maxima of metal (minima of the uncovered share), which the generator meets
+without fill (0 errors); without a prBoundary that deck divides by zero and reported nothing, so the wrapper now
+refuses a layout it could not measure. Fill floats, so LVS is unchanged.
+
+What the fill costs the phase nodes, SG13G2, kpex 2.5D R+C of the generator with and without fill, C seen at each
+phase node by AC at 1.29·F (switch off, trim code as designed, the other pins at ground; the fill's capacitor-only
+nodes eliminated exactly, `rc_reduce` floating):
+
+| phase node | no fill (fF) | fill (fF) | added (fF) | of C_tank (1.111 pF) |
+|---|---|---|---|---|
+| pc1 (code 5) | 229.87 | 236.32 | +6.45 | +0.58 % |
+| pc2 (code 8) | 274.37 | 283.32 | +8.95 | +0.81 % |
+| pc3 (code 8) | 266.37 | 272.75 | +6.38 | +0.57 % |
+| pc4 (code 11) | 313.24 | 322.58 | +9.35 | +0.84 % |
+
+(+0.6..0.8 % of C_tank moves f0 down by 0.3..0.4 %, inside one trim step; the sign-off retunes the trim code in
+its closed loop.) The extracted netlist's fill nodes have no DC path: every reader of the extracted generator
+eliminates them before an operating point (`flow.extracted_generator`, `pcgen_layout.pex_op`), as the adder bench
+already did for the adder tile's fill.
 
 ## Closing the loop on the adder (`make pcgen-loop KIT=... NPAT=8 [JOBS=3] [RESUME=1]`, `pcgen_bench.loop`)
 
