@@ -214,18 +214,19 @@ above and below first, aiming at the minimum + 5 %) brings them in: 0 density er
 without fill (0 errors); without a prBoundary that deck divides by zero and reported nothing, so the wrapper now
 refuses a layout it could not measure. Fill floats, so LVS is unchanged.
 
-What the fill costs the phase nodes, SG13G2, kpex 2.5D R+C of the generator with and without fill, C seen at each
-phase node by AC at 1.29·F (switch off, trim code as designed, the other pins at ground; the fill's capacitor-only
-nodes eliminated exactly, `rc_reduce` floating):
+What the fill costs the phase nodes, SG13G2 (`make pcgen-fill-c KIT=ihp-sg13g2`, `pcgen_bench.fill_effect`): kpex
+2.5D R+C of `small_design`'s layout with and without fill, C seen at each phase node by AC at 1.29·F, tt, 27 °C
+(switch off, trim code as designed, the other pins at ground; the fill's capacitor-only nodes eliminated exactly,
+`rc_reduce` floating):
 
 | phase node | no fill (fF) | fill (fF) | added (fF) | of C_tank (1.111 pF) |
 |---|---|---|---|---|
-| pc1 (code 5) | 229.87 | 236.32 | +6.45 | +0.58 % |
-| pc2 (code 8) | 274.37 | 283.32 | +8.95 | +0.81 % |
-| pc3 (code 8) | 266.37 | 272.75 | +6.38 | +0.57 % |
-| pc4 (code 11) | 313.24 | 322.58 | +9.35 | +0.84 % |
+| pc1 (code 5) | 230.57 | 237.33 | +6.77 | +0.61 % |
+| pc2 (code 8) | 274.20 | 284.48 | +10.28 | +0.92 % |
+| pc3 (code 8) | 265.51 | 272.25 | +6.75 | +0.61 % |
+| pc4 (code 11) | 313.50 | 324.58 | +11.08 | +1.00 % |
 
-(+0.6..0.8 % of C_tank moves f0 down by 0.3..0.4 %, inside one trim step; the sign-off retunes the trim code in
+(+0.6..1.0 % of C_tank moves f0 down by 0.3..0.5 %, about one trim step (C_unit 14.4 fF = 1.3 % of C_tank); the sign-off retunes the trim code in
 its closed loop.) The extracted netlist's fill nodes have no DC path: every reader of the extracted generator
 eliminates them before an operating point (`flow.extracted_generator`, `pcgen_layout.pex_op`), as the adder bench
 already did for the adder tile's fill.
