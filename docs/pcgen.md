@@ -226,7 +226,7 @@ What the fill costs the phase nodes, SG13G2 (`make pcgen-fill-c KIT=ihp-sg13g2`,
 | pc3 (code 8) | 265.51 | 272.25 | +6.75 | +0.61 % |
 | pc4 (code 11) | 313.50 | 324.58 | +11.08 | +1.00 % |
 
-(+0.6..1.0 % of C_tank moves f0 down by 0.3..0.5 %, about one trim step (C_unit 14.4 fF = 1.3 % of C_tank); the sign-off retunes the trim code in
+(+0.6..1.0 % of C_tank moves f0 down by 0.3..0.5 %, less than one trim step (C_unit 14.4 fF = 1.3 % of C_tank); the sign-off retunes the trim code in
 its closed loop.) The extracted netlist's fill nodes have no DC path: every reader of the extracted generator
 eliminates them before an operating point (`flow.extracted_generator`, `pcgen_layout.pex_op`), as the adder bench
 already did for the adder tile's fill.
