@@ -101,9 +101,9 @@ Limit in force beside the brief's figure; revised = the limit is not the brief's
 | S1 | adder pattern errors at power-clock peak (all 512 A,B,Cin patterns) | ≤ 0 count | no | correct at 0.9-1.2 V peak | 0 | 0 | 0 | 0 | 4 pass | `make signoff KIT=ihp-sg13g2 PROFILE=short` |
 | S2 | adder pattern errors with one power clock shifted by the given phase | ≤ 0 count | no | correct with any one phase off by up to +-30 deg | 0 | 0 | 0 | 0 | 8 pass | `make signoff KIT=ihp-sg13g2 PROFILE=short` |
 | S3 | relative error of measured energy per cycle against the model predicted from an extraction at 13.56 and 27.12 MHz, (E_meas - E_model)/E_model | abs ≤ 0.3 ratio | yes | within 30 % of E = 2(RC/T)CV^2 | -0.007608 | -0.007608 | -0.007608 | 0.2924 | 1 pass | `make signoff KIT=ihp-sg13g2 PROFILE=short` |
-| S4 | generator frequency error against 1/(2 pi sqrt(L C_tank)), f_meas/f_LC - 1 | abs ≤ 0.05 ratio | no | within 5 % | 0.01558 | 0.01596 | 0.01596 | 0.03404 | 3 pass | `make signoff KIT=ihp-sg13g2 PROFILE=short` |
-| S5 | conversion efficiency = core dissipation / energy from all sources (generator supply, gate-driver supply, timebase); sign-off: judged on the extracted generator driving the extracted adder (load adder4), the logic's RC model (load rc_model) for information | ≥ 0.5 ratio | no | >= 50 % at 13.56 MHz, Q = 100 | 0.5392 | 0.5392 | 0.5392 | 0.03917 | 1 pass | `make signoff KIT=ihp-sg13g2 PROFILE=short` |
-| S6 | worst \|phase error\| of PC1..PC4 from ideal 90 deg spacing over the Monte Carlo mismatch runs, trim code fixed from the nominal run | abs ≤ 5 deg | no | <= 5 deg over 30 fixed-seed mismatch runs | 1.943 | 1.943 | 1.943 | 3.057 | 1 pass | `make signoff KIT=ihp-sg13g2 PROFILE=short` |
+| S4 | generator frequency error against 1/(2 pi sqrt(L C_tank)), f_meas/f_LC - 1 | abs ≤ 0.05 ratio | no | within 5 % | 0.01542 | 0.01579 | 0.01579 | 0.03421 | 3 pass | `make signoff KIT=ihp-sg13g2 PROFILE=short` |
+| S5 | conversion efficiency = core dissipation / energy from all sources (generator supply, gate-driver supply, timebase); sign-off: judged on the extracted generator driving the extracted adder (load adder4), the logic's RC model (load rc_model) for information | ≥ 0.5 ratio | no | >= 50 % at 13.56 MHz, Q = 100 | 0.535 | 0.535 | 0.535 | 0.035 | 1 pass | `make signoff KIT=ihp-sg13g2 PROFILE=short` |
+| S6 | worst \|phase error\| of PC1..PC4 from ideal 90 deg spacing over the Monte Carlo mismatch runs, trim code fixed from the nominal run | abs ≤ 5 deg | no | <= 5 deg over 30 fixed-seed mismatch runs | 2.008 | 2.008 | 2.008 | 2.992 | 1 pass | `make signoff KIT=ihp-sg13g2 PROFILE=short` |
 
 Rows not measured: none.
 
@@ -113,13 +113,13 @@ Information points: measured by the sign-off at an extreme corner (or on the log
 |---|---|---|
 | S3 | f_hz=30000000.0, waveform=sine, corner=ss, temp_c=-40, supply_v=0.9 | -0.1299 ratio |
 | S3 | f_hz=30000000.0, waveform=sine, corner=ff, temp_c=125, supply_v=1.2 | -0.007991 ratio |
-| S4 | corner=ss, temp_c=-40, supply_v=1.08 | 0.0155 ratio |
-| S4 | corner=ff, temp_c=125, supply_v=1.32 | 0.0156 ratio |
-| S5 | f_hz=13560000.0, q=100, corner=tt, temp_c=27, supply_v=1.2, load=rc_model | 0.6435 ratio |
-| S5 | f_hz=13560000.0, q=100, corner=ss, temp_c=-40, supply_v=1.08, load=rc_model | 0.6194 ratio |
-| S5 | f_hz=13560000.0, q=100, corner=ff, temp_c=125, supply_v=1.32, load=rc_model | 0.6283 ratio |
-| S6 | corner=ss, temp_c=-40, supply_v=1.08 | 2.105 deg |
-| S6 | corner=ff, temp_c=125, supply_v=1.32 | 1.941 deg |
+| S4 | corner=ss, temp_c=-40, supply_v=1.08 | 0.01534 ratio |
+| S4 | corner=ff, temp_c=125, supply_v=1.32 | 0.01544 ratio |
+| S5 | f_hz=13560000.0, q=100, corner=tt, temp_c=27, supply_v=1.2, load=rc_model | 0.6306 ratio |
+| S5 | f_hz=13560000.0, q=100, corner=ss, temp_c=-40, supply_v=1.08, load=rc_model | 0.6082 ratio |
+| S5 | f_hz=13560000.0, q=100, corner=ff, temp_c=125, supply_v=1.32, load=rc_model | 0.6195 ratio |
+| S6 | corner=ss, temp_c=-40, supply_v=1.08 | 2.128 deg |
+| S6 | corner=ff, temp_c=125, supply_v=1.32 | 1.981 deg |
 
 ## Unmet figures
 
@@ -155,7 +155,7 @@ Transistor-level schematic transient of the generator at its design point (odp.b
 
 ![S6 per seed](img/datasheet-ihp-sg13g2-s6.png)
 
-Worst |phase error| of PC1..PC4 per seed, 30 fixed seeds (1..30 (30)), extracted generator, tt, 27 °C: max 1.943 deg, mean 1.894 deg. Produced by `make signoff KIT=ihp-sg13g2 PROFILE=short`.
+Worst |phase error| of PC1..PC4 per seed, 30 fixed seeds (1..30 (30)), extracted generator, tt, 27 °C: max 2.008 deg, mean 1.934 deg. Produced by `make signoff KIT=ihp-sg13g2 PROFILE=short`.
 
 ## Verilog-A model of the generator
 

@@ -101,9 +101,9 @@ Limit in force beside the brief's figure; revised = the limit is not the brief's
 | S1 | adder pattern errors at power-clock peak (all 512 A,B,Cin patterns) | ≤ 0 count | no | correct at 1.4-1.8 V peak | 0 | 0 | 0 | 0 | 4 pass | `make signoff KIT=sky130 PROFILE=short` |
 | S2 | adder pattern errors with one power clock shifted by the given phase | ≤ 0 count | no | correct with any one phase off by up to +-30 deg | 0 | 0 | 0 | 0 | 8 pass | `make signoff KIT=sky130 PROFILE=short` |
 | S3 | relative error of measured energy per cycle against the model predicted from an extraction at 13.56 and 27.12 MHz, (E_meas - E_model)/E_model | abs ≤ 0.3 ratio | yes | within 30 % of E = 2(RC/T)CV^2 | -0.004872 | -0.004872 | -0.004872 | 0.2951 | 1 pass | `make signoff KIT=sky130 PROFILE=short` |
-| S4 | generator frequency error against 1/(2 pi sqrt(L C_tank)), f_meas/f_LC - 1 | abs ≤ 0.05 ratio | no | within 5 % | 0.01613 | 0.01635 | 0.01638 | 0.03362 | 3 pass | `make signoff KIT=sky130 PROFILE=short` |
-| S5 | conversion efficiency = core dissipation / energy from all sources (generator supply, gate-driver supply, timebase); sign-off: judged on the extracted generator driving the extracted adder (load adder4), the logic's RC model (load rc_model) for information | ≥ 0.5 ratio | no | >= 50 % at 13.56 MHz, Q = 100 | 0.516 | 0.516 | 0.516 | 0.01597 | 1 pass | `make signoff KIT=sky130 PROFILE=short` |
-| S6 | worst \|phase error\| of PC1..PC4 from ideal 90 deg spacing over the Monte Carlo mismatch runs, trim code fixed from the nominal run | abs ≤ 5 deg | no | <= 5 deg over 30 fixed-seed mismatch runs | 1.491 | 1.491 | 1.491 | 3.509 | 1 pass | `make signoff KIT=sky130 PROFILE=short` |
+| S4 | generator frequency error against 1/(2 pi sqrt(L C_tank)), f_meas/f_LC - 1 | abs ≤ 0.05 ratio | no | within 5 % | 0.01635 | 0.01635 | 0.01639 | 0.03361 | 3 pass | `make signoff KIT=sky130 PROFILE=short` |
+| S5 | conversion efficiency = core dissipation / energy from all sources (generator supply, gate-driver supply, timebase); sign-off: judged on the extracted generator driving the extracted adder (load adder4), the logic's RC model (load rc_model) for information | ≥ 0.5 ratio | no | >= 50 % at 13.56 MHz, Q = 100 | 0.5163 | 0.5163 | 0.5163 | 0.01625 | 1 pass | `make signoff KIT=sky130 PROFILE=short` |
+| S6 | worst \|phase error\| of PC1..PC4 from ideal 90 deg spacing over the Monte Carlo mismatch runs, trim code fixed from the nominal run | abs ≤ 5 deg | no | <= 5 deg over 30 fixed-seed mismatch runs | 1.489 | 1.489 | 1.489 | 3.511 | 1 pass | `make signoff KIT=sky130 PROFILE=short` |
 
 Rows not measured: none.
 
@@ -113,13 +113,13 @@ Information points: measured by the sign-off at an extreme corner (or on the log
 |---|---|---|
 | S3 | f_hz=30000000.0, waveform=sine, corner=ss, temp_c=-40, supply_v=1.4 | -0.08857 ratio |
 | S3 | f_hz=30000000.0, waveform=sine, corner=ff, temp_c=125, supply_v=1.8 | -0.005643 ratio |
-| S4 | corner=ss, temp_c=-40, supply_v=1.6 | 0.01635 ratio |
-| S4 | corner=ff, temp_c=125, supply_v=1.95 | 0.01609 ratio |
-| S5 | f_hz=13560000.0, q=100, corner=tt, temp_c=27, supply_v=1.8, load=rc_model | 0.5792 ratio |
-| S5 | f_hz=13560000.0, q=100, corner=ss, temp_c=-40, supply_v=1.6, load=rc_model | 0.5814 ratio |
-| S5 | f_hz=13560000.0, q=100, corner=ff, temp_c=125, supply_v=1.95, load=rc_model | 0.5466 ratio |
-| S6 | corner=ss, temp_c=-40, supply_v=1.6 | 1.509 deg |
-| S6 | corner=ff, temp_c=125, supply_v=1.95 | 1.485 deg |
+| S4 | corner=ss, temp_c=-40, supply_v=1.6 | 0.01636 ratio |
+| S4 | corner=ff, temp_c=125, supply_v=1.95 | 0.01634 ratio |
+| S5 | f_hz=13560000.0, q=100, corner=tt, temp_c=27, supply_v=1.8, load=rc_model | 0.5824 ratio |
+| S5 | f_hz=13560000.0, q=100, corner=ss, temp_c=-40, supply_v=1.6, load=rc_model | 0.5815 ratio |
+| S5 | f_hz=13560000.0, q=100, corner=ff, temp_c=125, supply_v=1.95, load=rc_model | 0.5449 ratio |
+| S6 | corner=ss, temp_c=-40, supply_v=1.6 | 1.536 deg |
+| S6 | corner=ff, temp_c=125, supply_v=1.95 | 1.503 deg |
 
 ## Unmet figures
 
@@ -137,7 +137,7 @@ Energy per add: the energy per power-clock cycle drawn from all four clocks of t
 |---|---|---|---|---|---|---|---|
 | S1 | 13.56 | ss | -40 | 1.4 | 16 | 1734 | `make signoff KIT=sky130 PROFILE=short` |
 | S1 | 13.56 | tt | 27 | 1.4 | 16 | 909.8 | `make signoff KIT=sky130 PROFILE=short` |
-| S1 | 13.56 | ff | 125 | 1.8 | 16 | 639.7 | `make signoff KIT=sky130 PROFILE=short` |
+| S1 | 13.56 | ff | 125 | 1.8 | 16 | 639.8 | `make signoff KIT=sky130 PROFILE=short` |
 | S1 | 13.56 | tt | 27 | 1.8 | 16 | 965.6 | `make signoff KIT=sky130 PROFILE=short` |
 | S3 | 30 | tt | 27 | 1.8 | - | 912.8 | `make signoff KIT=sky130 PROFILE=short` |
 | S3 | 30 | ss | -40 | 1.4 | - | 1347 | `make signoff KIT=sky130 PROFILE=short` |
@@ -153,7 +153,7 @@ Transistor-level schematic transient of the generator at its design point (odp.b
 
 ![S6 per seed](img/datasheet-sky130-s6.png)
 
-Worst |phase error| of PC1..PC4 per seed, 30 fixed seeds (1..30 (30)), extracted generator, tt, 27 °C: max 1.491 deg, mean 1.419 deg. Produced by `make signoff KIT=sky130 PROFILE=short`.
+Worst |phase error| of PC1..PC4 per seed, 30 fixed seeds (1..30 (30)), extracted generator, tt, 27 °C: max 1.489 deg, mean 1.417 deg. Produced by `make signoff KIT=sky130 PROFILE=short`.
 
 ## Verilog-A model of the generator
 
