@@ -94,10 +94,12 @@ four trim MIMs (bit b = 2^b unit C); four phases placed 2 x 2 and joined by a se
 drawn is `small_design` (the `make pcgen` numbers, 4-bit bank, code 8/9/7/8); LVS compares against
 `pcgen.schematic` of the same design (pins d1_0..d4_3 included, W/L and MIM sides).
 
-| kit (13.56 MHz design) | size µm | full DRC | LVS (pins, sizes) | PEX |
+| kit (13.56 MHz design) | size µm | complete DRC (antenna, density) | LVS (pins, sizes) | PEX |
 |---|---|---|---|---|
-| sky130 | 154.9 x 89.5 | Magic 0, KLayout 0 | match, 0 property errors | Magic extresist 19 801 R, 12 338 C |
-| SG13G2 | 166.6 x 92.2 | run_drc.py full 0 | match, 0 property errors | kpex 2.5D 4 394 R, 14 579 C |
+| sky130 | 160.4 x 83.7 | Magic 0, KLayout 0, antenna 0, density 0 | match, 0 property errors | Magic extresist 15 257 R, 9 552 C |
+| SG13G2 | 168.7 x 90.3 | run_drc.py full + antenna + density 0 | match, 0 property errors | kpex 2.5D 4 224 R, 39 451 C (fill) |
+
+(`make signoff KIT=both`, 2026-12-17, docs/signoff.md; the antenna diodes and the fill are described below.)
 
 **Power-clock nets and their ground return are rails.** Each PC net and vss is routed by `odp.route` as a
 rail (`pcgen_layout.pc_rail`, `vss_rail`): its rms current is π·f0·C_tank·V/√2 (vss: four phases), 0.043 mA on
