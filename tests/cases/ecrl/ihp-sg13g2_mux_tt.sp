@@ -2,6 +2,7 @@
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
+.lib cornerDIO.lib dio_tt
 .temp 27
 .param vpk=1.2
 .subckt ecrl_drv pc vss a ab out outb
