@@ -124,3 +124,18 @@ def test_wrong_cell_name_is_refused(k):
         k.signoff.drc(gds, "no_such_cell", d)
     with pytest.raises(ValueError):
         k.signoff.lvs(gds, "no_such_cell", spf, d)
+    with pytest.raises(ValueError):
+        k.signoff.antenna(gds, "no_such_cell", d)
+
+
+def test_density_deck_refuses_a_layout_without_boundary(k):
+    """The kit's density deck divides by the prBoundary area: without one it reports nothing (-Infinity / NaN
+    shares), which must be an error, not a clean result; with a boundary it measures."""
+    ly, top, dev, sp = wrap_mos(k, "nmos", 0.42, 0.15, name="noboundary")
+    gds, spf, d = write(ly, top, sp, "noboundary")
+    with pytest.raises(RuntimeError, match="prBoundary"):
+        k.signoff.drc(gds, top.name, d, density=True)
+    top.shapes(k.layer(ly, "prbound")).insert(top.dbbox())
+    gds, spf, d = write(ly, top, sp, "withboundary")
+    res = {r.deck: r for r in k.signoff.drc(gds, top.name, d, density=True)}
+    assert "klayout met_min_ca_density.lydrc" in res, sorted(res)
