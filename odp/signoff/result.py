@@ -4,6 +4,8 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import klayout.rdb as rdb
+
 
 @dataclass
 class DrcResult:
@@ -45,3 +47,15 @@ def table(rows: list[tuple[str, str, str]]) -> str:
     lines = [f"{'check':<{w0}}  {'result':<{w1}}  details"]
     lines += [f"{a:<{w0}}  {b:<{w1}}  {c}" for a, b, c in rows]
     return "\n".join(lines)
+
+
+def count_lyrdb(path: Path) -> dict[str, int]:
+    """Items per category of a KLayout report database (quotes stripped from the names)."""
+    db = rdb.ReportDatabase("")
+    db.load(str(path))
+    out: dict[str, int] = {}
+    for item in db.each_item():
+        cat = db.category_by_id(item.category_id())
+        name = cat.path().strip("'\"")
+        out[name] = out.get(name, 0) + 1
+    return out

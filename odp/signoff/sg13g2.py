@@ -3,8 +3,6 @@
 - drc():  run_drc.py, the complete deck: main + 'maximal' extra rules + recommended rules + antenna (--antenna:
           the deck leaves Ant.* off unless asked); on a finished block (density=True) the density deck too; flat
           mode; counts every item of <run_dir>/*_full.lyrdb per rule (category names carry quotes).
-- antenna(): run_drc.py --antenna_only (Ant.* rules), flat: the antenna deck alone, for a quick look; drc() runs it
-          anyway.
 - lvs():  run_lvs.py --run_mode=deep; reads <run_dir>/*.lvsdb and walks its cross-reference:
           circuits, nets, pins and devices must all pair with status Match (a W/L difference is a
           device Mismatch, which we count as a property error).
@@ -21,10 +19,9 @@ import time
 from pathlib import Path
 
 import klayout.db as kdb
-import klayout.rdb as rdb
 
 from odp.kit.sg13g2 import KIT_DIR
-from odp.signoff.result import DrcResult, LvsResult, PexResult
+from odp.signoff.result import DrcResult, LvsResult, PexResult, count_lyrdb
 
 TECH = KIT_DIR / "libs.tech/klayout/tech"
 RUN_DRC = TECH / "drc/run_drc.py"
@@ -57,18 +54,6 @@ def _run(cmd: list[str], outdir: Path, log: str) -> subprocess.CompletedProcess:
     return p
 
 
-def count_lyrdb(path: Path) -> dict[str, int]:
-    """Items per category of a KLayout report database (quotes stripped from the names)."""
-    db = rdb.ReportDatabase("")
-    db.load(str(path))
-    out: dict[str, int] = {}
-    for item in db.each_item():
-        cat = db.category_by_id(item.category_id())
-        name = cat.path().strip("'\"")
-        out[name] = out.get(name, 0) + 1
-    return out
-
-
 def drc(gds: Path, cell: str, outdir: Path, density: bool = False, run_mode: str = "flat") -> list[DrcResult]:
     """The complete deck (see module doc); `density` on a finished block with its prBoundary. run_mode 'flat'
     (default): same rules as the kit's default 'deep' and 4-5x faster on our small, non-repetitive cells (26-device
@@ -84,7 +69,7 @@ def drc(gds: Path, cell: str, outdir: Path, density: bool = False, run_mode: str
     reports = sorted(outdir.glob("*_full.lyrdb"))
     if not reports:
         raise RuntimeError(f"run_drc.py wrote no *_full.lyrdb in {outdir} (exit {p.returncode}); see drc.log")
-    # the merged report must hold the antenna deck's run: its rules are listed as categories even when clean
+    # the antenna deck must have run: a clean report cannot show it, the runner's log does
     if "Completed running Antenna checks" not in p.stdout + p.stderr:
         raise RuntimeError(f"run_drc.py did not run the antenna deck in {outdir}; see drc.log")
     errors = count_lyrdb(reports[0])
@@ -100,21 +85,6 @@ def is_antenna_rule(rule: str) -> bool:
 def is_density_rule(rule: str) -> bool:
     """A global density rule of density.drc (AFil.g, GFil.g, Mn.j, TMn.c and their window variants)."""
     return bool(re.match(r"^(AFil|GFil|M[1-5]Fil)\.|^M[1-5]\.[jk]|^TM[12]\.[cd]|^TM[12]Fil", rule))
-
-
-def antenna(gds: Path, cell: str, outdir: Path) -> DrcResult:
-    """The kit's antenna deck alone (run_drc.py --antenna_only, rule_decks/antenna.drc: Ant.a..Ant.i; the full
-    deck does not run it), flat; counts every item of <run_dir>/*_antenna.lyrdb per rule."""
-    t0 = time.perf_counter()
-    outdir = _fresh(outdir)
-    cmd = [sys.executable, str(RUN_DRC), f"--path={Path(gds).resolve()}", f"--topcell={cell}",
-           f"--run_dir={outdir}", "--mp=1", "--run_mode=flat", "--antenna_only"]
-    p = _run(cmd, outdir, "antenna.log")
-    reports = sorted(outdir.glob("*_antenna.lyrdb"))
-    if not reports:
-        raise RuntimeError(f"run_drc.py wrote no *_antenna.lyrdb in {outdir} (exit {p.returncode}); see antenna.log")
-    errors = count_lyrdb(reports[0])
-    return DrcResult("klayout run_drc.py --antenna_only", not errors, errors, reports[0], time.perf_counter() - t0)
 
 
 _ST = kdb.NetlistCrossReference

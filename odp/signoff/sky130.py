@@ -17,7 +17,7 @@ from pathlib import Path
 
 from odp.devices.base import scale_params
 from odp.kit.sky130 import DIODE_LVS_UNITS, DIODE_MODEL
-from odp.signoff.result import DrcResult, LvsResult, PexResult
+from odp.signoff.result import DrcResult, LvsResult, PexResult, count_lyrdb
 
 
 def _kit() -> Path:
@@ -172,7 +172,6 @@ def density_deck(gds: Path, cell: str, outdir: Path) -> DrcResult:
     """The kit's density deck (li1..met5 'ca' = uncovered-area minimum, i.e. a metal density maximum, measured
     against the prBoundary area). Without a prBoundary the deck divides by zero and reports nothing: every
     layer's uncovered share must be printed and lie in 0..1, or the run is refused."""
-    import klayout.rdb as rdb
     t0 = time.perf_counter()
     run = _fresh(outdir, "density")
     rpt = run / "density.lyrdb"
@@ -187,12 +186,7 @@ def density_deck(gds: Path, cell: str, outdir: Path) -> DrcResult:
     if not rpt.exists() or len(shares) < 6 or len(ok) != len(shares):
         raise RuntimeError(f"sky130 density deck did not measure {cell} (a prBoundary 235/4 is needed; shares read: "
                            f"{shares}); see {run / 'density.log'}")
-    db = rdb.ReportDatabase("")
-    db.load(str(rpt))
-    counts: dict[str, int] = {}
-    for it in db.each_item():
-        n = db.category_by_id(it.category_id()).name()
-        counts[n] = counts.get(n, 0) + 1
+    counts = count_lyrdb(rpt)
     return DrcResult("klayout met_min_ca_density.lydrc", not counts, counts, rpt, time.perf_counter() - t0)
 
 

@@ -131,7 +131,7 @@ The trim switches' gates `dN_b` are driven only from block pins: until the chip-
 diffusion is on those nets, so the charge their metal collects during etching can only leave through the trim
 switch's gate oxide (bit 0: one 0.42 x 0.15 µm gate on sky130, 0.15 x 0.13 µm on SG13G2). Every other gate of
 the generator has a drain on its net. Measured on the `small_design` layout (`odp.signoff.flow.build_pcgen`),
-with the kits' antenna checks (`k.signoff.antenna`, below):
+with the kits' antenna checks (part of `k.signoff.drc`, below):
 
 | check | before | after |
 |---|---|---|
@@ -195,8 +195,7 @@ area and perimeter. Reverse leakage at VDD: the extracted generator's op draws i
 
 **Antenna rules are part of every DRC** (`k.signoff.drc`, so of the sign-off's DRC step and of every cell,
 primitive and block test): SG13G2 `run_drc.py --antenna` beside the full deck (the deck leaves Ant.* off unless
-asked), sky130 Magic's `antennacheck` on a flattened, extracted copy (`k.signoff.antenna`, 1 s; SG13G2 also has
-an antenna-only runner under that name, 3 s, for a quick look). Counts come from the reports (the .lyrdb,
+asked), sky130 Magic's `antennacheck` on a flattened, extracted copy (`k.signoff.antenna`, 1 s). Counts come from the reports (the .lyrdb,
 Magic's printed violations), never from exit codes, and a run that did not reach its end marker raises.
 Planted fault (i), tests/test_pcgen_layout.py: the generator with its diodes removed (every layer of the diode
 cells but the met1 pad) fails the complete DRC on the antenna rule alone (SG13G2 Ant.b_Metal2 and the cumulative
