@@ -7,7 +7,9 @@
 #   make release VERSION=x.y.z   tag a release; refused while spec/unmet.json holds a row
 PY      ?= .venv/bin/python
 KIT     ?= sky130
-PDK_ROOT ?= /opt/pdk
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set: it names the folder that holds sky130A and ihp-sg13g2)
+endif
 export PDK_ROOT
 export PYTHONPYCACHEPREFIX := $(CURDIR)/build/pycache
 
@@ -19,7 +21,8 @@ setup: .venv/.installed build/kpex-venv/bin/kpex
 
 # klayout-pex (SG13G2 R+C extraction) needs Python 3.12: its own venv, beside the project's
 # (a pyenv shim named python3.12 may exist without a 3.12 selected: prefer the real interpreter)
-PY312 ?= $(firstword $(wildcard /root/.pyenv/versions/3.12*/bin/python) $(shell command -v python3.12))
+PY312 ?= $(firstword $(shell python3.12 --version >/dev/null 2>&1 && command -v python3.12) \
+                     $(wildcard $(shell pyenv root 2>/dev/null)/versions/3.12*/bin/python))
 build/kpex-venv/bin/kpex:
 	$(PY312) -m venv build/kpex-venv
 	build/kpex-venv/bin/pip install -q klayout-pex==0.6.12

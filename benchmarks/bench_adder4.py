@@ -30,7 +30,7 @@ def main() -> int:
     ap.add_argument("--no-build", action="store_true")
     a = ap.parse_args()
     cores = len(os.sched_getaffinity(0))
-    env = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    env = dict(os.environ)
     rows = {}
     for kit in a.kits.split(","):
         out = ROOT / "build" / kit / "adder4"

@@ -31,7 +31,7 @@ def timed(f, n=3):
     return statistics.median(ts)
 
 
-SKY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+SKY = Path(os.environ["PDK_ROOT"]) / "sky130A"
 
 
 def direct_sky130(gds: Path, cell: str, run: Path) -> None:

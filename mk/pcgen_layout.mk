@@ -1,5 +1,5 @@
 # Layout of the LC power-clock generator (issue 6). Included by the main Makefile (mk/*.mk).
-#   make pcgen-layout KIT=sky130|ihp-sg13g2   build/<kit>/pcgen/pcgen.gds + .spice, full-deck DRC, LVS
+#   make pcgen-layout KIT=sky130|ihp-sg13g2   build/<kit>/pcgen/pcgen.gds + .spice, complete DRC (every deck, antenna, density), LVS
 #                                              against pcgen.schematic, R+C extraction (+ ngspice op on it)
 #   make pcgen-layout-test                    tests/test_pcgen_layout.py (both kits)
 .PHONY: pcgen-layout pcgen-layout-test

@@ -57,7 +57,6 @@ class Verdict:
                          # UNMET (a miss listed in spec/unmet.json with this value), STALE (listed, but passes)
     note: str = ""
     judged: bool = True  # False: an information point of the signoff profile
-    revised: bool = False  # the limit in force differs from the brief's figure (spec.json "revised")
 
     @property
     def margin(self) -> float | None:
@@ -80,6 +79,13 @@ def load_spec(path: Path = SPEC) -> dict:
     spec = json.loads(Path(path).read_text())
     if spec.get("schema") != "odp-spec/1":
         raise OdpInputError("spec", str(path), "a file with schema odp-spec/1")
+    # a limit is the specification's: no row carries a limit of its own making (the former "revised" flag); a
+    # stricter row stands beside it under its own id ("added": the row it stands beside)
+    for r in spec["rows"]:
+        for kit, ks in r["kits"].items():
+            if "revised" in ks or "limit" not in ks:
+                raise OdpInputError("spec", f"{path}: row {r['id']} kit {kit}",
+                                    "the specification's limit only (no 'revised' limit)")
     return spec
 
 
@@ -198,7 +204,7 @@ def check(spec: dict, kit: str, figures: list[dict], profile: str = "full", unme
     if profile not in PROFILES:
         raise OdpInputError("profile", profile, ", ".join(PROFILES))
     listed = [u for u in (unmet_mod.load(spec=spec) if unmet is None else unmet)
-              if u.kit == kit and u.profile == profile]
+              if u.is_figure and u.kit == kit and u.profile == profile]
     figures = [f for f in figures if f.get("_profile") in (None, profile)]
     out = []
     for row in spec["rows"]:
@@ -211,7 +217,7 @@ def check(spec: dict, kit: str, figures: list[dict], profile: str = "full", unme
             cands = [f for f in figures if f.get("row") == row["id"]
                      and all(k in f.get("conditions", {}) and _same(f["conditions"][k], v) for k, v in want.items())]
             v = Verdict(row["id"], want, None, ks["limit"], row["test"], row["unit"], ks["brief"], "MISSING",
-                        judged=judged, revised=bool(ks.get("revised")))
+                        judged=judged)
             judged_figs = []
             for f in cands:
                 st, val, note = _judge_figure(f, row, ks, seeds, patterns)
@@ -253,9 +259,9 @@ def _fmt(x) -> str:
 
 
 def limit_text(v: Verdict) -> str:
-    """The limit in force with its sense and unit, marked when it is not the brief's figure."""
+    """The specification's limit with its sense and unit."""
     sym = {"max": "<=", "min": ">=", "absmax": "|x|<="}
-    return f"{sym[v.test]}{v.limit:g} {v.unit}" + (" (revised)" if v.revised else "")
+    return f"{sym[v.test]}{v.limit:g} {v.unit}"
 
 
 def report(verdicts: list[Verdict], kit: str, problems: list[str] = ()) -> str:

@@ -79,7 +79,9 @@ def test_stored_bench_decks_are_current(kit, gate):
     # tests/cases/ecrl holds each gate's tt deck; regenerate with `python -m odp.bench.ecrl_bench --kit K --write-cases`
     k = odp.kit(kit)
     text, checks = eb.deck(k, gate, [eb.S1[k.name][1]])
-    assert eb.case_path(k, gate).read_text() == text + "\n"
+    stored = eb.case_path(k, gate).read_text()
+    assert "{PDK_ROOT}" in stored or k.name != "sky130"      # the kit root is a placeholder, never a machine path
+    assert stored == eb.stored_form(text) + "\n"
     assert len(checks) == 2 * 2 ** len(ecrl.topology(gate).inputs)
 
 

@@ -14,7 +14,6 @@ from odp.blocks import pcgen as pg
 from odp.blocks import pcgen_layout as pl
 from odp.primitives import ring_is_continuous
 from odp.route import Rail, connectivity, size_rail
-from odp.signoff import check
 
 KITS = ["sky130", "ihp-sg13g2"]
 BUILD = Path(__file__).resolve().parents[1] / "build"
@@ -61,9 +60,11 @@ def test_pins_are_the_schematic_pins(built):
 
 
 def test_drc_clean_and_lvs_match(built):
+    """As `make pcgen-layout` signs the generator off (pcgen_layout.signoff): the complete DRC, density included."""
     k, b, gds, sp, out = built
-    r = check(k, gds, sp, "pcgen", out / "so")
+    r = pl.signoff(k, b, out / "so", pex=False)["signoff"]
     print(r.table())
+    assert any("density" in d.deck for d in r.drc), [d.deck for d in r.drc]
     assert r.drc and all(d.clean for d in r.drc), r.table()
     assert r.lvs.match and r.lvs.pins_ok and r.lvs.property_errors == 0, r.table()
 

@@ -29,6 +29,7 @@ from pathlib import Path
 from odp.bench import ngspice as ng
 from odp.cells import ecrl
 from odp.errors import OdpInputError, require
+from odp.kit.base import pdk_root
 from odp.sizing import clock_sources
 
 F_HZ = 13.56e6
@@ -377,6 +378,11 @@ def case_path(k, gate: str) -> Path:
     return CASES / f"{k.name}_{gate}_tt.sp"
 
 
+def stored_form(text: str) -> str:
+    """A deck as stored under tests/cases: the kit root written as {PDK_ROOT} (no machine path in the tree)."""
+    return text.replace(str(pdk_root()), "{PDK_ROOT}")
+
+
 def write_cases(k) -> list[Path]:
     """Store each gate's bench deck (tt, 27 C, S1 high) under tests/cases/ecrl/ (a test keeps them current)."""
     CASES.mkdir(parents=True, exist_ok=True)
@@ -384,7 +390,7 @@ def write_cases(k) -> list[Path]:
     for g in ecrl.NAMES:
         text, _ = deck(k, g, [S1[k.name][1]])
         p = case_path(k, g)
-        p.write_text(text + "\n")
+        p.write_text(stored_form(text) + "\n")
         out.append(p)
     return out
 

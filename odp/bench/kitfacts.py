@@ -23,6 +23,7 @@ from pathlib import Path
 
 import odp
 from odp.bench import ngspice as ng
+from odp.kit.base import pdk_root
 
 LMIN = {"sky130": 0.15, "ihp-sg13g2": 0.13}
 S1_LOW = {"sky130": 1.4, "ihp-sg13g2": 0.9}  # brief's S1 lower peak
@@ -86,7 +87,7 @@ def measure(k, corner: str) -> dict:
 
 def file_facts(k) -> dict:
     """MIM matching and metal sheet resistance, parsed from the kit's files (path given with each)."""
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    root = pdk_root()
     out = {}
     if k.name == "sky130":
         f = root / "sky130A/libs.tech/combined/continuous/models_global.spice"

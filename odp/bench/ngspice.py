@@ -22,6 +22,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from odp.errors import OdpInputError
+from odp.kit.base import pdk_root
 
 ROOT = Path(__file__).resolve().parents[2]
 _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -208,7 +209,7 @@ def run(k, name: str, deck: str, *, require: tuple[str, ...] = (), timeout: floa
     deck = flatten_libs(deck)
     path.write_text(deck if deck.endswith("\n") else deck + "\n")
     env = dict(os.environ)
-    env.setdefault("PDK_ROOT", "/opt/pdk")
+    env["PDK_ROOT"] = str(pdk_root())
     spiceinit = k.extra.get("spiceinit")
     init = Path(spiceinit).read_text() if spiceinit else ""
     if spiceinit:  # ihp: PSP via OSDI and the model search path come from the kit's .spiceinit

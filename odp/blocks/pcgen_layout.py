@@ -396,7 +396,8 @@ def small_design(kit_name: str) -> pg.Design:
 
 
 def signoff(k: Kit, b: Built, outdir, pex: bool = True) -> dict:
-    """Full-deck DRC, LVS against `pcgen.schematic` (flat, pins and W/L), R+C extraction; each timed."""
+    """The complete DRC of a finished block (every deck, antenna and density, as the sign-off's), LVS against
+    `pcgen.schematic` (flat, pins and W/L), R+C extraction; each timed."""
     import time
     from pathlib import Path
 
@@ -404,7 +405,7 @@ def signoff(k: Kit, b: Built, outdir, pex: bool = True) -> dict:
     outdir = Path(outdir).resolve()
     gds, sp = b.write(outdir)
     t = time.perf_counter()
-    so = check(k, gds, sp, b.cell.name, outdir / "signoff")
+    so = check(k, gds, sp, b.cell.name, outdir / "signoff", density=True)
     res = {"gds": gds, "spice": sp, "signoff": so, "check_s": time.perf_counter() - t, "pex": None}
     if pex:
         t = time.perf_counter()

@@ -7,12 +7,22 @@ so that a DRC report line maps straight back to the rule a generator used.
 from __future__ import annotations
 
 import math
+import os
+from pathlib import Path
 from dataclasses import dataclass, field
 from typing import Callable
 
 import klayout.db as kdb
 
 from odp.errors import OdpInputError
+
+
+def pdk_root() -> Path:
+    """The folder that holds the process kits ($PDK_ROOT); no default: an unset variable is an input error."""
+    v = os.environ.get("PDK_ROOT", "").strip()
+    if not v:
+        raise OdpInputError("PDK_ROOT", "unset", "the folder that holds sky130A and ihp-sg13g2 (environment variable)")
+    return Path(v)
 
 
 @dataclass(frozen=True)

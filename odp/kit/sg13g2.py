@@ -18,10 +18,9 @@ import json
 import os
 from pathlib import Path
 
-from odp.kit.base import CurrentDensity, Kit, Layer, Rule, register
+from odp.kit.base import CurrentDensity, Kit, Layer, Rule, pdk_root, register
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KIT_DIR = PDK_ROOT / "ihp-sg13g2"
+KIT_DIR = pdk_root() / "ihp-sg13g2"
 TECH_JSON = KIT_DIR / "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
 SPEC_DOC = "SG13G2_os_process_spec.pdf §2.15"
 RULES_DOC = "sg13g2_tech.json / SG13G2_os_layout_rules.pdf"

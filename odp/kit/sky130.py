@@ -14,7 +14,7 @@ import os
 import re
 from pathlib import Path
 
-from odp.kit.base import CurrentDensity, Kit, Layer, Rule, register
+from odp.kit.base import CurrentDensity, Kit, Layer, Rule, pdk_root, register
 
 MR = "sky130A_mr.drc"
 MG = "sky130A.tech"
@@ -27,10 +27,6 @@ TLEF = "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
 # LVS references are written in Magic's units, extracted netlists are converted back to the model's.
 DIODE_MODEL = "sky130_fd_pr__diode_pw2nd_05v5"
 DIODE_LVS_UNITS = {"area": 1e12, "perim": 1e6}
-
-
-def pdk_root() -> Path:
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 
 def kit_dir() -> Path:

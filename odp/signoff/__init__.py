@@ -32,8 +32,10 @@ class SignoffResult:
         return table(rows)
 
 
-def check(k: Kit, gds: Path, spice: Path, cell: str, outdir: Path, lvs: bool = True) -> SignoffResult:
+def check(k: Kit, gds: Path, spice: Path, cell: str, outdir: Path, lvs: bool = True,
+          density: bool = False) -> SignoffResult:
+    """DRC (every deck, antenna; density too on a finished block with its boundary: density=True) and LVS."""
     # absolute paths: the kit tools run in their own working folders
     outdir, gds, spice = Path(outdir).resolve(), Path(gds).resolve(), Path(spice).resolve()
-    return SignoffResult(k.signoff.drc(gds, cell, outdir / "drc"),
+    return SignoffResult(k.signoff.drc(gds, cell, outdir / "drc", density=density),
                          k.signoff.lvs(gds, cell, spice, outdir / "lvs") if lvs else None)

@@ -500,7 +500,7 @@ def render(kit: str, rows: list[tuple]) -> str:
     n_unmet = sum(str(r[-1]).startswith("UNMET") for r in rows)
     lines.append(f"{kit}: {len(rows) - len(bad)} of {len(rows)} rows pass, inform or are listed unmet ({n_unmet} "
                  f"unmet); {len(bad)} FAIL/MISSING/BAD/STALE. INFO rows: measured at an extreme corner where the spec "
-                 "holds the row at tt only; not judged. (revised): the limit in force is not the brief's figure.")
+                 "holds the row at tt only; not judged.")
     return "\n".join(lines)
 
 

@@ -165,12 +165,25 @@ def lvs(gds: Path, cell: str, spice: Path, outdir: Path) -> LvsResult:
 
 
 # --- parasitic extraction -------------------------------------------------------------------
+def python312() -> str:
+    """A Python 3.12 interpreter for klayout-pex: python3.12 on PATH if it runs, else pyenv's 3.12 (a pyenv shim
+    may be on PATH with no 3.12 selected); the same search as the Makefile's PY312."""
+    exe = shutil.which("python3.12")
+    if exe and subprocess.run([exe, "--version"], capture_output=True).returncode == 0:
+        return exe
+    root = subprocess.run(["pyenv", "root"], capture_output=True, text=True) if shutil.which("pyenv") else None
+    found = sorted(Path(root.stdout.strip()).glob("versions/3.12*/bin/python")) if root and root.returncode == 0 else []
+    if not found:
+        raise RuntimeError("klayout-pex needs Python 3.12: no python3.12 on PATH and no pyenv 3.12")
+    return str(found[0])
+
+
 def kpex_exe() -> Path:
     """The kpex entry point; the venv is made once (Python 3.12 + `pip install klayout-pex`, ~30 s)."""
     exe = KPEX_VENV / "bin/kpex"
     if exe.exists():
         return exe
-    py312 = next(iter(sorted(Path("/root/.pyenv/versions").glob("3.12*/bin/python"))), None) or shutil.which("python3.12")
+    py312 = python312()
     subprocess.run([py312, "-m", "venv", str(KPEX_VENV)], check=True)
     # the same version the Makefile pins (kpex's output format and engine change between releases)
     subprocess.run([str(KPEX_VENV / "bin/pip"), "install", "-q", "klayout-pex==0.6.12"], check=True)

@@ -16,12 +16,13 @@ import time
 from pathlib import Path
 
 from odp.devices.base import scale_params
+from odp.kit.base import pdk_root
 from odp.kit.sky130 import DIODE_LVS_UNITS, DIODE_MODEL
 from odp.signoff.result import DrcResult, LvsResult, PexResult, count_lyrdb
 
 
 def _kit() -> Path:
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+    return pdk_root() / "sky130A"
 
 
 _run_ids = itertools.count()

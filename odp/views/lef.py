@@ -27,6 +27,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from odp.errors import require
+from odp.kit.base import pdk_root
 
 # Magic's LEF layer name of each generic layer (the names of the kit's Magic tech file, which are the
 # kit's technology-LEF names: sky130A.tech / ihp-sg13g2.tech).
@@ -269,7 +270,7 @@ def compare(k, view: LayoutView, macro: LefMacro, block: str) -> list[str]:
 
 # ----------------------------------------------------------------------------------- writing
 def _magicrc(k) -> Path:
-    rc = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / MAGICRC[k.name]
+    rc = pdk_root() / MAGICRC[k.name]
     if not rc.exists():
         raise RuntimeError(f"no Magic tech for {k.name}: {rc} is missing")
     return rc

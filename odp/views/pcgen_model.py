@@ -254,7 +254,7 @@ def compile_va(out: Path) -> Path:
     """views/pcgen.va -> out (OSDI) with OpenVAF; raises with OpenVAF's message on failure."""
     exe = shutil.which("openvaf")
     if not exe:
-        raise OdpInputError("openvaf", "not on PATH", "OpenVAF installed (see /work/shared/TOOLCHAIN.md)")
+        raise OdpInputError("openvaf", "not on PATH", "OpenVAF installed and on PATH")
     out = Path(out).resolve()
     out.parent.mkdir(parents=True, exist_ok=True)
     p = subprocess.run([exe, str(VA), "-o", str(out)], capture_output=True, text=True, cwd=out.parent)

@@ -1,5 +1,5 @@
 * ECRL truth-table bench: buf on sky130 tt 27 C
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param vpk=1.8
 .subckt ecrl_drv pc vss a ab out outb

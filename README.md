@@ -11,9 +11,12 @@ make            # set-up (.venv with the package and its Python dependencies) + 
 make test       # sign-off of adder and generator on both kits (profile ci), then the test suite (pytest)
 ```
 
-The process kits and EDA tools are used where they lie: `$PDK_ROOT` (default `/opt/pdk`, with `sky130A` and
-`ihp-sg13g2`), and `klayout`, `magic`, `netgen`, `ngspice` on `PATH`. The kit's own Python for `run_drc.py` /
-`run_lvs.py` is `$PYTHON_EXE` (default `/opt/eda/bin/python3`). Nothing from the kits is copied into this tree.
+The process kits and EDA tools are used where they lie: `$PDK_ROOT` (must be set; it holds `sky130A` and
+`ihp-sg13g2`: an unset variable stops `make` and `odp.kit` with a one-line error), and `klayout`, `magic`, `netgen`,
+`ngspice`, `openvaf`, `iverilog` on `PATH`. The kit's `run_drc.py` / `run_lvs.py` run under the project's own Python
+(`.venv`, which has the `klayout` module from PyPI); klayout-pex runs in a Python 3.12 venv of its own
+(`build/kpex-venv`, made by `make setup` from `python3.12` on `PATH` or pyenv's 3.12). Nothing from the kits is
+copied into this tree.
 Build outputs (GDS, reports, extraction) go to `build/` (git-ignored).
 
 `make test` runs everything CI runs: first `python -m odp.signoff.flow --kit both --profile ci` (the sign-off
