@@ -1,5 +1,5 @@
 """Datasheet generator (issues 8, 15): every number comes from the sign-off's figure file, spec/spec.json or
-spec/unmet.json; each limit is printed with its revised flag and the brief's figure; a row without a figure reads
+spec/unmet.json; each row carries the specification's limit once; a row without a figure reads
 "not measured". Input: tests/cases/datasheet/signoff-sky130.json (hand-written, see its README)."""
 from __future__ import annotations
 
@@ -30,38 +30,37 @@ def cells(text: str, section: str, first: str) -> list[str]:
     return [c.strip() for c in re.split(r"(?<!\\)\|", line.strip().strip("|"))]
 
 
-# | row | quantity | limit in force | revised | brief's figure | min | typ | max | worst margin | judged points | command |
-def test_limit_revised_flag_and_brief_beside_each_row(sheet):
+# | row | quantity | limit | min | typ | max | worst margin | judged points | command |
+def test_each_row_carries_the_specifications_limit_once(sheet):
     text, _, _ = sheet
     for rid, row in TABLE.items():
         ks = row["kits"]["sky130"]
         c = cells(text, "Specification", rid)
         assert c[2].endswith(f"{ks['limit']:g} {row['unit']}"), c
-        assert c[3] == ("yes" if ks["revised"] else "no")
-        assert c[4] == ks["brief"].replace("|", "\\|")
-    assert cells(text, "Specification", "S3")[3] == "yes"        # S3's limit is a revised one on both kits
+        assert len(c) == 9, c
+    assert "revised" not in text and "brief" not in text
 
 
 def test_min_typ_max_margin_and_verdicts(sheet):
     text, _, _ = sheet
     s1 = cells(text, "Specification", "S1")
-    assert s1[5:9] == ["0", "0", "2", "-2"]                       # min, typ (tt, nominal), max, worst margin
-    assert s1[9] == "2 pass, 1 fail, 1 missing"                   # ff/125 C has no figure
+    assert s1[3:7] == ["0", "0", "2", "-2"]                       # min, typ (tt, nominal), max, worst margin
+    assert s1[7] == "2 pass, 1 fail, 1 missing"                   # ff/125 C has no figure
     s5 = cells(text, "Specification", "S5")
     lim = TABLE["S5"]["kits"]["sky130"]["limit"]
-    assert s5[5] == s5[6] == s5[7] == "0.5625" and s5[8] == f"{0.5625 - lim:.4g}"
-    assert s5[10] == "`make signoff KIT=sky130 PROFILE=short`"
+    assert s5[3] == s5[4] == s5[5] == "0.5625" and s5[6] == f"{0.5625 - lim:.4g}"
+    assert s5[8] == "`make signoff KIT=sky130 PROFILE=short`"
     s6 = cells(text, "Specification", "S6")
-    assert s6[7] == "2" and s6[9] == "1 pass"
+    assert s6[5] == "2" and s6[7] == "1 pass"
 
 
 def test_rows_without_figures_are_not_measured(sheet):
     text, nm, _ = sheet
-    assert nm == ["S2", "S4"]
+    assert nm == ["S2", "S3", "S4"]
     for rid in nm:
         c = cells(text, "Specification", rid)
-        assert c[5:9] == ["not measured"] * 4 and c[10] == "—"
-    assert "Rows not measured: S2, S4." in text
+        assert c[3:7] == ["not measured"] * 4 and c[8] == "—"
+    assert "Rows not measured: S2, S3, S4." in text
 
 
 def test_energy_per_add_and_s6_histogram(sheet):
@@ -69,7 +68,7 @@ def test_energy_per_add_and_s6_histogram(sheet):
     for line in ("| S1 | 13.56 | tt | 27 | 1.4 | 16 | 150 |", "| S1 | 13.56 | tt | 27 | 1.8 | 16 | 170 |",
                  "| S1 | 13.56 | ss | -40 | 1.4 | 16 | 140 |"):
         assert line in text
-    assert "| S3 | 30 | tt | 27 | 1.8 | - | 900 |" in text
+    assert "| S3P | 30 | tt | 27 | 1.8 | - | 900 |" in text
     p = d / "img" / "datasheet-sky130-s6.png"
     assert p.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n" and p.stat().st_size > 5000
     assert "(img/datasheet-sky130-s6.png)" in text and "30 fixed seeds (1..30 (30))" in text
@@ -86,10 +85,16 @@ def test_operating_conditions_from_the_spec(sheet):
 def test_unmet_section_is_the_list(sheet):
     from odp import unmet
     text, _, _ = sheet
-    mine = [u for u in unmet.load() if u.kit == "sky130"]
-    assert f": {len(mine)} row" in text[text.index("## Unmet figures"):]
+    rows = unmet.load()
+    mine = [u for u in rows if u.is_figure and u.kit == "sky130"]
+    todo = [u for u in rows if not u.is_figure and "sky130" in u.kits]
+    assert f": {len(mine)} figure row" in text[text.index("## Unmet figures"):]
     for u in mine:
         assert u.meets_it in text and u.measured_by in text
+    part = text[text.index("## Not built"):]
+    assert f"{len(todo)} deliverable row" in part and todo
+    for u in todo:
+        assert f"| {u.item} | {u.what} |" in part
 
 
 def test_layout_not_built_is_said(sheet):

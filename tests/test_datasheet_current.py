@@ -58,7 +58,7 @@ def _spec_cells(text: str, rid: str) -> list[str]:
 
 @pytest.mark.parametrize("kit", KITS)
 def test_spec_table_recomputed_a_second_way(kit):
-    """Limit, unit, revised flag, brief's figure from spec.json; min/typ/max straight from the figure file, over the
+    """Limit and unit from spec.json; min/typ/max straight from the figure file, over the
     figures at the row's judged sign-off points (the information points are listed apart)."""
     k = get_kit(kit)
     doc = json.loads(_need(ds.published(kit), "run `make signoff` and commit").read_text())
@@ -68,20 +68,18 @@ def test_spec_table_recomputed_a_second_way(kit):
         ks = row["kits"][kit]
         c = _spec_cells(text, row["id"])
         assert c[2] == f"{sym[row['test']]} {ks['limit']:g} {row['unit']}", c
-        assert c[3] == ("yes" if ks["revised"] else "no"), c
-        assert c[4] == ks["brief"].replace("|", "\\|"), c
         pts = [c for j, c in spec.signoff_points(TABLE, row, kit) if j]
         mine = [f for f in doc["figures"] if f["row"] == row["id"] and f.get("value") is not None
                 and any(all(f["conditions"].get(a) == b for a, b in p.items()) for p in pts)]
         vals = [f["value"] for f in mine]
         if not vals:
-            assert c[5:8] == [ds.NM] * 3
+            assert c[3:6] == [ds.NM] * 3
             continue
         nominal = max(ks["conditions"]["supply_v"])
         typ = [f["value"] for f in mine if f["conditions"]["corner"] == "tt" and f["conditions"]["temp_c"] == k.temp_c[1]
                and f["conditions"]["supply_v"] == nominal]
         want = [min(vals), statistics.median(typ) if typ else None, max(vals)]
-        got = [None if x == ds.NM else float(x) for x in c[5:8]]
+        got = [None if x == ds.NM else float(x) for x in c[3:6]]
         for g, w in zip(got, want):
             assert (g is None and w is None) or math.isclose(g, w, rel_tol=5e-4, abs_tol=1e-12), (row["id"], got, want)
         assert got[0] <= got[2] and (got[1] is None or got[0] <= got[1] <= got[2])   # min is the smallest
@@ -175,7 +173,7 @@ def test_planted_stale_figures_are_caught(kit):
 def test_planted_stale_datasheet_is_caught(kit):
     have = committed(kit)
     c = _spec_cells(have, "S5")
-    bad = have.replace(f"| {c[5]} |", f"| {float(c[5]) * 1.01:.4g} |", 1)
+    bad = have.replace(f"| {c[3]} |", f"| {float(c[3]) * 1.01:.4g} |", 1)
     assert bad != have
     md, _, _ = ds.text(kit)
     assert md.splitlines() != bad.splitlines()

@@ -10,7 +10,7 @@ Every number is read from a file that a command wrote, and the datasheet names t
     figure file (odp-figure/1, written by odp.signoff.flow into build/<kit>/signoff/figures/ and copied here by
     --publish, so that the committed datasheet is checked against the committed figures, and those against a
     fresh sign-off, by tests/test_datasheet_current.py);
-  * limits, brief's figures, revised flags and operating conditions: spec/spec.json and the kit object;
+  * limits (the specification's) and operating conditions: spec/spec.json and the kit object;
     known shortfalls: spec/unmet.json;
   * pins and area: the signed-off blocks' GDS (build/<kit>/signoff/<block>/<block>.gds; odp.views.lef.layout_view);
   * power-clock waveforms: one transient of the generator at its design point (schematic of
@@ -118,7 +118,7 @@ def spec_rows(spec: dict, k, figs: list[dict], listed) -> list[dict]:
         mv = [v for v in verdicts if v.row == row["id"] and v.judged]
         margins = [v.margin for v in mv if v.margin is not None]
         out.append({"id": row["id"], "quantity": row["quantity"], "unit": row["unit"], "test": row["test"],
-                    "limit": ks["limit"], "brief": ks["brief"], "revised": bool(ks.get("revised")),
+                    "limit": ks["limit"],
                     "n": len(vs), "min": min(vs) if vs else None, "max": max(vs) if vs else None,
                     "typ": statistics.median(typ) if typ else None,
                     "margin": min(margins) if margins else None,
@@ -247,9 +247,9 @@ def plot_waveforms(k, img: Path) -> tuple[Path | None, str]:
 # ------------------------------------------------------------------------------------- document
 def energy_rows(k, figs: list[dict], cmd: str) -> list[str]:
     """Energy per add from the sign-off's S1 runs (energy per clock cycle from all four clocks; one pattern per
-    cycle, so one add) and the S3 point's measured energy."""
+    cycle, so one add) and the measured energy of the S3 and S3P points."""
     s1 = [f for f in figs if f.get("row") == "S1" and "e_cycle_j" in (f.get("detail") or {})]
-    s3 = [f for f in figs if f.get("row") == "S3" and "e_meas_j" in f.get("conditions", {})]
+    s3 = [f for f in figs if f.get("row") in ("S3", "S3P") and "e_meas_j" in f.get("conditions", {})]
     if not s1 and not s3:
         return [f"Energy per add: {NM} (no sign-off S1/S3 figure; `{cmd}`).", ""]
     lines = ["Energy per add: the energy per power-clock cycle drawn from all four clocks of the extracted adder; the "
@@ -264,7 +264,7 @@ def energy_rows(k, figs: list[dict], cmd: str) -> list[str]:
                      f"{fmt(f['detail']['e_cycle_j'] * 1e15)} | `{cmd}` |")
     for f in s3:
         c = f["conditions"]
-        lines.append(f"| S3 | {c['f_hz'] / 1e6:g} | {c['corner']} | {c['temp_c']:g} | {c['supply_v']:g} | - | "
+        lines.append(f"| {f['row']} | {c['f_hz'] / 1e6:g} | {c['corner']} | {c['temp_c']:g} | {c['supply_v']:g} | - | "
                      f"{fmt(c['e_meas_j'] * 1e15)} | `{cmd}` |")
     return lines + [""]
 
@@ -316,19 +316,16 @@ def text(kit_name: str, figures: Path | None = None, gds_dir: Path | None = None
             L.append(f"| {b} | {bb.width():.2f} | {bb.height():.2f} | {bb.width() * bb.height():.1f} | `{c}` |")
     L.append("")
     L += ["## Specification", "",
-          "Limit in force beside the brief's figure; revised = the limit is not the brief's figure (the reason is in "
-          "spec/spec.json). min / typ / max over the row's figures at its judged sign-off points; typ = tt, nominal "
+          "Limit: the specification's (spec/spec.json; S3P is a row added beside S3). min / typ / max over the row's figures at its judged sign-off points; typ = tt, nominal "
           "temperature and supply; worst margin (positive = inside the limit); judged points = the sign-off points "
           "the row is held at, by verdict (odp.spec, profile signoff, with spec/unmet.json).", "",
-          "| row | quantity | limit in force | revised | brief's figure | min | typ | max | worst margin | "
-          "judged points | command |",
-          "|---|---|---|---|---|---|---|---|---|---|---|"]
+          "| row | quantity | limit | min | typ | max | worst margin | judged points | command |",
+          "|---|---|---|---|---|---|---|---|---|"]
     sym = {"max": "≤", "min": "≥", "absmax": "abs ≤"}
     for r in rows:
         lim = f"{sym[r['test']]} {r['limit']:g} {r['unit']}"
         st = ", ".join(f"{n} {s.lower()}" for s, n in r["status"].items() if n) or "none"
-        head = (f"| {r['id']} | {_cell(r['quantity'])} | {lim} | {'yes' if r['revised'] else 'no'} | "
-                f"{_cell(r['brief'])} |")
+        head = f"| {r['id']} | {_cell(r['quantity'])} | {lim} |"
         if r["n"] == 0:
             L.append(f"{head} {NM} | {NM} | {NM} | {NM} | {st} | — |")
             continue
@@ -345,9 +342,11 @@ def text(kit_name: str, figures: Path | None = None, gds_dir: Path | None = None
             cond = ", ".join(f"{a}={b}" for a, b in f["conditions"].items() if a in _point_keys(spec, r, k))
             L.append(f"| {f['row']} | {cond} | {fmt(f.get('value'), r['unit'])} |")
         L.append("")
-    mine = [u for u in listed if u.kit == k.name]
-    L += ["## Unmet figures", "", f"From spec/unmet.json (the one list of figures that miss their limit; no release "
-          f"is tagged while it holds a row): {len(mine)} row{'s' if len(mine) != 1 else ''} for {k.name}.", ""]
+    mine = [u for u in listed if u.is_figure and u.kit == k.name]
+    todo = [u for u in listed if not u.is_figure and k.name in u.kits]
+    L += ["## Unmet figures", "", f"From spec/unmet.json (the one list of what the specification asks and this tree "
+          f"does not yet give; no release while a row is not shown out of reach): {len(mine)} figure "
+          f"row{'s' if len(mine) != 1 else ''} for {k.name}.", ""]
     if mine:
         L += ["| row | profile | condition | measured | limit | why | met by | measured by |",
               "|---|---|---|---|---|---|---|---|"]
@@ -355,6 +354,15 @@ def text(kit_name: str, figures: Path | None = None, gds_dir: Path | None = None
             cond = ", ".join(f"{a}={b}" for a, b in u.conditions.items())
             L.append(f"| {u.row} | {u.profile} | {cond} | {'no figure' if u.value is None else fmt(u.value, u.unit)} | "
                      f"{u.limit:g} {u.unit} | {_cell(u.reason)} | {u.meets_it} | `{u.measured_by}` |")
+        L.append("")
+    L += ["## Not built, or not measured as the specification writes it", "",
+          f"{len(todo)} deliverable row{'s' if len(todo) != 1 else ''} of spec/unmet.json for {k.name}.", ""]
+    if todo:
+        L += ["| item | what | where the specification names it | best so far | why | met by |",
+              "|---|---|---|---|---|---|"]
+        for u in todo:
+            L.append(f"| {u.item} | {u.what} | {_cell(u.spec_ref)} | {_cell(str(u.best)) if u.best else '—'} | "
+                     f"{_cell(u.reason)} | {u.meets_it} |")
         L.append("")
     L += ["## Energy per add", ""] + energy_rows(k, figs, cmd)
     wave = img / f"datasheet-{k.name}-waveforms.png"
