@@ -87,7 +87,13 @@ Thesis §4.2.1 (lines 692–700): the ECRL adder's outputs stay correct from 40�
 PC2 0.39 → 0.60 µW at 120°, 2.37 µW at 140°). ±30° (60°..120°) is inside the functional window;
 it is a function row (errors = 0), power at ±30° is reported, not limited.
 
-## S3 — energy vs the extracted-RC model within 30 %: **revised (model), 30 % kept**
+## S3 — energy within 30 % of E = 2(RC/T)CV²: **judged as written; misses by a sine's form factor (−38 %), on the unmet list**
+
+The row as written (R and C from the sinusoidal extraction at 13.56 MHz, T = 1/(4f), the ramp of a four-interval
+clock) is worked out in `docs/unmet.md`, "S3 as written": for any circuit driven by a 0..V sine, the measured energy
+is (π²/16)·2(RC/T)CV² at that T, so the row misses by −38.3 % on every layout and kit. It is judged and listed, not
+redefined. What follows is the predictive model that stands beside it as row S3P (same 30 % limit, judged at
+30 MHz), and why a pure RC model cannot predict the energy at another frequency.
 
 Non-adiabatic loss per evaluation ≈ ½·C·Vtp² (the output is left at |Vtp| when the PMOS cuts
 off during recovery, thesis lines 376–378). Per ring gate (switching rail ≈ 10 fF):
@@ -98,7 +104,7 @@ energy is 11.9 / 6.1 fJ per gate and cycle (both rails, cross-over current) and 
 (sky130, 5–50 MHz) / 5 % (SG13G2, 5–100 MHz)**. The extracted R (160 kΩ sky130, 145 kΩ SG13G2)
 is therefore an effective R that carries the non-adiabatic loss; a pure RC model E ∝ f fitted at
 13.56 MHz predicts 0.74× at 10 MHz (−26 %) and 2.2× at 30 MHz (+121 %) and 3.7× at 50 MHz:
-S3 as written fails for every layout, good or bad. Revised model:
+a pure RC model cannot predict the energy at another frequency, for any layout. Row S3P's model:
 **E(f) = E_na + (π²/8)·2(R_a·C/T)·C·V²**, E_na and R_a fitted by `odp.sizing.fit_two_term` from
 extractions at 13.56 and 27.12 MHz (same supply), then predicted at 10, 30, 50 MHz and under the
 real generator's waveform; limit |E_meas/E_model − 1| ≤ 30 %. Test
@@ -108,7 +114,12 @@ generator's non-sinusoidal wave (2N: clamped half-sine) changes the slope at |Vt
 a layout with large wire R raises R_a. Supply is not extrapolated (E ∝ V^1.4 measured, not a
 law we can derive); extraction is redone per supply.
 
-## S4 — generator frequency within 5 % of 1/(2π√(LC)): **confirmed**
+## S4 — generator frequency within 5 % of 1/(2π√(LC)): **judged as written on the closed loop; misses (about −29 %), on the unmet list**
+
+The generator is synchronous: it runs at the timebase's frequency, while its tank is tuned to about 1.29·F for zero-
+voltage switching (`docs/pcgen.md`); the running frequency on the closed loop of the extracted blocks is therefore
+far from the LC formula (`docs/unmet.md`, "S4 as written"). The tank's small-signal AC resonance agrees with the
+formula within 2 %; that is a design note (`docs/pcgen.md`), and the argument below is about it:
 
 Pull: Δf/f = −½·ΔC/C, so 5 % allows a 10 % error in the C the formula uses. C_tank is defined
 (issue 6 bench) as everything on the phase node: logic (by `extract_rc`), pad + ESD, routing,
