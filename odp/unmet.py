@@ -162,6 +162,8 @@ def validate(doc: dict, spec: dict) -> list[str]:
     probs = []
     if doc.get("schema") != SCHEMA:
         return [f"schema is {doc.get('schema')!r}, not {SCHEMA}"]
+    if not isinstance(doc.get("rows"), list):
+        return ["no 'rows' list (an empty list is written \"rows\": [])"]
     rows = {r["id"]: r for r in spec["rows"]}
     items = spec_items(spec)
     kits = {k for r in spec["rows"] for k in r["kits"]}
@@ -198,7 +200,13 @@ def load(path: Path = UNMET, spec: dict | None = None) -> list[Unmet]:
     path = Path(path)
     if not path.exists():
         raise OdpInputError("unmet", str(path), "an existing spec/unmet.json (an empty list is {'rows': []})")
-    return from_doc(json.loads(path.read_text()), spec if spec is not None else load_spec(), str(path))
+    try:
+        doc = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as e:
+        raise OdpInputError("unmet", f"{path}: not JSON ({e})", "an odp-unmet/2 document") from None
+    if not isinstance(doc, dict):
+        raise OdpInputError("unmet", f"{path}: a {type(doc).__name__}", "an odp-unmet/2 document (an object)")
+    return from_doc(doc, spec if spec is not None else load_spec(), str(path))
 
 
 def from_doc(doc: dict, spec: dict, where: str = "unmet list") -> list[Unmet]:

@@ -200,6 +200,21 @@ def test_release_with_an_empty_list_and_one_row_short_among_many(tmp_path):
     assert unmet.release_problems(_listed(*good)) == []
 
 
+@pytest.mark.parametrize("content", [None, "", "{", "[]", '{"schema": "odp-unmet/1", "rows": []}',
+                                     '{"schema": "odp-unmet/2"}'])
+def test_missing_or_garbled_list_is_a_one_line_error(tmp_path, content):
+    """A list that cannot be read is never an empty list: missing, empty, truncated, not an object, old schema."""
+    lst = tmp_path / "unmet.json"
+    if content is not None:
+        lst.write_text(content)
+    with pytest.raises(OdpInputError) as e:
+        unmet.load(lst)
+    assert "\n" not in str(e.value) and str(e.value).startswith("unmet:")
+    p = subprocess.run([sys.executable, "-m", "odp.unmet", "--unmet", str(lst)], capture_output=True, text=True,
+                       cwd=ROOT)
+    assert p.returncode == 2 and p.stderr.startswith("error: unmet:") and len(p.stderr.splitlines()) == 1
+
+
 def test_committed_list_refuses_a_release_today():
     # the list holds rows without three attempts: make release must refuse on this tree
     p = subprocess.run([sys.executable, "-m", "odp.unmet", "--release"], capture_output=True, text=True, cwd=ROOT)
