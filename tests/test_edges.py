@@ -94,3 +94,18 @@ def test_mc_seed_count_bound(monkeypatch, n, ok):
         with pytest.raises(OdpInputError, match="N"):
             mc.main(["--kit", "sky130", "--n", str(n)])
         assert ran == []
+
+
+@pytest.mark.parametrize("line,name", [("x = nan", "x"), ("ODP eff -nan", "eff"), ("ODP eff nan(ind)", "eff"),
+                                       ("v(a) = inf", "v(a)"), ("e_tot = -Infinity", "e_tot")])
+def test_ngspice_value_that_is_not_a_number_is_an_error(line, name):
+    """A nan or inf in the log is an error of the run, never a dropped value (issue 33)."""
+    from odp.bench import ngspice as ng
+    values, _, errors = ng.parse(f"header\n{line}\nother = 1.5\n")
+    assert name.lower() not in values and values == {"other": 1.5}
+    assert len(errors) == 1 and "not a finite number" in errors[0] and name in errors[0]
+
+
+def test_ngspice_words_that_start_like_inf_are_not_errors():
+    from odp.bench import ngspice as ng
+    assert ng.parse("mode = information\nx = 2")[2] == []

@@ -28,6 +28,8 @@ ROOT = Path(__file__).resolve().parents[2]
 _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _VALUE = re.compile(rf"^\s*([A-Za-z_][\w.\[\]()]*)\s*=\s*({_NUM})(?:\s|$)")
 _ODP = re.compile(rf"^ODP\s+(\S+)\s+({_NUM})\s*$")
+# a measured value that is not a number (ngspice prints nan/inf for a 0/0 or a failed meas): an error, never dropped
+_NONFINITE = re.compile(r"^(?:ODP\s+(\S+)\s+|\s*([A-Za-z_][\w.\[\]()]*)\s*=\s*)([-+]?(?:nan|inf(?:inity)?)(?:\([^)]*\))?)(?:\s|$)", re.I)
 # Substrings that mean the run is not to be trusted (case-insensitive).
 _ERRORS = (
     "error", "singular matrix", "timestep too small", "could not find", "unknown subckt",
@@ -135,6 +137,10 @@ def parse(log: str) -> tuple[dict[str, float], list[str], list[str]]:
         m = _VALUE.match(line)
         if m:
             values[m.group(1).lower()] = float(m.group(2))
+            continue
+        m = _NONFINITE.match(line)
+        if m:
+            errors.append(f"{m.group(1) or m.group(2)} = {m.group(3)}: not a finite number ({line})")
             continue
         low = line.lower()
         if any(e in low for e in _ERRORS) and not _BENIGN.search(line):
