@@ -77,7 +77,8 @@ def main(argv: list[str] | None = None) -> int:
     print(f"wrote {gds} and {sp}")
     if a.check:
         from odp.signoff import check
-        res = check(k, gds, sp, circ.name, Path("build") / k.name / "check" / circ.name, lvs=bool(circ.body))
+        res = check(k, gds, sp, circ.name, Path("build") / k.name / "check" / circ.name, lvs=bool(circ.body),
+                    pins=circ.pins)
         print(res.table())
         return 0 if res.clean else 1
     return 0

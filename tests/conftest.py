@@ -45,6 +45,11 @@ WEIGHT = {   # per test, fixture set-up counted on the unit's first test; other 
     "tests/test_pcgen_layout.py::test_drc_clean_and_lvs_match": 150,
     "tests/test_pcgen_layout.py::test_lvs_sees_planted_size_fault": 50,
     "tests/test_planted_faults.py": 30,
+    # one unit per kit (both blocks built once: sky130 ~12 s, SG13G2 ~17 s), then ~1.5-7.5 s per LVS run
+    "tests/test_lvs_block_damage.py::test_size_damage[ihp-sg13g2-adder4-w-just_past_fails]": 24,
+    "tests/test_lvs_block_damage.py::test_size_damage[sky130-adder4-w-just_past_fails]": 16,
+    "tests/test_lvs_block_damage.py::test_absent": 1,
+    "tests/test_lvs_block_damage.py": 5,
     "tests/test_views_veriloga.py::test_model_beside_transistor": 400,
 }
 

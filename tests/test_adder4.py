@@ -61,8 +61,8 @@ def test_adder4_tile_clean(tile):
     assert len(top) == 1 and r.layout.cell(top[0]).name == "adder4"
     for p in A.INPUTS + list(A.OUTPUTS) + ["PC1", "PC2", "PC3", "PC4", "VSS"]:
         assert p in r.pins
-    s = TS.signoff(k, gds, sp, r.name, out / "so", pex=False)
-    assert s.lvs.match, TS.table(s)
+    s = TS.signoff(k, gds, sp, r.name, out / "so", pins=A.pin_table(), pex=False)
+    assert s.lvs.match and s.lvs.ports_in_order is True, TS.table(s)
     dens = {r_: n for d in s.drc for r_, n in d.errors_by_rule.items() if k.signoff.is_density_rule(r_)}
     other = {r_: n for d in s.drc for r_, n in d.errors_by_rule.items() if not k.signoff.is_density_rule(r_)}
     assert not other, TS.table(s)

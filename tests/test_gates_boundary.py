@@ -195,7 +195,7 @@ def test_phase_error_seed_list(kit):
 # ---- the sign-off's table holds the same limits -----------------------------------------------------------------
 CLEAN_CHAIN = {
     "adder4_drc": {"decks": [{"deck": "d", "clean": True, "errors": {}, "seconds": 0}], "clean": True},
-    "adder4_lvs": {"tool": "t", "match": True, "pins_ok": True, "property_errors": 0},
+    "adder4_lvs": {"tool": "t", "match": True, "pins_ok": True, "property_errors": 0, "ports_in_order": True},
     "adder4_pex": {"tool": "t", "n_res": 1, "n_cap": 1},
 }
 CLEAN_CHAIN |= {k.replace("adder4", "pcgen"): v for k, v in CLEAN_CHAIN.items()}

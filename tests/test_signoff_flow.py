@@ -13,7 +13,8 @@ KIT = "sky130"
 
 def clean_chain() -> dict:
     drc = {"decks": [{"deck": "magic drc(full)", "clean": True, "errors": {}, "seconds": 1.0}], "clean": True}
-    lvs = {"tool": "magic+netgen", "match": True, "pins_ok": True, "property_errors": 0, "messages": [], "seconds": 1}
+    lvs = {"tool": "magic+netgen", "match": True, "pins_ok": True, "property_errors": 0, "ports_in_order": True,
+           "messages": [], "seconds": 1}
     pex = {"tool": "magic extresist", "netlist": "x.spice", "n_res": 10, "n_cap": 20, "seconds": 1}
     return {f"{b}_{w}": dict(v) for b in ("adder4", "pcgen") for w, v in (("drc", drc), ("lvs", lvs), ("pex", pex))}
 

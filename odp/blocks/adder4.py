@@ -81,6 +81,18 @@ OUTPUTS = {f"S{i}": f"S{i}_s{STAGES - 1}" for i in range(BITS)} | {"COUT": f"C4_
 INPUTS = [f"A{i}" for i in range(BITS)] + [f"B{i}" for i in range(BITS)] + ["CIN"]
 
 
+SUPPLIES = ["VSS", "PC1", "PC2", "PC3", "PC4"]
+
+
+def pin_table() -> list[str]:
+    """The adder's ports in the order of its `.subckt adder4` line: each input and its complement (A0 A0_b ..
+    B3_b CIN CIN_b), each output and its complement (S0 S0_b .. COUT COUT_b), then VSS PC1..PC4. adder4() draws
+    its pins and writes its schematic in this order; LVS holds the netlist's line against it (a parent that
+    instantiates the adder by position relies on it)."""
+    return ([s + suf for s in INPUTS for suf in ("", "_b")] + [o + suf for o in OUTPUTS for suf in ("", "_b")]
+            + SUPPLIES)
+
+
 def pc_of(stage: int) -> str:
     return f"PC{stage % 4 + 1}"
 
@@ -200,8 +212,11 @@ def adder4(k: Kit, name: str = "adder4", channel_tracks: int = 14, gap_um: float
             x = src.x + src.circuit.params["width_um"]
             pins[o + suf] = pin_port(k, o + suf, "M3", slot(x), y_out)
             nets[o + suf] = nets.pop(sig + suf)
-    for i, n in enumerate(["VSS", "PC1", "PC2", "PC3", "PC4"]):
+    for i, n in enumerate(SUPPLIES):
         pins[n] = pin_port(k, n, "M3", 2 * pitch, k.snap(-8 * pitch - i * 3 * pitch))
+    if sorted(pins) != sorted(pin_table()):
+        raise RuntimeError(f"adder4: drawn pins differ from pin_table(): {sorted(set(pins) ^ set(pin_table()))}")
+    pins = {n: pins[n] for n in pin_table()}          # the schematic's .subckt line follows this order
     # rails: each power clock charges its rows' gates; VSS returns the sum
     vp = v_peak or k.supply_v[2]
     rails = {}
@@ -210,6 +225,8 @@ def adder4(k: Kit, name: str = "adder4", channel_tracks: int = 14, gap_um: float
         rails[pcn] = Rail(c_f=row_cap_f(k, kinds, sizes), v_peak=vp, f_hz=f_hz)
     rails["VSS"] = Rail(c_f=row_cap_f(k, [g.kind for g in net.gates], sizes), v_peak=vp, f_hz=f_hz)
     r = route(k, places, nets, pins=pins, rails=rails, name=name, log=log)
+    if r.pins != pin_table():
+        raise RuntimeError(f"adder4: the routed block's ports {r.pins[:4]}.. are not in pin_table() order")
     # boundary and density fill on the kit's filler purposes (SG13G2 AFil.g, GFil.g, Mn.j, TMn.c minima);
     # the fill floats, so LVS is unchanged; a kit without a fill table gets none
     dens = finish_block(k, r.layout, r.cell, do_fill, log=log)
@@ -244,7 +261,7 @@ def main(argv=None) -> int:
           f"{times['generate']:.1f} s -> {gds}", flush=True)
     ok = True
     if not a.no_signoff:
-        s = signoff(k, gds, sp, r.name, out / "signoff", pex=not a.no_pex)
+        s = signoff(k, gds, sp, r.name, out / "signoff", pins=pin_table(), pex=not a.no_pex)
         times.update(s.seconds)
         print(table(s))
         ok = all(d.clean for d in s.drc) and s.lvs.match and (a.no_pex or s.pex is not None)

@@ -149,11 +149,18 @@ def driver_chain(k, w_sw_um: float, taper: float = 3.0, stages: int = DRIVER_STA
     return tuple(reversed(ws))
 
 
+def pin_table(d: Design) -> list[str]:
+    """The generator's ports in the order of its `.subckt pcgen` line: pc1..pc4, tb1..tb4, vdd, vss, then the
+    trim code bits dN_b (phase N, bit b). The schematic, the layout's pins and the benches' instances use this
+    order; LVS holds the netlist's line against it."""
+    bits = [f"d{p[-1]}_{b}" for p in PHASES for b in range(d.trim_bits)]
+    return [*PHASES, "tb1", "tb2", "tb3", "tb4", "vdd", "vss", *bits]
+
+
 def subckt_lines(k, d: Design) -> tuple[list[str], list[str]]:
     """(pins, body) of the generator subcircuit `pcgen` (SPICE, kit device forms, W = total width)."""
     from odp.bench import ngspice as ng
-    bits = [f"d{p[-1]}_{b}" for p in PHASES for b in range(d.trim_bits)]
-    pins = [*PHASES, "tb1", "tb2", "tb3", "tb4", "vdd", "vss", *bits]
+    pins = pin_table(d)
     body, L = [], d.l_um
     for p in PHASES:
         n = p[-1]

@@ -404,7 +404,7 @@ def signoff(k: Kit, b: Built, outdir, pex: bool = True) -> dict:
     outdir = Path(outdir).resolve()
     gds, sp = b.write(outdir)
     t = time.perf_counter()
-    so = check(k, gds, sp, b.cell.name, outdir / "signoff")
+    so = check(k, gds, sp, b.cell.name, outdir / "signoff", pins=pg.pin_table(b.design))
     res = {"gds": gds, "spice": sp, "signoff": so, "check_s": time.perf_counter() - t, "pex": None}
     if pex:
         t = time.perf_counter()

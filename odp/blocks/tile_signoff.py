@@ -1,6 +1,6 @@
 """Sign-off of a finished tile (a routed block): the kit's complete DRC with the density rules
-(`k.signoff.drc(density=True)`: antenna included on both kits), LVS against the hierarchical schematic, R+C
-extraction — each timed. Density is checked on finished blocks, not per cell: the density rules only mean
+(`k.signoff.drc(density=True)`: antenna included on both kits), LVS against the hierarchical schematic (pins,
+sizes and the port order of its `.subckt` line against the block's pin table), R+C extraction — each timed. Density is checked on finished blocks, not per cell: the density rules only mean
 something on a finished tile with its boundary (prBoundary).
 """
 from __future__ import annotations
@@ -21,10 +21,13 @@ class TileSignoff:
 
     @property
     def clean(self) -> bool:
-        return all(d.clean for d in self.drc) and self.lvs.match and self.pex is not None
+        return (all(d.clean for d in self.drc) and self.lvs.match and self.lvs.ports_in_order is True
+                and self.pex is not None)
 
 
-def signoff(k, gds: Path, spice: Path, cell: str, outdir: Path, pex: bool = True) -> TileSignoff:
+def signoff(k, gds: Path, spice: Path, cell: str, outdir: Path, *, pins: list[str], pex: bool = True) -> TileSignoff:
+    """`pins`: the block's own pin table (e.g. odp.blocks.adder4.pin_table()); LVS fails unless the schematic's
+    `.subckt` line lists the ports in that order (a parent instantiates the block by position)."""
     outdir = Path(outdir).resolve()
     gds, spice = Path(gds).resolve(), Path(spice).resolve()
     sec = {}
@@ -32,7 +35,7 @@ def signoff(k, gds: Path, spice: Path, cell: str, outdir: Path, pex: bool = True
     drc = k.signoff.drc(gds, cell, outdir / "drc", density=True)
     sec["drc"] = time.perf_counter() - t
     t = time.perf_counter()
-    lvs = k.signoff.lvs(gds, cell, spice, outdir / "lvs")
+    lvs = k.signoff.lvs(gds, cell, spice, outdir / "lvs", pins=pins)
     sec["lvs"] = time.perf_counter() - t
     px = None
     if pex:

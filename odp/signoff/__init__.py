@@ -26,14 +26,18 @@ class SignoffResult:
         if lv is None:
             rows.append(("LVS", "skipped", "no devices in the cell: nothing to compare"))
             return table(rows)
+        order = {True: "in order", False: "OUT OF ORDER", None: "order not checked"}[lv.ports_in_order]
         rows.append((f"LVS {lv.tool}", "match" if lv.match else "MISMATCH",
-                     f"pins {'ok' if lv.pins_ok else 'BAD'}, property errors {lv.property_errors} ({lv.seconds:.1f} s)"
+                     f"pins {'ok' if lv.pins_ok else 'BAD'} ({order}), property errors {lv.property_errors} "
+                     f"({lv.seconds:.1f} s)"
                      + ("; " + "; ".join(lv.messages[:3]) if lv.messages and not lv.match else "")))
         return table(rows)
 
 
-def check(k: Kit, gds: Path, spice: Path, cell: str, outdir: Path, lvs: bool = True) -> SignoffResult:
+def check(k: Kit, gds: Path, spice: Path, cell: str, outdir: Path, lvs: bool = True,
+          pins: list[str] | None = None) -> SignoffResult:
+    """DRC and LVS; `pins`: the circuit's own pin table, whose order LVS then holds the `.subckt` line to."""
     # absolute paths: the kit tools run in their own working folders
     outdir, gds, spice = Path(outdir).resolve(), Path(gds).resolve(), Path(spice).resolve()
     return SignoffResult(k.signoff.drc(gds, cell, outdir / "drc"),
-                         k.signoff.lvs(gds, cell, spice, outdir / "lvs") if lvs else None)
+                         k.signoff.lvs(gds, cell, spice, outdir / "lvs", pins=pins) if lvs else None)

@@ -164,6 +164,22 @@ def build_pcgen(k, out: Path) -> tuple[dict, bool]:
     return {"gds": str(gds), "spice": str(sp), "cell": b.cell.name, "design": asdict(b.design)}, True
 
 
+def block_pins(blk: str, lay: dict) -> list[str]:
+    """The pin table of a block as its generator writes it (never read back from the netlist under test)."""
+    if blk == "adder4":
+        from odp.blocks.adder4 import pin_table
+        return pin_table()
+    from odp.blocks import pcgen as pg
+    return pg.pin_table(design_of(lay["design"]))
+
+
+def lvs_ok(r: dict) -> bool:
+    """An LVS step passes on a unique match with pins, no size error and the ports in the pin table's order (a
+    result without the order, or with it unchecked, fails)."""
+    return bool(r.get("match") and r.get("pins_ok") and r.get("property_errors") == 0
+                and r.get("ports_in_order") is True)
+
+
 def design_of(d: dict):
     from odp.blocks import pcgen as pg
     return pg.Design(**{**d, "drv": tuple(d["drv"]), "code": tuple(d["code"])})
@@ -195,10 +211,12 @@ def layout_chain(kit: str, profile: str, src: str, log=_say, run: bool = True) -
             return d, d["clean"]
 
         def lvs():
-            lv = k.signoff.lvs(gds, cell, sp, out / "signoff" / "lvs")
+            # the block's own pin table: LVS holds the schematic's .subckt line to its order
+            pins = block_pins(blk, lay)
+            lv = k.signoff.lvs(gds, cell, sp, out / "signoff" / "lvs", pins=pins)
             d = {"tool": lv.tool, "match": lv.match, "pins_ok": lv.pins_ok, "property_errors": lv.property_errors,
-                 "messages": lv.messages[:5], "seconds": lv.seconds}
-            return d, lv.match and lv.pins_ok and lv.property_errors == 0
+                 "ports_in_order": lv.ports_in_order, "messages": lv.messages[:5], "seconds": lv.seconds}
+            return d, lvs_ok(d)
 
         def pex():
             px = run_pex(k, gds, cell, sp, out / "signoff")
@@ -209,7 +227,7 @@ def layout_chain(kit: str, profile: str, src: str, log=_say, run: bool = True) -
             return d, px.n_res + px.n_cap > 0
         key = inputs_hash({"blk": blk}, (gds, sp), src=src)
         names = (("DRC (full deck, antenna, density)", "drc", drc),
-                 ("LVS (pins, sizes)", "lvs", lvs), ("R+C extraction", "pex", pex))
+                 ("LVS (pins, port order, sizes)", "lvs", lvs), ("R+C extraction", "pex", pex))
         for m, (label, what, fn) in enumerate(names, 2):
             res[f"{blk}_{what}"] = step(st, f"[{j + m}/{n}] {k.name} {blk} {label}", f"{blk}_{what}",
                                         key, fn, log, run)
@@ -463,10 +481,11 @@ def signoff_rows(k, chain: dict) -> list[tuple]:
             rows.append((name, cond, f"{n} errors ({n_ant} antenna, {n_den} density)", "0 errors",
                          "full deck clean", "-", "PASS" if r["clean"] else "FAIL"))
         elif what == "lvs":
-            ok = r["match"] and r["pins_ok"] and r["property_errors"] == 0
+            order = {True: "ports in order", False: "ports OUT OF ORDER"}.get(r.get("ports_in_order"),
+                                                                                "port order NOT CHECKED")
             rows.append((name, r["tool"], f"{'match' if r['match'] else 'MISMATCH'}, pins {'ok' if r['pins_ok'] else 'BAD'}, "
-                         f"{r['property_errors']} size errors", "match", "match with pins and sizes", "-",
-                         "PASS" if ok else "FAIL"))
+                         f"{order}, {r['property_errors']} size errors", "match",
+                         "match with pins, port order and sizes", "-", "PASS" if lvs_ok(r) else "FAIL"))
         else:
             rows.append((name, r["tool"], f"{r['n_res']} R, {r['n_cap']} C", "R+C netlist", "R+C extraction", "-",
                          "PASS" if r["n_res"] + r["n_cap"] > 0 else "FAIL"))

@@ -4,8 +4,9 @@
           the deck leaves Ant.* off unless asked); on a finished block (density=True) the density deck too; flat
           mode; counts every item of <run_dir>/*_full.lyrdb per rule (category names carry quotes).
 - lvs():  run_lvs.py --run_mode=deep; reads <run_dir>/*.lvsdb and walks its cross-reference:
-          circuits, nets, pins and devices must all pair with status Match (a W/L difference is a
-          device Mismatch, which we count as a property error).
+          circuits, nets, pins and devices must all pair with status Match (a device pair whose W/L
+          differ and that is not a plain Match, Mismatch or MatchWithWarning, is a property error named with
+          both sizes); with the block's pin table, the `.subckt` line's port order too.
 - pex():  klayout-pex (kpex, PyPI) in its own Python 3.12 venv at build/kpex-venv, --2.5D RC mode.
 """
 from __future__ import annotations
@@ -21,7 +22,8 @@ from pathlib import Path
 import klayout.db as kdb
 
 from odp.kit.sg13g2 import KIT_DIR
-from odp.signoff.result import DrcResult, LvsResult, PexResult, count_lyrdb
+from odp.signoff.result import (DrcResult, LvsResult, PexResult, check_port_order, count_lyrdb,
+                                with_port_order)
 
 TECH = KIT_DIR / "libs.tech/klayout/tech"
 RUN_DRC = TECH / "drc/run_drc.py"
@@ -90,13 +92,26 @@ def is_density_rule(rule: str) -> bool:
 _ST = kdb.NetlistCrossReference
 
 
+def _sizes(p: dict) -> str:
+    """'W=1 L=0.13' (um) from a device's primary parameters."""
+    return " ".join(f"{n}={v:.9g}" for n, v in p.items())
+
+
 def read_lvsdb(path: Path) -> tuple[bool, bool, int, list[str]]:
-    """(match, pins_ok, property_errors, messages) from an lvsdb cross-reference."""
+    """(match, pins_ok, property_errors, messages) from an lvsdb cross-reference. A device pair whose status is
+    not Match and whose W/L/A/P differ is a property error named with the device and both sizes. A file that
+    cannot be read (truncated, absent) raises."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"LVS: no lvsdb {path}")
     lvs = kdb.LayoutVsSchematic()
     lvs.read(str(path))
     xref = lvs.xref()
+    if xref is None:
+        raise RuntimeError(f"LVS: {path} holds no cross-reference (the comparison did not run)")
     ok_st = (_ST.Match, _ST.MatchWithWarning)
     match, pins_ok, prop, msgs = True, True, 0, []
+    sizes: list[str] = []           # size (property) errors: reported first
     npairs = 0
 
     def params(d) -> dict:
@@ -130,10 +145,15 @@ def read_lvsdb(path: Path) -> tuple[bool, bool, int, list[str]]:
                 (lay_only if b is None else sch_only).append(d)
                 msgs.append(f"{cname}: device {d.expanded_name()} ({d.device_class().name}) "
                             f"{'layout only' if b is None else 'schematic only'} {params(d)}")
-            elif dp.status() not in ok_st:
+            elif dp.status() not in ok_st or (dp.status() != _ST.Match and params(a) != params(b)):
+                # a resized device in a block is paired by topology but left MatchWithWarning (its circuit
+                # NoMatch, only its nets named): a pair whose sizes differ and that KLayout did not call a
+                # plain Match is a size (property) error, named with both sizes
                 match = False
                 prop += 1
-                msgs.append(f"{cname}: device {a.expanded_name()} parameters layout {params(a)} vs schematic {params(b)}")
+                what = "size mismatch" if params(a) != params(b) else "device mismatch (sizes equal)"
+                sizes.append(f"{cname}: {what}, device {b.expanded_name()} ({b.device_class().name}, layout "
+                             f"{a.expanded_name()}): layout {_sizes(params(a))} vs schematic {_sizes(params(b))}")
         # A device whose size differs often cannot be paired at all (KLayout pairs devices by class
         # AND parameters): an unpaired layout device and an unpaired schematic device of the same
         # class with different sizes are counted as a size (property) error.
@@ -142,17 +162,24 @@ def read_lvsdb(path: Path) -> tuple[bool, bool, int, list[str]]:
                 if a.device_class().name == b.device_class().name and params(a) != params(b):
                     sch_only.remove(b)
                     prop += 1
-                    msgs.append(f"{cname}: device size mismatch ({a.device_class().name}): "
-                                f"layout {a.expanded_name()} parameters {params(a)} vs schematic {b.expanded_name()} {params(b)}")
+                    sizes.append(f"{cname}: size mismatch, device {b.expanded_name()} ({b.device_class().name}, "
+                                 f"unpaired; layout {a.expanded_name()}): layout {_sizes(params(a))} vs schematic "
+                                 f"{_sizes(params(b))}")
                     break
     if npairs == 0:
         match = False
         msgs.append("lvsdb holds no circuit cross-reference (comparison did not run)")
-    return match, pins_ok, prop, msgs
+    return match, pins_ok, prop, sizes + msgs
 
 
-def lvs(gds: Path, cell: str, spice: Path, outdir: Path) -> LvsResult:
+def lvs(gds: Path, cell: str, spice: Path, outdir: Path, pins: list[str] | None = None) -> LvsResult:
+    """run_lvs.py (deep); match = every circuit, net, pin and device pairs with Match (read_lvsdb), and with
+    `pins` (the circuit's own pin table) the `.subckt` line's port order (odp.signoff.result). A missing or
+    truncated netlist or lvsdb raises."""
     t0 = time.perf_counter()
+    if not Path(spice).is_file():
+        raise FileNotFoundError(f"LVS: no schematic netlist {spice}")
+    order = check_port_order(spice, cell, pins) if pins is not None else None   # a garbled netlist raises here
     outdir = _fresh(outdir)
     cmd = [sys.executable, str(RUN_LVS), f"--layout={Path(gds).resolve()}", f"--netlist={Path(spice).resolve()}",
            f"--topcell={cell}", f"--run_dir={outdir}", "--run_mode=deep"]
@@ -161,7 +188,8 @@ def lvs(gds: Path, cell: str, spice: Path, outdir: Path) -> LvsResult:
     if not dbs:
         raise RuntimeError(f"run_lvs.py wrote no .lvsdb in {outdir} (exit {p.returncode}); see lvs.log")
     match, pins_ok, prop, msgs = read_lvsdb(dbs[0])
-    return LvsResult("klayout run_lvs.py (deep)", match, pins_ok, prop, msgs, dbs[0], time.perf_counter() - t0)
+    return with_port_order(LvsResult("klayout run_lvs.py (deep)", match, pins_ok, prop, msgs, dbs[0],
+                                     time.perf_counter() - t0), order)
 
 
 # --- parasitic extraction -------------------------------------------------------------------

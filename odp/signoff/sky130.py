@@ -17,7 +17,8 @@ from pathlib import Path
 
 from odp.devices.base import scale_params
 from odp.kit.sky130 import DIODE_LVS_UNITS, DIODE_MODEL
-from odp.signoff.result import DrcResult, LvsResult, PexResult, count_lyrdb
+from odp.signoff.result import (DrcResult, LvsResult, PexResult, check_port_order, count_lyrdb,
+                                with_port_order)
 
 
 def _kit() -> Path:
@@ -231,32 +232,71 @@ ext2spice -p {run} -o {out}
     return out
 
 
+_NG_PAIR = re.compile(r"^(\S+) vs\. (\S+):\s*$")                      # layout instance vs. schematic instance
+_NG_PROP = re.compile(r"^\s*(\S+) circuit1: (\S+)\s+circuit2: (\S+)\s*(.*)$")   # one differing property
+_NG_CIRC = re.compile(r"^Circuit 1: (\S+)\s*\|Circuit 2: (\S+)")
+
+
+def netgen_property_errors(text: str) -> list[str]:
+    """One message per differing device property of a Netgen report, naming the circuit, the device (schematic
+    instance, and the layout instance it was paired with) and both values: Netgen prints the pair as
+    '<layout inst> vs. <model>:<schematic inst>:' and under it '<p> circuit1: <layout>   circuit2: <schematic>
+    (delta=..%, cutoff=..%)' (circuit1 = the layout: odp.signoff.sky130.lvs gives it first)."""
+    out, circ, pair = [], "?", None
+    for line in text.splitlines():
+        m = _NG_CIRC.match(line)
+        if m:
+            circ, pair = m.group(2), None
+            continue
+        m = _NG_PAIR.match(line)
+        if m:
+            pair = (m.group(1), m.group(2))
+            continue
+        m = _NG_PROP.match(line)
+        if m:
+            dev = f"device {pair[1]} (layout {pair[0]})" if pair else "device (not named in the report)"
+            out.append(f"{circ}: size mismatch, {dev}: {m.group(1)} layout {m.group(2)} vs schematic {m.group(3)}"
+                       + (f" {m.group(4)}" if m.group(4) else ""))
+        elif not line.strip():
+            pair = None
+    return out
+
+
 def parse_netgen(text: str) -> tuple[bool, bool, int, list[str]]:
     """(match, pins_ok, property_errors, messages) from a Netgen LVS report (out.txt).
 
     The top-level comparison is the LAST 'Final result' and the LAST 'Subcircuit pins:' block.
-    property_errors counts each differing property line ('w circuit1: 5   circuit2: 4 ...').
+    property_errors counts each differing property line ('w circuit1: 5   circuit2: 4 ...'); the messages name
+    each one's device and both sizes first (netgen_property_errors), then Netgen's own lines.
     """
     finals = [m.start() for m in re.finditer(r"^Final result", text, re.M)]
     last = text[finals[-1]:] if finals else ""
     unique = "Circuits match uniquely" in last
-    n_prop = len(re.findall(r"^\s*\S+ circuit1: .* circuit2: ", text, re.M))
+    named = netgen_property_errors(text)
+    n_prop = len(named)
     if ("Property errors were found" in last or "with property errors" in text) and n_prop == 0:
         n_prop = 1                                     # flagged but not itemised: still an error
+        named = ["Netgen flags property errors but itemises none"]
     blocks = text.split("Subcircuit pins:")
     top_pins = blocks[-1].split("\n\n")[0] if len(blocks) > 1 else ""
     pins_bad = ("failed pin matching" in text or "**Mismatch**" in top_pins or "no matching pin" in top_pins
                 or not re.search(r"Cell pin lists are equivalent|altered to match", top_pins))
-    msgs = [l.strip() for l in text.splitlines()
-            if re.search(r"mismatch|do not match|circuit1:|failed|Property errors", l, re.I)][:20]
+    msgs = [] if finals else ["Netgen report has no 'Final result' line (the comparison did not finish)"]
+    msgs += named[:20] + [l.strip() for l in text.splitlines()
+                          if re.search(r"mismatch|do not match|circuit1:|failed|Property errors", l, re.I)][:20]
     match = bool(finals) and unique and n_prop == 0 and not pins_bad
     return match, not pins_bad, n_prop, msgs
 
 
-def lvs(gds: Path, cell: str, spice: Path, outdir: Path) -> LvsResult:
-    """Magic extract + Netgen with the kit's setup; match = unique match, pins match, no property errors."""
+def lvs(gds: Path, cell: str, spice: Path, outdir: Path, pins: list[str] | None = None) -> LvsResult:
+    """Magic extract + Netgen with the kit's setup; match = unique match, pins match, no property errors, and
+    with `pins` (the circuit's own pin table) the `.subckt` line's port order (odp.signoff.result). A missing
+    or truncated netlist or report raises."""
     t0 = time.perf_counter()
     _check_cell(gds, cell)
+    if not Path(spice).is_file():
+        raise FileNotFoundError(f"LVS: no schematic netlist {spice}")
+    order = check_port_order(spice, cell, pins) if pins is not None else None   # a garbled netlist raises here
     run = _fresh(outdir, "lvs")
     lay = extract(gds, cell, run)
     rpt = run / "netgen.out"
@@ -266,8 +306,12 @@ def lvs(gds: Path, cell: str, spice: Path, outdir: Path) -> LvsResult:
     (run / "netgen.log").write_text(p.stdout + p.stderr)
     if not rpt.exists():
         raise RuntimeError(f"Netgen wrote no report; see {run / 'netgen.log'}")
-    match, pins_ok, nprop, msgs = parse_netgen(rpt.read_text())
-    return LvsResult("magic+netgen", match, pins_ok, nprop, msgs, rpt, time.perf_counter() - t0)
+    text = rpt.read_text()
+    if not re.search(r"^Final result", text, re.M):
+        raise RuntimeError(f"Netgen report {rpt} has no 'Final result' line (the comparison did not finish)")
+    match, pins_ok, nprop, msgs = parse_netgen(text)
+    return with_port_order(LvsResult("magic+netgen", match, pins_ok, nprop, msgs, rpt, time.perf_counter() - t0),
+                           order)
 
 
 # ------------------------------------------------------------------------------------------ PEX
