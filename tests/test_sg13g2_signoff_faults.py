@@ -31,7 +31,11 @@ def test_lvs_sees_three_quarter_w():
     gds, cdl = write(ly, top, pins_ref, lines_ref, OUT / "fault_w")
     r = K.signoff.lvs(gds, top.name, cdl, OUT / "fault_w/lvs")
     assert not r.match and r.property_errors >= 1, r
-    assert any("parameters" in m for m in r.messages), r.messages
+    # the message names the device and both sizes: layout W (all fingers) 3/4 of the schematic's
+    sizes = [re.search(r"layout .*\bW=([\d.]+).* vs schematic .*\bW=([\d.]+)", m) for m in r.messages
+             if "size mismatch" in m]
+    assert any(g and float(g.group(1)) == pytest.approx(CASE["nf"] * short["w"])
+               and float(g.group(2)) == pytest.approx(CASE["nf"] * CASE["w"]) for g in sizes), r.messages
 
 
 def test_lvs_sees_short():
