@@ -59,8 +59,9 @@ def subckt_ports(spice: Path, cell: str) -> list[str]:
                              text, re.M | re.I))
     if len(heads) != 1:
         raise RuntimeError(f"LVS port order: {spice} holds {len(heads)} definitions of .subckt {cell} (one expected)")
-    rest = text[heads[0].end():]
-    if not re.search(rf"^[ \t]*\.ends(?:[ \t]+{re.escape(cell)})?[ \t]*$", rest, re.M | re.I):
+    # sub-circuits do not nest: the first .ends after the head closes it (bare or naming the cell)
+    end = re.search(r"^[ \t]*\.ends\b[ \t]*(\S*)", text[heads[0].end():], re.M | re.I)
+    if end is None or end.group(1).lower() not in ("", cell.lower()):
         raise RuntimeError(f"LVS port order: .subckt {cell} in {spice} is not closed by .ends (truncated netlist?)")
     return [t for t in heads[0].group(1).replace("\n+", " ").split() if "=" not in t]
 
