@@ -107,6 +107,24 @@ def test_dirty_layout_check_fails(tmp_path, check):
     assert not ok and "FAIL" in text
 
 
+@pytest.mark.parametrize("order", [False, None, "absent"], ids=["out_of_order", "not_checked", "absent"])
+def test_lvs_row_fails_unless_the_port_order_was_checked_and_held(tmp_path, order):
+    """An LVS step that matched by names but whose .subckt line is out of the pin table's order, or whose order was
+    not checked (no pin table, or a result without the field), is a FAIL row."""
+    chain = clean_chain()
+    text, _ = flow.verdict_table(KIT, chain, write_figures(tmp_path / "f"))
+    row = next(line for line in text.splitlines() if line.startswith("LVS adder4"))
+    assert row.rstrip().endswith("PASS") and "ports in order" in row, row
+    if order == "absent":
+        del chain["adder4_lvs"]["ports_in_order"]
+    else:
+        chain["adder4_lvs"]["ports_in_order"] = order
+    text, ok = flow.verdict_table(KIT, chain, write_figures(tmp_path / "f"))
+    row = next(line for line in text.splitlines() if line.startswith("LVS adder4"))
+    assert not ok and row.rstrip().endswith("FAIL"), row
+    assert ("OUT OF ORDER" if order is False else "NOT CHECKED") in row, row
+
+
 def test_second_call_is_reused_and_a_changed_input_reruns(tmp_path):
     st = flow.Stamps(tmp_path / "stamps")
     gds = tmp_path / "a.gds"
