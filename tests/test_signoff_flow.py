@@ -13,7 +13,8 @@ KIT = "sky130"
 
 def clean_chain() -> dict:
     drc = {"decks": [{"deck": "magic drc(full)", "clean": True, "errors": {}, "seconds": 1.0}], "clean": True}
-    lvs = {"tool": "magic+netgen", "match": True, "pins_ok": True, "property_errors": 0, "messages": [], "seconds": 1}
+    lvs = {"tool": "magic+netgen", "match": True, "pins_ok": True, "property_errors": 0, "ports_in_order": True,
+           "messages": [], "seconds": 1}
     pex = {"tool": "magic extresist", "netlist": "x.spice", "n_res": 10, "n_cap": 20, "seconds": 1}
     return {f"{b}_{w}": dict(v) for b in ("adder4", "pcgen") for w, v in (("drc", drc), ("lvs", lvs), ("pex", pex))}
 
@@ -104,6 +105,24 @@ def test_dirty_layout_check_fails(tmp_path, check):
         chain[check] = dict(chain[check], property_errors=1)
     text, ok = flow.verdict_table(KIT, chain, write_figures(tmp_path / "f"))
     assert not ok and "FAIL" in text
+
+
+@pytest.mark.parametrize("order", [False, None, "absent"], ids=["out_of_order", "not_checked", "absent"])
+def test_lvs_row_fails_unless_the_port_order_was_checked_and_held(tmp_path, order):
+    """An LVS step that matched by names but whose .subckt line is out of the pin table's order, or whose order was
+    not checked (no pin table, or a result without the field), is a FAIL row."""
+    chain = clean_chain()
+    text, _ = flow.verdict_table(KIT, chain, write_figures(tmp_path / "f"))
+    row = next(line for line in text.splitlines() if line.startswith("LVS adder4"))
+    assert row.rstrip().endswith("PASS") and "ports in order" in row, row
+    if order == "absent":
+        del chain["adder4_lvs"]["ports_in_order"]
+    else:
+        chain["adder4_lvs"]["ports_in_order"] = order
+    text, ok = flow.verdict_table(KIT, chain, write_figures(tmp_path / "f"))
+    row = next(line for line in text.splitlines() if line.startswith("LVS adder4"))
+    assert not ok and row.rstrip().endswith("FAIL"), row
+    assert ("OUT OF ORDER" if order is False else "NOT CHECKED") in row, row
 
 
 def test_second_call_is_reused_and_a_changed_input_reruns(tmp_path):
