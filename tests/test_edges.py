@@ -109,3 +109,98 @@ def test_ngspice_value_that_is_not_a_number_is_an_error(line, name):
 def test_ngspice_words_that_start_like_inf_are_not_errors():
     from odp.bench import ngspice as ng
     assert ng.parse("mode = information\nx = 2")[2] == []
+
+
+# --- a check that cannot run fails (issue 33, part): garbled, truncated or foreign reports ----------------------
+def test_magic_drc_report_is_read_only_when_complete():
+    from odp.signoff.sky130 import magic_drc_counts
+    ok = "ERR Metal1 spacing < 0.14um (met1.2)\nERR Metal1 spacing < 0.14um (met1.2)\nERR Poly width (poly.1a)\nDONE 3\n"
+    assert magic_drc_counts(ok) == {"met1.2": 2, "poly.1a": 1}
+    assert magic_drc_counts("DONE 0\n") == {}
+    for bad, why in [("", "did not finish"), ("ERR x (a.1)\n", "did not finish"),           # missing / truncated
+                     ("ERR x (a.1)\nDONE 2\n", "DONE 2 but 1"), ("ERR x (a.1)\nDONE 0\n", "DONE 0 but 1"),
+                     ("Error: x (a.1)\nDONE 1\n", "unparsed line"), ("DONE 0\nERR x (a.1)\n", "did not finish")]:
+        with pytest.raises(RuntimeError, match=why):
+            magic_drc_counts(bad)
+
+
+def test_magic_antenna_log_every_violation_parsed():
+    from odp.signoff.sky130 import antenna_counts
+    one = "Antenna violation detected at plane metal3\nEffective antenna ratio 511.2 > limit 400\n"
+    assert antenna_counts("antennacheck finished\n") == {}
+    assert antenna_counts(one * 2) == {"antenna metal3 (ratio > 400)": 2}
+    other = "Antenna violation detected at plane metal2 (ratio 420 above 400)\n"        # another format
+    with pytest.raises(RuntimeError, match="2 violations printed, 1 parsed"):
+        antenna_counts(one + other)
+
+
+def _lyrdb(path, cell: str, items: int):
+    import klayout.rdb as rdb
+    db = rdb.ReportDatabase("t")
+    db.top_cell_name = cell
+    c = db.create_cell(cell)
+    cat = db.create_category("M1.b")
+    for _ in range(items):
+        db.create_item(c.rdb_id(), cat.rdb_id())
+    db.save(str(path))
+    return path
+
+
+def test_klayout_report_of_another_cell_or_garbled_is_an_error(tmp_path):
+    from odp.signoff.result import count_lyrdb
+    assert count_lyrdb(_lyrdb(tmp_path / "a.lyrdb", "adder4", 2), "adder4") == {"M1.b": 2}
+    assert count_lyrdb(_lyrdb(tmp_path / "b.lyrdb", "adder4", 0), "adder4") == {}
+    with pytest.raises(RuntimeError, match="not 'pcgen'"):
+        count_lyrdb(tmp_path / "b.lyrdb", "pcgen")                   # a clean report of another cell
+    with pytest.raises(RuntimeError, match="missing or empty"):
+        count_lyrdb(tmp_path / "none.lyrdb", "adder4")
+    (tmp_path / "e.lyrdb").write_text("")
+    with pytest.raises(RuntimeError, match="missing or empty"):
+        count_lyrdb(tmp_path / "e.lyrdb", "adder4")
+    text = (tmp_path / "a.lyrdb").read_text()
+    (tmp_path / "t.lyrdb").write_text(text[: len(text) // 2])      # truncated
+    with pytest.raises(RuntimeError):
+        count_lyrdb(tmp_path / "t.lyrdb", "adder4")
+
+
+def test_no_deck_run_is_never_clean():
+    from odp.signoff import SignoffResult
+    from odp.signoff.flow import _drc_dict
+    from odp.signoff.result import DrcResult
+    assert _drc_dict([])["clean"] is False and SignoffResult([], None).clean is False
+    assert _drc_dict([DrcResult("d", True)])["clean"] is True and SignoffResult([DrcResult("d", True)], None).clean
+    # one deck dirty among clean ones, in each place
+    for i in range(3):
+        ds = [DrcResult(f"d{j}", j != i, {} if j != i else {"r": 1}) for j in range(3)]
+        assert _drc_dict(ds)["clean"] is False and SignoffResult(ds, None).clean is False
+
+
+@pytest.mark.parametrize("n_res,n_cap,ok", [(10, 10, True), (10, 0, False), (0, 10, False), (0, 0, False)])
+def test_pex_needs_both_r_and_c(n_res, n_cap, ok):
+    from odp.signoff.flow import pex_ok, signoff_rows
+    assert pex_ok({"n_res": n_res, "n_cap": n_cap}) is ok
+    rows = signoff_rows(odp.kit("sky130"), {"adder4_pex": {"tool": "magic", "n_res": n_res, "n_cap": n_cap}})
+    assert next(r for r in rows if r[0] == "PEX adder4")[-1] == ("PASS" if ok else "FAIL")
+
+
+@pytest.mark.parametrize("drop", ["none", "antenna", "density_line", "density_table", "report"])
+def test_sg13g2_drc_proves_each_deck_ran(monkeypatch, tmp_path, drop):
+    """run_drc.py's log must show the antenna deck and, with density, the density deck and its table; a run that
+    wrote no report or skipped a deck is an error, never a clean result (the runner itself is stubbed here)."""
+    import subprocess
+
+    from odp.signoff import sg13g2
+    log = ["Completed running Main checks.", "Completed running Antenna checks.",
+           "Completed running Density checks.", "Memory Usage (1K) : Metal1     Density % = 40.00%  [Min = 35.00%]"]
+    keep = {"antenna": [0, 2, 3], "density_line": [0, 1, 3], "density_table": [0, 1, 2]}.get(drop, [0, 1, 2, 3])
+
+    def fake(cmd, outdir, name):
+        if drop != "report":
+            _lyrdb(outdir / "cellx_cellx_full.lyrdb", "cellx", 0)
+        return subprocess.CompletedProcess(cmd, 0, "\n".join(log[i] for i in keep), "")
+    monkeypatch.setattr(sg13g2, "_run", fake)
+    if drop == "none":
+        assert sg13g2.drc(tmp_path / "x.gds", "cellx", tmp_path / "drc", density=True)[0].clean
+    else:
+        with pytest.raises(RuntimeError):
+            sg13g2.drc(tmp_path / "x.gds", "cellx", tmp_path / "drc", density=True)

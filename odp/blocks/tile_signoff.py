@@ -21,8 +21,9 @@ class TileSignoff:
 
     @property
     def clean(self) -> bool:
-        return (all(d.clean for d in self.drc) and self.lvs.match and self.lvs.ports_in_order is True
-                and self.pex is not None)
+        return (bool(self.drc) and all(d.clean for d in self.drc) and self.lvs.match
+                and self.lvs.ports_in_order is True
+                and self.pex is not None and self.pex.n_res > 0 and self.pex.n_cap > 0)
 
 
 def signoff(k, gds: Path, spice: Path, cell: str, outdir: Path, *, pins: list[str], pex: bool = True) -> TileSignoff:

@@ -15,7 +15,8 @@ class SignoffResult:
 
     @property
     def clean(self) -> bool:
-        return all(d.clean for d in self.drc) and (self.lvs is None or self.lvs.match)
+        # no deck run is no check: never clean
+        return bool(self.drc) and all(d.clean for d in self.drc) and (self.lvs is None or self.lvs.match)
 
     def table(self) -> str:
         rows = []

@@ -134,7 +134,7 @@ def step(stamps: Stamps, label: str, name: str, key: str, fn, log=_say, run: boo
 # ------------------------------------------------------------------------------- layout + sign-off
 def _drc_dict(ds) -> dict:
     return {"decks": [{"deck": d.deck, "clean": d.clean, "errors": d.errors_by_rule, "seconds": d.seconds}
-                      for d in ds], "clean": all(d.clean for d in ds)}
+                      for d in ds], "clean": bool(ds) and all(d.clean for d in ds)}     # no deck run: not clean
 
 
 def tile_drc(k, gds: Path, cell: str, outdir: Path) -> list:
@@ -224,7 +224,7 @@ def layout_chain(kit: str, profile: str, src: str, log=_say, run: bool = True) -
                  "seconds": px.seconds}
             if blk == "adder4":     # adder_bench.run(kit_dir=out) reads the extracted netlist's path here
                 (out / "pex_netlist.txt").write_text(str(px.netlist) + "\n")
-            return d, px.n_res + px.n_cap > 0
+            return d, pex_ok(d)
         key = inputs_hash({"blk": blk}, (gds, sp), src=src)
         names = (("DRC (full deck, antenna, density)", "drc", drc),
                  ("LVS (pins, port order, sizes)", "lvs", lvs), ("R+C extraction", "pex", pex))
@@ -463,6 +463,11 @@ SIGNOFF_CHECKS = (("adder4", "drc"), ("adder4", "lvs"), ("adder4", "pex"), ("pcg
                   ("pcgen", "pex"))
 
 
+def pex_ok(r: dict) -> bool:
+    """An R+C extraction holds both: resistors without capacitors (or the reverse) is a failed extraction."""
+    return r.get("n_res", 0) > 0 and r.get("n_cap", 0) > 0
+
+
 def signoff_rows(k, chain: dict) -> list[tuple]:
     """Rows for the layout checks: (row, condition, measured, limit, brief, margin, verdict); a DRC row names
     its decks and counts the antenna and density errors apart."""
@@ -488,7 +493,7 @@ def signoff_rows(k, chain: dict) -> list[tuple]:
                          "match with pins, port order and sizes", "-", "PASS" if lvs_ok(r) else "FAIL"))
         else:
             rows.append((name, r["tool"], f"{r['n_res']} R, {r['n_cap']} C", "R+C netlist", "R+C extraction", "-",
-                         "PASS" if r["n_res"] + r["n_cap"] > 0 else "FAIL"))
+                         "PASS" if pex_ok(r) else "FAIL"))
     return rows
 
 

@@ -114,10 +114,20 @@ def table(rows: list[tuple[str, str, str]]) -> str:
     return "\n".join(lines)
 
 
-def count_lyrdb(path: Path) -> dict[str, int]:
-    """Items per category of a KLayout report database (quotes stripped from the names)."""
+def count_lyrdb(path: Path, cell: str) -> dict[str, int]:
+    """Items per category of a KLayout report database (quotes stripped from the names). The report must exist,
+    load, and be the report of `cell` (its top cell): a report of another cell says nothing of this one, so it is
+    an error, never an empty (clean) count."""
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise RuntimeError(f"KLayout report {path}: missing or empty")
     db = rdb.ReportDatabase("")
-    db.load(str(path))
+    try:
+        db.load(str(path))
+    except Exception as e:              # a truncated or foreign file: KLayout's reader raises
+        raise RuntimeError(f"KLayout report {path}: unreadable ({str(e).splitlines()[0][:120]})") from None
+    if db.top_cell_name != cell:
+        raise RuntimeError(f"KLayout report {path}: a report of cell {db.top_cell_name!r}, not {cell!r}")
     out: dict[str, int] = {}
     for item in db.each_item():
         cat = db.category_by_id(item.category_id())

@@ -74,7 +74,13 @@ def drc(gds: Path, cell: str, outdir: Path, density: bool = False, run_mode: str
     # the antenna deck must have run: a clean report cannot show it, the runner's log does
     if "Completed running Antenna checks" not in p.stdout + p.stderr:
         raise RuntimeError(f"run_drc.py did not run the antenna deck in {outdir}; see drc.log")
-    errors = count_lyrdb(reports[0])
+    # the density deck must have run when asked: the runner's closing line for it and the deck's own density table
+    # (one 'Density % =' line per layer, Metal1 among them); the runner merges its report into *_full.lyrdb
+    log = p.stdout + p.stderr
+    if density and ("Completed running Density checks" not in log
+                    or not re.search(r"Metal1\s+Density % =", log)):
+        raise RuntimeError(f"run_drc.py did not run the density deck in {outdir}; see drc.log")
+    errors = count_lyrdb(reports[0], cell)
     deck = "klayout run_drc.py (full deck + antenna" + (" + density)" if density else ")")
     return [DrcResult(deck, not errors, errors, reports[0], time.perf_counter() - t0)]
 

@@ -80,16 +80,28 @@ puts $f "DONE $n"
 close $f
 """
     _magic(script, run)
-    text = rpt.read_text() if rpt.exists() else ""
-    if not re.search(r"^DONE \d+$", text, re.M):
-        raise RuntimeError(f"Magic DRC did not finish; see {run / 'magic.log'}")
-    counts: dict[str, int] = {}
-    for line in text.splitlines():
-        if line.startswith("ERR "):
-            m = re.search(r"\(([^()]+)\)\s*$", line)       # the rule id Magic prints in brackets
-            key = m.group(1) if m else line[4:].strip()
-            counts[key] = counts.get(key, 0) + 1
+    counts = magic_drc_counts(rpt.read_text() if rpt.exists() else "", run / "magic.log")
     return DrcResult("magic drc(full)", not counts, counts, rpt, time.perf_counter() - t0)
+
+
+def magic_drc_counts(text: str, where="Magic DRC") -> dict[str, int]:
+    """Errors per rule from our Magic DRC report: one 'ERR <why>' line per error box, then 'DONE <n>'. The run
+    counts only when the DONE line is there, is the last line, and n equals the ERR lines read; any other line is
+    unparsed and refused (a report in another format is never read as clean)."""
+    lines = [ln for ln in text.splitlines() if ln.strip()]
+    if not lines or not re.fullmatch(r"DONE \d+", lines[-1]):
+        raise RuntimeError(f"Magic DRC did not finish (no closing 'DONE n' line); see {where}")
+    counts: dict[str, int] = {}
+    for line in lines[:-1]:
+        if not line.startswith("ERR "):
+            raise RuntimeError(f"Magic DRC report: unparsed line {line[:80]!r}; see {where}")
+        m = re.search(r"\(([^()]+)\)\s*$", line)       # the rule id Magic prints in brackets
+        key = m.group(1) if m else line[4:].strip()
+        counts[key] = counts.get(key, 0) + 1
+    n = int(lines[-1].split()[1])
+    if n != sum(counts.values()):
+        raise RuntimeError(f"Magic DRC report: DONE {n} but {sum(counts.values())} ERR lines; see {where}")
+    return counts
 
 
 def _klayout_drc(gds: Path, cell: str, outdir: Path, threads: int = 1) -> DrcResult:
@@ -136,6 +148,20 @@ def antenna_violations(log: str) -> list[tuple[str, float, float]]:
     return [(m.group(1), float(m.group(2)), float(m.group(3))) for m in _ANT.finditer(log)]
 
 
+def antenna_counts(log: str, where="Magic antenna check") -> dict[str, int]:
+    """Violations per plane and limit; every 'Antenna violation detected' line must parse with its ratio line,
+    or the log is refused (a violation printed in another format is never a zero)."""
+    seen = len(re.findall(r"Antenna violation detected", log))
+    parsed = antenna_violations(log)
+    if seen != len(parsed):
+        raise RuntimeError(f"Magic antenna check: {seen} violations printed, {len(parsed)} parsed; see {where}")
+    counts: dict[str, int] = {}
+    for plane, _ratio, limit in parsed:
+        key = f"antenna {plane} (ratio > {limit:g})"
+        counts[key] = counts.get(key, 0) + 1
+    return counts
+
+
 def antenna(gds: Path, cell: str, outdir: Path) -> DrcResult:
     """Magic's antenna check on a flattened copy of `cell` (it checks the nets of one extracted cell: the
     hierarchy would hide a gate in a child from the metal its parent draws on the same net)."""
@@ -160,10 +186,7 @@ puts "ODP ANTENNA DONE"
     log = p.stdout + p.stderr
     if "antennacheck finished" not in log or "ODP ANTENNA DONE" not in log:
         raise RuntimeError(f"Magic antenna check did not finish; see {run / 'magic.log'}")
-    counts: dict[str, int] = {}
-    for plane, _ratio, limit in antenna_violations(log):
-        key = f"antenna {plane} (ratio > {limit:g})"
-        counts[key] = counts.get(key, 0) + 1
+    counts = antenna_counts(log, run / "magic.log")
     return DrcResult("magic antennacheck (flattened)", not counts, counts, run / "magic.log", time.perf_counter() - t0)
 
 
@@ -188,7 +211,7 @@ def density_deck(gds: Path, cell: str, outdir: Path) -> DrcResult:
     if not rpt.exists() or len(shares) < 6 or len(ok) != len(shares):
         raise RuntimeError(f"sky130 density deck did not measure {cell} (a prBoundary 235/4 is needed; shares read: "
                            f"{shares}); see {run / 'density.log'}")
-    counts = count_lyrdb(rpt)
+    counts = count_lyrdb(rpt, cell)
     return DrcResult("klayout met_min_ca_density.lydrc", not counts, counts, rpt, time.perf_counter() - t0)
 
 
