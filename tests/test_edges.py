@@ -204,3 +204,41 @@ def test_sg13g2_drc_proves_each_deck_ran(monkeypatch, tmp_path, drop):
     else:
         with pytest.raises(RuntimeError):
             sg13g2.drc(tmp_path / "x.gds", "cellx", tmp_path / "drc", density=True)
+
+
+def test_diode_spacers_need_both_the_layer_and_its_rule():
+    """A mutation survivor of issue 33 ('and' -> 'or' in the filter): a kit with a layer but no rule for it, and a
+    rule for a layer it does not draw, keeps neither; both real kits keep diff and met1."""
+    from types import SimpleNamespace
+
+    from odp.primitives.diode_row import spacing_rules
+    fake = SimpleNamespace(layers={"diff": 1, "met1": 2, "nsd": 3}, rules={"diff.space": 1, "met1.space": 1,
+                                                                          "li.space": 1})
+    assert spacing_rules(fake) == [("diff", "diff.space"), ("met1", "met1.space")]
+    for kn in ("sky130", "ihp-sg13g2"):
+        got = dict(spacing_rules(odp.kit(kn)))
+        assert {"diff", "met1"} <= set(got)
+
+
+@pytest.mark.parametrize("what,no_pex,ok", [
+    ("clean", False, True), ("clean", True, True), ("no_pex_result", False, False), ("no_pex_result", True, True),
+    ("r_only", False, False), ("c_only", False, False), ("drc_dirty", True, False), ("no_deck", True, False),
+    ("lvs_mismatch", True, False), ("ports_unchecked", True, False)])
+def test_make_adder4_exit_status(monkeypatch, tmp_path, what, no_pex, ok):
+    """`make adder4` (odp.blocks.adder4 main) exits 0 only on a clean tile: every term of the verdict alone fails it
+    (a mutation survivor of issue 33: the verdict's 'or' turned into 'and'). The sign-off run itself is stubbed."""
+    from odp.blocks import adder4 as a4
+    from odp.blocks import tile_signoff as ts
+    from odp.signoff.result import DrcResult, LvsResult, PexResult
+    drc = [] if what == "no_deck" else [DrcResult("d1", True), DrcResult("d2", what != "drc_dirty",
+                                                                          {"r": 1} if what == "drc_dirty" else {})]
+    lvs = LvsResult("t", what != "lvs_mismatch", ports_in_order=None if what == "ports_unchecked" else True)
+    pex = None if what == "no_pex_result" else PexResult("p", tmp_path / "n.spice", 0 if what == "c_only" else 5,
+                                                        0 if what == "r_only" else 5)
+    monkeypatch.setattr(ts, "signoff", lambda *a, **kw: ts.TileSignoff(drc, lvs, pex, {}))
+    monkeypatch.setattr(a4, "adder4", lambda k: type("R", (), {
+        "write": lambda self, out: (tmp_path / "a.gds", tmp_path / "a.spice"), "name": "adder4",
+        "params": {"gates": 1, "buffers": 0}})())
+    (tmp_path / "out").mkdir()
+    argv = ["--kit", "sky130", "--out", str(tmp_path / "out")] + (["--no-pex"] if no_pex else [])
+    assert a4.main(argv) == (0 if ok else 1)

@@ -264,7 +264,7 @@ def main(argv=None) -> int:
         s = signoff(k, gds, sp, r.name, out / "signoff", pins=pin_table(), pex=not a.no_pex)
         times.update(s.seconds)
         print(table(s))
-        ok = all(d.clean for d in s.drc) and s.lvs.match and (a.no_pex or s.pex is not None)
+        ok = s.verdict(need_pex=not a.no_pex)
         if s.pex:
             (out / "pex_netlist.txt").write_text(str(s.pex.netlist) + "\n")
     (out / "timing.json").write_text(json.dumps({"kit": k.name, "seconds": times, "clean": ok}, indent=1))

@@ -21,9 +21,14 @@ class TileSignoff:
 
     @property
     def clean(self) -> bool:
+        return self.verdict(need_pex=True)
+
+    def verdict(self, need_pex: bool) -> bool:
+        """Every DRC deck ran and is clean, LVS matches with the port order, and (need_pex) an R+C extraction with
+        both R and C; a run asked not to extract is judged on DRC and LVS alone."""
+        pex_ok = self.pex is not None and self.pex.n_res > 0 and self.pex.n_cap > 0
         return (bool(self.drc) and all(d.clean for d in self.drc) and self.lvs.match
-                and self.lvs.ports_in_order is True
-                and self.pex is not None and self.pex.n_res > 0 and self.pex.n_cap > 0)
+                and self.lvs.ports_in_order is True and (pex_ok or not need_pex))
 
 
 def signoff(k, gds: Path, spice: Path, cell: str, outdir: Path, *, pins: list[str], pex: bool = True) -> TileSignoff:

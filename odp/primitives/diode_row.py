@@ -24,6 +24,12 @@ from odp.primitives.guard_ring import draw_ring
 _SPACING = {"diff": "diff.space", "li": "li.space", "met1": "met1.space", "nsd": "implant.space"}
 
 
+def spacing_rules(k: Kit) -> list[tuple[str, str]]:
+    """(layer, rule) pairs kept between neighbouring diodes: those whose layer the kit draws AND whose rule it has
+    (a layer without its rule, or a rule for a layer the kit lacks, has nothing to keep)."""
+    return [(lay, r) for lay, r in _SPACING.items() if lay in k.layers and r in k.rules]
+
+
 def diode_row(k: Kit, name: str, nets: list[str]) -> Circuit:
     """One antenna diode per net in `nets` (left to right), each cathode on a met2 track; pins: the nets, B (ring)."""
     require(isinstance(nets, (list, tuple)) and 1 <= len(nets) <= 16 and len(set(nets)) == len(nets)
@@ -32,7 +38,7 @@ def diode_row(k: Kit, name: str, nets: list[str]) -> Circuit:
     top = ly.create_cell(name)
     tw = track_width(k)
     pitch = k.snap_up(tw + k.rule("met2.space"))
-    spacers = [(lay, r) for lay, r in _SPACING.items() if lay in k.layers and r in k.rules]
+    spacers = spacing_rules(k)
     x, prev_right, placed = 0.0, {}, []
     body: list[str] = []
     for i, net in enumerate(nets):
