@@ -1,5 +1,6 @@
 """ECRL truth-table bench (ngspice, four-phase sine clocks, inputs driven by ECRL buffers): every gate at the
-CI corners on the schematic, the extracted buffer, and planted fault (b) netlist half."""
+CI corners on the schematic, the extracted buffer, and planted fault (b) netlist half (a copy of the buffer's
+netlist with P1's gate floating or tied to pc, tests/planted.py)."""
 from __future__ import annotations
 
 import json
@@ -7,6 +8,7 @@ import json
 import pytest
 
 import odp
+import planted
 from odp.bench import ecrl_bench as eb
 from odp.cells import ecrl
 from odp.spec import load_figures
@@ -40,11 +42,19 @@ def test_truth_table_short_profile(kit, gate, cond, tmp_path):
     assert json.loads(p.read_text())["schema"] == "odp-figure/1"
 
 
+# planted fault (b), netlist half: P1's gate (the cross-coupled PMOS on out, gate outb) left unconnected (1 TΩ
+# to vss keeps the matrix regular), or tied to its source pc so that P1 never turns on
+PGATE = {"pgate_float": ("pfloat", "vss"), "pgate_tied": ("pc", None)}
+
+
 @pytest.mark.parametrize("kit", KITS)
-@pytest.mark.parametrize("fault", ["pgate_float", "pgate_tied"])
+@pytest.mark.parametrize("fault", sorted(PGATE))
 def test_buffer_with_broken_cross_coupled_pmos_fails(kit, fault, tmp_path):
     k = odp.kit(kit)
-    r = eb.run(k, "buf", [eb.S1[k.name][1]], fault=fault, outdir=tmp_path)[0]
+    good = ecrl.subckt_text(k, ecrl.topology("buf"), ecrl.size_for(k), "buf")
+    bad = planted.rewire_gate(good, "buf", "XP1", *PGATE[fault])
+    assert bad != good
+    r = eb.run(k, "buf", [eb.S1[k.name][1]], netlist=bad, source=fault, outdir=tmp_path)[0]
     assert not r.ok and r.failures
 
 

@@ -1,5 +1,6 @@
 """ECRL gate library: networks, the fixed-height tile, DRC (full decks) + LVS (pins, W/L) on both kits,
-abutment, and planted fault (b) layout half: an opened cross-coupled PMOS gate must fail LVS."""
+abutment, and planted fault (b) layout half: an opened cross-coupled PMOS gate must fail LVS (the buffer drawn by
+a copy of the package patched with tests/cases/faults/b_open_pmos_gate_riser.patch)."""
 from __future__ import annotations
 
 import math
@@ -7,6 +8,7 @@ import math
 import pytest
 
 import odp
+import planted
 from odp.cells import ecrl, tile
 
 KITS = ["sky130", "ihp-sg13g2"]
@@ -94,9 +96,12 @@ def test_drc_clean_and_lvs_match(kit, name, tmp_path):
 @pytest.mark.parametrize("kit", KITS)
 def test_open_cross_coupled_pmos_gate_fails_lvs(kit, tmp_path):
     k = odp.kit(kit)
-    g = ecrl.draw(k, "buf", open_gate="P1", cell_name="ecrl_buf_open")
-    gds, sp = g.write(tmp_path)
-    r = k.signoff.lvs(gds, g.cell.name, sp, tmp_path / "lvs")
+    tree = planted.patched_tree("b_open_pmos_gate_riser", tmp_path / "src")
+    with planted.patched_odp(tree) as bug:
+        from odp.cells import ecrl as bug_ecrl
+        gds, _ = bug_ecrl.draw(bug.kit(kit), "buf", cell_name="ecrl_buf_open").write(tmp_path / "open")
+    _, sp = ecrl.draw(k, "buf", cell_name="ecrl_buf_open").write(tmp_path / "ref")    # the product's schematic
+    r = k.signoff.lvs(gds, "ecrl_buf_open", sp, tmp_path / "lvs")
     assert not r.match, r.messages
 
 

@@ -11,6 +11,7 @@ import math
 import pytest
 
 import odp.kit  # noqa: F401
+import planted
 from odp import sizing, spec
 from odp.bench import pcgen_bench as pb
 from odp.blocks import pcgen as pg
@@ -110,7 +111,17 @@ def test_efficiency_and_planted_fault_a(sized, tmp_path):
     assert r["zvs_v"] < 0.1 * d.v_peak                       # switches close on a discharged node
     assert r["p_gd_w"] > 0 and r["p_dc_w"] > 0 and r["p_core_w"] > 0
     assert r["eff"] >= lim, f"S5 {r['eff']:.3f} < {lim}"
-    bad = pb.simulate(k, d, "pcgen_fault_a", w_scale=0.25, periods=PERIODS_T)
+    # planted fault (a): the same bench on a copy of the package whose netlist draws every driver switch at a
+    # quarter of the design's width (tests/cases/faults/a_quarter_width_switches.patch)
+    tree = planted.patched_tree("a_quarter_width_switches", tmp_path / "src")
+    with planted.patched_odp(tree) as bug:
+        from odp.bench import pcgen_bench as bug_pb
+        from odp.blocks import pcgen as bug_pg
+        kb = bug.kit(k.name)
+        bad = bug_pb.simulate(kb, d, "pcgen_fault_a", periods=PERIODS_T)
+        sw = [ln for ln in bug_pg.subckt_lines(kb, d)[1] if ln.split()[0].upper().endswith("SW1")]
+    good_sw = [ln for ln in pg.subckt_lines(k, d)[1] if ln.split()[0].upper().endswith("SW1")]
+    assert len(sw) == len(good_sw) == 1 and sw != good_sw, (sw, good_sw)     # the copy's switch is not the design's
     assert bad["eff"] < lim, f"quarter-width switches still give {bad['eff']:.3f}"
     # the checker must say so: write the fault's figure and hold it against the table
     cond = {"f_hz": 13.56e6, "q": 100, "corner": "tt", "temp_c": k.temp_c[1], "supply_v": k.supply_v[1]}

@@ -1,12 +1,16 @@
 """Planted faults on the REAL blocks (issue 7), each on a copy of the adder tile (odp.blocks.adder4) or of the
 generator (odp.blocks.pcgen_layout), each failing unless the named check catches it. One block built per
-kit per module (module fixtures). Helpers: odp.signoff.faults.
+kit per module (module fixtures). Every fault is a deliberate test bug applied to a copy, never a switch in the
+product: a patch (tests/cases/faults/*.patch) applied to a copy of the package, or an edit of a copy of the
+block's layout or netlist (helpers: tests/planted.py).
 
 Where the rest of the fault matrix lives (not repeated here):
-  (a) quarter-width driver switches -> S5 below its limit and the spec checker says FAIL:
-      tests/test_pcgen.py::test_efficiency_and_planted_fault_a (netlist half of (e) too: the same mis-sized switch)
+  (a) quarter-width driver switches (a_quarter_width_switches.patch) -> S5 below its limit and the spec checker
+      says FAIL: tests/test_pcgen.py::test_efficiency_and_planted_fault_a (netlist half of (e) too: the same
+      mis-sized switch)
   (b) cell level: tests/test_ecrl_cells.py::test_open_cross_coupled_pmos_gate_fails_lvs,
-      tests/test_ecrl_bench.py::test_buffer_with_broken_cross_coupled_pmos_fails; adder level: below
+      tests/test_ecrl_bench.py::test_buffer_with_broken_cross_coupled_pmos_fails; adder level: below (layout
+      half: one buffer of the tile drawn by a copy of the package patched with b_open_pmos_gate_riser.patch)
   (c), (f) on device harnesses: tests/test_*_signoff_faults.py; on the adder tile: below
   (d) on a primitive: tests/test_primitives.py; on the generator: below
   (g) adder tile, both kits: below
@@ -26,12 +30,11 @@ import numpy as np
 import pytest
 
 import odp
+import planted
 from odp.bench import adder_bench as ab
 from odp.bench import ngspice as ng
 from odp.blocks import pcgen_layout as pl
-from odp.cells import ecrl
 from odp.primitives import ring_is_continuous
-from odp.signoff import faults
 
 A = importlib.import_module("odp.blocks.adder4")
 BUILD = Path(__file__).resolve().parents[1] / "build"
@@ -65,13 +68,16 @@ def _write(ly, cell, d: Path) -> Path:
 
 
 # ------------------------------------------------------------------------------------------ adder
-def test_b_open_pmos_gate_in_one_adder_buffer_fails_lvs(adder):
+def test_b_open_pmos_gate_in_one_adder_buffer_fails_lvs(adder, tmp_path):
     k, r, gds, sp, out = adder
     ly = r.layout.dup()
     gate = odp.ecrl.gate(k, "buf")          # keep the Gate: it owns the layout its cell lives in
     buf = gate.cell.name
-    opened = ecrl.draw(k, "buf", open_gate="P1", cell_name=f"{buf}_open")
-    inst = faults.swap_one_instance(ly, ly.cell(r.name), buf, opened.cell)
+    tree = planted.patched_tree("b_open_pmos_gate_riser", tmp_path / "src")
+    with planted.patched_odp(tree) as bug:
+        from odp.cells import ecrl as bug_ecrl
+        opened = bug_ecrl.draw(bug.kit(k.name), "buf", cell_name=f"{buf}_open")   # keep the Gate: it owns the layout
+    inst = planted.swap_one_instance(ly, ly.cell(r.name), buf, opened.cell)
     bad = _write(ly, r.name, out / "b_open_gate")
     res = k.signoff.lvs(bad, r.name, sp, out / "b_open_gate" / "lvs")
     assert not res.match, f"LVS matched with P1's gate open in the buffer at {inst}"
@@ -82,7 +88,7 @@ def test_b_open_pmos_gate_in_one_adder_buffer_fails_patterns(adder):
     text, pins = ab.dut_text(k, out, extracted=False)
     gate = odp.ecrl.gate(k, "buf")
     buf = gate.cell.name
-    bad = faults.open_gate_in_instance(text, buf, "XP1", BUF_INSTANCE)
+    bad = planted.open_gate_in_instance(text, buf, "XP1", BUF_INSTANCE)
     assert bad != text and f"{BUF_INSTANCE} " in bad and f"{buf}_open" in bad
     v = ab.S1[k.name][0]
     deck, seq = ab.deck(k, bad, pins, v, npat=8)
@@ -98,7 +104,7 @@ def test_c_cut_metal_spacing_in_adder_fails_drc(adder):
     top = ly.cell(r.name)
     wires = [b for net in sorted(r.wires) for lay, b in r.wires[net] if lay == "met2"]
     gap = k.snap(k.rule("met2.space") - 2 * k.grid_um)
-    t, nb = faults.tongue(k, ly, top, "met2", wires, gap)
+    t, nb = planted.tongue(k, ly, top, "met2", wires, gap)
     bad = _write(ly, r.name, out / "c_spacing")
     res = k.signoff.drc(bad, r.name, out / "c_spacing" / "drc")
     rule = k.rule_id("met2.space")           # sky130 m2.2 (KLayout) / met2.2 (Magic), SG13G2 M2.b
@@ -114,7 +120,7 @@ def test_f_short_in_adder_fails_lvs(adder):
     ly = r.layout.dup()
     top = ly.cell(r.name)
     wires = [b for net in sorted(r.wires) for lay, b in r.wires[net] if lay == "met2"]
-    t, nb = faults.tongue(k, ly, top, "met2", wires, -k.rule("met2.width"))   # runs into the neighbour
+    t, nb = planted.tongue(k, ly, top, "met2", wires, -k.rule("met2.width"))   # runs into the neighbour
     bad = _write(ly, r.name, out / "f_short")
     res = k.signoff.lvs(bad, r.name, sp, out / "f_short" / "lvs")
     assert not res.match, f"LVS matched with met2 {t} shorting into {nb}"
@@ -124,7 +130,7 @@ def test_g_open_in_adder_fails_lvs(adder):
     k, r, gds, sp, out = adder
     ly = r.layout.dup()
     lay, box = max(r.wires["C1_s0"], key=lambda w: w[1].area())
-    faults.cut_wire(ly, ly.cell(r.name), k.layer(ly, lay), box)
+    planted.cut_wire(ly, ly.cell(r.name), k.layer(ly, lay), box)
     bad = _write(ly, r.name, out / "g_open")
     res = k.signoff.lvs(bad, r.name, sp, out / "g_open" / "lvs")
     assert not res.match, f"LVS matched with the {lay} wire {box} of C1_s0 removed"
@@ -169,7 +175,7 @@ def test_d_deleted_ring_segment_in_generator(pcgen):
     assert cell is not None, f"{part.cell.name} is not in the generator's layout"
     ring = part.rings[0]
     assert ring_is_continuous(ly, cell, ring), "the ring of the real generator must be closed before the cut"
-    cut = faults.cut_ring(k, ly, cell, ring, "left")
+    cut = planted.cut_ring(k, ly, cell, ring, "left")
     chk = ring_is_continuous(ly, cell, ring)
     assert not chk, f"ring still reported closed with {cut} removed"
     assert any(k.extra["tap_stack"][0] in g for g in chk.gaps), chk.gaps

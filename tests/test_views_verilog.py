@@ -1,8 +1,8 @@
 """Verilog model of the ECRL adder (issue 8) in Icarus Verilog: the committed views/adder4.v is the
 generated model, the SPICE bench's 512 vectors (same function, same order) pass cycle for cycle, a
 missing power clock gives the documented outputs, planted wrong models (stuck carry, one cycle late,
-no recover to 00) are caught, and the schematic adder in ngspice shows the same results at the same
-PC1 peaks."""
+no recover to 00: patches tests/cases/faults/verilog_*.patch applied to a copy of the generated model) are
+caught, and the schematic adder in ngspice shows the same results at the same PC1 peaks."""
 from __future__ import annotations
 
 import re
@@ -11,6 +11,7 @@ from pathlib import Path
 import pytest
 
 import odp
+import planted
 from odp.bench.adder_bench import patterns
 from odp.views import built_block
 from odp.views import verilog as V
@@ -25,6 +26,11 @@ def _model(tmp: Path, text: str) -> Path:
     p = tmp / "adder4_model.v"
     p.write_text(text)
     return p
+
+
+def _planted(tmp: Path, name: str) -> Path:
+    """The model generated now, with the deliberate test bug tests/cases/faults/<name>.patch applied to a copy."""
+    return _model(tmp, planted.patched_text(name, "views/adder4.v", V.adder_verilog(), tmp / "src"))
 
 
 def test_committed_model_is_generated():
@@ -61,7 +67,7 @@ def test_missing_phase(clock, x_on_invalid):
 
 
 def test_planted_stuck_carry_is_caught(tmp_path):
-    bad = _model(tmp_path, V.adder_verilog({"carry0": 0}))
+    bad = _planted(tmp_path, "verilog_stuck_carry0")
     r = V.run_testbench(bad, tmp_path / "tb")
     assert r.errors > 0
     # carry0 stuck at 0 is wrong exactly when a0 + b0 + cin >= 2
@@ -72,22 +78,7 @@ def test_planted_stuck_carry_is_caught(tmp_path):
 def test_planted_one_cycle_late_is_caught(tmp_path):
     """A functionally correct adder whose results come one power-clock cycle late (four more buffer
     stages) must fail every checked peak that carries a result."""
-    text = V.adder_verilog().replace("module adder4 #(", "module adder4_core #(")
-    outs = [("S", 4), ("S_b", 4), ("COUT", 1), ("COUT_b", 1)]
-    stages = ["pc2", "pc3", "pc4", "pc1"]
-    w = ["module adder4 #(parameter X_ON_INVALID = 1) (input [3:0] A, A_b, B, B_b, input CIN, CIN_b,",
-         "  input pc1, pc2, pc3, pc4, output [3:0] S, S_b, output COUT, COUT_b);",
-         "  wire [3:0] s0, sb0; wire c0, cb0;",
-         "  adder4_core #(X_ON_INVALID) core (.A(A), .A_b(A_b), .B(B), .B_b(B_b), .CIN(CIN), .CIN_b(CIN_b),",
-         "    .pc1(pc1), .pc2(pc2), .pc3(pc3), .pc4(pc4), .S(s0), .S_b(sb0), .COUT(c0), .COUT_b(cb0));"]
-    for j, pc in enumerate(stages, 1):
-        w.append(f"  wire [3:0] s{j}, sb{j}; wire c{j}, cb{j};")
-        for i in range(4):
-            w.append(f"  ecrl_buf #(X_ON_INVALID) d{j}_{i} (.pc({pc}), .a(s{j-1}[{i}]), .ab(sb{j-1}[{i}]), "
-                     f".out(s{j}[{i}]), .outb(sb{j}[{i}]));")
-        w.append(f"  ecrl_buf #(X_ON_INVALID) d{j}_c (.pc({pc}), .a(c{j-1}), .ab(cb{j-1}), .out(c{j}), .outb(cb{j}));")
-    w += ["  assign S = s4; assign S_b = sb4; assign COUT = c4; assign COUT_b = cb4;", "endmodule"]
-    bad = _model(tmp_path, text + "\n".join(w) + "\n")
+    bad = _planted(tmp_path, "verilog_one_cycle_late")
     r = V.run_testbench(bad, tmp_path / "tb", npat=32)
     sums = [a + b + c for a, b, c in patterns(32)]
     # peak 1 (empty vs result 0), peak 33 (result 31 vs drained) and every peak where consecutive sums differ
@@ -101,10 +92,8 @@ def test_planted_one_cycle_late_is_caught(tmp_path):
 def test_planted_no_recover_is_caught(tmp_path):
     """A model whose gates hold their value instead of returning to 00 when the clock falls: fails the
     pc1-low check and, with pc2 missing, keeps showing stale sums."""
-    text = V.adder_verilog()
-    bad_text, n = re.subn(r"^\s*always @\(negedge pc\).*$", "", text, flags=re.M)
-    assert n == 3
-    bad = _model(tmp_path, bad_text)
+    bad = _planted(tmp_path, "verilog_no_recover")
+    assert len(re.findall(r"^\s*always @\(negedge pc\)", bad.read_text(), re.M)) == 0
     assert V.run_testbench(bad, tmp_path / "tb", npat=16).errors > 0
     assert V.run_testbench(bad, tmp_path / "tb2", npat=16, missing=2, stop_cycle=4).errors > 0
 

@@ -35,7 +35,6 @@ F_HZ = 13.56e6
 HI, LO = 0.8, 0.2          # valid-level thresholds as a fraction of the power-clock peak
 STEPS = 200               # max time step T/STEPS: energy within 1 % of T/400 (docs/cells.md), half the run time
 PHASES = ["pc1", "pc2", "pc3", "pc4"]
-FAULTS = (None, "pgate_float", "pgate_tied")
 
 # S1 supply ends per kit (spec/spec.json row S1) and CI corners: (corner, temp, supply)
 S1 = {"sky130": (1.4, 1.8), "ihp-sg13g2": (0.9, 1.2)}
@@ -54,7 +53,7 @@ class Result:
     temp_c: float
     v_peak: float
     f_hz: float
-    source: str                      # 'schematic', 'extracted', or a fault name
+    source: str                      # 'schematic', 'extracted', or the caller's name for its netlist
     ok: bool
     margin_v: float
     e_cycle_j: float                 # energy absorbed by the DUT from all its pins, per cycle
@@ -63,7 +62,7 @@ class Result:
     seconds: float = 0.0
 
 
-def _dut_subckt(k, gate: str, size, netlist: str | None, fault: str | None) -> tuple[str, list[str]]:
+def _dut_subckt(k, gate: str, size, netlist: str | None) -> tuple[str, list[str]]:
     """The DUT subcircuit text (named 'dut') and its pin order."""
     t = ecrl.topology(gate)
     if netlist is not None:
@@ -78,16 +77,8 @@ def _dut_subckt(k, gate: str, size, netlist: str | None, fault: str | None) -> t
         body = "\n".join(l for l in body.splitlines() if not l.strip().lower().startswith(".end ") and l.strip().lower() != ".end")
         return body + "\n", pins
     devs = ecrl.devices(t, ecrl.size_for(k, size))
-    extra = []
-    if fault == "pgate_float":       # P1's gate left unconnected (1 TΩ leak to vss keeps the matrix regular)
-        devs[0].g = "pfloat"
-        extra = ["Rfloat pfloat vss 1e12"]
-    elif fault == "pgate_tied":      # P1's gate tied to its source: P1 never turns on
-        devs[0].g = "pc"
-    elif fault is not None:
-        raise OdpInputError("fault", fault, ", ".join(str(f) for f in FAULTS))
     pins = ecrl.pins(t)
-    return "\n".join([f".subckt dut {' '.join(pins)}", *ecrl.sim_lines(k, devs), *extra, ".ends dut", ""]), pins
+    return "\n".join([f".subckt dut {' '.join(pins)}", *ecrl.sim_lines(k, devs), ".ends dut", ""]), pins
 
 
 def sequence(gate: str) -> list[dict[str, bool]]:
@@ -96,14 +87,14 @@ def sequence(gate: str) -> list[dict[str, bool]]:
 
 
 def deck(k, gate: str, supplies: list[float], *, corner: str = "tt", temp_c: float = 27.0, f_hz: float = F_HZ,
-         size=None, netlist: str | None = None, fault: str | None = None) -> tuple[str, list]:
+         size=None, netlist: str | None = None) -> tuple[str, list]:
     """The bench deck and the list of (cycle, inputs, expected) it checks."""
     t = ecrl.topology(gate)
     require(len(supplies) >= 1 and all(0.2 <= v <= 3.6 for v in supplies), "supplies", supplies, "0.2 .. 3.6 V each")
     T = 1.0 / f_hz
     seq = sequence(gate)
     n = len(seq)
-    dut, dut_pins = _dut_subckt(k, gate, size, netlist, fault)
+    dut, dut_pins = _dut_subckt(k, gate, size, netlist)
     drv = ecrl.subckt_text(k, ecrl.topology("buf"), ecrl.size_for(k), "ecrl_drv")
     lines = [f"* ECRL truth-table bench: {gate} on {k.name} {corner} {temp_c:g} C",
              *ng.model_lines(k, corner), f".temp {temp_c:g}", f".param vpk={supplies[0]:g}", drv, dut]
@@ -153,12 +144,14 @@ def deck(k, gate: str, supplies: list[float], *, corner: str = "tt", temp_c: flo
 
 
 def run(k, gate: str, supplies: list[float], *, corner: str = "tt", temp_c: float = 27.0, f_hz: float = F_HZ,
-        size=None, netlist: str | None = None, fault: str | None = None, source: str | None = None,
+        size=None, netlist: str | None = None, source: str | None = None,
         tag: str = "", outdir=None) -> list[Result]:
-    """Run the bench at each supply; one Result per supply."""
+    """Run the bench at each supply; one Result per supply. `netlist`: SPICE text whose last subcircuit is the
+    gate under test, in place of its schematic; `source`: the name its results and run folder carry (default
+    'extracted' with a netlist, 'schematic' without)."""
     text, checks = deck(k, gate, supplies, corner=corner, temp_c=temp_c, f_hz=f_hz, size=size,
-                        netlist=netlist, fault=fault)
-    src = source or (fault or ("extracted" if netlist else "schematic"))
+                        netlist=netlist)
+    src = source or ("extracted" if netlist else "schematic")
     name = f"ecrl_{gate}_{src}_{corner}_{temp_c:g}C{tag}"
     req = [f"e_{i}" for i in range(len(supplies))]
     t0 = time.monotonic()

@@ -139,25 +139,23 @@ def size(k, f_hz: float, q: float, v_peak: float | None = None, *, core: sizing.
 # ------------------------------------------------------------------------------------------------
 def deck(k, d: pg.Design, *, corner: str = "tt", temp_c: float | None = None, seed: int | None = None,
          delta_c: dict | None = None, periods: int = PERIODS, wave: Path | None = None,
-         w_scale: float = 1.0, netlist: Path | None = None, load: tuple | None = None, meas: int = MEAS) -> str:
+         netlist: Path | None = None, load: tuple | None = None, meas: int = MEAS) -> str:
     """Transient deck: generator + off-chip L/Rs + pad C + RC core per phase + timebase + code.
     `delta_c`: per-phase extra load C (F) standing for layout/placement imbalance.
-    `w_scale`: switch width scale (planted fault (a): 0.25).
     `netlist`: an extracted `pcgen` subcircuit (ports bound by name) in place of the schematic of `d`.
     `load`: (netlist lines, control lines, core power expression) in place of the RC core (`loop`); `meas`:
     the last periods measured."""
-    dd = d.with_(w_sw_um=k.snap(d.w_sw_um * w_scale), nf_sw=max(1, round(d.nf_sw * w_scale))) if w_scale != 1 else d
     T = 1 / d.f_hz
     tr = T / 200
     temp = k.temp_c[1] if temp_c is None else temp_c
     models = ng.model_lines(k, mm_corner(k, corner), mismatch=True) if seed is not None else ng.model_lines(k, corner)
-    pins, _ = pg.subckt_lines(k, dd)
+    pins, _ = pg.subckt_lines(k, d)
     conn = {p: p for p in pins}
     conn["vss"] = "0"
     for i, p in enumerate(pg.PHASES):
         for b in range(d.trim_bits):
             conn[f"d{p[-1]}_{b}"] = "vdd" if (d.code[i] >> b) & 1 else "0"
-    gen, ports = pg.schematic(k, dd), pins
+    gen, ports = pg.schematic(k, d), pins
     if netlist is not None:
         gen, ports = f".include {Path(netlist).resolve()}", [p.lower() for p in extracted_ports(netlist)]
     L = [f"* pcgen bench {d.kit} F={d.f_hz:g} Q={d.q:g}", *models, gen,

@@ -219,14 +219,14 @@ class Gate:
 _HEIGHT: dict = {}
 
 
-def _rows(k, t: Topology, s: Size, ly, name: str, open_gate: str | None = None):
+def _rows(k, t: Topology, s: Size, ly, name: str):
     from odp.cells import tile
     devs = devices(t, s)
     # the NMOS row of every gate reserves as many S/D tracks as the gate that needs most
     slots = max(len(tile.bottom_nets([d for d in devices(g, s) if d.kind == "nmos"], "vss")) for g in GATES.values())
-    n = tile.draw_row(k, ly, f"{name}_nrow", "nmos", [d for d in devs if d.kind == "nmos"], "vss", open_gate,
+    n = tile.draw_row(k, ly, f"{name}_nrow", "nmos", [d for d in devs if d.kind == "nmos"], "vss",
                       slots=slots)
-    p = tile.draw_row(k, ly, f"{name}_prow", "pmos", [d for d in devs if d.kind == "pmos"], "pc", open_gate)
+    p = tile.draw_row(k, ly, f"{name}_prow", "pmos", [d for d in devs if d.kind == "pmos"], "pc")
     return n, p
 
 
@@ -249,7 +249,7 @@ def tile_height(k, s: Size, tile_sizes=()) -> tuple[float, float]:
     return _HEIGHT[key]
 
 
-def draw(k, name: str, size=None, open_gate: str | None = None, cell_name: str | None = None,
+def draw(k, name: str, size=None, cell_name: str | None = None,
          tile_sizes=()) -> Gate:
     """Layout + LVS reference of gate `name` on the fixed-height tile (see odp.cells.tile).
 
@@ -266,7 +266,7 @@ def draw(k, name: str, size=None, open_gate: str | None = None, cell_name: str |
     ly = k.new_layout()
     cname = cell_name or f"ecrl_{name}"
     top = ly.create_cell(cname)
-    nrow, prow = _rows(k, t, s, ly, cname, open_gate)
+    nrow, prow = _rows(k, t, s, ly, cname)
     hn, hp = tile_height(k, s, tuple(size_for(k, z) for z in tile_sizes))
     m = tile.edge_margin(k)
     # vertical placement: the p-ring's bottom side (the vss rail) is centred on y=0, so a row mirrored
@@ -337,4 +337,4 @@ def draw(k, name: str, size=None, open_gate: str | None = None, cell_name: str |
     from odp.primitives.guard_ring import GuardRing
     rings = [GuardRing(k.name, "p", rn, hn_, "vss"), GuardRing(k.name, "n", rp, hp_, "pc")]
     return Gate(name, k.name, t, s, top, ly, pins(t), nrow.spice + prow.spice, ports,
-                {"width_um": width, "height_um": height, "size": s, "open_gate": open_gate}, rings)
+                {"width_um": width, "height_um": height, "size": s}, rings)

@@ -85,12 +85,11 @@ def bottom_nets(mos: list, body: str) -> list[str]:
 
 
 def draw_row(k: Kit, ly: kdb.Layout, name: str, kind: str, mos: list, body: str,
-             open_gate: str | None = None, slots: int = 0) -> Row:
+             slots: int = 0) -> Row:
     """One row of `mos` (odp.cells.ecrl.Mos, all of one kind) with its tracks and tap ring, in a new cell.
 
     slots: room for this many S/D tracks under the row (at least the row's own), so rows of different
     gates have the same height and their gate tracks (the input pins) the same y.
-    open_gate: name of a transistor whose gate riser is left out (planted fault for the LVS test).
     """
     cell = ly.create_cell(name)
     tw, pitch = track_width(k), track_pitch(k)
@@ -156,12 +155,11 @@ def draw_row(k: Kit, ly: kdb.Layout, name: str, kind: str, mos: list, body: str,
                 b, t = p.box.moved(sh, 0), bottom[net]
                 cell.shapes(m1).insert(kdb.DBox(b.left, t.bottom, b.right, b.bottom))
                 via_stack(k, cell, kdb.DBox(b.left, t.bottom, b.right, t.top), "met1", "met2")
-        if m.name != open_gate:
-            g, t = d.ports["g"][0].box.moved(sh, 0), top[m.g]
-            cx = g.center().x
-            riser = kdb.DBox(k.snap(cx - tw / 2), g.bottom, k.snap(cx - tw / 2) + tw, t.top)
-            cell.shapes(m1).insert(riser)
-            via_stack(k, cell, kdb.DBox(riser.left, t.bottom, riser.right, t.top), "met1", "met2")
+        g, t = d.ports["g"][0].box.moved(sh, 0), top[m.g]
+        cx = g.center().x
+        riser = kdb.DBox(k.snap(cx - tw / 2), g.bottom, k.snap(cx - tw / 2) + tw, t.top)
+        cell.shapes(m1).insert(riser)
+        via_stack(k, cell, kdb.DBox(riser.left, t.bottom, riser.right, t.top), "met1", "met2")
         spice += d.spice_lines({"d": m.d, "g": m.g, "s": m.s, "b": m.b}, prefix=m.name)
     m2 = k.layer(ly, "met2")
     for b in list(bottom.values()) + list(top.values()):

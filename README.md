@@ -102,8 +102,9 @@ gds, spice = pair.write('build/ihp-sg13g2/mine')
 | `odp/blocks/` | 4-bit adder tile, power-clock generator (sizing, schematic, layout) |
 | `odp/bench/` | ngspice runner and benches writing figure JSON for the spec checker |
 | `odp/views/`, `views/` | hand-over views: LEF, Verilog adder model, Verilog-A generator model + fitted parameters, datasheet generator |
-| `odp/signoff/` | DRC (the complete decks: every rule deck, antenna always, density on finished blocks), LVS (pins and sizes), parasitic extraction; results parsed from reports, never exit codes; `flow.py` = `make signoff`; `faults.py` planted faults |
+| `odp/signoff/` | DRC (the complete decks: every rule deck, antenna always, density on finished blocks), LVS (pins and sizes), parasitic extraction; results parsed from reports, never exit codes; `flow.py` = `make signoff` |
 | `odp/sizing.py`, `odp/spec.py`, `spec/` | RC extraction for the power-clock tank, the specification table and its checker |
 | `docs/` | hand analysis, design notes |
 | `tests/cases/` | our own benches and inputs; `tests/fixtures/` files from elsewhere (cited) |
+| `tests/planted.py`, `tests/cases/faults/` | planted faults (deliberate test bugs, never in the package): patches applied to a copy of the package or of a generated model, and edits of a copy of a block's layout or netlist |
 | `benchmarks/` | timing figures (not timed tests) |

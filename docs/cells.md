@@ -102,9 +102,9 @@ what was cut, see "Extracted failure at ss/−40 °C: cause and fix" below.
 Each gate: zero errors on the full decks (sky130: Magic drc(full) + KLayout sky130A_mr.drc with
 feol/beol/offgrid/floating_met; SG13G2: run_drc.py full deck, no density), LVS match with pins and W/L
 (sky130 Magic + Netgen; SG13G2 run_lvs.py deep). `tests/test_ecrl_cells.py::test_drc_clean_and_lvs_match`
-(buf and sum in CI, the rest with `-m slow`). Planted fault (b), layout half: `draw(k, 'buf',
-open_gate='P1')` leaves out P1's gate riser; LVS reports a mismatch on both kits
-(`test_open_cross_coupled_pmos_gate_fails_lvs`).
+(buf and sum in CI, the rest with `-m slow`). Planted fault (b), layout half: the buffer drawn by a copy
+of the package patched with `tests/cases/faults/b_open_pmos_gate_riser.patch` (P1's gate riser left out), held
+against the product's schematic; LVS reports a mismatch on both kits (`test_open_cross_coupled_pmos_gate_fails_lvs`).
 
 Extraction with R and C: sky130 Magic extresist (`k.signoff.pex`), SG13G2 klayout-pex 2.5D RC; the
 bench runs the extracted netlist (`--extracted`).
@@ -126,8 +126,9 @@ bench runs the extracted netlist (`--extracted`).
 * Figures: `build/<kit>/figures/ecrl/*.json`, schema `odp-figure/1`, rows `ECRL_E`, `ECRL_E_PC` (J),
   `ECRL_ERR` (count), `ECRL_MARGIN` (V). **spec/spec.json has no per-gate row**: the spec checker reads
   the files but holds none of these against a limit (the lead decides whether to add a row).
-* Planted fault (b), netlist half: P1's gate floating (1 TΩ to vss) or tied to pc: the buffer's bench
-  fails on both kits (`test_buffer_with_broken_cross_coupled_pmos_fails`).
+* Planted fault (b), netlist half: a copy of the buffer's netlist with P1's gate floating (1 TΩ to vss) or
+  tied to pc (`tests/planted.py`, `rewire_gate`), run by the bench as its `netlist`: the bench fails on both
+  kits (`test_buffer_with_broken_cross_coupled_pmos_fails`).
 * Corner grid: `make ecrl-grid KIT=...` (`--grid`; `ONLY=tt/27,ss/-40` for a subset), see Results.
 * Max time step T/200: energy within 0.2 % of T/400 (mux, sky130 tt: 1.4125 vs 1.4152 fJ).
 

@@ -80,8 +80,9 @@ Monte Carlo: `.option seed=1..30` with the kits' mismatch sections (sky130 `tt_m
 `mos_tt_mismatch`), trim code fixed from the nominal search; histogram
 `build/<kit>/figures/pcgen_mc_hist.png` (+ `.txt` with the bins).
 
-Planted fault (a), `tests/test_pcgen.py::test_efficiency_and_planted_fault_a`: both switch widths
-(all four switches) at a quarter: the efficiency falls below the kit's S5 limit and
+Planted fault (a), `tests/test_pcgen.py::test_efficiency_and_planted_fault_a`: the bench run by a copy of
+the package patched with `tests/cases/faults/a_quarter_width_switches.patch`, whose netlist draws every switch
+(all four) at a quarter of the design's width and fingers: the efficiency falls below the kit's S5 limit and
 `odp.spec.check` returns FAIL for it.
 
 ## Layout (`make pcgen-layout KIT=...`, `odp/blocks/pcgen_layout.py`)
