@@ -80,6 +80,7 @@ def test_b_open_pmos_gate_in_one_adder_buffer_fails_lvs(adder, tmp_path):
     inst = planted.swap_one_instance(ly, ly.cell(r.name), buf, opened.cell)
     bad = _write(ly, r.name, out / "b_open_gate")
     res = k.signoff.lvs(bad, r.name, sp, out / "b_open_gate" / "lvs")
+    print(f"{k.name}: P1's gate open in the buffer at {inst}: match={res.match}; {res.messages[:3]}")
     assert not res.match, f"LVS matched with P1's gate open in the buffer at {inst}"
 
 
@@ -94,6 +95,7 @@ def test_b_open_pmos_gate_in_one_adder_buffer_fails_patterns(adder):
     deck, seq = ab.deck(k, bad, pins, v, npat=8)
     sim = ng.run(k, "fault_b_adder_open_gate", deck, timeout=1200)
     errs, margin, first = ab.judge(np.loadtxt(Path(sim.deck).parent / "outs.txt"), seq, v, ab.F_HZ)
+    print(f"{k.name}: {BUF_INSTANCE}.P1's gate open: {errs} of 8 patterns wrong, margin {margin:.3f} V")
     # the clean adder at the same supply and patterns has 0 wrong (tests/test_mc.py, 3 mismatch seeds)
     assert errs > 0, f"adder bench sees no wrong pattern with {BUF_INSTANCE}.P1's gate open (margin {margin:.3f} V)"
 
