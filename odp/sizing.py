@@ -72,6 +72,25 @@ def adiabatic_energy(r: float, c: float, v: float, t_s: float) -> float:
 
 # For a 0..V sine the ramp lasts half a period, T = 1/(2f); then I²R/f = (π²/8)·2(RC/T)CV².
 SINE_FACTOR = math.pi ** 2 / 8
+# Row S3 as the specification writes it takes T as the ramp of a four-interval power clock (thesis, chapter 1:
+# evaluate, hold, recover, wait), T = 1/(4f); then I²R/f = (π²/16)·2(RC/T)CV² for a sine, whatever the circuit
+# (docs/hand-analysis.md S3): the row's E_meas/E_model - 1 is π²/16 - 1 = -0.383 when ωRC << 1.
+CLOCK_INTERVALS = 4
+
+
+def ramp_time(f_hz: float, intervals: int = CLOCK_INTERVALS) -> float:
+    """The ramp T of a power clock of frequency f whose period is `intervals` equal intervals: 1/(intervals·f)."""
+    require(f_hz > 0, "f_hz", f_hz, "> 0 Hz")
+    require(intervals in (2, 4), "intervals", intervals, "2 (a sine's half period) or 4 (four-interval clock)")
+    return 1.0 / (intervals * f_hz)
+
+
+def rc_model_energy(rcs: dict, f_hz: float, intervals: int = CLOCK_INTERVALS) -> float:
+    """Row S3's model: E = Σ over the phases of 2·(R·C/T)·C·V² (thesis eq. 2.9), R and C of each phase from
+    `extract_rc` (`rcs`: phase -> RC), V its clock's peak, T = ramp_time(f_hz, intervals)."""
+    require(len(rcs) >= 1, "rcs", rcs, "one RC per phase")
+    t = ramp_time(f_hz, intervals)
+    return sum(adiabatic_energy(rc.r_ohm, rc.c_f, rc.v_peak, t) for rc in rcs.values())
 
 
 def choose_inductor(c_f: float, f_hz: float) -> float:

@@ -2,6 +2,7 @@
 whose inputs are unchanged is reused, a changed input or a failed run is run again. (The whole flow is
 `make signoff`, a CI stage of its own, not a test.)"""
 import json
+import math
 
 import pytest
 
@@ -147,23 +148,87 @@ def test_every_signoff_point_has_a_bench_task(kit):
     simulation (S3 was once left out: the table showed MISSING on both kits)."""
     import odp
     chain = clean_chain() | {"pcgen_layout": {"design": {}}}
-    tasks = flow.bench_tasks(odp.kit(kit), "short", chain)
-    t = spec.load_spec()
-    for row in t["rows"]:
-        for judged, cond in spec.signoff_points(t, row, kit):
-            assert any(x["row"] == row["id"] and x["point"] == cond for x in tasks), (row["id"], cond)
-    assert {x["kind"] for x in tasks if x["row"] == "S3"} == {"adder_energy"}
+    for prof in ("short", "ci"):
+        tasks = flow.bench_tasks(odp.kit(kit), prof, chain)
+        t = spec.load_spec()
+        for row in t["rows"]:
+            for judged, cond in spec.signoff_points(t, row, kit):
+                if judged or prof == "short":
+                    assert any((row["id"], cond) in flow.task_points(x) for x in tasks), (prof, row["id"], cond)
+        kinds = lambda r: {x["kind"] for x in tasks if any(y == r for y, _ in flow.task_points(x))}  # noqa: E731
+        # S3 as written: its own extraction at 13.56 MHz, or riding on the S3P run at the same corner (whose fit
+        # extracts there); S3P the two-term fit; S4 the running frequency of a closed loop (S5's at tt)
+        assert kinds("S3") <= {"adder_rc", "adder_energy"} and kinds("S3P") == {"adder_energy"}
+        assert kinds("S4") == {"pcgen_loop", "pcgen_loop_freq"}
+        s4_tt = [x for x in tasks if x.get("s4", {}).get("point", {}).get("corner") == "tt"]
+        assert len(s4_tt) == 1 and s4_tt[0]["kind"] == "pcgen_loop" and s4_tt[0]["row"] == "S5"
 
 
-def test_energy_result_becomes_an_s3_figure(tmp_path):
+S3_REC = {"e_meas_j": 0.617e-13, "e_model_j": 1e-13, "t_ramp_s": 1 / (4 * 13.56e6), "errors": 0,
+          "rc": {f"pc{i}": {"r_ohm": 1e4, "c_f": 3e-13, "v_peak": 1.8} for i in range(1, 5)}}
+
+
+def _s3_tasks(k, prof="short"):
+    return [x for x in flow.bench_tasks(k, prof, clean_chain()) if any(r == "S3" for r, _ in flow.task_points(x))]
+
+
+def test_energy_results_become_s3_and_s3p_figures(tmp_path):
+    """S3 (the row as written) and S3P (the two-term row beside it) each get their figure, with E_meas, E_model and
+    (S3) T and R, C per phase recorded; S3 at -38.3 % fails its 30 % limit, S3P at +42 % fails its own."""
     import odp
     k = odp.kit(KIT)
-    task = next(x for x in flow.bench_tasks(k, "short", clean_chain()) if x["row"] == "S3" and x["judged"])
-    path = flow.figures_from(k, [task], [{"value": 0.42, "e_total_j": 1.42e-13, "e_model_j": 1e-13, "errors": 0}],
-                             tmp_path / "f")
+    tasks = _s3_tasks(k)
+    res = []
+    for x in tasks:
+        s3 = S3_REC | {"value": math.pi ** 2 / 16 - 1}
+        res.append(s3 if x["kind"] == "adder_rc" else
+                   {"value": 0.42, "e_total_j": 1.42e-13, "e_model_j": 1e-13, "errors": 0, "s3": s3})
+    path = flow.figures_from(k, tasks, res, tmp_path / "f")
+    figs = json.loads(path.read_text())["figures"]
+    s3 = [f for f in figs if f["row"] == "S3"]
+    assert len(s3) == 3 and all(f["conditions"]["f_hz"] == 13.56e6 and "e_model_j" in f["conditions"]
+                                and f["conditions"]["t_ramp_s"] == pytest.approx(1 / (4 * 13.56e6))
+                                and set(f["detail"]["rc"]) == {"pc1", "pc2", "pc3", "pc4"} for f in s3)
     verdicts = [v for v in spec.check(spec.load_spec(), KIT, spec.load_figures(path.parent, KIT)[0], "signoff")
-                if v.row == "S3" and v.judged]
-    assert [v.status for v in verdicts] == ["FAIL"] and verdicts[0].value == pytest.approx(0.42)
+                if v.row in ("S3", "S3P") and v.judged]
+    assert sorted((v.row, v.status) for v in verdicts) == [("S3", "FAIL")] * 3 + [("S3P", "FAIL")]
+    assert {round(v.value, 4) for v in verdicts} == {round(math.pi ** 2 / 16 - 1, 4), 0.42}
+
+
+def test_s3_run_that_failed_leaves_s3_missing(tmp_path):
+    """The S3P run at tt carries S3's point: if its S3 part is absent, S3 at tt is MISSING (a miss), not PASS."""
+    import odp
+    k = odp.kit(KIT)
+    tasks = _s3_tasks(k, "ci")
+    res = [S3_REC | {"value": -0.1} if x["kind"] == "adder_rc" else
+           {"value": 0.1, "e_total_j": 1e-13, "e_model_j": 1e-13, "errors": 0} for x in tasks]
+    path = flow.figures_from(k, tasks, res, tmp_path / "f")
+    v = [x for x in spec.check(spec.load_spec(), KIT, spec.load_figures(path.parent, KIT)[0], "signoff")
+         if x.row == "S3" and x.judged]
+    assert sorted(x.status for x in v) == ["MISSING", "PASS", "PASS"]
+
+
+@pytest.mark.parametrize("kit", ["sky130", "ihp-sg13g2"])
+def test_loop_results_become_s4_figures(tmp_path, kit):
+    """S4 as written: the closed loop's running frequency against 1/(2 pi sqrt(L C_tank)); at tt from the S5
+    loop run, at the extreme corners from their own loops. The figure records f_run, f_LC, C_tank and L."""
+    import odp
+    k = odp.kit(kit)
+    tasks = [x for x in flow.bench_tasks(k, "ci", clean_chain() | {"pcgen_layout": {"design": {}}})
+             if x["kind"] in ("pcgen_loop", "pcgen_loop_freq")]
+    f_lc = 19.2e6
+    s4 = {"value": 13.56e6 / f_lc - 1, "phase": "pc2", "f_run_hz": 13.56e6, "f_lc_hz": f_lc, "c_tank_f": 7.6e-13,
+          "l_h": 9e-5, "f_timebase_hz": 13.56e6, "f_ac_hz": 17.5e6, "f_run_hz_phase": [13.56e6] * 4,
+          "f_lc_hz_phase": [f_lc] * 4, "c_tank_f_phase": [7.6e-13] * 4, "run_level_v": 0.18, "patterns_wrong": 0}
+    res = [{"eff": 0.52, "patterns": 8, "l_h": 9e-5, "vdc": 0.58, "s4": s4} if x["kind"] == "pcgen_loop" else
+           {"s4": s4, "errors": 0, "patterns": 4, "vdc": 0.58} for x in tasks]
+    path = flow.figures_from(k, tasks, res, tmp_path / "f")
+    figs = [f for f in json.loads(path.read_text())["figures"] if f["row"] == "S4"]
+    assert sorted(f["conditions"]["corner"] for f in figs) == ["ff", "ss", "tt"]
+    assert all({"f_run_hz", "f_lc_hz", "c_tank_f", "l_h"} <= set(f["conditions"]) for f in figs)
+    v = [x for x in spec.check(spec.load_spec(), kit, spec.load_figures(path.parent, kit)[0], "signoff")
+         if x.row == "S4" and x.judged]
+    assert [x.status for x in v] == ["FAIL"] * 3 and v[0].value == pytest.approx(-0.29375, abs=1e-4)
 
 
 @pytest.mark.parametrize("kit", ["sky130", "ihp-sg13g2"])
@@ -201,7 +266,11 @@ def test_ci_profile_runs_every_judged_point_and_no_information_point(kit):
     ci = flow.bench_tasks(odp.kit(kit), "ci", chain)
     short = flow.bench_tasks(odp.kit(kit), "short", chain)
     assert all(t["judged"] for t in ci)
-    assert [flow.task_name(t) for t in ci] == [flow.task_name(t) for t in short if t["judged"]]
+    t = spec.load_spec()
+    pts = lambda ts: sorted(json.dumps([r, p], sort_keys=True) for x in ts for r, p in flow.task_points(x))  # noqa: E731
+    judged = sorted(json.dumps([row["id"], c], sort_keys=True) for row in t["rows"]
+                    for j, c in spec.signoff_points(t, row, kit) if j)
+    assert set(pts(ci)) == set(judged) and set(judged) < set(pts(short))
     s6 = [t for t in ci if t["row"] == "S6"]
     assert len(s6) == 30                            # the table's seed count at the judged point
 

@@ -34,6 +34,34 @@ def test_sine_energy_is_pi2_over_8_of_thesis_formula():
     assert sizing.SINE_FACTOR == pytest.approx(1.2337, rel=1e-4)
 
 
+@pytest.mark.parametrize("kit", KITS)
+def test_s3_model_against_a_simulated_series_rc(kit, tmp_path, monkeypatch):
+    """Row S3's model as the sign-off computes it (odp.sizing.rc_model_energy, adder_bench.s3_error), on a plain
+    series R-C under a 0..V sine in ngspice: R and C from extract_rc within 1 % of the drawn ones, and the energy per
+    cycle the simulator integrates (its own `integ`, not extract_rc's numbers) is pi^2/16 of 2(RC/T)CV^2 at
+    T = 1/(4f) and pi^2/8 at T = 1/(2f), within 1 %. A factor of 2 in the model or T = 1/(2f) taken for the row's
+    T = 1/(4f) moves the ratio 2x. ~2 s per kit."""
+    from odp.bench import adder_bench as ab
+    monkeypatch.setattr(ng, "build_dir", lambda kit_name: tmp_path)
+    k = odp.kit(kit)
+    r, c, v, f = 1e3, 100e-15, VPEAK[kit], 13.56e6          # ωRC = 0.0085: the ratio's (1 + (ωRC)²) is 1.00007
+    n0, n = 2, 4
+    vals: dict = {}
+    rcs = sizing.extract_rc(k, f"Rs pc1 x {r:g}\nCs x 0 {c:g}", ["pc1"], v, f, settle_cycles=n0, cycles=n,
+                            name="s3_series_rc", values=vals,
+                            control=(f"meas tran e_int integ p0 from={n0 / f:g} to={(n0 + n) / f:g}",))
+    assert rcs["pc1"].r_ohm == pytest.approx(r, rel=0.01) and rcs["pc1"].c_f == pytest.approx(c, rel=0.01)
+    e_meas = vals["e_int"] / n
+    assert e_meas == pytest.approx(sizing.rc_energy_sine(r, c, v, f), rel=0.01)
+    assert sizing.ramp_time(f) == pytest.approx(1 / (4 * f))
+    assert e_meas / sizing.rc_model_energy(rcs, f) == pytest.approx(math.pi ** 2 / 16, rel=0.01)
+    assert e_meas / sizing.rc_model_energy(rcs, f, intervals=2) == pytest.approx(math.pi ** 2 / 8, rel=0.01)
+    s3 = ab.s3_error(e_meas, rcs, f)                 # what the sign-off's S3 figure is
+    assert s3["value"] == pytest.approx(math.pi ** 2 / 16 - 1, abs=0.01) and s3["t_ramp_s"] == pytest.approx(1 / (4 * f))
+    with pytest.raises(OdpInputError):               # R and C from another frequency are not the row's
+        ab.s3_error(e_meas, rcs, 2 * f)
+
+
 def test_inductor_and_loss():
     l = sizing.choose_inductor(1.5e-12, 13.56e6)
     assert 1 / (2 * math.pi * math.sqrt(l * 1.5e-12)) == pytest.approx(13.56e6, rel=1e-12)

@@ -5,7 +5,8 @@
     python -m odp.bench.adder_bench --kit sky130 --bench phase --full      # one bench
 
 Benches (issue 5 numbering): 1 exhaustive add (row S1), 2 phase sweep (S2, power per clock, PNG),
-6 energy against the extracted-RC model (S3), 7 supply sweep (lowest passing peak), 8 temperature.
+6 energy against the extracted-RC model (S3 as written at 13.56 MHz, and
+the two-term model of the added row S3P at 30 MHz), 7 supply sweep (lowest passing peak), 8 temperature.
 
 Set-up: PC1..PC4 = V/2 - V/2·cos(ωt - φ_k), φ_k = (k-1)·90° (+ an offset on one clock for the phase
 sweep), 13.56 MHz. Pattern n (A, B, Cin; 512 of them, one per power-clock cycle, streamed through the
@@ -33,6 +34,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import math
 import re
 import time
 from pathlib import Path
@@ -359,58 +361,107 @@ def png_power_vs_phase(path: Path, series: dict) -> None:
     path.with_suffix(".txt").write_text("\n".join(txt) + "\n")
 
 
-# ---- 6: energy against the extracted-RC model (row S3) -------------------------------------------------
+# ---- 6: energy against the extracted-RC model (rows S3 and S3P) ---------------------------------------
+# S3, the row as written: E = 2(RC/T)CV^2 (thesis, section 2.1.2, eq. 2.9) summed over the four phases, R and C of
+# each phase from odp.sizing.extract_rc at the operating frequency, T = 1/(4f) (odp.sizing.ramp_time: the ramp of a
+# four-interval clock), against the bench's energy per cycle at that frequency under the same sine clocks.
+# S3P, a row added beside it: the two-term model fitted from extractions at F_FIT, predicted at another frequency.
 
 F_FIT = (13.56e6, 27.12e6)           # extraction points of the two-term model (docs/hand-analysis.md S3)
 
 
-def fit_energy_model(k, v_peak: float, *, corner="tt", temp_c=27.0, npat: int = 8, extracted=False,
-                     kit_dir: Path | None = None, settings: dict | None = None) -> tuple[dict, dict]:
-    """R and C per phase by odp.sizing.extract_rc at F_FIT (the adder running `npat` patterns at this
-    corner, temperature and peak) and the two-term model of each phase fitted from them: (model, rc)."""
+def energy_rc(k, v_peak: float, f_hz: float, *, corner="tt", temp_c=27.0, npat: int = 8, extracted=False,
+              kit_dir: Path | None = None, settings: dict | None = None) -> dict:
+    """R and C per phase (phase -> odp.sizing.RC) by odp.sizing.extract_rc at f_hz: the adder running the first
+    `npat` patterns under the bench's sine clocks at this corner, temperature and peak, measured over the
+    bench's energy window (cycles 2 .. npat + 2), so that both see the same activity."""
     from odp import sizing
     require(npat >= 4, "npat", npat, ">= 4 patterns")
     st = settings or FAST
     kit_dir = kit_dir or ng.build_dir(k.name) / "adder4"
     text, pins = dut_text(k, kit_dir, extracted, st["r_max_ohm"] if extracted else 0.0, st["floating"])
-    seq = patterns(npat)
-    rcs = {}
-    for f in F_FIT:
-        print(f"[adder4 {k.name}] extract_rc at {f / 1e6:g} MHz, {corner} {temp_c:g} C {v_peak} V", flush=True)
-        b = "\n".join([*st["options"], *body(k, text, pins, seq, f)])
-        # the same window as the bench's energy (cycles 2 .. npat+2): the same activity in both
-        rcs[f] = sizing.extract_rc(k, b, ["pc1", "pc2", "pc3", "pc4"], v_peak, f, corner=corner, temp_c=temp_c,
-                                   settle_cycles=2, cycles=npat, uic=st["uic"],
-                                   name=f"adder4_rc_{'ext' if extracted else 'sch'}_{corner}_{temp_c:g}C_"
-                                        f"{v_peak:g}V_{f / 1e6:g}MHz")
+    print(f"[adder4 {k.name}] extract_rc at {f_hz / 1e6:g} MHz, {corner} {temp_c:g} C {v_peak} V, {npat} patterns",
+          flush=True)
+    b = "\n".join([*st["options"], *body(k, text, pins, patterns(npat), f_hz)])
+    return sizing.extract_rc(k, b, ["pc1", "pc2", "pc3", "pc4"], v_peak, f_hz, corner=corner, temp_c=temp_c,
+                             settle_cycles=2, cycles=npat, uic=st["uic"],
+                             name=f"adder4_rc_{'ext' if extracted else 'sch'}_{corner}_{temp_c:g}C_"
+                                  f"{v_peak:g}V_{f_hz / 1e6:g}MHz_{npat}p")
+
+
+def fit_energy_model(k, v_peak: float, *, corner="tt", temp_c=27.0, npat: int = 8, extracted=False,
+                     kit_dir: Path | None = None, settings: dict | None = None) -> tuple[dict, dict]:
+    """R and C per phase by energy_rc at each of F_FIT and the two-term model of each phase fitted from them
+    (row S3P): (model, {f: rc})."""
+    from odp import sizing
+    rcs = {f: energy_rc(k, v_peak, f, corner=corner, temp_c=temp_c, npat=npat, extracted=extracted,
+                        kit_dir=kit_dir, settings=settings) for f in F_FIT}
     model = {pc: sizing.fit_two_term(rcs[F_FIT[0]][pc], rcs[F_FIT[1]][pc]) for pc in rcs[F_FIT[0]]}
     return model, rcs
 
 
-def s3_error(r: dict, model: dict) -> float:
-    """Row S3 of one bench run `r` against the fitted model: E_meas/E_model - 1 (the model's energy is
-    stored in r as e_model_j, the error as s3)."""
+def s3_error(e_meas_j: float, rcs: dict, f_hz: float) -> dict:
+    """Row S3 as written: E_meas (the bench's energy per cycle at f_hz) against E = Σ 2(RC/T)CV^2 with R, C and
+    V of each phase from `rcs` (energy_rc at the same f_hz) and T = 1/(4 f_hz). Returns value
+    (E_meas - E_model)/E_model and the figure's record: E_meas, E_model, T, R and C per phase."""
+    from odp import sizing
+    bad = {pc: rc.f_hz for pc, rc in rcs.items() if not math.isclose(rc.f_hz, f_hz, rel_tol=1e-9)}
+    require(not bad, "rcs", bad, f"an extraction at the operating frequency {f_hz:g} Hz")
+    e_model = sizing.rc_model_energy(rcs, f_hz)
+    out = {"value": e_meas_j / e_model - 1, "e_meas_j": e_meas_j, "e_model_j": e_model,
+           "t_ramp_s": sizing.ramp_time(f_hz), "f_hz": f_hz,
+           "rc": {pc: {"r_ohm": rc.r_ohm, "c_f": rc.c_f, "v_peak": rc.v_peak} for pc, rc in rcs.items()}}
+    print(f"  S3 {f_hz / 1e6:g} MHz: E_meas {e_meas_j * 1e15:.2f} fJ, E_model 2(RC/T)CV^2 (T = 1/(4f) = "
+          f"{out['t_ramp_s'] * 1e9:.3f} ns) {e_model * 1e15:.2f} fJ, error {out['value'] * 100:+.1f} % "
+          f"(limit |x| <= 30 %; a sine gives pi^2/16 - 1 = -38.3 %)", flush=True)
+    return out
+
+
+def s3p_error(r: dict, model: dict) -> float:
+    """Row S3P (the two-term model, added beside S3) of one bench run `r` against the fitted model:
+    E_meas/E_model - 1 (the model's energy is stored in r as e_model_j, the error as s3p)."""
     e_model = sum(m.energy(r["f_hz"]) for m in model.values())
-    r["e_model_j"], r["s3"] = e_model, r["e_total_j"] / e_model - 1
-    print(f"  S3 {r['f_hz'] / 1e6:g} MHz: E_meas {r['e_total_j'] * 1e15:.1f} fJ, E_model {e_model * 1e15:.1f} fJ,"
-          f" error {r['s3'] * 100:+.1f} % (limit |x| <= 30 %), {r['corner']} {r['temp_c']:g} C {r['supply_v']} V",
+    r["e_model_j"], r["s3p"] = e_model, r["e_total_j"] / e_model - 1
+    print(f"  S3P {r['f_hz'] / 1e6:g} MHz: E_meas {r['e_total_j'] * 1e15:.1f} fJ, E_model {e_model * 1e15:.1f} fJ,"
+          f" error {r['s3p'] * 100:+.1f} % (limit |x| <= 30 %), {r['corner']} {r['temp_c']:g} C {r['supply_v']} V",
           flush=True)
-    return r["s3"]
+    return r["s3p"]
+
+
+def s3_figure(r: dict, s3: dict) -> dict:
+    """The S3 figure of a bench run `r` at the operating frequency and its s3_error record."""
+    return {"row": spec_row("S3", r), "value": s3["value"], "unit": "ratio",
+            "conditions": _cond(r) | {"waveform": "sine", "e_meas_j": s3["e_meas_j"], "e_model_j": s3["e_model_j"]},
+            "detail": {"model": "E = 2(RC/T)CV^2 per phase, summed", "t_ramp_s": s3["t_ramp_s"], "rc": s3["rc"]}}
 
 
 def energy_model(k, full: bool, npat: int = 8, **kw) -> Path:
-    """The two-term model fitted at 13.56 and 27.12 MHz (fit_energy_model), energy predicted at 10/30/50 MHz
-    (short: 30) and measured by the bench at the same supply; S3 = E_meas/E_model - 1."""
+    """Row S3 at the operating frequency F_HZ (short: tt, 27 C; full: the row's corners and temperatures): the
+    extraction at F_HZ and the bench's energy at F_HZ, same patterns. Row S3P: the two-term model fitted at
+    13.56 and 27.12 MHz (fit_energy_model, tt), energy predicted at 10/30/50 MHz (short: 30) and measured by the
+    bench at the same supply; S3P = E_meas/E_model - 1."""
     hi = S1[k.name][1]
-    model, rcs = fit_energy_model(k, hi, npat=npat, extracted=kw.get("extracted", False),
-                                  kit_dir=kw.get("kit_dir"), settings=kw.get("settings"))
+    common = {"npat": npat, "extracted": kw.get("extracted", False), "kit_dir": kw.get("kit_dir"),
+              "settings": kw.get("settings")}
+    model, rcs = fit_energy_model(k, hi, **common)
+    points = [(c, t) for c in ("tt", "ss", "ff") for t in (-40.0, 27.0, 125.0)] if full else [("tt", 27.0)]
+    figs, res = [], []
+    for c, t in points:
+        rc = rcs[F_HZ] if (c, t) == ("tt", 27.0) else energy_rc(k, hi, F_HZ, corner=c, temp_c=t, **common)
+        r = _runs(k, f"energy at {F_HZ / 1e6:g} MHz (S3)", [dict(v_peak=hi, f_hz=F_HZ, npat=npat, corner=c,
+                                                                    temp_c=t)], **kw)[0]
+        s3 = s3_error(r["e_total_j"], rc, F_HZ)
+        r["e_model_j"], r["s3"] = s3["e_model_j"], s3["value"]
+        figs += [s3_figure(r, s3), *energy_rows(r)]
+        res.append(r)
     freqs = [10e6, 30e6, 50e6] if full else [30e6]
-    res = _runs(k, "energy vs model", [dict(v_peak=hi, f_hz=f, npat=npat) for f in freqs], **kw)
-    figs = []
-    for r in res:
-        err = s3_error(r, model)
-        figs += [{"row": spec_row("S3", r), "value": err, "unit": "ratio", "conditions": _cond(r) | {"waveform": "sine"}},
+    for r in _runs(k, "energy vs two-term model (S3P)", [dict(v_peak=hi, f_hz=f, npat=npat) for f in freqs], **kw):
+        err = s3p_error(r, model)
+        figs += [{"row": spec_row("S3P", r), "value": err, "unit": "ratio",
+                  "conditions": _cond(r) | {"waveform": "sine", "e_meas_j": r["e_total_j"],
+                                            "e_model_j": r["e_model_j"]}},
                  *energy_rows(r)]
+        res.append(r)
     detail = {"fit_points_hz": list(F_FIT),
               "rc": {f"{f:g}": {pc: vars(rc) for pc, rc in d.items()} for f, d in rcs.items()},
               "model": {pc: vars(m) for pc, m in model.items()}}

@@ -614,6 +614,7 @@ def loop(k, d: pg.Design, npat: int = 8, *, netlist: Path | None = None, adder_d
     rel = (lag - np.arange(4) * 90.0 + 180) % 360 - 180
     zv = zvs_residue(v[m], g[m], d.vdd)
     ring = ring_ratio(t[m], v[m], g[m], d.vdd, T, per_phase=True)
+    f_run = running_freq(t[m], v[m], RUN_LEVEL * d.v_peak)
     if not keep_wave:
         os.remove(wave)
     return {"kit": k.name, "generator": "extracted" if netlist else "schematic",
@@ -624,7 +625,7 @@ def loop(k, d: pg.Design, npat: int = 8, *, netlist: Path | None = None, adder_d
             "peak_v": v[m].max(axis=0).tolist(),
             "amp_v": amp.tolist(), "phase_err_deg": (rel - rel.mean()).tolist(), "zvs_v": zv,
             "ring_ratio": float(np.mean(ring)), "ring_ratio_phase": ring,
-            "seconds": sim.seconds}
+            "f_run_hz": float(np.mean(f_run)), "f_run_hz_phase": f_run, "seconds": sim.seconds}
 
 
 def retune_tank(d: pg.Design, ratio: float, l_margin: float = 0.9, fixed_c: bool = False) -> pg.Design:
@@ -790,10 +791,11 @@ def main(argv=None) -> int:
     ap.add_argument("--f", type=float, default=13.56e6)
     ap.add_argument("--q", type=float, default=100.0)
     ap.add_argument("--mc", type=int, default=30, help="Monte Carlo seeds 1..N (0: skip)")
-    ap.add_argument("--quick", action="store_true", help="no F/Q sweep, no corner grid for S4")
+    ap.add_argument("--quick", action="store_true", help="no F/Q sweep, no corner grid for the tank resonance")
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--only-freq", action="store_true",
-                    help="S4 only, on the design saved in build/<kit>/figures/pcgen_eff.json")
+                    help="the tank's small-signal resonance only (design note, docs/pcgen.md), on the design "
+                         "saved in build/<kit>/figures/pcgen_eff.json")
     ap.add_argument("--fq", action="store_true", help="efficiency vs F and Q: JSON + docs/img/pcgen-fq-<kit>.png")
     ap.add_argument("--pvt", action="store_true", help="S5 at tt/ss/ff x -40/27/125 C x S1 supplies (benches 7/8)")
     ap.add_argument("--loop", type=int, default=0, metavar="NPAT",
@@ -920,6 +922,93 @@ def extracted_loop(k, d: pg.Design, npat: int, netlist: Path, *, peak_over: floa
     return dx, tuned, loop(k, dx, npat, netlist=netlist, name=name, **kw)
 
 
+# Level (fraction of v_peak) whose upward crossings time the running frequency: the node leaving its clamp at 0
+# when its switch opens. A crossing at mid-swing moves with the peak, which the adder's data modulates: seen on the
+# sky130 loop, periods between mid-swing crossings 0.974..1.032 T, between 10 % crossings 0.999..1.002 T.
+RUN_LEVEL = 0.1
+
+
+def running_freq(t, v, level: float) -> list[float]:
+    """The running frequency (Hz) of each column of v (the phase nodes over the settled window): from the upward
+    crossings of `level` (linear interpolation between samples), (n - 1) / (t_n - t_1) over its n crossings.
+    Fewer than 3 crossings in a column is not a frequency: SimError."""
+    out = []
+    for j in range(v.shape[1]):
+        x = v[:, j] - level
+        i = np.flatnonzero((x[:-1] < 0) & (x[1:] >= 0))
+        if len(i) < 3:
+            raise ng.SimError(f"phase {j + 1}: {len(i)} upward crossings of {level:.4g} V in the window, "
+                              "a running frequency needs 3 or more")
+        tc = t[i] + (t[i + 1] - t[i]) * -x[i] / (x[i + 1] - x[i])
+        out.append(float((len(tc) - 1) / (tc[-1] - tc[0])))
+    return out
+
+
+def loop_tank_cap(k, d: pg.Design, netlist: Path, *, adder_dir: Path | None = None, extracted: bool = True,
+                  corner: str = "tt", temp_c: float | None = None, f_hz: float | None = None,
+                  r_max_ohm: float | None = None, name: str = "pcgen_loop_ctank") -> dict:
+    """C_tank of each phase node of the closed loop (`loop`) by AC: the C the off-chip L sees. The same netlists
+    as the loop: the generator cell `netlist` (`.subckt pcgen`, ports bound by name, code as set in d) with the
+    measured node's switch off (tb high) and its 2N partner's switch on (partner clamped, so the cross-coupled
+    device on the node is off, as while the node rings), the adder (adder_bench.dut_text: the tile's R+C netlist,
+    or its schematic) with its output load buffers and input sources (data 0), and the pad C. The node is biased at
+    v_peak/2 with 1 V AC at f (default the ring frequency kappa*F, where node_cap measures the cell's C for the
+    sizing); the other three phase nodes are held at 0 V by sources (AC ground): C = -Im(I)/(2 pi f). One ngspice
+    run takes the four phases in turn (`alter`). Returns {"c_f": [pc1..pc4], "f_ac_hz": f}."""
+    from odp.bench import adder_bench as ab
+    f = f_hz or d.kappa * d.f_hz
+    temp = k.temp_c[1] if temp_c is None else temp_c
+    adder_dir = adder_dir or ng.build_dir(k.name) / "adder4"
+    text, pins = ab.dut_text(k, adder_dir, extracted, r_max_ohm)     # None: the kit's adder_bench.R_MAX_OHM
+    gpins = [p.lower() for p in extracted_ports(netlist)]
+    conn = {p: p for p in gpins}
+    conn["vss"] = "0"
+    for i, p in enumerate(pg.PHASES):
+        for b in range(d.trim_bits):
+            conn[f"d{p[-1]}_{b}"] = "vdd" if (d.code[i] >> b) & 1 else "0"
+
+    def bias(j: int) -> dict:
+        """Source values while phase j is measured: (dc, acmag) of Vn1..4 and dc of Vtb1..4."""
+        partner = pg.PHASES.index(pg.PARTNER[pg.PHASES[j]])
+        return {**{f"vn{n + 1}": (d.v_peak / 2 if n == j else 0.0, 1 if n == j else 0) for n in range(4)},
+                **{f"vtb{n + 1}": 0.0 if n == partner else d.vdd for n in range(4)}}
+    b0 = bias(0)
+    L = [f"* {name}: C_tank of the closed loop by AC", *ng.model_lines(k, corner), f".temp {temp:g}",
+         f".include {Path(netlist).resolve()}", f"Xgen {' '.join(conn[p] for p in gpins)} pcgen",
+         f"Vdd vdd 0 {d.vdd:g}",
+         *ab.body(k, text, pins, ab.patterns(1), d.f_hz),
+         *[f"Cpad{n} pc{n} 0 {d.c_pad:.6g}" for n in range(1, 5)],
+         *[f"Vtb{n} tb{n} 0 DC {b0[f'vtb{n}']:g}" for n in range(1, 5)],
+         *[f"Vn{n} pc{n} 0 DC {b0[f'vn{n}'][0]:g} AC {b0[f'vn{n}'][1]:g}" for n in range(1, 5)]]
+    ctl = [".control"]
+    for j in range(4):
+        if j:
+            for src, val in bias(j).items():
+                if src.startswith("vn"):
+                    ctl += [f"alter {src} dc = {val[0]:g}", f"alter {src} acmag = {val[1]:g}"]
+                else:
+                    ctl.append(f"alter {src} dc = {val:g}")
+        ctl += [f"ac lin 1 {f:g} {f:g}", f"let ct{j + 1} = -imag(i(vn{j + 1}))/(2*pi*{f:g})", f"print ct{j + 1}"]
+    ctl += [".endc", ".end"]
+    outdir = ng.build_dir(k.name) / "bench" / name
+    outdir.mkdir(parents=True, exist_ok=True)
+    want = tuple(f"ct{n}" for n in range(1, 5))
+    # KLU for the extracted adder's size; where its operating point fails, ngspice's default solver
+    for solver in ([FAST_SOLVER, ""] if extracted else [""]):
+        try:
+            sim = ng.run(k, name, "\n".join([L[0], solver, *L[1:], *ctl]), require=want, outdir=outdir,
+                         timeout=3600)
+            break
+        except ng.SimError:
+            if not solver:
+                raise
+    c = [sim[w] for w in want]
+    bad = [x for x in c if not x > 0]
+    if bad:
+        raise ng.SimError(f"C_tank by AC not positive: {c}")
+    return {"c_f": c, "f_ac_hz": f}
+
+
 def loop_search(k, a, ext: bool) -> tuple[dict, list]:
     """The generator sized on the adder (`design_for_adder`; the adder's RC from 2 patterns, extract_rc's 600 s
     on a shared core), then on the adder itself, per switch width in LOOP_WIDTHS: trim, L / fixed MIM for
@@ -1013,8 +1102,14 @@ def extra_benches(k, a) -> int:
     return 0
 
 
+TANK_AC_ROW = "PCGEN_TANK_AC"     # not a spec row: row S4 is the running frequency on the closed loop (sign-off)
+
+
 def _s4(k, d: pg.Design, quick: bool, supply: float, r: dict) -> int:
-    # S4: resonance of the tank against 1/(2 pi sqrt(L C_tank))
+    """Design note (docs/pcgen.md, "The tank's small-signal resonance"): the tank's AC resonance (switch off,
+    partner clamped, RC model of the logic) against 1/(2 pi sqrt(L C_tank)). Row S4 as the specification writes
+    it is the generator's running frequency on the closed loop (odp.signoff.flow, kinds pcgen_loop and
+    pcgen_loop_freq); these figures carry their own row name and are not held against it."""
     grid = [("tt", k.temp_c[1])] if quick else [(c, t) for c in ("tt", "ss", "ff") for t in k.temp_c]
     rows = []
     for c, t in grid:
@@ -1023,10 +1118,10 @@ def _s4(k, d: pg.Design, quick: bool, supply: float, r: dict) -> int:
         # the logic's RC stays the tt extraction (docs/pcgen.md)
         c_t = d.c_tank - d.c_other - d.c_fix + node_cap(k, d, corner=c, temp_c=t)
         f_lc = 1 / (2 * math.pi * math.sqrt(d.l_h * c_t))
-        rows.append({"row": "S4", "value": f_ac / f_lc - 1, "unit": "ratio",
+        rows.append({"row": TANK_AC_ROW, "value": f_ac / f_lc - 1, "unit": "ratio",
                      "conditions": {"corner": c, "temp_c": t, "supply_v": supply, "f_ac_hz": f_ac, "f_lc_hz": f_lc,
                                     "c_tank_f": c_t, "detune_vs_design": f_ac / d.f0_hz - 1}})
-        print(f"S4 {c} {t:g} C: tank {f_ac:.5g} Hz vs 1/(2 pi sqrt(L*{c_t*1e12:.4g}p)) {f_lc:.5g} Hz: "
+        print(f"tank (design note) {c} {t:g} C: {f_ac:.5g} Hz vs 1/(2 pi sqrt(L*{c_t*1e12:.4g}p)) {f_lc:.5g} Hz: "
               f"{f_ac/f_lc-1:+.4f} (vs design {f_ac/d.f0_hz-1:+.4f})")
     write_figure(k, "pcgen_freq", rows, {"c_tank_f": d.c_tank, "parts": {"core": d.c_core, "pad": d.c_pad,
                  "cell (switch, cross-couple, trim at mid code)": d.c_other, "fixed MIM": d.c_fix},

@@ -39,18 +39,22 @@ KITS = ("sky130", "ihp-sg13g2")
 # patterns per S1 run: 1 pattern, (0,0,0), passed S1 at SG13G2 ss/-40 C/0.9 V where the first 16 patterns
 # show 12 wrong and all 512 show 379 (docs/adder4.md). Since ngspice reads one model section (odp.bench.
 # ngspice.flatten_libs) an extracted adder period costs ~10-20 s instead of ~90 s on sky130.
-# S3 fits its model and measures its energy over npat_s3 patterns (the bench's own default, 8: fewer than 4 hold
-# repeated data and under-read the activity).
+# S3 (R and C extracted at the operating frequency) and S3P (its two-term model fitted at two frequencies) extract
+# and measure their energy over npat_s3 patterns (the bench's own default, 8: fewer than 4 hold repeated data and
+# under-read the activity); where both rows have a point at the same corner one task runs both (merge_tasks).
 # S5's judged point is the closed loop (issue 6): the extracted generator driving the extracted adder, L and
 # Vdc (off-chip, bench settings) and the trim code (a digital setting) tuned on it, then npat_s5 judged patterns.
-# "ci" is "short" on the judged points only (the information points at the extreme corners of S3, S5 and S6
-# are 60 extracted MC seeds, two S3 fits and two RC-model runs per kit: about half of the sign-off's CPU):
+# S4 is the running frequency of that loop: at tt from the S5 run itself, at the other corners from a loop tuned
+# there in one step over npat_s4 patterns per run (loop_task, S4_TUNE_ITERS).
+# "ci" is "short" on the judged points only (the information points at the extreme corners of S3P, S4, S5 and S6
+# are 60 extracted MC seeds, two S3P fits, two closed loops and two RC-model runs per kit: about half of the
+# sign-off's CPU):
 # `make test` runs it ahead of pytest, so every landing is signed off (issue 7).
 # The S1/S2 pattern counts are the specification's ("patterns" of rows S1 and S2): "patterns" names the
 # spec profile whose counts a flow profile runs.
-PROFILES = {"short": {"patterns": "signoff", "npat_s3": 8, "npat_s5": 8, "periods": 12, "mc_seeds": None},
-            "full": {"patterns": "full", "npat_s3": 32, "npat_s5": 16, "periods": None, "mc_seeds": None},
-            "ci": {"patterns": "signoff", "npat_s3": 8, "npat_s5": 8, "periods": 12, "mc_seeds": None,
+PROFILES = {"short": {"patterns": "signoff", "npat_s3": 8, "npat_s4": 4, "npat_s5": 8, "periods": 12, "mc_seeds": None},
+            "full": {"patterns": "full", "npat_s3": 32, "npat_s4": 8, "npat_s5": 16, "periods": None, "mc_seeds": None},
+            "ci": {"patterns": "signoff", "npat_s3": 8, "npat_s4": 4, "npat_s5": 8, "periods": 12, "mc_seeds": None,
                    "judged_only": True}}
 # The loop aims the peak this much above v_peak: the generator's pulse is narrower than the bench's sine, so
 # the S1 read window (+-T/16) reaches further down its slope (docs/pcgen.md, "Closing the loop")
@@ -283,9 +287,13 @@ def at_supply(d, v: float):
 
 
 def sim_task(t: dict) -> dict:
-    """One bench run (a process-pool task). Kinds: adder (S1/S2), adder_energy (S3: the two-term model fitted
-    on the extracted adder at this point, then the energy measured at the point's frequency), pcgen_eff (S5),
-    pcgen_freq (S4), pcgen_mc (S6, one seed)."""
+    """One bench run (a process-pool task). Kinds: adder (S1/S2); adder_rc (S3 as written: R and C per phase
+    extracted at the point's frequency, the bench's energy at that frequency, E = 2(RC/T)CV^2 with T = 1/(4f));
+    adder_energy (S3P: the two-term model fitted on the extracted adder at this point, then the energy measured at
+    the point's frequency; with t["s3"], the S3 point at the same corner from the same extraction, its bench run
+    added); pcgen_loop (S5, closed loop; with t["s4"], also S4: the running frequency of that loop and C_tank by
+    AC on its netlists); pcgen_loop_freq (S4 at a corner: a closed loop tuned at the point, running frequency
+    and C_tank); pcgen_eff (S5 on the RC model); pcgen_mc (S6, one seed)."""
     import odp
     from odp.bench import ngspice as ng
     k = odp.kit(t["kit"])
@@ -307,21 +315,34 @@ def sim_task(t: dict) -> dict:
                 "sine (the generator waveform is not a sign-off point)")
         kw = {"corner": t["corner"], "temp_c": t["temp_c"], "npat": t["npat"], "extracted": True,
               "kit_dir": Path(t["kit_dir"])}
-        model, _ = ab.fit_energy_model(k, t["supply_v"], **kw)
+        model, rcs = ab.fit_energy_model(k, t["supply_v"], **kw)
         r = ab.run(k, t["supply_v"], f_hz=float(t["point"]["f_hz"]), tag="_signoff", **kw)
-        return {"value": ab.s3_error(r, model), "e_total_j": r["e_total_j"], "e_model_j": r["e_model_j"],
-                "errors": r["errors"], "seconds": time.monotonic() - t0}
+        out = {"value": ab.s3p_error(r, model), "e_total_j": r["e_total_j"], "e_model_j": r["e_model_j"],
+               "errors": r["errors"], "patterns": r["patterns"]}
+        if t.get("s3"):                 # S3 at this corner: the extraction at its frequency is one of the fit's
+            f3 = float(t["s3"]["point"]["f_hz"])
+            rc = next((v for f, v in rcs.items() if math.isclose(f, f3, rel_tol=1e-9)), None)
+            rc = rc or ab.energy_rc(k, t["supply_v"], f3, **kw)
+            r3 = ab.run(k, t["supply_v"], f_hz=f3, tag="_signoff", **kw)
+            out["s3"] = ab.s3_error(r3["e_total_j"], rc, f3) | {"errors": r3["errors"], "patterns": r3["patterns"]}
+        return out | {"seconds": time.monotonic() - t0}
+    if t["kind"] == "adder_rc":
+        from odp.bench import adder_bench as ab
+        require(t["point"].get("waveform", "sine") == "sine", "waveform", t["point"].get("waveform"),
+                "sine (the generator waveform is not a sign-off point)")
+        kw = {"corner": t["corner"], "temp_c": t["temp_c"], "npat": t["npat"], "extracted": True,
+              "kit_dir": Path(t["kit_dir"])}
+        f3 = float(t["point"]["f_hz"])
+        rc = ab.energy_rc(k, t["supply_v"], f3, **kw)
+        r = ab.run(k, t["supply_v"], f_hz=f3, tag="_signoff", **kw)
+        return ab.s3_error(r["e_total_j"], rc, f3) | {"errors": r["errors"], "patterns": r["patterns"],
+                                                     "seconds": time.monotonic() - t0}
     from odp.bench import pcgen_bench as pb
     d = at_supply(design_of(t["design"]), t["supply_v"])
-    if t["kind"] == "pcgen_loop":
+    if t["kind"] in ("pcgen_loop", "pcgen_loop_freq"):
         return loop_task(k, t, d, own, t0)
     tag = f"signoff_{t['kind']}_{t['corner']}_{t['temp_c']:g}C_{t['supply_v']:g}V"
     with generator_extracted(k, Path(t["netlist"]), d):
-        if t["kind"] == "pcgen_freq":
-            f_ac = pb.tank_resonance(k, d, t["corner"], t["temp_c"])
-            c_t = d.c_tank - d.c_other - d.c_fix + pb.node_cap(k, d, corner=t["corner"], temp_c=t["temp_c"])
-            f_lc = 1 / (2 * math.pi * math.sqrt(d.l_h * c_t))     # as pcgen_bench._s4
-            return {"value": f_ac / f_lc - 1, "f_ac_hz": f_ac, "f_lc_hz": f_lc, "seconds": time.monotonic() - t0}
         kw = {"corner": t["corner"], "temp_c": t["temp_c"]}
         if t.get("periods"):
             kw["periods"] = t["periods"]
@@ -333,23 +354,59 @@ def sim_task(t: dict) -> dict:
             "seconds": time.monotonic() - t0}
 
 
+# S4 at a corner (kind pcgen_loop_freq): the closed loop tuned at the point in one step (tune_loop iters=1: the first
+# run on the design as drawn, the second with L, Vdc and the trim code moved once), npat_s4 patterns per run, the
+# kept run measured. The S5 loop tunes in two steps and then runs its judged patterns: four long runs where this is
+# two. The running frequency is the timebase's whatever the tuning; the tuning sets L and so f_LC.
+S4_TUNE_ITERS = 1
+
+
 def loop_task(k, t: dict, d, own: Path, t0: float) -> dict:
-    """S5 as issue 6 defines it: the extracted generator driving the extracted adder (pcgen_bench.extracted_loop:
-    the off-chip L and Vdc and the trim code tuned on this pair first, as a board would be set); the figure is
-    measured over npat judged patterns, which must all be right."""
+    """S5 as issue 6 defines it (kind pcgen_loop): the extracted generator driving the extracted adder
+    (pcgen_bench.extracted_loop: the off-chip L and Vdc and the trim code tuned on this pair first, as a board would
+    be set); the figure is measured over npat judged patterns, which must all be right. With t["s4"], S4 from the
+    same run (s4_record). Kind pcgen_loop_freq (S4 at a corner): the same loop tuned at the point (S4_TUNE_ITERS),
+    then s4_record on the kept run."""
     from odp.bench import pcgen_bench as pb
     own.mkdir(parents=True, exist_ok=True)
     gen = own / "pcgen_extracted.spice"
     gen.write_text(extracted_generator(k, Path(t["netlist"]), d))
-    dx, tuned, r = pb.extracted_loop(k, d, t["npat"], gen, peak_over=LOOP_PEAK_OVER, name="signoff_loop",
-                                     extracted=True, adder_dir=Path(t["kit_dir"]), corner=t["corner"],
-                                     temp_c=t["temp_c"])
+    kw = {"extracted": True, "adder_dir": Path(t["kit_dir"]), "corner": t["corner"], "temp_c": t["temp_c"]}
+    if t["kind"] == "pcgen_loop_freq":
+        dx, r = pb.tune_loop(k, d, iters=S4_TUNE_ITERS, npat=t["npat"], fixed_c=True, peak_over=LOOP_PEAK_OVER,
+                             netlist=gen, name="signoff_s4_loop", **kw)
+        keep = ("errors", "patterns", "peak_v", "phase_err_deg", "zvs_v", "f_run_hz", "f_run_hz_phase")
+        return {**{a: r[a] for a in keep}, "l_h": dx.l_h, "vdc": dx.vdc, "code": list(dx.code),
+                "tune_log": r.get("tune_log"), "s4": s4_record(k, t, dx, r, gen),
+                "seconds": time.monotonic() - t0}
+    dx, tuned, r = pb.extracted_loop(k, d, t["npat"], gen, peak_over=LOOP_PEAK_OVER, name="signoff_loop", **kw)
     require(r["errors"] == 0, "S5 loop", f"{r['errors']} of {r['patterns']} adder patterns wrong",
             "every pattern right (an efficiency of a failing adder is not a figure)")
     keep = ("eff", "errors", "patterns", "margin_v", "peak_v", "phase_err_deg", "p_core_w", "p_dc_w", "p_rs_w",
-            "p_gd_w", "p_tb_w", "p_src_w", "zvs_v")
-    return {**{a: r[a] for a in keep if a in r}, "l_h": dx.l_h, "vdc": dx.vdc, "code": list(dx.code),
-            "tune_log": tuned.get("tune_log"), "seconds": time.monotonic() - t0}
+            "p_gd_w", "p_tb_w", "p_src_w", "zvs_v", "f_run_hz", "f_run_hz_phase")
+    out = {**{a: r[a] for a in keep if a in r}, "l_h": dx.l_h, "vdc": dx.vdc, "code": list(dx.code),
+           "tune_log": tuned.get("tune_log")}
+    if t.get("s4"):
+        out["s4"] = s4_record(k, t, dx, r, gen)
+    return out | {"seconds": time.monotonic() - t0}
+
+
+def s4_record(k, t: dict, dx, r: dict, gen: Path) -> dict:
+    """Row S4 as written, from one settled closed-loop run `r` of the design dx (L, Vdc, code as tuned on the loop):
+    the running frequency of each phase node (pcgen_bench.running_freq over the run's measured window) against
+    f_LC = 1/(2 pi sqrt(L C_tank)), C_tank of that node by AC on the same netlists (pcgen_bench.loop_tank_cap).
+    The value is f_run/f_LC - 1 of the phase farthest from its f_LC; every phase's numbers are recorded."""
+    from odp.bench import pcgen_bench as pb
+    ct = pb.loop_tank_cap(k, dx, gen, adder_dir=Path(t["kit_dir"]), corner=t["corner"], temp_c=t["temp_c"],
+                          name="signoff_ctank")
+    f_lc = [1 / (2 * math.pi * math.sqrt(dx.l_h * c)) for c in ct["c_f"]]
+    f_run = r["f_run_hz_phase"]
+    err = [a / b - 1 for a, b in zip(f_run, f_lc)]
+    j = max(range(4), key=lambda i: abs(err[i]))
+    return {"value": err[j], "phase": f"pc{j + 1}", "f_run_hz": f_run[j], "f_lc_hz": f_lc[j],
+            "c_tank_f": ct["c_f"][j], "l_h": dx.l_h, "f_timebase_hz": dx.f_hz, "f_ac_hz": ct["f_ac_hz"],
+            "f_run_hz_phase": f_run, "f_lc_hz_phase": f_lc, "c_tank_f_phase": ct["c_f"],
+            "run_level_v": pb.RUN_LEVEL * dx.v_peak, "patterns_wrong": r["errors"]}
 
 
 def bench_tasks(k, profile: str, chain: dict) -> list[dict]:
@@ -378,7 +435,10 @@ def bench_tasks(k, profile: str, chain: dict) -> list[dict]:
                 g = {"netlist": pex_g["netlist"], "design": lay_g["design"], "inputs": [pex_g["netlist"]],
                      "periods": prof["periods"]}
                 if row["id"] == "S4":
-                    tasks.append(common | g | {"kind": "pcgen_freq"})
+                    if "netlist" in pex_a:      # the closed loop on the extracted adder, as S5's
+                        tasks.append(common | g | {"kind": "pcgen_loop_freq", "npat": prof["npat_s4"],
+                                                   "kit_dir": str(base / "adder4"),
+                                                   "inputs": [pex_g["netlist"], pex_a["netlist"]]})
                 elif row["id"] == "S5" and p.get("load") == "adder4":
                     if "netlist" in pex_a:      # closed loop on the extracted adder
                         tasks.append(common | g | {"kind": "pcgen_loop", "npat": prof["npat_s5"],
@@ -390,10 +450,37 @@ def bench_tasks(k, profile: str, chain: dict) -> list[dict]:
                     from odp.spec import _seeds
                     for s in _seeds(row["kits"][k.name]["mc"]["seeds"])[:prof["mc_seeds"]]:
                         tasks.append(common | g | {"kind": "pcgen_mc", "seed": s})
-            elif row["id"] == "S3" and "netlist" in pex_a:
-                tasks.append(common | {"kind": "adder_energy", "npat": prof["npat_s3"],
-                                       "kit_dir": str(base / "adder4"), "inputs": [pex_a["netlist"]]})
-    return tasks
+            elif row["id"] in ("S3", "S3P") and "netlist" in pex_a:
+                tasks.append(common | {"kind": "adder_rc" if row["id"] == "S3" else "adder_energy",
+                                       "npat": prof["npat_s3"], "kit_dir": str(base / "adder4"),
+                                       "inputs": [pex_a["netlist"]]})
+    return merge_tasks(tasks)
+
+
+def _same_point(a: dict, b: dict) -> bool:
+    return a["corner"] == b["corner"] and a["temp_c"] == b["temp_c"] and a["supply_v"] == b["supply_v"]
+
+
+def merge_tasks(tasks: list[dict]) -> list[dict]:
+    """One run where two rows can share it: an S3 point rides on the S3P task at the same corner, temperature and
+    supply (S3P's fit extracts at 13.56 MHz with the same patterns, so only S3's bench run is added); an S4 point
+    rides on the S5 closed loop at the same corner (one run, two figures: its running frequency and C_tank by
+    AC on its netlists)."""
+    out = list(tasks)
+    for kind, host_kind, key in (("adder_rc", "adder_energy", "s3"), ("pcgen_loop_freq", "pcgen_loop", "s4")):
+        for t in [x for x in out if x["kind"] == kind]:
+            host = next((h for h in out if h["kind"] == host_kind and _same_point(h, t) and key not in h
+                         and (kind != "adder_rc" or h["npat"] == t["npat"])), None)
+            if host is not None:
+                host[key] = {"row": t["row"], "point": t["point"], "judged": t["judged"]}
+                host["judged"] = host["judged"] or t["judged"]
+                out.remove(t)
+    return out
+
+
+def task_points(t: dict) -> list[tuple[str, dict]]:
+    """(row, point) of every figure a task gives."""
+    return [(t["row"], t["point"])] + [(t[x]["row"], t[x]["point"]) for x in ("s3", "s4") if x in t]
 
 
 def task_name(t: dict) -> str:
@@ -414,15 +501,20 @@ def figures_from(k, tasks: list[dict], results: list[dict | None], folder: Path,
             figs.append({"row": t["row"], "value": r["errors"], "unit": "count", "conditions": cond,
                          "detail": {"margin_v": r["margin_v"], "e_cycle_j": r["e_total_j"]}})
         elif t["kind"] == "adder_energy":
-            figs.append({"row": "S3", "value": r["value"], "unit": "ratio",
+            figs.append({"row": "S3P", "value": r["value"], "unit": "ratio",
                          "conditions": cond | {"e_meas_j": r["e_total_j"], "e_model_j": r["e_model_j"],
                                                "patterns_wrong": r["errors"]}})
-        elif t["kind"] == "pcgen_freq":
-            figs.append({"row": "S4", "value": r["value"], "unit": "ratio",
-                         "conditions": cond | {"f_ac_hz": r["f_ac_hz"], "f_lc_hz": r["f_lc_hz"]}})
+            if "s3" in t and "s3" in r:
+                figs.append(s3_figure(t["s3"]["point"], r["s3"], t["npat"]))
+        elif t["kind"] == "adder_rc":
+            figs.append(s3_figure(t["point"], r, t["npat"]))
+        elif t["kind"] == "pcgen_loop_freq":
+            figs.append(s4_figure(t["point"], r["s4"]))
         elif t["kind"] in ("pcgen_eff", "pcgen_loop"):
             extra = {"patterns": r["patterns"], "l_h": r["l_h"], "vdc": r["vdc"]} if t["kind"] == "pcgen_loop" else {}
             figs.append({"row": "S5", "value": r["eff"], "unit": "ratio", "conditions": cond | extra})
+            if "s4" in t and "s4" in r:
+                figs.append(s4_figure(t["s4"]["point"], r["s4"]))
         else:
             mc.setdefault(json.dumps(t["point"], sort_keys=True), (cond, []))[1].append((t["seed"], r))
     for cond, runs in mc.values():
@@ -438,6 +530,26 @@ def figures_from(k, tasks: list[dict], results: list[dict | None], folder: Path,
                              "flow_profile": profile, "command": f"make signoff KIT={k.name} PROFILE={profile}",
                              "figures": figs}, indent=1))
     return p
+
+
+def s3_figure(point: dict, s3: dict, npat: int) -> dict:
+    """Row S3 as written from an adder_bench.s3_error record (E_meas, E_model, T, R and C per phase)."""
+    return {"row": "S3", "value": s3["value"], "unit": "ratio",
+            "conditions": dict(point) | {"netlist": "extracted", "patterns": npat, "e_meas_j": s3["e_meas_j"],
+                                         "e_model_j": s3["e_model_j"], "t_ramp_s": s3["t_ramp_s"],
+                                         "patterns_wrong": s3["errors"]},
+            "detail": {"model": "E = sum over pc1..pc4 of 2(RC/T)CV^2, T = 1/(4f)", "rc": s3["rc"]}}
+
+
+def s4_figure(point: dict, s4: dict) -> dict:
+    """Row S4 as written from an s4_record (running frequency, f_LC, C_tank and L of the worst phase; all phases
+    in the detail)."""
+    return {"row": "S4", "value": s4["value"], "unit": "ratio",
+            "conditions": dict(point) | {"netlist": "extracted", "load": "extracted adder4", "phase": s4["phase"],
+                                         "f_run_hz": s4["f_run_hz"], "f_lc_hz": s4["f_lc_hz"],
+                                         "c_tank_f": s4["c_tank_f"], "l_h": s4["l_h"]},
+            "detail": {a: s4[a] for a in ("f_timebase_hz", "f_ac_hz", "f_run_hz_phase", "f_lc_hz_phase",
+                                           "c_tank_f_phase", "run_level_v", "patterns_wrong")}}
 
 
 # -------------------------------------------------------------------------------------------- table
@@ -617,22 +729,38 @@ def _summary(t: dict, r: dict) -> str:
     if t["kind"] == "adder":
         return f"{r['errors']} wrong of {r['patterns']} patterns, margin {r['margin_v']:.3f} V"
     if t["kind"] == "adder_energy":
-        return f"E_meas/E_model - 1 = {r['value']:+.4f} ({r['e_total_j'] * 1e15:.1f} fJ)"
-    if t["kind"] == "pcgen_freq":
-        return f"f_ac/f_LC - 1 = {r['value']:+.4f}"
+        out = f"S3P E_meas/E_model - 1 = {r['value']:+.4f} ({r['e_total_j'] * 1e15:.1f} fJ)"
+        return out + (f"; {_s3_text(r['s3'])}" if "s3" in r else "")
+    if t["kind"] == "adder_rc":
+        return _s3_text(r)
+    if t["kind"] == "pcgen_loop_freq":
+        return (f"{_s4_text(r['s4'])} (closed loop tuned here: {r['errors']} of {r['patterns']} patterns wrong, "
+                f"Vdc {r['vdc']:.4f} V)")
     if t["kind"] == "pcgen_eff":
         return f"efficiency {r['eff']:.4f} (RC-model load)"
     if t["kind"] == "pcgen_loop":
         return (f"efficiency {r['eff']:.4f} (closed loop on the extracted adder, {r['errors']} of {r['patterns']} "
-                f"patterns wrong, L {r['l_h'] * 1e6:.2f} uH, Vdc {r['vdc']:.4f} V)")
+                f"patterns wrong, L {r['l_h'] * 1e6:.2f} uH, Vdc {r['vdc']:.4f} V)"
+                + (f"; {_s4_text(r['s4'])}" if "s4" in r else ""))
     return f"max |phase error| {max(abs(x) for x in r['phase_err_deg']):.3f} deg"
 
 
+def _s3_text(r: dict) -> str:
+    return (f"S3 E_meas/E_model - 1 = {r['value']:+.4f} (E_meas {r['e_meas_j'] * 1e15:.1f} fJ, 2(RC/T)CV^2 "
+            f"{r['e_model_j'] * 1e15:.1f} fJ, T {r['t_ramp_s'] * 1e9:.2f} ns)")
+
+
+def _s4_text(s4: dict) -> str:
+    return (f"S4 f_run/f_LC - 1 = {s4['value']:+.4f} ({s4['phase']}: f_run {s4['f_run_hz'] / 1e6:.4f} MHz, f_LC "
+            f"{s4['f_lc_hz'] / 1e6:.4f} MHz, C_tank {s4['c_tank_f'] * 1e12:.4f} pF, L {s4['l_h'] * 1e6:.2f} uH)")
+
+
 def _priority(t: dict) -> tuple:
-    """Start order: judged points before information points; among them the S5 closed loop first (the longest
-    single run, so it does not end the flow alone), then the cheap generator runs (AC, one transient) before
-    the long adder transients, so that the workers finish close together."""
-    kind = {"pcgen_loop": -1, "pcgen_freq": 0, "pcgen_eff": 1, "adder_energy": 2, "adder": 2, "pcgen_mc": 3}[t["kind"]]
+    """Start order: judged points before information points; among them the closed loops first (S5, and S4 at
+    the extreme corners: the longest single runs, so they do not end the flow alone), then the cheap generator runs
+    (one transient) before the long adder transients, so that the workers finish close together."""
+    kind = {"pcgen_loop": -1, "pcgen_loop_freq": -1, "pcgen_eff": 1, "adder_energy": 2, "adder_rc": 2, "adder": 2,
+            "pcgen_mc": 3}[t["kind"]]
     return (not t["judged"], kind, t["row"], task_name(t))
 
 

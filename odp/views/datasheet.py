@@ -247,9 +247,9 @@ def plot_waveforms(k, img: Path) -> tuple[Path | None, str]:
 # ------------------------------------------------------------------------------------- document
 def energy_rows(k, figs: list[dict], cmd: str) -> list[str]:
     """Energy per add from the sign-off's S1 runs (energy per clock cycle from all four clocks; one pattern per
-    cycle, so one add) and the S3 point's measured energy."""
+    cycle, so one add) and the S3 and S3P points' measured energy."""
     s1 = [f for f in figs if f.get("row") == "S1" and "e_cycle_j" in (f.get("detail") or {})]
-    s3 = [f for f in figs if f.get("row") == "S3" and "e_meas_j" in f.get("conditions", {})]
+    s3 = [f for f in figs if f.get("row") in ("S3", "S3P") and "e_meas_j" in f.get("conditions", {})]
     if not s1 and not s3:
         return [f"Energy per add: {NM} (no sign-off S1/S3 figure; `{cmd}`).", ""]
     lines = ["Energy per add: the energy per power-clock cycle drawn from all four clocks of the extracted adder; the "
@@ -262,9 +262,9 @@ def energy_rows(k, figs: list[dict], cmd: str) -> list[str]:
         c = f["conditions"]
         lines.append(f"| S1 | {F_HZ / 1e6:g} | {c['corner']} | {c['temp_c']:g} | {c['supply_v']:g} | {c['patterns']} | "
                      f"{fmt(f['detail']['e_cycle_j'] * 1e15)} | `{cmd}` |")
-    for f in s3:
+    for f in sorted(s3, key=lambda f: (f["row"], f["conditions"]["f_hz"], f["conditions"]["corner"])):
         c = f["conditions"]
-        lines.append(f"| S3 | {c['f_hz'] / 1e6:g} | {c['corner']} | {c['temp_c']:g} | {c['supply_v']:g} | - | "
+        lines.append(f"| {f['row']} | {c['f_hz'] / 1e6:g} | {c['corner']} | {c['temp_c']:g} | {c['supply_v']:g} | - | "
                      f"{fmt(c['e_meas_j'] * 1e15)} | `{cmd}` |")
     return lines + [""]
 
