@@ -37,9 +37,9 @@ def test_limit_revised_flag_and_brief_beside_each_row(sheet):
         ks = row["kits"]["sky130"]
         c = cells(text, "Specification", rid)
         assert c[2].endswith(f"{ks['limit']:g} {row['unit']}"), c
-        assert c[3] == ("yes" if ks["revised"] else "no")
+        assert c[3] == ("yes" if ks.get("revised") else "no")
         assert c[4] == ks["brief"].replace("|", "\\|")
-    assert cells(text, "Specification", "S3")[3] == "yes"        # S3's limit is a revised one on both kits
+    assert cells(text, "Specification", "S3")[3] == "no"         # S3 is judged as written (issue 32)
 
 
 def test_min_typ_max_margin_and_verdicts(sheet):
@@ -57,11 +57,11 @@ def test_min_typ_max_margin_and_verdicts(sheet):
 
 def test_rows_without_figures_are_not_measured(sheet):
     text, nm, _ = sheet
-    assert nm == ["S2", "S4"]
+    assert nm == ["S2", "S3", "S4"]
     for rid in nm:
         c = cells(text, "Specification", rid)
         assert c[5:9] == ["not measured"] * 4 and c[10] == "—"
-    assert "Rows not measured: S2, S4." in text
+    assert "Rows not measured: S2, S3, S4." in text
 
 
 def test_energy_per_add_and_s6_histogram(sheet):
@@ -69,7 +69,7 @@ def test_energy_per_add_and_s6_histogram(sheet):
     for line in ("| S1 | 13.56 | tt | 27 | 1.4 | 16 | 150 |", "| S1 | 13.56 | tt | 27 | 1.8 | 16 | 170 |",
                  "| S1 | 13.56 | ss | -40 | 1.4 | 16 | 140 |"):
         assert line in text
-    assert "| S3 | 30 | tt | 27 | 1.8 | - | 900 |" in text
+    assert "| S3P | 30 | tt | 27 | 1.8 | - | 900 |" in text
     p = d / "img" / "datasheet-sky130-s6.png"
     assert p.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n" and p.stat().st_size > 5000
     assert "(img/datasheet-sky130-s6.png)" in text and "30 fixed seeds (1..30 (30))" in text

@@ -5,7 +5,7 @@ files; a missing tool is a failing assertion, never a skip.
 
 1. Specification rows (odp.spec, as the sign-off and `make spec` hold them):
    S1, S2   pattern errors: 1 error fails, 0 passes; one pattern short of the row's count fails, the count passes
-   S3, S4   |ratio| <= limit: +-(limit + 1 %) of either kind (x1.01 and +0.01) fails on both signs, the limit passes
+   S3, S3P, S4 |ratio| <= limit: +-(limit + 1 %) of either kind (x1.01 and +0.01) fails on both signs, the limit passes
    S5       efficiency >= limit: limit - 0.005 fails, the limit passes
    S6       |phase error| <= limit: limit + 0.05 deg fails, the limit passes; a seed list one short fails
    The sign-off's own table (odp.signoff.flow.verdict_table) is held the same way on one just-past case per row.
@@ -151,9 +151,9 @@ def test_s1_full_profile_is_all_patterns():
     assert all(spec.required_patterns(ROWS["S1"]["kits"][k], "full") == 512 for k in KITS)
 
 
-# ---- S3, S4: |ratio| <= limit ---------------------------------------------------------------------------------
+# ---- S3, S3P, S4: |ratio| <= limit ------------------------------------------------------------------------------
 @pytest.mark.parametrize("kit", KITS)
-@pytest.mark.parametrize("row", ["S3", "S4"])
+@pytest.mark.parametrize("row", ["S3", "S3P", "S4"])
 @pytest.mark.parametrize("sign", [+1, -1])
 def test_ratio_rows(kit, row, sign):
     lim = ROWS[row]["kits"][kit]["limit"]
@@ -212,7 +212,7 @@ def _table_ok(tmp_path, kit, figs) -> bool:
     return ok
 
 
-PAST = {"S1": lambda lim: lim + 1, "S2": lambda lim: lim + 1, "S3": lambda lim: lim * 1.01,
+PAST = {"S1": lambda lim: lim + 1, "S2": lambda lim: lim + 1, "S3": lambda lim: lim * 1.01, "S3P": lambda lim: -lim * 1.01,
         "S4": lambda lim: -lim * 1.01, "S5": lambda lim: lim - 0.005, "S6": lambda lim: lim + 0.05}
 
 

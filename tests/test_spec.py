@@ -27,11 +27,13 @@ def run(d, profile="short", kit=KIT):
 
 def test_table_has_every_row_for_both_kits():
     t = spec.load_spec()
-    assert [r["id"] for r in t["rows"]] == ["S1", "S2", "S3", "S4", "S5", "S6"]
+    assert [r["id"] for r in t["rows"]] == ["S1", "S2", "S3", "S3P", "S4", "S5", "S6"]
     for r in t["rows"]:
         for kit in ("sky130", "ihp-sg13g2"):
             ks = r["kits"][kit]
-            assert ks["brief"] and ks["reason"] and isinstance(ks["revised"], bool)
+            # every row is judged as written (issue 32); a stricter model stands beside its row as an added one
+            assert ks["brief"] and ks["reason"] and "revised" not in ks
+            assert ks.get("added", r["id"]) in {"S3", r["id"]}
             assert {"corner", "temp_c", "supply_v"} <= set(ks["conditions"])
     s6 = next(r for r in t["rows"] if r["id"] == "S6")
     assert s6["kits"][KIT]["mc"]["count"] == 30
