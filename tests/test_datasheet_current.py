@@ -26,7 +26,8 @@ TABLE = spec.load_spec()
 # seeds, one ngspice thread, fixed pattern lists); a figure near zero (S3 ~ -0.005) is held to an absolute floor
 # per unit that is far below any limit's scale (S3/S4 limits 0.30/0.05, S6 5 deg).
 REL_TOL = 1e-3
-ABS_TOL = {"count": 0.0, "ratio": 1e-4, "deg": 1e-3, "J": 1e-18, "Hz": 1.0, "H": 1e-10, "V": 1e-4}
+ABS_TOL = {"count": 0.0, "ratio": 1e-4, "deg": 1e-3, "J": 1e-18, "Hz": 1.0, "H": 1e-10, "V": 1e-4, "F": 1e-18,
+           "s": 1e-15, "ohm": 1e-3}
 
 
 def _need(p: Path, what: str) -> Path:
@@ -68,7 +69,7 @@ def test_spec_table_recomputed_a_second_way(kit):
         ks = row["kits"][kit]
         c = _spec_cells(text, row["id"])
         assert c[2] == f"{sym[row['test']]} {ks['limit']:g} {row['unit']}", c
-        assert c[3] == ("yes" if ks["revised"] else "no"), c
+        assert c[3] == ("yes" if ks.get("revised") else "no"), c
         assert c[4] == ks["brief"].replace("|", "\\|"), c
         pts = [c for j, c in spec.signoff_points(TABLE, row, kit) if j]
         mine = [f for f in doc["figures"] if f["row"] == row["id"] and f.get("value") is not None
@@ -112,6 +113,10 @@ def _unit_of(name: str, unit: str) -> str:
         return unit
     return {"e_meas_j": "J", "e_model_j": "J", "e_cycle_j": "J", "f_ac_hz": "Hz", "f_lc_hz": "Hz", "l_h": "H",
             "vdc": "V", "margin_v": "V", "patterns_wrong": "count", "patterns": "count",
+            # S3 (R, C, V per phase, T) and S4 (running and LC frequency per phase, C_tank) as written (issue 32)
+            "t_ramp_s": "s", "r_ohm": "ohm", "c_f": "F", "v_peak": "V", "f_run_hz": "Hz", "f_lc_hz_phase": "Hz",
+            "f_run_hz_phase": "Hz", "f_timebase_hz": "Hz", "c_tank_f": "F", "c_tank_f_phase": "F",
+            "run_level_v": "V",
             "worst_deg_per_seed": "deg"}.get(re.sub(r"^\w+\.|\[\d+\]$", "", name), unit)
 
 

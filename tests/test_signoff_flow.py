@@ -188,7 +188,7 @@ def test_energy_results_become_s3_and_s3p_figures(tmp_path):
     s3 = [f for f in figs if f["row"] == "S3"]
     assert len(s3) == 3 and all(f["conditions"]["f_hz"] == 13.56e6 and "e_model_j" in f["conditions"]
                                 and f["conditions"]["t_ramp_s"] == pytest.approx(1 / (4 * 13.56e6))
-                                and set(f["detail"]["rc"]) == {"pc1", "pc2", "pc3", "pc4"} for f in s3)
+                                and len(f["detail"]["r_ohm"]) == len(f["detail"]["c_f"]) == 4 for f in s3)
     verdicts = [v for v in spec.check(spec.load_spec(), KIT, spec.load_figures(path.parent, KIT)[0], "signoff")
                 if v.row in ("S3", "S3P") and v.judged]
     assert sorted((v.row, v.status) for v in verdicts) == [("S3", "FAIL")] * 3 + [("S3P", "FAIL")]

@@ -431,8 +431,9 @@ def s3p_error(r: dict, model: dict) -> float:
 def s3_figure(r: dict, s3: dict) -> dict:
     """The S3 figure of a bench run `r` at the operating frequency and its s3_error record."""
     return {"row": spec_row("S3", r), "value": s3["value"], "unit": "ratio",
-            "conditions": _cond(r) | {"waveform": "sine", "e_meas_j": s3["e_meas_j"], "e_model_j": s3["e_model_j"]},
-            "detail": {"model": "E = 2(RC/T)CV^2 per phase, summed", "t_ramp_s": s3["t_ramp_s"], "rc": s3["rc"]}}
+            "conditions": _cond(r) | {"waveform": "sine", "e_meas_j": s3["e_meas_j"], "e_model_j": s3["e_model_j"],
+                                      "t_ramp_s": s3["t_ramp_s"], "model": "sum over pc1..pc4 of 2(RC/T)CV^2, T = 1/(4f)"},
+            "detail": {a: [s3["rc"][pc][a] for pc in sorted(s3["rc"])] for a in ("r_ohm", "c_f", "v_peak")}}
 
 
 def energy_model(k, full: bool, npat: int = 8, **kw) -> Path:

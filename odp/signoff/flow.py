@@ -537,8 +537,17 @@ def s3_figure(point: dict, s3: dict, npat: int) -> dict:
     return {"row": "S3", "value": s3["value"], "unit": "ratio",
             "conditions": dict(point) | {"netlist": "extracted", "patterns": npat, "e_meas_j": s3["e_meas_j"],
                                          "e_model_j": s3["e_model_j"], "t_ramp_s": s3["t_ramp_s"],
-                                         "patterns_wrong": s3["errors"]},
-            "detail": {"model": "E = sum over pc1..pc4 of 2(RC/T)CV^2, T = 1/(4f)", "rc": s3["rc"]}}
+                                         "patterns_wrong": s3["errors"], "model": S3_MODEL},
+            "detail": s3_detail(s3)}
+
+
+S3_MODEL = "sum over pc1..pc4 of 2(RC/T)CV^2, T = 1/(4f)"
+
+
+def s3_detail(s3: dict) -> dict:
+    """R, C and V of each phase (pc1..pc4, lists) of an adder_bench.s3_error record."""
+    pcs = sorted(s3["rc"])
+    return {a: [s3["rc"][pc][a] for pc in pcs] for a in ("r_ohm", "c_f", "v_peak")}
 
 
 def s4_figure(point: dict, s4: dict) -> dict:

@@ -87,7 +87,24 @@ Thesis §4.2.1 (lines 692–700): the ECRL adder's outputs stay correct from 40�
 PC2 0.39 → 0.60 µW at 120°, 2.37 µW at 140°). ±30° (60°..120°) is inside the functional window;
 it is a function row (errors = 0), power at ±30° is reported, not limited.
 
-## S3 — energy vs the extracted-RC model within 30 %: **revised (model), 30 % kept**
+## S3 — energy vs the extracted-RC model within 30 %: **judged as written; misses by construction (−38 %)**
+
+The row as written (issue 32): E = 2(RC/T)CV² (thesis, section 2.1.2, eq. 2.9), summed over the four
+phases, R and C of each phase from the sinusoidal extraction (`odp.sizing.extract_rc`) at the operating
+frequency f = 13.56 MHz, and T the ramp of a four-interval power clock (thesis, chapter 1: evaluate, hold,
+recover, wait), **T = 1/(4f)** (`odp.sizing.ramp_time`). For a 0..V sine, E_meas = I²R/f =
+(π²/2)·f·R·C²·V²/(1 + (ωRC)²), and 2(RC/T)CV² at T = 1/(4f) is 8·f·R·C²·V², so
+
+**E_meas/E_model = (π²/16)/(1 + (ωRC)²)**, i.e. −38.3 % (ωRC → 0) and further below with the
+extracted adder's ωRC of 0.2–0.4, whatever the circuit, good or bad. (At T = 1/(2f) the same ratio is
+π²/8, +23.4 %.) The row therefore misses on every layout; it is judged as written
+(`odp.signoff.flow`, kinds `adder_rc` / `adder_energy` with S3 riding on it, `adder_bench.s3_error`) and
+listed in spec/unmet.json, the design is not bent to it. Checked on a simulated series R-C
+(`tests/test_sizing.py::test_s3_model_against_a_simulated_series_rc`, both kits): π²/16 and π²/8 within 1 %.
+At 10 and 30 MHz the pure model misses by more again (the loss is a per-cycle residue, below).
+
+### S3P — the two-term model, an added row beside S3 (formerly S3's revised model)
+
 
 Non-adiabatic loss per evaluation ≈ ½·C·Vtp² (the output is left at |Vtp| when the PMOS cuts
 off during recovery, thesis lines 376–378). Per ring gate (switching rail ≈ 10 fF):
@@ -98,7 +115,7 @@ energy is 11.9 / 6.1 fJ per gate and cycle (both rails, cross-over current) and 
 (sky130, 5–50 MHz) / 5 % (SG13G2, 5–100 MHz)**. The extracted R (160 kΩ sky130, 145 kΩ SG13G2)
 is therefore an effective R that carries the non-adiabatic loss; a pure RC model E ∝ f fitted at
 13.56 MHz predicts 0.74× at 10 MHz (−26 %) and 2.2× at 30 MHz (+121 %) and 3.7× at 50 MHz:
-S3 as written fails for every layout, good or bad. Revised model:
+S3 as written fails for every layout, good or bad. The added row S3P holds the predictive model
 **E(f) = E_na + (π²/8)·2(R_a·C/T)·C·V²**, E_na and R_a fitted by `odp.sizing.fit_two_term` from
 extractions at 13.56 and 27.12 MHz (same supply), then predicted at 10, 30, 50 MHz and under the
 real generator's waveform; limit |E_meas/E_model − 1| ≤ 30 %. Test
@@ -108,7 +125,19 @@ generator's non-sinusoidal wave (2N: clamped half-sine) changes the slope at |Vt
 a layout with large wire R raises R_a. Supply is not extrapolated (E ∝ V^1.4 measured, not a
 law we can derive); extraction is redone per supply.
 
-## S4 — generator frequency within 5 % of 1/(2π√(LC)): **confirmed**
+## S4 — generator frequency within 5 % of 1/(2π√(LC)): **judged as written on the closed loop; misses (≈ −0.28)**
+
+As written (issue 32): the generator's **running** frequency, settled, on the closed loop of the extracted
+generator driving the extracted adder, against 1/(2π√(L·C_tank)) with C_tank measured by AC on the same
+netlists (`odp.signoff.flow.s4_record`, `pcgen_bench.loop_tank_cap`, `running_freq`). The 2N generator is
+driven: its switches follow the timebase, so it runs at F = 13.56 MHz, and L is chosen so that the node's
+free ring while its switch is off lasts T/2 (zero-voltage switching), i.e. at f0 = 1.29·F ("Why the tank
+resonates at 1.29·F", docs/pcgen.md) with the C the ring sees at full swing. The small-signal C_tank at
+mid-swing is below that large-signal C, so f_LC comes out near 1.4·F: f_run/f_LC − 1 ≈ −0.28 on both kits.
+A generator that ran at its LC frequency would not switch at zero voltage; the row misses by the topology's
+design and is listed in spec/unmet.json. What the paragraph below argued (the C the formula uses) is the
+tank's small-signal resonance against the same formula, now a design note (docs/pcgen.md).
+
 
 Pull: Δf/f = −½·ΔC/C, so 5 % allows a 10 % error in the C the formula uses. C_tank is defined
 (issue 6 bench) as everything on the phase node: logic (by `extract_rc`), pad + ESD, routing,
@@ -226,7 +255,8 @@ measures what trim cannot correct. Estimated worst of 30 ≈ 1°, limit 5° kept
 |---|---|---|---|---|
 | S1 | 1.4–1.8 / 0.9–1.2 V | errors = 0 at 1.4, 1.8 V | errors = 0 at 0.9, 1.2 V | 0.33–0.37 V PMOS overdrive at worst corner; ring works down to 1.0/0.7 V |
 | S2 | ±30° | errors = 0 | errors = 0 | thesis: functional 40–140° |
-| S3 | 30 % of 2(RC/T)CV² | 30 % of E_na + (π²/8)·2(RC/T)CV² | same | ECRL energy flat in f; pure RC fails by design |
-| S4 | 5 % | 5 % | 5 % | 5 % = 10 % of C; logic C < 15 % of C_tank |
+| S3 | 30 % of 2(RC/T)CV² | as written (T = 1/(4f), 13.56 MHz) | same | (π²/16)/(1+(ωRC)²) for any circuit under a sine: misses, listed |
+| S3P (added) | — | 30 % of E_na + (π²/8)·2(RC/T)CV² at 30 MHz | same | ECRL energy flat in f; predictive model beside S3 |
+| S4 | 5 % | 5 %, running f on the closed loop | 5 % | driven at F, tank at ≈ 1.3–1.4·F for ZVS: misses, listed |
 | S5 | ≥ 50 % | ≥ 50 % (40 % until 2026-12-16) | ≥ 50 % | C_tank fixed by L ≤ 90 µH; hand budget with the measured adder load 0.57 / 0.51 (first estimate 43 % / 54 %) |
 | S6 | ≤ 5° | ≤ 5° | ≤ 5° | Q_L·σ(ΔC/C) ≈ 0.3°, trim fixed across seeds |

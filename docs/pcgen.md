@@ -1,7 +1,7 @@
 # Power-clock generator (issue 6): two synchronous 2N drivers on an off-chip LC tank
 
     make pcgen KIT=ihp-sg13g2 F=13.56e6 Q=100 [MC=30]     # ~15 min (SG13G2), ~25 min (sky130), 2 threads
-    python -m odp.bench.pcgen_bench --kit sky130 --only-freq   # S4 again on the saved design (10 s)
+    python -m odp.bench.pcgen_bench --kit sky130 --only-freq   # the tank's small-signal resonance (design note, 10 s)
     make pcgen-layout KIT=...    # layout, full DRC, LVS, R+C extraction, op + PC-net series R on the extracted netlist
     make pcgen-loop KIT=... [NPAT=8]   # generator sized on the (extracted) adder, driving it: patterns + S5
     make pcgen-fq KIT=...        # efficiency vs F and Q -> docs/img/pcgen-fq-<kit>.png, build/<kit>/figures/pcgen_fq.json
@@ -63,16 +63,17 @@ bank (`check_trim_reach`, before any simulation) and a search that ends on a rai
 | P_core / P_dc / P_gate-drive (µW) | 7.64 / 12.20 / 2.88 | 3.94 / 6.56 / 1.02 |
 | 10 MHz / 30 MHz (Q 100) | 0.384 / 0.511 | 0.377 / 0.502 |
 | Q = 30 / 50 / 200 (13.56 MHz) | 0.356 / 0.429 / 0.555 | 0.378 / 0.448 / 0.563 |
-| **S4** tank f vs 1/(2π√(L·C_tank)), 9 corners×temps | +0.69 … +0.70 % | +0.76 … +0.85 % |
+| tank's small-signal resonance vs 1/(2π√(L·C_tank)), 9 corners×temps (design note, not row S4) | +0.69 … +0.70 % | +0.76 … +0.85 % |
 | detune of the tank vs the design value over corners | +0.9 % | −0.2 … +2.7 % (MIM corner) |
 | trim code found (PC1..PC4), imbalance PC2 −1.5 %, PC3 +3 % C | 8, 9, 7, 8 | 8, 9, 7, 8 |
 | phase error before → after trim, worst (deg) | 0.69 → 0.23 | 0.79 → 0.25 |
 | **S6** worst of 30 seeds × 4 clocks (deg), σ | **0.359**, 0.18 | **0.372**, 0.19 |
 
 Efficiency counts every source: Vdc, the gate-driver supply (which also holds the trim gates) and
-the four timebase sources; core = power in the logic's R. S4 is the small-signal resonance of the
+the four timebase sources; core = power in the logic's R. The tank row is the small-signal resonance of the
 whole bench at one node (switch off, partner clamped, as while it rings) against the formula with
-C_tank measured at the same corner; a planted +20 % pad C makes it miss (test). A large-signal fit
+C_tank measured at the same corner; a planted +20 % pad C makes it miss (test). It was the S4 figure until
+issue 32; row S4 as written is the running frequency on the closed loop ("Row S4 as written" below). A large-signal fit
 of the node's free ring while the switch is off gives 8 % higher frequency (SG13G2 18.99 vs
 17.51 MHz): the logic's series R (ωRC ≈ 0.35) makes the ring not a single sinusoid, so the fit is
 reported (`pcgen_freq.json`, detail) but not used as the S4 figure.
@@ -373,6 +374,39 @@ BSIM4 fatal parameter check (Pclm < 0, Drout < 0) in the bin of the 1 µm switch
 and the sweep ended there. `pvt` now records such a point as failed and goes on; the other 14 sky130
 points were not run in the session (`make pcgen-pvt KIT=sky130`, ~10 min on a free core).
 
+## The tank's small-signal resonance (design note)
+
+The figure the sign-off held as S4 until issue 32 (`pcgen_bench.tank_resonance` against 1/(2π√(L·C_tank)) with
+the cell's C from `node_cap` at the same corner, the logic as its RC model; `_s4`, `--only-freq`): the
+extracted generator's tank resonates within 1.6 % of the formula at every corner. From `make signoff KIT=both`
+(profile short, 2026-12-17), committed in 5edf6df as docs/figures/signoff-<kit>.json, f_ac/f_LC − 1:
+
+| kit | tt 27 °C | ss −40 °C | ff 125 °C | ss −40 °C low supply | ff 125 °C high supply | f_ac at tt |
+|---|---|---|---|---|---|---|
+| sky130 (1.8 V; 1.6 / 1.95 V) | +0.01635 | +0.01639 | +0.01638 | +0.01636 | +0.01634 | 15.255 MHz (f_LC 15.010) |
+| SG13G2 (1.2 V; 1.08 / 1.32 V) | +0.01579 | +0.01542 | +0.01555 | +0.01534 | +0.01544 | 16.047 MHz (f_LC 15.797) |
+
+It says the tank is what its parts say (L, pad, cell, logic C add up); it is not the generator's frequency.
+`make pcgen` writes the same comparison on the schematic as row `PCGEN_TANK_AC` (not a spec row).
+
+## Row S4 as written: the running frequency on the closed loop (issue 32)
+
+S4 = f_run/f_LC − 1 on the extracted generator driving the extracted adder (`odp.signoff.flow`: at tt the S5
+closed loop itself, one run for two figures; at ss −40 °C and ff 125 °C a loop tuned at the point in one step,
+kind `pcgen_loop_freq`, 4 patterns per run). f_run: upward crossings of 10 % of the peak (the node leaving its
+clamp; a mid-swing crossing moves with the data-dependent peak, ±3 % per period against ±0.2 %) over the run's
+measured window, per phase (`pcgen_bench.running_freq`). f_LC = 1/(2π√(L·C_tank)) with L as tuned on that loop
+and C_tank by AC on the same netlists (`pcgen_bench.loop_tank_cap`): extracted generator with the node's switch
+off and its partner clamped, extracted adder with its load buffers and input sources, pad C; the node at
+v_peak/2 with 1 V AC at 1.29·F (where `node_cap` measures for the sizing), the other phases held at 0 V. The
+value is the phase farthest from its f_LC; all four are in the figure's detail.
+
+S4_RESULTS_PLACEHOLDER
+
+The generator runs at the timebase's F by construction, and its tank is tuned for zero-voltage switching at
+about 1.3·F with the large-signal C (the small-signal C at mid-swing is lower, so f_LC ≈ 1.4·F): the row misses
+on both kits by the topology's design and is listed in spec/unmet.json.
+
 ## Against the paper (001, Table 2: synchronous 2N, 77 % at 10 MHz, 3.3 V)
 
 Ours:
@@ -413,4 +447,4 @@ The efficiency rises with Q and with the logic's size: with a lossless switch it
   minutes per point).
 - `m3_access` (pcgen_layout) still gives build_row's inner met2 tracks a met3 pad; moving it into
   `odp.primitives.device_row` is shared code (H-E) and was left.
-- S4's formula uses the logic C extracted at tt, 27 °C for every corner.
+- The tank's small-signal resonance (design note) uses the logic C extracted at tt, 27 °C for every corner.
