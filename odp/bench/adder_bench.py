@@ -437,19 +437,20 @@ def s3_figure(r: dict, s3: dict) -> dict:
 
 
 def energy_model(k, full: bool, npat: int = 8, **kw) -> Path:
-    """Row S3 at the operating frequency F_HZ (short: tt, 27 C; full: the row's corners and temperatures): the
-    extraction at F_HZ and the bench's energy at F_HZ, same patterns. Row S3P: the two-term model fitted at
+    """Row S3 at the operating frequency F_HZ (short: tt, 27 C; full: the row's corners, temperatures and both S1
+    supply ends): the extraction at F_HZ and the bench's energy at F_HZ, same patterns. Row S3P: the two-term model fitted at
     13.56 and 27.12 MHz (fit_energy_model, tt), energy predicted at 10/30/50 MHz (short: 30) and measured by the
     bench at the same supply; S3P = E_meas/E_model - 1."""
     hi = S1[k.name][1]
     common = {"npat": npat, "extracted": kw.get("extracted", False), "kit_dir": kw.get("kit_dir"),
               "settings": kw.get("settings")}
     model, rcs = fit_energy_model(k, hi, **common)
-    points = [(c, t) for c in ("tt", "ss", "ff") for t in (-40.0, 27.0, 125.0)] if full else [("tt", 27.0)]
+    points = [(c, t, v) for c in ("tt", "ss", "ff") for t in (-40.0, 27.0, 125.0) for v in S1[k.name]] if full \
+        else [("tt", 27.0, hi)]
     figs, res = [], []
-    for c, t in points:
-        rc = rcs[F_HZ] if (c, t) == ("tt", 27.0) else energy_rc(k, hi, F_HZ, corner=c, temp_c=t, **common)
-        r = _runs(k, f"energy at {F_HZ / 1e6:g} MHz (S3)", [dict(v_peak=hi, f_hz=F_HZ, npat=npat, corner=c,
+    for c, t, v in points:
+        rc = rcs[F_HZ] if (c, t, v) == ("tt", 27.0, hi) else energy_rc(k, v, F_HZ, corner=c, temp_c=t, **common)
+        r = _runs(k, f"energy at {F_HZ / 1e6:g} MHz (S3)", [dict(v_peak=v, f_hz=F_HZ, npat=npat, corner=c,
                                                                     temp_c=t)], **kw)[0]
         s3 = s3_error(r["e_total_j"], rc, F_HZ)
         r["e_model_j"], r["s3"] = s3["e_model_j"], s3["value"]

@@ -401,7 +401,21 @@ off and its partner clamped, extracted adder with its load buffers and input sou
 v_peak/2 with 1 V AC at 1.29·F (where `node_cap` measures for the sizing), the other phases held at 0 V. The
 value is the phase farthest from its f_LC; all four are in the figure's detail.
 
-S4_RESULTS_PLACEHOLDER
+From `python -m odp.signoff.flow --kit both --profile ci --jobs 2` at 10b9ffd (2026-12-17, 2 cores), worst
+phase (pc1 at every point):
+
+| kit, point | f_run (MHz) | f_LC (MHz) | C_tank (pF) | L (µH, tuned on the loop) | **S4** | adder patterns wrong in that loop |
+|---|---|---|---|---|---|---|
+| sky130 tt 27 °C 1.8 V (S5 loop) | 13.5606 | 18.9158 | 0.8583 | 82.48 | **−0.2831** | 0 of 8 |
+| sky130 ss −40 °C 1.8 V | 13.5609 | 18.7181 | 0.8715 | 82.96 | **−0.2755** | 2 of 4 |
+| sky130 ff 125 °C 1.8 V | 13.5601 | 18.8341 | 0.8607 | 82.97 | **−0.2800** | 0 of 4 |
+| SG13G2 tt 27 °C 1.2 V (S5 loop) | 13.5605 | 19.0194 | 0.8145 | 85.97 | **−0.2870** | 0 of 8 |
+| SG13G2 ss −40 °C 1.2 V | 13.5609 | 18.8968 | 0.8310 | 85.36 | **−0.2824** | 3 of 4 |
+| SG13G2 ff 125 °C 1.2 V | 13.5577 | 19.1499 | 0.7896 | 87.48 | **−0.2920** | 0 of 4 |
+
+At ss −40 °C the loop tuned in one step computes some patterns wrong (the S5 loop at tt, tuned in two steps,
+gets all 8 right); S4 does not depend on the patterns, but that loop is not a working adder: S5 at the extreme
+corners on the closed loop is not built (issue 32's list).
 
 The generator runs at the timebase's F by construction, and its tank is tuned for zero-voltage switching at
 about 1.3·F with the large-signal C (the small-signal C at mid-swing is lower, so f_LC ≈ 1.4·F): the row misses
