@@ -121,13 +121,18 @@ def test_efficiency_and_planted_fault_a(sized, tmp_path):
     assert not problems and len(v) == 1 and v[0].status == "FAIL"
 
 
+# The tank's small-signal resonance against the design's f0 (a design check, docs/pcgen.md "The tank's
+# small-signal resonance"; row S4 is the running frequency on the closed loop): within 5 %, i.e. 10 % of C_tank.
+TANK_TOL = 0.05
+
+
 def test_tank_frequency(sized):
     k, d, _ = sized
     f_ac = pb.tank_resonance(k, d)
-    assert abs(f_ac / d.f0_hz - 1) <= _limit(k.name, "S4")
+    assert abs(f_ac / d.f0_hz - 1) <= TANK_TOL
     # a planted C error must show: the same L with 20 % more pad C is off by about 10 % in f
     f_bad = pb.tank_resonance(k, d.with_(c_pad=d.c_pad + 0.2 * d.c_tank))
-    assert abs(f_bad / d.f0_hz - 1) > _limit(k.name, "S4")
+    assert abs(f_bad / d.f0_hz - 1) > TANK_TOL
 
 
 def test_trim_search_and_mc(sized):
