@@ -262,7 +262,7 @@ def energy_rows(k, figs: list[dict], cmd: str) -> list[str]:
         c = f["conditions"]
         lines.append(f"| S1 | {F_HZ / 1e6:g} | {c['corner']} | {c['temp_c']:g} | {c['supply_v']:g} | {c['patterns']} | "
                      f"{fmt(f['detail']['e_cycle_j'] * 1e15)} | `{cmd}` |")
-    for f in s3:
+    for f in sorted(s3, key=lambda f: (f["row"], f["conditions"]["f_hz"], f["conditions"]["corner"])):
         c = f["conditions"]
         lines.append(f"| {f['row']} | {c['f_hz'] / 1e6:g} | {c['corner']} | {c['temp_c']:g} | {c['supply_v']:g} | - | "
                      f"{fmt(c['e_meas_j'] * 1e15)} | `{cmd}` |")
