@@ -911,7 +911,7 @@ def test_sky130_antenna_ratio(sky, past):
                                             f"expected {key!r}, got {ant.errors_by_rule} ({ant.report})")
     assert len(seen) == 1 and seen[0][0] == rule["plane"] and seen[0][2] == lim, seen
     # Magic also counts the Via1 cut on the plane as surface area (+0.0225 µm², +0.04 % here)
-    assert seen[0][1] == pytest.approx(hand, rel=ANT_AGREE), f"Magic's ratio {seen[0][1]}, by hand {hand:.2f}"
+    assert seen[0][1] == pytest.approx(hand, rel=ANT_AGREE), f"Magic's ratio {seen[0][1]}, computed independently {hand:.2f}"
 
 
 # ------------------------------------------------------------------------------------------ SG13G2: run_drc.py
@@ -992,4 +992,4 @@ def test_sg13g2_antenna_ratio(ihp, past):
     # the marker is the gate the deck divided by: the one drawn
     gate = sum(p.area() for p in items[0]["_polygons"])
     assert gate == pytest.approx(a_gate, rel=1e-6), (gate, a_gate)
-    assert tool == pytest.approx(hand, rel=ANT_AGREE), f"the deck's {rule['sum']} = {tool}, by hand {hand:.3f}"
+    assert tool == pytest.approx(hand, rel=ANT_AGREE), f"the deck's {rule['sum']} = {tool}, computed independently {hand:.3f}"

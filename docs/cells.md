@@ -14,7 +14,8 @@ An unknown name is one line: `gate: got 'xnor'; allowed: buf, and, nand, xor, mu
 
 ## Topologies (`odp/cells/ecrl.py`)
 
-Every gate is the ECRL inverter of thesis Fig. 2.3 (`000_1aa356c406d30916.txt` lines 368–378) with its
+Every gate is the ECRL inverter of Fig. 2.3 (Panda, *Investigating the Tolerance of Wirelessly Powered
+Charge-Recycling Logic to Power-Clock Phase Difference Deviations*, §2.2.1; "thesis" below) with its
 two NMOS pull-downs replaced by networks (Fig. 3.8): cross-coupled PMOS P1 (out) / P2 (outb) from the
 power clock `pc`; `pd_outb` conducts when F is true (pulls outb low, out follows pc), `pd_out` when F is
 false. Networks are series/parallel trees over dual-rail literals; a gate's function `func` is written
@@ -125,7 +126,7 @@ bench runs the extracted netlist (`--extracted`).
   SG13G2 0.9–1.2 V). Full: tt ss ff sf fs × −40/27/125 °C × both S1 ends.
 * Figures: `build/<kit>/figures/ecrl/*.json`, schema `odp-figure/1`, rows `ECRL_E`, `ECRL_E_PC` (J),
   `ECRL_ERR` (count), `ECRL_MARGIN` (V). **spec/spec.json has no per-gate row**: the spec checker reads
-  the files but holds none of these against a limit (the lead decides whether to add a row).
+  the files but holds none of these against a limit (the specification has no per-gate row).
 * Planted fault (b), netlist half: a copy of the buffer's netlist with P1's gate floating (1 TΩ to vss) or
   tied to pc (`tests/planted.py`, `rewire_gate`), run by the bench as its `netlist`: the bench fails on both
   kits (`test_buffer_with_broken_cross_coupled_pmos_fails`).

@@ -1,8 +1,11 @@
 # Hand analysis: the specification table S1–S6 on SKY130 and SG13G2
 
-Every limit below is decided once here; the brief's figure is kept beside it in `spec/spec.json`
-and printed by `python -m odp.spec`. References: thesis `000_1aa356c406d30916.txt` ("thesis"),
-power-clock paper `001_6a97b9ebe94a06b1.txt` ("paper"), both in `/work/shared/reference/`.
+Every limit below is the specification's (`spec/spec.json`, held against the specification as first written by
+`tests/test_spec_written.py`) and printed by `python -m odp.spec`; this document works out why each row can be met,
+or why it is not. References: "thesis" is Panda, *Investigating the Tolerance of Wirelessly Powered Charge-Recycling
+Logic to Power-Clock Phase Difference Deviations* (M.S. thesis, Stony Brook University); "paper" is
+Mahmoodi-Meimand and Afzali-Kusha, *Efficient Power Clock Generation for Adiabatic Logic*. Both are cited by
+section, figure, table or equation.
 
 ## 0. Kit numbers (measured, reproducible)
 
@@ -37,7 +40,7 @@ has no junction otherwise); SG13G2 uses the model default z1 = 0.34 µm.
 reversed from the kit README as TOOLCHAIN says; SG13G2 `sf` is slow NMOS / fast PMOS.
 
 ECRL reference circuit (all figures below marked "ring"): `tests/cases/sizing/ecrl_ring_<kit>.sp`,
-four dual-rail ECRL buffers (thesis lines 368–378) on PC1..PC4, fed back with swapped rails so
+four dual-rail ECRL buffers (thesis §2.2.1, Fig. 2.3) on PC1..PC4, fed back with swapped rails so
 every gate switches every cycle (worst-case activity, no ideal inputs), all devices 0.84/0.15
 (sky130) or 0.5/0.13 (SG13G2), 5 fF per rail. Run by `odp.sizing.extract_rc` under ideal 0..V
 sine clocks (`tests/test_sizing.py`).
@@ -51,7 +54,7 @@ sine clocks (`tests/test_sizing.py`).
 
 SG13G2 ring at 13.56 MHz: E = 3.33 / 6.11 / 8.62 fJ at 0.9 / 1.2 / 1.5 V.
 
-## A. The RC model and its formulas (paper lines 36–44)
+## A. The RC model and its formulas (paper §3.1)
 
 A power clock swinging 0..V is V/2 + (V/2)·sin ωt: its AC amplitude is V/2. Into a series R-C,
 I_L(rms) = (V/2)/(√2·|Z|), so with |Z| ≈ 1/(ωC): **C = 2√2·I_L/(ωV) = √2·I_L/(π·V·f_c)** — the
@@ -62,13 +65,13 @@ C = 1/(ω√(|Z|²−R²)) and keeps the paper's value in `RC.c_paper_f` (ring a
 (eq. 1) with P_L the mean power. Verified in ngspice on four known series networks (1 k/1 p,
 200/5 p, 5 k/100 f, 50/20 p): all R and C within 0.5 % on both kits (test asks 2 %).
 
-**Fixed factor.** Thesis eq. 2.9 (line 351): E = 2(RC/T)CV², T = ramp time. For the sine,
+**Fixed factor.** Thesis §2.1.2, eq. 2.9: E = 2(RC/T)CV², T = ramp time. For the sine,
 I²R/f = (V²/8)·ω²C²R/f = (π²/2)·f·R·C²·V². With T = the rise from 0 to V = half a period,
 2(RC/T)CV² = 4fRC²V², so **E_sine = (π²/8)·2(RC/T)CV² = 1.234·2(RC/T)CV²** (with T = 1/f
 the factor would be π²/4). With R and C taken from the same run, E = I²R/f holds identically —
 checking S3 at the extraction point can never fail.
 
-## S1 — adds correctly at 1.4–1.8 V (sky130), 0.9–1.2 V (SG13G2) peak: **confirmed**
+## S1 — adds correctly at 1.4–1.8 V (sky130), 0.9–1.2 V (SG13G2) peak: **met on the first 16 of 512 patterns at the sign-off points; all 512 not run there (unmet list, row S1)**
 
 An ECRL gate evaluates when the clock rises past |Vtp| and the pull-down network beats the
 cross-coupled PMOS. Worst |Vtp|: sky130 sf −40 °C 1.026 V → 0.37 V overdrive at 1.4 V;
@@ -80,10 +83,10 @@ ss, sf, fs × −40/125 °C; at sf −40 °C still correct at 1.2 V (full swing)
 swing). Margin ≈ 0.2 V on both kits for a buffer; the adder's series stacks eat part of it — the
 bench (issue 5) at ss/ff, −40/27/125 °C is the test.
 
-## S2 — correct with one phase off by up to ±30°: **confirmed**
+## S2 — correct with one phase off by up to ±30°: **met on 1 pattern per clock and sign at tt at the sign-off; the row's pattern set and corners not run there (unmet list, rows S2 and corners)**
 
-Thesis §4.2.1 (lines 692–700): the ECRL adder's outputs stay correct from 40° to 140° at 10,
-13.56, 50, 100 MHz; power of the next clock rises steeply beyond 120° (Table 4.5, line 740:
+Thesis §4.2.1: the ECRL adder's outputs stay correct from 40° to 140° at 10,
+13.56, 50, 100 MHz; power of the next clock rises steeply beyond 120° (Table 4.5:
 PC2 0.39 → 0.60 µW at 120°, 2.37 µW at 140°). ±30° (60°..120°) is inside the functional window;
 it is a function row (errors = 0), power at ±30° is reported, not limited.
 
@@ -107,7 +110,7 @@ At 10 and 30 MHz the pure model misses by more again (the loss is a per-cycle re
 
 
 Non-adiabatic loss per evaluation ≈ ½·C·Vtp² (the output is left at |Vtp| when the PMOS cuts
-off during recovery, thesis lines 376–378). Per ring gate (switching rail ≈ 10 fF):
+off during recovery, thesis §2.2.1). Per ring gate (switching rail ≈ 10 fF):
 sky130 ½·10 fF·0.76² ≈ 2.9 fJ; SG13G2 ½·8 fF·0.45² ≈ 0.8 fJ. Adiabatic term at 13.56 MHz with
 R = Ron_p/W (sky130 3700/0.84 = 4.4 kΩ, SG13G2 1978/0.5 = 4.0 kΩ), T = 36.9 ns:
 (π²/8)·2(RC/T)CV² ≈ 0.010 fJ (sky130) and 0.003 fJ (SG13G2) — **≈ 300× smaller**. Measured ring
@@ -142,12 +145,12 @@ tank's small-signal resonance against the same formula, now a design note (docs/
 Pull: Δf/f = −½·ΔC/C, so 5 % allows a 10 % error in the C the formula uses. C_tank is defined
 (issue 6 bench) as everything on the phase node: logic (by `extract_rc`), pad + ESD, routing,
 trim bank, switch drain. Data dependence of the dual-rail logic: ring C equal on the four phases
-within 0.1 %; one rail always switches (paper lines 32, 36). The logic C itself moves with
+within 0.1 %; one rail always switches (paper §3 and §3.1). The logic C itself moves with
 frequency (ring 21.6 → 17 fF from 13.56 to 50 MHz) and with supply, but logic is ≈ 0.2 pF of a
 C_tank ≥ 1.4 pF (see S5), so a 25 % change in it is < 4 % of C_tank → < 2 % in f.
 Temperature: MIM TC1 = 3.6 ppm/K (SG13G2 `capacitors_mod.lib` line 45), negligible.
 
-## S5 — efficiency ≥ 50 % at 13.56 MHz, Q = 100: **confirmed on both kits** (sky130 was lowered to 40 % until 2026-12-16; restored, see the end of this section)
+## S5 — efficiency ≥ 50 % at 13.56 MHz, Q = 100: **met at tt on the closed loop with ideal timebase and data sources; not measured with real drivers (unmet list, bench 4)** (sky130 was lowered to 40 % until 2026-12-16; restored, see the end of this section)
 
 "Delivered" = energy from every source in the bench: the generator's DC supply, the on-chip
 gate-driver supply, and the timebase sources (their charge into the first driver gates).
@@ -173,7 +176,7 @@ E ≈ 8 fJ (SG13G2, larger gates than the buffer) and 12 fJ (sky130) per gate:
 The limit follows the brief where the estimate clears it (SG13G2, thin margin) and is lowered to
 40 % on sky130, where tank loss and gate drive grow with V² (3.24 V²) and ECRL core loss only
 ≈ V: the brief's 50 % would need C_tank ≈ 0.9 pF (L ≈ 150 µH, outside the practical range) or a
-larger core. The paper's 77 % (Table 2, lines 71–78) is at 3.3 V with a 5 pF CLA per phase (Table 1)
+larger core. The paper's 77 % (§3.2, Table 2) is at 3.3 V with a 5 pF CLA per phase (Table 1)
 driving its own tank: core C ≈ C_tank, which a 4-bit adder cannot give.
 
 ### S5 again, with the adder's measured load (2026-12-16): limits kept
@@ -236,7 +239,7 @@ it shows at once: planted fault (a) (quarter-width switches) reads 0.427 on the 
 The sign-off now judges S5 the way issue 6 defines it, on the extracted generator (the loop-tuned design)
 driving the extracted adder: **0.516 (sky130) and 0.539 (SG13G2)**, both ≥ 0.50 (docs/signoff.md).
 
-## S6 — phase error ≤ 5° over 30 fixed-seed mismatch runs: **confirmed**
+## S6 — phase error ≤ 5° over 30 fixed-seed mismatch runs: **met at tt over the 30 seeds on the extracted generator with the logic's RC model as load; not on the real load (unmet list, bench 5)**
 
 A synchronous 2N node is a driven resonator; near resonance φ ≈ atan(2Q_L·Δf/f0), Δf0/f0 =
 −½ΔC/C, so **Δφ ≈ Q_L·ΔC/C** (rad). Loaded Q_L = 2π·E_stored/E_loss per cycle ≈

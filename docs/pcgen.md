@@ -422,7 +422,7 @@ The generator runs at the timebase's F by construction, and its tank is tuned fo
 about 1.3·F with the large-signal C (the small-signal C at mid-swing is lower, so f_LC ≈ 1.4·F): the row misses
 on both kits by the topology's design and is listed in spec/unmet.json.
 
-## Against the paper (001, Table 2: synchronous 2N, 77 % at 10 MHz, 3.3 V)
+## Against the paper (Mahmoodi-Meimand and Afzali-Kusha, *Efficient Power Clock Generation for Adiabatic Logic*, §3.2, Table 2: synchronous 2N, 77 % at 10 MHz, 3.3 V)
 
 Ours:
 - on the RC model: 38 % at 10 MHz and 51–52 % at 13.56 MHz (0.55 at Q = 200);
@@ -448,7 +448,7 @@ The efficiency rises with Q and with the logic's size: with a lossless switch it
 - The sky130 schematic carries no junction areas (0.34 µW of gate drive on the 3-stage design).
 - The timebase nets carry 17–31 fF per phase of wiring (top-level routing from the pins across the 2 x 2
   placement); the bench counts only their sources' real power, not Vdd·Q·F (1.6 / 5.4 µW, SG13G2 / sky130).
-- The loop's width search this session: SG13G2 2 and 4 µm only, sky130 4 µm only.
+- The loop's width search as run (`make pcgen-loop`): SG13G2 2 and 4 µm only, sky130 4 µm only.
 - The F/Q and PVT tables above were measured with the 3-stage chain and the older RC-sized design. Rerun on
   the loop-tuned design (2026-12-16, `make pcgen-pvt` / `make pcgen-fq KIT=sky130`), the RC-model bench no
   longer describes it: L and the fixed MIM were tuned on the real adder, which under the generator's waveform

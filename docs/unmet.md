@@ -31,10 +31,12 @@ sinusoidal extraction (Mahmoodi-Meimand and Afzali-Kusha, *Efficient Power Clock
 eq. 2.6-2.8, the time over which the power clock rises from 0 to V_dd; the thesis's power clock has four intervals
 of equal length (evaluate, hold, recover, wait: chapter 1), so T = 1/(4f).
 
-For a 0..V sine, the current through R is C·dv/dt with amplitude ωCV/2, so the energy per cycle is
-I_rms²·R/f = π²·R·C²·V²·f/2. The model gives 2·R·C²·V²/T = 8·R·C²·V²·f at T = 1/(4f). Their ratio is π²/16 =
-0.617, i.e. (E_meas − E_model)/E_model = −38.3 %, whatever the circuit: R and C are defined from the same
-sinusoidal run, so the measured energy of that run is I_rms²R/f by construction. At T = 1/(2f) (the ramp of a
+For a 0..V sine into a series R-C, the AC current has amplitude ωCV/2/√(1 + (ωRC)²), so the energy per cycle is
+I_rms²·R/f = (π²/2)·R·C²·V²·f/(1 + (ωRC)²). The model gives 2·R·C²·V²/T = 8·R·C²·V²·f at T = 1/(4f). Their
+ratio is (π²/16)/(1 + (ωRC)²): −38.3 % as ωRC → 0, and further below on the extracted adder, whose effective
+ωRC is 0.2–0.4 (−44 % at tt, −56 % / −61 % at ss/−40 °C at the low supply end, where R rises), whatever the
+circuit: R and C are defined from a sinusoidal run, so the energy of that run is I_rms²R/f by construction
+(checked on a simulated series R-C: `tests/test_sizing.py::test_s3_model_against_a_simulated_series_rc`). At T = 1/(2f) (the ramp of a
 0..V sine is half a period) the ratio is π²/8, +23.4 %. The row is judged as written (T = 1/(4f)) and misses by the
 form factor of a sine against the linear ramp that eq. 2.9 assumes; the design is not bent to a formula. The
 two-term model that predicts the energy at other frequencies stands beside it as row S3P (judged at 30 MHz).
