@@ -472,6 +472,13 @@ def energy_model(k, full: bool, npat: int = 8, **kw) -> Path:
 
 # ---- 7: supply sweep, 8: temperature -------------------------------------------------------------------
 
+def lowest_passing(runs) -> float | None:
+    """The lowest peak (V) at which every pattern passed and passed at every tested peak above it; None when the
+    highest tested peak fails. `runs`: (peak, passed) pairs in any order."""
+    fails = [v for v, ok in runs if not ok]
+    return min((v for v, ok in runs if ok and all(v > f for f in fails)), default=None)
+
+
 def supply_sweep(k, full: bool, corner="tt", temp_c=27.0, step: float = 0.1, **kw) -> Path:
     """From above S1's top down in `step`: the lowest peak at which all patterns pass (and every peak above)."""
     lo, hi = S1[k.name]
@@ -480,7 +487,7 @@ def supply_sweep(k, full: bool, corner="tt", temp_c=27.0, step: float = 0.1, **k
     if not full:
         vs = [v for v in vs if v >= lo - 2 * step - 1e-9]
         kw.setdefault("npat", 16)
-    res, vmin = [], None
+    res = []
     print(f"[adder4 {k.name}] supply sweep {corner} {temp_c:g} C: {vs[0]}..{vs[-1]} V", flush=True)
     for i, v in enumerate(vs, 1):
         print(f"[supply {i}/{len(vs)}]", end="", flush=True)
@@ -488,7 +495,7 @@ def supply_sweep(k, full: bool, corner="tt", temp_c=27.0, step: float = 0.1, **k
         _print(res[-1])
         if res[-1]["errors"]:
             break
-        vmin = v
+    vmin = lowest_passing([(r["supply_v"], not r["errors"]) for r in res])
     c = {"corner": corner, "temp_c": temp_c, "netlist": res[0]["netlist"], "patterns": res[0]["patterns"],
          "step_v": step, "settings": res[0]["settings"]}
     print(f"  lowest passing peak {vmin} V ({corner}, {temp_c:g} C; S1 low end {lo} V)", flush=True)

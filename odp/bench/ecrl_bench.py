@@ -172,6 +172,13 @@ def run(k, gate: str, supplies: list[float], *, corner: str = "tt", temp_c: floa
     return out
 
 
+def lowest_passing(runs) -> float | None:
+    """The lowest peak (V) at which the gate passed and passed at every tested peak above it; None when the
+    highest tested peak fails. `runs`: (peak, passed) pairs in any order."""
+    fails = [v for v, ok in runs if not ok]
+    return min((v for v, ok in runs if ok and all(v > f for f in fails)), default=None)
+
+
 def min_peak(k, gate: str, *, corner: str, temp_c: float, step: float = 0.1, floor: float | None = None,
              jobs: int = 2, **kw) -> tuple[float | None, list[Result]]:
     """Lowest power-clock peak, on a `step` grid below the kit's S1 low end, at which the gate and every
@@ -192,12 +199,7 @@ def min_peak(k, gate: str, *, corner: str, temp_c: float, step: float = 0.1, flo
             if not all(r.ok for r in parts[-1]):
                 break
     res = [r for p in parts for r in p]
-    best = None
-    for r in res:                     # descending supply: stop at the first failure
-        if not r.ok:
-            break
-        best = r.v_peak
-    return best, res
+    return lowest_passing([(r.v_peak, r.ok) for r in res]), res
 
 
 def min_peak_bisect(k, gate: str, *, corner: str, temp_c: float, step: float = 0.1, floor: float | None = None,

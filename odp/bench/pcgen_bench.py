@@ -758,6 +758,16 @@ def png_fq(path: Path, sweep: dict, title: str) -> None:
     img.save(path)
 
 
+def worst_phase_err(errs) -> float:
+    """S6: the worst |phase error| (deg) over an array of seeds x clocks."""
+    return float(np.abs(np.asarray(errs, dtype=float)).max())
+
+
+def worst_efficiency(rows: list[dict]) -> float:
+    """S5 over PVT points: the least efficiency of the figure rows."""
+    return min(r["value"] for r in rows)
+
+
 def pvt(k, d: pg.Design, corners=("tt", "ss", "ff"), temps=None, supplies=None) -> tuple[list, list]:
     """S5 at each corner x temperature x supply (benches 7/8): the design as sized (Vdc scaled with the supply
     so the peak follows it, trim code kept). RC model of the logic. Returns (figure rows, points that failed
@@ -853,7 +863,7 @@ def main(argv=None) -> int:
         seeds = list(range(1, a.mc + 1))
         runs = mc(k, dt, seeds, delta_c=dc, jobs=a.jobs)
         errs = np.array([x["phase_err_deg"] for x in runs])
-        worst = float(np.abs(errs).max())
+        worst = worst_phase_err(errs)
         hist = ng.build_dir(k.name) / "figures" / "pcgen_mc_hist.png"
         png_hist(hist, errs.ravel())
         print(f"S6 worst |phase error| over {len(seeds)} seeds x 4 clocks: {worst:.4f} deg (sigma {errs.std():.4f})")
@@ -1035,7 +1045,7 @@ def extra_benches(k, a) -> int:
     if a.pvt:
         rows, failed = pvt(k, d)
         write_figure(k, "pcgen_pvt", rows, {"design": asdict(d), "load": "RC model", "failed": failed})
-        print(f"S5 worst over {len(rows)} PVT points: {min(r['value'] for r in rows):.4f}"
+        print(f"S5 worst over {len(rows)} PVT points: {worst_efficiency(rows):.4f}"
               + (f"; {len(failed)} point(s) did not simulate" if failed else ""))
         if failed:
             return 1

@@ -245,6 +245,14 @@ def plot_waveforms(k, img: Path) -> tuple[Path | None, str]:
 
 
 # ------------------------------------------------------------------------------------- document
+FIT_RESIDUALS = ("f0_err", "peak_err", "amp_err", "eff_err_points", "lag_err_deg")
+
+
+def worst_residuals(residuals: list[dict]) -> dict[str, float]:
+    """The Verilog-A model's worst fit residual of each kind: the largest magnitude over the fit points."""
+    return {key: max(abs(x[key]) for x in residuals) for key in FIT_RESIDUALS}
+
+
 def energy_rows(k, figs: list[dict], cmd: str) -> list[str]:
     """Energy per add from the sign-off's S1 runs (energy per clock cycle from all four clocks; one pattern per
     cycle, so one add) and the measured energy of the S3 and S3P points."""
@@ -384,8 +392,7 @@ def text(kit_name: str, figures: Path | None = None, gds_dir: Path | None = None
         d = pm.load_params(k.name)
         L += [f"`views/pcgen.va` with `views/{k.name}/pcgen_params.json`, fitted by `{d['command']}` on the "
               f"{d['fitted_on']}; worst residuals over the {len(d['fit_points'])} fit points: "
-              + ", ".join(f"{key} {max(abs(x[key]) for x in d['fit_residuals']):.3g}"
-                          for key in ("f0_err", "peak_err", "amp_err", "eff_err_points", "lag_err_deg")) + ".", ""]
+              + ", ".join(f"{key} {v:.3g}" for key, v in worst_residuals(d["fit_residuals"]).items()) + ".", ""]
     else:
         L += [f"{NM} (`make views-va KIT={k.name}`).", ""]
     return "\n".join(L).rstrip() + "\n", nm, figs
