@@ -1,6 +1,7 @@
 """Every gate at its edge (issue 15): for each limit the project holds, a case just past it on each side and of
 each kind, which must fail, and one just inside (or exactly at it), which must pass — on both kits. A gate added
-later comes with its pair in this file. Every limit is read from spec/spec.json, the kit object or the kit's own
+later comes with its pair in this file, and, where the check holds a list of items, with the cases of
+tests/test_gates_one_item.py (one item other than the first past its limit while the rest sit at it). Every limit is read from spec/spec.json, the kit object or the kit's own
 files; a missing tool is a failing assertion, never a skip.
 
 1. Specification rows (odp.spec, as the sign-off and `make spec` hold them):
@@ -536,7 +537,8 @@ def test_klayout_default_tolerance():
     assert gate["w"] == gate["l"] == KLAYOUT_DEFAULT_REL_TOL, gate
 
 
-SG_CASES = [("w", +1, True), ("w", +1, False), ("w", -1, True), ("w", -1, False), ("l", +1, True), ("l", +1, False)]
+# every parameter on both sides, as on SKY130 (l smaller added for issue 33)
+SG_CASES = CASES
 
 
 @pytest.mark.parametrize("param,sign,over", SG_CASES, ids=[_case_id(c) for c in SG_CASES])

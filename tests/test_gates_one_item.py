@@ -427,3 +427,315 @@ def test_pex_term_r_and_c(passing_figures, no_unmet_list, kit, n_res, n_cap, ok)
     assert ts.verdict(need_pex=True) is ok and ts.clean is ok
     assert ts.verdict(need_pex=False) is True
     assert TileSignoff([DrcResult("d", True)], GOOD_LVS, None).verdict(need_pex=True) is False
+
+
+# ==============================================================================================================
+# 3. Density on each checked layer, the kit's own deck
+# ==============================================================================================================
+TILE_UM = 20.0          # below every density window of both kits: a window rule sees the global figure
+OVER_DENSITY = 0.005    # 0.5 % of the tile area, absolute (test_gates_boundary's step)
+
+
+def _density_tile(k, name: str, densities: dict[str, float]) -> tuple[kdb.Layout, kdb.Cell]:
+    """A TILE_UM square tile with its prBoundary and, per layer, one band across its width holding `density` of
+    the tile area (each layer alone on its own band: the bands overlap, the deck measures each layer by itself)."""
+    ly = k.new_layout()
+    top = ly.create_cell(name)
+    top.shapes(k.layer(ly, "prbound")).insert(kdb.DBox(0, 0, TILE_UM, TILE_UM))
+    for lay, d in densities.items():
+        h = k.snap(d * TILE_UM)
+        assert abs(h / TILE_UM - d) < 1e-9, f"{lay}: {d} of a {TILE_UM} um tile is off the {k.grid_um} um grid"
+        top.shapes(k.layer(ly, lay)).insert(kdb.DBox(0, 0, TILE_UM, h))
+    return ly, top
+
+
+def _write_tile(ly, top, out: Path) -> Path:
+    out.mkdir(parents=True, exist_ok=True)
+    gds = out / f"{top.name}.gds"
+    ly.write(str(gds))
+    return gds
+
+
+SKY_DENSITY_LAYERS = ("li", "met1", "met2", "met3", "met4", "met5")
+
+
+@pytest.mark.parametrize("run", [0, 1])
+def test_sky130_density_each_layer(run):
+    """The kit's density deck as the tile sign-off runs it (odp.signoff.sky130.density_deck): li1..met5 each hold a
+    minimum of the UNCOVERED share. Run 0: li1, met2, met4 0.5 % under their minimum, met1, met3, met5 exactly at
+    it; run 1 the other way round. The deck names exactly the layers past, once each, and nothing for the others;
+    its log's share of every layer is the one drawn."""
+    from test_gates_boundary import _sky130_deck_limit
+
+    from odp.signoff.sky130 import density_deck
+    k = odp.kit("sky130")
+    assert shutil.which("klayout"), "klayout not on PATH: the sky130 density deck cannot run"
+    lim = {lay: _sky130_deck_limit(k, lay) for lay in SKY_DENSITY_LAYERS}
+    past = {lay for i, lay in enumerate(SKY_DENSITY_LAYERS) if (i + run) % 2 == 0}
+    share = {lay: lim[lay][0] - (OVER_DENSITY if lay in past else 0.0) for lay in SKY_DENSITY_LAYERS}
+    ly, top = _density_tile(k, f"dens1_{run}", {lay: 1 - s for lay, s in share.items()})
+    out = BUILD / k.name / "tests" / "one_item" / f"density_{run}"
+    res = density_deck(_write_tile(ly, top, out), top.name, out / "deck")
+    want = {lim[lay][1]: 1 for lay in past}
+    assert res.errors_by_rule == want, (f"uncovered shares {share} (minima {lim}): deck reported "
+                                        f"{res.errors_by_rule}, expected {want} ({res.report})")
+    assert all(k.signoff.is_density_rule(r) for r in res.errors_by_rule)
+    log = (Path(res.report).parent / "density.log").read_text()
+    seen = {m.group(1): float(m.group(2)) for m in re.finditer(r"(\w+)_ca_density is (\S+)", log)}
+    for lay in SKY_DENSITY_LAYERS:
+        prefix = lim[lay][1].split(".")[0]
+        assert seen.get(prefix) == pytest.approx(share[lay], abs=1e-9), (lay, prefix, seen)
+    # the sign-off's table row over the four decks, this one among three clean ones
+    ds = [DrcResult(n, True) for n, _ in DECKS["sky130"][:3]] + [res]
+    measured = _row(k, _drc_chain("adder4", ds), "DRC adder4")
+    assert measured[-1] == "FAIL" and measured[2] == f"{len(past)} errors (0 antenna, {len(past)} density)", measured
+
+
+SG_STATES = ("min_past", "min_at", "max_past", "max_at")
+
+
+def _sg13g2_density_only(k, gds: Path, cell: str, out: Path) -> tuple[dict[str, int], str]:
+    """The kit's run_drc.py with the flags odp.signoff.sg13g2.drc gives it (--mp=1, flat, --density_thr=1), density
+    deck only (the tile sign-off runs it inside the full deck, 21 s a run here; the density deck and its rule file
+    are the same). Returns (errors per rule of its report, log)."""
+    from odp.signoff import sg13g2 as sg
+    run = sg._fresh(out)
+    cmd = [sys.executable, str(sg.RUN_DRC), f"--path={gds.resolve()}", f"--topcell={cell}", f"--run_dir={run}",
+           "--mp=1", "--run_mode=flat", "--density_only", "--density_thr=1"]
+    p = sg._run(cmd, run, "drc.log")
+    log = p.stdout + p.stderr
+    assert "Completed running Density checks" in log and re.search(r"Metal1\s+Density % =", log), \
+        f"run_drc.py --density_only did not run the density deck (exit {p.returncode}); see {run / 'drc.log'}"
+    reports = sorted(run.glob("*density*.lyrdb"))
+    assert len(reports) == 1, f"run_drc.py --density_only wrote {reports} in {run}"
+    return count_lyrdb(reports[0], cell), log
+
+
+@pytest.mark.parametrize("run", range(4))
+def test_sg13g2_density_each_layer_both_sides(run):
+    """Activ, GatPoly, Metal1..5, TopMetal1/2, each with its global minimum and (all but GatPoly) MAXIMUM in the kit
+    object, as the deck reads them (sg13g2_tech_mod.json). In run r layer i is in state (i + r) mod 4 of: 0.5 %
+    under its minimum, at its minimum, 0.5 % over its maximum, at its maximum (GatPoly, with no maximum, at its
+    minimum instead): over the four runs every layer takes every state once, and each run mixes layers past and
+    layers at their limit. The deck names exactly the (layer, side) past, once each; its table shows each layer's
+    drawn density."""
+    k = odp.kit("ihp-sg13g2")
+    assert shutil.which("klayout"), "klayout not on PATH"
+    deck_rules = json.loads((k.extra["kit_dir"] / "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json")
+                            .read_text())["drc_rules"]
+    layers = density_layers(k)
+    assert len(layers) == 9, layers
+    dens, want = {}, {}
+    for i, lay in enumerate(layers):
+        state = SG_STATES[(i + run) % 4]
+        side = state.split("_")[0]
+        if f"{lay}.density_{side}" not in k.rules:           # GatPoly: no maximum
+            side, state = "min", "min_at"
+        name = f"{lay}.density_{side}"
+        key = re.search(r"\[(\w+)\]", k.rules[name].source).group(1)
+        assert deck_rules[key] == k.rule(name), f"{key}: deck {deck_rules[key]}, kit {k.rule(name)}"
+        step = OVER_DENSITY if state.endswith("past") else 0.0
+        dens[lay] = k.rule(name) + (step if side == "max" else -step)
+        if state.endswith("past"):
+            want[k.rule_id(name)] = 1
+    assert want, "a run with nothing past"
+    ly, top = _density_tile(k, f"DENS{run}", dens)
+    out = BUILD / k.name / "tests" / "one_item" / f"density_{run}"
+    errs, log = _sg13g2_density_only(k, _write_tile(ly, top, out), top.name, out / "drc")
+    assert errs == want, f"densities {dens}: deck reported {errs}, expected {want} (see {out / 'drc'})"
+    table = {m.group(1): float(m.group(2)) / 100 for m in re.finditer(r"(\w+)\s+Density % =\s*([\d.]+)%", log)}
+    for lay in layers:
+        rid = k.rule_id(f"{lay}.density_min").split(".")[0]
+        deck_name = {"AFil": "Activ", "GFil": "GatPoly", "TM1": "TopMetal1", "TM2": "TopMetal2"}.get(
+            rid, f"Metal{rid[1:]}")
+        assert table.get(deck_name) == pytest.approx(dens[lay], abs=1e-4), (lay, deck_name, table)
+    # the sign-off's view of the same report: one deck, every error a density error
+    ds = [DrcResult(SG_DECK, not errs, errs)]
+    n = sum(want.values())
+    measured = _row(k, _drc_chain("pcgen", ds), "DRC pcgen")
+    assert measured[-1] == "FAIL" and measured[2] == f"{n} errors (0 antenna, {n} density)", measured
+
+
+# ==============================================================================================================
+# 4. Guard-ring continuity on each side
+# ==============================================================================================================
+SIDES = ("left", "right", "top", "bottom")
+
+
+def _ring(k):
+    """A p-tap ring drawn by the library (flattened), its record, and whether it starts closed."""
+    circ = P.guard_ring(k, "p", 6.0, 4.0)
+    ly, cell, ring = circ.cell.layout(), circ.cell, circ.rings[0]
+    cell.flatten(True)
+    assert P.ring_is_continuous(ly, cell, ring), "the ring must be closed before it is cut"
+    return ly, cell, ring
+
+
+def _across(ring, side: str, lo: float, hi: float, at: float, length: float) -> kdb.DBox:
+    """A box across the band of `side` from `lo` to `hi` (µm, measured from the outside edge inwards), `length`
+    along the side at `at`."""
+    o = ring.outer
+    if side == "left":
+        return kdb.DBox(o.left + lo, at, o.left + hi, at + length)
+    if side == "right":
+        return kdb.DBox(o.right - hi, at, o.right - lo, at + length)
+    if side == "bottom":
+        return kdb.DBox(at, o.bottom + lo, at + length, o.bottom + hi)
+    return kdb.DBox(at, o.top - hi, at + length, o.top - lo)
+
+
+def _band_width(ring, side: str) -> float:
+    o, h = ring.outer, ring.hole
+    return {"left": h.left - o.left, "right": o.right - h.right, "bottom": h.bottom - o.bottom,
+            "top": o.top - h.top}[side]
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("side", SIDES)
+def test_ring_cut_on_each_side(kit, side):
+    """tests/planted.py cut_ring on `side` (every tap-stack layer and the contacts, 1 um at the side's centre): the
+    check fails and names each layer of the stack and the contact gap, on that side only."""
+    from planted import cut_ring
+    k = odp.kit(kit)
+    ly, cell, ring = _ring(k)
+    cut_ring(k, ly, cell, ring, side, 1.0)
+    r = P.ring_is_continuous(ly, cell, ring)
+    assert not r, f"{kit}: a ring cut on its {side} side passed"
+    broken = [g.split(" broken at ")[0] for g in r.gaps if " broken at " in g]
+    assert broken == list(k.extra["tap_stack"]), r.gaps
+    contact = [g for g in r.gaps if " missing on " in g]
+    assert contact and all(g.startswith(f"{k.extra['tap_contact']} missing on {side} side") for g in contact), r.gaps
+
+
+RING_LAYERS = [(kit, lay) for kit in KITS for lay in odp.kit(kit).extra["tap_stack"]]
+
+
+@pytest.mark.parametrize("side", SIDES)
+@pytest.mark.parametrize("kit,layer", RING_LAYERS, ids=[f"{a}-{b}" for a, b in RING_LAYERS])
+def test_ring_one_tap_layer_cut_alone(kit, layer, side):
+    """One layer of the tap stack cut alone, one grid step wide, across the whole band at the centre of `side`:
+    the check fails and names that layer only. The same cut one grid step short of the band's far edge (a sliver
+    of one grid step left) keeps the layer one loop: it passes."""
+    k = odp.kit(kit)
+    g = k.grid_um
+    for through in (True, False):
+        ly, cell, ring = _ring(k)
+        c = ring.outer.center()
+        at = k.snap((c.y if side in ("left", "right") else c.x))
+        w = _band_width(ring, side)
+        li = k.layer(ly, layer)
+        metal = kdb.Region(cell.shapes(li)).merged()
+        # the layer's own extent across the band here (it may stop short of the band's edges)
+        probe = kdb.Region(_across(ring, side, 0, w, at, g).to_itype(ly.dbu))
+        span = (metal & probe).bbox().to_dtype(ly.dbu)
+        assert not span.empty(), f"{kit}: no {layer} on the {side} side at {at}"
+        lo = {"left": span.left - ring.outer.left, "right": ring.outer.right - span.right,
+              "bottom": span.bottom - ring.outer.bottom, "top": ring.outer.top - span.top}[side]
+        hi = lo + (span.width() if side in ("left", "right") else span.height())
+        box = _across(ring, side, (lo if through else lo + g) - (1.0 if through else 0.0), hi + (1.0 if through else 0.0),
+                      at, g)
+        cell.shapes(li).clear()
+        cell.shapes(li).insert(metal - kdb.Region(box.to_itype(ly.dbu)))
+        r = P.ring_is_continuous(ly, cell, ring)
+        if through:
+            assert not r and len(r.gaps) == 1 and r.gaps[0].startswith(f"{layer} broken at "), \
+                f"{kit}: {layer} cut alone on the {side} side: {r.gaps}"
+        else:
+            assert r, f"{kit}: {layer} notched to a {g} um sliver on the {side} side refused: {r.gaps}"
+
+
+def _ring_contact_gap(k, side: str, gap_um: float):
+    """A ring with the contacts of `side` after one near its middle removed and one put back `gap_um` (centre to
+    centre) after it (test_gates_boundary's construction, on any of the four sides). Returns the check."""
+    ly, cell, ring = _ring(k)
+    dbu = ly.dbu
+    cut = k.extra["tap_contact"]
+    pitch = round((k.rule(f"{cut}.size") + k.rule(f"{cut}.space")) / dbu)
+    gap = round(gap_um / dbu)
+    assert abs(gap * dbu - gap_um) < 1e-9
+    shapes = cell.shapes(k.layer(ly, cut))
+    h = ring.hole.to_itype(dbu)
+    on_side = {"bottom": lambda b: b.center().y < h.bottom, "top": lambda b: b.center().y > h.top,
+               "left": lambda b: b.center().x < h.left, "right": lambda b: b.center().x > h.right}[side]
+    along = (lambda b: b.center().x) if side in ("bottom", "top") else (lambda b: b.center().y)
+    mine = sorted((s for s in shapes.each() if on_side(s.bbox())), key=lambda s: along(s.bbox()))
+    mid = (along(mine[0].bbox()) + along(mine[-1].bbox())) / 2
+    anchor = min(mine, key=lambda s: abs(along(s.bbox()) - mid)).bbox()
+    a = along(anchor)
+    assert along(mine[-1].bbox()) >= a + gap + pitch, f"{side} side too short for a {gap_um} um gap"
+    for s in [s for s in mine if a < along(s.bbox()) < a + gap + pitch]:
+        shapes.erase(s)
+    shapes.insert(anchor.moved(gap, 0) if side in ("bottom", "top") else anchor.moved(0, gap))
+    pos = sorted(along(s.bbox()) for s in shapes.each() if on_side(s.bbox()))
+    assert max(b - a_ for a_, b in zip(pos, pos[1:])) == gap
+    return P.ring_is_continuous(ly, cell, ring)
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("side", SIDES)
+def test_ring_contact_gap_each_side(kit, side):
+    """The contact gap on each side, the three others whole: at the largest gap the check allows it passes, one
+    contact pitch over it fails, named on that side."""
+    k = odp.kit(kit)
+    cut = k.extra["tap_contact"]
+    pitch = k.rule(f"{cut}.size") + k.rule(f"{cut}.space")
+    max_gap = 2 * pitch + k.rule(f"{cut}.size")
+    at = _ring_contact_gap(k, side, max_gap)
+    assert at, f"{kit}: a {max_gap:.3f} um contact gap on the {side} side (the allowed maximum) refused: {at.gaps}"
+    over = _ring_contact_gap(k, side, max_gap + pitch)
+    assert not over and len(over.gaps) == 1 and over.gaps[0].startswith(f"{cut} missing on {side} side at "), \
+        f"{kit}: {max_gap + pitch:.3f} um on the {side} side: {over.gaps}"
+
+
+# ==============================================================================================================
+# 5. Rail current: vss beside pc
+# ==============================================================================================================
+OVER_CURRENT = 1.01
+
+
+def _two_rails(k, i_pc: float, i_vss: float):
+    """test_gates_boundary's two ECRL buffers with both 'pc' and 'vss' routed as sized rails (M1..M3)."""
+    from odp.route import Place, Rail, pin_port
+    from odp.route import route as do_route
+    b = odp.ecrl.gate(k, "buf")
+    places = [Place(b, 0, 0, "u1"), Place(b, k.snap(b.params["width_um"] + 4), 0, "u2")]
+    nets = {"x": [("u1", "out"), ("u2", "a")], "xb": [("u1", "outb"), ("u2", "ab")],
+            "vss": [("u1", "vss"), ("u2", "vss")], "pc": [("u1", "pc"), ("u2", "pc")]}
+    pins = {"pc": pin_port(k, "pc", "M3", -4.0, -4.0), "vss": pin_port(k, "vss", "M3", -6.0, -4.0)}
+    return do_route(k, places, nets, pins=pins, rails={"pc": Rail(i_rms_ma=i_pc), "vss": Rail(i_rms_ma=i_vss)},
+                    name="rail_one_item", log=lambda *a: None)
+
+
+def _named(problems: list[str]) -> set[tuple[str, str]]:
+    """(net, layer) of each line of rail_width_problems."""
+    out = set()
+    for p in problems:
+        m = re.match(r"rail (\S+): (\S+) ", p)
+        assert m, p
+        out.add(m.groups())
+    return out
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_rail_current_vss_beside_pc(kit):
+    """Both rails at what their drawn metal and vias carry: no problem. Each rail alone 1 % over its own capacity,
+    the other at its capacity, in either order of the current table: that rail alone is named, at its weakest
+    layer(s); the sizing currents themselves pass."""
+    from odp.route import rail_capacity, rail_width_problems
+    k = odp.kit(kit)
+    base = k.current_density["met2"].rms_ma
+    r = _two_rails(k, round(0.6 * base, 3), round(0.4 * base, 3))
+    assert {rs.net for rs in r.rails} == {"pc", "vss"}, r.rails
+    assert rail_width_problems(k, r) == [], "the rails fail the currents they were sized for"
+    cap, weakest = {}, {}
+    for net in ("pc", "vss"):
+        pieces = rail_capacity(k, r, net)
+        assert any(p.per == "um" for p in pieces) and any(p.per == "cut" for p in pieces), (net, pieces)
+        cap[net] = min(p.carries_ma for p in pieces)
+        weakest[net] = {(net, p.layer) for p in pieces if p.carries_ma == cap[net]}
+    for order in (("pc", "vss"), ("vss", "pc")):
+        assert rail_width_problems(k, r, {n: cap[n] for n in order}) == [], f"{order} at their capacity"
+        for over in order:
+            cur = {n: cap[n] * (OVER_CURRENT if n == over else 1.0) for n in order}
+            got = _named(rail_width_problems(k, r, cur))
+            assert got == weakest[over], f"{kit}: {over} 1 % over ({cur}), order {order}: named {got}"
