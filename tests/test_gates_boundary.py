@@ -1,8 +1,8 @@
 """Every gate at its edge (issue 15): for each limit the project holds, a case just past it on each side and of
 each kind, which must fail, and one just inside (or exactly at it), which must pass — on both kits. A gate added
 later comes with its pair in this file, and, where the check holds a list of items, with the cases of
-tests/test_gates_one_item.py (one item other than the first past its limit while the rest sit at it). Every limit is read from spec/spec.json, the kit object or the kit's own
-files; a missing tool is a failing assertion, never a skip.
+tests/test_gates_one_item.py (one item other than the first past its limit while the rest sit at it). Every limit is
+read from spec/spec.json, the kit object or the kit's own files; a missing tool is a failing assertion, never a skip.
 
 1. Specification rows (odp.spec, as the sign-off and `make spec` hold them):
    S1, S2   pattern errors: 1 error fails, 0 passes; one pattern short of the row's count fails, the count passes
