@@ -27,9 +27,7 @@ Cost: everything synthetic except the 6 density runs (about 4 s each on one core
 """
 from __future__ import annotations
 
-import copy
 import json
-import os
 import re
 import shutil
 import sys
@@ -632,8 +630,8 @@ def test_ring_one_tap_layer_cut_alone(kit, layer, side):
         lo = {"left": span.left - ring.outer.left, "right": ring.outer.right - span.right,
               "bottom": span.bottom - ring.outer.bottom, "top": ring.outer.top - span.top}[side]
         hi = lo + (span.width() if side in ("left", "right") else span.height())
-        box = _across(ring, side, (lo if through else lo + g) - (1.0 if through else 0.0), hi + (1.0 if through else 0.0),
-                      at, g)
+        # through: past both edges of the layer; notch: from one grid step inside its outer edge to past its inner
+        box = _across(ring, side, lo - 1.0, hi + 1.0, at, g) if through else _across(ring, side, lo + g, hi + 1.0, at, g)
         cell.shapes(li).clear()
         cell.shapes(li).insert(metal - kdb.Region(box.to_itype(ly.dbu)))
         r = P.ring_is_continuous(ly, cell, ring)
