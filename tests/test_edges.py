@@ -242,3 +242,10 @@ def test_make_adder4_exit_status(monkeypatch, tmp_path, what, no_pex, ok):
     (tmp_path / "out").mkdir()
     argv = ["--kit", "sky130", "--out", str(tmp_path / "out")] + (["--no-pex"] if no_pex else [])
     assert a4.main(argv) == (0 if ok else 1)
+
+
+def test_sg13g2_density_rules_include_lbe():
+    """density.drc's LBE maximum (LBE.i) is counted as a density error, as every other rule of that deck."""
+    from odp.signoff import sg13g2
+    assert sg13g2.is_density_rule("LBE.i") and sg13g2.is_density_rule("M1.j") and sg13g2.is_density_rule("TM2.d")
+    assert not sg13g2.is_density_rule("M1.b") and not sg13g2.is_density_rule("LBE.a")

@@ -91,8 +91,8 @@ def is_antenna_rule(rule: str) -> bool:
 
 
 def is_density_rule(rule: str) -> bool:
-    """A global density rule of density.drc (AFil.g, GFil.g, Mn.j, TMn.c and their window variants)."""
-    return bool(re.match(r"^(AFil|GFil|M[1-5]Fil)\.|^M[1-5]\.[jk]|^TM[12]\.[cd]|^TM[12]Fil", rule))
+    """A global density rule of density.drc (AFil.g, GFil.g, Mn.j, TMn.c and their window variants, LBE.i)."""
+    return bool(re.match(r"^(AFil|GFil|M[1-5]Fil)\.|^M[1-5]\.[jk]|^TM[12]\.[cd]|^TM[12]Fil|^LBE\.i$", rule))
 
 
 _ST = kdb.NetlistCrossReference
