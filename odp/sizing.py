@@ -1,6 +1,7 @@
 """Power-clock sizing: the per-phase RC model of adiabatic logic, the tank inductor and its loss.
 
-Model (paper 001_6a97b9ebe94a06b1.txt lines 36-44): each phase of the logic is a series R-C; drive it
+Model (Mahmoodi-Meimand and Afzali-Kusha, *Efficient Power Clock Generation for Adiabatic Logic*, §3.1,
+eqs. 1-2): each phase of the logic is a series R-C; drive it
 with an ideal sinusoidal power clock of peak V (swinging 0..V, i.e. V/2 + V/2·sin), measure the
 mean power P_L and the rms current I_L, then
 
@@ -65,7 +66,8 @@ def rc_energy_sine(r: float, c: float, v_peak: float, f_hz: float) -> float:
 
 
 def adiabatic_energy(r: float, c: float, v: float, t_s: float) -> float:
-    """Thesis eq. (2.9) (000_1aa356c406d30916.txt line 351): E = 2·(RC/T)·C·V², T = ramp time."""
+    """Panda, *Investigating the Tolerance of ... Phase Difference Deviations*, §2.1.2, eq. (2.9):
+    E = 2·(RC/T)·C·V², T = ramp time."""
     require(t_s > 0, "t_s", t_s, "> 0 s")
     return 2 * r * c / t_s * c * v * v
 

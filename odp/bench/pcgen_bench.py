@@ -486,7 +486,8 @@ def design(k, f_hz: float, q: float, widths=(1, 2, 4, 8), **kw) -> tuple[pg.Desi
 
 def imbalance(d: pg.Design, scale: float = 1.0) -> dict:
     """The systematic phase imbalance the trim bench corrects: PC3 carries 3 % more C_tank and PC2 1.5 %
-    less (x scale), standing for the output-load asymmetry the paper names (001 Section 3.3: /PC heavier)."""
+    less (x scale), standing for the output-load asymmetry the paper names
+    (Mahmoodi-Meimand and Afzali-Kusha, *Efficient Power Clock Generation for Adiabatic Logic*, §3.3: /PC heavier)."""
     return {"pc1": 0.0, "pc2": -0.015 * scale * d.c_tank, "pc3": 0.03 * scale * d.c_tank, "pc4": 0.0}
 
 

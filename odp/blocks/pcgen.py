@@ -1,4 +1,5 @@
-"""LC resonant power-clock generator: two synchronous 2N drivers (paper 001, Fig. 3a, Section 3.3).
+"""LC resonant power-clock generator: two synchronous 2N drivers (Mahmoodi-Meimand and
+Afzali-Kusha, *Efficient Power Clock Generation for Adiabatic Logic*, §3.2 Fig. 3a, §3.3).
 
 Topology (one driver = one 2N pair; driver A makes PC1/PC3, driver B PC2/PC4, 90 deg later):
 

@@ -1,6 +1,7 @@
 """ECRL gates as data: dual-rail pull-down networks, and the schematic generated from them.
 
-An ECRL gate (thesis 000_1aa356c406d30916.txt lines 368-378, Figs 2.3, 3.8-3.16) is two cross-coupled
+An ECRL gate (Panda, *Investigating the Tolerance of Wirelessly Powered Charge-Recycling Logic to
+Power-Clock Phase Difference Deviations*, §2.2.1 and Fig. 2.3; §3.1.2.1, Figs 3.8-3.16) is two cross-coupled
 PMOS from the power clock `pc` to `out` / `outb`, and two NMOS pull-down networks to `vss`:
 `pd_outb` conducts when the function F is true (pulls `outb` low, so `out` follows the clock) and
 `pd_out` conducts when F is false. A network is a series/parallel tree over dual-rail literals

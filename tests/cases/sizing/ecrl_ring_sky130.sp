@@ -1,7 +1,9 @@
-* ECRL buffer ring, sky130: four dual-rail ECRL buffers (thesis 000_1aa356c406d30916.txt lines 368-378,
-* Fig. 2.3) on PC1..PC4, stage 4 fed back to stage 1 with the rails swapped, so the data inverts
+* ECRL buffer ring, sky130: four dual-rail ECRL buffers (Panda, Investigating the Tolerance of Wirelessly
+* Powered Charge-Recycling Logic to Power-Clock Phase Difference Deviations, section 2.2.1, Fig. 2.3)
+* on PC1..PC4, stage 4 fed back to stage 1 with the rails swapped, so the data inverts
 * every cycle: each gate switches on every evaluation (worst-case activity) and no input is ideal.
-* A 1 ns current kick breaks the start-up symmetry. 5 fF load per rail (thesis line 620 setup).
+* A 1 ns current kick breaks the start-up symmetry. 5 fF load per rail (the same thesis,
+* sections 3.1.1.4 and 3.1.3.4: 5 fF on each output node).
 .subckt ecrlbuf pc in inb out outb
 * cross-coupled PMOS from the power clock
 XP1 out outb pc pc sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
