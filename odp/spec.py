@@ -42,6 +42,8 @@ ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "spec" / "spec.json"
 FIGURE_SCHEMA = "odp-figure/1"
 KIT_ALIASES = {"sg13g2": "ihp-sg13g2"}
+# the keys of a row's kit entry (load_spec refuses any other)
+KIT_KEYS = frozenset({"limit", "reason", "added", "conditions", "signoff", "short", "patterns", "mc", "mc_grid"})
 
 
 @dataclass
@@ -52,7 +54,6 @@ class Verdict:
     limit: float
     test: str
     unit: str
-    brief: str
     status: str          # PASS, FAIL, MISSING, BAD (a matching figure is broken), INFO (not judged),
                          # UNMET (a miss listed in spec/unmet.json with this value), STALE (listed, but passes)
     note: str = ""
@@ -80,12 +81,17 @@ def load_spec(path: Path = SPEC) -> dict:
     if spec.get("schema") != "odp-spec/1":
         raise OdpInputError("spec", str(path), "a file with schema odp-spec/1")
     # a limit is the specification's: no row carries a limit of its own making (the former "revised" flag); a
-    # stricter row stands beside it under its own id ("added": the row it stands beside)
+    # stricter row stands beside it under its own id ("added": the row it stands beside). The limit is stated
+    # once: a kit entry holds only the keys below, so no second figure (a text restating the limit) rides beside it
     for r in spec["rows"]:
         for kit, ks in r["kits"].items():
             if "revised" in ks or "limit" not in ks:
                 raise OdpInputError("spec", f"{path}: row {r['id']} kit {kit}",
                                     "the specification's limit only (no 'revised' limit)")
+            extra = sorted(set(ks) - KIT_KEYS)
+            if extra:
+                raise OdpInputError("spec", f"{path}: row {r['id']} kit {kit} key {', '.join(extra)}",
+                                    "the specification's limit stated once; keys " + ", ".join(sorted(KIT_KEYS)))
     return spec
 
 
@@ -216,7 +222,7 @@ def check(spec: dict, kit: str, figures: list[dict], profile: str = "full", unme
         for judged, want in wanted(spec, row, kit, profile):
             cands = [f for f in figures if f.get("row") == row["id"]
                      and all(k in f.get("conditions", {}) and _same(f["conditions"][k], v) for k, v in want.items())]
-            v = Verdict(row["id"], want, None, ks["limit"], row["test"], row["unit"], ks["brief"], "MISSING",
+            v = Verdict(row["id"], want, None, ks["limit"], row["test"], row["unit"], "MISSING",
                         judged=judged)
             judged_figs = []
             for f in cands:
@@ -266,12 +272,11 @@ def limit_text(v: Verdict) -> str:
 
 def report(verdicts: list[Verdict], kit: str, problems: list[str] = ()) -> str:
     lines = [f"spec check, kit {kit}",
-             f"{'row':4s} {'measured':>10s} {'limit in force':>22s} {'margin':>10s} {'verdict':8s} conditions "
-             "| brief's figure"]
+             f"{'row':4s} {'measured':>10s} {'limit':>22s} {'margin':>10s} {'verdict':8s} conditions"]
     for v in verdicts:
         cond = ",".join(f"{k}={c}" for k, c in v.conditions.items())
         lines.append(f"{v.row:4s} {_fmt(v.value):>10s} {limit_text(v):>22s} {_fmt(v.margin):>10s} {v.status:8s} "
-                     f"{cond} | {v.brief}" + (f"  ({v.note})" if v.note else ""))
+                     f"{cond}" + (f"  ({v.note})" if v.note else ""))
     for p in problems:
         lines.append(f"problem: {p}")
     n_bad = sum(v.status not in OK for v in verdicts)

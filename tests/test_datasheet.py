@@ -38,7 +38,11 @@ def test_each_row_carries_the_specifications_limit_once(sheet):
         c = cells(text, "Specification", rid)
         assert c[2].endswith(f"{ks['limit']:g} {row['unit']}"), c
         assert len(c) == 9, c
-    assert "revised" not in text and "brief" not in text
+    # the limit is stated once: one limit column, no second figure beside it
+    head = next(x for x in text.splitlines() if x.startswith("| row | quantity |"))
+    assert [h.strip() for h in head.strip().strip("|").split("|")] == [
+        "row", "quantity", "limit", "min", "typ", "max", "worst margin", "judged points", "command"], head
+    assert "revised" not in text
 
 
 def test_min_typ_max_margin_and_verdicts(sheet):

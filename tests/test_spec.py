@@ -32,7 +32,7 @@ def test_table_has_every_row_for_both_kits():
         for kit in ("sky130", "ihp-sg13g2"):
             ks = r["kits"][kit]
             # every row is judged as written (issue 32); a stricter model stands beside its row as an added one
-            assert ks["brief"] and ks["reason"] and "revised" not in ks
+            assert ks["reason"] and set(ks) <= spec.KIT_KEYS and "revised" not in ks
             assert ks.get("added", r["id"]) in {"S3", r["id"]}
             assert {"corner", "temp_c", "supply_v"} <= set(ks["conditions"])
     s6 = next(r for r in t["rows"] if r["id"] == "S6")

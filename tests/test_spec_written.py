@@ -159,12 +159,14 @@ def test_item_check_fails_on_a_missing_builder(tmp_path):
     assert not _exists("tests/no_such_file.py")
 
 
-@pytest.mark.parametrize("edit", ["revised", "no_limit"])
+@pytest.mark.parametrize("edit", ["revised", "no_limit", "second_figure"])
 def test_a_limit_of_our_own_is_refused(tmp_path, edit):
     d = json.loads((ROOT / "spec" / "spec.json").read_text())
     ks = d["rows"][4]["kits"]["sky130"]
     if edit == "revised":
         ks["limit"], ks["revised"] = 0.40, True
+    elif edit == "second_figure":                 # the limit restated beside it in words: stated twice
+        ks["limit_text"] = ">= 50 % at 13.56 MHz, Q = 100"
     else:
         del ks["limit"]
     p = tmp_path / "spec.json"

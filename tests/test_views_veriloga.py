@@ -52,7 +52,7 @@ def test_model_beside_transistor(pex, tmp_path):
         assert c["ok"]["f0"], (op, c)
         assert c["ok"]["peak"], (op, c)
         assert c["ok"]["eff"], (op, c)
-        assert c["lag_err_deg"] < 3.0, (op, c)        # phase: beside the brief's three, a loose hold
+        assert c["lag_err_deg"] < 3.0, (op, c)        # phase: beside the model's three tolerances (TOL), a loose hold
         # the numbers compared are measurements of each side, not echoes of each other
         assert 0.1 < tr["eff"] < 0.95 and 0.1 < mo["eff"] < 0.95 and tr["f_ac_hz"] > 0
         runs.append((op, tr))

@@ -26,7 +26,7 @@ from odp.bench import ngspice as ng
 from odp.kit.base import pdk_root
 
 LMIN = {"sky130": 0.15, "ihp-sg13g2": 0.13}
-S1_LOW = {"sky130": 1.4, "ihp-sg13g2": 0.9}  # brief's S1 lower peak
+S1_LOW = {"sky130": 1.4, "ihp-sg13g2": 0.9}  # the specification's S1 lower peak (spec/spec.json S1)
 F_AC = 1e6
 _TAG = {-40: "m40", 27: "27", 125: "125"}
 

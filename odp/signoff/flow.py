@@ -590,30 +590,30 @@ def pex_ok(r: dict) -> bool:
 
 
 def signoff_rows(k, chain: dict) -> list[tuple]:
-    """Rows for the layout checks: (row, condition, measured, limit, brief, margin, verdict); a DRC row names
+    """Rows for the layout checks: (row, condition, measured, limit, margin, verdict); a DRC row names
     its decks and counts the antenna and density errors apart."""
     rows = []
     for blk, what in SIGNOFF_CHECKS:
         r = chain.get(f"{blk}_{what}") or {"error": "not run"}
         name = f"{what.upper()} {blk}"
         if "error" in r:
-            rows.append((name, "-", r["error"][:60], "clean", "clean", "-", "FAIL"))
+            rows.append((name, "-", r["error"][:60], "clean", "-", "FAIL"))
         elif what == "drc":
             errs = [(rule, n) for d in r["decks"] for rule, n in d["errors"].items()]
             n = sum(c for _, c in errs)
             n_ant = sum(c for rule, c in errs if k.signoff.is_antenna_rule(rule))
             n_den = sum(c for rule, c in errs if k.signoff.is_density_rule(rule))
             cond = " + ".join(d["deck"] for d in r["decks"])
-            rows.append((name, cond, f"{n} errors ({n_ant} antenna, {n_den} density)", "0 errors",
-                         "full deck clean", "-", "PASS" if r["clean"] else "FAIL"))
+            rows.append((name, cond, f"{n} errors ({n_ant} antenna, {n_den} density)",
+                         "0 errors (full deck)", "-", "PASS" if r["clean"] else "FAIL"))
         elif what == "lvs":
             order = {True: "ports in order", False: "ports OUT OF ORDER"}.get(r.get("ports_in_order"),
                                                                                 "port order NOT CHECKED")
             rows.append((name, r["tool"], f"{'match' if r['match'] else 'MISMATCH'}, pins {'ok' if r['pins_ok'] else 'BAD'}, "
-                         f"{order}, {r['property_errors']} size errors", "match",
+                         f"{order}, {r['property_errors']} size errors",
                          "match with pins, port order and sizes", "-", "PASS" if lvs_ok(r) else "FAIL"))
         else:
-            rows.append((name, r["tool"], f"{r['n_res']} R, {r['n_cap']} C", "R+C netlist", "R+C extraction", "-",
+            rows.append((name, r["tool"], f"{r['n_res']} R, {r['n_cap']} C", "R+C netlist", "-",
                          "PASS" if pex_ok(r) else "FAIL"))
     return rows
 
@@ -627,7 +627,7 @@ def spec_rows(verdicts) -> list[tuple]:
         status = v.status
         if not v.judged:
             lim = f"(info; tt limit {lim})"
-        rows.append((v.row, cond, _fmt(v.value), lim, v.brief, _fmt(v.margin) if v.judged else "-",
+        rows.append((v.row, cond, _fmt(v.value), lim, _fmt(v.margin) if v.judged else "-",
                      status + (f" ({v.note})" if v.note and status not in ("PASS", "INFO") else "")))
     return rows
 
@@ -636,7 +636,7 @@ TABLE_OK = ("PASS", "INFO", "UNMET")      # UNMET: a miss listed in spec/unmet.j
 
 
 def render(kit: str, rows: list[tuple]) -> str:
-    head = ("row", "condition", "measured", "limit in force", "brief's figure", "margin", "verdict")
+    head = ("row", "condition", "measured", "limit", "margin", "verdict")
     w = [max(len(str(r[i])) for r in [head, *rows]) for i in range(len(head))]
     w[-1] = 0
     lines = [f"=== sign-off {kit} ===", "  ".join(f"{h:<{w[i]}}" for i, h in enumerate(head))]

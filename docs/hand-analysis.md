@@ -173,13 +173,13 @@ E ≈ 8 fJ (SG13G2, larger gates than the buffer) and 12 fJ (sky130) per gate:
 | switches at optimum W (2√(ab)), W ≈ 4.6 / 5.7 µm | 34 | 72 |
 | **efficiency** | **52–56 %** (70 % without switches) | **43 %** |
 
-The limit follows the brief where the estimate clears it (SG13G2, thin margin) and is lowered to
-40 % on sky130, where tank loss and gate drive grow with V² (3.24 V²) and ECRL core loss only
-≈ V: the brief's 50 % would need C_tank ≈ 0.9 pF (L ≈ 150 µH, outside the practical range) or a
+This first estimate clears the specification's 50 % on SG13G2 (thin margin) and not on sky130 (43 %),
+where tank loss and gate drive grow with V² (3.24 V²) and ECRL core loss only ≈ V; the sky130 limit was
+held at 40 % on it until 2026-12-16 (restored below). On this estimate 50 % on sky130 would need C_tank ≈ 0.9 pF (L ≈ 150 µH, outside the practical range) or a
 larger core. The paper's 77 % (§3.2, Table 2) is at 3.3 V with a 5 pF CLA per phase (Table 1)
 driving its own tank: core C ≈ C_tank, which a 4-bit adder cannot give.
 
-### S5 again, with the adder's measured load (2026-12-16): limits kept
+### S5 again, with the adder's measured load (2026-12-16)
 
 The table above guessed the core at 56 / 84 fJ per phase and cycle. The closed loop (`make pcgen-loop`)
 now measures it, under the generator's own waveform (a half-period pulse, flat zero between) and over
@@ -213,10 +213,10 @@ Budget of the ZVS 2N node (code: `odp.sizing.generator_budget`; command
 | **efficiency, hand** | **0.508** | **0.569** |
 | the same at the widths the loop search chose (2 / 4 µm) | 0.501 | 0.566 |
 | with a lossless switch and no gate drive | 0.736 | 0.774 |
-| brief's figure / limit in force | 50 % / 0.50 | 50 % / 0.40 |
+| limit held at the time | 0.50 | 0.40 (the specification's 0.50 from 2026-12-16) |
 
-On SG13G2 the hand figure meets the brief's 50 % with no margin. On sky130 it clears the 40 % in force,
-and the brief's 50 % too. So the limits are kept. The measured figures are in docs/pcgen.md ("Closing
+On SG13G2 the hand figure meets the specification's 50 % with no margin. On sky130 it clears both the 40 %
+held at the time and the specification's 50 %. The measured figures are in docs/pcgen.md ("Closing
 the loop"): the schematic generator comes within the hand figure; the extracted generator loses more in
 gate drive than the hand budget, which counts no wiring.
 
@@ -229,9 +229,9 @@ cannot see that. With one inverter stage (`pcgen.DRIVER_STAGES = 1`) the closed 
 schematic generator 0.577 / 0.610. The hand budget's gate-drive line (`kit_budget`) still assumes the
 3-stage chain; it was not re-derived for one stage.
 
-**sky130 limit restored to the brief's 50 % (2026-12-16).** The 40 % rested on the first estimate above
+**sky130 limit restored to the specification's 50 % (2026-12-16).** The 40 % rested on the first estimate above
 (43 %: a guessed core of 84 fJ per phase and the 3-stage chain). Both inputs are gone: the measured load gives
-the hand budget 0.569 (brief: 50 %), and the one-stage driver measures 0.516 on the extracted generator in the
+the hand budget 0.569 (limit 50 %), and the one-stage driver measures 0.516 on the extracted generator in the
 closed loop. No standing reason lowers the limit, so `spec/spec.json` holds sky130 at 0.50 like SG13G2. What
 it shows at once: planted fault (a) (quarter-width switches) reads 0.427 on the sized sky130 generator
 (nominal 0.561), which 0.50 catches and 0.40 did not; and the sign-off's S5 bench of the time (the extracted
@@ -254,12 +254,12 @@ measures what trim cannot correct. Estimated worst of 30 ≈ 1°, limit 5° kept
 
 ## Summary
 
-| row | brief | sky130 in force | SG13G2 in force | why |
+| row | the specification's limit | as judged on sky130 | as judged on SG13G2 | why |
 |---|---|---|---|---|
 | S1 | 1.4–1.8 / 0.9–1.2 V | errors = 0 at 1.4, 1.8 V | errors = 0 at 0.9, 1.2 V | 0.33–0.37 V PMOS overdrive at worst corner; ring works down to 1.0/0.7 V |
 | S2 | ±30° | errors = 0 | errors = 0 | thesis: functional 40–140° |
 | S3 | 30 % of 2(RC/T)CV² | as written (T = 1/(4f), 13.56 MHz) | same | (π²/16)/(1+(ωRC)²) for any circuit under a sine: misses, listed |
 | S3P (added) | — | 30 % of E_na + (π²/8)·2(RC/T)CV² at 30 MHz | same | ECRL energy flat in f; predictive model beside S3 |
-| S4 | 5 % | 5 %, running f on the closed loop | 5 % | driven at F, tank at ≈ 1.3–1.4·F for ZVS: misses, listed |
-| S5 | ≥ 50 % | ≥ 50 % (40 % until 2026-12-16) | ≥ 50 % | C_tank fixed by L ≤ 90 µH; hand budget with the measured adder load 0.57 / 0.51 (first estimate 43 % / 54 %) |
-| S6 | ≤ 5° | ≤ 5° | ≤ 5° | Q_L·σ(ΔC/C) ≈ 0.3°, trim fixed across seeds |
+| S4 | 5 % | running f on the closed loop | same | driven at F, tank at ≈ 1.3–1.4·F for ZVS: misses, listed |
+| S5 | ≥ 50 % | as written (40 % held until 2026-12-16) | as written | C_tank fixed by L ≤ 90 µH; hand budget with the measured adder load 0.57 / 0.51 (first estimate 43 % / 54 %) |
+| S6 | ≤ 5° | as written | as written | Q_L·σ(ΔC/C) ≈ 0.3°, trim fixed across seeds |
