@@ -66,17 +66,17 @@ def rc_energy_sine(r: float, c: float, v_peak: float, f_hz: float) -> float:
 
 
 def adiabatic_energy(r: float, c: float, v: float, t_s: float) -> float:
-    """Panda, *Investigating the Tolerance of ... Phase Difference Deviations*, §2.1.2, eq. (2.9):
-    E = 2·(RC/T)·C·V², T = ramp time."""
+    """E = 2·(RC/T)·C·V², T = ramp time: Panda, *Investigating the Tolerance of Wirelessly Powered
+    Charge-Recycling Logic to Power-Clock Phase Difference Deviations* ("the thesis"), §2.1.2, eq. (2.9)."""
     require(t_s > 0, "t_s", t_s, "> 0 s")
     return 2 * r * c / t_s * c * v * v
 
 
 # For a 0..V sine the ramp lasts half a period, T = 1/(2f); then I²R/f = (π²/8)·2(RC/T)CV².
 SINE_FACTOR = math.pi ** 2 / 8
-# Row S3 as the specification writes it takes T as the ramp of a four-interval power clock (thesis, chapter 1:
-# evaluate, hold, recover, wait), T = 1/(4f); then I²R/f = (π²/16)·2(RC/T)CV² for a sine, whatever the circuit
-# (docs/hand-analysis.md S3): the row's E_meas/E_model - 1 is π²/16 - 1 = -0.383 when ωRC << 1.
+# Row S3 as the specification writes it takes T as the ramp of a four-interval power clock (the thesis,
+# chapter 1: evaluate, hold, recover, wait), T = 1/(4f); then I²R/f = (π²/16)·2(RC/T)CV² for a sine, whatever the
+# circuit (docs/hand-analysis.md S3): the row's E_meas/E_model - 1 is π²/16 - 1 = -0.383 when ωRC << 1.
 CLOCK_INTERVALS = 4
 
 
@@ -88,15 +88,15 @@ def ramp_time(f_hz: float, intervals: int = CLOCK_INTERVALS) -> float:
 
 
 def rc_model_energy(rcs: dict, f_hz: float, intervals: int = CLOCK_INTERVALS) -> float:
-    """Row S3's model: E = Σ over the phases of 2·(R·C/T)·C·V² (thesis eq. 2.9), R and C of each phase from
-    `extract_rc` (`rcs`: phase -> RC), V its clock's peak, T = ramp_time(f_hz, intervals)."""
+    """Row S3's model: E = Σ over the phases of 2·(R·C/T)·C·V² (the thesis, §2.1.2, eq. 2.9), R and C of each
+    phase from `extract_rc` (`rcs`: phase -> RC), V its clock's peak, T = ramp_time(f_hz, intervals)."""
     require(len(rcs) >= 1, "rcs", rcs, "one RC per phase")
     t = ramp_time(f_hz, intervals)
     return sum(adiabatic_energy(rc.r_ohm, rc.c_f, rc.v_peak, t) for rc in rcs.values())
 
 
 def choose_inductor(c_f: float, f_hz: float) -> float:
-    """L (H) that resonates with c_f at f_hz: f = 1/(2π√(LC)) (paper eq. 3, 2N generator)."""
+    """L (H) that resonates with c_f at f_hz: f = 1/(2π√(LC)) (the paper, §3.3, eq. 3, 2N generator)."""
     require(f_hz > 0, "F", f_hz, "> 0 Hz")
     require(c_f > 0, "C", c_f, "> 0 F")
     l = 1.0 / ((2 * math.pi * f_hz) ** 2 * c_f)

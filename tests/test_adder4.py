@@ -29,9 +29,76 @@ def evaluate(net, a: int, b: int, cin: int) -> dict:
     return val
 
 
+def ripple_adder(bits: int = 4) -> tuple[dict, list]:
+    """The ripple adder written from its logic, apart from odp.blocks.adder4: signal -> (function, inputs).
+    Carry gate i makes C(i+1) = MAJ(A_i, B_i, C_i); sum gate i (mirror adder) makes S_i from A_i, B_i, C_i and
+    the carry out C(i+1): S = ABC + (A + B + C)·!Co. C0 is the carry in."""
+    maj = lambda a, b, c: (a & b) | (a & c) | (b & c)                       # noqa: E731
+    mirror = lambda a, b, c, co: (a & b & c) | ((a | b | c) & (1 - co))     # noqa: E731
+    gates = {}
+    for i in range(bits):
+        gates[f"C{i + 1}"] = (maj, [f"A{i}", f"B{i}", f"C{i}"])
+        gates[f"S{i}"] = (mirror, [f"A{i}", f"B{i}", f"C{i}", f"C{i + 1}"])
+    return gates, [f"S{i}" for i in range(bits)] + [f"C{bits}"]
+
+
+def balanced_counts(gates: dict, outputs: list) -> tuple[int, dict]:
+    """The ECRL pipeline's balancing rule applied to a logic netlist: a gate evaluates one stage after its
+    latest input (primary inputs: stage -1) and reads every input as it stands one stage before its own; all
+    outputs are taken at the last gate stage. A signal made at stage m and read at stage r needs r - m
+    synchronising buffers, one chain shared by its readers. Returns the number of logic gates and the
+    buffers per signal."""
+    stage = {}
+    def st(sig):
+        if sig not in gates:
+            return -1
+        if sig not in stage:
+            stage[sig] = 1 + max(st(x) for x in gates[sig][1])
+        return stage[sig]
+    last = max(st(o) for o in outputs)
+    reads = {}
+    for sig, (_, ins) in gates.items():
+        for x in ins:
+            reads[x] = max(reads.get(x, -1), st(sig) - 1)
+    for o in outputs:
+        reads[o] = max(reads.get(o, -1), last)
+    return len(gates), {x: r - st(x) for x, r in reads.items() if r > st(x)}
+
+
+def test_gate_and_buffer_counts_from_the_logic():
+    """39 gates, 31 of them buffers: derived here from the ripple adder's logic (which adds every pattern) and
+    the pipeline's balancing rule, then held against odp.blocks.adder4's netlist signal by signal."""
+    gates, outputs = ripple_adder()
+    for a in range(16):
+        for b in range(16):
+            for c in (0, 1):
+                v = {f"A{i}": (a >> i) & 1 for i in range(4)} | {f"B{i}": (b >> i) & 1 for i in range(4)} | {"C0": c}
+                for i in range(4):
+                    for sig in (f"C{i + 1}", f"S{i}"):
+                        fn, ins = gates[sig]
+                        v[sig] = fn(*(v[x] for x in ins))
+                assert sum(v[f"S{i}"] << i for i in range(4)) + (v["C4"] << 4) == a + b + c, (a, b, c)
+    n_logic, bufs = balanced_counts(gates, outputs)
+    # A_i, B_i: i + 1 each (read by sum i at stage i); C0: 1; C1..C3: 1 each (sum i+1); C4: 1; S_i: 3 - i
+    assert bufs == {f"A{i}": i + 1 for i in range(4)} | {f"B{i}": i + 1 for i in range(4)} | \
+        {f"C{i}": 1 for i in range(5)} | {f"S{i}": 3 - i for i in range(3)}
+    n_buf = sum(bufs.values())
+    assert (n_logic + n_buf, n_buf) == (39, 31)
+    net = A.logic()
+    got = {}
+    for g in net.gates:
+        if g.kind == "buf":
+            sig = g.name.removeprefix("buf_").rsplit("_s", 1)[0]
+            got[sig] = got.get(sig, 0) + 1
+    assert got == bufs
+    assert len(net.gates) == n_logic + n_buf and sum(g.kind != "buf" for g in net.gates) == n_logic
+
+
 def test_logic_adds_every_pattern():
     net = A.logic()
-    assert len(net.gates) == 39 and sum(g.kind == "buf" for g in net.gates) == 31
+    n_logic, bufs = balanced_counts(*ripple_adder())
+    n_buf = sum(bufs.values())
+    assert len(net.gates) == n_logic + n_buf and sum(g.kind == "buf" for g in net.gates) == n_buf
     made = [g.output for g in net.gates]
     assert len(made) == len(set(made)), "every signal has one driver"
     for g in net.gates:                      # every input is made exactly one stage earlier
@@ -148,7 +215,8 @@ def test_wider_carry_shares_the_tile_rails_and_routes():
     alone = odp.ecrl.gate(k, "buf")
     assert alone.ports["pc"][0].top < cells["buf"].ports["pc"][0].top
     r = A.adder4(k, log=lambda *a: None, do_fill=False, sizes=sizes)     # raises on any short or open
-    assert r.params["gates"] == 39
+    n_logic, bufs = balanced_counts(*ripple_adder())
+    assert r.params["gates"] == n_logic + sum(bufs.values())          # 39, derived from the logic above
 
 
 def test_adder_refuses_cells_off_the_row_rails(monkeypatch):

@@ -146,7 +146,7 @@ def _caps(text):
 
 
 def test_floating_nodes_eliminated_exactly():
-    """Schur complement by hand: f2 in series with its ground cap is 0.5f from f1 to ground; f1 then sees
+    """Schur complement computed independently: f2 in series with its ground cap is 0.5f from f1 to ground; f1 then sees
     a 2f, b 2f, ground 1.5f (sum 5.5f): a-b gets 2*2/5.5, a-0 and b-0 get 2*1.5/5.5 each."""
     out, st = rr.reduce_netlist(FLOAT, 0.0, floating=True)
     c = _caps(out)

@@ -97,23 +97,23 @@ def test_bad_diode_row_nets():
         assert e.value.param == "nets"
 
 
-# the model's zero-bias junction C per µm² and per µm of perimeter (hand figures from the kit's model files):
+# the model's zero-bias junction C per µm² and per µm of perimeter (read from the kit's model files):
 # sky130 models_diodes.spice `ndiode`: cj = sw_nsd_pw_cj*1e-12 (tt 1.35e-3) per µm², cjsw = 3.6001e-11*1e-6 per µm;
 # SG13G2 diodes.lib `dantenna`: darea cj0 9.371e-16 per DEV_A (µm²), dperim cj 1.821e-17 per DEV_P = 2(w+l)/1u
-CJ_HAND = {"sky130": (1.35e-15, 3.6001e-17), "ihp-sg13g2": (9.371e-16, 1.821e-17)}
+CJ_MODEL = {"sky130": (1.35e-15, 3.6001e-17), "ihp-sg13g2": (9.371e-16, 1.821e-17)}
 
 
 @pytest.mark.parametrize("kit", KITS)
 def test_junction_c_at_0v_is_the_models(kit):
     k = odp.kit(kit)
     w, l = k.devices.diode_min(k)
-    ca, cp = CJ_HAND[kit]
-    hand = ca * w * l + cp * 2 * (w + l)
+    ca, cp = CJ_MODEL[kit]
+    indep = ca * w * l + cp * 2 * (w + l)             # computed independently from the models' cj, cjsw
     deck = "\n".join([f"* diode cj {k.name}", *ng.model_lines(k, "tt"), ng.diode_line(k, "D1", "0", "c", w, l),
                       "Vc c 0 dc 0 ac 1", ".control", "ac lin 1 1e6 1e6",
                       "let cj = -imag(i(Vc))/(2*pi*1e6)", "print cj", ".endc", ".end"])
     sim = ng.run(k, "antenna_diode_cj", deck, require=("cj",))
-    assert math.isclose(sim["cj"], hand, rel_tol=0.03), (sim["cj"], hand)
+    assert math.isclose(sim["cj"], indep, rel_tol=0.03), (sim["cj"], indep)
     assert sim["cj"] < 0.3e-15         # a few tenths of a fF on a static trim-bit net
 
 

@@ -1,4 +1,6 @@
-"""The 4-bit ECRL ripple-carry adder from mirror-adder carry and sum gates (thesis Fig. 3.20, App. A Fig. 14).
+"""The 4-bit ECRL ripple-carry adder from mirror-adder carry and sum gates (Panda, *Investigating the Tolerance
+of Wirelessly Powered Charge-Recycling Logic to Power-Clock Phase Difference Deviations*, §3.1.2.2, Fig. 3.20;
+Appendix A, Fig. 14).
 
 Pipeline: one row of cells per stage, stage s clocked by PC((s mod 4) + 1), so neighbouring rows are 90°
 apart. Bit i's carry gate evaluates at stage i from A_i, B_i, C_i; its sum gate at stage i+1 from A_i,

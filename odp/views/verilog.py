@@ -12,7 +12,8 @@ period around its peak), pc(k+1) a quarter period after pc(k). In the SPICE benc
 PC2 at 3T/4, PC3 at T, PC4 at T/4 (mod T), so pc4 is high on [0, T/2], pc1 on [T/4, 3T/4], pc2 on
 [T/2, T], pc3 on [3T/4, 5T/4] of each cycle. The model has no delays: only the clock edges count.
 
-Gate (ECRL, thesis Fig. 2.3): on the rising edge of its clock (evaluate) it reads its dual-rail
+Gate (ECRL: Panda, *Investigating the Tolerance of Wirelessly Powered Charge-Recycling Logic to
+Power-Clock Phase Difference Deviations*, §2.2.1, Fig. 2.3): on the rising edge of its clock (evaluate) it reads its dual-rail
 inputs; if exactly one pull-down network conducts, the output pair becomes (F, !F) and is held while
 the clock is high (hold); when the clock falls (recover, wait) both rails return to 0. So a pair is
 00 -- "not evaluated" -- whenever its clock is low.
