@@ -95,7 +95,8 @@ def ring_is_continuous(layout: kdb.Layout, cell: kdb.Cell, ring: GuardRing) -> R
     pitch = k.rule(f"{cut}.size") + k.rule(f"{cut}.space")
     cuts = kdb.Region(cell.begin_shapes_rec(k.layer(layout, cut))) & band
     # centres and the limit in dbu (integers and halves, exact in floats): a gap exactly at the limit must not
-    # pass or fail by the rounding of µm figures (tests/test_gates_boundary_layout.py holds it at the limit)
+    # pass or fail by the rounding of µm figures (tests/test_gates_boundary.py::
+    # test_ring_contact_gap_at_limit_passes_one_pitch_over_fails holds it at the limit and one pitch over)
     centres = [((p.bbox().left + p.bbox().right) / 2, (p.bbox().bottom + p.bbox().top) / 2) for p in cuts.each()]
     gaps += _contact_gaps(cut, centres, ring, round((2 * pitch + k.rule(f"{cut}.size")) / dbu), dbu)
     return RingCheck(not gaps, gaps)
