@@ -7,12 +7,15 @@ from __future__ import annotations
 
 import json
 import math
+import os
+from pathlib import Path
 
 import pytest
 
 import odp.kit  # noqa: F401
 import planted
 from odp import sizing, spec
+from odp.bench import ngspice as ng
 from odp.bench import pcgen_bench as pb
 from odp.blocks import pcgen as pg
 from odp.blocks import pcgen_layout as pl
@@ -24,6 +27,18 @@ PERIODS_T = 18
 PERIODS_TRIM = 12   # trim search + MC compare phases only: 6 settled periods do (tests/test_mc.py doc: 12 vs 18
                     # periods moved seed 1's worst phase error by < 0.001 deg)
 W_SW = {"sky130": 4.0, "ihp-sg13g2": 2.0}   # the widths `make pcgen` found best (docs/pcgen.md)
+
+
+@pytest.fixture(scope="module", autouse=True)
+def own_build(tmp_path_factory):
+    """One run folder per worker: the benches name their folders by bench only (pcgen_nodecap, pcgen_core_rc,
+    pcgen_ac_<corner>_<temp>, ...) under build/<kit>/bench, so two xdist workers sizing different designs would
+    write different decks into one folder at once. Every run of this module goes under a folder of this worker's
+    own (ODP_BUILD, read by odp.bench.ngspice.build_dir at each run)."""
+    root = tmp_path_factory.mktemp(f"build_{os.environ.get('PYTEST_XDIST_WORKER', 'main')}")
+    with pytest.MonkeyPatch.context() as mp:
+        mp.setenv("ODP_BUILD", str(root))
+        yield root
 
 
 def _core(k):   # a fixed RC so the input checks need no simulation
@@ -95,8 +110,15 @@ def test_schematic_from_design(kn):
 
 
 @pytest.fixture(scope="module", params=KITS)
-def sized(request):
+def sized(request, own_build):
     return _design(request.param)
+
+
+def test_sized_design_ran_in_this_workers_folder(sized, own_build):
+    k, d, r = sized
+    assert ng.build_dir(k.name) == own_build / k.name
+    assert (own_build / k.name / "bench" / "pcgen_nodecap" / "deck.sp").is_file()
+    assert Path(own_build).resolve() != (Path(pb.ROOT) / "build").resolve()
 
 
 def _limit(kn, row):

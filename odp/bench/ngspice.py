@@ -9,6 +9,8 @@ Results a deck can hand back:
   * `print` of a scalar:        `name = 1.23e-09` (same form)     -> `Sim.values['name']`
   * `echo "ODP name value"` lines (our convention for computed numbers) -> `Sim.values['name']`
   * any other `echo` line is kept verbatim in `Sim.lines`.
+  * `wrdata FILE vectors` (a relative FILE is in the run folder): `run()` deletes every such FILE before the
+    run and raises `SimError` if the run did not write it again, so a bench never reads an earlier run's file.
 """
 from __future__ import annotations
 
@@ -206,6 +208,14 @@ def flatten_libs(deck: str) -> str:
 SPICEINIT = "\n* odp: one load thread (odp.bench.ngspice.SPICEINIT)\nset num_threads=1\n"
 
 
+_WRDATA = re.compile(r"^\s*wrdata\s+(\S+)", re.I | re.M)
+
+
+def wrdata_files(deck: str, folder: Path) -> list[Path]:
+    """The files the deck's `wrdata` lines write (a relative name is in the run folder, as ngspice runs there)."""
+    return [Path(f) if os.path.isabs(f) else Path(folder) / f for f in _WRDATA.findall(deck)]
+
+
 def run(k, name: str, deck: str, *, require: tuple[str, ...] = (), timeout: float = 600,
         outdir: Path | None = None) -> Sim:
     """Write `deck` to build/<kit>/bench/<name>/deck.sp, run ngspice in batch, parse and check the log."""
@@ -214,6 +224,9 @@ def run(k, name: str, deck: str, *, require: tuple[str, ...] = (), timeout: floa
     path = d / "deck.sp"
     deck = flatten_libs(deck)
     path.write_text(deck if deck.endswith("\n") else deck + "\n")
+    outputs = wrdata_files(deck, d)
+    for f in outputs:            # an earlier run's file must not stand in for this run's
+        f.unlink(missing_ok=True)
     env = dict(os.environ)
     env["PDK_ROOT"] = str(pdk_root())
     spiceinit = k.extra.get("spiceinit")
@@ -239,4 +252,7 @@ def run(k, name: str, deck: str, *, require: tuple[str, ...] = (), timeout: floa
     missing = [r for r in require if r.lower() not in values]
     if missing:
         raise SimError(f"{path}: results missing: {', '.join(missing)} (log {d / 'deck.log'})")
+    unwritten = [str(f) for f in outputs if not f.is_file()]
+    if unwritten:
+        raise SimError(f"{path}: ngspice wrote no {', '.join(unwritten)} (wrdata; log {d / 'deck.log'})")
     return Sim(path, log, values, lines, seconds)
