@@ -110,3 +110,17 @@ def test_missing_figure_file_is_one_line_error(tmp_path):
     with pytest.raises(FileNotFoundError) as e:
         ds.text("sky130", figures=tmp_path / "none.json")
     assert "make signoff KIT=sky130" in str(e.value) and "\n" not in str(e.value)
+
+
+def test_the_run_behind_the_figures_is_named(sheet, tmp_path):
+    """The datasheet names the commit and date of the sign-off run its figures come from (the figure file's
+    "run", written by odp.signoff.flow), and says so plainly when the file does not record one."""
+    import json
+    text, _, _ = sheet
+    assert "run at commit not recorded" in text             # the case file has no "run"
+    doc = json.loads(CASE.read_text()) | {"run": {"commit": "abc1234", "date": "2026-12-17"}}
+    (tmp_path / "signoff-sky130.json").write_text(json.dumps(doc))
+    md, _, _ = ds.text("sky130", tmp_path / "signoff-sky130.json", gds_dir=tmp_path / "no-layout", img=tmp_path,
+                       out=tmp_path / "d.md")
+    assert "run at commit abc1234, 2026-12-17" in md
+    assert md.count("commit abc1234, 2026-12-17") >= 2       # the header and the S6 histogram's text

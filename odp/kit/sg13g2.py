@@ -230,6 +230,7 @@ def make() -> Kit:
         via_between=dict(zip(zip(metals, metals[1:]), cuts)),
     )
     k.extra["kit_dir"] = KIT_DIR
+    k.extra["layer_properties"] = KIT_DIR / "libs.tech/klayout/tech/sg13g2.lyp"   # colours for layout pictures
     k.extra["spiceinit"] = KIT_DIR / "libs.tech/ngspice/.spiceinit"
     k.extra["spice_env"] = {"PDK": "ihp-sg13g2"}
     k.extra["tap_stack"] = ("diff", "met1")       # ring layers that must each form one closed loop

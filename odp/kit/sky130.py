@@ -208,6 +208,7 @@ def make() -> Kit:
             "tap_cuts": ("contact", "mcon"),
             "tap_contact": "contact",
             "pdk_dir": str(kit_dir()),
+            "layer_properties": kit_dir() / "libs.tech/klayout/tech/sky130A.lyp",   # colours for layout pictures
             "diode_lvs_units": DIODE_LVS_UNITS,
         },
     )

@@ -28,6 +28,7 @@ from concurrent.futures import ProcessPoolExecutor
 from contextlib import contextmanager
 from pathlib import Path
 
+from odp import stamp
 from odp.errors import require
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -546,7 +547,7 @@ def figures_from(k, tasks: list[dict], results: list[dict | None], folder: Path,
     p = folder / "signoff.json"
     p.write_text(json.dumps({"schema": "odp-figure/1", "kit": k.name, "bench": "signoff", "profile": "signoff",
                              "flow_profile": profile, "command": f"make signoff KIT={k.name} PROFILE={profile}",
-                             "figures": figs}, indent=1))
+                             "run": stamp.run_stamp(), "figures": figs}, indent=1))
     return p
 
 

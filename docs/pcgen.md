@@ -69,6 +69,8 @@ bank (`check_trim_reach`, before any simulation) and a search that ends on a rai
 | phase error before → after trim, worst (deg) | 0.69 → 0.23 | 0.79 → 0.25 |
 | **S6** worst of 30 seeds × 4 clocks (deg), σ | **0.359**, 0.18 | **0.372**, 0.19 |
 
+Run: `make pcgen KIT=sky130|ihp-sg13g2 F=13.56e6 Q=100 MC=30`; table committed in ffd8499 (2026-12-16), on the RC-sized design and 3-stage driver of that time (not rerun since).
+
 Efficiency counts every source: Vdc, the gate-driver supply (which also holds the trim gates) and
 the four timebase sources; core = power in the logic's R. The tank row is the small-signal resonance of the
 whole bench at one node (switch off, partner clamped, as while it rings) against the formula with
@@ -101,6 +103,8 @@ drawn is `small_design` (the `make pcgen` numbers, 4-bit bank, code 8/9/7/8); LV
 | sky130 | 160.4 x 83.7 | Magic 0, KLayout 0, antenna 0, density 0 | match, 0 property errors | Magic extresist 15 257 R, 9 552 C |
 | SG13G2 | 168.7 x 90.3 | run_drc.py full + antenna + density 0 | match, 0 property errors | kpex 2.5D 4 224 R, 39 451 C (fill) |
 
+Run: `make signoff KIT=both` (profile short, 2026-12-17); table committed in 397b8c4.
+
 (`make signoff KIT=both`, 2026-12-17, docs/signoff.md; the antenna diodes and the fill are described below.)
 
 **Power-clock nets and their ground return are rails.** Each PC net and vss is routed by `odp.route` as a
@@ -117,6 +121,8 @@ sources, against a 589 Ω switch. So the rails carry a floor of `PC_CUTS` = 4 cu
 | R vss pin → switch sources, PC3 / PC4 (Ω) | 88.5 / 109.5 | 88.5 / 109.5 | 31.6 / 44.1 |
 | on-R extracted − schematic, PC3 / PC4 (Ω; `pc_series_r`, op with the switch on) | +212 / +269 | +179 / +214 | **+60 / +86** |
 | on-node voltage vs schematic (0.3099 V) | +4.0 / +4.7 % | | +1.4 / +1.9 % |
+
+Run: kpex extraction of the SG13G2 generator layout (`make pcgen-layout KIT=ihp-sg13g2`) and `pc_series_r`; the command that summed the R rows was not recorded with the table. Table committed in e10febe (2026-12-16), not rerun since.
 
 sky130: the same operating-point figure is −20.5 Ω on both PC3 and PC4 before and after (Magic's extracted
 device against the schematic's; the wiring is under the 4-digit resolution of the op), i.e. Magic extresist
@@ -139,6 +145,8 @@ with the kits' antenna checks (part of `k.signoff.drc`, below):
 |---|---|---|
 | SG13G2 `run_drc.py --antenna` (Ant.b: cumulative metal / gate area < 200 without a diode) | 84 markers on the 16 gate nets (Ant.b_Metal2 4, Metal3, Metal4, Metal5, TopMetal1, TopMetal2 16 each); cumulative ratio 249–881 | 0 |
 | sky130 Magic `antennacheck` (flattened, extracted copy) | 4 nets (bit 0 of each phase), metal3, ratio 511 / 517 / 575 / 919 > 400 | 0 |
+
+Run: the kits' antenna checks on the `small_design` layout (`k.signoff.drc` via `odp.signoff.flow.build_pcgen`, as `make signoff` runs them); table committed in 9ee9d7f (2026-12-17).
 
 The full decks stay clean (Magic drc(full) 0 and sky130A_mr.drc 0; SG13G2 run_drc.py full deck 0), LVS matches
 with pins and sizes (16 diodes paired on both kits), the block outline is unchanged (160.4 x 83.7 µm sky130,
@@ -164,6 +172,8 @@ rules allow:
 |---|---|---|---|---|---|
 | sky130 | `sky130_fd_pr__diode_pw2nd_05v5`: diff + nsdm (nsd.5a) + areaid.diode | 0.25 x 0.29 µm = 0.0725 µm², P 1.08 µm | licon.1 + 2 x licon.5a across, + 2 x licon.5c along | 1.35 fF/µm² x 0.0725 + 0.036 fF/µm x 1.08 = **0.137 fF** | 0.137 fF |
 | SG13G2 | `dantenna`: Activ (no pSD, no NWell) under Recog.diode | 0.405 x 0.405 µm = 0.164 µm², P 1.62 µm | area > Ant.g 0.16 µm² (Cont + 2 x Cnt.c would fit 0.30 µm) | 0.937 fF/µm² x 0.164 + 0.0182 fF/µm x 1.62 = **0.183 fF** | 0.185 fF |
+
+Run: the ngspice column by `tests/test_antenna_diode.py::test_junction_c_at_0v_is_the_models` (an AC run of the kit's diode model at 0 V); table committed in 9ee9d7f (2026-12-17).
 
 (Model figures: sky130 `models_diodes.spice` `ndiode` cj = sw_nsd_pw_cj·1e-12 with tt sw_nsd_pw_cj = 1.35e-3,
 cjsw = 3.6e-11·1e-6; SG13G2 `diodes.lib` darea cj0 9.371e-16, dperim cj 1.821e-17; tests/test_antenna_diode.py
@@ -229,6 +239,8 @@ What the fill costs the phase nodes, SG13G2 (`make pcgen-fill-c KIT=ihp-sg13g2`,
 | pc3 (code 8) | 265.51 | 272.25 | +6.75 | +0.61 % |
 | pc4 (code 11) | 313.50 | 324.58 | +11.08 | +1.00 % |
 
+Run: `make pcgen-fill-c KIT=ihp-sg13g2`; table committed in d2df79c (2026-12-17).
+
 (+0.6..1.0 % of C_tank moves f0 down by 0.3..0.5 %, less than one trim step (C_unit 14.4 fF = 1.3 % of C_tank); the sign-off retunes the trim code in
 its closed loop.) The extracted netlist's fill nodes have no DC path: every reader of the extracted generator
 eliminates them before an operating point (`flow.extracted_generator`, `pcgen_layout.pex_op`), as the adder bench
@@ -273,6 +285,8 @@ Width search, schematic generator on the **extracted adder**, tt, 27 °C, 13.56 
 | sky130 2 µm | 0.321 | 4.02 | 10.8 (2.36) | 1.70 | 0.139 V | 1.79–1.81 |
 | **sky130 4 µm** | **0.352** | 3.97 | 8.42 (2.37) | 2.86 | 0.116 V | 1.78–1.82 |
 
+Run: `make pcgen-loop KIT=sky130|ihp-sg13g2` (1-pattern window); table committed in 80f2b69 (2026-12-16).
+
 Every point passes its pattern (margins 1.06 V SG13G2, 1.56 V sky130), phase errors within ±1.3°.
 **Why a 1-pattern window is wrong:** the input sources hold the last pattern. So most of a 2-period
 window carries repeated data, which ECRL dissipates far less on, because its outputs keep their charge.
@@ -294,6 +308,8 @@ the adder-sized design, laid out, DRC/LVS clean and R+C extracted, run in its si
 | **SG13G2 4 µm, extracted** | **0 / 8** | 1.005 V | **0.539 ≥ 0.50** | 4.46 | 6.69 (1.26) | **1.42** | 0.16 | 0.169 V |
 | sky130 4 µm, schematic | 0 / 8 | 1.320 V | 0.610 | 9.26 | 13.78 (2.41) | 1.36 | 0.05 | 0.221 V |
 | **sky130 4 µm, extracted** | **0 / 8** | 1.463 V | **0.516 ≥ 0.50** | 9.72 | 15.48 (3.02) | **3.14** | 0.23 | 0.325 V |
+
+Run: the `make pcgen-loop` commands above (2026-12-16, 17:15–17:37); table committed in 99b7170.
 
 - Width search in the loop (4-pattern tuning runs): SG13G2 2 µm 0.546, **4 µm 0.560**; sky130 only 4 µm was
   tuned (0.566). The sky130 figures repeat the earlier run of the same commands to the fourth digit.
@@ -323,6 +339,8 @@ the schematic against its extraction, and the extraction with parts of it remove
 | extracted, C of the phase's routing removed | 5.87 | – |
 | extracted, C inside the driver cells removed | 5.90 | – |
 
+Run: `pcgen_bench.simulate` on the `small_design` schematic and on its extraction; the commands that removed parts of the extracted netlist were not recorded with the table. Table committed in 281c6c2 (2026-12-16), before the one-stage driver; not rerun since.
+
 - It is the **wiring C of the driver chain**, not the junctions: sky130's junction areas add 0.34 µW; the
   rest (5.7 µW, ≈ 35 fF per phase at 1.8 V) is wire. Half of it is the phase's routing of the chain nets
   (i0 5.0, i1 4.1, g 5.1 + 2.8 fF inside the switch row), half is inside the six inverter-half cells
@@ -348,32 +366,14 @@ the schematic against its extraction, and the extraction with parts of it remove
 
 ## F, Q, supply and temperature (RC model; `make pcgen-fq`, `make pcgen-pvt`)
 
-![sky130](img/pcgen-fq-sky130.png)
-![SG13G2](img/pcgen-fq-ihp-sg13g2.png)
-
-Efficiency vs F (Q = 100, the generator re-sized at each F, switch width kept) and vs Q (13.56 MHz, only R_s
-changes, Vdc re-tuned), RC model of the logic (`build/<kit>/figures/pcgen_fq.json`):
-
-| | 10 MHz | 13.56 MHz | 30 MHz | Q 30 | Q 50 | Q 100 | Q 150 | Q 200 |
-|---|---|---|---|---|---|---|---|---|
-| sky130 | 0.384 | 0.506 | 0.511 | 0.354 | 0.426 | 0.504 | 0.535 | 0.551 |
-| SG13G2 | 0.377 | 0.519 | 0.502 | 0.374 | 0.442 | 0.511 | 0.539 | 0.554 |
-
-Supply and temperature (benches 7/8, `make pcgen-pvt`): the design as sized, Vdc scaled with the supply so
-the peak follows it, trim code kept, S1's two ends as supplies; the logic's RC is the tt 27 °C extraction
-at every point (a known approximation). SG13G2 (18 points, `pcgen_pvt.json`):
-
-| SG13G2 S5 | −40 °C | 27 °C | 125 °C |
-|---|---|---|---|
-| tt 0.9 V / 1.2 V | 0.442 / 0.522 | 0.444 / 0.511 | 0.428 / 0.486 |
-| ss 0.9 V / 1.2 V | 0.413 / 0.517 | 0.417 / 0.510 | 0.407 / 0.488 |
-| ff 0.9 V / 1.2 V | 0.459 / 0.507 | 0.456 / 0.494 | 0.432 / 0.462 |
-
-Worst 0.407 (ss 125 °C 0.9 V), below the 0.50 limit at 0.9 V and at 125 °C / ff. sky130: tt 1.4 V gave 0.548
-(−40 °C), 0.482 (27 °C), **0.284 (125 °C)**; then ss −40 °C 1.4 V did not simulate — ngspice stops on a
-BSIM4 fatal parameter check (Pclm < 0, Drout < 0) in the bin of the 1 µm switch unit (`nshort_model.24`) —
-and the sweep ended there. `pvt` now records such a point as failed and goes on; the other 14 sky130
-points were not run in the session (`make pcgen-pvt KIT=sky130`, ~10 min on a free core).
+Not measured on the current design. The efficiency-vs-F and vs-Q plots (docs/img/pcgen-fq-<kit>.png) and the
+F/Q and supply/temperature tables that stood here were of the older RC-sized design with the 3-stage driver
+(committed in e10febe, 2026-12-16); they no longer describe the generator the layout draws, and were removed.
+Rerun on the loop-tuned design, the RC-model bench is off tune (see "Not done"), so the sweeps have to move to
+the closed loop on the extracted adder before they are run again (`make pcgen-fq`, `make pcgen-pvt`: minutes
+per point on SG13G2, ~15 min per point on sky130). What that older run showed, for the record: sky130 at
+ss −40 °C, 1.4 V did not simulate (ngspice stops on a BSIM4 fatal parameter check, Pclm < 0, Drout < 0, in the
+bin of the 1 µm switch unit `nshort_model.24`); `pvt` now records such a point as failed and goes on.
 
 ## The tank's small-signal resonance (design note)
 
@@ -425,7 +425,8 @@ on both kits by the topology's design and is listed in spec/unmet.json.
 ## Against the paper (Mahmoodi-Meimand and Afzali-Kusha, *Efficient Power Clock Generation for Adiabatic Logic*, §3.2, Table 2: synchronous 2N, 77 % at 10 MHz, 3.3 V)
 
 Ours:
-- on the RC model: 38 % at 10 MHz and 51–52 % at 13.56 MHz (0.55 at Q = 200);
+- on the RC model: 0.506 / 0.519 (sky130 / SG13G2) at 13.56 MHz (the Results table above, older design); the
+  sweep against F that would give the 10 MHz point was removed (section "F, Q, supply and temperature");
 - closed on the extracted adder at 13.56 MHz, one-stage driver: 0.577 / 0.610 (SG13G2 / sky130) with the
   schematic generator, and 0.517 / 0.516 with the extracted one (0.39 / 0.385 with the old 3-stage chain).
 
@@ -449,13 +450,13 @@ The efficiency rises with Q and with the logic's size: with a lossless switch it
 - The timebase nets carry 17–31 fF per phase of wiring (top-level routing from the pins across the 2 x 2
   placement); the bench counts only their sources' real power, not Vdd·Q·F (1.6 / 5.4 µW, SG13G2 / sky130).
 - The loop's width search as run (`make pcgen-loop`): SG13G2 2 and 4 µm only, sky130 4 µm only.
-- The F/Q and PVT tables above were measured with the 3-stage chain and the older RC-sized design. Rerun on
+- The F/Q and PVT tables (removed) were measured with the 3-stage chain and the older RC-sized design. Rerun on
   the loop-tuned design (2026-12-16, `make pcgen-pvt` / `make pcgen-fq KIT=sky130`), the RC-model bench no
   longer describes it: L and the fixed MIM were tuned on the real adder, which under the generator's waveform
   is a smaller, non-linear C, so on the RC model the tank is off tune and the peaks sit 8–11 % low at the
   design's Vdc (sky130 1.60–1.65 V for 1.8 V, SG13G2 1.07–1.11 V for 1.2 V) while S5 reads 0.73 (both kits) at
   tt/27 °C against 0.516 / 0.539 in the closed loop; sky130 ss did not simulate at all six points (the BSIM4
-  fatal check noted below). Those numbers were not taken; the plots and tables above are the old ones. The
+  fatal check noted above). Those numbers were not taken, and the old plots and tables were removed. The
   F/Q and PVT sweeps have to move to the closed loop (minutes per point on SG13G2, ~15 min per point on sky130).
 - The loop's efficiency figure is tt 27 °C only. The PVT sweep (`make pcgen-pvt`) is still on the RC model.
 - The F/Q and PVT sweeps are on the RC model, not on the extracted adder (an extracted-adder run takes
