@@ -43,6 +43,8 @@ cross-coupled PMOS (one finger each), L = kit minimum by default. Defaults: see 
 
 ![sky130 xor](img/ecrl_sky130_xor.png)
 
+(Drawn by `python -m odp.views.picture --kit sky130 --gate xor`, as every picture below.)
+
 Bottom to top:
 
 * **vss rail**: met1, the bottom side of the NMOS row's p-tap ring widened to the full cell width and
@@ -79,7 +81,9 @@ sky130A_mr.drc (feol/beol/offgrid/floating_met) and the SG13G2 full deck
 | sky130 | 18.3 µm | 0.37 / 0.51 µm | 0.37 / 0.67 µm | 0.635 µm | 9.18 / 10.71 / 14.79 / 16.83 / 20.91 µm |
 | ihp-sg13g2 | 16.58 µm | 0.29 / 0.50 µm | 0.29 / 0.50 µm | 0.31 µm | 8.5 / 9.5 / 13.5 / 15.5 / 20.0 µm |
 
-(at the default sizes; the height follows the size, common to all gates of one size. The free met3 track
+(at the default sizes; read from the drawn cells, `odp.ecrl.gate(k, g).params` and `odp.cells.tile`
+`track_width`, `track_pitch`, `vert_pitch`, `edge_margin`, at commit 8792e7f, 2026-12-17, the same figures as first
+written in 924cad7. The height follows the size, common to all gates of one size. The free met3 track
 between out and outb adds one met3 pitch of width to every cell compared with the first tile.)
 
 Still one diffusion per transistor (no shared diffusion between series devices: the kit's SG13G2 PCell
@@ -87,6 +91,10 @@ has one gate net per device, and the generator keeps its DRC-by-construction spa
 what was cut, see "Extracted failure at ss/−40 °C: cause and fix" below.
 
 ### Pictures (KLayout, kit layer properties)
+
+Drawn by `python -m odp.views.picture --kit sky130` and `--kit ihp-sg13g2` (each gate at the kit's default size,
+KLayout's LayoutView with the kit's own layer properties) at commit 8792e7f (2026-12-17): the files came out
+byte-identical to the ones first committed in e10febe (2026-12-16).
 
 | gate | sky130 | SG13G2 |
 |---|---|---|
@@ -131,7 +139,8 @@ bench runs the extracted netlist (`--extracted`).
   tied to pc (`tests/planted.py`, `rewire_gate`), run by the bench as its `netlist`: the bench fails on both
   kits (`test_buffer_with_broken_cross_coupled_pmos_fails`).
 * Corner grid: `make ecrl-grid KIT=...` (`--grid`; `ONLY=tt/27,ss/-40` for a subset), see Results.
-* Max time step T/200: energy within 0.2 % of T/400 (mux, sky130 tt: 1.4125 vs 1.4152 fJ).
+* Max time step T/200: energy within 0.2 % of T/400 (mux, sky130 tt: 1.4125 vs 1.4152 fJ; the bench at both
+  steps, committed in 924cad7, 2026-12-16, on the first tile; not rerun).
 
 ## Results
 
@@ -147,7 +156,9 @@ the spec checker reads the files but holds none of these against a limit.
 
 Before (first tile, SG13G2 0.5/0.3): the extracted nand, xor, mux, carry and sum latched the wrong value at
 ss/−40 °C/0.9 V; the schematic passed. Measured on the klayout-pex netlist of `nand`
-(`build/diag`-style scripts: per-net sum of the extracted C and R):
+(`build/diag`-style scripts: per-net sum of the extracted C and R). Those scripts are not in the tree and the table
+(committed in e10febe, 2026-12-16) was not rerun: its first two rows are of tiles no longer drawn; the last row's
+tile is the current one, whose extracted figures at every corner are in docs/ecrl-corners-ihp-sg13g2.md:
 
 | nand, SG13G2 | C(out) | C(outb) | stack node | out–outb | out–pc | R per net (sum of all segments) | ss/−40 °C/0.9 V |
 |---|---|---|---|---|---|---|---|
@@ -173,7 +184,8 @@ ss/−40 °C/0.9 V; the schematic passed. Measured on the klayout-pex netlist of
 ### Sizing
 
 SG13G2 sweep on the compact tile, extracted (klayout-pex) and schematic, drivers at the kit default
-(`E` fJ per cycle, margin V = worst min(high) − max(low)):
+(`E` fJ per cycle, margin V = worst min(high) − max(low)). The truth-table bench per size; the command of the
+sweep was not recorded with the table (committed in e10febe, 2026-12-16) and it was not rerun:
 
 | gate | wn/wp | sch ss/−40/0.9 V | ext ss/−40/0.9 V | sch tt/27/1.2 V | ext tt/27/1.2 V | sch min peak ss/−40 |
 |---|---|---|---|---|---|---|
@@ -191,7 +203,8 @@ ss/−40 °C (0.5/0.3: 0.9 V = no margin below S1). On the first tile (before th
 gave: nand 0.5/0.3 ext FAIL, 0.8/0.3 and wider pass; sum 0.5/0.3 ext FAIL (39.8 fJ), 0.8/0.3 29.9 fJ,
 1.0/0.2 24.0 fJ — i.e. widening the stack alone would also have fixed the logic failure, at 3× the energy.
 
-sky130 keeps 0.84/0.84 (sweep on the first tile, schematic, buf and sum, ss/−40 °C, drivers at default):
+sky130 keeps 0.84/0.84 (sweep on the first tile, schematic, buf and sum, ss/−40 °C, drivers at default; the
+command was not recorded with the table, committed in 924cad7, 2026-12-16, and the first tile is no longer drawn):
 
 | kit | wn/wp | buf E tt (fJ) | buf E ss low (fJ) | sum E tt | sum E ss low |
 |---|---|---|---|---|---|
@@ -204,14 +217,16 @@ sky130 keeps 0.84/0.84 (sweep on the first tile, schematic, buf and sum, ss/−4
 
 **Full grid (tt/ss/ff × −40/27/125 °C × schematic/extracted, 126 points per kit)**, run with
 `python -m odp.bench.ecrl_bench --kit K --grid --jobs 3..5 [--resume]` (= `make ecrl-grid KIT=K JOBS=.. RESUME=1`),
-tables in ecrl-corners-<kit>.md: every gate passes its truth table at both S1 ends on every point, on both
+tables in ecrl-corners-<kit>.md (committed in c382731 for sky130 and f15f2ec for SG13G2, 2026-12-16; this
+summary in 3075fc3): every gate passes its truth table at both S1 ends on every point, on both
 kits, schematic and extracted. Worst minimum peak, always at ss/−40 °C: sky130 schematic 1.0 V, extracted
 1.1 V (buf, carry, mux, xor) / 1.2 V (and, nand, sum) against the 1.4 V S1 low end; SG13G2 schematic 0.8 V
 (xor 0.7 V), extracted 0.8 V (buf, mux, xor) / 0.9 V (and, nand, carry, sum) against 0.9 V. Largest
 extracted energy per cycle over the grid (ss/−40 °C, S1 high): sky130 sum 41.0 fJ, SG13G2 sum 14.0 fJ.
 
 The earlier three-point run (tt/27 °C, ss/−40 °C, ff/125 °C), on the compact tile at the default sizes
-(sky130 0.84/0.84, SG13G2 0.5/0.2):
+(sky130 0.84/0.84, SG13G2 0.5/0.2): the bench's short profile with `--minpeak`, schematic and extracted (the
+command lines were not recorded with the text), committed in e10febe (2026-12-16):
 
 **SG13G2** (complete for the three points, every gate, schematic and extracted): every truth table
 correct at both S1 ends (1.2 V and 0.9 V) on every point, schematic and extracted. Minimum peak
