@@ -33,9 +33,10 @@ def render(k, gds: Path, png: Path, size_px: tuple[int, int] = SIZE_PX) -> Path:
     return png
 
 
-def gate_picture(k, gate: str, out: Path) -> Path:
+def gate_picture(k, gate: str, out: Path, gds_dir: Path | None = None) -> Path:
+    """docs/img-style picture ecrl_<kit>_<gate>.png in `out`; the GDS goes to gds_dir (build/<kit>/pictures)."""
     g = odp.ecrl.gate(k, gate)
-    gds, _ = g.write(ROOT / "build" / k.name / "pictures" / gate)
+    gds, _ = g.write(Path(gds_dir or ROOT / "build" / k.name / "pictures") / gate)
     return render(k, Path(gds), Path(out) / f"ecrl_{k.name}_{gate}.png")
 
 
