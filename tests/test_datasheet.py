@@ -38,7 +38,11 @@ def test_each_row_carries_the_specifications_limit_once(sheet):
         c = cells(text, "Specification", rid)
         assert c[2].endswith(f"{ks['limit']:g} {row['unit']}"), c
         assert len(c) == 9, c
-    assert "revised" not in text and "brief" not in text
+    # the limit is stated once: one limit column, no second figure beside it
+    head = next(x for x in text.splitlines() if x.startswith("| row | quantity |"))
+    assert [h.strip() for h in head.strip().strip("|").split("|")] == [
+        "row", "quantity", "limit", "min", "typ", "max", "worst margin", "judged points", "command"], head
+    assert "revised" not in text
 
 
 def test_min_typ_max_margin_and_verdicts(sheet):
@@ -106,3 +110,17 @@ def test_missing_figure_file_is_one_line_error(tmp_path):
     with pytest.raises(FileNotFoundError) as e:
         ds.text("sky130", figures=tmp_path / "none.json")
     assert "make signoff KIT=sky130" in str(e.value) and "\n" not in str(e.value)
+
+
+def test_the_run_behind_the_figures_is_named(sheet, tmp_path):
+    """The datasheet names the commit and date of the sign-off run its figures come from (the figure file's
+    "run", written by odp.signoff.flow), and says so plainly when the file does not record one."""
+    import json
+    text, _, _ = sheet
+    assert "run at commit not recorded" in text             # the case file has no "run"
+    doc = json.loads(CASE.read_text()) | {"run": {"commit": "abc1234", "date": "2026-12-17"}}
+    (tmp_path / "signoff-sky130.json").write_text(json.dumps(doc))
+    md, _, _ = ds.text("sky130", tmp_path / "signoff-sky130.json", gds_dir=tmp_path / "no-layout", img=tmp_path,
+                       out=tmp_path / "d.md")
+    assert "run at commit abc1234, 2026-12-17" in md
+    assert md.count("commit abc1234, 2026-12-17") >= 2       # the header and the S6 histogram's text
