@@ -58,14 +58,16 @@ def test_buffer_with_broken_cross_coupled_pmos_fails(kit, fault, tmp_path):
     assert not r.ok and r.failures
 
 
-def test_bench_sees_a_wrong_expectation(monkeypatch, tmp_path):
-    # the checker must fail when the gate does not do what `func` says (here: AND checked as OR)
-    k = odp.kit("ihp-sg13g2")
-    t = ecrl.GATES["and"]
-    monkeypatch.setitem(ecrl.GATES, "and", ecrl.Topology("and", t.inputs, lambda v: v["a"] or v["b"],
-                                                          t.pd_outb, t.pd_out))
-    r = eb.run(k, "and", [1.2], outdir=tmp_path)[0]
+def test_bench_sees_a_wrong_expectation(tmp_path):
+    # the checker must fail when the gate does not do what its expected function says: a copy of the package with
+    # AND's expectation written as OR (tests/cases/faults/ecrl_and_expected_as_or.patch) checks the correct AND gate
+    tree = planted.patched_tree("ecrl_and_expected_as_or", tmp_path / "src")
+    with planted.patched_odp(tree) as bug:
+        from odp.bench import ecrl_bench as bug_eb
+        r = bug_eb.run(bug.kit("ihp-sg13g2"), "and", [1.2], outdir=tmp_path / "run")[0]
     assert not r.ok and len(r.failures) == 4      # a!=b, both orders, twice
+    ok = eb.run(odp.kit("ihp-sg13g2"), "and", [1.2], outdir=tmp_path / "ref")[0]
+    assert ok.ok, ok.failures                      # the product's own expectation passes the same gate
 
 
 @pytest.mark.parametrize("kit", KITS)
