@@ -26,11 +26,27 @@ KITS = ["sky130", "ihp-sg13g2"]
 BUILD = Path(__file__).resolve().parents[1] / "build"
 
 
+def signed_off_netlist(k) -> Path | None:
+    """The extracted generator of the sign-off that `make test` runs before pytest, when its layout, DRC, LVS and
+    PEX steps are stamped up to date for this source (the flow's own resume test: same layout of small_design,
+    DRC clean, LVS matched, R+C extracted); None otherwise."""
+    from odp.signoff import flow
+    st = flow.Stamps(flow.ROOT / "build" / k.name / "signoff" / "stamps")
+    src = flow.source_hash()
+    lay = st.get("pcgen_layout", flow.inputs_hash({"blk": "pcgen"}, src=src))
+    if lay is None:
+        return None
+    key = flow.inputs_hash({"blk": "pcgen"}, (Path(lay["gds"]), Path(lay["spice"])), src=src)
+    got = [st.get(f"pcgen_{w}", key) for w in ("drc", "lvs", "pex")]      # a stamp is only read back when ok
+    return Path(got[2]["netlist"]) if all(g is not None for g in got) else None
+
+
 @pytest.fixture(scope="module", params=KITS)
 def pex(request):
-    """The generator laid out, checked and extracted once per kit (sky130 ~20 s, SG13G2 kpex ~2 min)."""
+    """The generator laid out, checked and extracted once per kit (sky130 ~20 s, SG13G2 kpex ~2 min), or the
+    sign-off's own extraction of the same layout when it is up to date (CI: `make test` runs it first)."""
     k = kit(request.param)
-    return k, pm.extracted_netlist(k, BUILD / k.name / "tests" / "pcgen_va_layout")
+    return k, signed_off_netlist(k) or pm.extracted_netlist(k, BUILD / k.name / "tests" / "pcgen_va_layout")
 
 
 def test_model_beside_transistor(pex, tmp_path):
