@@ -45,7 +45,7 @@ read from spec/spec.json, the kit object or the kit's own files; a missing tool 
      sg13g2_tech_mod.json with rule_decks/sg13g2_tech_default.json as `tech_rules.merge(default_rules)`: the
      default file's Ant_b wins (200 in both files here). The cumulative steps above Metal2 add nothing on this
      net and carry the same sum, so Ant.b_Metal3 .. Ant.b_TopMetal2 fail with it; the report's item holds the
-     deck's own sum (sum_m1_m2), held against the hand ratio.
+     deck's own sum (sum_m1_m2), held against the ratio computed independently from the drawn geometry.
 """
 from __future__ import annotations
 
@@ -799,7 +799,7 @@ def _sized_cuts(sized: dict, cut: str) -> int:
 # 7. Antenna ratio
 # ==============================================================================================================
 ANT_PAST, ANT_INSIDE = 1.02, 0.98      # the ratio drawn: the kit's limit x (1 + 2 %) fails, x (1 - 2 %) is clean
-ANT_AGREE = 0.01                       # the tool's own ratio and the hand ratio agree within 1 %
+ANT_AGREE = 0.01                       # the tool's own ratio and the ratio computed independently from the drawn geometry agree within 1 %
 ANT_METAL = "met2"                     # the issue's "gate reached only by a long metal2 run"
 
 
@@ -894,8 +894,8 @@ def test_sky130_antenna_ratio(sky, past):
     # a rectangle: perimeter 2 (width + length) = target x gate area / thickness
     _, run = _antenna_run(sky, top, dev, lambda w, a_m1: target * a_gate / (2 * t) - w)
     m2 = _net_metal(sky, top, ANT_METAL, run)
-    hand = m2.perimeter() * ly.dbu * t / a_gate
-    assert hand == pytest.approx(target, rel=1e-3), f"drawn ratio {hand:.2f}, meant {target:.2f}"
+    ratio_geom = m2.perimeter() * ly.dbu * t / a_gate
+    assert ratio_geom == pytest.approx(target, rel=1e-3), f"drawn ratio {ratio_geom:.2f}, meant {target:.2f}"
     gds, _, d = write_sky(ly, top, sp, f"boundary/{tag}")
     res = {r.deck: r for r in sky.signoff.drc(gds, top.name, d)}
     ant = res.pop("magic antennacheck (flattened)")
@@ -905,15 +905,15 @@ def test_sky130_antenna_ratio(sky, past):
     seen = antenna_violations(Path(ant.report).read_text())
     run_len = run.height()
     if not past:
-        assert ant.clean and not seen, (f"metal2 run {run_len:.3f} um, ratio {hand:.1f} < {lim:g} ({rule['line']}) "
+        assert ant.clean and not seen, (f"metal2 run {run_len:.3f} um, ratio {ratio_geom:.1f} < {lim:g} ({rule['line']}) "
                                         f"flagged: {ant.errors_by_rule} ({ant.report})")
         return
     key = f"antenna {rule['plane']} (ratio > {lim:g})"
-    assert ant.errors_by_rule == {key: 1}, (f"metal2 run {run_len:.3f} um, ratio {hand:.1f} > {lim:g}: "
+    assert ant.errors_by_rule == {key: 1}, (f"metal2 run {run_len:.3f} um, ratio {ratio_geom:.1f} > {lim:g}: "
                                             f"expected {key!r}, got {ant.errors_by_rule} ({ant.report})")
     assert len(seen) == 1 and seen[0][0] == rule["plane"] and seen[0][2] == lim, seen
     # Magic also counts the Via1 cut on the plane as surface area (+0.0225 µm², +0.04 % here)
-    assert seen[0][1] == pytest.approx(hand, rel=ANT_AGREE), f"Magic's ratio {seen[0][1]}, computed independently {hand:.2f}"
+    assert seen[0][1] == pytest.approx(ratio_geom, rel=ANT_AGREE), f"Magic's ratio {seen[0][1]}, computed independently {ratio_geom:.2f}"
 
 
 # ------------------------------------------------------------------------------------------ SG13G2: run_drc.py
@@ -972,8 +972,8 @@ def test_sg13g2_antenna_ratio(ihp, past):
     a_gate = _gate_area_um2(ihp, top)
     m1, run = _antenna_run(ihp, top, dev, lambda w, a_m1: (target * a_gate - a_m1) / w)
     areas = {"met1": m1.area() * ly.dbu ** 2, ANT_METAL: _net_metal(ihp, top, ANT_METAL, run).area() * ly.dbu ** 2}
-    hand = sum(areas[m] for m in rule["metals"]) / a_gate
-    assert hand == pytest.approx(target, rel=1e-3), f"drawn ratio {hand:.2f}, meant {target:.2f}"
+    ratio_geom = sum(areas[m] for m in rule["metals"]) / a_gate
+    assert ratio_geom == pytest.approx(target, rel=1e-3), f"drawn ratio {ratio_geom:.2f}, meant {target:.2f}"
     out = SG_OUT / "boundary" / tag
     gds, _ = write_sg(ly, top, pins, lines, out)
     res = ihp.signoff.drc(gds, top.name, out / "drc")
@@ -981,11 +981,11 @@ def test_sg13g2_antenna_ratio(ihp, past):
     r = res[0]
     run_len = run.height()
     if not past:
-        assert r.clean and r.total == 0, (f"metal2 run {run_len:.3f} um, ratio {hand:.1f} < {lim:g}: "
+        assert r.clean and r.total == 0, (f"metal2 run {run_len:.3f} um, ratio {ratio_geom:.1f} < {lim:g}: "
                                           f"{r.errors_by_rule} ({r.report})")
         return
     # the failing case fails on the antenna rules only: Ant.b from Metal2 up, once each
-    assert r.errors_by_rule == {x: 1 for x in rule["rules_up"]}, (f"metal2 run {run_len:.3f} um, ratio {hand:.1f} "
+    assert r.errors_by_rule == {x: 1 for x in rule["rules_up"]}, (f"metal2 run {run_len:.3f} um, ratio {ratio_geom:.1f} "
                                                                  f">= {lim:g}: {r.errors_by_rule} ({r.report})")
     items = _lyrdb_values(r.report, rule["rule"])
     assert len(items) == 1 and rule["sum"] in items[0], items
@@ -994,4 +994,4 @@ def test_sg13g2_antenna_ratio(ihp, past):
     # the marker is the gate the deck divided by: the one drawn
     gate = sum(p.area() for p in items[0]["_polygons"])
     assert gate == pytest.approx(a_gate, rel=1e-6), (gate, a_gate)
-    assert tool == pytest.approx(hand, rel=ANT_AGREE), f"the deck's {rule['sum']} = {tool}, computed independently {hand:.3f}"
+    assert tool == pytest.approx(ratio_geom, rel=ANT_AGREE), f"the deck's {rule['sum']} = {tool}, computed independently {ratio_geom:.3f}"
