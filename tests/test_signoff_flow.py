@@ -6,8 +6,15 @@ import math
 
 import pytest
 
-from odp import spec
+from odp import spec, unmet
 from odp.signoff import flow
+
+
+@pytest.fixture(autouse=True)
+def _an_empty_unmet_list(monkeypatch):
+    """The synthetic figures here are judged against an empty unmet list: the committed list's rows (the S3 and S4
+    misses of the sign-off) would make a synthetic pass STALE and a synthetic miss UNMET."""
+    monkeypatch.setattr(unmet, "load", lambda *a, **kw: [])
 
 KIT = "sky130"
 
