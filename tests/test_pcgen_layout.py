@@ -92,13 +92,11 @@ def test_lvs_sees_a_missing_antenna_diode(built):
 
 def test_antenna_clean_and_the_complete_drc_sees_missing_diodes(built):
     """Planted fault (i) of issue 16: the generator passes the kit's complete DRC as the sign-off runs it (antenna and
-    density included); a copy with its antenna diodes removed (every layer of the diode cells but the met1 pad the
-    wiring lands on) fails it on the antenna rule alone, named in the report: SG13G2 Ant.b (cumulative metal over
-    gate area without a diode), sky130 Magic's antenna check on metal3. Before the diodes: 84 Ant.b markers on
-    SG13G2, 4 metal3 nets on sky130."""
+    density included: test_drc_clean_and_lvs_match holds that on the same layout); a copy with its antenna diodes
+    removed (every layer of the diode cells but the met1 pad the wiring lands on) fails it on the antenna rule alone,
+    named in the report: SG13G2 Ant.b (cumulative metal over gate area without a diode), sky130 Magic's antenna
+    check on metal3. Before the diodes: 84 Ant.b markers on SG13G2, 4 metal3 nets on sky130."""
     k, b, gds, sp, out = built
-    res = k.signoff.drc(gds, "pcgen", out / "drc_complete", density=True)
-    assert all(r.clean for r in res), [(r.deck, r.errors_by_rule) for r in res]
     ly = kdb.Layout()
     ly.read(str(gds))
     diodes = [c for c in ly.each_cell() if "_trimdio_d" in c.name]
