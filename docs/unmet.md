@@ -36,7 +36,10 @@ I_rms²·R/f = (π²/2)·R·C²·V²·f/(1 + (ωRC)²). The model gives 2·R·C�
 ratio is (π²/16)/(1 + (ωRC)²): −38.3 % as ωRC → 0, and further below on the extracted adder, whose effective
 ωRC is 0.2–0.4 (−44 % at tt, −56 % / −61 % at ss/−40 °C at the low supply end, where R rises), whatever the
 circuit: R and C are defined from a sinusoidal run, so the energy of that run is I_rms²R/f by construction
-(checked on a simulated series R-C: `tests/test_sizing.py::test_s3_model_against_a_simulated_series_rc`). At T = 1/(2f) (the ramp of a
+(checked on a simulated series R-C: `tests/test_sizing.py::test_s3_model_against_a_simulated_series_rc`). The
+sign-off measures E_meas on that same run (the energy the four clocks delivered over the extraction's window,
+`odp.bench.adder_bench.extraction_energy`): a second transient of the same adder under the same clocks would only
+repeat it. At T = 1/(2f) (the ramp of a
 0..V sine is half a period) the ratio is π²/8, +23.4 %. The row is judged as written (T = 1/(4f)) and misses by the
 form factor of a sine against the linear ramp that eq. 2.9 assumes; the design is not bent to a formula. The
 two-term model that predicts the energy at other frequencies stands beside it as row S3P (judged at 30 MHz).
