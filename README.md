@@ -81,7 +81,7 @@ make release VERSION=x.y.z        # tag a release: refused while spec/unmet.json
 `make signoff KIT=both` passes on both kits with 6 unmet rows per kit (tables in docs/signoff.md): S3 and S4 as
 the specification writes them miss at every judged point and are listed in spec/unmet.json with their analysis; every
 other judged figure meets its limit (S5 is judged on the extracted generator driving the extracted adder, S4 on the
-same closed loop's running frequency). Its short profile took 1987 s on 6 cores (about 200 CPU-minutes with the
+same closed loop's running frequency). Its short profile took 1276 s on 8 cores (about 170 CPU-minutes with the
 information points at the extreme corners: 60 extracted Monte Carlo seeds per kit for S6, closed loops for S4); CI
 runs profile `ci`, the same without those. `matplotlib` (datasheet
 plots) and `pillow` (PNG writer) are Python dependencies of the package; Icarus Verilog and OpenVAF are used from PATH.

@@ -393,30 +393,34 @@ It says the tank is what its parts say (L, pad, cell, logic C add up); it is not
 ## Row S4 as written: the running frequency on the closed loop (issue 32)
 
 S4 = f_run/f_LC − 1 on the extracted generator driving the extracted adder (`odp.signoff.flow`: at tt the S5
-closed loop itself, one run for two figures; at ss −40 °C and ff 125 °C a loop tuned at the point in one step,
-kind `pcgen_loop_freq`, 4 patterns per run). f_run: upward crossings of 10 % of the peak (the node leaving its
-clamp; a mid-swing crossing moves with the data-dependent peak, ±3 % per period against ±0.2 %) over the run's
-measured window, per phase (`pcgen_bench.running_freq`). f_LC = 1/(2π√(L·C_tank)) with L as tuned on that loop
-and C_tank by AC on the same netlists (`pcgen_bench.loop_tank_cap`): extracted generator with the node's switch
-off and its partner clamped, extracted adder with its load buffers and input sources, pad C; the node at
-v_peak/2 with 1 V AC at 1.29·F (where `node_cap` measures for the sizing), the other phases held at 0 V. The
-value is the phase farthest from its f_LC; all four are in the figure's detail.
+closed loop itself, tuned on the loop, one run for two figures; at ss −40 °C and ff 125 °C one closed-loop run of
+the design as built, kind `pcgen_loop_freq`: its drawn L, Vdc and trim code, not retuned at the corner, as a board
+is set once; 4 patterns). f_run: upward crossings of 10 % of the peak (the node leaving its clamp; a mid-swing
+crossing moves with the data-dependent peak, ±3 % per period against ±0.2 %) over the run's measured window, per
+phase (`pcgen_bench.running_freq`). f_LC = 1/(2π√(L·C_tank)) with the loop's L and C_tank by AC on the same
+netlists (`pcgen_bench.loop_tank_cap`): extracted generator with the node's switch off and its partner clamped,
+extracted adder with its load buffers and input sources, pad C; the node at v_peak/2 with 1 V AC at 1.29·F (where
+`node_cap` measures for the sizing), the other phases held at 0 V. The value is the phase farthest from its f_LC;
+all four are in the figure's detail.
 
-From `python -m odp.signoff.flow --kit both --profile ci --jobs 2` at 10b9ffd (2026-12-17, 2 cores), worst
-phase (pc1 at every point):
+From `make signoff KIT=both` (profile short) at 674eb15, figures printed at c6c0429 (2026-12-17; the package's
+source is the same), docs/figures/signoff-<kit>.json:
 
-| kit, point | f_run (MHz) | f_LC (MHz) | C_tank (pF) | L (µH, tuned on the loop) | **S4** | adder patterns wrong in that loop |
+| kit, point | f_run (MHz) | f_LC (MHz) | C_tank (pF) | L (µH) | **S4** | adder patterns wrong in that loop |
 |---|---|---|---|---|---|---|
-| sky130 tt 27 °C 1.8 V (S5 loop) | 13.5606 | 18.9158 | 0.8583 | 82.48 | **−0.2831** | 0 of 8 |
-| sky130 ss −40 °C 1.8 V | 13.5609 | 18.7181 | 0.8715 | 82.96 | **−0.2755** | 2 of 4 |
-| sky130 ff 125 °C 1.8 V | 13.5601 | 18.8341 | 0.8607 | 82.97 | **−0.2800** | 0 of 4 |
-| SG13G2 tt 27 °C 1.2 V (S5 loop) | 13.5605 | 19.0194 | 0.8145 | 85.97 | **−0.2870** | 0 of 8 |
-| SG13G2 ss −40 °C 1.2 V | 13.5609 | 18.8968 | 0.8310 | 85.36 | **−0.2824** | 3 of 4 |
-| SG13G2 ff 125 °C 1.2 V | 13.5577 | 19.1499 | 0.7896 | 87.48 | **−0.2920** | 0 of 4 |
+| sky130 tt 27 °C 1.8 V (S5 loop, tuned) | 13.5606 | 18.9158 | 0.8583 | 82.48 | **−0.2831** | 0 of 8 |
+| sky130 ss −40 °C 1.8 V (as built) | 13.5550 | 18.1236 | 0.8569 | 90.00 | **−0.2521** | 3 of 4 |
+| sky130 ff 125 °C 1.8 V (as built) | 13.5634 | 18.0831 | 0.8607 | 90.00 | **−0.2499** | 2 of 4 |
+| SG13G2 tt 27 °C 1.2 V (S5 loop, tuned) | 13.5605 | 19.0194 | 0.8145 | 85.97 | **−0.2870** | 0 of 8 |
+| SG13G2 ss −40 °C 1.2 V (as built) | 13.5569 | 18.4037 | 0.8310 | 90.00 | **−0.2634** | 4 of 4 |
+| SG13G2 ff 125 °C 1.2 V (as built) | 13.5621 | 18.7970 | 0.7966 | 90.00 | **−0.2785** (pc3) | 0 of 4 |
 
-At ss −40 °C the loop tuned in one step computes some patterns wrong (the S5 loop at tt, tuned in two steps,
-gets all 8 right); S4 does not depend on the patterns, but that loop is not a working adder: S5 at the extreme
-corners on the closed loop is not built (issue 32's list).
+At the extreme corners the generator as built (L 90 µH as drawn, the drawn Vdc and trim code) does not drive the
+adder correctly on sky130 (ss, ff) nor on SG13G2 at ss: S4 does not depend on the patterns, but these loops are not
+working adders. S1 and S5 on the closed loop at the extreme corners are not built (spec/unmet.json, row 'corners');
+this is what that work starts from. (An earlier run of the same bench, at 10b9ffd, retuned L, Vdc and the code at
+each corner in one step: −0.2755 / −0.2800 on sky130 and −0.2824 / −0.2920 on SG13G2, with 2 of 4 and 3 of 4
+patterns wrong at ss.)
 
 The generator runs at the timebase's F by construction, and its tank is tuned for zero-voltage switching at
 about 1.3·F with the large-signal C (the small-signal C at mid-swing is lower, so f_LC ≈ 1.4·F): the row misses

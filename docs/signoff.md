@@ -1,18 +1,19 @@
 # Sign-off tables (make signoff KIT=both, profile short)
 
 Run on 2026-12-17 with issue 32 (S3 and S4 judged as the specification writes them, S3P beside S3, the LVS port
-order, the complete DRC of `make pcgen-layout`): `taskset -c 2-7 make signoff KIT=both`, 6 workers, simulated at
-commit cad4e0a in 1987 s wall; the tables below are that run's figures, printed again by the same command at
-a259a69 (every step and bench reused: the package's source is the same, only spec/unmet.json changed). The
+order, the complete DRC of `make pcgen-layout`): `taskset -c 0-7 make signoff KIT=both`, 8 workers, simulated at
+commit 674eb15 in 1276 s wall; the tables below are that run's figures, printed again by the same command at
+c6c0429 (every step and bench reused: the package's source is the same, only spec/unmet.json changed). The
 figure files record the commit they were printed at (`run` in docs/figures/signoff-<kit>.json).
 **Sign-off PASS with 6 unmet rows per kit**: S3 and S4 miss at every judged point and are listed in
 spec/unmet.json with their values and analysis (docs/unmet.md, "S3 as written", "S4 as written").
 
-Against the previous sign-off (this file at 1581591): S3 is now the row as written at 13.56 MHz (the former
-30 MHz two-term model is the added row S3P, same figures as before: sky130 −0.004872, SG13G2 −0.007608 at tt);
-S4 is the closed loop's running frequency against 1/(2π√(L·C_tank)) with C_tank by AC on the loop's netlists
-(the former small-signal AC figure, +0.016, is a design note in docs/pcgen.md). The other judged figures are
-unchanged (S5 sky130 0.5163, SG13G2 0.5350; S6 1.489° / 2.008°).
+Against the previous sign-off (this file at 1581591): S3 is now the row as written at 13.56 MHz, measured on the
+sinusoidal extraction run its R and C come from (the former 30 MHz two-term model is the added row S3P, same
+figures as before: sky130 −0.004872, SG13G2 −0.007608 at tt); S4 is the closed loop's running frequency against
+1/(2π√(L·C_tank)) with C_tank by AC on the loop's netlists, at tt on the S5 loop and at ss/ff on one loop run of
+the design as built (docs/pcgen.md, "Row S4 as written"; the former small-signal AC figure, +0.016, is a design
+note there). The other judged figures are unchanged (S5 sky130 0.5163, SG13G2 0.5350; S6 1.489° / 2.008°).
 
 How to read a row: measured value, the specification's limit, margin, verdict. PASS / FAIL / MISSING / BAD as
 odp.spec gives them; UNMET is a miss listed in spec/unmet.json with its value; STALE a listed figure that passes.
@@ -62,17 +63,17 @@ S2          clock=pc3,phase_offset_deg=-30,corner=tt,temp_c=27,supply_v=1.8     
 S2          clock=pc3,phase_offset_deg=30,corner=tt,temp_c=27,supply_v=1.8                                                0                                              <=0 count                              0        PASS
 S2          clock=pc4,phase_offset_deg=-30,corner=tt,temp_c=27,supply_v=1.8                                               0                                              <=0 count                              0        PASS
 S2          clock=pc4,phase_offset_deg=30,corner=tt,temp_c=27,supply_v=1.8                                                0                                              <=0 count                              0        PASS
-S3          f_hz=13560000.0,waveform=sine,corner=tt,temp_c=27,supply_v=1.8                                                -0.4438                                        |x|<=0.3 ratio                         -0.1438  UNMET (listed: none filed yet)
-S3          f_hz=13560000.0,waveform=sine,corner=ss,temp_c=-40,supply_v=1.4                                               -0.5597                                        |x|<=0.3 ratio                         -0.2597  UNMET (listed: none filed yet)
-S3          f_hz=13560000.0,waveform=sine,corner=ff,temp_c=125,supply_v=1.8                                               -0.4364                                        |x|<=0.3 ratio                         -0.1364  UNMET (listed: none filed yet)
+S3          f_hz=13560000.0,waveform=sine,corner=tt,temp_c=27,supply_v=1.8                                                -0.4371                                        |x|<=0.3 ratio                         -0.1371  UNMET (listed: none filed yet)
+S3          f_hz=13560000.0,waveform=sine,corner=ss,temp_c=-40,supply_v=1.4                                               -0.5565                                        |x|<=0.3 ratio                         -0.2565  UNMET (listed: none filed yet)
+S3          f_hz=13560000.0,waveform=sine,corner=ff,temp_c=125,supply_v=1.8                                               -0.4348                                        |x|<=0.3 ratio                         -0.1348  UNMET (listed: none filed yet)
 S3P         f_hz=30000000.0,waveform=sine,corner=tt,temp_c=27,supply_v=1.8                                                -0.004872                                      |x|<=0.3 ratio                         0.2951   PASS
 S3P         f_hz=30000000.0,waveform=sine,corner=ss,temp_c=-40,supply_v=1.4                                               -0.08857                                       (info; tt limit |x|<=0.3 ratio)        -        INFO
 S3P         f_hz=30000000.0,waveform=sine,corner=ff,temp_c=125,supply_v=1.8                                               -0.005643                                      (info; tt limit |x|<=0.3 ratio)        -        INFO
 S4          corner=tt,temp_c=27,supply_v=1.8                                                                              -0.2831                                        |x|<=0.05 ratio                        -0.2331  UNMET (listed: issue 20)
-S4          corner=ss,temp_c=-40,supply_v=1.8                                                                             -0.2756                                        |x|<=0.05 ratio                        -0.2256  UNMET (listed: issue 20)
-S4          corner=ff,temp_c=125,supply_v=1.8                                                                             -0.28                                          |x|<=0.05 ratio                        -0.23    UNMET (listed: issue 20)
-S4          corner=ss,temp_c=-40,supply_v=1.6                                                                             -0.2803                                        (info; tt limit |x|<=0.05 ratio)       -        INFO
-S4          corner=ff,temp_c=125,supply_v=1.95                                                                            -0.2801                                        (info; tt limit |x|<=0.05 ratio)       -        INFO
+S4          corner=ss,temp_c=-40,supply_v=1.8                                                                             -0.2521                                        |x|<=0.05 ratio                        -0.2021  UNMET (listed: issue 20)
+S4          corner=ff,temp_c=125,supply_v=1.8                                                                             -0.2499                                        |x|<=0.05 ratio                        -0.1999  UNMET (listed: issue 20)
+S4          corner=ss,temp_c=-40,supply_v=1.6                                                                             -0.2523                                        (info; tt limit |x|<=0.05 ratio)       -        INFO
+S4          corner=ff,temp_c=125,supply_v=1.95                                                                            -0.25                                          (info; tt limit |x|<=0.05 ratio)       -        INFO
 S5          f_hz=13560000.0,q=100,corner=tt,temp_c=27,supply_v=1.8,load=adder4                                            0.5163                                         >=0.5 ratio                            0.01626  PASS
 S5          f_hz=13560000.0,q=100,corner=tt,temp_c=27,supply_v=1.8,load=rc_model                                          0.5824                                         (info; tt limit >=0.5 ratio)           -        INFO
 S5          f_hz=13560000.0,q=100,corner=ss,temp_c=-40,supply_v=1.6,load=rc_model                                         0.5815                                         (info; tt limit >=0.5 ratio)           -        INFO
@@ -104,17 +105,17 @@ S2          clock=pc3,phase_offset_deg=-30,corner=tt,temp_c=27,supply_v=1.2     
 S2          clock=pc3,phase_offset_deg=30,corner=tt,temp_c=27,supply_v=1.2          0                                              <=0 count                              0        PASS
 S2          clock=pc4,phase_offset_deg=-30,corner=tt,temp_c=27,supply_v=1.2         0                                              <=0 count                              0        PASS
 S2          clock=pc4,phase_offset_deg=30,corner=tt,temp_c=27,supply_v=1.2          0                                              <=0 count                              0        PASS
-S3          f_hz=13560000.0,waveform=sine,corner=tt,temp_c=27,supply_v=1.2          -0.439                                         |x|<=0.3 ratio                         -0.139   UNMET (listed: none filed yet)
-S3          f_hz=13560000.0,waveform=sine,corner=ss,temp_c=-40,supply_v=0.9         -0.608                                         |x|<=0.3 ratio                         -0.308   UNMET (listed: none filed yet)
-S3          f_hz=13560000.0,waveform=sine,corner=ff,temp_c=125,supply_v=1.2         -0.4002                                        |x|<=0.3 ratio                         -0.1002  UNMET (listed: none filed yet)
+S3          f_hz=13560000.0,waveform=sine,corner=tt,temp_c=27,supply_v=1.2          -0.4354                                        |x|<=0.3 ratio                         -0.1354  UNMET (listed: none filed yet)
+S3          f_hz=13560000.0,waveform=sine,corner=ss,temp_c=-40,supply_v=0.9         -0.6074                                        |x|<=0.3 ratio                         -0.3074  UNMET (listed: none filed yet)
+S3          f_hz=13560000.0,waveform=sine,corner=ff,temp_c=125,supply_v=1.2         -0.3988                                        |x|<=0.3 ratio                         -0.0988  UNMET (listed: none filed yet)
 S3P         f_hz=30000000.0,waveform=sine,corner=tt,temp_c=27,supply_v=1.2          -0.007608                                      |x|<=0.3 ratio                         0.2924   PASS
 S3P         f_hz=30000000.0,waveform=sine,corner=ss,temp_c=-40,supply_v=0.9         -0.1299                                        (info; tt limit |x|<=0.3 ratio)        -        INFO
 S3P         f_hz=30000000.0,waveform=sine,corner=ff,temp_c=125,supply_v=1.2         -0.007991                                      (info; tt limit |x|<=0.3 ratio)        -        INFO
 S4          corner=tt,temp_c=27,supply_v=1.2                                        -0.287                                         |x|<=0.05 ratio                        -0.237   UNMET (listed: issue 20)
-S4          corner=ss,temp_c=-40,supply_v=1.2                                       -0.2824                                        |x|<=0.05 ratio                        -0.2324  UNMET (listed: issue 20)
-S4          corner=ff,temp_c=125,supply_v=1.2                                       -0.292                                         |x|<=0.05 ratio                        -0.242   UNMET (listed: issue 20)
-S4          corner=ss,temp_c=-40,supply_v=1.08                                      -0.2778                                        (info; tt limit |x|<=0.05 ratio)       -        INFO
-S4          corner=ff,temp_c=125,supply_v=1.32                                      -0.2923                                        (info; tt limit |x|<=0.05 ratio)       -        INFO
+S4          corner=ss,temp_c=-40,supply_v=1.2                                       -0.2634                                        |x|<=0.05 ratio                        -0.2134  UNMET (listed: issue 20)
+S4          corner=ff,temp_c=125,supply_v=1.2                                       -0.2785                                        |x|<=0.05 ratio                        -0.2285  UNMET (listed: issue 20)
+S4          corner=ss,temp_c=-40,supply_v=1.08                                      -0.2635                                        (info; tt limit |x|<=0.05 ratio)       -        INFO
+S4          corner=ff,temp_c=125,supply_v=1.32                                      -0.2785                                        (info; tt limit |x|<=0.05 ratio)       -        INFO
 S5          f_hz=13560000.0,q=100,corner=tt,temp_c=27,supply_v=1.2,load=adder4      0.535                                          >=0.5 ratio                            0.035    PASS
 S5          f_hz=13560000.0,q=100,corner=tt,temp_c=27,supply_v=1.2,load=rc_model    0.6306                                         (info; tt limit >=0.5 ratio)           -        INFO
 S5          f_hz=13560000.0,q=100,corner=ss,temp_c=-40,supply_v=1.08,load=rc_model  0.6082                                         (info; tt limit >=0.5 ratio)           -        INFO
