@@ -249,3 +249,13 @@ def test_sg13g2_density_rules_include_lbe():
     from odp.signoff import sg13g2
     assert sg13g2.is_density_rule("LBE.i") and sg13g2.is_density_rule("M1.j") and sg13g2.is_density_rule("TM2.d")
     assert not sg13g2.is_density_rule("M1.b") and not sg13g2.is_density_rule("LBE.a")
+
+
+@pytest.mark.parametrize("content", ["", "garbage that is no lvsdb\n"])
+def test_sg13g2_lvsdb_empty_or_garbled_is_a_one_line_error(tmp_path, content):
+    from odp.signoff.sg13g2 import read_lvsdb
+    p = tmp_path / "x.lvsdb"
+    p.write_text(content)
+    with pytest.raises(RuntimeError) as e:
+        read_lvsdb(p)
+    assert "KLayout LVS" in str(e.value) and str(p) in str(e.value) and "\n" not in str(e.value)

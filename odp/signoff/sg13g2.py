@@ -110,11 +110,16 @@ def read_lvsdb(path: Path) -> tuple[bool, bool, int, list[str]]:
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"LVS: no lvsdb {path}")
+    if path.stat().st_size == 0:
+        raise RuntimeError(f"KLayout LVS: {path} is empty (the comparison did not run)")
     lvs = kdb.LayoutVsSchematic()
-    lvs.read(str(path))
+    try:
+        lvs.read(str(path))
+    except Exception as e:              # a truncated or foreign file: KLayout's reader raises a long message
+        raise RuntimeError(f"KLayout LVS: {path} unreadable ({str(e).splitlines()[0][:120]})") from None
     xref = lvs.xref()
     if xref is None:
-        raise RuntimeError(f"LVS: {path} holds no cross-reference (the comparison did not run)")
+        raise RuntimeError(f"KLayout LVS: {path} holds no cross-reference (the comparison did not run)")
     ok_st = (_ST.Match, _ST.MatchWithWarning)
     match, pins_ok, prop, msgs = True, True, 0, []
     sizes: list[str] = []           # size (property) errors: reported first
