@@ -364,7 +364,7 @@ def png_power_vs_phase(path: Path, series: dict) -> None:
 # ---- 6: energy against the extracted-RC model (rows S3 and S3P) ---------------------------------------
 # S3, the row as written: E = 2(RC/T)CV^2 (thesis, section 2.1.2, eq. 2.9) summed over the four phases, R and C of
 # each phase from odp.sizing.extract_rc at the operating frequency, T = 1/(4f) (odp.sizing.ramp_time: the ramp of a
-# four-interval clock), against the bench's energy per cycle at that frequency under the same sine clocks.
+# four-interval clock), against the energy the clocks delivered in that same sinusoidal run (extraction_energy).
 # S3P, a row added beside it: the two-term model fitted from extractions at F_FIT, predicted at another frequency.
 
 F_FIT = (13.56e6, 27.12e6)           # extraction points of the two-term model (docs/hand-analysis.md S3)
@@ -408,7 +408,7 @@ def extraction_energy(rcs: dict, f_hz: float) -> float:
 
 
 def s3_error(e_meas_j: float, rcs: dict, f_hz: float) -> dict:
-    """Row S3 as written: E_meas (the bench's energy per cycle at f_hz) against E = Σ 2(RC/T)CV^2 with R, C and
+    """Row S3 as written: E_meas (energy per cycle at f_hz: extraction_energy of the same run) against E = Σ 2(RC/T)CV^2 with R, C and
     V of each phase from `rcs` (energy_rc at the same f_hz) and T = 1/(4 f_hz). Returns value
     (E_meas - E_model)/E_model and the figure's record: E_meas, E_model, T, R and C per phase."""
     from odp import sizing
@@ -445,7 +445,7 @@ def s3_figure(r: dict, s3: dict) -> dict:
 
 def energy_model(k, full: bool, npat: int = 8, **kw) -> Path:
     """Row S3 at the operating frequency F_HZ (short: tt, 27 C; full: the row's corners, temperatures and both S1
-    supply ends): the extraction at F_HZ and the bench's energy at F_HZ, same patterns. Row S3P: the two-term model fitted at
+    supply ends): the extraction at F_HZ and its own delivered energy (the bench run at F_HZ gives the energy rows). Row S3P: the two-term model fitted at
     13.56 and 27.12 MHz (fit_energy_model, tt), energy predicted at 10/30/50 MHz (short: 30) and measured by the
     bench at the same supply; S3P = E_meas/E_model - 1."""
     hi = S1[k.name][1]
