@@ -226,3 +226,58 @@ def test_adder_refuses_cells_off_the_row_rails(monkeypatch):
     monkeypatch.setattr(A, "cells_of", lambda k_, sizes=None: off)
     with pytest.raises(ValueError, match="carry cell's pc rail"):
         A.adder4(k, log=lambda *a: None, do_fill=False)
+
+
+def _rails_at(seq, v, f, dt_frac, half_width_frac=1 / 8):
+    """Synthetic wrdata of the adder's outputs: each right rail high only within +-half_width of its output clock's
+    peak, that peak dt_frac of a period after (n + 1.5) T."""
+    T = 1 / f
+    t = np.linspace(0, (len(seq) + 2) * T, 200 * (len(seq) + 2) + 1)
+    cols = []
+    for o in range(5):
+        hi, lo = np.zeros_like(t), np.zeros_like(t)
+        for n, (a, b, c) in enumerate(seq):
+            bit = ((a + b + c) >> o) & 1
+            w = np.abs(t - (n + 1.5 + dt_frac) * T) <= half_width_frac * T
+            (hi if bit else lo)[w] = v
+        cols += [t, hi, t, lo]
+    return np.column_stack(cols)
+
+
+@pytest.mark.parametrize("deg", [30.0, -30.0])
+def test_bench_judge_reads_at_the_output_clocks_own_peak(deg):
+    """PC1 drives the outputs (stage 4): moved by +-30 deg, its outputs are valid +-T/12 later; the judge reads them
+    there. A shift of another clock leaves the window where it was; outputs off the window are wrong."""
+    from odp.bench import adder_bench as ab
+    from odp.blocks import adder4 as A
+    assert ab.OUT_CLOCK == int(A.pc_of(A.STAGES - 1)[2:])
+    seq, v, f = ab.patterns(6), 1.2, ab.F_HZ
+    data = _rails_at(seq, v, f, deg / 360, half_width_frac=1 / 16 + 0.002)
+    assert ab.judge(data, seq, v, f, (ab.OUT_CLOCK, deg))[0] == 0
+    assert ab.judge(data, seq, v, f)[0] == len(seq)                           # read at the ideal peak: all wrong
+    assert ab.judge(data, seq, v, f, (ab.OUT_CLOCK, -deg))[0] == len(seq)     # moved the wrong way: all wrong
+    other = 2 if ab.OUT_CLOCK != 2 else 3
+    assert ab.judge(data, seq, v, f, (other, deg))[0] == len(seq)             # another clock: window not moved
+    data0 = _rails_at(seq, v, f, 0.0, half_width_frac=1 / 16 + 0.002)
+    assert ab.judge(data0, seq, v, f, (other, deg))[0] == 0
+
+
+def test_flipping_order_flips_every_gate():
+    """S2's order: every second pattern is the complement of the one before, so every sum and carry of the adder
+    (computed here bit by bit, apart from the bench) changes between the two; the first half of the set is the
+    stride order's patterns, each once."""
+    from odp.bench import adder_bench as ab
+
+    def nets(a, b, c):
+        out, carry = [], c
+        for i in range(4):
+            x, y = (a >> i) & 1, (b >> i) & 1
+            out += [x ^ y ^ carry]
+            carry = (x & y) | (carry & (x | y))
+            out += [carry]
+        return out
+    seq = ab.flipping(64)
+    assert len(seq) == 64 and seq[0::2] == ab.patterns(32)
+    for p, q in zip(seq[0::2], seq[1::2]):
+        assert all(u != w for u, w in zip(nets(*p), nets(*q))), (p, q)
+    assert len(ab.flipping()) == 1024 and len(set(ab.flipping())) == 512

@@ -62,9 +62,11 @@ def test_every_row_has_signoff_points_at_three_corners_on_both_kits():
         for kit in ("sky130", "ihp-sg13g2"):
             pts = spec.signoff_points(t, row, kit)
             corners = {(c["corner"], c["temp_c"]) for _, c in pts}
-            # S2 (phase offsets) is held at tt only and is not measured elsewhere; every other row at 3 corners
-            want = {("tt", 27)} if row["id"] == "S2" else {("tt", 27), ("ss", -40), ("ff", 125)}
-            assert corners == want, (row["id"], kit)
+            # every row at 3 corners (S2 too: its phase offsets at tt 27 C, ss -40 C and ff 125 C)
+            assert corners == {("tt", 27), ("ss", -40), ("ff", 125)}, (row["id"], kit)
+            judged = {(c["corner"], c["temp_c"]) for j, c in pts if j}
+            if row["id"] in ("S1", "S2", "S3", "S4"):
+                assert judged == corners, (row["id"], kit)
             # judged points lie inside the row's full grid: the signoff profile adds no limit of its own
             grid = row["kits"][kit]["conditions"]
             for judged, c in pts:

@@ -12,8 +12,8 @@ Set-up: PC1..PC4 = V/2 - V/2·cos(ωt - φ_k), φ_k = (k-1)·90° (+ an offset o
 sweep), 13.56 MHz. Pattern n (A, B, Cin; 512 of them, one per power-clock cycle, streamed through the
 pipeline) enters as an ideal PC4 stage: each input rail is PC4's waveform gated by its bit (a B source),
 bits change while PC4 is at zero. Stage 0 evaluates on PC1, stage 4 (S[3:0], Cout) one cycle later on
-PC1 again: pattern n is read in a window of ±T/16 around PC1's peak at (n + 1.5)·T. Each output rail
-pair is loaded by an ECRL buffer on PC2 (the next stage a real design would have). A result is correct
+PC1 again: pattern n is read in a window of ±T/16 around PC1's peak at (n + 1.5)·T (PC1's own peak when the
+phase sweep moves PC1). Each output rail pair is loaded by an ECRL buffer on PC2 (the next stage a real design would have). A result is correct
 when the rail that should be high is >= 0.8·V and the other <= 0.2·V over the whole window.
 Energy per cycle: ∫ v·i of each power clock over n whole cycles from 2T (the first cycle is left out: its
 energy depends on the state the start leaves the latches in, not on the patterns) / n.
@@ -70,6 +70,20 @@ def patterns(n: int | None = None) -> list[tuple[int, int, int]]:
     return seq[:n] if n else seq
 
 
+def flipping(n: int | None = None) -> list[tuple[int, int, int]]:
+    """The phase sweep's pattern order (row S2): each pattern of `patterns()` followed by its complement
+    (~A, ~B, ~Cin). A full adder is self-dual, so the complement flips every carry and every sum: between the two,
+    every gate of the adder changes its output. A gate whose clock is off reads its inputs early or late, and a
+    latch that does not resolve keeps the previous pattern's value (docs/adder4.md, "S2 at the slow cold corner");
+    only a sequence in which that value is wrong shows the miss, and this one makes it wrong at every gate on every
+    second pattern, for both directions of each signal (512 patterns: each pattern appears twice)."""
+    out = []
+    for a, b, c in patterns():
+        out += [(a, b, c), (15 - a, 15 - b, 1 - c)]
+    return out[:n] if n else out
+
+
+ORDERS = {"stride": patterns, "flipping": flipping}
 _DUT_CACHE: dict = {}
 
 
@@ -144,10 +158,12 @@ OUTS = [f"S{i}" for i in range(BITS)] + ["COUT"]
 
 def deck(k, text: str, pins: list[str], v_peak: float, *, corner="tt", temp_c=27.0, f_hz=F_HZ,
          npat: int | None = None, shift: tuple[int, float] | None = None,
-         settings: dict | None = None) -> tuple[str, list]:
-    """The bench deck and the patterns it applies. shift=(clock 1..4, degrees) offsets one clock's phase."""
+         settings: dict | None = None, order: str = "stride") -> tuple[str, list]:
+    """The bench deck and the patterns it applies. shift=(clock 1..4, degrees) offsets one clock's phase;
+    order: "stride" (patterns(), rows S1 and S3) or "flipping" (flipping(), row S2)."""
     T = 1.0 / f_hz
-    seq = patterns(npat)
+    require(order in ORDERS, "order", order, " or ".join(ORDERS))
+    seq = patterns(npat) if order == "stride" else ORDERS[order](npat)
     n = len(seq)
     st = settings or REFERENCE
     lines = [f"* adder4 bench on {k.name} {corner} {temp_c:g} C {v_peak} V", *ng.model_lines(k, corner),
@@ -163,14 +179,22 @@ def deck(k, text: str, pins: list[str], v_peak: float, *, corner="tt", temp_c=27
     return "\n".join(lines), seq
 
 
-def judge(data: np.ndarray, seq, v_peak: float, f_hz: float) -> tuple[int, float, list]:
-    """Count patterns whose outputs are wrong or not at valid levels; worst margin (V)."""
+# The clock of the stage that drives S[3:0] and Cout (stage 4 of odp.blocks.adder4: PC1)
+OUT_CLOCK = 1
+
+
+def judge(data: np.ndarray, seq, v_peak: float, f_hz: float,
+          shift: tuple[int, float] | None = None) -> tuple[int, float, list]:
+    """Count patterns whose outputs are wrong or not at valid levels; worst margin (V). The window is centred on
+    the output clock's own peak: with shift=(OUT_CLOCK, d) it moves by d/360 of a period with that clock (a later
+    clock delivers its outputs later; the buffers loading them read at their own clock, not at the ideal one)."""
     T = 1.0 / f_hz
+    dt = shift[1] / 360.0 * T if shift and int(shift[0]) == OUT_CLOCK else 0.0
     t = data[:, 0]
     cols = data[:, 1::2]            # wrdata: time, value, time, value, ...
     errs, margin, bad = 0, float("inf"), []
     for n, (a, b, c) in enumerate(seq):
-        tc = (n + 1.5) * T
+        tc = (n + 1.5) * T + dt
         w = (t >= tc - T / 16) & (t <= tc + T / 16)
         s = a + b + c
         want = [(s >> i) & 1 for i in range(BITS)] + [(s >> BITS) & 1]
@@ -189,25 +213,26 @@ def judge(data: np.ndarray, seq, v_peak: float, f_hz: float) -> tuple[int, float
 
 
 def run(k, v_peak: float, *, extracted=False, corner="tt", temp_c=27.0, f_hz=F_HZ, npat=None, shift=None,
-        kit_dir: Path | None = None, tag="", settings: dict | None = None) -> dict:
-    """One bench run; `settings` FAST (default) or REFERENCE (module doc)."""
+        kit_dir: Path | None = None, tag="", settings: dict | None = None, order: str = "stride") -> dict:
+    """One bench run; `settings` FAST (default) or REFERENCE (module doc); `order` the pattern order (deck)."""
     st = settings or FAST
     kit_dir = kit_dir or ng.build_dir(k.name) / "adder4"
     text, pins = dut_text(k, kit_dir, extracted, st["r_max_ohm"] if extracted else 0.0, st["floating"])
     d, seq = deck(k, text, pins, v_peak, corner=corner, temp_c=temp_c, f_hz=f_hz, npat=npat, shift=shift,
-                  settings=st)
+                  settings=st, order=order)
     src = "extracted" if extracted else "schematic"
     sh = f"_pc{shift[0]}{shift[1]:+g}" if shift else ""
-    name = f"adder4_{src}_{corner}_{temp_c:g}C_{v_peak:g}V_{f_hz / 1e6:g}MHz_{len(seq)}p{sh}{tag}_{st['name']}"
+    o = "" if order == "stride" else f"_{order}"
+    name = f"adder4_{src}_{corner}_{temp_c:g}C_{v_peak:g}V_{f_hz / 1e6:g}MHz_{len(seq)}p{o}{sh}{tag}_{st['name']}"
     t0 = time.monotonic()
     sim = ng.run(k, name, d, require=("e_pc1", "e_pc2", "e_pc3", "e_pc4"), timeout=7200)
     data = np.loadtxt(Path(sim.deck).parent / "outs.txt")
-    errs, margin, bad = judge(data, seq, v_peak, f_hz)
+    errs, margin, bad = judge(data, seq, v_peak, f_hz, shift)
     n = len(seq)
     e = {f"pc{i}": sim[f"e_pc{i}"] / n for i in range(1, 5)}
     return {"kit": k.name, "netlist": src, "corner": corner, "temp_c": temp_c, "supply_v": v_peak, "f_hz": f_hz,
             "patterns": n, "errors": errs, "margin_v": margin, "first_bad": bad, "e_cycle_j": e,
-            "e_total_j": sum(e.values()), "shift": shift, "settings": st["name"],
+            "e_total_j": sum(e.values()), "shift": shift, "settings": st["name"], "order": order,
             "seconds": time.monotonic() - t0}
 
 
@@ -215,7 +240,8 @@ def run(k, v_peak: float, *, extracted=False, corner="tt", temp_c=27.0, f_hz=F_H
 
 def _cond(r: dict) -> dict:
     c = {"corner": r["corner"], "temp_c": r["temp_c"], "supply_v": r["supply_v"], "f_hz": r["f_hz"],
-         "netlist": r["netlist"], "patterns": r["patterns"], "settings": r["settings"]}
+         "netlist": r["netlist"], "patterns": r["patterns"], "settings": r["settings"],
+         "order": r.get("order", "stride")}
     if r.get("shift"):
         c |= {"clock": f"pc{r['shift'][0]}", "phase_offset_deg": r["shift"][1], "phase_deg": 90 + r["shift"][1]}
     return c
@@ -296,17 +322,27 @@ def exhaustive(k, full: bool, **kw) -> Path:
 # ---- 2: phase sweep ------------------------------------------------------------------------------------
 
 def phase_sweep(k, full: bool, **kw) -> Path:
-    """One clock at a time moved from 40° to 140° after its predecessor (the others ideal, 90°)."""
+    """One clock at a time moved from 40° to 140° after its predecessor (the others ideal, 90°), at tt 27 C and the
+    high supply end; with `full`, also +-30° on each clock at every other point of row S2's grid."""
     degs = list(range(40, 145, 5)) if full else [60, 90, 120]
     hi = S1[k.name][1]
     kw.setdefault("npat", 64 if full else 16)
+    kw.setdefault("order", "flipping")          # row S2's order (flipping(): every gate changes at every other pattern)
     base = _runs(k, "phase sweep 90 deg", [dict(v_peak=hi)], **kw)[0]      # 90°: the same run for every clock
     jobs = [dict(v_peak=hi, shift=(c, d - 90)) for c in (1, 2, 3, 4) for d in degs if d != 90]
     res = _runs(k, "phase sweep", jobs, **kw)
     res += [base | {"shift": (c, 0)} for c in (1, 2, 3, 4)]
     res.sort(key=lambda r: (r["shift"][0], r["shift"][1]))
+    corners = []
+    if full:        # row S2's whole grid at +-30 deg: every corner, temperature and supply end of row S1
+        lo = S1[k.name][0]
+        grid = [(c, t, v) for c in ("tt", "ss", "ff") for t in (-40.0, 27.0, 125.0) for v in (lo, hi)
+                if (c, t, v) != ("tt", 27.0, hi)]
+        corners = _runs(k, "phase offset at the corners", [dict(v_peak=v, corner=c, temp_c=t, shift=(ck, d))
+                                                          for c, t, v in grid for ck in (1, 2, 3, 4)
+                                                          for d in (-30.0, 30.0)], **kw)
     figs = []
-    for r in res:
+    for r in res + corners:
         figs += [{"row": spec_row("S2", r), "value": r["errors"], "unit": "count", "conditions": _cond(r)}, *energy_rows(r)]
     png = IMG / f"adder4-phase-{k.name}{'' if full else '-short'}{'' if base['netlist'] == 'extracted' else '-schematic'}.png"
     series = {}
@@ -315,7 +351,7 @@ def phase_sweep(k, full: bool, **kw) -> Path:
         series[c] = (np.array([90 + r["shift"][1] for r in rr]),
                      {pc: np.array([r["e_cycle_j"][pc] * r["f_hz"] for r in rr]) for pc in rr[0]["e_cycle_j"]})
     png_power_vs_phase(png, series)
-    return write_figures(k, figs, "adder4_phase", res, {"png": str(png)})
+    return write_figures(k, figs, "adder4_phase", res + corners, {"png": str(png)})
 
 
 def png_power_vs_phase(path: Path, series: dict) -> None:

@@ -58,6 +58,8 @@ PROFILES = {"short": {"patterns": "signoff", "npat_s3": 8, "npat_s4": 4, "npat_s
             "full": {"patterns": "full", "npat_s3": 32, "npat_s4": 8, "npat_s5": 16, "periods": None, "mc_seeds": None},
             "ci": {"patterns": "signoff", "npat_s3": 8, "npat_s4": 4, "npat_s5": 8, "periods": 12, "mc_seeds": None,
                    "judged_only": True}}
+# Row S2's pattern order in the sign-off (odp.bench.adder_bench.ORDERS)
+S2_ORDER = "flipping"
 # The loop aims the peak this much above v_peak: the generator's pulse is narrower than the bench's sine, so
 # the S1 read window (+-T/16) reaches further down its slope (docs/pcgen.md, "Closing the loop")
 LOOP_PEAK_OVER = 0.04
@@ -326,8 +328,9 @@ def sim_task(t: dict) -> dict:
     if t["kind"] == "adder":
         from odp.bench import adder_bench as ab
         r = ab.run(k, t["supply_v"], extracted=True, corner=t["corner"], temp_c=t["temp_c"], npat=t["npat"],
-                   shift=tuple(t["shift"]) if t["shift"] else None, kit_dir=Path(t["kit_dir"]), tag="_signoff")
-        return {"errors": r["errors"], "patterns": r["patterns"], "margin_v": r["margin_v"],
+                   shift=tuple(t["shift"]) if t["shift"] else None, kit_dir=Path(t["kit_dir"]), tag="_signoff",
+                   order=t.get("order", "stride"))
+        return {"errors": r["errors"], "patterns": r["patterns"], "order": r["order"], "margin_v": r["margin_v"],
                 "e_total_j": r["e_total_j"], "first_bad": r["first_bad"], "seconds": time.monotonic() - t0}
     if t["kind"] == "adder_energy":
         from odp.bench import adder_bench as ab
@@ -449,7 +452,11 @@ def bench_tasks(k, profile: str, chain: dict) -> list[dict]:
                     continue
                 shift = [int(p["clock"][2:]), float(p["phase_offset_deg"])] if row["id"] == "S2" else None
                 npat = required_patterns(row["kits"][k.name], prof["patterns"])
+                # S2 reads its patterns in the flipping order (adder_bench.flipping: every gate changes its output
+                # between a pattern and the next, which a late or early clock needs to show a latch that keeps
+                # its old value); S1 in the stride order
                 tasks.append(common | {"kind": "adder", "shift": shift, "npat": npat, "kit_dir": str(base / "adder4"),
+                                       "order": S2_ORDER if row["id"] == "S2" else "stride",
                                        "inputs": [pex_a["netlist"]]})
             elif row["id"] in ("S4", "S5", "S6") and "netlist" in pex_g and "design" in lay_g:
                 g = {"netlist": pex_g["netlist"], "design": lay_g["design"], "inputs": [pex_g["netlist"]],
@@ -518,6 +525,7 @@ def figures_from(k, tasks: list[dict], results: list[dict | None], folder: Path,
         cond = dict(t["point"]) | {"netlist": "extracted"}
         if t["kind"] == "adder":
             cond["patterns"] = r["patterns"]
+            cond["order"] = r.get("order", "stride")
             figs.append({"row": t["row"], "value": r["errors"], "unit": "count", "conditions": cond,
                          "detail": {"margin_v": r["margin_v"], "e_cycle_j": r["e_total_j"]}})
         elif t["kind"] == "adder_energy":
