@@ -13,7 +13,7 @@ endif
 export PDK_ROOT
 export PYTHONPYCACHEPREFIX := $(CURDIR)/build/pycache
 
-.PHONY: all setup examples test test-grid spec unmet release bench clean
+.PHONY: all setup examples test test-grid cases spec unmet release bench clean
 
 all: setup examples
 
@@ -40,12 +40,18 @@ examples: setup
 
 # First the sign-off of both blocks on both kits in profile "ci" (make signoff's short form on its judged points:
 # DRC, LVS, PEX, extracted benches at tt and the extreme corners, spec table; resumable), the list of unmet
-# figures (spec/unmet.json), then the suite.
+# figures (spec/unmet.json), then the suite, then the issues' cases.
 # --dist loadgroup: a per-kit module fixture is built by one worker; longest units first (tests/conftest.py)
 test: setup
 	$(PY) -m odp.signoff.flow --kit both --profile ci
 	$(PY) -m odp.unmet
 	$(PY) -m pytest -q -n auto --dist loadgroup --no-loadscope-reorder -m "not grid"
+	$(PY) tests/run_cases.py
+
+# the cases the issues name (tests/fixtures/cases, copied unchanged), each from the project's root; a failing case
+# is a listed miss only where a row of spec/unmet.json names it (tests/run_cases.py)
+cases: setup
+	$(PY) tests/run_cases.py
 
 test-grid: setup
 	$(PY) -m pytest -q -n auto -m grid

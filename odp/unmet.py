@@ -11,8 +11,10 @@ Two kinds of row:
   of spec/spec.json "rows" or an id of its "items"), where the specification says it (`spec_ref`), the kits, the
   best figure so far if any, why, and the issue that will meet it ("issue N", or "none filed yet").
 
-Every row may carry `analysis` (a section of a document in this tree, "docs/<file>.md#<heading>") and `attempts`
-(each {"command", "date", "figure"}). The list is empty only when everything is built and met. No release is
+Every row may carry `analysis` (a section of a document in this tree, "docs/<file>.md#<heading>"), `attempts`
+(each {"command", "date", "figure"}) and `cases`: the cases of tests/fixtures/cases (copied unchanged from the
+issues that name them) that fail for the reason this row gives; tests/run_cases.py counts such a case's failure as
+this listed miss, and its pass as a stale row. The list is empty only when everything is built and met. No release is
 tagged while a row lacks its analysis, three recorded attempts that show it out of reach, and its best figure
 (`make release`: `python -m odp.unmet --release`).
 
@@ -48,7 +50,8 @@ KINDS = ("figure", "deliverable")
 COMMON = ("kind", "reason", "meets_it")
 FIGURE_FIELDS = ("row", "kit", "profile", "conditions", "value", "limit", "unit", "measured_by", "measured_on")
 DELIVERABLE_FIELDS = ("item", "what", "spec_ref", "kits", "best")
-OPTIONAL = ("analysis", "attempts")
+OPTIONAL = ("analysis", "attempts", "cases")
+CASE = re.compile(r"^c-[a-z0-9-]+$")
 WHAT = ("row", "cell", "block", "bench", "view", "corner set", "fault", "check")
 ATTEMPTS_FOR_RELEASE = 3
 NO_ISSUE = "none filed yet"
@@ -79,6 +82,7 @@ class Unmet:
     # both: what a release needs
     analysis: str = ""
     attempts: list = field(default_factory=list)
+    cases: list = field(default_factory=list)
 
     @property
     def is_figure(self) -> bool:
@@ -186,6 +190,9 @@ def validate(doc: dict, spec: dict) -> list[str]:
             probs.append(f"{where}: meets_it {u['meets_it']!r} is neither 'issue N' nor '{NO_ISSUE}'")
         if not str(u["reason"]).strip():
             probs.append(f"{where}: reason must say why")
+        if "cases" in u and (not isinstance(u["cases"], list) or not u["cases"]
+                             or not all(isinstance(c, str) and CASE.match(c) for c in u["cases"])):
+            probs.append(f"{where}: cases {u['cases']!r} must be a non-empty list of case names (c-...)")
         key = json.dumps({k: u[k] for k in ("kind", "row", "kit", "profile", "conditions", "item") if k in u},
                          sort_keys=True)
         if key in seen:
@@ -248,6 +255,15 @@ def release_problems(rows: list[Unmet], root: Path = ROOT) -> list[str]:
         if why:
             probs.append(f"{u.label()}: " + "; ".join(why))
     return probs
+
+
+def listed_cases(rows: list[Unmet]) -> dict[str, list[str]]:
+    """Case name -> labels of the rows whose miss it shows."""
+    out: dict[str, list[str]] = {}
+    for u in rows:
+        for c in u.cases:
+            out.setdefault(c, []).append(u.label())
+    return out
 
 
 def report(rows: list[Unmet]) -> str:

@@ -105,14 +105,21 @@ C_PER_UM_FF = {"sky130": 1.52 + 0.93 + 1.36 + 0.68, "ihp-sg13g2": 2.00 + 1.02 + 
 
 
 # Gate sizes of the adder where they differ from the kit's default cell size (odp.cells.ecrl.DEFAULT_SIZE).
-# SG13G2: every gate wn 1.0 um (cell default 0.5). On the extracted tile at ss/-40 C/0.9 V a gate output that
-# fell low floats below ground (C1_s0_b at -0.39 V: ~28 fF of routed wire against ~3 fF of gates, 9.7 fF of
-# it to its complement, pulled down as the complement returns to 0), so at the next evaluation the PMOS whose
-# gate it is (overdrive 0.45 + 0.39 V) lifts the side the NMOS tree must hold low while the tree's inputs (one
-# phase earlier) are already falling: the latch keeps its old value (docs/adder4.md, "Diagnosis"). The wiring
-# is the load, so a wider tree costs little C. Widening only the carry (3.0 um) moved the failure to the sum
-# gates that its slower output feeds.
-BLOCK_SIZES = {"ihp-sg13g2": {"carry": (1.0, 0.2), "sum": (1.0, 0.2), "buf": (1.0, 0.2)}}
+# SG13G2: every gate wn 4.0 / wp 0.5 um (cell default 0.5 / 0.2). On the extracted tile at ss/-40 C/0.9 V a gate
+# output that fell low floats below ground (C1_s0_b at -0.39 V: ~28 fF of routed wire against ~3 fF of gates,
+# 9.7 fF of it to its complement, pulled down as the complement returns to 0), so at the next evaluation the PMOS
+# whose gate it is lifts the side the NMOS tree must hold low while the tree's inputs (one phase earlier) are
+# already falling: the latch keeps its old value (docs/adder4.md, "Diagnosis"). wn 1.0 um held it with the clocks
+# 90 deg apart but not with one clock 30 deg off (row S2): the tree must win against that residue within a third
+# less overlap. The wiring is the load, so a wider tree costs little C. Measured on the extracted tile at
+# ss/-40 C/0.9 V, 8 offsets x 32 patterns (benchmarks/s2_sizing.py; docs/adder4.md, "S2 at the slow cold
+# corner"): wn/wp 1.0/0.2 132 wrong of 256, 2.0/0.5 34, 3.0/1.0 17 of 224, 4.0/0.5 none; a wider PMOS makes it
+# worse (2.0/1.0: 66), as it strengthens the latch that holds the old value. sky130: every gate wn 3.36 / wp 0.42
+# um (cell default 0.84 / 0.84); at 0.84 / 0.84 the extracted tile failed row S2 at ss/-40 C/1.4 V at all 8 offsets
+# (2..4 of 8 flipping patterns wrong); 2.52 / 0.84, 3.36 / 0.84 and 3.36 / 0.42 all passed there, the last with the
+# least energy per cycle (about 1550 fJ against 1660 and 1700 fJ).
+BLOCK_SIZES = {"ihp-sg13g2": {"carry": (4.0, 0.5), "sum": (4.0, 0.5), "buf": (4.0, 0.5)},
+               "sky130": {"carry": (3.36, 0.42), "sum": (3.36, 0.42), "buf": (3.36, 0.42)}}
 
 
 def sizes_of(k: Kit, sizes: dict | None = None) -> dict:

@@ -10,9 +10,56 @@ eliminated exactly (`rc_reduce`); the FAST settings are held against the netlist
 tests/test_adder_bench_speed.py. Pass: every output within ±T/16 of its clock peak high ≥ 0.8·V and low
 ≤ 0.2·V (`adder_bench.judge`); 13.56 MHz sine power clocks.
 
-## S1 on the extracted SG13G2 adder (all 512 patterns, 2026-12-16)
+## S2 at the slow cold corner (issue 38, 2026-12-17)
 
-Every gate of the SG13G2 adder is drawn at wn = 1.0 µm (`adder4.BLOCK_SIZES`; the cell default is 0.5 µm).
+Row S2: the adder adds correctly with any one clock off by up to ±30°, over S1's peak range, at typical and the
+extreme corners. Until 2026-12-17 the sign-off judged it at tt/27 °C on 1 pattern per clock and sign; there it
+passed, and the datasheet printed S2 as met. Judged at ss/−40 °C at the low supply end on the flipping pattern
+order (`adder_bench.flipping`: each pattern, then its complement, so that every gate changes its output), both
+tiles as drawn then failed at every one of the 8 offsets (`make signoff KIT=both`, tree of commit 8c2b9e2, 8
+patterns per point, run stopped after the S2 points: recorded in its log only):
+
+| kit, point | wrong of 8, per clock and offset (pc1 −/+, pc2 −/+, pc3 −/+, pc4 −/+) | worst margin |
+|---|---|---|
+| SG13G2 (wn/wp 1.0/0.2 µm) ss −40 °C 0.9 V | 6, 4, 6, 6, 4, 7, 4, 4 | −0.931 V |
+| sky130 (wn/wp 0.84/0.84 µm) ss −40 °C 1.4 V | 4, 2, 2, 4, 2, 2, 2, 3 | −1.445 V |
+
+The same points at tt/27 °C (high end; SG13G2 also at 0.9 V) and ff/125 °C (high end) gave 0 wrong. In every
+wrong sum a gate on the moved clock read the previous pattern's value: the mechanism of "Diagnosis" below. The
+gate's NMOS tree must pull down the side that was high while its inputs (one phase earlier) are high; a clock 30°
+late meets those inputs a third of the overlap later, already recovering, and a clock 30° early meets them still
+rising; at ss/−40 °C/low supply the tree is slowest and the latch, primed by the previous pattern's residue (the
+high rail left near |V_tp|, the low rail pulled below ground through ~10 fF of coupling to its complement), keeps
+the old value. On the schematic (about 3 fF of gates per net) wn ≥ 1.5 µm passes all 8 offsets at 64 patterns; on
+the extracted tile each net carries ~28 fF of routed wire, and only a much wider tree wins. SG13G2, extracted
+tile, ss/−40 °C/0.9 V, every gate at the given size, 8 offsets × 32 patterns in the stride order
+(`python benchmarks/s2_sizing.py --kit ihp-sg13g2 --wn WN --wp WP`, tree of commit 8c2b9e2):
+
+| wn / wp (µm) | wrong (of 256) | energy / cycle (mean over the 8 runs) |
+|---|---|---|
+| 1.0 / 0.2 (drawn until 2026-12-17) | 132 | 626 fJ |
+| 1.5 / 0.2 | 74 | 618 fJ |
+| 2.0 / 0.2 (buffers 1.0 / 0.2) | 62 | 597 fJ |
+| 1.0 / 0.5 | 171 | 998 fJ |
+| 2.0 / 0.5 | 34 | 859 fJ |
+| 2.0 / 1.0 | 66 | 1312 fJ |
+| 3.0 / 1.0 | 17 of 224 (7 offsets run) | 1197 fJ |
+| **4.0 / 0.5** | **0** | 796 fJ |
+| 6.0 / 0.5 | not simulated: the filled tile fails GFil.g (1 error) | — |
+
+A wider PMOS makes it worse (it strengthens the latch that holds the old value); a wider NMOS tree wins. The
+SG13G2 adder is drawn at wn/wp 4.0/0.5 µm since (`adder4.BLOCK_SIZES`). On its extracted tile (same script's
+netlist, tree of commit 8c2b9e2), 8 flipping patterns per offset: 0 wrong at all 8 offsets at ss/−40 °C/0.9 V
+(worst margin 0.862 V), tt/27 °C at 0.9 V (0.865 V) and 1.2 V (1.148 V), ff/125 °C/1.2 V (1.156 V); 64 flipping
+patterns at ss/−40 °C/0.9 V with PC2 +30°: 0 wrong; with the clocks 90° apart, 64 stride patterns at ss/−40 °C/0.9
+V: 0 wrong (0.862 V). The energy per cycle rises by about a quarter (tt/27 °C/1.2 V, 32 patterns: 588 fJ against
+441 fJ for the 1.0 µm tile's 512).
+
+SKY130_PLACEHOLDER
+
+## S1 on the extracted SG13G2 adder at wn 1.0 µm (all 512 patterns, 2026-12-16; the tile drawn until 2026-12-17)
+
+The SG13G2 adder was drawn at wn = 1.0 µm then (`adder4.BLOCK_SIZES`; the cell default is 0.5 µm).
 With the 0.5 µm gates the extracted tile latched stale carries at ss/−40 °C/0.9 V (379 of 512 wrong; diagnosis
 below). Measured on the sign-off tile (`make signoff KIT=ihp-sg13g2` builds and extracts it into
 build/ihp-sg13g2/signoff/adder4), each point one call of
