@@ -30,18 +30,18 @@ def cells(text: str, section: str, first: str) -> list[str]:
     return [c.strip() for c in re.split(r"(?<!\\)\|", line.strip().strip("|"))]
 
 
-# | row | quantity | limit | min | typ | max | worst margin | judged points | command |
+# | row | quantity | limit | min | typ | max | worst margin | judged points | judged at | command |
 def test_each_row_carries_the_specifications_limit_once(sheet):
     text, _, _ = sheet
     for rid, row in TABLE.items():
         ks = row["kits"]["sky130"]
         c = cells(text, "Specification", rid)
         assert c[2].endswith(f"{ks['limit']:g} {row['unit']}"), c
-        assert len(c) == 9, c
+        assert len(c) == 10, c
     # the limit is stated once: one limit column, no second figure beside it
     head = next(x for x in text.splitlines() if x.startswith("| row | quantity |"))
     assert [h.strip() for h in head.strip().strip("|").split("|")] == [
-        "row", "quantity", "limit", "min", "typ", "max", "worst margin", "judged points", "command"], head
+        "row", "quantity", "limit", "min", "typ", "max", "worst margin", "judged points", "judged at", "command"], head
     assert "revised" not in text
 
 
@@ -50,10 +50,12 @@ def test_min_typ_max_margin_and_verdicts(sheet):
     s1 = cells(text, "Specification", "S1")
     assert s1[3:7] == ["0", "0", "2", "-2"]                       # min, typ (tt, nominal), max, worst margin
     assert s1[7] == "2 pass, 1 fail, 1 missing"                   # ff/125 C has no figure
+    # each judged point by corner, temperature and supply, with its verdicts other than pass, tt first
+    assert s1[8].startswith("tt 27 °C 1.4 V") and "ff 125 °C 1.8 V (1 missing)" in s1[8], s1[8]
     s5 = cells(text, "Specification", "S5")
     lim = TABLE["S5"]["kits"]["sky130"]["limit"]
     assert s5[3] == s5[4] == s5[5] == "0.5625" and s5[6] == f"{0.5625 - lim:.4g}"
-    assert s5[8] == "`make signoff KIT=sky130 PROFILE=short`"
+    assert s5[9] == "`make signoff KIT=sky130 PROFILE=short`"
     s6 = cells(text, "Specification", "S6")
     assert s6[5] == "2" and s6[7] == "1 pass"
 
@@ -63,7 +65,7 @@ def test_rows_without_figures_are_not_measured(sheet):
     assert nm == ["S2", "S3", "S4"]
     for rid in nm:
         c = cells(text, "Specification", rid)
-        assert c[3:7] == ["not measured"] * 4 and c[8] == "—"
+        assert c[3:7] == ["not measured"] * 4 and c[9] == "—"
     assert "Rows not measured: S2, S3, S4." in text
 
 

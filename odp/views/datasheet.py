@@ -20,6 +20,8 @@ A quantity without a file behind it is printed as "not measured"; nothing is est
 """
 from __future__ import annotations
 
+import sys
+
 import argparse
 import json
 import math
@@ -124,8 +126,33 @@ def spec_rows(spec: dict, k, figs: list[dict], listed) -> list[dict]:
                     "typ": statistics.median(typ) if typ else None,
                     "margin": min(margins) if margins else None,
                     "judged": len(mv), "status": {st: sum(v.status == st for v in mv) for st in
-                                                  ("PASS", "FAIL", "UNMET", "MISSING", "BAD", "STALE")}})
+                                                  ("PASS", "FAIL", "UNMET", "MISSING", "BAD", "STALE")},
+                    "points": judged_at(mv)})
     return out
+
+
+def judged_at(verdicts) -> str:
+    """The corner, temperature and supply of each judged point, in the order tt, ss, ff (then others), each with its
+    verdicts other than pass: "tt 27 °C 1.8 V; ss −40 °C 1.4 V (8 unmet)". A row is met only where it is judged."""
+    pts: dict = {}
+    for v in verdicts:
+        c = v.conditions
+        key = (c.get("corner"), c.get("temp_c"), c.get("supply_v"))
+        pts.setdefault(key, []).append(v.status)
+    order = {"tt": 0, "ss": 1, "ff": 2}
+
+    def name(key):
+        corner, t, v = key
+        parts = [str(corner) if corner is not None else "",
+                 f"{float(t):g} °C".replace("-", "−") if t is not None else "",
+                 f"{float(v):g} V" if v is not None else ""]
+        return " ".join(p for p in parts if p) or "any"
+
+    out = []
+    for key in sorted(pts, key=lambda x: (order.get(x[0], 3), str(x))):
+        other = {st: pts[key].count(st) for st in dict.fromkeys(pts[key]) if st != "PASS"}
+        out.append(name(key) + (" (" + ", ".join(f"{n} {st.lower()}" for st, n in other.items()) + ")" if other else ""))
+    return "; ".join(out)
 
 
 # ------------------------------------------------------------------------------------- layout
@@ -328,18 +355,21 @@ def text(kit_name: str, figures: Path | None = None, gds_dir: Path | None = None
     L += ["## Specification", "",
           "Limit: the specification's (spec/spec.json; S3P is a row added beside S3). min / typ / max over the row's figures at its judged sign-off points; typ = tt, nominal "
           "temperature and supply; worst margin (positive = inside the limit); judged points = the sign-off points "
-          "the row is held at, by verdict (odp.spec, profile signoff, with spec/unmet.json).", "",
-          "| row | quantity | limit | min | typ | max | worst margin | judged points | command |",
-          "|---|---|---|---|---|---|---|---|---|"]
+          "the row is held at, by verdict (odp.spec, profile signoff, with spec/unmet.json); judged at = the corner, "
+          "temperature and supply of those points, each with its verdicts other than pass (a row is met at these "
+          "points only).", "",
+          "| row | quantity | limit | min | typ | max | worst margin | judged points | judged at | command |",
+          "|---|---|---|---|---|---|---|---|---|---|"]
     sym = {"max": "≤", "min": "≥", "absmax": "abs ≤"}
     for r in rows:
         lim = f"{sym[r['test']]} {r['limit']:g} {r['unit']}"
         st = ", ".join(f"{n} {s.lower()}" for s, n in r["status"].items() if n) or "none"
         head = f"| {r['id']} | {_cell(r['quantity'])} | {lim} |"
+        at = r["points"] or "—"
         if r["n"] == 0:
-            L.append(f"{head} {NM} | {NM} | {NM} | {NM} | {st} | — |")
+            L.append(f"{head} {NM} | {NM} | {NM} | {NM} | {st} | {at} | — |")
             continue
-        L.append(f"{head} {fmt(r['min'])} | {fmt(r['typ'])} | {fmt(r['max'])} | {fmt(r['margin'])} | {st} | "
+        L.append(f"{head} {fmt(r['min'])} | {fmt(r['typ'])} | {fmt(r['max'])} | {fmt(r['margin'])} | {st} | {at} | "
                  f"`{cmd}` |")
     L += ["", "Rows not measured: " + (", ".join(nm) if nm else "none") + ".", ""]
     info = [f for f in figs if f.get("row") in rowd and not judged(spec, k, f)]

@@ -8,7 +8,7 @@ produces one design on either open kit: **SKY130** (`nfet_01v8`, `pfet_01v8`, `c
 
 ```sh
 make            # set-up (.venv with the package and its Python dependencies) + main job: example primitives, signed off
-make test       # sign-off of adder and generator on both kits (profile ci), then the test suite (pytest)
+make test       # sign-off of adder and generator on both kits (profile ci), the test suite (pytest), the issues' cases
 ```
 
 The process kits and EDA tools are used where they lie: `$PDK_ROOT` (must be set; it holds `sky130A` and
@@ -25,6 +25,8 @@ and the extreme corners, the spec table per kit; it stops `make test` on any FAI
 (DRC/LVS of every layout, short benches, spec checker tests, Monte Carlo short form, planted faults);
 `make test-grid` adds the rest of the full pair grid (nf x pattern x dummies x ring, both kits) and the ECRL
 truth tables at the extreme corners for the gates outside the adder (their full corner grid is `make ecrl-grid`).
+Last, `make test` runs the cases the issues name (`tests/fixtures/cases/c-*`, copied unchanged; `make cases`,
+tests/run_cases.py): a case that fails is a failure unless a row of spec/unmet.json names it as the miss it shows.
 
 ## Blocks
 
@@ -80,10 +82,14 @@ make release VERSION=x.y.z        # tag a release: refused while spec/unmet.json
 
 `make signoff KIT=both` passes on both kits with 6 unmet rows per kit (tables in docs/signoff.md): S3 and S4 as
 the specification writes them miss at every judged point and are listed in spec/unmet.json with their analysis; every
-other judged figure meets its limit (S5 is judged on the extracted generator driving the extracted adder, S4 on the
-same closed loop's running frequency). Its short profile took 1276 s on 8 cores (about 170 CPU-minutes with the
-information points at the extreme corners: 60 extracted Monte Carlo seeds per kit for S6, closed loops for S4); CI
-runs profile `ci`, the same without those. `matplotlib` (datasheet
+other judged figure meets its limit (S2 at tt/27 °C, ss/−40 °C at the low supply end and ff/125 °C at the high end, on
+8 patterns per clock and offset; S5 on the extracted generator driving the extracted adder, S4 on the same closed
+loop's running frequency). Its short profile took 1742 s on 8 cores (with the information points at the extreme
+corners: 60 extracted Monte Carlo seeds per kit for S6, closed loops for S4); CI runs profile `ci`, the same without
+those. The adders are drawn with wide NMOS trees (SG13G2 wn/wp 4.0/0.5 µm, sky130 3.36/0.42 µm,
+`odp.blocks.adder4.BLOCK_SIZES`): at the cells' default sizes one clock 30° off made the extracted tiles keep the
+previous pattern's sums at ss/−40 °C at the low supply end (docs/adder4.md, "S2 at the slow cold corner").
+`matplotlib` (datasheet
 plots) and `pillow` (PNG writer) are Python dependencies of the package; Icarus Verilog and OpenVAF are used from PATH.
 
 ## Use

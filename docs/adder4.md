@@ -33,7 +33,8 @@ high rail left near |V_tp|, the low rail pulled below ground through ~10 fF of c
 the old value. On the schematic (about 3 fF of gates per net) wn ≥ 1.5 µm passes all 8 offsets at 64 patterns; on
 the extracted tile each net carries ~28 fF of routed wire, and only a much wider tree wins. SG13G2, extracted
 tile, ss/−40 °C/0.9 V, every gate at the given size, 8 offsets × 32 patterns in the stride order
-(`python benchmarks/s2_sizing.py --kit ihp-sg13g2 --wn WN --wp WP`, tree of commit 8c2b9e2):
+(`python benchmarks/s2_sizing.py --kit ihp-sg13g2 --wn WN --wp WP` on the tree of commit 8c2b9e2; the rows above
+4.0 / 0.5 by the same calls from a script outside the tree that the committed one was written from):
 
 | wn / wp (µm) | wrong (of 256) | energy / cycle (mean over the 8 runs) |
 |---|---|---|
@@ -55,7 +56,15 @@ patterns at ss/−40 °C/0.9 V with PC2 +30°: 0 wrong; with the clocks 90° apa
 V: 0 wrong (0.862 V). The energy per cycle rises by about a quarter (tt/27 °C/1.2 V, 32 patterns: 588 fJ against
 441 fJ for the 1.0 µm tile's 512).
 
-SKY130_PLACEHOLDER
+sky130, the same mechanism at ss/−40 °C/1.4 V on its extracted tile (Magic extresist), every gate at the given size,
+8 offsets × 8 flipping patterns (`python benchmarks/s2_sizing.py --kit sky130 --wn WN --wp WP --patterns 8 --order
+flipping`, tree of commit 8c2b9e2): 0.84 / 0.84 µm (the cell default, drawn until 2026-12-17) 2 to 4 wrong at every
+offset (the sign-off's run above); 2.52 / 0.84, 3.36 / 0.84 and 3.36 / 0.42 µm 0 wrong at every offset (worst
+margins 1.341, 1.340 and 1.338 V), with mean energies per cycle of 1663, 1703 and 1548 fJ. The sky130 adder is
+drawn at wn/wp 3.36/0.42 µm since (`adder4.BLOCK_SIZES`). The sign-off of both tiles as drawn now is in
+docs/signoff.md: every S1 and S2 point passes; energy per cycle on its S1 runs (16 patterns) sky130 1360 fJ at tt/27 °C/1.8 V
+(965.6 fJ for the 0.84 µm tile), 1557 fJ at ss/−40 °C/1.4 V (1734 fJ); SG13G2 579.3 fJ at tt/27 °C/1.2 V (410 fJ), 773.2 fJ
+at ss/−40 °C/0.9 V (708.9 fJ).
 
 ## S1 on the extracted SG13G2 adder at wn 1.0 µm (all 512 patterns, 2026-12-16; the tile drawn until 2026-12-17)
 

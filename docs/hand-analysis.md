@@ -83,7 +83,12 @@ ss, sf, fs × −40/125 °C; at sf −40 °C still correct at 1.2 V (full swing)
 swing). Margin ≈ 0.2 V on both kits for a buffer; the adder's series stacks eat part of it — the
 bench (issue 5) at ss/ff, −40/27/125 °C is the test.
 
-## S2 — correct with one phase off by up to ±30°: **met on 1 pattern per clock and sign at tt at the sign-off; the row's pattern set and corners not run there (unmet list, rows S2 and corners)**
+## S2 — correct with one phase off by up to ±30°: **judged at tt/27 °C, ss/−40 °C (low supply end) and ff/125 °C (high end) on 8 patterns per clock and offset; the row's 64-pattern set not run at the sign-off (unmet list, row S2)**
+
+Until 2026-12-17 the row was judged at tt only, on 1 pattern, and passed there while both extracted tiles failed it at
+ss/−40 °C at the low end: the gate on the moved clock kept the previous pattern's value. The NMOS trees were widened
+until the extracted tiles pass (SG13G2 wn 4.0 µm, sky130 3.36 µm, PMOS at 0.5 / 0.42 µm; docs/adder4.md, "S2 at the
+slow cold corner").
 
 Thesis §4.2.1: the ECRL adder's outputs stay correct from 40° to 140° at 10,
 13.56, 50, 100 MHz; power of the next clock rises steeply beyond 120° (Table 4.5:

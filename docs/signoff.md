@@ -1,19 +1,20 @@
 # Sign-off tables (make signoff KIT=both, profile short)
 
-Run on 2026-12-17 with issue 32 (S3 and S4 judged as the specification writes them, S3P beside S3, the LVS port
-order, the complete DRC of `make pcgen-layout`): `taskset -c 0-7 make signoff KIT=both`, 8 workers, simulated at
-commit 674eb15 in 1276 s wall; the tables below are that run's figures, printed again by the same command at
-c6c0429 (every step and bench reused: the package's source is the same, only spec/unmet.json changed). The
-figure files record the commit they were printed at (`run` in docs/figures/signoff-<kit>.json).
-**Sign-off PASS with 6 unmet rows per kit**: S3 and S4 miss at every judged point and are listed in
-spec/unmet.json with their values and analysis (docs/unmet.md, "S3 as written", "S4 as written").
+Run on 2026-12-17 with issue 38 (row S2 judged at tt/27 °C, ss/−40 °C at the low supply end and ff/125 °C at the
+high end on 8 patterns of the flipping order per clock and offset, tt at the low end as information; the adders
+drawn at the sizes that pass it, SG13G2 wn/wp 4.0/0.5 µm, sky130 3.36/0.42 µm): `make signoff KIT=both`, 8 workers
+on 8 cores, at commit 6a71be2 with the documentation changes of the same issue not yet committed (the figure files
+record that as `6a71be2+changes`), 1742 s wall. The tables below are that run's figures and stamps, judged again with
+spec/unmet.json as updated from it (the S3 and S4 values moved with the adder's new sizes) by the flow's own
+`verdict_table`. **Sign-off PASS with 6 unmet rows per kit**: S3 and S4 miss at every judged point and are listed in
+spec/unmet.json with their values and analysis (docs/unmet.md, "S3 as written", "S4 as written"); every S2 point
+passes.
 
-Against the previous sign-off (this file at 1581591): S3 is now the row as written at 13.56 MHz, measured on the
-sinusoidal extraction run its R and C come from (the former 30 MHz two-term model is the added row S3P, same
-figures as before: sky130 −0.004872, SG13G2 −0.007608 at tt); S4 is the closed loop's running frequency against
-1/(2π√(L·C_tank)) with C_tank by AC on the loop's netlists, at tt on the S5 loop and at ss/ff on one loop run of
-the design as built (docs/pcgen.md, "Row S4 as written"; the former small-signal AC figure, +0.016, is a design
-note there). The other judged figures are unchanged (S5 sky130 0.5163, SG13G2 0.5350; S6 1.489° / 2.008°).
+Against the previous sign-off (this file at 674eb15, the adders at SG13G2 1.0/0.2 µm and sky130 0.84/0.84 µm): S2
+was judged at tt only on 1 pattern; at ss/−40 °C/low supply both old tiles fail it (docs/adder4.md, "S2 at the slow
+cold corner"). S5 on the closed loop: sky130 0.6098 (was 0.5163), SG13G2 0.5913 (was 0.5350); S1 and S2 pass at every
+point; energy per cycle at tt, high end (S1 run, 16 patterns): sky130 1360 fJ (was 965.6), SG13G2 579.3 fJ (was
+410).
 
 How to read a row: measured value, the specification's limit, margin, verdict. PASS / FAIL / MISSING / BAD as
 odp.spec gives them; UNMET is a miss listed in spec/unmet.json with its value; STALE a listed figure that passes.
@@ -47,7 +48,7 @@ tests/test_planted_faults.py (h).
 row         condition                                                                                                     measured                                       limit                                  margin   verdict
 DRC adder4  magic drc(full) + klayout sky130A_mr.drc + magic antennacheck (flattened) + klayout met_min_ca_density.lydrc  0 errors (0 antenna, 0 density)                0 errors (full deck)                   -        PASS
 LVS adder4  magic+netgen                                                                                                  match, pins ok, ports in order, 0 size errors  match with pins, port order and sizes  -        PASS
-PEX adder4  magic extresist                                                                                               43065 R, 27383 C                               R+C netlist                            -        PASS
+PEX adder4  magic extresist                                                                                               46705 R, 29535 C                               R+C netlist                            -        PASS
 DRC pcgen   magic drc(full) + klayout sky130A_mr.drc + magic antennacheck (flattened) + klayout met_min_ca_density.lydrc  0 errors (0 antenna, 0 density)                0 errors (full deck)                   -        PASS
 LVS pcgen   magic+netgen                                                                                                  match, pins ok, ports in order, 0 size errors  match with pins, port order and sizes  -        PASS
 PEX pcgen   magic extresist                                                                                               15257 R, 9552 C                                R+C netlist                            -        PASS
@@ -63,65 +64,113 @@ S2          clock=pc3,phase_offset_deg=-30,corner=tt,temp_c=27,supply_v=1.8     
 S2          clock=pc3,phase_offset_deg=30,corner=tt,temp_c=27,supply_v=1.8                                                0                                              <=0 count                              0        PASS
 S2          clock=pc4,phase_offset_deg=-30,corner=tt,temp_c=27,supply_v=1.8                                               0                                              <=0 count                              0        PASS
 S2          clock=pc4,phase_offset_deg=30,corner=tt,temp_c=27,supply_v=1.8                                                0                                              <=0 count                              0        PASS
-S3          f_hz=13560000.0,waveform=sine,corner=tt,temp_c=27,supply_v=1.8                                                -0.4371                                        |x|<=0.3 ratio                         -0.1371  UNMET (listed: none filed yet)
-S3          f_hz=13560000.0,waveform=sine,corner=ss,temp_c=-40,supply_v=1.4                                               -0.5565                                        |x|<=0.3 ratio                         -0.2565  UNMET (listed: none filed yet)
-S3          f_hz=13560000.0,waveform=sine,corner=ff,temp_c=125,supply_v=1.8                                               -0.4348                                        |x|<=0.3 ratio                         -0.1348  UNMET (listed: none filed yet)
-S3P         f_hz=30000000.0,waveform=sine,corner=tt,temp_c=27,supply_v=1.8                                                -0.004872                                      |x|<=0.3 ratio                         0.2951   PASS
-S3P         f_hz=30000000.0,waveform=sine,corner=ss,temp_c=-40,supply_v=1.4                                               -0.08857                                       (info; tt limit |x|<=0.3 ratio)        -        INFO
-S3P         f_hz=30000000.0,waveform=sine,corner=ff,temp_c=125,supply_v=1.8                                               -0.005643                                      (info; tt limit |x|<=0.3 ratio)        -        INFO
-S4          corner=tt,temp_c=27,supply_v=1.8                                                                              -0.2831                                        |x|<=0.05 ratio                        -0.2331  UNMET (listed: issue 20)
-S4          corner=ss,temp_c=-40,supply_v=1.8                                                                             -0.2521                                        |x|<=0.05 ratio                        -0.2021  UNMET (listed: issue 20)
-S4          corner=ff,temp_c=125,supply_v=1.8                                                                             -0.2499                                        |x|<=0.05 ratio                        -0.1999  UNMET (listed: issue 20)
-S4          corner=ss,temp_c=-40,supply_v=1.6                                                                             -0.2523                                        (info; tt limit |x|<=0.05 ratio)       -        INFO
-S4          corner=ff,temp_c=125,supply_v=1.95                                                                            -0.25                                          (info; tt limit |x|<=0.05 ratio)       -        INFO
-S5          f_hz=13560000.0,q=100,corner=tt,temp_c=27,supply_v=1.8,load=adder4                                            0.5163                                         >=0.5 ratio                            0.01626  PASS
+S2          clock=pc1,phase_offset_deg=-30,corner=ss,temp_c=-40,supply_v=1.4                                              0                                              <=0 count                              0        PASS
+S2          clock=pc1,phase_offset_deg=30,corner=ss,temp_c=-40,supply_v=1.4                                               0                                              <=0 count                              0        PASS
+S2          clock=pc2,phase_offset_deg=-30,corner=ss,temp_c=-40,supply_v=1.4                                              0                                              <=0 count                              0        PASS
+S2          clock=pc2,phase_offset_deg=30,corner=ss,temp_c=-40,supply_v=1.4                                               0                                              <=0 count                              0        PASS
+S2          clock=pc3,phase_offset_deg=-30,corner=ss,temp_c=-40,supply_v=1.4                                              0                                              <=0 count                              0        PASS
+S2          clock=pc3,phase_offset_deg=30,corner=ss,temp_c=-40,supply_v=1.4                                               0                                              <=0 count                              0        PASS
+S2          clock=pc4,phase_offset_deg=-30,corner=ss,temp_c=-40,supply_v=1.4                                              0                                              <=0 count                              0        PASS
+S2          clock=pc4,phase_offset_deg=30,corner=ss,temp_c=-40,supply_v=1.4                                               0                                              <=0 count                              0        PASS
+S2          clock=pc1,phase_offset_deg=-30,corner=ff,temp_c=125,supply_v=1.8                                              0                                              <=0 count                              0        PASS
+S2          clock=pc1,phase_offset_deg=30,corner=ff,temp_c=125,supply_v=1.8                                               0                                              <=0 count                              0        PASS
+S2          clock=pc2,phase_offset_deg=-30,corner=ff,temp_c=125,supply_v=1.8                                              0                                              <=0 count                              0        PASS
+S2          clock=pc2,phase_offset_deg=30,corner=ff,temp_c=125,supply_v=1.8                                               0                                              <=0 count                              0        PASS
+S2          clock=pc3,phase_offset_deg=-30,corner=ff,temp_c=125,supply_v=1.8                                              0                                              <=0 count                              0        PASS
+S2          clock=pc3,phase_offset_deg=30,corner=ff,temp_c=125,supply_v=1.8                                               0                                              <=0 count                              0        PASS
+S2          clock=pc4,phase_offset_deg=-30,corner=ff,temp_c=125,supply_v=1.8                                              0                                              <=0 count                              0        PASS
+S2          clock=pc4,phase_offset_deg=30,corner=ff,temp_c=125,supply_v=1.8                                               0                                              <=0 count                              0        PASS
+S2          clock=pc1,phase_offset_deg=-30,corner=tt,temp_c=27,supply_v=1.4                                               0                                              (info; tt limit <=0 count)             -        INFO
+S2          clock=pc1,phase_offset_deg=30,corner=tt,temp_c=27,supply_v=1.4                                                0                                              (info; tt limit <=0 count)             -        INFO
+S2          clock=pc2,phase_offset_deg=-30,corner=tt,temp_c=27,supply_v=1.4                                               0                                              (info; tt limit <=0 count)             -        INFO
+S2          clock=pc2,phase_offset_deg=30,corner=tt,temp_c=27,supply_v=1.4                                                0                                              (info; tt limit <=0 count)             -        INFO
+S2          clock=pc3,phase_offset_deg=-30,corner=tt,temp_c=27,supply_v=1.4                                               0                                              (info; tt limit <=0 count)             -        INFO
+S2          clock=pc3,phase_offset_deg=30,corner=tt,temp_c=27,supply_v=1.4                                                0                                              (info; tt limit <=0 count)             -        INFO
+S2          clock=pc4,phase_offset_deg=-30,corner=tt,temp_c=27,supply_v=1.4                                               0                                              (info; tt limit <=0 count)             -        INFO
+S2          clock=pc4,phase_offset_deg=30,corner=tt,temp_c=27,supply_v=1.4                                                0                                              (info; tt limit <=0 count)             -        INFO
+S3          f_hz=13560000.0,waveform=sine,corner=tt,temp_c=27,supply_v=1.8                                                -0.4465                                        |x|<=0.3 ratio                         -0.1465  UNMET (listed: none filed yet)
+S3          f_hz=13560000.0,waveform=sine,corner=ss,temp_c=-40,supply_v=1.4                                               -0.5993                                        |x|<=0.3 ratio                         -0.2993  UNMET (listed: none filed yet)
+S3          f_hz=13560000.0,waveform=sine,corner=ff,temp_c=125,supply_v=1.8                                               -0.4118                                        |x|<=0.3 ratio                         -0.1118  UNMET (listed: none filed yet)
+S3P         f_hz=30000000.0,waveform=sine,corner=tt,temp_c=27,supply_v=1.8                                                -0.005401                                      |x|<=0.3 ratio                         0.2946   PASS
+S3P         f_hz=30000000.0,waveform=sine,corner=ss,temp_c=-40,supply_v=1.4                                               -0.03372                                       (info; tt limit |x|<=0.3 ratio)        -        INFO
+S3P         f_hz=30000000.0,waveform=sine,corner=ff,temp_c=125,supply_v=1.8                                               -0.006591                                      (info; tt limit |x|<=0.3 ratio)        -        INFO
+S4          corner=tt,temp_c=27,supply_v=1.8                                                                              -0.3131                                        |x|<=0.05 ratio                        -0.2631  UNMET (listed: issue 20)
+S4          corner=ss,temp_c=-40,supply_v=1.8                                                                             -0.2506                                        |x|<=0.05 ratio                        -0.2006  UNMET (listed: issue 20)
+S4          corner=ff,temp_c=125,supply_v=1.8                                                                             -0.2491                                        |x|<=0.05 ratio                        -0.1991  UNMET (listed: issue 20)
+S4          corner=ss,temp_c=-40,supply_v=1.6                                                                             -0.2501                                        (info; tt limit |x|<=0.05 ratio)       -        INFO
+S4          corner=ff,temp_c=125,supply_v=1.95                                                                            -0.249                                         (info; tt limit |x|<=0.05 ratio)       -        INFO
+S5          f_hz=13560000.0,q=100,corner=tt,temp_c=27,supply_v=1.8,load=adder4                                            0.6098                                         >=0.5 ratio                            0.1098   PASS
 S5          f_hz=13560000.0,q=100,corner=tt,temp_c=27,supply_v=1.8,load=rc_model                                          0.5824                                         (info; tt limit >=0.5 ratio)           -        INFO
 S5          f_hz=13560000.0,q=100,corner=ss,temp_c=-40,supply_v=1.6,load=rc_model                                         0.5815                                         (info; tt limit >=0.5 ratio)           -        INFO
 S5          f_hz=13560000.0,q=100,corner=ff,temp_c=125,supply_v=1.95,load=rc_model                                        0.5449                                         (info; tt limit >=0.5 ratio)           -        INFO
 S6          corner=tt,temp_c=27,supply_v=1.8                                                                              1.489                                          |x|<=5 deg                             3.511    PASS
 S6          corner=ss,temp_c=-40,supply_v=1.6                                                                             1.536                                          (info; tt limit |x|<=5 deg)            -        INFO
 S6          corner=ff,temp_c=125,supply_v=1.95                                                                            1.503                                          (info; tt limit |x|<=5 deg)            -        INFO
-sky130: 36 of 36 rows pass, inform or are listed unmet (6 unmet); 0 FAIL/MISSING/BAD/STALE. INFO rows: measured at an extreme corner where the spec holds the row at tt only; not judged.
+sky130: 60 of 60 rows pass, inform or are listed unmet (6 unmet); 0 FAIL/MISSING/BAD/STALE. INFO rows: measured at an extreme corner where the spec holds the row at tt only; not judged.
 ```
 
 ```
 === sign-off ihp-sg13g2 ===
-row         condition                                                               measured                                       limit                                  margin   verdict
-DRC adder4  klayout run_drc.py (full deck + antenna + density)                      0 errors (0 antenna, 0 density)                0 errors (full deck)                   -        PASS
-LVS adder4  klayout run_lvs.py (deep)                                               match, pins ok, ports in order, 0 size errors  match with pins, port order and sizes  -        PASS
-PEX adder4  klayout-pex 2.5D RC                                                     4917 R, 51467 C                                R+C netlist                            -        PASS
-DRC pcgen   klayout run_drc.py (full deck + antenna + density)                      0 errors (0 antenna, 0 density)                0 errors (full deck)                   -        PASS
-LVS pcgen   klayout run_lvs.py (deep)                                               match, pins ok, ports in order, 0 size errors  match with pins, port order and sizes  -        PASS
-PEX pcgen   klayout-pex 2.5D RC                                                     4224 R, 39451 C                                R+C netlist                            -        PASS
-S1          corner=tt,temp_c=27,supply_v=0.9                                        0                                              <=0 count                              0        PASS
-S1          corner=tt,temp_c=27,supply_v=1.2                                        0                                              <=0 count                              0        PASS
-S1          corner=ss,temp_c=-40,supply_v=0.9                                       0                                              <=0 count                              0        PASS
-S1          corner=ff,temp_c=125,supply_v=1.2                                       0                                              <=0 count                              0        PASS
-S2          clock=pc1,phase_offset_deg=-30,corner=tt,temp_c=27,supply_v=1.2         0                                              <=0 count                              0        PASS
-S2          clock=pc1,phase_offset_deg=30,corner=tt,temp_c=27,supply_v=1.2          0                                              <=0 count                              0        PASS
-S2          clock=pc2,phase_offset_deg=-30,corner=tt,temp_c=27,supply_v=1.2         0                                              <=0 count                              0        PASS
-S2          clock=pc2,phase_offset_deg=30,corner=tt,temp_c=27,supply_v=1.2          0                                              <=0 count                              0        PASS
-S2          clock=pc3,phase_offset_deg=-30,corner=tt,temp_c=27,supply_v=1.2         0                                              <=0 count                              0        PASS
-S2          clock=pc3,phase_offset_deg=30,corner=tt,temp_c=27,supply_v=1.2          0                                              <=0 count                              0        PASS
-S2          clock=pc4,phase_offset_deg=-30,corner=tt,temp_c=27,supply_v=1.2         0                                              <=0 count                              0        PASS
-S2          clock=pc4,phase_offset_deg=30,corner=tt,temp_c=27,supply_v=1.2          0                                              <=0 count                              0        PASS
-S3          f_hz=13560000.0,waveform=sine,corner=tt,temp_c=27,supply_v=1.2          -0.4354                                        |x|<=0.3 ratio                         -0.1354  UNMET (listed: none filed yet)
-S3          f_hz=13560000.0,waveform=sine,corner=ss,temp_c=-40,supply_v=0.9         -0.6074                                        |x|<=0.3 ratio                         -0.3074  UNMET (listed: none filed yet)
-S3          f_hz=13560000.0,waveform=sine,corner=ff,temp_c=125,supply_v=1.2         -0.3988                                        |x|<=0.3 ratio                         -0.0988  UNMET (listed: none filed yet)
-S3P         f_hz=30000000.0,waveform=sine,corner=tt,temp_c=27,supply_v=1.2          -0.007608                                      |x|<=0.3 ratio                         0.2924   PASS
-S3P         f_hz=30000000.0,waveform=sine,corner=ss,temp_c=-40,supply_v=0.9         -0.1299                                        (info; tt limit |x|<=0.3 ratio)        -        INFO
-S3P         f_hz=30000000.0,waveform=sine,corner=ff,temp_c=125,supply_v=1.2         -0.007991                                      (info; tt limit |x|<=0.3 ratio)        -        INFO
-S4          corner=tt,temp_c=27,supply_v=1.2                                        -0.287                                         |x|<=0.05 ratio                        -0.237   UNMET (listed: issue 20)
-S4          corner=ss,temp_c=-40,supply_v=1.2                                       -0.2634                                        |x|<=0.05 ratio                        -0.2134  UNMET (listed: issue 20)
-S4          corner=ff,temp_c=125,supply_v=1.2                                       -0.2785                                        |x|<=0.05 ratio                        -0.2285  UNMET (listed: issue 20)
-S4          corner=ss,temp_c=-40,supply_v=1.08                                      -0.2635                                        (info; tt limit |x|<=0.05 ratio)       -        INFO
-S4          corner=ff,temp_c=125,supply_v=1.32                                      -0.2785                                        (info; tt limit |x|<=0.05 ratio)       -        INFO
-S5          f_hz=13560000.0,q=100,corner=tt,temp_c=27,supply_v=1.2,load=adder4      0.535                                          >=0.5 ratio                            0.035    PASS
-S5          f_hz=13560000.0,q=100,corner=tt,temp_c=27,supply_v=1.2,load=rc_model    0.6306                                         (info; tt limit >=0.5 ratio)           -        INFO
-S5          f_hz=13560000.0,q=100,corner=ss,temp_c=-40,supply_v=1.08,load=rc_model  0.6082                                         (info; tt limit >=0.5 ratio)           -        INFO
-S5          f_hz=13560000.0,q=100,corner=ff,temp_c=125,supply_v=1.32,load=rc_model  0.6195                                         (info; tt limit >=0.5 ratio)           -        INFO
-S6          corner=tt,temp_c=27,supply_v=1.2                                        2.008                                          |x|<=5 deg                             2.992    PASS
-S6          corner=ss,temp_c=-40,supply_v=1.08                                      2.128                                          (info; tt limit |x|<=5 deg)            -        INFO
-S6          corner=ff,temp_c=125,supply_v=1.32                                      1.981                                          (info; tt limit |x|<=5 deg)            -        INFO
-ihp-sg13g2: 36 of 36 rows pass, inform or are listed unmet (6 unmet); 0 FAIL/MISSING/BAD/STALE. INFO rows: measured at an extreme corner where the spec holds the row at tt only; not judged.
+row         condition                                                               measured                                       limit                                  margin    verdict
+DRC adder4  klayout run_drc.py (full deck + antenna + density)                      0 errors (0 antenna, 0 density)                0 errors (full deck)                   -         PASS
+LVS adder4  klayout run_lvs.py (deep)                                               match, pins ok, ports in order, 0 size errors  match with pins, port order and sizes  -         PASS
+PEX adder4  klayout-pex 2.5D RC                                                     8292 R, 64825 C                                R+C netlist                            -         PASS
+DRC pcgen   klayout run_drc.py (full deck + antenna + density)                      0 errors (0 antenna, 0 density)                0 errors (full deck)                   -         PASS
+LVS pcgen   klayout run_lvs.py (deep)                                               match, pins ok, ports in order, 0 size errors  match with pins, port order and sizes  -         PASS
+PEX pcgen   klayout-pex 2.5D RC                                                     4224 R, 39451 C                                R+C netlist                            -         PASS
+S1          corner=tt,temp_c=27,supply_v=0.9                                        0                                              <=0 count                              0         PASS
+S1          corner=tt,temp_c=27,supply_v=1.2                                        0                                              <=0 count                              0         PASS
+S1          corner=ss,temp_c=-40,supply_v=0.9                                       0                                              <=0 count                              0         PASS
+S1          corner=ff,temp_c=125,supply_v=1.2                                       0                                              <=0 count                              0         PASS
+S2          clock=pc1,phase_offset_deg=-30,corner=tt,temp_c=27,supply_v=1.2         0                                              <=0 count                              0         PASS
+S2          clock=pc1,phase_offset_deg=30,corner=tt,temp_c=27,supply_v=1.2          0                                              <=0 count                              0         PASS
+S2          clock=pc2,phase_offset_deg=-30,corner=tt,temp_c=27,supply_v=1.2         0                                              <=0 count                              0         PASS
+S2          clock=pc2,phase_offset_deg=30,corner=tt,temp_c=27,supply_v=1.2          0                                              <=0 count                              0         PASS
+S2          clock=pc3,phase_offset_deg=-30,corner=tt,temp_c=27,supply_v=1.2         0                                              <=0 count                              0         PASS
+S2          clock=pc3,phase_offset_deg=30,corner=tt,temp_c=27,supply_v=1.2          0                                              <=0 count                              0         PASS
+S2          clock=pc4,phase_offset_deg=-30,corner=tt,temp_c=27,supply_v=1.2         0                                              <=0 count                              0         PASS
+S2          clock=pc4,phase_offset_deg=30,corner=tt,temp_c=27,supply_v=1.2          0                                              <=0 count                              0         PASS
+S2          clock=pc1,phase_offset_deg=-30,corner=ss,temp_c=-40,supply_v=0.9        0                                              <=0 count                              0         PASS
+S2          clock=pc1,phase_offset_deg=30,corner=ss,temp_c=-40,supply_v=0.9         0                                              <=0 count                              0         PASS
+S2          clock=pc2,phase_offset_deg=-30,corner=ss,temp_c=-40,supply_v=0.9        0                                              <=0 count                              0         PASS
+S2          clock=pc2,phase_offset_deg=30,corner=ss,temp_c=-40,supply_v=0.9         0                                              <=0 count                              0         PASS
+S2          clock=pc3,phase_offset_deg=-30,corner=ss,temp_c=-40,supply_v=0.9        0                                              <=0 count                              0         PASS
+S2          clock=pc3,phase_offset_deg=30,corner=ss,temp_c=-40,supply_v=0.9         0                                              <=0 count                              0         PASS
+S2          clock=pc4,phase_offset_deg=-30,corner=ss,temp_c=-40,supply_v=0.9        0                                              <=0 count                              0         PASS
+S2          clock=pc4,phase_offset_deg=30,corner=ss,temp_c=-40,supply_v=0.9         0                                              <=0 count                              0         PASS
+S2          clock=pc1,phase_offset_deg=-30,corner=ff,temp_c=125,supply_v=1.2        0                                              <=0 count                              0         PASS
+S2          clock=pc1,phase_offset_deg=30,corner=ff,temp_c=125,supply_v=1.2         0                                              <=0 count                              0         PASS
+S2          clock=pc2,phase_offset_deg=-30,corner=ff,temp_c=125,supply_v=1.2        0                                              <=0 count                              0         PASS
+S2          clock=pc2,phase_offset_deg=30,corner=ff,temp_c=125,supply_v=1.2         0                                              <=0 count                              0         PASS
+S2          clock=pc3,phase_offset_deg=-30,corner=ff,temp_c=125,supply_v=1.2        0                                              <=0 count                              0         PASS
+S2          clock=pc3,phase_offset_deg=30,corner=ff,temp_c=125,supply_v=1.2         0                                              <=0 count                              0         PASS
+S2          clock=pc4,phase_offset_deg=-30,corner=ff,temp_c=125,supply_v=1.2        0                                              <=0 count                              0         PASS
+S2          clock=pc4,phase_offset_deg=30,corner=ff,temp_c=125,supply_v=1.2         0                                              <=0 count                              0         PASS
+S2          clock=pc1,phase_offset_deg=-30,corner=tt,temp_c=27,supply_v=0.9         0                                              (info; tt limit <=0 count)             -         INFO
+S2          clock=pc1,phase_offset_deg=30,corner=tt,temp_c=27,supply_v=0.9          0                                              (info; tt limit <=0 count)             -         INFO
+S2          clock=pc2,phase_offset_deg=-30,corner=tt,temp_c=27,supply_v=0.9         0                                              (info; tt limit <=0 count)             -         INFO
+S2          clock=pc2,phase_offset_deg=30,corner=tt,temp_c=27,supply_v=0.9          0                                              (info; tt limit <=0 count)             -         INFO
+S2          clock=pc3,phase_offset_deg=-30,corner=tt,temp_c=27,supply_v=0.9         0                                              (info; tt limit <=0 count)             -         INFO
+S2          clock=pc3,phase_offset_deg=30,corner=tt,temp_c=27,supply_v=0.9          0                                              (info; tt limit <=0 count)             -         INFO
+S2          clock=pc4,phase_offset_deg=-30,corner=tt,temp_c=27,supply_v=0.9         0                                              (info; tt limit <=0 count)             -         INFO
+S2          clock=pc4,phase_offset_deg=30,corner=tt,temp_c=27,supply_v=0.9          0                                              (info; tt limit <=0 count)             -         INFO
+S3          f_hz=13560000.0,waveform=sine,corner=tt,temp_c=27,supply_v=1.2          -0.421                                         |x|<=0.3 ratio                         -0.121    UNMET (listed: none filed yet)
+S3          f_hz=13560000.0,waveform=sine,corner=ss,temp_c=-40,supply_v=0.9         -0.5388                                        |x|<=0.3 ratio                         -0.2388   UNMET (listed: none filed yet)
+S3          f_hz=13560000.0,waveform=sine,corner=ff,temp_c=125,supply_v=1.2         -0.3975                                        |x|<=0.3 ratio                         -0.09749  UNMET (listed: none filed yet)
+S3P         f_hz=30000000.0,waveform=sine,corner=tt,temp_c=27,supply_v=1.2          -0.008952                                      |x|<=0.3 ratio                         0.291     PASS
+S3P         f_hz=30000000.0,waveform=sine,corner=ss,temp_c=-40,supply_v=0.9         -0.03848                                       (info; tt limit |x|<=0.3 ratio)        -         INFO
+S3P         f_hz=30000000.0,waveform=sine,corner=ff,temp_c=125,supply_v=1.2         -0.001705                                      (info; tt limit |x|<=0.3 ratio)        -         INFO
+S4          corner=tt,temp_c=27,supply_v=1.2                                        -0.335                                         |x|<=0.05 ratio                        -0.285    UNMET (listed: issue 20)
+S4          corner=ss,temp_c=-40,supply_v=1.2                                       -0.2581                                        |x|<=0.05 ratio                        -0.2081   UNMET (listed: issue 20)
+S4          corner=ff,temp_c=125,supply_v=1.2                                       -0.2726                                        |x|<=0.05 ratio                        -0.2226   UNMET (listed: issue 20)
+S4          corner=ss,temp_c=-40,supply_v=1.08                                      -0.2576                                        (info; tt limit |x|<=0.05 ratio)       -         INFO
+S4          corner=ff,temp_c=125,supply_v=1.32                                      -0.2723                                        (info; tt limit |x|<=0.05 ratio)       -         INFO
+S5          f_hz=13560000.0,q=100,corner=tt,temp_c=27,supply_v=1.2,load=adder4      0.5913                                         >=0.5 ratio                            0.09127   PASS
+S5          f_hz=13560000.0,q=100,corner=tt,temp_c=27,supply_v=1.2,load=rc_model    0.6306                                         (info; tt limit >=0.5 ratio)           -         INFO
+S5          f_hz=13560000.0,q=100,corner=ss,temp_c=-40,supply_v=1.08,load=rc_model  0.6082                                         (info; tt limit >=0.5 ratio)           -         INFO
+S5          f_hz=13560000.0,q=100,corner=ff,temp_c=125,supply_v=1.32,load=rc_model  0.6195                                         (info; tt limit >=0.5 ratio)           -         INFO
+S6          corner=tt,temp_c=27,supply_v=1.2                                        2.008                                          |x|<=5 deg                             2.992     PASS
+S6          corner=ss,temp_c=-40,supply_v=1.08                                      2.128                                          (info; tt limit |x|<=5 deg)            -         INFO
+S6          corner=ff,temp_c=125,supply_v=1.32                                      1.981                                          (info; tt limit |x|<=5 deg)            -         INFO
+ihp-sg13g2: 60 of 60 rows pass, inform or are listed unmet (6 unmet); 0 FAIL/MISSING/BAD/STALE. INFO rows: measured at an extreme corner where the spec holds the row at tt only; not judged.
 ```
