@@ -125,3 +125,33 @@ def test_cli_writes_gds_and_spice(tmp_path):
     assert rc == 0
     assert (tmp_path / "p8.gds").stat().st_size > 0
     assert ".subckt p8 DA DB GA GB S B" in (tmp_path / "p8.spice").read_text()
+
+
+@pytest.mark.parametrize("kit,w,l", [("ihp-sg13g2", 5, 5), ("ihp-sg13g2", 6, 6), ("ihp-sg13g2", 10, 5.96),
+                                     ("sky130", 5, 4.0), ("sky130", 2, 1.5)])
+def test_cap_array_bound_is_the_real_one(kit, w, l):
+    """A refused unit length names its bound ("allowed: >= X µm"): at X the array is drawn, one grid step below X it
+    is refused with the same bound (the bound is the least length, not a step above the one given)."""
+    from odp.errors import OdpInputError
+    k = odp.kit(kit)
+    with pytest.raises(OdpInputError) as e:
+        P.cap_array(k, w, l, 2, 2)
+    x = float(re.search(r"allowed: >= ([\d.]+) µm", str(e.value)).group(1))
+    assert x > l
+    P.cap_array(k, w, x, 2, 2)                                    # at the bound: drawn
+    below = round(x - k.grid_um, 6)
+    with pytest.raises(OdpInputError) as e2:
+        P.cap_array(k, w, below, 2, 2)
+    assert f">= {x:g} µm" in str(e2.value)
+
+
+def test_readme_examples_run(tmp_path):
+    """Each `odp ...` example of the README's "Use" section runs as written (exit 0), into a folder of the test's."""
+    import shlex
+    readme = (Path(__file__).resolve().parents[1] / "README.md").read_text()
+    lines = [x.split("#")[0].strip() for x in readme.splitlines() if re.match(r"^\s*\.venv/bin/odp ", x)]
+    assert len(lines) >= 4, lines
+    for i, line in enumerate(lines):
+        args = shlex.split(line)[1:]
+        assert cli_main(args + ["--out", str(tmp_path / str(i))]) == 0, line
+

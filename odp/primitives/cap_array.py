@@ -17,6 +17,43 @@ from odp.kit.base import Kit
 from odp.primitives.circuit import Circuit
 
 PLACEMENTS = ("centroid", "interdigitated")
+EPS_UM = 1e-6           # lengths compared in µm after the database grid: equal within a nanometre is equal
+
+
+def plate_height(k: Kit, w_um: float, l_um: float) -> float | None:
+    """Height of the unit's top-plate port at w x l as the kit's device draws it (SG13G2's PCell draws TopMetal1 in
+    steps of its via pitch, not at l), or None where the device refuses that size."""
+    try:
+        return _pb(k.devices.mim(k, w_um, l_um).ports["top"][0]).height()
+    except OdpInputError:
+        return None
+
+
+def least_l(k: Kit, w_um: float, l_um: float, need_um: float) -> float:
+    """The least unit length (on the kit's grid) at width w whose top plate is at least need_um tall. The plate does
+    not shrink as l grows, so every length from the one returned up is accepted; l_um (refused) is below it.
+    Raises OdpInputError when no length the device accepts is long enough."""
+    g = k.grid_um
+    lo = round(l_um / g)                         # refused
+    step, hi = 1, None
+    while hi is None:                           # grow the step until a length is tall enough
+        n = lo + step
+        h = plate_height(k, w_um, n * g)
+        if h is None:
+            raise OdpInputError("l", l_um, f"a length whose top plate is {need_um:g} µm tall; none at w = {w_um:g} "
+                                           f"µm on {k.name} up to {n * g:g} µm")
+        if h >= need_um - EPS_UM:
+            hi = n
+        else:
+            lo, step = n, step * 2
+    while hi - lo > 1:                           # then halve: lo refused, hi accepted
+        mid = (lo + hi) // 2
+        h = plate_height(k, w_um, mid * g)
+        if h is not None and h >= need_um - EPS_UM:
+            hi = mid
+        else:
+            lo = mid
+    return round(hi * g, 6)
 
 
 def assignment(rows: int, cols: int, placement: str) -> list[str]:
@@ -49,9 +86,11 @@ def cap_array(k: Kit, w_um: float, l_um: float, rows: int, cols: int, placement:
     top_box, bot_box = _pb(unit.ports["top"][0]), _pb(unit.ports["bot"][0])
     lw = k.snap_up(max(k.rule(f"{above}.width"), _via_need(k, t_layer, above)))
     ls = k.rule(f"{above}.space")
-    if top_box.height() < 2 * lw + ls:
-        raise OdpInputError("l", l_um, f">= {k.snap_up(2 * lw + ls - (top_box.height() - l_um)):g} µm on {k.name} "
-                            f"(two {above} lines of {lw:g} µm at {ls:g} µm spacing must land on each unit's top plate)")
+    need = 2 * lw + ls
+    if top_box.height() < need - EPS_UM:
+        raise OdpInputError("l", l_um, f">= {least_l(k, w_um, l_um, need):g} µm on {k.name} (two {above} lines of "
+                            f"{lw:g} µm at {ls:g} µm spacing must land on each unit's top plate, "
+                            f"{top_box.height():g} µm tall at l = {l_um:g})")
     # neighbours' bottom metal must stay clear of each cap plate (sky130 capm.2b / capm.11), plates apart (MIM.b)
     gap = k.snap_up(max([k.rule(f"{b_layer}.space"), k.rule(f"{t_layer}.space")]
                         + [k.rule(r) for r in ("mim.space", "mim.bot_space") if r in k.rules]))

@@ -97,9 +97,15 @@ plots) and `pillow` (PNG writer) are Python dependencies of the package; Icarus 
 ```sh
 .venv/bin/odp pair --kit sky130 --w 4 --l 0.15 --nf 8 --pattern ABBA --dummies 2 --ring p --check
 .venv/bin/odp mirror --kit ihp-sg13g2 --w 2 --l 0.5 --nf 2 --ratio 4 --ring n
-.venv/bin/odp caparray --kit sg13g2 --w 5 --l 5 --rows 4 --cols 4 --placement centroid
+.venv/bin/odp caparray --kit sg13g2 --w 5 --l 6.2 --rows 4 --cols 4 --placement centroid
 .venv/bin/odp ring --kit sky130 --type p --w 10 --h 6
 ```
+
+A cap array's units carry two lines each on the metal above the top plate (the A and the B line of their row), so a
+unit must be long enough for both: on SG13G2 two TopMetal2 lines of 2 µm at 2 µm spacing need 6 µm of TopMetal1,
+which the kit's `cmim` PCell draws in steps of its via pitch, 5.04 µm tall up to l = 6.17 µm and 6.3 µm from
+6.18 µm; so 5 µm units cannot be drawn there and `odp caparray` refuses l below 6.18 µm on SG13G2 (4.8 µm on sky130,
+where two met5 lines of 1.6 µm at 1.6 µm need 4.8 µm of met4 plate), naming that bound.
 
 ```python
 import odp
