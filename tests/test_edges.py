@@ -114,12 +114,18 @@ def test_ngspice_words_that_start_like_inf_are_not_errors():
 # --- a check that cannot run fails (issue 33, part): garbled, truncated or foreign reports ----------------------
 def test_magic_drc_report_is_read_only_when_complete():
     from odp.signoff.sky130 import magic_drc_counts
-    ok = "ERR Metal1 spacing < 0.14um (met1.2)\nERR Metal1 spacing < 0.14um (met1.2)\nERR Poly width (poly.1a)\nDONE 3\n"
+    st = "STYLE drc(full)\n"
+    ok = st + "ERR Metal1 spacing < 0.14um (met1.2)\nERR Metal1 spacing < 0.14um (met1.2)\nERR Poly width (poly.1a)\nDONE 3\n"
     assert magic_drc_counts(ok) == {"met1.2": 2, "poly.1a": 1}
-    assert magic_drc_counts("DONE 0\n") == {}
-    for bad, why in [("", "did not finish"), ("ERR x (a.1)\n", "did not finish"),           # missing / truncated
-                     ("ERR x (a.1)\nDONE 2\n", "DONE 2 but 1"), ("ERR x (a.1)\nDONE 0\n", "DONE 0 but 1"),
-                     ("Error: x (a.1)\nDONE 1\n", "unparsed line"), ("DONE 0\nERR x (a.1)\n", "did not finish")]:
+    assert magic_drc_counts(st + "DONE 0\n") == {}
+    for bad, why in [("", "did not finish"), (st + "ERR x (a.1)\n", "did not finish"),        # missing / truncated
+                     (st + "ERR x (a.1)\nDONE 2\n", "DONE 2 but 1"), (st + "ERR x (a.1)\nDONE 0\n", "DONE 0 but 1"),
+                     (st + "Error: x (a.1)\nDONE 1\n", "unparsed line"), (st + "DONE 0\nERR x (a.1)\n", "did not finish"),
+                     # the style Magic reports it ran: the complete one only (issue 40)
+                     ("STYLE drc(fast)\nDONE 0\n", "ran style 'drc\\(fast\\)'"),
+                     ("STYLE drc(routing)\nDONE 0\n", "ran style 'drc\\(routing\\)'"),
+                     ("DONE 0\n", "not reported"), ("ERR x (a.1)\nDONE 1\n", "not reported"),
+                     ("STYLE drc(full) \nDONE 0\n", "ran style"), ("STYLE\nDONE 0\n", "not reported")]:
         with pytest.raises(RuntimeError, match=why):
             magic_drc_counts(bad)
 

@@ -72,6 +72,60 @@ def test_drc_sees_met1_spacing(k):
     assert not res["magic drc(full)"].clean and not res["klayout sky130A_mr.drc"].clean
 
 
+# ---- the complete Magic style (issue 40): rules only drc(full) checks are seen, and a fast style is not a pass ----
+def _full_only_layout(k, tmp_path):
+    """A planted layout breaking two rules of the kit's Magic tech file that only its drc(full) style checks: an N+
+    diffusion 40 x 40 µm with no P-tap anywhere (LU.2: N-diff to P-tap < 15 µm) and an n-well 10 x 10 µm with no
+    tap (nwell.4). Drawn here from the kit object's layers."""
+    ly = k.new_layout()
+    top = ly.create_cell("planted_full_rules")
+    top.shapes(k.layer(ly, "diff")).insert(kdb.DBox(0, 0, 40, 40))
+    top.shapes(k.layer(ly, "nsd")).insert(kdb.DBox(-0.2, -0.2, 40.2, 40.2))
+    top.shapes(k.layer(ly, "nwell")).insert(kdb.DBox(60, 0, 70, 10))
+    gds = tmp_path / "planted_full_rules.gds"
+    ly.write(str(gds))
+    return gds, top.name
+
+
+def full_rules_seen(k, gds, cell, outdir) -> dict:
+    """Errors of the sign-off's Magic deck on the planted layout for the two full-style rules."""
+    res = {r.deck: r for r in k.signoff.drc(gds, cell, outdir)}
+    magic = res["magic drc(full)"].errors_by_rule
+    return {r: magic.get(r, 0) for r in ("LU.2", "nwell.4")}
+
+
+def test_magic_full_style_rules_are_seen(k, tmp_path):
+    gds, cell = _full_only_layout(k, tmp_path)
+    seen = full_rules_seen(k, gds, cell, tmp_path / "drc")
+    assert seen["LU.2"] >= 1 and seen["nwell.4"] >= 1, seen
+
+
+def test_magic_fast_style_is_refused(k, tmp_path):
+    """Planted: the script's style line set to drc(fast). Magic's own STYLE line says so and the deck refuses the
+    run (a check that did not run the complete deck is never clean), on a clean cell too."""
+    import planted
+    ly, top, dev, sp = wrap_mos(k, "nmos", 1.0, 0.15, nf=2, name="fast_style")
+    gds, spf, d = write(ly, top, sp, "fault_fast_style")
+    tree = planted.patched_tree("magic_drc_fast_style_line", tmp_path / "src")
+    with planted.patched_odp(tree) as bug:
+        kb = bug.kit("sky130")
+        with pytest.raises(RuntimeError, match=r"ran style 'drc\(fast\)'"):
+            kb.signoff.drc(gds, top.name, d / "bug")
+
+
+def test_magic_fast_style_misses_the_full_rules(k, tmp_path):
+    """Planted: the style constant itself set to drc(fast) (script and report agree): then the planted layout's LU.2
+    and nwell.4 go unseen, so test_magic_full_style_rules_are_seen fails in CI on such a change."""
+    import planted
+    gds, cell = _full_only_layout(k, tmp_path)
+    tree = planted.patched_tree("magic_drc_fast_style", tmp_path / "src")
+    with planted.patched_odp(tree) as bug:
+        kb = bug.kit("sky130")
+        res = {r.deck: r for r in kb.signoff.drc(gds, cell, tmp_path / "bug")}
+    magic = next(r for name, r in res.items() if name.startswith("magic drc"))
+    assert magic.errors_by_rule.get("LU.2", 0) == 0 and magic.errors_by_rule.get("nwell.4", 0) == 0, magic
+
+
 @pytest.mark.parametrize("call,param", [
     (lambda k: k.devices.mos(k, "nmos", 0.30, 0.15), "w_um"),
     (lambda k: k.devices.mos(k, "nmos", 1.0, 0.10), "l_um"),

@@ -59,19 +59,26 @@ def _check_cell(gds: Path, cell: str) -> None:
 
 
 # ------------------------------------------------------------------------------------------ DRC
+# The Magic DRC style of the sign-off: the kit's complete one (its tech file: `style drc variants (fast),(full),
+# (routing)`; rules under `variants (full)` are checked in this style only)
+MAGIC_DRC_STYLE = "drc(full)"
+
+
 def _magic_drc(gds: Path, cell: str, outdir: Path) -> DrcResult:
     t0 = time.perf_counter()
     run = _fresh(outdir, "magic_drc")
     rpt = run / "drc.txt"
-    # one line per error box: '<rule text>' ; a final 'DONE <n>' line proves the script ran to the end
+    # the style Magic ran, read back from Magic after the check ('STYLE <name>', first line), one line per error box
+    # ('ERR <rule text>'), a final 'DONE <n>' line proving the script ran to the end
     script = f"""
 gds read {Path(gds).resolve()}
 load {cell}
 select top cell
-drc style drc(full)
+drc style {MAGIC_DRC_STYLE}
 drc check
 drc catchup
 set f [open {rpt} w]
+puts $f "STYLE [drc list style]"
 set n 0
 foreach {{why boxes}} [drc listall why] {{
     foreach b $boxes {{ puts $f "ERR $why"; incr n }}
@@ -85,14 +92,20 @@ close $f
 
 
 def magic_drc_counts(text: str, where="Magic DRC") -> dict[str, int]:
-    """Errors per rule from our Magic DRC report: one 'ERR <why>' line per error box, then 'DONE <n>'. The run
-    counts only when the DONE line is there, is the last line, and n equals the ERR lines read; any other line is
-    unparsed and refused (a report in another format is never read as clean)."""
+    """Errors per rule from our Magic DRC report: 'STYLE <name>' (the style Magic says it checked with), one
+    'ERR <why>' line per error box, then 'DONE <n>'. The run counts only when the first line names the kit's
+    complete style (MAGIC_DRC_STYLE: the fast and routing styles leave out the rules marked `variants (full)` in
+    the kit's tech file, the latch-up rules LU.2/LU.3 and the well-tap rule nwell.4 among them), the DONE line is
+    there and last, and n equals the ERR lines read; any other line is unparsed and refused (a report in another
+    format or of another style is never read as clean)."""
     lines = [ln for ln in text.splitlines() if ln.strip()]
     if not lines or not re.fullmatch(r"DONE \d+", lines[-1]):
         raise RuntimeError(f"Magic DRC did not finish (no closing 'DONE n' line); see {where}")
+    if lines[0] != f"STYLE {MAGIC_DRC_STYLE}":
+        raise RuntimeError(f"Magic DRC ran style {lines[0][6:] if lines[0].startswith('STYLE ') else '(not reported)'!r}, "
+                           f"not {MAGIC_DRC_STYLE} (the kit's complete deck); see {where}")
     counts: dict[str, int] = {}
-    for line in lines[:-1]:
+    for line in lines[1:-1]:
         if not line.startswith("ERR "):
             raise RuntimeError(f"Magic DRC report: unparsed line {line[:80]!r}; see {where}")
         m = re.search(r"\(([^()]+)\)\s*$", line)       # the rule id Magic prints in brackets

@@ -27,7 +27,9 @@ tests/test_datasheet_current.py holds both against a fresh sign-off.
 Decks and switches (odp/signoff/sky130.py, odp/signoff/sg13g2.py; `k.signoff.drc(density=True)` on both blocks,
 odp.signoff.flow.tile_drc). The DRC row counts antenna and density errors apart; a deck that did not reach its end
 (no report, no end marker in its log) is an error, never a clean result:
-- sky130: Magic `drc(full)` style with `drc check; drc catchup` counted from `drc listall why`; KLayout
+- sky130: Magic `drc(full)` style with `drc check; drc catchup` counted from `drc listall why`, the report's first
+  line the style Magic says it ran (`drc list style`): any other style is refused, never read as clean (the fast style
+  leaves out the rules of `variants (full)`: LU.2/LU.3, nwell.4 and more); KLayout
   `sky130A_mr.drc` with `feol=1 beol=1 offgrid=1 floating_met=1`; Magic's antenna check on a flattened copy
   (`flatten`, `extract all`, `antennacheck debug; antennacheck`: each "Antenna violation detected at plane ..." is
   one error; the tech file's `antenna` rules, `model partial`); the density deck `met_min_ca_density.lydrc`
