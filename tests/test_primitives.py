@@ -62,6 +62,31 @@ def test_cap_array_clean(kit, rows, cols):
     assert_clean(k, P.cap_array(k, 8.0, 8.0, rows, cols, "centroid"))
 
 
+# Unit lengths whose plate-contact rows fall differently under the lines' via landings (sky130 Magic drc(full):
+# "MiM cap contact width < 0.32um" at l = 5, 5.5, 6.5, 7, 7.5, 9, 11 before no plate cut was drawn under a landing);
+# both kits, every placement, a 1-row array too
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("w,l,rows,cols,placement", [(6.2, 6.2, 2, 2, "centroid"), (8.0, 7.0, 2, 2, "interdigitated"),
+                                                     (6.5, 9.0, 1, 2, "interdigitated"), (9.3, 6.5, 2, 4, "centroid")])
+def test_cap_array_clean_at_any_length(kit, w, l, rows, cols, placement):
+    k = odp.kit(kit)
+    assert_clean(k, P.cap_array(k, w, l, rows, cols, placement))
+
+
+def test_no_plate_cut_under_a_landing():
+    """sky130 (the kit names its plate cut, mim_plate_cut): no via3 under any via4 landing of the array's lines, and
+    every unit keeps plate cuts; a kit that names none (SG13G2) keeps the device's cuts as drawn."""
+    k = odp.kit("sky130")
+    c = P.cap_array(k, 5.0, 5.0, 2, 2, "centroid")
+    ly = c.cell.layout()
+    cut = kdb.Region(c.cell.begin_shapes_rec(k.layer(ly, k.extra["mim_plate_cut"])))
+    land = kdb.Region(c.cell.begin_shapes_rec(k.layer(ly, "via4"))).sized(int(0.19 / ly.dbu))
+    assert not cut.is_empty() and (cut & land).is_empty()
+    for plate in kdb.Region(c.cell.begin_shapes_rec(k.layer(ly, "mim"))).each():
+        assert not (cut & kdb.Region(plate)).is_empty()
+    assert "mim_plate_cut" not in odp.kit("ihp-sg13g2").extra
+
+
 @pytest.mark.parametrize("kit", KITS)
 @pytest.mark.parametrize("kind", ["p", "n"])
 def test_ring_clean(kit, kind):

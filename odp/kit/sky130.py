@@ -210,6 +210,13 @@ def make() -> Kit:
             "pdk_dir": str(kit_dir()),
             "layer_properties": kit_dir() / "libs.tech/klayout/tech/sky130A.lyp",   # colours for layout pictures
             "diode_lvs_units": DIODE_LVS_UNITS,
+            # The MIM top plate's contact cuts (via3 on capm): Magic reads via3 on capm as its own contact type
+            # (mimcc: each cut grown 0.06 µm, gaps up to 0.08 µm closed) and a via4 landing on the plate as a
+            # contact stacked on it, so a via4 landing that covers part of the mimcc area leaves slivers of it
+            # narrower than 0.32 µm: "MiM cap contact width < 0.32um (via3.1 + 2 * via3.4)" in drc(full), at most
+            # plate lengths (the cut rows fall differently under the landing's edges). No plate cut under a via
+            # landing on the plate (odp.primitives.cap_array); KLayout's deck has no such rule.
+            "mim_plate_cut": "via3",
         },
     )
     k.devices = devices

@@ -105,7 +105,7 @@ def cap_array(k: Kit, w_um: float, l_um: float, rows: int, cols: int, placement:
     bus_x0 = k.snap(bb.left - plate_clear - k.rule(f"{b_layer}.width") - (top_box.left - bb.left))
     bar_l = k.snap(bus_x0 - ls - lw)
     bar_r = k.snap_up((cols - 1) * px + bb.right + ls)
-    body, lines = [], []
+    body, lines, landing = [], [], []
     for r in range(rows):
         y0 = r * py
         tb = top_box.moved(0, y0)
@@ -118,7 +118,8 @@ def cap_array(k: Kit, w_um: float, l_um: float, rows: int, cols: int, placement:
             body += unit.spice_lines({"top": f"C{L}", "bot": "BOT"}, prefix=f"r{r}c{c}")
             cx = k.snap(tb.center().x + x0 - lw / 2)
             y = ya if L == "A" else yb
-            via_stack(k, top, kdb.DBox(cx, y, cx + lw, y + lw), t_layer, above)
+            landing.append(kdb.DBox(cx, y, cx + lw, y + lw))
+            via_stack(k, top, landing[-1], t_layer, above)
             xs[L].append(cx)
         top.shapes(lb).insert(kdb.DBox(bus_x0, y0 + bus_y0, (cols - 1) * px + bot_box.right, y0 + bus_y0 + bus_h))
         if xs["A"]:
@@ -127,6 +128,7 @@ def cap_array(k: Kit, w_um: float, l_um: float, rows: int, cols: int, placement:
             lines.append(kdb.DBox(min(xs["B"]), yb, bar_r + lw, yb + lw))
     for b in lines:
         top.shapes(la).insert(b)
+    plate_cut = k.extra.get("mim_plate_cut")
     ybot, ytop = top_box.bottom, (rows - 1) * py + top_box.top
     bar_a = kdb.DBox(bar_l, ybot, bar_l + lw, ytop)
     bar_b = kdb.DBox(bar_r, ybot, bar_r + lw, ytop)
@@ -135,6 +137,11 @@ def cap_array(k: Kit, w_um: float, l_um: float, rows: int, cols: int, placement:
         top.shapes(li).insert(b)
     # one flat cell: Magic forbids a plate layer partly overlapping across the hierarchy
     top.flatten(True)
+    if plate_cut:       # no plate contact cut under a line's via landing (the kit's note on mim_plate_cut)
+        landings = kdb.Region([b.to_itype(ly.dbu) for b in landing])
+        cuts = top.shapes(k.layer(ly, plate_cut))
+        for s in [s for s in cuts.each() if not (kdb.Region(s.bbox()) & landings).is_empty()]:
+            cuts.erase(s)
     ports = {"CA": [Port("CA", above, bar_a)], "CB": [Port("CB", above, bar_b)], "BOT": [Port("BOT", b_layer, bar_bot)]}
     for n, pl in ports.items():
         add_pin(k, top, n, pl[0].layer, pl[0].box)
