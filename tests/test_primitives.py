@@ -180,3 +180,36 @@ def test_readme_examples_run(tmp_path):
         args = shlex.split(line)[1:]
         assert cli_main(args + ["--out", str(tmp_path / str(i))]) == 0, line
 
+
+@pytest.mark.parametrize("ring,rule", [("p", "LU.2"), ("n", "LU.3")])
+def test_pair_beyond_the_rings_tap_reach_is_refused_at_the_real_bound(ring, rule):
+    """sky130's guard ring is a pair's only tap (LU.2 / LU.3: diffusion within 15 µm of a tap). A pair whose
+    diffusion reaches beyond that is refused naming the widest finger drawn; at that width the pair is clean on the
+    full deck and matches, one grid step wider (drawn past the refusal) Magic's drc(full) reports the rule."""
+    from odp.errors import OdpInputError
+    from odp.primitives.device_row import UnitNets, _draw_row
+    from odp.signoff.sky130 import _magic_drc
+    k = odp.kit("sky130")
+    with pytest.raises(OdpInputError) as e:
+        P.diff_pair(k, 40.0, 10.0, 2, "ABBA", 1, ring)
+    m = re.search(r"w_um: got 40.0; allowed: ([\d.]+) \.\. ([\d.]+) µm per finger", str(e.value))
+    assert m and float(m.group(1)) == k.rule("mos.w_min"), str(e.value)
+    x = float(m.group(2))
+    assert_clean(k, P.diff_pair(k, x, 10.0, 2, "ABBA", 1, ring, name=f"lu_at_{ring}"))
+    nets = {"A": UnitNets("DA", "GA", "S"), "B": UnitNets("DB", "GB", "S")}
+    past = _draw_row(k, f"lu_past_{ring}", "nmos" if ring == "p" else "pmos", round(x + k.grid_um, 6), 10.0, 1,
+                     "ABBA", nets, 1, ring, ["DA", "DB", "GA", "GB", "S", "B"])
+    out = BUILD / k.name / "tests" / past.name
+    gds, _ = past.write(out)
+    assert _magic_drc(gds, past.name, out).errors_by_rule.get(rule, 0) > 0
+    with pytest.raises(OdpInputError, match="w_um: got 60.0"):          # the mirror is the same row
+        P.current_mirror(k, 60.0, 10.0, 2, 1, 1, ring)
+
+
+def test_tap_reach_only_where_the_kit_has_the_rule():
+    from odp.primitives.device_row import beyond_tap_reach
+    k = odp.kit("ihp-sg13g2")
+    assert "latchup.tap_reach" not in k.rules
+    assert not beyond_tap_reach(k, P.diff_pair(k, 10.0, 10.0, 2, "ABBA", 1, "p"))
+    s = odp.kit("sky130")
+    assert s.rules["latchup.tap_reach"].rule_id == "LU.2/LU.3"

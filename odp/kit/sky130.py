@@ -149,6 +149,10 @@ def _rules() -> dict[str, Rule]:
         "mim.space_via3": _r("capm.5", 0.14),
         # Magic states capm.11 as 1.34 µm ('MiM cap spacing to unrelated metal3'); the KLayout deck 0.5.
         "mim.space_met3": _r("capm.11", 1.34, MG),
+        # LU.2 / LU.3: "N-diff distance to P-tap must be < 15.0um" (and P-diff to N-tap). Magic checks it by growing
+        # the tap contacts (psc / nsc) square, 17 x 0.84 + 0.635 um = 14.915 um (ptap_reach / ntap_reach, drc(full)
+        # only): diffusion outside that reach is an error. The reach is the rule as Magic draws it.
+        "latchup.tap_reach": _r("LU.2/LU.3", 14.915, MG),
         # --- antenna diode (sky130_fd_pr__diode_pw2nd_05v5) -------------------------------
         # Above this diode area the tech LEF's metal antenna limit rises from 400 to 2609
         # (ANTENNADIFFSIDEAREARATIO PWL knee (0.0225, 2609), met1..met5); Magic's antennacheck

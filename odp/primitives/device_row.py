@@ -14,6 +14,7 @@ import klayout.db as kdb
 from odp.devices.base import Port
 from odp.devices.pins import add_pin
 from odp.devices.via import via_stack
+from odp.errors import OdpInputError
 from odp.kit.base import Kit
 from odp.primitives.circuit import Circuit
 from odp.primitives.guard_ring import check_ring_kind, draw_ring
@@ -40,7 +41,47 @@ def track_width(k: Kit) -> float:
 
 def build_row(k: Kit, name: str, kind: str, w_um: float, l_um: float, nf_unit: int, letters: str,
               nets: dict[str, UnitNets], dummies: int, ring: str, pins: list[str]) -> Circuit:
-    """Place units for `letters` (e.g. 'ABBA') left to right, route them, ring them."""
+    """Place units for `letters` (e.g. 'ABBA') left to right, route them, ring them. The guard ring is the row's
+    only tap: where the kit has a latch-up reach (latchup.tap_reach: diffusion within that distance of a tap
+    contact) and some of the diffusion lies beyond it, the row is refused, naming the widest finger that is drawn
+    with the other parameters as given."""
+    c = _draw_row(k, name, kind, w_um, l_um, nf_unit, letters, nets, dummies, ring, pins)
+    if not beyond_tap_reach(k, c):
+        return c
+    g = k.grid_um
+    lo, hi = round(k.rule("mos.w_min") / g), round(w_um / g)          # lo drawn within reach (checked), hi not
+    if beyond_tap_reach(k, _draw_row(k, name, kind, lo * g, l_um, nf_unit, letters, nets, dummies, ring, pins)):
+        raise OdpInputError("l_um", l_um, f"a shorter gate: at {l_um:g} µm even the narrowest finger leaves "
+                                          f"diffusion beyond the ring's tap reach on {k.name}")
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if beyond_tap_reach(k, _draw_row(k, name, kind, mid * g, l_um, nf_unit, letters, nets, dummies, ring, pins)):
+            hi = mid
+        else:
+            lo = mid
+    reach = k.rules["latchup.tap_reach"]
+    raise OdpInputError("w_um", w_um, f"{k.rule('mos.w_min'):g} .. {round(lo * g, 6):g} µm per finger with l_um "
+                                      f"{l_um:g}, pattern {letters} of {nf_unit}-finger units and {dummies} dummy "
+                                      f"fingers at each end on {k.name} (the guard ring is the row's only tap: every "
+                                      f"diffusion within {reach.value:g} µm of its contacts, {reach.rule_id})")
+
+
+def beyond_tap_reach(k: Kit, c: Circuit) -> bool:
+    """Is any diffusion inside the row's guard ring farther from the ring's tap contacts than the kit's latch-up
+    reach (square growth of the contacts, as Magic checks LU.2/LU.3)? False where the kit has no such rule."""
+    if "latchup.tap_reach" not in k.rules:
+        return False
+    ly, top = c.cell.layout(), c.cell
+    ring = c.rings[0]
+    band = kdb.Region(ring.outer.to_itype(ly.dbu)) - kdb.Region(ring.hole.to_itype(ly.dbu))
+    cuts = kdb.Region(top.begin_shapes_rec(k.layer(ly, k.extra["tap_contact"]))) & band
+    reach = int(round(k.rule("latchup.tap_reach") / ly.dbu))
+    diff = kdb.Region(top.begin_shapes_rec(k.layer(ly, "diff"))) & kdb.Region(ring.hole.to_itype(ly.dbu))
+    return not (diff - cuts.sized(reach, reach, 2)).is_empty()
+
+
+def _draw_row(k: Kit, name: str, kind: str, w_um: float, l_um: float, nf_unit: int, letters: str,
+              nets: dict[str, UnitNets], dummies: int, ring: str, pins: list[str]) -> Circuit:
     check_ring_kind(ring)
     ly = k.new_layout()
     top = ly.create_cell(name)

@@ -107,6 +107,12 @@ which the kit's `cmim` PCell draws in steps of its via pitch, 5.04 µm tall up t
 6.18 µm; so 5 µm units cannot be drawn there and `odp caparray` refuses l below 6.18 µm on SG13G2 (4.8 µm on sky130,
 where two met5 lines of 1.6 µm at 1.6 µm need 4.8 µm of met4 plate), naming that bound.
 
+A pair's or mirror's guard ring is its only tap: no tap is drawn inside the array. On sky130, where every diffusion
+must lie within 15 µm of a tap (LU.2 / LU.3; Magic grows the tap contacts by 14.915 µm), a row that is both wider and
+taller than about 30 µm cannot be drawn clean, so `odp pair` / `odp mirror` refuse it, naming the widest finger that
+is drawn with the other parameters as given (`w 40 --l 10 --nf 2 --dummies 1`: w ≤ 25.43 µm). This is not mended:
+spec/unmet.json lists it (item `pair_taps`, case c-pair-latchup).
+
 ```python
 import odp
 from odp import primitives as P
