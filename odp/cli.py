@@ -67,6 +67,13 @@ def build(a):
 
 
 def main(argv: list[str] | None = None) -> int:
+    """The `odp` command. Bad input anywhere (the parameters, $PDK_ROOT, the kit) is one line naming the parameter and
+    what is allowed, exit 2, nothing written."""
+    from odp.errors import run_main
+    return run_main(_main, "odp", argv)
+
+
+def _main(argv: list[str] | None = None) -> int:
     a = parser().parse_args(argv)
     try:
         k, circ = build(a)

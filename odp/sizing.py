@@ -16,6 +16,8 @@ C = 1/(ω·√(|Z|² − R²)) and print the paper's form beside it (`RC.c_paper
 """
 from __future__ import annotations
 
+import sys
+
 import math
 from dataclasses import dataclass
 
@@ -295,4 +297,5 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    from odp.errors import run_main
+    sys.exit(run_main(main, "odp.sizing"))

@@ -293,8 +293,5 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except OdpInputError as e:
-        print(f"error: {e}", file=sys.stderr)
-        sys.exit(2)
+    from odp.errors import run_main
+    sys.exit(run_main(main, "odp.unmet"))

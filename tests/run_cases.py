@@ -68,7 +68,7 @@ def main(argv=None) -> int:
     names = list(argv if argv is not None else sys.argv[1:])
     cases = found()
     listed = unmet.listed_cases(unmet.load())
-    bad = 0
+    bad = ran = 0
     for name in sorted(set(listed) - set(cases)):
         print(f"FAIL {name}: named by spec/unmet.json ({'; '.join(listed[name])}) but not in {CASES.relative_to(ROOT)}")
         bad += 1
@@ -80,6 +80,7 @@ def main(argv=None) -> int:
         if names and name not in names:
             continue
         rc, out, secs = run_case(entry)
+        ran += 1
         v = verdict(rc, out, name in listed)
         print(f"case {name}: {v} (exit {rc}, {secs:.0f} s)" + (f": the miss of {'; '.join(listed[name])}"
                                                               if v == "listed miss" else ""), flush=True)
@@ -87,7 +88,7 @@ def main(argv=None) -> int:
         if v == "STALE":
             print(f"    {name} passes: remove its row from spec/unmet.json")
         bad += v in ("FAIL", "STALE")
-    print(f"cases: {len(cases)} run, {bad} failed")
+    print(f"cases: {ran} of {len(cases)} run, {bad} failed")
     return 1 if bad else 0
 
 

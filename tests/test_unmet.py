@@ -212,7 +212,7 @@ def test_missing_or_garbled_list_is_a_one_line_error(tmp_path, content):
     assert "\n" not in str(e.value) and str(e.value).startswith("unmet:")
     p = subprocess.run([sys.executable, "-m", "odp.unmet", "--unmet", str(lst)], capture_output=True, text=True,
                        cwd=ROOT)
-    assert p.returncode == 2 and p.stderr.startswith("error: unmet:") and len(p.stderr.splitlines()) == 1
+    assert p.returncode == 2 and p.stderr.startswith("odp.unmet: unmet:") and len(p.stderr.splitlines()) == 1
 
 
 def test_committed_list_refuses_a_release_today():

@@ -32,6 +32,8 @@ same max step T/100 (T/50 moved the energy by 2.5 %).
 """
 from __future__ import annotations
 
+import sys
+
 import argparse
 import json
 import math
@@ -629,4 +631,5 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    from odp.errors import run_main
+    sys.exit(run_main(main, "odp.bench.adder_bench"))

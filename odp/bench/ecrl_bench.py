@@ -487,4 +487,5 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    from odp.errors import run_main
+    sys.exit(run_main(main, "odp.bench.ecrl_bench"))

@@ -14,6 +14,8 @@ sheet resistance (mΩ/sq, Magic extraction tech).
 """
 from __future__ import annotations
 
+import sys
+
 import argparse
 import json
 import math
@@ -137,4 +139,5 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    from odp.errors import run_main
+    sys.exit(run_main(main, "odp.bench.kitfacts"))

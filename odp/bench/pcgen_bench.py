@@ -9,6 +9,8 @@ R/n, C*n. Figures (odp-figure/1 JSON) go to build/<kit>/figures/pcgen_*.json.
 """
 from __future__ import annotations
 
+import sys
+
 import argparse
 import json
 import math
@@ -81,6 +83,11 @@ def node_cap(k, d: pg.Design, f_hz: float | None = None, corner: str = "tt", tem
 
 
 # ------------------------------------------------------------------------------------------------
+# An upper bound of the logic's C per phase for the checks before any simulation (size): core_rc gave 0.08..0.19 pF on
+# both kits at tt from 0.1 to 1000 MHz (0.1, 1, 3, 30, 100, 300, 1000 MHz, 2026-12-17); five times the largest
+C_CORE_BOUND_F = 1e-12
+
+
 def size(k, f_hz: float, q: float, v_peak: float | None = None, *, core: sizing.RC | None = None,
          c_pad_f: float = C_PAD_F, w_sw_um: float = 8.0, w_xc_fraction: float = 0.25,
          trim_bits: int = 4, trim_fraction: float = 0.16, duty_off: float = 0.5,
@@ -99,16 +106,28 @@ def size(k, f_hz: float, q: float, v_peak: float | None = None, *, core: sizing.
     # L range first, so an impossible F is refused before any simulation
     c_min = 1 / ((2 * math.pi * f0) ** 2 * sizing.L_MAX_H * l_margin)
     c_max = 1 / ((2 * math.pi * f0) ** 2 * sizing.L_MIN_H)
+    l_range = f"{sizing.L_MIN_H:g}..{sizing.L_MAX_H * l_margin:g} H (practical off-chip inductor)"
     if core is None:
+        # bounds that need no simulation: C_tank is at least the pad's and at most C_CORE_BOUND_F of logic, the pad
+        # and the whole balance MIM (an F far outside the range never reaches the logic's extraction, which has no
+        # RC at such frequencies: at 1 kHz its loss is leakage, R = P/I^2 > |Z|)
+        c_hi = C_CORE_BOUND_F + c_pad_f + c_fix_max_f
+        if c_min > c_hi:
+            raise OdpInputError("L", f"{1 / ((2 * math.pi * f0) ** 2 * c_hi):.3g} H or more (F={f_hz:.4g} Hz, "
+                                     f"C_tank <= {c_hi * 1e12:.3g} pF with {c_fix_max_f * 1e12:g} pF of balance MIM)",
+                                l_range)
+        if c_pad_f > c_max:
+            raise OdpInputError("L", f"{1 / ((2 * math.pi * f0) ** 2 * c_pad_f):.3g} H or less (F={f_hz:.4g} Hz, "
+                                     f"C_tank >= the pad's {c_pad_f * 1e12:.3g} pF)", l_range)
         core = core_rc(k, f_hz, v_peak)
     if core.c_f + c_pad_f > c_max:      # even without added C the inductor would be below the range
         l_need = 1 / ((2 * math.pi * f0) ** 2 * (core.c_f + c_pad_f))
         raise OdpInputError("L", f"{l_need:.3g} H (F={f_hz:.4g} Hz, C_tank >= {(core.c_f+c_pad_f)*1e12:.3g} pF)",
-                            f"{sizing.L_MIN_H:g}..{sizing.L_MAX_H * l_margin:g} H (practical off-chip inductor)")
+                            l_range)
     if c_min - core.c_f - c_pad_f > c_fix_max_f:   # more on-chip MIM than is sensible: L would have to grow
         l_need = 1 / ((2 * math.pi * f0) ** 2 * (core.c_f + c_pad_f + c_fix_max_f))
         raise OdpInputError("L", f"{l_need:.3g} H (F={f_hz:.4g} Hz with <= {c_fix_max_f*1e12:g} pF of balance MIM)",
-                            f"{sizing.L_MIN_H:g}..{sizing.L_MAX_H * l_margin:g} H (practical off-chip inductor)")
+                            l_range)
     lmin = pg.l_min(k)
     dens = mim_density(k)
     nf = max(1, round(w_sw_um / 2))                 # ~2 um fingers
@@ -1140,4 +1159,5 @@ def _s4(k, d: pg.Design, quick: bool, supply: float, r: dict) -> int:
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    from odp.errors import run_main
+    sys.exit(run_main(main, "odp.bench.pcgen_bench"))

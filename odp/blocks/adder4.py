@@ -11,6 +11,8 @@ one cycle after A, B, Cin are taken in at stage 0). All signals are dual-rail: n
 """
 from __future__ import annotations
 
+import sys
+
 from dataclasses import dataclass, field
 
 import klayout.db as kdb
@@ -283,4 +285,5 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    from odp.errors import run_main
+    sys.exit(run_main(main, "odp.blocks.adder4"))

@@ -17,6 +17,8 @@ Design numbers that layout must honour are made legal in ONE place, `legal_desig
 """
 from __future__ import annotations
 
+import sys
+
 from dataclasses import dataclass, field
 
 import klayout.db as kdb
@@ -507,4 +509,5 @@ def pex_op(k: Kit, netlist, d: pg.Design, name: str = "pcgen_pex_op"):
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    from odp.errors import run_main
+    sys.exit(run_main(main, "odp.blocks.pcgen_layout"))

@@ -16,9 +16,9 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from odp.kit.sg13g2 import KIT_DIR
+from odp.kit.sg13g2 import kit_dir
 
-PY_DIR = KIT_DIR / "libs.tech/klayout/python"
+PY_DIR = kit_dir() / "libs.tech/klayout/python"
 LIB = "SG13_dev"
 _BUILD = Path(__file__).resolve().parents[2] / "build"
 

@@ -25,6 +25,15 @@ def pdk_root() -> Path:
     return Path(v)
 
 
+def kit_root(folder: str) -> Path:
+    """$PDK_ROOT/<folder> (one kit's tree), which must exist: a wrong $PDK_ROOT is an input error naming it."""
+    root = pdk_root()
+    p = root / folder
+    if not p.is_dir():
+        raise OdpInputError("PDK_ROOT", str(root), f"the folder that holds sky130A and ihp-sg13g2 (no {folder} in it)")
+    return p
+
+
 @dataclass(frozen=True)
 class Layer:
     """A generic layer: drawing (layer, datatype), and optional pin and label purposes."""

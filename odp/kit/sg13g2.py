@@ -3,7 +3,7 @@
 Sources (all under $PDK_ROOT/ihp-sg13g2):
 - layers: libs.tech/klayout/tech/sg13g2.lyp and sg13g2.map (drawing 0, pin 2, text 25: the LVS deck
   reads net labels from purpose 25, layers_definitions.lvs `labels(8, 25)`).
-- rule values: libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json, read at import time and
+- rule values: libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json, read when the kit object is made and
   keyed by the kit's rule id (json key 'M1_b' = rule 'M1.b' of SG13G2_os_layout_rules.pdf; the DRC
   deck reads the same numbers from sg13g2_tech_mod.json).
 - current density: libs.doc/doc/SG13G2_os_process_spec.pdf §2.15 "Maximum Current Densities"
@@ -18,10 +18,19 @@ import json
 import os
 from pathlib import Path
 
-from odp.kit.base import CurrentDensity, Kit, Layer, Rule, pdk_root, register
+from odp.kit.base import CurrentDensity, Kit, Layer, Rule, kit_root, register
 
-KIT_DIR = pdk_root() / "ihp-sg13g2"
-TECH_JSON = KIT_DIR / "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
+
+
+def kit_dir() -> Path:
+    """$PDK_ROOT/ihp-sg13g2, looked up when a kit object is made (not on import: an unset or wrong $PDK_ROOT is then
+    one input error, not a failed import)."""
+    return kit_root("ihp-sg13g2")
+
+
+def tech_json() -> Path:
+    return kit_dir() / "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
+
 SPEC_DOC = "SG13G2_os_process_spec.pdf §2.15"
 RULES_DOC = "sg13g2_tech.json / SG13G2_os_layout_rules.pdf"
 
@@ -210,7 +219,7 @@ def _lib_lines(mos_section: str, corner: str) -> list[str]:
 
 
 def make() -> Kit:
-    tp = json.loads(TECH_JSON.read_text())["techParams"]
+    tp = json.loads(tech_json().read_text())["techParams"]
     metals = ("met1", "met2", "met3", "met4", "met5", "topmet1", "topmet2")
     cuts = ("via1", "via2", "via3", "via4", "topvia1", "topvia2")
     k = Kit(
@@ -229,9 +238,9 @@ def make() -> Kit:
         metal_stack=metals,
         via_between=dict(zip(zip(metals, metals[1:]), cuts)),
     )
-    k.extra["kit_dir"] = KIT_DIR
-    k.extra["layer_properties"] = KIT_DIR / "libs.tech/klayout/tech/sg13g2.lyp"   # colours for layout pictures
-    k.extra["spiceinit"] = KIT_DIR / "libs.tech/ngspice/.spiceinit"
+    k.extra["kit_dir"] = kit_dir()
+    k.extra["layer_properties"] = kit_dir() / "libs.tech/klayout/tech/sg13g2.lyp"   # colours for layout pictures
+    k.extra["spiceinit"] = kit_dir() / "libs.tech/ngspice/.spiceinit"
     k.extra["spice_env"] = {"PDK": "ihp-sg13g2"}
     k.extra["tap_stack"] = ("diff", "met1")       # ring layers that must each form one closed loop
     k.extra["tap_contact"] = "contact"

@@ -14,7 +14,7 @@ import os
 import re
 from pathlib import Path
 
-from odp.kit.base import CurrentDensity, Kit, Layer, Rule, pdk_root, register
+from odp.kit.base import CurrentDensity, Kit, Layer, Rule, kit_root, register
 
 MR = "sky130A_mr.drc"
 MG = "sky130A.tech"
@@ -30,7 +30,7 @@ DIODE_LVS_UNITS = {"area": 1e12, "perim": 1e6}
 
 
 def kit_dir() -> Path:
-    return pdk_root() / "sky130A"
+    return kit_root("sky130A")
 
 
 # generic name -> kit layer name in sky130A.lyp

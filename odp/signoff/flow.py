@@ -822,9 +822,5 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    from odp.errors import OdpInputError
-    try:
-        sys.exit(main())
-    except OdpInputError as e:          # bad input: one line naming the parameter and what is allowed
-        print(f"error: {e}", file=sys.stderr)
-        sys.exit(2)
+    from odp.errors import run_main
+    sys.exit(run_main(main, "odp.signoff.flow"))

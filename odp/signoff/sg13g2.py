@@ -21,11 +21,11 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from odp.kit.sg13g2 import KIT_DIR
+from odp.kit.sg13g2 import kit_dir
 from odp.signoff.result import (DrcResult, LvsResult, PexResult, check_port_order, count_lyrdb,
                                 with_port_order)
 
-TECH = KIT_DIR / "libs.tech/klayout/tech"
+TECH = kit_dir() / "libs.tech/klayout/tech"
 RUN_DRC = TECH / "drc/run_drc.py"
 RUN_LVS = TECH / "lvs/run_lvs.py"
 ROOT = Path(__file__).resolve().parents[2]
@@ -34,9 +34,9 @@ KPEX_VENV = ROOT / "build/kpex-venv"
 
 def _env() -> dict:
     env = dict(os.environ)
-    env["KLAYOUT_PATH"] = str(KIT_DIR / "libs.tech/klayout")   # without it SG13_dev is silently absent
+    env["KLAYOUT_PATH"] = str(kit_dir() / "libs.tech/klayout")   # without it SG13_dev is silently absent
     env["PDK"] = "ihp-sg13g2"
-    env["PDK_ROOT"] = str(KIT_DIR.parent)
+    env["PDK_ROOT"] = str(kit_dir().parent)
     env.setdefault("PYTHONPYCACHEPREFIX", str(ROOT / "build/pycache"))
     return env
 

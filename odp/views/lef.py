@@ -16,6 +16,8 @@ one line each; an empty list means the LEF matches.
 """
 from __future__ import annotations
 
+import sys
+
 import argparse
 import os
 import re
@@ -341,4 +343,5 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    from odp.errors import run_main
+    sys.exit(run_main(main, "odp.views.lef"))

@@ -25,6 +25,8 @@ peak and fundamental amplitude of each clock within 5 %, efficiency within 5 poi
 """
 from __future__ import annotations
 
+import sys
+
 import argparse
 import json
 import math
@@ -395,4 +397,5 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    from odp.errors import run_main
+    sys.exit(run_main(main, "odp.views.pcgen_model"))

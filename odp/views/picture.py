@@ -6,6 +6,8 @@ properties (k.extra["layer_properties"]), every hierarchy level shown, zoomed to
 """
 from __future__ import annotations
 
+import sys
+
 import argparse
 from pathlib import Path
 
@@ -55,4 +57,5 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    from odp.errors import run_main
+    sys.exit(run_main(main, "odp.views.picture"))

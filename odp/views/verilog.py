@@ -43,6 +43,8 @@ where the transistor-level block shows arbitrary codes.
 """
 from __future__ import annotations
 
+import sys
+
 import argparse
 import re
 import shutil
@@ -362,4 +364,5 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    from odp.errors import run_main
+    sys.exit(run_main(main, "odp.views.verilog"))

@@ -111,7 +111,8 @@ A pair's or mirror's guard ring is its only tap: no tap is drawn inside the arra
 must lie within 15 µm of a tap (LU.2 / LU.3; Magic grows the tap contacts by 14.915 µm), a row that is both wider and
 taller than about 30 µm cannot be drawn clean, so `odp pair` / `odp mirror` refuse it, naming the widest finger that
 is drawn with the other parameters as given (`w 40 --l 10 --nf 2 --dummies 1`: w ≤ 25.43 µm). This is not mended:
-spec/unmet.json lists it (item `pair_taps`, case c-pair-latchup).
+spec/unmet.json lists it (item `pair_taps`, case c-pair-latchup). Bad input to any command, including an unset or
+wrong `$PDK_ROOT`, is one line naming the parameter and its range, exit code 2, nothing written.
 
 ```python
 import odp
