@@ -165,7 +165,7 @@ def deck(k, text: str, pins: list[str], v_peak: float, *, corner="tt", temp_c=27
     order: "stride" (patterns(), rows S1 and S3) or "flipping" (flipping(), row S2)."""
     T = 1.0 / f_hz
     require(order in ORDERS, "order", order, " or ".join(ORDERS))
-    seq = patterns(npat) if order == "stride" else ORDERS[order](npat)
+    seq = patterns(npat) if order == "stride" else ORDERS[order](npat)     # the module's name: a caller may swap it
     n = len(seq)
     st = settings or REFERENCE
     lines = [f"* adder4 bench on {k.name} {corner} {temp_c:g} C {v_peak} V", *ng.model_lines(k, corner),
