@@ -203,6 +203,10 @@ ss/−40 °C (0.5/0.3: 0.9 V = no margin below S1). On the first tile (before th
 gave: nand 0.5/0.3 ext FAIL, 0.8/0.3 and wider pass; sum 0.5/0.3 ext FAIL (39.8 fJ), 0.8/0.3 29.9 fJ,
 1.0/0.2 24.0 fJ — i.e. widening the stack alone would also have fixed the logic failure, at 3× the energy.
 
+These are the cells' default sizes. The adder tile draws its gates wider (SG13G2 4.0/0.5, sky130 3.36/0.42 µm,
+`adder4.BLOCK_SIZES`): with one clock 30° off (row S2) the defaults kept the previous pattern's value on the extracted
+tile at ss/−40 °C at the low supply end (docs/adder4.md, "S2 at the slow cold corner").
+
 sky130 keeps 0.84/0.84 (sweep on the first tile, schematic, buf and sum, ss/−40 °C, drivers at default; the
 command was not recorded with the table, committed in 924cad7, 2026-12-16, and the first tile is no longer drawn):
 
