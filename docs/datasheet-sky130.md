@@ -146,7 +146,7 @@ From spec/unmet.json (the one list of what the specification asks and this tree 
 
 ## Not built, or not measured as the specification writes it
 
-13 deliverable rows of spec/unmet.json for sky130.
+14 deliverable rows of spec/unmet.json for sky130.
 
 | item | what | where the specification names it | best so far | why | met by |
 |---|---|---|---|---|---|
@@ -163,6 +163,7 @@ From spec/unmet.json (the one list of what the specification asks and this tree 
 | p2_cepal | cell | Phase 2: CEPAL two-phase gates | — | not drawn | none filed yet |
 | p2_csa16 | block | Phase 2: the 16-bit carry-select adder (ECRL and CEPAL) | — | not drawn | none filed yet |
 | p2_tolerance | bench | Phase 2: a 10/13.56/30 MHz tolerance study | — | not run: the phase sweep (bench 2) runs at 13.56 MHz only | none filed yet |
+| pair_taps | cell | the product description: odp pair writes a common-centroid differential pair with dummies and a guard ring, w 0.42..100 um per finger and l 0.15..20 um on sky130 | pairs and mirrors whose diffusion lies within the latch-up reach of the ring's contacts (14.915 um, LU.2/LU.3) are drawn clean on every deck; the others are refused naming the widest finger drawn with the other parameters (e.g. w 40 l 10 nf 2 ABBA 1 dummy: w <= 25.43 um; odp.primitives.device_row.beyond_tap_reach) | the guard ring is the row's only tap: no tap columns are drawn inside the array, so a row both wider and taller than about 30 um cannot be drawn clean and is refused (case c-pair-latchup asks for three such pairs to be drawn) | none filed yet |
 
 ## Energy per add
 
