@@ -57,7 +57,7 @@ test-grid: setup
 	$(PY) -m pytest -q -n auto -m grid
 
 spec: setup
-	$(PY) -m odp.spec --kit $(KIT) --figures build/$(KIT)/figures
+	$(PY) -m odp.spec --kit=$(KIT) --figures build/$(KIT)/figures
 
 bench: setup
 	$(PY) benchmarks/bench_primitives.py

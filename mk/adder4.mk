@@ -8,25 +8,24 @@
 # PATTERNS=N runs the first N of the 512 patterns (default: all; phase sweep 64, short phase/supply/temperature 16).
 .PHONY: adder4 adder4-bench adder4-bench-full adder4-bench-one adder4-speed adder4-perf
 
-ADDER_BENCH_ARGS = --kit $(KIT) $(if $(EXTRACTED),--extracted) $(if $(PATTERNS),--patterns $(PATTERNS))
+ADDER_BENCH_ARGS = --kit=$(KIT) $(if $(EXTRACTED),--extracted) $(if $(PATTERNS),--patterns=$(PATTERNS))
 
 adder4: setup
-	$(PY) -m odp.blocks.adder4 --kit $(KIT) --out build/$(KIT)/adder4
+	$(PY) -m odp.blocks.adder4 --kit=$(KIT) --out=build/$(KIT)/adder4
 
-build/$(KIT)/adder4/pex_netlist.txt:
-	$(MAKE) adder4 KIT=$(KIT)
-
-adder4-bench: setup build/$(KIT)/adder4/pex_netlist.txt
+# the benches check their parameters first, then build the adder when it is absent (as make adder4 does), so bad
+# input builds nothing
+adder4-bench: setup
 	$(PY) -m odp.bench.adder_bench $(ADDER_BENCH_ARGS) --short
 
-adder4-bench-full: setup build/$(KIT)/adder4/pex_netlist.txt
+adder4-bench-full: setup
 	$(PY) -m odp.bench.adder_bench $(ADDER_BENCH_ARGS) --full
 
-adder4-bench-one: setup build/$(KIT)/adder4/pex_netlist.txt
-	$(PY) -m odp.bench.adder_bench $(ADDER_BENCH_ARGS) --bench $(BENCH) $(if $(FULL),--full,--short)
+adder4-bench-one: setup
+	$(PY) -m odp.bench.adder_bench $(ADDER_BENCH_ARGS) --bench=$(BENCH) $(if $(FULL),--full,--short)
 
-adder4-speed: setup build/$(KIT)/adder4/pex_netlist.txt
-	$(PY) -m odp.bench.adder_bench --kit $(KIT) --compare-settings $(or $(PATTERNS),8)
+adder4-speed: setup
+	$(PY) -m odp.bench.adder_bench --kit=$(KIT) --compare-settings=$(or $(PATTERNS),8)
 
 adder4-perf: setup
 	$(PY) benchmarks/bench_adder4.py

@@ -8,7 +8,7 @@
 .PHONY: ecrl-grid ecrl-cases
 
 ecrl-grid: setup
-	$(PY) -m odp.bench.ecrl_bench --kit $(KIT) --grid --jobs $(or $(JOBS),2) $(if $(ONLY),--only $(ONLY)) $(if $(RESUME),--resume)
+	$(PY) -m odp.bench.ecrl_bench --kit=$(KIT) --grid --jobs=$(or $(JOBS),2) $(if $(ONLY),--only=$(ONLY)) $(if $(RESUME),--resume)
 
 ecrl-cases: setup
 	for k in sky130 ihp-sg13g2; do $(PY) -m odp.bench.ecrl_bench --kit $$k --write-cases || exit 1; done

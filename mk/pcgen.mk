@@ -13,16 +13,16 @@ NPAT ?= 8
 JOBS ?= 3
 .PHONY: pcgen pcgen-fq pcgen-pvt pcgen-loop pcgen-fill-c
 pcgen: setup
-	$(PY) -m odp.bench.pcgen_bench --kit $(KIT) --f $(F) --q $(Q) --mc $(MC)
+	$(PY) -m odp.bench.pcgen_bench --kit=$(KIT) --f=$(F) --q=$(Q) --mc=$(MC)
 
 pcgen-fq: setup
-	$(PY) -m odp.bench.pcgen_bench --kit $(KIT) --f $(F) --q $(Q) --fq
+	$(PY) -m odp.bench.pcgen_bench --kit=$(KIT) --f=$(F) --q=$(Q) --fq
 
 pcgen-pvt: setup
-	$(PY) -m odp.bench.pcgen_bench --kit $(KIT) --f $(F) --q $(Q) --pvt
+	$(PY) -m odp.bench.pcgen_bench --kit=$(KIT) --f=$(F) --q=$(Q) --pvt
 
 pcgen-loop: setup
-	$(PY) -m odp.bench.pcgen_bench --kit $(KIT) --f $(F) --q $(Q) --loop $(NPAT) --jobs $(JOBS) $(if $(RESUME),--resume) $(if $(RETUNE),--retune) $(if $(WIDTHS),--widths $(WIDTHS)) $(if $(PEAK_OVER),--peak-over $(PEAK_OVER))
+	$(PY) -m odp.bench.pcgen_bench --kit=$(KIT) --f=$(F) --q=$(Q) --loop=$(NPAT) --jobs=$(JOBS) $(if $(RESUME),--resume) $(if $(RETUNE),--retune) $(if $(WIDTHS),--widths=$(WIDTHS)) $(if $(PEAK_OVER),--peak-over=$(PEAK_OVER))
 
 pcgen-fill-c: setup
-	$(PY) -m odp.bench.pcgen_bench --kit $(KIT) --fill-c
+	$(PY) -m odp.bench.pcgen_bench --kit=$(KIT) --fill-c

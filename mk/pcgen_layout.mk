@@ -5,7 +5,7 @@
 .PHONY: pcgen-layout pcgen-layout-test
 
 pcgen-layout: setup
-	$(PY) -m odp.blocks.pcgen_layout --kit $(KIT) --out build/$(KIT)/pcgen
+	$(PY) -m odp.blocks.pcgen_layout --kit=$(KIT) --out=build/$(KIT)/pcgen
 
 pcgen-layout-test: setup
 	$(PY) -m pytest -q tests/test_pcgen_layout.py

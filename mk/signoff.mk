@@ -10,7 +10,9 @@ PROFILE ?= short
 SIGNOFF_KITS = $(if $(filter both,$(KIT)),sky130 ihp-sg13g2,$(KIT))
 # then the datasheet of each kit from the figures just produced (docs/figures/signoff-<kit>.json, docs/datasheet-
 # <kit>.md, docs/img/datasheet-<kit>-*.png: commit them with the change they sign off); the flow's verdict is the
-# target's
+# target's. Exit code 2 is bad input (a refused KIT or PROFILE, one line): nothing was signed off, so nothing is
+# published and the target stops there (README).
 signoff: setup
-	@rc=0; $(PY) -m odp.signoff.flow --kit $(KIT) --profile $(PROFILE) || rc=$$?; \
-	for k in $(SIGNOFF_KITS); do $(PY) -m odp.views.datasheet --kit $$k --publish || exit 1; done; exit $$rc
+	@rc=0; $(PY) -m odp.signoff.flow --kit=$(KIT) --profile=$(PROFILE) || rc=$$?; \
+	test $$rc -ne 2 || exit 2; \
+	for k in $(SIGNOFF_KITS); do $(PY) -m odp.views.datasheet --kit=$$k --publish || exit 1; done; exit $$rc

@@ -20,10 +20,10 @@ build/$(KIT)/pcgen/pcgen.gds: $(VIEWS_LAYOUT_SRC)
 	$(MAKE) pcgen-layout KIT=$(KIT)
 
 views-lef: setup build/$(KIT)/adder4/adder4.gds build/$(KIT)/pcgen/pcgen.gds
-	$(PY) -m odp.views.lef --kit $(KIT) --out views/$(KIT)
+	$(PY) -m odp.views.lef --kit=$(KIT) --out views/$(KIT)
 
 views-verilog: setup
 	$(PY) -m odp.views.verilog --out views/adder4.v --check --build build/views/verilog
 
 views-verilog-spice: setup build/$(KIT)/adder4/adder4.gds
-	$(PY) -m odp.views.verilog --out views/adder4.v --spice $(KIT) --build build/views/verilog
+	$(PY) -m odp.views.verilog --out views/adder4.v --spice=$(KIT) --build build/views/verilog

@@ -12,7 +12,7 @@
 views:: views-va views-datasheet
 
 views-va: setup
-	$(PY) -m odp.views.pcgen_model --kit $(KIT)
+	$(PY) -m odp.views.pcgen_model --kit=$(KIT)
 
 views-datasheet: setup
-	$(PY) -m odp.views.datasheet --kit $(KIT)
+	$(PY) -m odp.views.datasheet --kit=$(KIT)

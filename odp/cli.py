@@ -5,51 +5,54 @@ so bad input leaves nothing half-written behind.
 """
 from __future__ import annotations
 
-import argparse
 import sys
 from pathlib import Path
 
-from odp.errors import OdpInputError
+from odp.errors import ArgumentParser, OdpInputError, OneOf
 
 
-def _common(p: argparse.ArgumentParser) -> None:
+UM = "a number, µm (the kit's bounds are checked when it is drawn)"
+WHOLE = "a whole number (its bounds are checked when it is drawn)"
+
+
+def _common(p: ArgumentParser) -> None:
     p.add_argument("--kit", required=True, help="sky130 | ihp-sg13g2 (alias sg13g2)")
     p.add_argument("--name", help="cell and file stem (default: derived from the parameters)")
     p.add_argument("--out", default=".", help="output folder (default: current)")
     p.add_argument("--check", action="store_true", help="run DRC (full deck) and LVS, print the result table")
 
 
-def parser() -> argparse.ArgumentParser:
-    ap = argparse.ArgumentParser(prog="odp", description="odd-phase layout primitives")
+def parser() -> ArgumentParser:
+    ap = ArgumentParser(prog="odp", description="odd-phase layout primitives")
     sub = ap.add_subparsers(dest="cmd", required=True)
     p = sub.add_parser("pair", help="common-centroid / interdigitated differential pair")
     _common(p)
-    p.add_argument("--w", type=float, required=True, help="finger width, µm")
-    p.add_argument("--l", type=float, required=True, help="gate length, µm")
-    p.add_argument("--nf", type=int, required=True, help="fingers per device")
+    p.add_argument("--w", type=float, allowed=UM, required=True, help="finger width, µm")
+    p.add_argument("--l", type=float, allowed=UM, required=True, help="gate length, µm")
+    p.add_argument("--nf", type=int, allowed=WHOLE, required=True, help="fingers per device")
     p.add_argument("--pattern", default="ABBA")
-    p.add_argument("--dummies", type=int, default=0, help="dummy fingers at each array end")
+    p.add_argument("--dummies", type=int, allowed=WHOLE, default=0, help="dummy fingers at each array end")
     p.add_argument("--ring", default="p", help="p (NMOS in p-tap ring) | n (PMOS in n-tap ring)")
     m = sub.add_parser("mirror", help="current mirror 1:ratio")
     _common(m)
-    m.add_argument("--w", type=float, required=True)
-    m.add_argument("--l", type=float, required=True)
-    m.add_argument("--nf", type=int, default=2, help="reference fingers (even)")
-    m.add_argument("--ratio", type=int, default=1)
-    m.add_argument("--dummies", type=int, default=0)
+    m.add_argument("--w", type=float, allowed=UM, required=True)
+    m.add_argument("--l", type=float, allowed=UM, required=True)
+    m.add_argument("--nf", type=int, allowed=WHOLE, default=2, help="reference fingers (even)")
+    m.add_argument("--ratio", type=int, allowed=WHOLE, default=1)
+    m.add_argument("--dummies", type=int, allowed=WHOLE, default=0)
     m.add_argument("--ring", default="p")
     c = sub.add_parser("caparray", help="unit MIM capacitor array, two matched caps")
     _common(c)
-    c.add_argument("--w", type=float, required=True, help="unit width, µm")
-    c.add_argument("--l", type=float, required=True, help="unit length, µm")
-    c.add_argument("--rows", type=int, default=2)
-    c.add_argument("--cols", type=int, default=2)
+    c.add_argument("--w", type=float, allowed=UM, required=True, help="unit width, µm")
+    c.add_argument("--l", type=float, allowed=UM, required=True, help="unit length, µm")
+    c.add_argument("--rows", type=int, allowed=WHOLE, default=2)
+    c.add_argument("--cols", type=int, allowed=WHOLE, default=2)
     c.add_argument("--placement", default="centroid", help="centroid | interdigitated")
     r = sub.add_parser("ring", help="guard ring around an empty area")
     _common(r)
     r.add_argument("--type", dest="kind", default="p", help="p | n")
-    r.add_argument("--w", type=float, required=True, help="inner width, µm")
-    r.add_argument("--h", type=float, required=True, help="inner height, µm")
+    r.add_argument("--w", type=float, allowed=UM, required=True, help="inner width, µm")
+    r.add_argument("--h", type=float, allowed=UM, required=True, help="inner height, µm")
     return ap
 
 

@@ -21,7 +21,7 @@ import sys
 import math
 from dataclasses import dataclass
 
-from odp.errors import OdpInputError, require
+from odp.errors import ArgumentParser, OdpInputError, Range, require
 
 # Practical off-chip inductor range. Below ~10 nH a bond wire (~1 nH/mm) and the package and board
 # traces are of the same size as the part, so the part no longer sets f; above ~100 µH SMD inductors
@@ -280,13 +280,12 @@ def kit_budget(kit_name: str, p_core_w: float, l_h: float = 0.9 * L_MAX_H, f_hz:
 
 def main(argv=None) -> int:
     """python -m odp.sizing --kit K --p-core W [--l H]: the S5 hand budget (docs/hand-analysis.md)."""
-    import argparse
-    ap = argparse.ArgumentParser(description="S5 hand loss budget of the 2N generator")
+    ap = ArgumentParser(description="S5 hand loss budget of the 2N generator")
     ap.add_argument("--kit", required=True)
-    ap.add_argument("--p-core", type=float, required=True, help="logic dissipation under the generator (W)")
-    ap.add_argument("--l", type=float, default=0.9 * L_MAX_H, help="inductor (H)")
-    ap.add_argument("--q", type=float, default=100.0)
-    ap.add_argument("--f", type=float, default=13.56e6)
+    ap.add_argument("--p-core", type=float, allowed=Range(0, lo_open=True, unit="W"), required=True, help="logic dissipation under the generator (W)")
+    ap.add_argument("--l", type=float, allowed=Range(0, lo_open=True, unit="H"), default=0.9 * L_MAX_H, help="inductor (H)")
+    ap.add_argument("--q", type=float, allowed=Range(0, lo_open=True), default=100.0)
+    ap.add_argument("--f", type=float, allowed=Range(0, lo_open=True, unit="Hz"), default=13.56e6)
     a = ap.parse_args(argv)
     b = kit_budget(a.kit, a.p_core, a.l, a.f, a.q)
     print(f"{a.kit}: F {a.f:g} Hz, Q {a.q:g}, L {a.l*1e6:.3g} uH, core {b.p_core_w*1e6:.3f} uW | inductor R "

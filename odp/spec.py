@@ -28,7 +28,6 @@ Exit status: 0 when every required figure is present and within its limit, 1 oth
 """
 from __future__ import annotations
 
-import argparse
 import itertools
 import json
 import math
@@ -36,7 +35,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from odp.errors import OdpInputError
+from odp.errors import ArgumentParser, OdpInputError
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "spec" / "spec.json"
@@ -288,7 +287,7 @@ def report(verdicts: list[Verdict], kit: str, problems: list[str] = ()) -> str:
 
 def main(argv=None) -> int:
     from odp import unmet
-    ap = argparse.ArgumentParser(description="Hold bench figures against the specification table.")
+    ap = ArgumentParser(description="Hold bench figures against the specification table.")
     ap.add_argument("--kit", required=True)
     ap.add_argument("--figures", required=True)
     ap.add_argument("--spec", default=str(SPEC))

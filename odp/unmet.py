@@ -32,7 +32,6 @@ tagged while a row lacks its analysis, three recorded attempts that show it out 
 """
 from __future__ import annotations
 
-import argparse
 import json
 import math
 import re
@@ -40,7 +39,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from odp.errors import OdpInputError
+from odp.errors import ArgumentParser, OdpInputError
 
 ROOT = Path(__file__).resolve().parents[1]
 UNMET = ROOT / "spec" / "unmet.json"
@@ -274,7 +273,7 @@ def report(rows: list[Unmet]) -> str:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description="Print the unmet list; --release fails unless every row left on it "
+    ap = ArgumentParser(description="Print the unmet list; --release fails unless every row left on it "
                                              "shows analysis, three attempts and its best figure.")
     ap.add_argument("--unmet", default=str(UNMET))
     ap.add_argument("--release", action="store_true", help="make release: refuse while a row is not shown out of reach")

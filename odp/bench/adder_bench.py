@@ -34,7 +34,6 @@ from __future__ import annotations
 
 import sys
 
-import argparse
 import json
 import math
 import re
@@ -45,7 +44,7 @@ import numpy as np
 
 from odp.bench import ngspice as ng
 from odp.bench import rc_reduce
-from odp.errors import require
+from odp.errors import ArgumentParser, Range, require
 
 F_HZ = 13.56e6
 HI, LO = 0.8, 0.2
@@ -597,7 +596,7 @@ BENCHES = {"exhaustive": exhaustive, "phase": phase_sweep, "energy": energy_mode
 
 def main(argv=None) -> int:
     import odp
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap = ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--kit", required=True)
     g = ap.add_mutually_exclusive_group()
     g.add_argument("--short", action="store_true")
@@ -605,15 +604,16 @@ def main(argv=None) -> int:
     ap.add_argument("--extracted", action="store_true")
     ap.add_argument("--reference", action="store_true", help="REFERENCE simulation settings (slow)")
     ap.add_argument("--bench", action="append", choices=sorted(BENCHES), help="default: all")
-    ap.add_argument("--patterns", type=int, default=None, help="first N of the 512 (default all; phase 64, short forms of phase/supply/temperature 16)")
-    ap.add_argument("--compare-settings", type=int, metavar="N", default=None,
+    ap.add_argument("--patterns", type=int, allowed=Range(1, 512), default=None, help="first N of the 512 (default all; phase 64, short forms of phase/supply/temperature 16)")
+    ap.add_argument("--compare-settings", type=int, allowed=Range(1, 512), metavar="N", default=None,
                     help="only compare FAST with REFERENCE settings on N patterns of the extracted netlist")
     a = ap.parse_args(argv)
     k = odp.kit(a.kit)
+    from odp.blocks import adder4
+    if not adder4.ensure_built(k.name):     # the adder and its extraction, built when absent (make adder4)
+        return 1
     if a.compare_settings:
-        require(1 <= a.compare_settings <= 512, "--compare-settings", a.compare_settings, "1..512")
         return 0 if compare_settings(k, a.compare_settings)["agree"] else 1
-    require(a.patterns is None or 1 <= a.patterns <= 512, "--patterns", a.patterns, "1..512")
     kw = {"extracted": a.extracted, "settings": REFERENCE if a.reference else FAST}
     if a.patterns:
         kw["npat"] = a.patterns

@@ -17,7 +17,6 @@ Figures are written as odp-figure/1 JSON (see odp.spec) into build/<kit>/figures
 """
 from __future__ import annotations
 
-import argparse
 import json
 import re
 import sys
@@ -29,7 +28,7 @@ from pathlib import Path
 from odp import stamp
 from odp.bench import ngspice as ng
 from odp.cells import ecrl
-from odp.errors import OdpInputError, require
+from odp.errors import ArgumentParser, OdpInputError, Range, require
 from odp.kit.base import pdk_root
 from odp.sizing import clock_sources
 
@@ -405,14 +404,14 @@ def extracted_netlist(k, gate: str, size=None) -> str:
 
 def main(argv=None) -> int:
     from odp import kit
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap = ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--kit", required=True)
     ap.add_argument("--gate", action="append", help="default: all gates")
     ap.add_argument("--profile", choices=("short", "full"), default="short")
     ap.add_argument("--minpeak", action="store_true", help="also find the minimum power-clock peak")
     ap.add_argument("--extracted", action="store_true",
                     help="bench the R+C extracted netlist of each drawn gate (k.signoff.pex) instead of the schematic")
-    ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--jobs", type=int, allowed=Range(1), default=2)
     ap.add_argument("--grid", action="store_true",
                     help="corner grid: tt/ss/ff x -40/27/125 C x schematic/extracted, energy and minimum peak "
                          "per gate; writes build/<kit>/figures/ecrl/ecrl_grid.json and docs/ecrl-corners-<kit>.md")

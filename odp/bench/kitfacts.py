@@ -16,7 +16,6 @@ from __future__ import annotations
 
 import sys
 
-import argparse
 import json
 import math
 import os
@@ -25,6 +24,7 @@ from pathlib import Path
 
 import odp
 from odp.bench import ngspice as ng
+from odp.errors import ArgumentParser
 from odp.kit.base import pdk_root
 
 LMIN = {"sky130": 0.15, "ihp-sg13g2": 0.13}
@@ -114,7 +114,7 @@ def file_facts(k) -> dict:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--kit", required=True)
     ap.add_argument("--corners", default="tt,ss,ff,sf,fs")
     ap.add_argument("--json", default=None)

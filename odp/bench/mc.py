@@ -22,7 +22,6 @@ Runs in parallel over all cores this process may use (os.sched_getaffinity), pro
 """
 from __future__ import annotations
 
-import argparse
 import copy
 import json
 import os
@@ -37,7 +36,7 @@ import numpy as np
 
 from odp import spec
 from odp.bench import ngspice as ng
-from odp.errors import require
+from odp.errors import ArgumentParser, OneOf, Range, require
 
 VARIATIONS = ("mismatch", "process")
 KITS = ("sky130", "ihp-sg13g2")
@@ -310,21 +309,27 @@ def summary(doc: dict) -> str:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = ArgumentParser(description=__doc__.splitlines()[0])
+    from odp.bench import pcgen_bench as pb
     ap.add_argument("--kit", default="sky130", help="sky130, ihp-sg13g2 or both")
-    ap.add_argument("--n", type=int, default=200, help="seeds 1..N")
-    ap.add_argument("--variation", default="mismatch", help="mismatch, process or both")
-    ap.add_argument("--what", default="pcgen,adder", help="comma list of pcgen, adder")
-    ap.add_argument("--patterns", type=int, default=16, help="adder patterns per run (first N of the sequence)")
-    ap.add_argument("--periods", type=int, default=None, help="generator transient periods (default the bench's)")
-    ap.add_argument("--workers", type=int, default=None, help="default: every core this process may use")
+    ap.add_argument("--n", type=int, allowed=Range(1), default=200, help="seeds 1..N")
+    ap.add_argument("--variation", allowed=OneOf(VARIATIONS + ("both",)), default="mismatch")
+    ap.add_argument("--what", allowed=OneOf(BENCHES, sep=","), default="pcgen,adder")
+    ap.add_argument("--patterns", type=int, allowed=Range(1, 512), default=16,
+                    help="adder patterns per run (first N of the sequence)")
+    ap.add_argument("--periods", type=int, allowed=Range(pb.MEAS + 4, 200), default=None,
+                    help="generator transient periods (default the bench's)")
+    ap.add_argument("--workers", type=int, allowed=Range(1), default=None,
+                    help="default: every core this process may use")
     a = ap.parse_args(argv)
     import odp
     kits = list(KITS) if a.kit == "both" else [odp.kit(a.kit).name]
     vars_ = list(VARIATIONS) if a.variation == "both" else [a.variation]
-    require(a.n >= 1, "N", a.n, ">= 1")
-    require(a.workers is None or a.workers >= 1, "workers", a.workers, ">= 1")
     what = tuple(w.strip() for w in a.what.split(",") if w.strip())
+    if "adder" in what:               # the adder each kit runs on, built (and signed off) when absent
+        from odp.blocks import adder4
+        if not all(adder4.ensure_built(kn, pex=False) for kn in kits):
+            return 1
     fail = False
     for kn in kits:
         docs = []

@@ -11,7 +11,6 @@ from __future__ import annotations
 
 import sys
 
-import argparse
 import json
 import math
 import os
@@ -24,7 +23,7 @@ import numpy as np
 from odp import sizing
 from odp.bench import ngspice as ng
 from odp.blocks import pcgen as pg
-from odp.errors import OdpInputError, require
+from odp.errors import ArgumentParser, OdpInputError, Range, require
 
 ROOT = Path(__file__).resolve().parents[2]
 GATES_PER_PHASE = 7
@@ -813,28 +812,33 @@ def pvt(k, d: pg.Design, corners=("tt", "ss", "ff"), temps=None, supplies=None) 
     return rows, failed
 
 
+def _um_list(text: str) -> list[float]:
+    return [float(v) for v in text.split(",")]
+
+
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--kit", default="sky130")
-    ap.add_argument("--f", type=float, default=13.56e6)
-    ap.add_argument("--q", type=float, default=100.0)
-    ap.add_argument("--mc", type=int, default=30, help="Monte Carlo seeds 1..N (0: skip)")
+    ap.add_argument("--f", type=float, allowed=pg.F_RANGE, default=13.56e6,
+                    help="power-clock frequency")
+    ap.add_argument("--q", type=float, allowed=pg.Q_RANGE, default=100.0, help="inductor Q")
+    ap.add_argument("--mc", type=int, allowed=Range(0), default=30, help="Monte Carlo seeds 1..N (0: skip)")
     ap.add_argument("--quick", action="store_true", help="no F/Q sweep, no corner grid for the tank resonance")
-    ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--jobs", type=int, allowed=Range(1), default=2)
     ap.add_argument("--only-freq", action="store_true",
                     help="the tank's small-signal resonance only (design note, docs/pcgen.md), on the design "
                          "saved in build/<kit>/figures/pcgen_eff.json")
     ap.add_argument("--fq", action="store_true", help="efficiency vs F and Q: JSON + docs/img/pcgen-fq-<kit>.png")
     ap.add_argument("--pvt", action="store_true", help="S5 at tt/ss/ff x -40/27/125 C x S1 supplies (benches 7/8)")
-    ap.add_argument("--loop", type=int, default=0, metavar="NPAT",
+    ap.add_argument("--loop", type=int, allowed=Range(0), default=0, metavar="NPAT",
                     help="close the loop on the extracted adder with NPAT judged patterns (0: skip)")
     ap.add_argument("--adder-schematic", action="store_true", help="--loop on the adder's schematic instead")
     ap.add_argument("--resume", action="store_true", help="--loop: reuse the saved width search")
     ap.add_argument("--retune", action="store_true", help="--loop --resume: tune the saved designs again")
-    ap.add_argument("--peak-over", type=float, default=0.0, help="--loop: aim the PC peak this fraction high")
+    ap.add_argument("--peak-over", type=float, allowed=Range(0, 1, hi_open=True), default=0.0, help="--loop: aim the PC peak this fraction high")
     ap.add_argument("--fill-c", action="store_true",
                     help="C the density fill adds at each phase node of the extracted generator (docs/pcgen.md)")
-    ap.add_argument("--widths", type=lambda x: [float(v) for v in x.split(",")], default=None,
+    ap.add_argument("--widths", type=_um_list, allowed=Range(0, lo_open=True, unit="µm, comma list"), default=None,
                     help="--loop: only these switch widths (um, comma list) in the search, or with --retune in the re-tuning")
     a = ap.parse_args(argv)
     from odp.kit.base import kit

@@ -18,6 +18,7 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 import odp
+from odp.errors import ArgumentParser
 from odp.kit.base import Kit
 from odp.route import Place, Rail, pin_port, route
 from odp.route.fill import finish_block
@@ -246,16 +247,26 @@ def adder4(k: Kit, name: str = "adder4", channel_tracks: int = 14, gap_um: float
     return r
 
 
+def ensure_built(kit_name: str, pex: bool = True) -> bool:
+    """Build and sign off the adder of a kit into build/<kit>/adder4 when its netlist (with `pex`, its extracted
+    netlist too) is absent, as `make adder4` does; a bench calls it only after its own parameters are accepted, so
+    bad input builds nothing. False when the build is not clean."""
+    from odp.bench import ngspice as ng
+    out = ng.build_dir(kit_name) / "adder4"
+    if (out / "adder4.spice").exists() and (not pex or (out / "pex_netlist.txt").exists()):
+        return True
+    return main(["--kit", kit_name, "--out", str(out)]) == 0
+
+
 def main(argv=None) -> int:
     """`python -m odp.blocks.adder4 --kit sky130 [--no-signoff]`: generate, then DRC (with density), LVS
     and R+C extraction of the finished tile, each timed; exit 1 unless all are clean."""
-    import argparse
     import json
     import time
     from pathlib import Path
 
     from odp.blocks.tile_signoff import signoff, table
-    ap = argparse.ArgumentParser(prog="adder4")
+    ap = ArgumentParser(prog="adder4")
     ap.add_argument("--kit", default="sky130")
     ap.add_argument("--out", default=None)
     ap.add_argument("--no-signoff", action="store_true")

@@ -26,7 +26,7 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass, field, replace
 
-from odp.errors import OdpInputError, require
+from odp.errors import OdpInputError, Range, require
 
 PHASES = ("pc1", "pc2", "pc3", "pc4")
 PARTNER = {"pc1": "pc3", "pc3": "pc1", "pc2": "pc4", "pc4": "pc2"}   # the other node of the same 2N pair
@@ -100,9 +100,13 @@ class Design:
         return math.sqrt(c_f / self.mim_density)
 
 
+F_RANGE = Range(0, lo_open=True, unit="Hz")     # the power-clock frequency; the inductor range narrows it further
+Q_RANGE = Range(0, lo_open=True)                # the inductor's quality factor
+
+
 def check_inputs(f_hz, q) -> None:
-    require(isinstance(f_hz, (int, float)) and f_hz > 0, "F", f_hz, "> 0 Hz")
-    require(isinstance(q, (int, float)) and q > 0, "Q", q, "> 0")
+    require(isinstance(f_hz, (int, float)) and f_hz in F_RANGE, "F", f_hz, str(F_RANGE))
+    require(isinstance(q, (int, float)) and q in Q_RANGE, "Q", q, str(Q_RANGE))
 
 
 def trim_range(d: Design) -> tuple[float, float]:

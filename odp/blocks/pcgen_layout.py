@@ -27,7 +27,7 @@ from odp.blocks import pcgen as pg
 from odp.devices.base import Port, scale_params
 from odp.devices.pins import add_pin
 from odp.devices.via import via_stack
-from odp.errors import require
+from odp.errors import ArgumentParser, require
 from odp.kit.base import Kit
 from odp.primitives.circuit import Circuit
 from odp.primitives.device_row import UnitNets, build_row
@@ -418,11 +418,10 @@ def signoff(k: Kit, b: Built, outdir, pex: bool = True) -> dict:
 
 
 def main(argv=None) -> int:
-    import argparse
     from pathlib import Path
 
     from odp.kit.base import kit
-    ap = argparse.ArgumentParser(description="pcgen layout + sign-off (issue 6)")
+    ap = ArgumentParser(description="pcgen layout + sign-off (issue 6)")
     ap.add_argument("--kit", required=True)
     ap.add_argument("--out", default=None)
     ap.add_argument("--no-pex", action="store_true")

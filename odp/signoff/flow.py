@@ -16,7 +16,6 @@ step whose hash is unchanged is "reused" instead of run again.
 """
 from __future__ import annotations
 
-import argparse
 import hashlib
 import json
 import math
@@ -29,7 +28,7 @@ from contextlib import contextmanager
 from pathlib import Path
 
 from odp import stamp
-from odp.errors import require
+from odp.errors import ArgumentParser, OneOf, Range, require
 
 ROOT = Path(__file__).resolve().parents[2]
 KITS = ("sky130", "ihp-sg13g2")
@@ -808,10 +807,11 @@ def _priority(t: dict) -> tuple:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--kit", required=True, help="sky130, ihp-sg13g2 or both")
-    ap.add_argument("--profile", default="short", help="short, full or ci (short on the judged points only)")
-    ap.add_argument("--jobs", type=int, default=None, help="parallel simulations (default: cores we may use)")
+    ap.add_argument("--profile", allowed=OneOf(PROFILES), default="short",
+                    help="short, full or ci (short on the judged points only)")
+    ap.add_argument("--jobs", type=int, allowed=Range(1), default=None, help="parallel simulations (default: cores we may use)")
     ap.add_argument("--report-only", action="store_true",
                     help="run nothing; the tables from the steps stamped up to date (others show as missing)")
     a = ap.parse_args(argv)

@@ -22,7 +22,6 @@ from __future__ import annotations
 
 import sys
 
-import argparse
 import json
 import math
 import statistics
@@ -33,6 +32,7 @@ import numpy as np
 from odp import spec as specmod
 from odp import stamp
 from odp import unmet as unmetmod
+from odp.errors import ArgumentParser
 
 ROOT = Path(__file__).resolve().parents[2]
 NM = "not measured"
@@ -461,7 +461,7 @@ def publish(kit_name: str) -> Path:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--kit", required=True)
     ap.add_argument("--publish", action="store_true",
                     help="copy build/<kit>/signoff/figures/signoff.json to docs/figures/ first (make signoff)")

@@ -18,7 +18,6 @@ from __future__ import annotations
 
 import sys
 
-import argparse
 import os
 import re
 import subprocess
@@ -28,7 +27,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from odp.errors import require
+from odp.errors import ArgumentParser, require
 from odp.kit.base import pdk_root
 
 # Magic's LEF layer name of each generic layer (the names of the kit's Magic tech file, which are the
@@ -319,7 +318,7 @@ def block_gds(kit_name: str, block: str, build: Path = Path("build")) -> Path:
 
 def main(argv=None) -> int:
     import odp
-    ap = argparse.ArgumentParser(prog="odp.views.lef", description="LEF of the signed-off blocks (Magic), checked")
+    ap = ArgumentParser(prog="odp.views.lef", description="LEF of the signed-off blocks (Magic), checked")
     ap.add_argument("--kit", required=True)
     ap.add_argument("--block", action="append", choices=BLOCKS)
     ap.add_argument("--build", default="build")

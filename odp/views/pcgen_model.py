@@ -27,7 +27,6 @@ from __future__ import annotations
 
 import sys
 
-import argparse
 import json
 import math
 import os
@@ -41,7 +40,7 @@ import numpy as np
 from odp.bench import ngspice as ng
 from odp.bench import pcgen_bench as pb
 from odp.blocks import pcgen as pg
-from odp.errors import OdpInputError, require
+from odp.errors import ArgumentParser, OdpInputError, Range, require
 
 ROOT = Path(__file__).resolve().parents[2]
 VA = ROOT / "views" / "pcgen.va"
@@ -339,14 +338,14 @@ def load_params(kit_name: str) -> dict:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--kit", required=True)
     ap.add_argument("--out", default=None, help="params JSON (default views/<kit>/pcgen_params.json)")
     ap.add_argument("--osdi", default=None, help="compiled model (default build/<kit>/views/pcgen.osdi)")
     ap.add_argument("--reuse", action="store_true", help="refit on the transistor runs of the last sweep")
     ap.add_argument("--netlist", choices=("extracted", "schematic"), default="extracted",
                     help="transistor side: the layout's extracted netlist (default) or the schematic")
-    ap.add_argument("--jobs", type=int, default=None, help="transistor runs at a time (default: the cores)")
+    ap.add_argument("--jobs", type=int, allowed=Range(1), default=None, help="transistor runs at a time (default: the cores)")
     a = ap.parse_args(argv)
     import odp.kit  # noqa: F401  (registers the kits)
     from odp.blocks.pcgen_layout import small_design

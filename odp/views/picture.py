@@ -8,14 +8,13 @@ from __future__ import annotations
 
 import sys
 
-import argparse
 from pathlib import Path
 
 import klayout.lay as lay
 
 import odp
 from odp.cells.ecrl import NAMES
-from odp.errors import OdpInputError, require
+from odp.errors import ArgumentParser, OdpInputError, require
 
 ROOT = Path(__file__).resolve().parents[2]
 SIZE_PX = (700, 600)
@@ -43,7 +42,7 @@ def gate_picture(k, gate: str, out: Path, gds_dir: Path | None = None) -> Path:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description="Layout pictures of the ECRL gates (KLayout, kit layer properties).")
+    ap = ArgumentParser(description="Layout pictures of the ECRL gates (KLayout, kit layer properties).")
     ap.add_argument("--kit", required=True)
     ap.add_argument("--gate", action="append", help=f"one of {', '.join(NAMES)} (repeatable; default: all)")
     ap.add_argument("--out", default=str(ROOT / "docs" / "img"))

@@ -45,14 +45,13 @@ from __future__ import annotations
 
 import sys
 
-import argparse
 import re
 import shutil
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from odp.errors import require
+from odp.errors import ArgumentParser, Range, require
 
 T_PS = 73744                    # testbench period, ps: 1/13.56 MHz (73.746 ns) rounded to a multiple of 4
 PHASES = 4
@@ -318,13 +317,13 @@ def model_covers(model: tuple, spice: tuple) -> bool:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="odp.views.verilog", description="Verilog model of the ECRL adder")
+    ap = ArgumentParser(prog="odp.views.verilog", description="Verilog model of the ECRL adder")
     ap.add_argument("--out", default="views/adder4.v")
     ap.add_argument("--check", action="store_true", help="run the 512-vector testbench and the missing-phase cases")
     ap.add_argument("--build", default="build/views/verilog")
     ap.add_argument("--spice", metavar="KIT", help="also run the schematic adder in ngspice (--spice-patterns "
                     "patterns, and each clock missing) and compare the outputs at every PC1 peak")
-    ap.add_argument("--spice-patterns", type=int, default=8)
+    ap.add_argument("--spice-patterns", type=int, allowed=Range(1, 512), default=8)
     a = ap.parse_args(argv)
     out = Path(a.out)
     out.parent.mkdir(parents=True, exist_ok=True)

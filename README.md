@@ -111,8 +111,13 @@ A pair's or mirror's guard ring is its only tap: no tap is drawn inside the arra
 must lie within 15 µm of a tap (LU.2 / LU.3; Magic grows the tap contacts by 14.915 µm), a row that is both wider and
 taller than about 30 µm cannot be drawn clean, so `odp pair` / `odp mirror` refuse it, naming the widest finger that
 is drawn with the other parameters as given (`w 40 --l 10 --nf 2 --dummies 1`: w ≤ 25.43 µm). This is not mended:
-spec/unmet.json lists it (item `pair_taps`, case c-pair-latchup). Bad input to any command, including an unset or
-wrong `$PDK_ROOT`, is one line naming the parameter and its range, exit code 2, nothing written.
+spec/unmet.json lists it (item `pair_taps`, case c-pair-latchup).
+
+Bad input to any command or to a `make` target's variable (`KIT`, `PROFILE`, `N`, `VAR`, `PAT`, `F`, `Q`, `MC`,
+`PATTERNS`, `BENCH`, `JOBS`, ...), including an unset or wrong `$PDK_ROOT`, is one line naming the parameter and its
+range, exit code 2, nothing built or written: every command checks all its parameters before it builds or writes
+anything, and a target stops at that line. The line names the option the target passes the variable to
+(`make pcgen F=fast` prints `odp.bench.pcgen_bench: --f: got 'fast'; allowed: a number > 0 Hz`).
 
 ```python
 import odp

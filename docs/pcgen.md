@@ -47,8 +47,9 @@ needs only C_tank ≥ 0.83 pF at 13.56 MHz (not the 1.38 pF of hand-analysis S5)
 3. L from f0 = 1.29·F; R_s from Q; Vdc tuned (2 runs) so the peak is the supply (1.8 / 1.2 V).
 4. Switch width by search over 1, 2, 4, 8 µm (efficiency, each at its own tuned Vdc).
 
-Errors (`OdpInputError`, one line, exit code 2 from `make pcgen` and every `python -m odp...` entry: no traceback):
-F ≤ 0, Q ≤ 0, L below 10 nH (F too high for the C), L above the range (F so low that more than 10 pF of balance MIM
+Errors (`OdpInputError`, one line, exit code 2 from `make pcgen` and every `python -m odp...` entry: no traceback,
+nothing run): F, Q or MC that is not a number (`--f F: got 'fast'; allowed: a number > 0 Hz`), F ≤ 0 (a negative F
+such as -13.56e6 is read as a value, not as an option), Q ≤ 0, L below 10 nH (F too high for the C), L above the range (F so low that more than 10 pF of balance MIM
 would be needed), a trim spread beyond the bank (`check_trim_reach`, before any simulation) and a search that ends on
 a rail of the bank. An F far outside the range is refused before the logic is simulated (at 1 kHz the ECRL ring has
 no RC to extract: its loss is leakage), from bounds that need no simulation: C_tank at least the pad's 0.5 pF and at
