@@ -4,6 +4,8 @@ from __future__ import annotations
 
 import math
 
+import re
+
 import pytest
 
 import odp
@@ -189,6 +191,19 @@ def test_pex_needs_both_r_and_c(n_res, n_cap, ok):
     assert next(r for r in rows if r[0] == "PEX adder4")[-1] == ("PASS" if ok else "FAIL")
 
 
+def complete_deck_log() -> list[str]:
+    """The lines of a run_drc.py log that show the complete main deck and the extra rules deck (issue 47), in the
+    runner's and the deck's own forms, without the antenna and density closing lines."""
+    from odp.signoff import sg13g2
+    t = "2026-12-18 04:10:38 +0000: Memory Usage (383840K) : "
+    return [t + "tables selected: main",
+            *(t + f"{g} enabled: true" + ("." if g == "CONNECTIVITY_RULES" else "") for g in sg13g2.DECK_GROUPS_ON),
+            t + "PreCheck DRC enabled: false", t + "Density sanity checks enabled: false",
+            "18-Dec-2026 04:10:35 | INFO    | Using DRC JSON file: "
+            + str((sg13g2.TECH / "../python/sg13g2_pycell_lib/sg13g2_tech_mod.json").resolve()),
+            "18-Dec-2026 04:10:57 | INFO    | Completed running Sg13g2_maximal checks."]
+
+
 @pytest.mark.parametrize("drop", ["none", "antenna", "density_line", "density_table", "report"])
 def test_sg13g2_drc_proves_each_deck_ran(monkeypatch, tmp_path, drop):
     """run_drc.py's log must show the antenna deck and, with density, the density deck and its table; a run that
@@ -203,7 +218,7 @@ def test_sg13g2_drc_proves_each_deck_ran(monkeypatch, tmp_path, drop):
     def fake(cmd, outdir, name):
         if drop != "report":
             _lyrdb(outdir / "cellx_cellx_full.lyrdb", "cellx", 0)
-        return subprocess.CompletedProcess(cmd, 0, "\n".join(log[i] for i in keep), "")
+        return subprocess.CompletedProcess(cmd, 0, "\n".join([*(log[i] for i in keep), *complete_deck_log()]), "")
     monkeypatch.setattr(sg13g2, "_run", fake)
     if drop == "none":
         assert sg13g2.drc(tmp_path / "x.gds", "cellx", tmp_path / "drc", density=True)[0].clean
@@ -265,3 +280,46 @@ def test_sg13g2_lvsdb_empty_or_garbled_is_a_one_line_error(tmp_path, content):
     with pytest.raises(RuntimeError) as e:
         read_lvsdb(p)
     assert "KLayout LVS" in str(e.value) and str(p) in str(e.value) and "\n" not in str(e.value)
+
+
+@pytest.mark.parametrize("garble", [
+    "tables", "user_json", "other_json", "no_json", "precheck_on", "precheck_missing", "unknown_switch",
+    "maximal_missing", "antenna_missing", "empty",
+    *(f"off:{g}" for g in ("FEOL", "BEOL", "OFFGRID", "ANGLE", "PIN", "FORBIDDEN", "RECOMMENDED",
+                           "CONNECTIVITY_RULES")),
+    *(f"missing:{g}" for g in ("FEOL", "BEOL", "OFFGRID", "ANGLE", "PIN", "FORBIDDEN", "RECOMMENDED",
+                               "CONNECTIVITY_RULES"))])
+def test_sg13g2_deck_shortfalls_each_term_alone(garble):
+    """Issue 47: the SG13G2 DRC log is held to the complete deck term by term; each term changed alone, the rest as
+    in a complete run, is a shortfall (and the complete log is none)."""
+    from odp.signoff import sg13g2
+    full = complete_deck_log() + ["18-Dec-2026 04:10:50 | INFO    | Completed running Antenna checks."]
+    assert sg13g2.deck_shortfalls("\n".join(full)) == []
+    kind, _, g = garble.partition(":")
+    log = list(full)
+    if kind == "off":
+        log = [ln.replace(f": {g} enabled: true", f": {g} enabled: false") for ln in log]
+    elif kind == "missing":
+        log = [ln for ln in log if f": {g} enabled:" not in ln]
+    elif kind == "tables":
+        log = [ln.replace("tables selected: main", "tables selected: main activ") for ln in log]
+    elif kind == "user_json":
+        log.append("18-Dec-2026 04:10:35 | INFO    | User-provided DRC rules JSON: /tmp/mine.json")
+    elif kind == "other_json":
+        log = [re.sub(r"Using DRC JSON file: \S+", "Using DRC JSON file: /tmp/mine.json", ln) for ln in log]
+    elif kind == "no_json":
+        log = [ln for ln in log if "Using DRC JSON file" not in ln]
+    elif kind == "precheck_on":
+        log = [ln.replace("PreCheck DRC enabled: false", "PreCheck DRC enabled: true") for ln in log]
+    elif kind == "precheck_missing":
+        log = [ln for ln in log if "PreCheck DRC" not in ln]
+    elif kind == "unknown_switch":
+        log.append("2026-12-18 04:10:38 +0000: Memory Usage (1K) : SRAM enabled: false")
+    elif kind == "maximal_missing":
+        log = [ln for ln in log if "Sg13g2_maximal" not in ln]
+    elif kind == "antenna_missing":
+        log = [ln for ln in log if "Antenna checks" not in ln]
+    else:
+        log = []
+    assert log != full
+    assert sg13g2.deck_shortfalls("\n".join(log)), garble

@@ -92,3 +92,78 @@ def test_pex_rc_runs_in_ngspice(tmp_path):
     m = re.search(r"-i\(vd\)\s*=\s*([-+0-9.eE]+)", p.stdout)
     assert m, p.stdout[-2000:] + p.stderr[-2000:]
     assert 1e-5 < float(m.group(1)) < 1e-2          # an on nmos, W=4 µm: some 100 µA
+
+
+# ---- issue 47: every rule group of the kit's full deck is checked, and a run without one is refused ----
+def _every_group_layout(tmp_path):
+    """A planted layout breaking one rule of each rule group of the kit's full deck, drawn from the kit object's
+    layers: front end (Activ space 0.10 µm, Act.b; GatPoly 0.08 µm wide, Gat.a), back end (Metal1 space 0.10 µm,
+    M1.b), the extra 'maximal' deck (a Metal1 island of 0.06 µm², M1.d), the recommended rules (TopMetal2 lines 6 µm
+    wide and 60 µm long 2.5 µm apart, TM2.bR), the off-grid table (a Metal2 edge 1 nm off the 5 nm grid), the angle
+    table (a Metal4 triangle with a 30° corner) and the pin table (a Metal1 pin shape outside Metal1, Pin.e)."""
+    ly = K.new_layout()
+    top = ly.create_cell("planted_groups")
+
+    def box(name, x1, y1, x2, y2, purpose=None):
+        top.shapes(K.layer(ly, name, purpose) if purpose else K.layer(ly, name)).insert(kdb.DBox(x1, y1, x2, y2))
+    box("diff", 0, 0, 2, 2)
+    box("diff", 2.10, 0, 4.10, 2)
+    box("poly", 10, 0, 10.08, 3)
+    box("met1", 0, 10, 2, 12)
+    box("met1", 2.10, 10, 4.10, 12)
+    box("met1", 10, 10, 10.2, 10.3)
+    box("topmet2", 0, 20, 6, 80)
+    box("topmet2", 8.5, 20, 12.5, 80)
+    box("met1", 50, 10, 51, 11, "pin")
+    top.shapes(K.layer(ly, "met2")).insert(kdb.Box(20000, 10000, 21001, 12000))
+    top.shapes(K.layer(ly, "met4")).insert(kdb.Polygon([kdb.Point(40000, 10000), kdb.Point(43464, 10000),
+                                                        kdb.Point(40000, 12000)]))
+    gds = tmp_path / "planted_groups.gds"
+    ly.write(str(gds))
+    return gds, top.name
+
+
+# each group of the deck and a rule of it the planted layout breaks (a predicate on the rule names reported)
+GROUP_RULES = {"FEOL Act.b": lambda r: r == "Act.b", "FEOL Gat.a": lambda r: r == "Gat.a",
+               "BEOL M1.b": lambda r: r == "M1.b", "extra rules M1.d": lambda r: r == "M1.d",
+               "RECOMMENDED TM2.bR": lambda r: r == "TM2.bR", "OFFGRID metal2": lambda r: r == "metal2_drw_Offgrid",
+               "ANGLE metal4": lambda r: r.startswith("metal4_drw_A"), "PIN Pin.e": lambda r: r == "Pin.e"}
+
+
+def test_drc_sees_a_rule_of_every_group(tmp_path):
+    """The sign-off's own SG13G2 DRC reports a planted fault of every rule group of the kit's full deck (issue 47:
+    the front-end rules went unchecked and no test noticed)."""
+    gds, cell = _every_group_layout(tmp_path)
+    r = K.signoff.drc(gds, cell, tmp_path / "drc")[0]
+    missed = [g for g, hit in GROUP_RULES.items() if not any(hit(rule) for rule in r.errors_by_rule)]
+    assert not missed and not r.clean, (missed, r.errors_by_rule)
+
+
+def test_drc_without_the_front_end_rules_is_refused(tmp_path):
+    """Planted: "--no_feol" appended to the runner's command in a copy of the product (the issue's copy). The deck
+    logs FEOL off: the run is refused, never a result, let alone a clean one."""
+    import planted
+    gds, cell = _every_group_layout(tmp_path)
+    tree = planted.patched_tree("sg13g2_drc_no_feol", tmp_path / "src")
+    with planted.patched_odp(tree) as bug:
+        kb = bug.kit("ihp-sg13g2")
+        with pytest.raises(RuntimeError, match="rule group FEOL switched off"):
+            kb.signoff.drc(gds, cell, tmp_path / "bug")
+
+
+@pytest.mark.grid
+@pytest.mark.parametrize("switch,why", [
+    ("--no_feol", "rule group FEOL switched off"), ("--no_beol", "rule group BEOL switched off"),
+    ("--disable_extra_rules", "extra deck sg13g2_maximal"), ("--no_recommended", "rule group RECOMMENDED"),
+    ("--no_offgrid", "rule group OFFGRID"), ("--no_angle", "rule group ANGLE"), ("--precheck_drc", "PreCheck DRC"),
+    ("--table=activ", "main deck tables|wrote no"), ("--drc_json=KIT_DEFAULT", "user-provided JSON")])
+def test_each_runner_switch_that_drops_rules_is_refused(tmp_path, monkeypatch, switch, why):
+    """make test-grid: each switch of the kit's runner that drops a part of the deck, added to the sign-off's own
+    command (the run itself is real), is refused (one run each, about 20 s)."""
+    from odp.signoff import sg13g2
+    real = sg13g2._run
+    sw = switch.replace("KIT_DEFAULT", str(sg13g2.RUN_DRC.parent / "rule_decks/sg13g2_tech_default.json"))
+    monkeypatch.setattr(sg13g2, "_run", lambda cmd, outdir, log: real([*cmd, sw], outdir, log))
+    gds, cell = _every_group_layout(tmp_path)
+    with pytest.raises(RuntimeError, match=why):
+        K.signoff.drc(gds, cell, tmp_path / "drc")

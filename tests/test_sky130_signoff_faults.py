@@ -126,6 +126,47 @@ def test_magic_fast_style_misses_the_full_rules(k, tmp_path):
     assert magic.errors_by_rule.get("LU.2", 0) == 0 and magic.errors_by_rule.get("nwell.4", 0) == 0, magic
 
 
+# ---- issue 47 (the same cause on sky130): each rule group of sky130A_mr.drc that the sign-off switches on ----
+@pytest.mark.parametrize("off", [None, "feol", "beol", "offgrid", "floating_met"])
+def test_klayout_deck_with_a_rule_group_off_is_refused(k, tmp_path, monkeypatch, off):
+    """The KLayout deck run for real on a small cell, with one of its rule-group switches turned to 0 in the
+    sign-off's own command: refused, naming the group; with none turned off, the run is read (a floating met1 box:
+    m1.x)."""
+    from odp.signoff import sky130 as s
+    ly = k.new_layout()
+    top = ly.create_cell("groups")
+    top.shapes(k.layer(ly, "met1")).insert(kdb.DBox(0, 0, 1, 1))
+    gds = tmp_path / "groups.gds"
+    ly.write(str(gds))
+    real = subprocess.run
+
+    def run(cmd, *a, **kw):
+        if off and cmd and cmd[0] == "klayout":
+            cmd = [f"{off}=0" if c == f"{off}=1" else c for c in cmd]
+        return real(cmd, *a, **kw)
+    monkeypatch.setattr(s.subprocess, "run", run)
+    if off is None:
+        assert s._klayout_drc(gds, top.name, tmp_path / "drc").errors_by_rule == {"m1.x": 1}
+    else:
+        with pytest.raises(RuntimeError, match=f"rule group {off.upper()}"):
+            s._klayout_drc(gds, top.name, tmp_path / "drc")
+
+
+@pytest.mark.parametrize("drop", ["FEOL section", "BEOL section", "OFFGRID-ANGLES section", "m1.x", "all"])
+def test_klayout_shortfalls_each_term_alone(drop):
+    from odp.signoff import sky130 as s
+    log = "DRC section\nFEOL section\nBEOL section\nFEOL section\nOFFGRID-ANGLES section\n"
+    cats = {"m1.1", "m1.x", "poly.1a"}
+    assert s.klayout_shortfalls(log, cats) == []
+    if drop == "all":
+        log, cats = "", set()
+    elif drop == "m1.x":
+        cats = cats - {"m1.x"}
+    else:
+        log = log.replace(drop, "")
+    assert s.klayout_shortfalls(log, cats)
+
+
 @pytest.mark.parametrize("call,param", [
     (lambda k: k.devices.mos(k, "nmos", 0.30, 0.15), "w_um"),
     (lambda k: k.devices.mos(k, "nmos", 1.0, 0.10), "l_um"),

@@ -2,7 +2,10 @@
 
 - drc():  run_drc.py, the complete deck: main + 'maximal' extra rules + recommended rules + antenna (--antenna:
           the deck leaves Ant.* off unless asked); on a finished block (density=True) the density deck too; flat
-          mode; counts every item of <run_dir>/*_full.lyrdb per rule (category names carry quotes).
+          mode; counts every item of <run_dir>/*_full.lyrdb per rule (category names carry quotes). A run whose
+          log does not show the complete deck is refused, never read as clean (deck_shortfalls): the main deck's
+          table and each of its rule groups switched on, no pre-check subset, the kit's own rule values, and the
+          closing line of every extra deck asked for.
 - lvs():  run_lvs.py --run_mode=deep; reads <run_dir>/*.lvsdb and walks its cross-reference:
           circuits, nets, pins and devices must all pair with status Match (a device pair whose W/L
           differ and that is not a plain Match, Mismatch or MatchWithWarning, is a property error named with
@@ -56,6 +59,53 @@ def _run(cmd: list[str], outdir: Path, log: str) -> subprocess.CompletedProcess:
     return p
 
 
+# The rule groups of the kit's main deck (ihp-sg13g2.drc): each logs "<group> enabled: <true|false>" and each must be
+# on. "PreCheck DRC" (a reduced set for foundry pre-checks) must be off. "Density sanity checks" adds optional
+# boundary markers to the density deck, not rules: either value. Any other "... enabled:" line is a switch this list
+# does not know, and refuses the run until it is judged here.
+DECK_GROUPS_ON = ("FEOL", "BEOL", "OFFGRID", "ANGLE", "PIN", "FORBIDDEN", "RECOMMENDED", "CONNECTIVITY_RULES")
+DECK_SWITCHES_OFF = ("PreCheck DRC",)
+DECK_SWITCHES_FREE = ("Density sanity checks",)
+_ENABLED = re.compile(r": ([A-Za-z_ ]+?) enabled: (\w+)\.?\s*$", re.M)
+
+
+def deck_shortfalls(log: str, extra: tuple[str, ...] = ("antenna", "sg13g2_maximal")) -> list[str]:
+    """What the run_drc.py log `log` (its output and the decks' loggers) shows of the complete deck not having run,
+    one line each; empty when all of it ran. `extra`: the runner's extra decks asked for (closing line 'Completed
+    running <Name> checks.')."""
+    out = []
+    tables = re.findall(r": tables selected: (.*?)\s*$", log, re.M)
+    if tables != ["main"]:
+        out.append(f"main deck tables {tables or 'not reported'} (want exactly: main)")
+    seen: dict[str, list[str]] = {}
+    for name, val in _ENABLED.findall(log):
+        seen.setdefault(name.strip(), []).append(val.lower())
+    for g in DECK_GROUPS_ON:
+        if seen.get(g) is None:
+            out.append(f"rule group {g}: no 'enabled' line")
+        elif any(v != "true" for v in seen[g]):
+            out.append(f"rule group {g} switched off")
+    for g in DECK_SWITCHES_OFF:
+        if seen.get(g) is None:
+            out.append(f"{g}: no 'enabled' line")
+        elif any(v != "false" for v in seen[g]):
+            out.append(f"{g} switched on (a reduced rule set)")
+    for g in seen:
+        if g not in DECK_GROUPS_ON + DECK_SWITCHES_OFF + DECK_SWITCHES_FREE:
+            out.append(f"switch '{g}' ({'/'.join(seen[g])}) is not judged by the sign-off")
+    if re.search(r"User-provided DRC rules JSON", log):
+        out.append("rule values from a user-provided JSON, not the kit's")
+    used = re.findall(r"Using DRC JSON file: (\S+)", log)
+    kit_json = {str((TECH / "../python/sg13g2_pycell_lib/sg13g2_tech_mod.json").resolve()),
+                str((RUN_DRC.parent / "rule_decks/sg13g2_tech_default.json").resolve())}
+    if not used or any(u not in kit_json for u in used):
+        out.append(f"rule values from {used or 'no reported file'} (want the kit's: {sorted(kit_json)})")
+    for name in extra:
+        if f"Completed running {name.capitalize()} checks." not in log:
+            out.append(f"extra deck {name} did not run to its end")
+    return out
+
+
 def drc(gds: Path, cell: str, outdir: Path, density: bool = False, run_mode: str = "flat") -> list[DrcResult]:
     """The complete deck (see module doc); `density` on a finished block with its prBoundary. run_mode 'flat'
     (default): same rules as the kit's default 'deep' and 4-5x faster on our small, non-repetitive cells (26-device
@@ -71,12 +121,13 @@ def drc(gds: Path, cell: str, outdir: Path, density: bool = False, run_mode: str
     reports = sorted(outdir.glob("*_full.lyrdb"))
     if not reports:
         raise RuntimeError(f"run_drc.py wrote no *_full.lyrdb in {outdir} (exit {p.returncode}); see drc.log")
-    # the antenna deck must have run: a clean report cannot show it, the runner's log does
-    if "Completed running Antenna checks" not in p.stdout + p.stderr:
-        raise RuntimeError(f"run_drc.py did not run the antenna deck in {outdir}; see drc.log")
+    # the complete deck must have run: a clean report cannot show that a rule group was off, the log does
+    log = p.stdout + p.stderr
+    short = deck_shortfalls(log)
+    if short:
+        raise RuntimeError(f"run_drc.py did not run the complete deck in {outdir}: {'; '.join(short)}; see drc.log")
     # the density deck must have run when asked: the runner's closing line for it and the deck's own density table
     # (one 'Density % =' line per layer, Metal1 among them); the runner merges its report into *_full.lyrdb
-    log = p.stdout + p.stderr
     if density and ("Completed running Density checks" not in log
                     or not re.search(r"Metal1\s+Density % =", log)):
         raise RuntimeError(f"run_drc.py did not run the density deck in {outdir}; see drc.log")

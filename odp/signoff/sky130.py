@@ -117,6 +117,22 @@ def magic_drc_counts(text: str, where="Magic DRC") -> dict[str, int]:
     return counts
 
 
+# The rule groups of sky130A_mr.drc the sign-off runs, each proven by the deck's own log (a section line) or, where
+# the deck logs none, by a rule of the group among the report's categories (the deck writes a category for every
+# rule it ran, clean or not). SEAL (seal-ring rules) is left off: no block here draws a seal ring.
+KLAYOUT_GROUP_LOG = {"FEOL": "FEOL section", "BEOL": "BEOL section", "OFFGRID": "OFFGRID-ANGLES section"}
+KLAYOUT_GROUP_RULE = {"FLOATING_MET": "m1.x"}
+
+
+def klayout_shortfalls(log: str, categories: set[str]) -> list[str]:
+    """What the log and the report's category names show of a rule group of sky130A_mr.drc not having run; empty
+    when every group the sign-off switches on ran."""
+    lines = {ln.strip() for ln in log.splitlines()}
+    out = [f"rule group {g}: no '{mark}' line" for g, mark in KLAYOUT_GROUP_LOG.items() if mark not in lines]
+    out += [f"rule group {g}: no rule {r} in the report" for g, r in KLAYOUT_GROUP_RULE.items() if r not in categories]
+    return out
+
+
 def _klayout_drc(gds: Path, cell: str, outdir: Path, threads: int = 1) -> DrcResult:
     import klayout.rdb as rdb
 
@@ -137,14 +153,19 @@ def _klayout_drc(gds: Path, cell: str, outdir: Path, threads: int = 1) -> DrcRes
     if db.num_items() == 0 and db.top_cell_name != cell:
         raise RuntimeError(f"KLayout DRC report is for cell {db.top_cell_name!r}, not {cell!r}")
     counts: dict[str, int] = {}
+    names: set[str] = set()
     for cat in db.each_category():
         def walk(c):
+            names.add(c.name())
             n = c.num_items()
             if n and not any(True for _ in c.each_sub_category()):
                 counts[c.name()] = counts.get(c.name(), 0) + n
             for s in c.each_sub_category():
                 walk(s)
         walk(cat)
+    short = klayout_shortfalls(p.stdout + p.stderr, names)
+    if short:
+        raise RuntimeError(f"KLayout DRC did not run the complete deck: {'; '.join(short)}; see {run / 'klayout.log'}")
     return DrcResult("klayout sky130A_mr.drc", not counts, counts, rpt, time.perf_counter() - t0)
 
 

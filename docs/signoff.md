@@ -30,14 +30,25 @@ odp.signoff.flow.tile_drc). The DRC row counts antenna and density errors apart;
 - sky130: Magic `drc(full)` style with `drc check; drc catchup` counted from `drc listall why`, the report's first
   line the style Magic says it ran (`drc list style`): any other style is refused, never read as clean (the fast style
   leaves out the rules of `variants (full)`: LU.2/LU.3, nwell.4 and more); KLayout
-  `sky130A_mr.drc` with `feol=1 beol=1 offgrid=1 floating_met=1`; Magic's antenna check on a flattened copy
+  `sky130A_mr.drc` with `feol=1 beol=1 offgrid=1 floating_met=1`, each group proven by the deck's log ("FEOL section",
+  "BEOL section", "OFFGRID-ANGLES section") or by its rule among the report's categories (m1.x for floating metal),
+  a run short of one refused (`sky130.klayout_shortfalls`; SEAL stays off: no block draws a seal ring); Magic's antenna check on a flattened copy
   (`flatten`, `extract all`, `antennacheck debug; antennacheck`: each "Antenna violation detected at plane ..." is
   one error; the tech file's `antenna` rules, `model partial`); the density deck `met_min_ca_density.lydrc`
   (li1..met5 uncovered share against the prBoundary; it refuses a layout without one). LVS: Magic extraction +
   Netgen with the kit's `sky130A_setup.tcl` (MOS W/L tolerance 1 %, spec/spec.json "gates"; diodes area/perimeter
   2 %), and the block's `.subckt` port order held against its own pin table (both tools match pins by name). PEX: Magic `extresist` (diode area/perim turned back into the model's units).
 - SG13G2: the kit's `run_drc.py --run_mode=flat --mp=1 --antenna --density_thr=1` (main deck with recommended
-  rules, the 'maximal' extra rules, antenna.drc and density.drc; nothing switched off), LVS `run_lvs.py
+  rules, the 'maximal' extra rules, antenna.drc and density.drc; nothing switched off). Its log is held to the
+  complete deck (`sg13g2.deck_shortfalls`): the main table alone ("tables selected: main"), each rule group the deck
+  reports (FEOL, BEOL, OFFGRID, ANGLE, PIN, FORBIDDEN, RECOMMENDED, CONNECTIVITY_RULES) "enabled: true", "PreCheck
+  DRC enabled: false", any switch the list does not know refused, the rule values from the kit's own JSON (no
+  user-provided file), and each extra deck's closing line; a run short of any of these is refused, never read as
+  clean. In CI a planted layout breaks one rule of each group (Act.b, Gat.a, M1.b, M1.d, TM2.bR, an off-grid and a
+  30° edge, Pin.e) and the DRC must report all of them; a copy of the product with `--no_feol` added to the command
+  must be refused (tests/test_sg13g2_signoff_faults.py; `make test-grid` runs the same for every runner switch that
+  drops part of the deck). The FORBIDDEN group has no planted layer (the kit object draws none of its layers); only
+  the log guard holds it. LVS `run_lvs.py
   --run_mode=deep` (MOS sizes exact: KLayout's 1e-6; dantenna A/P 1 %; a resized device is named with both
   sizes; the port order as on sky130), PEX klayout-pex 0.6.12 2.5D RC.
 
