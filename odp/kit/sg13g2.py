@@ -191,6 +191,7 @@ def _current_density() -> dict[str, CurrentDensity]:
     # JMAXM6 (TopMetal1) 15, JMAXM7 (TopMetal2) 16 mA/µm; JMAXCNT 0.3 mA/Cnt; JMAXVIA1..4 0.4,
     # JMAXTVIA1 1.4, JMAXTVIA2 10 mA/via. Narrow lines have an absolute cap (IMAXM1 0.36 mA,
     # IMAXM2..5 0.6 mA) which per-width figures above already stay under at minimum width.
+    # tests/test_kit_current_density.py holds every figure here, and the rail sizing on it, to the document itself.
     def cd(v: float, per: str, name: str) -> CurrentDensity:
         return CurrentDensity(v, v, per, f"{SPEC_DOC} {name} (DC, 11 y @ 105 °C; no separate peak figure)")
     out = {"met1": cd(1.0, "um", "JMAXM1")}

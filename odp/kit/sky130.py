@@ -171,6 +171,7 @@ def _current_density() -> dict[str, CurrentDensity]:
     # Source: the kit's tech LEF (Tj = 90 °C). It gives ACCURRENTDENSITY RMS and DCCURRENTDENSITY AVERAGE
     # per metal (mA/µm) and only the average per via (mA/cut); it has NO peak figure. peak_ma therefore
     # holds the DC average limit (Iavg_max), the tighter of the two — callers must not read it as a peak.
+    # tests/test_kit_current_density.py holds every figure here, and the rail sizing on it, to the document itself.
     src = f"{TLEF}: rms=ACCURRENTDENSITY RMS, peak_ma=DCCURRENTDENSITY AVERAGE (no peak given), Tj=90C"
     vsrc = f"{TLEF}: DCCURRENTDENSITY AVERAGE per via (rms and peak_ma both = Iavg_max; no other figure given)"
     m = {"met1": (6.1, 2.8), "met2": (6.1, 2.8), "met3": (14.9, 6.8), "met4": (14.9, 6.8), "met5": (22.34, 10.17)}

@@ -13,7 +13,9 @@ make test       # sign-off of adder and generator on both kits (profile ci), the
 
 The process kits and EDA tools are used where they lie: `$PDK_ROOT` (must be set; it holds `sky130A` and
 `ihp-sg13g2`: an unset variable stops `make` and `odp.kit` with a one-line error), and `klayout`, `magic`, `netgen`,
-`ngspice`, `openvaf`, `iverilog` on `PATH`. The kit's `run_drc.py` / `run_lvs.py` run under the project's own Python
+`ngspice`, `openvaf`, `iverilog` on `PATH`, and `pdftotext` (Debian's poppler-utils, which `.ci/run` installs
+when it is missing): the tests read the SG13G2 process specification's current-density table with it and hold the
+kit's table and the rail sizing to it, as they hold sky130's to its tech LEF. The kit's `run_drc.py` / `run_lvs.py` run under the project's own Python
 (`.venv`, which has the `klayout` module from PyPI); klayout-pex runs in a Python 3.12 venv of its own
 (`build/kpex-venv`, made by `make setup` from `python3.12` on `PATH` or pyenv's 3.12). Nothing from the kits is
 copied into this tree.
