@@ -77,8 +77,10 @@ def test_rail_width_is_the_greatest_of_its_three_needs(min_w, amps):
 
 @pytest.mark.parametrize("n,ok", [(0, False), (-1, False), (1, True)])
 def test_mc_seed_count_bound(monkeypatch, n, ok):
-    """make mc N=1 runs one seed; N=0 is a one-line error (the run itself is stubbed: only the bound is tested)."""
-    ran = []
+    """make mc N=1 runs one seed; N=0 is a one-line error, refused before the adder is built (issue 46) (the run and
+    the build are stubbed: only the bound and the order are tested)."""
+    from odp.blocks import adder4
+    ran, built = [], []
 
     class Stub(Exception):
         pass
@@ -88,14 +90,15 @@ def test_mc_seed_count_bound(monkeypatch, n, ok):
         raise Stub
 
     monkeypatch.setattr(mc, "run", stub)
+    monkeypatch.setattr(adder4, "ensure_built", lambda kn, pex=True: built.append(kn) or True)
     if ok:
         with pytest.raises(Stub):
             mc.main(["--kit", "sky130", "--n", str(n)])
-        assert ran == [[1]]
+        assert ran == [[1]] and built == ["sky130"]
     else:
         with pytest.raises(OdpInputError, match="N"):
             mc.main(["--kit", "sky130", "--n", str(n)])
-        assert ran == []
+        assert ran == [] and built == []
 
 
 @pytest.mark.parametrize("line,name", [("x = nan", "x"), ("ODP eff -nan", "eff"), ("ODP eff nan(ind)", "eff"),
