@@ -816,8 +816,6 @@ def main(argv=None) -> int:
                     help="run nothing; the tables from the steps stamped up to date (others show as missing)")
     a = ap.parse_args(argv)
     require(a.kit in (*KITS, "both"), "kit", a.kit, "sky130, ihp-sg13g2, both")
-    require(a.profile in PROFILES, "profile", a.profile, ", ".join(PROFILES))
-    require(a.jobs is None or a.jobs >= 1, "jobs", a.jobs, ">= 1")
     return run(list(KITS) if a.kit == "both" else [a.kit], a.profile, a.jobs, a.report_only)
 
 
